@@ -1,0 +1,13 @@
+.subckt pad_esd pad vdd vss
+
+* pad budget of 200 fF at tt: pod_driver 40, rx_term 10, four sampler inputs 15, this cell 135 (clamps 35, pad metal 100)
+
+* rail clamps
+Nclamp_n pad vss vss vss nmos_lvt l=20n nfin=1536 $ 108 um of fin width, gate grounded so it is off for any pad level from 0 to vdd
+Nclamp_p pad vdd vdd vdd pmos_lvt l=20n nfin=1536 $ mirrors the nmos clamp toward vdd, gate tied so it is off up to vdd
+
+* pad metal
+Cpad pad vss {100f*cfac}
+Cw_pad pad vss {wire*cfac}
+
+.ends pad_esd
