@@ -49,8 +49,9 @@ xdemux d_even d_odd rx4i rx4ib rx4q rx4qb rx2 rx2b rx_data_0 rx_data_1 rx_data_2
 + rx_data_5 rx_data_6 rx_data_7 rx_clk2g vdd_rx vss demux_2to8
 
 * write path
-xtxdiv tck tckb div_rst_n tx4i tx4ib tx4q tx4qb tx_clk2g tx2b vdd_tx vss clk_div
+xtxdiv tck tckb div_rst_n tx4i tx4ib tx4q tx4qb tx2 tx2b vdd_tx vss clk_div
+xbuf2g tx2 tx_clk2g tx2_unused vdd_tx vss clk_buf
 xserial tx_data_0 tx_data_1 tx_data_2 tx_data_3 tx_data_4 tx_data_5 tx_data_6 tx_data_7 tx4i tx4ib tx4q
-+ tx4qb tx_clk2g tx2b tck tckb stream_a stream_b vdd_tx vss ser_8to2
++ tx4qb tx2 tx2b tck tckb stream_a stream_b vdd_tx vss ser_8to2
 xmux stream_a stream_b tck tckb tx_serial vdd_tx vss tx_mux
 .ends

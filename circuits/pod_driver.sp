@@ -23,10 +23,10 @@ Cw_pd_x pd_x vss {wire*cfac}
 Cw_pd_off pd_off vss {wire*cfac}
 
 * final pre-driver inverters
-Ngp_p gp pu_on vdd vdd pmos_lvt l=20n nfin=44 $ turns the pull-up off as fast as the pull-down turns on
-Ngp_n gp pu_on vss vss nmos_lvt l=20n nfin=48 $ pulls 620 fins of gate low in about 10 ps
-Ngn_p gn pd_off vdd vdd pmos_lvt l=20n nfin=44 $ charges 900 fins of gate in about 12 ps
-Ngn_n gn pd_off vss vss nmos_lvt l=20n nfin=36 $ turns the pull-down off as fast as the pull-up turns on
+Ngp_p gp pu_on vdd vdd pmos_lvt l=20n nfin=44 $ pull-up turns off as fast as the pull-down turns on
+Ngp_n gp pu_on vss vss nmos_lvt l=20n nfin=48 $ pulls 620 fins of gate low, pad rises in 19 ps at tt
+Ngn_p gn pd_off vdd vdd pmos_lvt l=20n nfin=44 $ charges 900 fins of gate, pad falls in 16 ps at tt
+Ngn_n gn pd_off vss vss nmos_lvt l=20n nfin=36 $ pull-down turns off as fast as the pull-up turns on
 Cw_gp gp vss {wire*cfac}
 Cw_gn gn vss {wire*cfac}
 Cw_enb enb vss {wire*cfac}

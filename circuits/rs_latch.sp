@@ -1,7 +1,7 @@
 .subckt rs_latch set_b reset_b q q_b vdd vss
 
-* set_b and reset_b drive the bottom of each stack, so each sees a formed channel
-* in either state. With the inputs on top, the held state would load one
+* set_b and reset_b drive the foot of each stack so that both see a formed
+* channel in either state. inputs at the top would let the held state load one
 * strongarm output more than the other and bias its next decision.
 Nset_p q set_b vdd vdd pmos_lvt l=20n nfin=2 $ rise matched to the two-stack fall
 Nfb_p q q_b vdd vdd pmos_lvt l=20n nfin=2 $ rise matched to the two-stack fall

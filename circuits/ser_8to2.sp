@@ -15,14 +15,14 @@ Xlate_5 word_5 c2b late_5 vdd vss ser_flop
 Xlate_6 word_6 c2b late_6 vdd vss ser_flop
 Xlate_7 word_7 c2b late_7 vdd vss ser_flop
 
-* odd stream select, c2 moved to c4i falling
-* bits 1 and 5 reach the odd stream centred on c2 edges, so their select toggles 125 ps later instead
+* select for the 2-6 and 1-5 muxes, c2 moved to c4i falling
+* bit 1 is needed across a c2 edge and bit 6 right from one, so these muxes switch 125 ps later
 Xc2_late c2 c4ib c2_late vdd vss ser_flop
-Nc2_late_p c2_late_b c2_late vdd vdd pmos_lvt l=20n nfin=3 $ two mux selects, edge mid-window so speed is free
-Nc2_late_n c2_late_b c2_late vss vss nmos_lvt l=20n nfin=2 $ two mux selects, edge mid-window so speed is free
+Nc2_late_p c2_late_b c2_late vdd vdd pmos_lvt l=20n nfin=3 $ two mux selects, edges fall between bits
+Nc2_late_n c2_late_b c2_late vss vss nmos_lvt l=20n nfin=2 $ two mux selects, edges fall between bits
 Cw_c2_late_b c2_late_b vss {wire*cfac}
 
-* 8:4 on c2, inverting
+* 8:4 on c2 and the retimed c2, inverting
 Nm04_ap m04_ap word_0 vdd vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
 Nm04_apc bits04_b c2b m04_ap vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
 Nm04_anc bits04_b c2 m04_an vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
@@ -37,14 +37,14 @@ Cw_m04_bp m04_bp vss {wire*cfac}
 Cw_m04_bn m04_bn vss {wire*cfac}
 Cw_bits04_b bits04_b vss {wire*cfac}
 
-Nm26_ap m26_ap late_6 vdd vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
-Nm26_apc bits26_b c2b m26_ap vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
-Nm26_anc bits26_b c2 m26_an vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
-Nm26_an m26_an late_6 vss vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
-Nm26_bp m26_bp word_2 vdd vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
-Nm26_bpc bits26_b c2 m26_bp vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
-Nm26_bnc bits26_b c2b m26_bn vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
-Nm26_bn m26_bn word_2 vss vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
+Nm26_ap m26_ap word_2 vdd vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
+Nm26_apc bits26_b c2_late_b m26_ap vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
+Nm26_anc bits26_b c2_late m26_an vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
+Nm26_an m26_an word_2 vss vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
+Nm26_bp m26_bp late_6 vdd vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
+Nm26_bpc bits26_b c2_late m26_bp vdd pmos_lvt l=20n nfin=3 $ minimum stack, 125 ps to settle
+Nm26_bnc bits26_b c2_late_b m26_bn vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
+Nm26_bn m26_bn late_6 vss vss nmos_lvt l=20n nfin=2 $ minimum stack, 125 ps to settle
 Cw_m26_ap m26_ap vss {wire*cfac}
 Cw_m26_an m26_an vss {wire*cfac}
 Cw_m26_bp m26_bp vss {wire*cfac}

@@ -11,14 +11,15 @@ xchannel dram_dq dram_n1 dram_n2 dq ctl_n1 ctl_n2 channel
 xdram_pad dram_dq dram_pad
 xdram_driver dram_din dram_oe dram_dq vdd_dram 0 dram_driver
 xdram_rx dram_dq dram_term_en vdd_dram 0 dram_rx
+* each neighbour is a 40 ohm source at its dram end and a 60 ohm termination at its controller end
 xn1_pad dram_n1 dram_pad
-xn1_driver n1_din bench_on dram_n1 vdd_dram 0 dram_driver
+rn1_source n1_din dram_n1 40
 xn1_far_pad ctl_n1 dram_pad
-xn1_term ctl_n1 bench_on vdd_dram 0 dram_rx
+rn1_term ctl_n1 vdd_dram 60
 xn2_pad dram_n2 dram_pad
-xn2_driver n2_din bench_on dram_n2 vdd_dram 0 dram_driver
+rn2_source n2_din dram_n2 40
 xn2_far_pad ctl_n2 dram_pad
-xn2_term ctl_n2 bench_on vdd_dram 0 dram_rx
+rn2_term ctl_n2 vdd_dram 60
 
 * forwarded clock, launched with the data at the dram end
 xclock_source clock_p clock_n clock_source start={clock_start-7.5p}

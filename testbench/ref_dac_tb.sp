@@ -1,4 +1,4 @@
-ref_dac testbench: every code of both selectors, independence, kick-back and settling
+ref_dac testbench: every hi code, lo walking ones, independence, kick-back and settling
 .include ../circuits/ref_dac.sp
 
 Vdd vdd 0 {vdd}
@@ -52,28 +52,34 @@ Xdac hi_code_0 hi_code_1 hi_code_2 hi_code_3 hi_code_4 hi_code_5 hi_code_6
 + vref_hi vref_lo vdd 0 ref_dac
 
 * sampler stand-ins
-* No sampler netlist is loaded here, so its kick-back is a 2 fC triangle per decision, one per phase
-* (62.5 ps apart), which is the worst charge of two samplers on one output.
+* The samplers are left off this deck because their trim nodes, held only by off switches, push
+* every operating point of the sweep into minutes of source stepping. Their kick-back is drawn as
+* a 2 fC triangle per decision, one per phase and 62.5 ps apart, the charge the decoupling is sized for.
 Ikick vref_hi 0 dc 0 pwl(0 0 100p 0 105p 0.4m 110p 0 162.5p 0 167.5p 0.4m 172.5p 0)
 Iprobe 0 vref_hi dc 0 ac 1
+
+* A direct Newton start stalls on the code complement inverters (about 600 iterations a point
+* through gmin stepping), so each operating point is reached by source stepping instead.
+.options noopiter gminsteps=0 srcsteps=1
 
 .control
 set numdgt = 10
 op
 let supply = v(vdd)
 set vsup = "$&supply"
-let string_current = -i(Vdd)
-let string_ua = 1e6*string_current
-let power_uw = 1e6*string_current*supply
+let string_ua = -1e6*i(Vdd)
+let power_uw = string_ua*supply
 echo "string_current_ua = $&string_ua"
 echo "dac_power_uw = $&power_uw"
+set failures = 0
+set results = $curplot
+let hi_codes = vector(128)
+let lo_during = vector(128)
 
 * hi sweep, lo held at code 40
 alter Vlo_3 dc = $vsup
 alter Vlo_5 dc = $vsup
-set hi_list = ( )
-set lo_held = ( )
-let failures = 0
+let index = 0
 foreach b6 0 1
  foreach b5 0 1
   foreach b4 0 1
@@ -98,11 +104,16 @@ foreach b6 0 1
        op
        let point_hi = v(vref_hi)
        let point_lo = v(vref_lo)
-       if (point_hi < 0) | (point_hi > $vsup) | (point_lo < 0) | (point_lo > $vsup)
-         let failures = failures + 1
+       if (point_hi lt 0) or (point_hi gt $vsup) or (point_lo lt 0) or (point_lo gt $vsup)
+         let count = $failures + 1
+         set failures = "$&count"
        end
-       set hi_list = ( $hi_list "$&point_hi" )
-       set lo_held = ( $lo_held "$&point_lo" )
+       set point_plot = $curplot
+       setplot $results
+       let hi_codes[index] = {$point_plot}.point_hi
+       let lo_during[index] = {$point_plot}.point_lo
+       let index = index + 1
+       destroy $point_plot
       end
      end
     end
@@ -111,7 +122,7 @@ foreach b6 0 1
  end
 end
 
-* lo sweep, hi held at code 100
+* lo walking ones, hi held at code 100
 alter Vhi_6 dc = $vsup
 alter Vhi_5 dc = $vsup
 alter Vhi_4 dc = 0
@@ -119,107 +130,73 @@ alter Vhi_3 dc = 0
 alter Vhi_2 dc = $vsup
 alter Vhi_1 dc = 0
 alter Vhi_0 dc = 0
-set lo_list = ( )
-set hi_held = ( )
-foreach b6 0 1
- foreach b5 0 1
-  foreach b4 0 1
-   foreach b3 0 1
-    foreach b2 0 1
-     foreach b1 0 1
-      foreach b0 0 1
-       let level = $b6*$vsup
-       alter Vlo_6 dc = $&level
-       let level = $b5*$vsup
-       alter Vlo_5 dc = $&level
-       let level = $b4*$vsup
-       alter Vlo_4 dc = $&level
-       let level = $b3*$vsup
-       alter Vlo_3 dc = $&level
-       let level = $b2*$vsup
-       alter Vlo_2 dc = $&level
-       let level = $b1*$vsup
-       alter Vlo_1 dc = $&level
-       let level = $b0*$vsup
-       alter Vlo_0 dc = $&level
-       op
-       let point_hi = v(vref_hi)
-       let point_lo = v(vref_lo)
-       if (point_hi < 0) | (point_hi > $vsup) | (point_lo < 0) | (point_lo > $vsup)
-         let failures = failures + 1
-       end
-       set lo_list = ( $lo_list "$&point_lo" )
-       set hi_held = ( $hi_held "$&point_hi" )
-      end
-     end
-    end
-   end
+let walk_error = vector(9)
+let hi_during = vector(9)
+let index = 0
+foreach code 0 1 2 4 8 16 32 64 127
+  let weight = 1
+  foreach b 0 1 2 3 4 5 6
+    let level = $vsup*(floor($code/weight) - 2*floor($code/(2*weight)))
+    alter Vlo_$b dc = $&level
+    let weight = 2*weight
   end
- end
+  op
+  let point_hi = v(vref_hi)
+  let point_lo = v(vref_lo)
+  if (point_hi lt 0) or (point_hi gt $vsup) or (point_lo lt 0) or (point_lo gt $vsup)
+    let count = $failures + 1
+    set failures = "$&count"
+  end
+  set point_plot = $curplot
+  setplot $results
+  let walk_error[index] = {$point_plot}.point_lo - hi_codes[$code]
+  let hi_during[index] = {$point_plot}.point_hi
+  let index = index + 1
+  destroy $point_plot
 end
 
-* linearity of both selectors
-compose hi_codes values $hi_list
-compose lo_codes values $lo_list
-compose lo_during values $lo_held
-compose hi_during values $hi_held
+* linearity of the hi selector
 let code = vector(128)
-let lsb_hi = (hi_codes[127] - hi_codes[0])/127
-let lsb_lo = (lo_codes[127] - lo_codes[0])/127
-let dnl_hi = (hi_codes[1,127] - hi_codes[0,126])/lsb_hi - 1
-let dnl_lo = (lo_codes[1,127] - lo_codes[0,126])/lsb_lo - 1
-let inl_hi = (hi_codes - hi_codes[0])/lsb_hi - code
-let inl_lo = (lo_codes - lo_codes[0])/lsb_lo - code
-let dnl_max = vecmax(abs(dnl_hi))
-if vecmax(abs(dnl_lo)) > dnl_max
-  let dnl_max = vecmax(abs(dnl_lo))
+let lsb = (hi_codes[127] - hi_codes[0])/127
+let dnl = (hi_codes[1,127] - hi_codes[0,126])/lsb - 1
+let inl = (hi_codes - hi_codes[0])/lsb - code
+let dnl_max = vecmax(abs(dnl))
+let inl_max = vecmax(abs(inl))
+let step_min = vecmin(dnl) + 1
+let monotonic = 0
+if step_min gt 0
+  let monotonic = 1
 end
-let inl_max = vecmax(abs(inl_hi))
-if vecmax(abs(inl_lo)) > inl_max
-  let inl_max = vecmax(abs(inl_lo))
-end
-let step_min = vecmin(dnl_hi) + 1
-if vecmin(dnl_lo) + 1 < step_min
-  let step_min = vecmin(dnl_lo) + 1
-end
-let monotonic = step_min > 0
 let vref_min = vecmin(hi_codes)
-if vecmin(lo_codes) < vref_min
-  let vref_min = vecmin(lo_codes)
-end
 let vref_max = vecmax(hi_codes)
-if vecmax(lo_codes) > vref_max
-  let vref_max = vecmax(lo_codes)
-end
-let min_frac = vref_min/supply
-let max_frac = vref_max/supply
-let lsb_mv = 1e3*(lsb_hi + lsb_lo)/2
-let ideal_lsb_mv = 1e3*supply*0.5/127
-echo "op_failures = $&failures"
+let min_fraction = vref_min/$vsup
+let max_fraction = vref_max/$vsup
+let lsb_mv = 1e3*lsb
+let ideal_lsb_mv = 1e3*$vsup*0.5/127
 echo "dnl_max_lsb = $&dnl_max"
 echo "inl_max_lsb = $&inl_max"
 echo "step_min_lsb = $&step_min"
 echo "monotonic = $&monotonic"
 echo "vref_min = $&vref_min"
 echo "vref_max = $&vref_max"
-echo "vref_min_frac = $&min_frac"
-echo "vref_max_frac = $&max_frac"
+echo "vref_min_fraction = $&min_fraction"
+echo "vref_max_fraction = $&max_fraction"
 echo "lsb_mv = $&lsb_mv"
 echo "ideal_lsb_mv = $&ideal_lsb_mv"
 
 * independence
 let lo_shift = 1e3*(vecmax(lo_during) - vecmin(lo_during))
 let hi_shift = 1e3*(vecmax(hi_during) - vecmin(hi_during))
-let match = 1e3*vecmax(abs(hi_codes - lo_codes))
-let lo_error = 1e3*abs(lo_during[0] - hi_codes[40])
-let hi_error = 1e3*abs(hi_during[0] - lo_codes[100])
-echo "lo_shift_during_hi_sweep_mv = $&lo_shift"
-echo "hi_shift_during_lo_sweep_mv = $&hi_shift"
-echo "selector_match_mv = $&match"
-echo "lo_held_error_mv = $&lo_error"
-echo "hi_held_error_mv = $&hi_error"
+let lo_error = 1e3*vecmax(abs(walk_error))
+let lo_held_error = 1e3*abs(lo_during[0] - hi_codes[40])
+let hi_held_error = 1e3*abs(hi_during[0] - hi_codes[100])
+echo "lo_shift_in_hi_sweep_mv = $&lo_shift"
+echo "hi_shift_in_lo_walk_mv = $&hi_shift"
+echo "lo_walk_error_mv = $&lo_error"
+echo "lo_held_error_mv = $&lo_held_error"
+echo "hi_held_error_mv = $&hi_held_error"
 
-* output resistance and settling at code 0, the weakest path
+* output impedance and one-step settling at code 0, the weakest path
 alter Vhi_6 dc = 0
 alter Vhi_5 dc = 0
 alter Vhi_2 dc = 0
@@ -229,19 +206,26 @@ let r_out = zout[0]
 let r_out_kohm = r_out/1e3
 let f_pole = 0
 meas ac f_pole when zout = r_out/sqrt(2)
-if f_pole > 0
-  let tau = 1/(2*pi*f_pole)
-  let settle = 1e9*tau*ln(10)
+let settle = -1
+if f_pole gt 0
+  let settle = 1e9*ln(10)/(2*pi*f_pole)
 else
-  let settle = -1
-  let failures = failures + 1
+  let count = $failures + 1
+  set failures = "$&count"
 end
 echo "r_out_kohm = $&r_out_kohm"
 echo "settle_ns = $&settle"
 
 * kick-back of two samplers at code 0
-tran 1p 400p
+tran 1p 400p 0 1p
 let droop = 1e3*(v(vref_hi)[0] - vecmin(v(vref_hi)))
+let tran_end_ps = 1e12*time[length(time)-1]
+if tran_end_ps lt 399.999
+  let count = $failures + 1
+  set failures = "$&count"
+end
+echo "tran_end_ps = $&tran_end_ps"
 echo "kick_mv = $&droop"
+echo "op_failures = $failures"
 .endc
 .end

@@ -1,0 +1,84 @@
+.subckt rx_slice pad vref_hi vref_lo ck0 ck180 cal_en dfe_force_0 dfe_force_1 trim_e_hi_0
++ trim_e_hi_1 trim_e_hi_2 trim_e_hi_3 trim_e_hi_4 trim_e_hi_5 trim_e_lo_0 trim_e_lo_1 trim_e_lo_2
++ trim_e_lo_3 trim_e_lo_4 trim_e_lo_5 trim_o_hi_0 trim_o_hi_1 trim_o_hi_2 trim_o_hi_3 trim_o_hi_4
++ trim_o_hi_5 trim_o_lo_0 trim_o_lo_1 trim_o_lo_2 trim_o_lo_3 trim_o_lo_4 trim_o_lo_5 d_even d_odd
++ vdd vss
+
+* strongarm clocks, three inverters after the opposite clock
+* the strongarm must fire after the charge-steering output has developed and
+* resolve before the sampler precharges half a period later.
+Nsa_even_1n sa_even_1 ck180 vss vss nmos_lvt l=20n nfin=1 $ light load on the clock input
+Nsa_even_1p sa_even_1 ck180 vdd vdd pmos_lvt l=20n nfin=1 $ light load on the clock input
+Nsa_even_2n sa_even_2 sa_even_1 vss vss nmos_lvt l=20n nfin=1 $ slow middle stage sets most of the delay
+Nsa_even_2p sa_even_2 sa_even_1 vdd vdd pmos_lvt l=20n nfin=1 $ slow middle stage sets most of the delay
+Nsa_even_3n ck_sa_even sa_even_2 vss vss nmos_lvt l=20n nfin=3 $ drives two strongarms and one retime clock
+Nsa_even_3p ck_sa_even sa_even_2 vdd vdd pmos_lvt l=20n nfin=3 $ drives two strongarms and one retime clock
+Csa_even sa_even_2 vss {0.7f*cfac}
+
+Nsa_odd_1n sa_odd_1 ck0 vss vss nmos_lvt l=20n nfin=1 $ light load on the clock input
+Nsa_odd_1p sa_odd_1 ck0 vdd vdd pmos_lvt l=20n nfin=1 $ light load on the clock input
+Nsa_odd_2n sa_odd_2 sa_odd_1 vss vss nmos_lvt l=20n nfin=1 $ slow middle stage sets most of the delay
+Nsa_odd_2p sa_odd_2 sa_odd_1 vdd vdd pmos_lvt l=20n nfin=1 $ slow middle stage sets most of the delay
+Nsa_odd_3n ck_sa_odd sa_odd_2 vss vss nmos_lvt l=20n nfin=3 $ drives two strongarms and one retime clock
+Nsa_odd_3p ck_sa_odd sa_odd_2 vdd vdd pmos_lvt l=20n nfin=3 $ drives two strongarms and one retime clock
+Csa_odd sa_odd_2 vss {0.7f*cfac}
+
+* samplers, even on ck0 and odd on ck180
+Xsampler_e_hi pad vref_hi ck0 ck180 cal_en trim_e_hi_0 trim_e_hi_1 trim_e_hi_2 trim_e_hi_3 trim_e_hi_4 trim_e_hi_5 cs_e_hi_pad cs_e_hi_ref vdd vss cs_sampler
+Xsampler_e_lo pad vref_lo ck0 ck180 cal_en trim_e_lo_0 trim_e_lo_1 trim_e_lo_2 trim_e_lo_3 trim_e_lo_4 trim_e_lo_5 cs_e_lo_pad cs_e_lo_ref vdd vss cs_sampler
+Xsampler_o_hi pad vref_hi ck180 ck0 cal_en trim_o_hi_0 trim_o_hi_1 trim_o_hi_2 trim_o_hi_3 trim_o_hi_4 trim_o_hi_5 cs_o_hi_pad cs_o_hi_ref vdd vss cs_sampler
+Xsampler_o_lo pad vref_lo ck180 ck0 cal_en trim_o_lo_0 trim_o_lo_1 trim_o_lo_2 trim_o_lo_3 trim_o_lo_4 trim_o_lo_5 cs_o_lo_pad cs_o_lo_ref vdd vss cs_sampler
+
+* strongarms and rs latches
+Xstrongarm_e_hi cs_e_hi_ref cs_e_hi_pad ck_sa_even sa_e_hi_reset_b sa_e_hi_set_b vdd vss strongarm
+Xstrongarm_e_lo cs_e_lo_ref cs_e_lo_pad ck_sa_even sa_e_lo_reset_b sa_e_lo_set_b vdd vss strongarm
+Xstrongarm_o_hi cs_o_hi_ref cs_o_hi_pad ck_sa_odd sa_o_hi_reset_b sa_o_hi_set_b vdd vss strongarm
+Xstrongarm_o_lo cs_o_lo_ref cs_o_lo_pad ck_sa_odd sa_o_lo_reset_b sa_o_lo_set_b vdd vss strongarm
+Xlatch_e_hi sa_e_hi_set_b sa_e_hi_reset_b dec_e_hi dec_e_hi_b vdd vss rs_latch
+Xlatch_e_lo sa_e_lo_set_b sa_e_lo_reset_b dec_e_lo dec_e_lo_b vdd vss rs_latch
+Xlatch_o_hi sa_o_hi_set_b sa_o_hi_reset_b dec_o_hi dec_o_hi_b vdd vss rs_latch
+Xlatch_o_lo sa_o_lo_set_b sa_o_lo_reset_b dec_o_lo dec_o_lo_b vdd vss rs_latch
+
+* dfe select, each phase steered by the other
+Xmux_even dec_e_hi_b dec_e_lo_b mux_odd dfe_force_0 dfe_force_1 mux_even vdd vss dfe_mux
+Xmux_odd dec_o_hi_b dec_o_lo_b mux_even dfe_force_0 dfe_force_1 mux_odd vdd vss dfe_mux
+
+* retime on the opposite phase's strongarm clock
+Xretime_even mux_even ck_sa_odd d_even vdd vss rx_retime
+Xretime_odd mux_odd ck_sa_even d_odd vdd vss rx_retime
+
+Cw_sa_even_1 sa_even_1 vss {wire*cfac}
+Cw_sa_even_2 sa_even_2 vss {wire*cfac}
+Cw_ck_sa_even ck_sa_even vss {wire*cfac}
+Cw_sa_odd_1 sa_odd_1 vss {wire*cfac}
+Cw_sa_odd_2 sa_odd_2 vss {wire*cfac}
+Cw_ck_sa_odd ck_sa_odd vss {wire*cfac}
+Cw_cs_e_hi_pad cs_e_hi_pad vss {wire*cfac}
+Cw_cs_e_hi_ref cs_e_hi_ref vss {wire*cfac}
+Cw_sa_e_hi_set_b sa_e_hi_set_b vss {wire*cfac}
+Cw_sa_e_hi_reset_b sa_e_hi_reset_b vss {wire*cfac}
+Cw_dec_e_hi dec_e_hi vss {wire*cfac}
+Cw_dec_e_hi_b dec_e_hi_b vss {wire*cfac}
+Cw_cs_e_lo_pad cs_e_lo_pad vss {wire*cfac}
+Cw_cs_e_lo_ref cs_e_lo_ref vss {wire*cfac}
+Cw_sa_e_lo_set_b sa_e_lo_set_b vss {wire*cfac}
+Cw_sa_e_lo_reset_b sa_e_lo_reset_b vss {wire*cfac}
+Cw_dec_e_lo dec_e_lo vss {wire*cfac}
+Cw_dec_e_lo_b dec_e_lo_b vss {wire*cfac}
+Cw_cs_o_hi_pad cs_o_hi_pad vss {wire*cfac}
+Cw_cs_o_hi_ref cs_o_hi_ref vss {wire*cfac}
+Cw_sa_o_hi_set_b sa_o_hi_set_b vss {wire*cfac}
+Cw_sa_o_hi_reset_b sa_o_hi_reset_b vss {wire*cfac}
+Cw_dec_o_hi dec_o_hi vss {wire*cfac}
+Cw_dec_o_hi_b dec_o_hi_b vss {wire*cfac}
+Cw_cs_o_lo_pad cs_o_lo_pad vss {wire*cfac}
+Cw_cs_o_lo_ref cs_o_lo_ref vss {wire*cfac}
+Cw_sa_o_lo_set_b sa_o_lo_set_b vss {wire*cfac}
+Cw_sa_o_lo_reset_b sa_o_lo_reset_b vss {wire*cfac}
+Cw_dec_o_lo dec_o_lo vss {wire*cfac}
+Cw_dec_o_lo_b dec_o_lo_b vss {wire*cfac}
+Cw_mux_even mux_even vss {wire*cfac}
+Cw_mux_odd mux_odd vss {wire*cfac}
+Cw_d_even d_even vss {wire*cfac}
+Cw_d_odd d_odd vss {wire*cfac}
+.ends rx_slice

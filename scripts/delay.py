@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Strobe delay per thermometer code from the delay bench waveform.
+
+The bench writes time, the input clock v(ck_p)-v(ck_n) and ck0 with wrdata. Each
+rising zero crossing of the input clock launches one ck0 rising edge; the delay of
+an edge is the time from the input crossing to the ck0 rising crossing that it
+launched. Code k is applied from start + k*hold to start + (k+1)*hold, and an edge
+belongs to the code that was applied when it was launched.
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class DelayError(Exception):
+    """The waveform is missing, garbled or cannot give a delay for every code."""
+
+
+def load_wave(path):
+    """Return (time, vin, ck0) arrays from a wrdata file with one scale column."""
+    path = Path(path)
+    if not path.is_file():
+        raise DelayError(f"{path}: no such file")
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                # wrdata puts the vector names on the first line only
+                if number == 1 and not rows:
+                    continue
+                raise DelayError(f"{path}:{number}: not a number row") from None
+            if len(values) != 3:
+                raise DelayError(f"{path}:{number}: {len(values)} columns, expected time, vin, ck0")
+            rows.append(values)
+    if len(rows) < 3:
+        raise DelayError(f"{path}: no waveform data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise DelayError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DelayError(f"{path}: time does not increase")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def rising_crossings(time, value, level, hysteresis):
+    """Times where value rises through level, after being below level - hysteresis."""
+    crossings = []
+    armed = value[0] < level - hysteresis
+    for index in range(1, len(value)):
+        if not armed:
+            armed = value[index] < level - hysteresis
+            continue
+        if value[index - 1] < level <= value[index]:
+            fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+            crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(crossings)
+
+
+def pair_edges(t_in, t_out, period):
+    """Pair each ck0 rising edge with the input edge that launched it.
+
+    The first ck0 edge after the first input edge belongs to that input edge, and
+    each later ck0 edge to the next input edge. A gap of n periods between ck0 edges
+    means n-1 lost edges; two ck0 edges closer than half a period are one doubled
+    edge, and the second one is not paired. Returns (pairs, missing) where pairs is
+    a list of (input index, delay).
+    """
+    t_out = t_out[t_out > t_in[0]]
+    pairs = []
+    missing = 0
+    if len(t_out) == 0:
+        return pairs, missing
+    index = 0
+    pairs.append((index, t_out[0] - t_in[index]))
+    last = t_out[0]
+    for edge in t_out[1:]:
+        gap = edge - last
+        if gap < 0.5 * period:
+            missing += 1
+            continue
+        steps = int(round(gap / period))
+        missing += steps - 1
+        index += steps
+        last = edge
+        if index >= len(t_in):
+            missing += 1
+            break
+        pairs.append((index, edge - t_in[index]))
+    return pairs, missing
+
+
+def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None):
+    """Delay per code and edge check.
+
+    wave is a path or a (time, vin, ck0) tuple, times in seconds. threshold is the
+    ck0 crossing level (vdd/2); by default the midpoint of the levels of ck0.
+    Returns a dict with delays_ps (one per code) and missing_edges.
+    """
+    time, vin, ck0 = load_wave(wave) if isinstance(wave, (str, Path)) else map(np.asarray, wave)
+    period = period_ps * 1e-12
+    start = start_ps * 1e-12
+    hold = hold_ps * 1e-12
+    if time[-1] < start + codes * hold:
+        raise DelayError("waveform ends before the last code window")
+    if threshold is None:
+        low, high = np.percentile(ck0, [1, 99])
+        threshold = 0.5 * (low + high)
+    swing = np.max(ck0) - np.min(ck0)
+    t_in = rising_crossings(time, vin, 0.0, 0.02 * (np.max(vin) - np.min(vin)))
+    t_out = rising_crossings(time, ck0, threshold, 0.02 * swing)
+    if len(t_in) < 2 or len(t_out) < 1:
+        raise DelayError("no clock edges in the waveform")
+    pairs, missing = pair_edges(t_in, t_out, period)
+    if not pairs:
+        raise DelayError("no ck0 edge follows the input clock")
+
+    # every input edge launched long enough before the end must have arrived
+    longest = max(delay for _, delay in pairs)
+    paired = {index for index, _ in pairs}
+    due = [index for index in range(len(t_in)) if t_in[index] + longest + period < time[-1]]
+    missing += sum(1 for index in due if index not in paired and index > pairs[0][0])
+
+    delays = []
+    for code in range(codes):
+        begin = start + code * hold
+        members = sorted((t_in[index], delay) for index, delay in pairs
+                         if begin <= t_in[index] < begin + hold)
+        if len(members) < 2:
+            raise DelayError(f"code {code}: fewer than two edges in its window")
+        delays.append(1e12 * float(np.mean([delay for _, delay in members[1:]])))
+    return {"delays_ps": delays, "missing_edges": missing}
+
+
+def delays_per_code(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None):
+    """Delay from the input clock to ck0 for each code, in ps, lowest code first."""
+    return analyse(wave, start_ps, hold_ps, codes, period_ps, threshold)["delays_ps"]
+
+
+def figures(result):
+    delays = result["delays_ps"]
+    steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
+    return {
+        "delay_code0_ps": delays[0],
+        "delay_code63_ps": delays[-1],
+        "range_ps": delays[-1] - delays[0],
+        "max_step_ps": max(steps),
+        "reversals": sum(1 for step in steps if step <= 0),
+        "missing_edges": result["missing_edges"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("wave", help="wrdata file with time, vin and ck0")
+    parser.add_argument("--start", type=float, default=1130.0, help="start of the code 0 window, ps")
+    parser.add_argument("--hold", type=float, default=375.0, help="time each code is held, ps")
+    parser.add_argument("--period", type=float, default=125.0, help="clock period, ps")
+    parser.add_argument("--codes", type=int, default=64, help="number of codes")
+    parser.add_argument("--vdd", type=float, default=None, help="supply; ck0 is read at vdd/2")
+    args = parser.parse_args(argv)
+    try:
+        result = analyse(args.wave, args.start, args.hold, args.codes, args.period,
+                         None if args.vdd is None else args.vdd / 2)
+    except DelayError as error:
+        print(f"delay.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(result).items():
+        text = str(value) if isinstance(value, int) else f"{value:.3f}"
+        if isinstance(value, float) and not math.isfinite(value):
+            print(f"delay.py: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
