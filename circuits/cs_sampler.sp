@@ -4,50 +4,50 @@
 Ncal_inv_n cal_en_b cal_en vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
 Ncal_inv_p cal_en_b cal_en vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
 Npad_n in_pad cal_en_b pad vss nmos_lvt l=20n nfin=12 $ passes the low pod level
-Npad_p in_pad cal_en pad vdd pmos_lvt l=20n nfin=96 $ in series with the sampling switch, so 1.6x its width
-Ncal_p in_pad cal_en_b vref vdd pmos_lvt l=20n nfin=96 $ same source impedance in calibration as on the pad
-Nref_p in_ref vss vref vdd pmos_lvt l=20n nfin=96 $ always on, matches the pad side charge injection
+Npad_p in_pad cal_en pad vdd pmos_lvt l=20n nfin=96 $ in series with the sampling switch, so twice its width
+Ncal_p in_pad cal_en_b vref vdd pmos_lvt l=20n nfin=96 $ same source impedance in calibration as from the pad
+Nref_p in_ref vss vref vdd pmos_lvt l=20n nfin=96 $ always on, gives the reference side the pad side's injection
 
 * sampling switches
-Nsw_pad_n samp_pad ckb in_pad vss nmos_lvt l=20n nfin=10 $ low levels only, pmos carries vref
-Nsw_pad_p samp_pad ck in_pad vdd pmos_lvt l=20n nfin=48 $ ron*c under 3 ps near 0.7*vdd at tt
+Nsw_pad_n samp_pad ckb in_pad vss nmos_lvt l=20n nfin=10 $ low levels only, the pmos carries vref
+Nsw_pad_p samp_pad ck in_pad vdd pmos_lvt l=20n nfin=48 $ ron*c under 3 ps at 0.7*vdd, ss
 Nsw_ref_n samp_ref ckb in_ref vss nmos_lvt l=20n nfin=10 $ matches the pad side
 Nsw_ref_p samp_ref ck in_ref vdd pmos_lvt l=20n nfin=48 $ matches the pad side
 Cs_pad samp_pad vss {5.5f*cfac}
 Cs_ref samp_ref vss {5.5f*cfac}
 
 * charge-steering latch
-Npre_pad out_pad ck vdd vdd pmos_lvt l=20n nfin=6 $ restores c_d within a millivolt in a half period
-Npre_ref out_ref ck vdd vdd pmos_lvt l=20n nfin=6 $ restores c_d within a millivolt in a half period
-Nin_pad out_pad samp_pad tail vss nmos_lvt l=20n nfin=12 $ gm sets how much of c_t charge is steered before the strongarm fires
-Nin_ref out_ref samp_ref tail vss nmos_lvt l=20n nfin=12 $ gm sets how much of c_t charge is steered before the strongarm fires
-Nx_pad out_pad out_ref tail vss nmos_lvt l=20n nfin=2 $ small, its offset is not divided by the gain
-Nx_ref out_ref out_pad tail vss nmos_lvt l=20n nfin=2 $ small, its offset is not divided by the gain
+Npre_pad out_pad ck vdd vdd pmos_lvt l=20n nfin=6 $ restores c_d to a millivolt within the track phase
+Npre_ref out_ref ck vdd vdd pmos_lvt l=20n nfin=6 $ restores c_d to a millivolt within the track phase
+Nin_pad out_pad samp_pad tail vss nmos_lvt l=20n nfin=12 $ gain near 2 when the strongarm fires
+Nin_ref out_ref samp_ref tail vss nmos_lvt l=20n nfin=12 $ gain near 2 when the strongarm fires
+Nx_pad out_pad out_ref tail vss nmos_lvt l=20n nfin=2 $ regeneration, small so its offset stays minor
+Nx_ref out_ref out_pad tail vss nmos_lvt l=20n nfin=2 $ regeneration, small so its offset stays minor
 Ntail tail ck ctail vss nmos_lvt l=20n nfin=8 $ keeps the pair sources near c_t
-Nreset ctail ckb vss vss nmos_lvt l=20n nfin=4 $ empties c_t within a half period
+Nreset ctail ckb vss vss nmos_lvt l=20n nfin=4 $ empties c_t within the track phase
 Ct ctail vss {10f*cfac}
 Cd_pad out_pad vss {1.5f*cfac}
 Cd_ref out_ref vss {1.5f*cfac}
 
 * offset trim, sign and magnitude
-* trim_5=1 loads out_pad, which raises the threshold; trim_5=0 loads out_ref and lowers it
+* trim_5=1 loads out_pad and raises the threshold, trim_5=0 loads out_ref and lowers it
 Nsign_inv_n trim_5_b trim_5 vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
 Nsign_inv_p trim_5_b trim_5 vdd vdd pmos_lvt l=20n nfin=1 $ static control, minimum size
-Nsign_pad trim_top trim_5_b out_pad vdd pmos_lvt l=20n nfin=16 $ ron*c of the full trim under 10 ps
-Nsign_ref trim_top trim_5 out_ref vdd pmos_lvt l=20n nfin=16 $ ron*c of the full trim under 10 ps
-Ctrim_0 trim_top trim_bot_0 {0.6f*cfac}
-Ctrim_1 trim_top trim_bot_1 {1.2f*cfac}
-Ctrim_2 trim_top trim_bot_2 {2.4f*cfac}
-Ctrim_3 trim_top trim_bot_3 {4.8f*cfac}
-Ctrim_4 trim_top trim_bot_4 {9.6f*cfac}
-Nbit_0 trim_bot_0 trim_0 vss vss nmos_lvt l=20n nfin=1 $ lsb, minimum size
+Nsign_pad trim_top trim_5_b out_pad vdd pmos_lvt l=20n nfin=16 $ the whole bank follows the output within the evaluation
+Nsign_ref trim_top trim_5 out_ref vdd pmos_lvt l=20n nfin=16 $ the whole bank follows the output within the evaluation
+Ctrim_0 trim_top trim_bot_0 {0.66f*cfac}
+Ctrim_1 trim_top trim_bot_1 {1.17f*cfac}
+Ctrim_2 trim_top trim_bot_2 {2.18f*cfac}
+Ctrim_3 trim_top trim_bot_3 {4.28f*cfac}
+Ctrim_4 trim_top trim_bot_4 {8.4f*cfac}
+Nbit_0 trim_bot_0 trim_0 vss vss nmos_lvt l=20n nfin=1 $ minimum size is fast enough
 Nbit_1 trim_bot_1 trim_1 vss vss nmos_lvt l=20n nfin=1 $ minimum size is fast enough
 Nbit_2 trim_bot_2 trim_2 vss vss nmos_lvt l=20n nfin=1 $ minimum size is fast enough
 Nbit_3 trim_bot_3 trim_3 vss vss nmos_lvt l=20n nfin=3 $ scaled with its capacitor
 Nbit_4 trim_bot_4 trim_4 vss vss nmos_lvt l=20n nfin=6 $ scaled with its capacitor
 
-* the magnitude bank leaves its off-state load on the selected side, so the
-* other side carries a dummy of that load to keep the two zero codes together
+* the bank leaves its off-state load on the selected side, so a dummy of that
+* load sits on the other side to keep the two zero codes together
 Ndummy_pad trim_dummy trim_5 out_pad vdd pmos_lvt l=20n nfin=16 $ matches the sign switch
 Ndummy_ref trim_dummy trim_5_b out_ref vdd pmos_lvt l=20n nfin=16 $ matches the sign switch
 Cdummy trim_dummy vss {0.75f*cfac}

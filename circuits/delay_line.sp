@@ -81,10 +81,26 @@ Ntrue_p18 t18 t17 vdd vdd pmos_lvt l=20n nfin=7 $ r
 Ntrue_n18 t18 t17 vss vss nmos_lvt l=20n nfin=5 $ r
 Ncomp_p18 c18 c17 vdd vdd pmos_lvt l=20n nfin=7 $ r
 Ncomp_n18 c18 c17 vss vss nmos_lvt l=20n nfin=5 $ r
-Ntrue_p19 out t18 vdd vdd pmos_lvt l=20n nfin=7 $ r
-Ntrue_n19 out t18 vss vss nmos_lvt l=20n nfin=5 $ r
+Ntrue_p19 t19 t18 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ntrue_n19 t19 t18 vss vss nmos_lvt l=20n nfin=5 $ r
 Ncomp_p19 c19 c18 vdd vdd pmos_lvt l=20n nfin=7 $ r
 Ncomp_n19 c19 c18 vss vss nmos_lvt l=20n nfin=5 $ r
+Ntrue_p20 t20 t19 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ntrue_n20 t20 t19 vss vss nmos_lvt l=20n nfin=5 $ r
+Ncomp_p20 c20 c19 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ncomp_n20 c20 c19 vss vss nmos_lvt l=20n nfin=5 $ r
+Ntrue_p21 t21 t20 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ntrue_n21 t21 t20 vss vss nmos_lvt l=20n nfin=5 $ r
+Ncomp_p21 c21 c20 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ncomp_n21 c21 c20 vss vss nmos_lvt l=20n nfin=5 $ r
+Ntrue_p22 t22 t21 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ntrue_n22 t22 t21 vss vss nmos_lvt l=20n nfin=5 $ r
+Ncomp_p22 c22 c21 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ncomp_n22 c22 c21 vss vss nmos_lvt l=20n nfin=5 $ r
+Ntrue_p23 out t22 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ntrue_n23 out t22 vss vss nmos_lvt l=20n nfin=5 $ r
+Ncomp_p23 c23 c22 vdd vdd pmos_lvt l=20n nfin=7 $ r
+Ncomp_n23 c23 c22 vss vss nmos_lvt l=20n nfin=5 $ r
 
 * rails held complementary
 Nxa_p0 c0 t0 vdd vdd pmos_lvt l=20n nfin=3 $ x
@@ -163,391 +179,407 @@ Nxa_p18 c18 t18 vdd vdd pmos_lvt l=20n nfin=3 $ x
 Nxa_n18 c18 t18 vss vss nmos_lvt l=20n nfin=2 $ x
 Nxb_p18 t18 c18 vdd vdd pmos_lvt l=20n nfin=3 $ x
 Nxb_n18 t18 c18 vss vss nmos_lvt l=20n nfin=2 $ x
-Nxa_p19 c19 out vdd vdd pmos_lvt l=20n nfin=3 $ x
-Nxa_n19 c19 out vss vss nmos_lvt l=20n nfin=2 $ x
-Nxb_p19 out c19 vdd vdd pmos_lvt l=20n nfin=3 $ x
-Nxb_n19 out c19 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxa_p19 c19 t19 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxa_n19 c19 t19 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxb_p19 t19 c19 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxb_n19 t19 c19 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxa_p20 c20 t20 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxa_n20 c20 t20 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxb_p20 t20 c20 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxb_n20 t20 c20 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxa_p21 c21 t21 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxa_n21 c21 t21 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxb_p21 t21 c21 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxb_n21 t21 c21 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxa_p22 c22 t22 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxa_n22 c22 t22 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxb_p22 t22 c22 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxb_n22 t22 c22 vss vss nmos_lvt l=20n nfin=2 $ x
+Nxa_p23 c23 out vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxa_n23 c23 out vss vss nmos_lvt l=20n nfin=2 $ x
+Nxb_p23 out c23 vdd vdd pmos_lvt l=20n nfin=3 $ x
+Nxb_n23 out c23 vss vss nmos_lvt l=20n nfin=2 $ x
 
-* unit loads, one on each rail of stage k mod 20
+* unit loads, one on each rail of stage k mod 24
 Nsw0t t0 dly_therm_0 u0t vss nmos_lvt l=20n nfin=2 $ u
-Cu0t u0t vss {1.7f*cfac}
+Cu0t u0t vss {2.0f*cfac}
 Rb0t u0t vss {1meg*rfac}
 Nsw0c c0 dly_therm_0 u0c vss nmos_lvt l=20n nfin=2 $ u
-Cu0c u0c vss {1.7f*cfac}
+Cu0c u0c vss {2.0f*cfac}
 Rb0c u0c vss {1meg*rfac}
 Nsw1t t1 dly_therm_1 u1t vss nmos_lvt l=20n nfin=2 $ u
-Cu1t u1t vss {1.7f*cfac}
+Cu1t u1t vss {2.0f*cfac}
 Rb1t u1t vss {1meg*rfac}
 Nsw1c c1 dly_therm_1 u1c vss nmos_lvt l=20n nfin=2 $ u
-Cu1c u1c vss {1.7f*cfac}
+Cu1c u1c vss {2.0f*cfac}
 Rb1c u1c vss {1meg*rfac}
 Nsw2t t2 dly_therm_2 u2t vss nmos_lvt l=20n nfin=2 $ u
-Cu2t u2t vss {1.7f*cfac}
+Cu2t u2t vss {2.0f*cfac}
 Rb2t u2t vss {1meg*rfac}
 Nsw2c c2 dly_therm_2 u2c vss nmos_lvt l=20n nfin=2 $ u
-Cu2c u2c vss {1.7f*cfac}
+Cu2c u2c vss {2.0f*cfac}
 Rb2c u2c vss {1meg*rfac}
 Nsw3t t3 dly_therm_3 u3t vss nmos_lvt l=20n nfin=2 $ u
-Cu3t u3t vss {1.7f*cfac}
+Cu3t u3t vss {2.0f*cfac}
 Rb3t u3t vss {1meg*rfac}
 Nsw3c c3 dly_therm_3 u3c vss nmos_lvt l=20n nfin=2 $ u
-Cu3c u3c vss {1.7f*cfac}
+Cu3c u3c vss {2.0f*cfac}
 Rb3c u3c vss {1meg*rfac}
 Nsw4t t4 dly_therm_4 u4t vss nmos_lvt l=20n nfin=2 $ u
-Cu4t u4t vss {1.7f*cfac}
+Cu4t u4t vss {2.0f*cfac}
 Rb4t u4t vss {1meg*rfac}
 Nsw4c c4 dly_therm_4 u4c vss nmos_lvt l=20n nfin=2 $ u
-Cu4c u4c vss {1.7f*cfac}
+Cu4c u4c vss {2.0f*cfac}
 Rb4c u4c vss {1meg*rfac}
 Nsw5t t5 dly_therm_5 u5t vss nmos_lvt l=20n nfin=2 $ u
-Cu5t u5t vss {1.7f*cfac}
+Cu5t u5t vss {2.0f*cfac}
 Rb5t u5t vss {1meg*rfac}
 Nsw5c c5 dly_therm_5 u5c vss nmos_lvt l=20n nfin=2 $ u
-Cu5c u5c vss {1.7f*cfac}
+Cu5c u5c vss {2.0f*cfac}
 Rb5c u5c vss {1meg*rfac}
 Nsw6t t6 dly_therm_6 u6t vss nmos_lvt l=20n nfin=2 $ u
-Cu6t u6t vss {1.7f*cfac}
+Cu6t u6t vss {2.0f*cfac}
 Rb6t u6t vss {1meg*rfac}
 Nsw6c c6 dly_therm_6 u6c vss nmos_lvt l=20n nfin=2 $ u
-Cu6c u6c vss {1.7f*cfac}
+Cu6c u6c vss {2.0f*cfac}
 Rb6c u6c vss {1meg*rfac}
 Nsw7t t7 dly_therm_7 u7t vss nmos_lvt l=20n nfin=2 $ u
-Cu7t u7t vss {1.7f*cfac}
+Cu7t u7t vss {2.0f*cfac}
 Rb7t u7t vss {1meg*rfac}
 Nsw7c c7 dly_therm_7 u7c vss nmos_lvt l=20n nfin=2 $ u
-Cu7c u7c vss {1.7f*cfac}
+Cu7c u7c vss {2.0f*cfac}
 Rb7c u7c vss {1meg*rfac}
 Nsw8t t8 dly_therm_8 u8t vss nmos_lvt l=20n nfin=2 $ u
-Cu8t u8t vss {1.7f*cfac}
+Cu8t u8t vss {2.0f*cfac}
 Rb8t u8t vss {1meg*rfac}
 Nsw8c c8 dly_therm_8 u8c vss nmos_lvt l=20n nfin=2 $ u
-Cu8c u8c vss {1.7f*cfac}
+Cu8c u8c vss {2.0f*cfac}
 Rb8c u8c vss {1meg*rfac}
 Nsw9t t9 dly_therm_9 u9t vss nmos_lvt l=20n nfin=2 $ u
-Cu9t u9t vss {1.7f*cfac}
+Cu9t u9t vss {2.0f*cfac}
 Rb9t u9t vss {1meg*rfac}
 Nsw9c c9 dly_therm_9 u9c vss nmos_lvt l=20n nfin=2 $ u
-Cu9c u9c vss {1.7f*cfac}
+Cu9c u9c vss {2.0f*cfac}
 Rb9c u9c vss {1meg*rfac}
 Nsw10t t10 dly_therm_10 u10t vss nmos_lvt l=20n nfin=2 $ u
-Cu10t u10t vss {1.7f*cfac}
+Cu10t u10t vss {2.0f*cfac}
 Rb10t u10t vss {1meg*rfac}
 Nsw10c c10 dly_therm_10 u10c vss nmos_lvt l=20n nfin=2 $ u
-Cu10c u10c vss {1.7f*cfac}
+Cu10c u10c vss {2.0f*cfac}
 Rb10c u10c vss {1meg*rfac}
 Nsw11t t11 dly_therm_11 u11t vss nmos_lvt l=20n nfin=2 $ u
-Cu11t u11t vss {1.7f*cfac}
+Cu11t u11t vss {2.0f*cfac}
 Rb11t u11t vss {1meg*rfac}
 Nsw11c c11 dly_therm_11 u11c vss nmos_lvt l=20n nfin=2 $ u
-Cu11c u11c vss {1.7f*cfac}
+Cu11c u11c vss {2.0f*cfac}
 Rb11c u11c vss {1meg*rfac}
 Nsw12t t12 dly_therm_12 u12t vss nmos_lvt l=20n nfin=2 $ u
-Cu12t u12t vss {1.7f*cfac}
+Cu12t u12t vss {2.0f*cfac}
 Rb12t u12t vss {1meg*rfac}
 Nsw12c c12 dly_therm_12 u12c vss nmos_lvt l=20n nfin=2 $ u
-Cu12c u12c vss {1.7f*cfac}
+Cu12c u12c vss {2.0f*cfac}
 Rb12c u12c vss {1meg*rfac}
 Nsw13t t13 dly_therm_13 u13t vss nmos_lvt l=20n nfin=2 $ u
-Cu13t u13t vss {1.7f*cfac}
+Cu13t u13t vss {2.0f*cfac}
 Rb13t u13t vss {1meg*rfac}
 Nsw13c c13 dly_therm_13 u13c vss nmos_lvt l=20n nfin=2 $ u
-Cu13c u13c vss {1.7f*cfac}
+Cu13c u13c vss {2.0f*cfac}
 Rb13c u13c vss {1meg*rfac}
 Nsw14t t14 dly_therm_14 u14t vss nmos_lvt l=20n nfin=2 $ u
-Cu14t u14t vss {1.7f*cfac}
+Cu14t u14t vss {2.0f*cfac}
 Rb14t u14t vss {1meg*rfac}
 Nsw14c c14 dly_therm_14 u14c vss nmos_lvt l=20n nfin=2 $ u
-Cu14c u14c vss {1.7f*cfac}
+Cu14c u14c vss {2.0f*cfac}
 Rb14c u14c vss {1meg*rfac}
 Nsw15t t15 dly_therm_15 u15t vss nmos_lvt l=20n nfin=2 $ u
-Cu15t u15t vss {1.7f*cfac}
+Cu15t u15t vss {2.0f*cfac}
 Rb15t u15t vss {1meg*rfac}
 Nsw15c c15 dly_therm_15 u15c vss nmos_lvt l=20n nfin=2 $ u
-Cu15c u15c vss {1.7f*cfac}
+Cu15c u15c vss {2.0f*cfac}
 Rb15c u15c vss {1meg*rfac}
 Nsw16t t16 dly_therm_16 u16t vss nmos_lvt l=20n nfin=2 $ u
-Cu16t u16t vss {1.7f*cfac}
+Cu16t u16t vss {2.0f*cfac}
 Rb16t u16t vss {1meg*rfac}
 Nsw16c c16 dly_therm_16 u16c vss nmos_lvt l=20n nfin=2 $ u
-Cu16c u16c vss {1.7f*cfac}
+Cu16c u16c vss {2.0f*cfac}
 Rb16c u16c vss {1meg*rfac}
 Nsw17t t17 dly_therm_17 u17t vss nmos_lvt l=20n nfin=2 $ u
-Cu17t u17t vss {1.7f*cfac}
+Cu17t u17t vss {2.0f*cfac}
 Rb17t u17t vss {1meg*rfac}
 Nsw17c c17 dly_therm_17 u17c vss nmos_lvt l=20n nfin=2 $ u
-Cu17c u17c vss {1.7f*cfac}
+Cu17c u17c vss {2.0f*cfac}
 Rb17c u17c vss {1meg*rfac}
 Nsw18t t18 dly_therm_18 u18t vss nmos_lvt l=20n nfin=2 $ u
-Cu18t u18t vss {1.7f*cfac}
+Cu18t u18t vss {2.0f*cfac}
 Rb18t u18t vss {1meg*rfac}
 Nsw18c c18 dly_therm_18 u18c vss nmos_lvt l=20n nfin=2 $ u
-Cu18c u18c vss {1.7f*cfac}
+Cu18c u18c vss {2.0f*cfac}
 Rb18c u18c vss {1meg*rfac}
-Nsw19t out dly_therm_19 u19t vss nmos_lvt l=20n nfin=2 $ u
-Cu19t u19t vss {1.7f*cfac}
+Nsw19t t19 dly_therm_19 u19t vss nmos_lvt l=20n nfin=2 $ u
+Cu19t u19t vss {2.0f*cfac}
 Rb19t u19t vss {1meg*rfac}
 Nsw19c c19 dly_therm_19 u19c vss nmos_lvt l=20n nfin=2 $ u
-Cu19c u19c vss {1.7f*cfac}
+Cu19c u19c vss {2.0f*cfac}
 Rb19c u19c vss {1meg*rfac}
-Nsw20t t0 dly_therm_20 u20t vss nmos_lvt l=20n nfin=2 $ u
-Cu20t u20t vss {1.7f*cfac}
+Nsw20t t20 dly_therm_20 u20t vss nmos_lvt l=20n nfin=2 $ u
+Cu20t u20t vss {2.0f*cfac}
 Rb20t u20t vss {1meg*rfac}
-Nsw20c c0 dly_therm_20 u20c vss nmos_lvt l=20n nfin=2 $ u
-Cu20c u20c vss {1.7f*cfac}
+Nsw20c c20 dly_therm_20 u20c vss nmos_lvt l=20n nfin=2 $ u
+Cu20c u20c vss {2.0f*cfac}
 Rb20c u20c vss {1meg*rfac}
-Nsw21t t1 dly_therm_21 u21t vss nmos_lvt l=20n nfin=2 $ u
-Cu21t u21t vss {1.7f*cfac}
+Nsw21t t21 dly_therm_21 u21t vss nmos_lvt l=20n nfin=2 $ u
+Cu21t u21t vss {2.0f*cfac}
 Rb21t u21t vss {1meg*rfac}
-Nsw21c c1 dly_therm_21 u21c vss nmos_lvt l=20n nfin=2 $ u
-Cu21c u21c vss {1.7f*cfac}
+Nsw21c c21 dly_therm_21 u21c vss nmos_lvt l=20n nfin=2 $ u
+Cu21c u21c vss {2.0f*cfac}
 Rb21c u21c vss {1meg*rfac}
-Nsw22t t2 dly_therm_22 u22t vss nmos_lvt l=20n nfin=2 $ u
-Cu22t u22t vss {1.7f*cfac}
+Nsw22t t0 dly_therm_22 u22t vss nmos_lvt l=20n nfin=2 $ u
+Cu22t u22t vss {1.6f*cfac}
 Rb22t u22t vss {1meg*rfac}
-Nsw22c c2 dly_therm_22 u22c vss nmos_lvt l=20n nfin=2 $ u
-Cu22c u22c vss {1.7f*cfac}
+Nsw22c c0 dly_therm_22 u22c vss nmos_lvt l=20n nfin=2 $ u
+Cu22c u22c vss {1.6f*cfac}
 Rb22c u22c vss {1meg*rfac}
-Nsw23t t3 dly_therm_23 u23t vss nmos_lvt l=20n nfin=2 $ u
-Cu23t u23t vss {1.7f*cfac}
+Nsw23t t1 dly_therm_23 u23t vss nmos_lvt l=20n nfin=2 $ u
+Cu23t u23t vss {1.6f*cfac}
 Rb23t u23t vss {1meg*rfac}
-Nsw23c c3 dly_therm_23 u23c vss nmos_lvt l=20n nfin=2 $ u
-Cu23c u23c vss {1.7f*cfac}
+Nsw23c c1 dly_therm_23 u23c vss nmos_lvt l=20n nfin=2 $ u
+Cu23c u23c vss {1.6f*cfac}
 Rb23c u23c vss {1meg*rfac}
-Nsw24t t4 dly_therm_24 u24t vss nmos_lvt l=20n nfin=2 $ u
-Cu24t u24t vss {1.7f*cfac}
+Nsw24t t2 dly_therm_24 u24t vss nmos_lvt l=20n nfin=2 $ u
+Cu24t u24t vss {1.6f*cfac}
 Rb24t u24t vss {1meg*rfac}
-Nsw24c c4 dly_therm_24 u24c vss nmos_lvt l=20n nfin=2 $ u
-Cu24c u24c vss {1.7f*cfac}
+Nsw24c c2 dly_therm_24 u24c vss nmos_lvt l=20n nfin=2 $ u
+Cu24c u24c vss {1.6f*cfac}
 Rb24c u24c vss {1meg*rfac}
-Nsw25t t5 dly_therm_25 u25t vss nmos_lvt l=20n nfin=2 $ u
-Cu25t u25t vss {1.7f*cfac}
+Nsw25t t3 dly_therm_25 u25t vss nmos_lvt l=20n nfin=2 $ u
+Cu25t u25t vss {1.6f*cfac}
 Rb25t u25t vss {1meg*rfac}
-Nsw25c c5 dly_therm_25 u25c vss nmos_lvt l=20n nfin=2 $ u
-Cu25c u25c vss {1.7f*cfac}
+Nsw25c c3 dly_therm_25 u25c vss nmos_lvt l=20n nfin=2 $ u
+Cu25c u25c vss {1.6f*cfac}
 Rb25c u25c vss {1meg*rfac}
-Nsw26t t6 dly_therm_26 u26t vss nmos_lvt l=20n nfin=2 $ u
-Cu26t u26t vss {1.7f*cfac}
+Nsw26t t4 dly_therm_26 u26t vss nmos_lvt l=20n nfin=2 $ u
+Cu26t u26t vss {1.6f*cfac}
 Rb26t u26t vss {1meg*rfac}
-Nsw26c c6 dly_therm_26 u26c vss nmos_lvt l=20n nfin=2 $ u
-Cu26c u26c vss {1.7f*cfac}
+Nsw26c c4 dly_therm_26 u26c vss nmos_lvt l=20n nfin=2 $ u
+Cu26c u26c vss {1.6f*cfac}
 Rb26c u26c vss {1meg*rfac}
-Nsw27t t7 dly_therm_27 u27t vss nmos_lvt l=20n nfin=2 $ u
-Cu27t u27t vss {1.7f*cfac}
+Nsw27t t5 dly_therm_27 u27t vss nmos_lvt l=20n nfin=2 $ u
+Cu27t u27t vss {1.6f*cfac}
 Rb27t u27t vss {1meg*rfac}
-Nsw27c c7 dly_therm_27 u27c vss nmos_lvt l=20n nfin=2 $ u
-Cu27c u27c vss {1.7f*cfac}
+Nsw27c c5 dly_therm_27 u27c vss nmos_lvt l=20n nfin=2 $ u
+Cu27c u27c vss {1.6f*cfac}
 Rb27c u27c vss {1meg*rfac}
-Nsw28t t8 dly_therm_28 u28t vss nmos_lvt l=20n nfin=2 $ u
-Cu28t u28t vss {1.7f*cfac}
+Nsw28t t6 dly_therm_28 u28t vss nmos_lvt l=20n nfin=2 $ u
+Cu28t u28t vss {1.6f*cfac}
 Rb28t u28t vss {1meg*rfac}
-Nsw28c c8 dly_therm_28 u28c vss nmos_lvt l=20n nfin=2 $ u
-Cu28c u28c vss {1.7f*cfac}
+Nsw28c c6 dly_therm_28 u28c vss nmos_lvt l=20n nfin=2 $ u
+Cu28c u28c vss {1.6f*cfac}
 Rb28c u28c vss {1meg*rfac}
-Nsw29t t9 dly_therm_29 u29t vss nmos_lvt l=20n nfin=2 $ u
-Cu29t u29t vss {1.7f*cfac}
+Nsw29t t7 dly_therm_29 u29t vss nmos_lvt l=20n nfin=2 $ u
+Cu29t u29t vss {1.6f*cfac}
 Rb29t u29t vss {1meg*rfac}
-Nsw29c c9 dly_therm_29 u29c vss nmos_lvt l=20n nfin=2 $ u
-Cu29c u29c vss {1.7f*cfac}
+Nsw29c c7 dly_therm_29 u29c vss nmos_lvt l=20n nfin=2 $ u
+Cu29c u29c vss {1.6f*cfac}
 Rb29c u29c vss {1meg*rfac}
-Nsw30t t10 dly_therm_30 u30t vss nmos_lvt l=20n nfin=2 $ u
-Cu30t u30t vss {1.7f*cfac}
+Nsw30t t8 dly_therm_30 u30t vss nmos_lvt l=20n nfin=2 $ u
+Cu30t u30t vss {1.6f*cfac}
 Rb30t u30t vss {1meg*rfac}
-Nsw30c c10 dly_therm_30 u30c vss nmos_lvt l=20n nfin=2 $ u
-Cu30c u30c vss {1.7f*cfac}
+Nsw30c c8 dly_therm_30 u30c vss nmos_lvt l=20n nfin=2 $ u
+Cu30c u30c vss {1.6f*cfac}
 Rb30c u30c vss {1meg*rfac}
-Nsw31t t11 dly_therm_31 u31t vss nmos_lvt l=20n nfin=2 $ u
-Cu31t u31t vss {1.7f*cfac}
+Nsw31t t9 dly_therm_31 u31t vss nmos_lvt l=20n nfin=2 $ u
+Cu31t u31t vss {1.6f*cfac}
 Rb31t u31t vss {1meg*rfac}
-Nsw31c c11 dly_therm_31 u31c vss nmos_lvt l=20n nfin=2 $ u
-Cu31c u31c vss {1.7f*cfac}
+Nsw31c c9 dly_therm_31 u31c vss nmos_lvt l=20n nfin=2 $ u
+Cu31c u31c vss {1.6f*cfac}
 Rb31c u31c vss {1meg*rfac}
-Nsw32t t12 dly_therm_32 u32t vss nmos_lvt l=20n nfin=2 $ u
-Cu32t u32t vss {1.7f*cfac}
+Nsw32t t10 dly_therm_32 u32t vss nmos_lvt l=20n nfin=2 $ u
+Cu32t u32t vss {1.6f*cfac}
 Rb32t u32t vss {1meg*rfac}
-Nsw32c c12 dly_therm_32 u32c vss nmos_lvt l=20n nfin=2 $ u
-Cu32c u32c vss {1.7f*cfac}
+Nsw32c c10 dly_therm_32 u32c vss nmos_lvt l=20n nfin=2 $ u
+Cu32c u32c vss {1.6f*cfac}
 Rb32c u32c vss {1meg*rfac}
-Nsw33t t13 dly_therm_33 u33t vss nmos_lvt l=20n nfin=2 $ u
-Cu33t u33t vss {1.7f*cfac}
+Nsw33t t11 dly_therm_33 u33t vss nmos_lvt l=20n nfin=2 $ u
+Cu33t u33t vss {1.6f*cfac}
 Rb33t u33t vss {1meg*rfac}
-Nsw33c c13 dly_therm_33 u33c vss nmos_lvt l=20n nfin=2 $ u
-Cu33c u33c vss {1.7f*cfac}
+Nsw33c c11 dly_therm_33 u33c vss nmos_lvt l=20n nfin=2 $ u
+Cu33c u33c vss {1.6f*cfac}
 Rb33c u33c vss {1meg*rfac}
-Nsw34t t14 dly_therm_34 u34t vss nmos_lvt l=20n nfin=2 $ u
-Cu34t u34t vss {1.7f*cfac}
+Nsw34t t12 dly_therm_34 u34t vss nmos_lvt l=20n nfin=2 $ u
+Cu34t u34t vss {1.6f*cfac}
 Rb34t u34t vss {1meg*rfac}
-Nsw34c c14 dly_therm_34 u34c vss nmos_lvt l=20n nfin=2 $ u
-Cu34c u34c vss {1.7f*cfac}
+Nsw34c c12 dly_therm_34 u34c vss nmos_lvt l=20n nfin=2 $ u
+Cu34c u34c vss {1.6f*cfac}
 Rb34c u34c vss {1meg*rfac}
-Nsw35t t15 dly_therm_35 u35t vss nmos_lvt l=20n nfin=2 $ u
-Cu35t u35t vss {1.7f*cfac}
+Nsw35t t13 dly_therm_35 u35t vss nmos_lvt l=20n nfin=2 $ u
+Cu35t u35t vss {1.6f*cfac}
 Rb35t u35t vss {1meg*rfac}
-Nsw35c c15 dly_therm_35 u35c vss nmos_lvt l=20n nfin=2 $ u
-Cu35c u35c vss {1.7f*cfac}
+Nsw35c c13 dly_therm_35 u35c vss nmos_lvt l=20n nfin=2 $ u
+Cu35c u35c vss {1.6f*cfac}
 Rb35c u35c vss {1meg*rfac}
-Nsw36t t16 dly_therm_36 u36t vss nmos_lvt l=20n nfin=2 $ u
-Cu36t u36t vss {1.7f*cfac}
+Nsw36t t14 dly_therm_36 u36t vss nmos_lvt l=20n nfin=2 $ u
+Cu36t u36t vss {1.6f*cfac}
 Rb36t u36t vss {1meg*rfac}
-Nsw36c c16 dly_therm_36 u36c vss nmos_lvt l=20n nfin=2 $ u
-Cu36c u36c vss {1.7f*cfac}
+Nsw36c c14 dly_therm_36 u36c vss nmos_lvt l=20n nfin=2 $ u
+Cu36c u36c vss {1.6f*cfac}
 Rb36c u36c vss {1meg*rfac}
-Nsw37t t17 dly_therm_37 u37t vss nmos_lvt l=20n nfin=2 $ u
-Cu37t u37t vss {1.7f*cfac}
+Nsw37t t15 dly_therm_37 u37t vss nmos_lvt l=20n nfin=2 $ u
+Cu37t u37t vss {1.6f*cfac}
 Rb37t u37t vss {1meg*rfac}
-Nsw37c c17 dly_therm_37 u37c vss nmos_lvt l=20n nfin=2 $ u
-Cu37c u37c vss {1.7f*cfac}
+Nsw37c c15 dly_therm_37 u37c vss nmos_lvt l=20n nfin=2 $ u
+Cu37c u37c vss {1.6f*cfac}
 Rb37c u37c vss {1meg*rfac}
-Nsw38t t18 dly_therm_38 u38t vss nmos_lvt l=20n nfin=2 $ u
-Cu38t u38t vss {1.7f*cfac}
+Nsw38t t16 dly_therm_38 u38t vss nmos_lvt l=20n nfin=2 $ u
+Cu38t u38t vss {1.6f*cfac}
 Rb38t u38t vss {1meg*rfac}
-Nsw38c c18 dly_therm_38 u38c vss nmos_lvt l=20n nfin=2 $ u
-Cu38c u38c vss {1.7f*cfac}
+Nsw38c c16 dly_therm_38 u38c vss nmos_lvt l=20n nfin=2 $ u
+Cu38c u38c vss {1.6f*cfac}
 Rb38c u38c vss {1meg*rfac}
-Nsw39t out dly_therm_39 u39t vss nmos_lvt l=20n nfin=2 $ u
-Cu39t u39t vss {1.7f*cfac}
+Nsw39t t17 dly_therm_39 u39t vss nmos_lvt l=20n nfin=2 $ u
+Cu39t u39t vss {1.6f*cfac}
 Rb39t u39t vss {1meg*rfac}
-Nsw39c c19 dly_therm_39 u39c vss nmos_lvt l=20n nfin=2 $ u
-Cu39c u39c vss {1.7f*cfac}
+Nsw39c c17 dly_therm_39 u39c vss nmos_lvt l=20n nfin=2 $ u
+Cu39c u39c vss {1.6f*cfac}
 Rb39c u39c vss {1meg*rfac}
-Nsw40t t0 dly_therm_40 u40t vss nmos_lvt l=20n nfin=2 $ u
-Cu40t u40t vss {1.7f*cfac}
+Nsw40t t18 dly_therm_40 u40t vss nmos_lvt l=20n nfin=2 $ u
+Cu40t u40t vss {1.6f*cfac}
 Rb40t u40t vss {1meg*rfac}
-Nsw40c c0 dly_therm_40 u40c vss nmos_lvt l=20n nfin=2 $ u
-Cu40c u40c vss {1.7f*cfac}
+Nsw40c c18 dly_therm_40 u40c vss nmos_lvt l=20n nfin=2 $ u
+Cu40c u40c vss {1.6f*cfac}
 Rb40c u40c vss {1meg*rfac}
-Nsw41t t1 dly_therm_41 u41t vss nmos_lvt l=20n nfin=2 $ u
-Cu41t u41t vss {1.7f*cfac}
+Nsw41t t19 dly_therm_41 u41t vss nmos_lvt l=20n nfin=2 $ u
+Cu41t u41t vss {1.6f*cfac}
 Rb41t u41t vss {1meg*rfac}
-Nsw41c c1 dly_therm_41 u41c vss nmos_lvt l=20n nfin=2 $ u
-Cu41c u41c vss {1.7f*cfac}
+Nsw41c c19 dly_therm_41 u41c vss nmos_lvt l=20n nfin=2 $ u
+Cu41c u41c vss {1.6f*cfac}
 Rb41c u41c vss {1meg*rfac}
-Nsw42t t2 dly_therm_42 u42t vss nmos_lvt l=20n nfin=2 $ u
-Cu42t u42t vss {1.7f*cfac}
+Nsw42t t20 dly_therm_42 u42t vss nmos_lvt l=20n nfin=2 $ u
+Cu42t u42t vss {1.6f*cfac}
 Rb42t u42t vss {1meg*rfac}
-Nsw42c c2 dly_therm_42 u42c vss nmos_lvt l=20n nfin=2 $ u
-Cu42c u42c vss {1.7f*cfac}
+Nsw42c c20 dly_therm_42 u42c vss nmos_lvt l=20n nfin=2 $ u
+Cu42c u42c vss {1.6f*cfac}
 Rb42c u42c vss {1meg*rfac}
-Nsw43t t3 dly_therm_43 u43t vss nmos_lvt l=20n nfin=2 $ u
-Cu43t u43t vss {1.7f*cfac}
+Nsw43t t21 dly_therm_43 u43t vss nmos_lvt l=20n nfin=2 $ u
+Cu43t u43t vss {1.6f*cfac}
 Rb43t u43t vss {1meg*rfac}
-Nsw43c c3 dly_therm_43 u43c vss nmos_lvt l=20n nfin=2 $ u
-Cu43c u43c vss {1.7f*cfac}
+Nsw43c c21 dly_therm_43 u43c vss nmos_lvt l=20n nfin=2 $ u
+Cu43c u43c vss {1.6f*cfac}
 Rb43c u43c vss {1meg*rfac}
-Nsw44t t4 dly_therm_44 u44t vss nmos_lvt l=20n nfin=2 $ u
-Cu44t u44t vss {1.7f*cfac}
+Nsw44t t0 dly_therm_44 u44t vss nmos_lvt l=20n nfin=2 $ u
+Cu44t u44t vss {1.2f*cfac}
 Rb44t u44t vss {1meg*rfac}
-Nsw44c c4 dly_therm_44 u44c vss nmos_lvt l=20n nfin=2 $ u
-Cu44c u44c vss {1.7f*cfac}
+Nsw44c c0 dly_therm_44 u44c vss nmos_lvt l=20n nfin=2 $ u
+Cu44c u44c vss {1.2f*cfac}
 Rb44c u44c vss {1meg*rfac}
-Nsw45t t5 dly_therm_45 u45t vss nmos_lvt l=20n nfin=2 $ u
-Cu45t u45t vss {1.7f*cfac}
+Nsw45t t1 dly_therm_45 u45t vss nmos_lvt l=20n nfin=2 $ u
+Cu45t u45t vss {1.2f*cfac}
 Rb45t u45t vss {1meg*rfac}
-Nsw45c c5 dly_therm_45 u45c vss nmos_lvt l=20n nfin=2 $ u
-Cu45c u45c vss {1.7f*cfac}
+Nsw45c c1 dly_therm_45 u45c vss nmos_lvt l=20n nfin=2 $ u
+Cu45c u45c vss {1.2f*cfac}
 Rb45c u45c vss {1meg*rfac}
-Nsw46t t6 dly_therm_46 u46t vss nmos_lvt l=20n nfin=2 $ u
-Cu46t u46t vss {1.7f*cfac}
+Nsw46t t2 dly_therm_46 u46t vss nmos_lvt l=20n nfin=2 $ u
+Cu46t u46t vss {1.2f*cfac}
 Rb46t u46t vss {1meg*rfac}
-Nsw46c c6 dly_therm_46 u46c vss nmos_lvt l=20n nfin=2 $ u
-Cu46c u46c vss {1.7f*cfac}
+Nsw46c c2 dly_therm_46 u46c vss nmos_lvt l=20n nfin=2 $ u
+Cu46c u46c vss {1.2f*cfac}
 Rb46c u46c vss {1meg*rfac}
-Nsw47t t7 dly_therm_47 u47t vss nmos_lvt l=20n nfin=2 $ u
-Cu47t u47t vss {1.7f*cfac}
+Nsw47t t3 dly_therm_47 u47t vss nmos_lvt l=20n nfin=2 $ u
+Cu47t u47t vss {1.2f*cfac}
 Rb47t u47t vss {1meg*rfac}
-Nsw47c c7 dly_therm_47 u47c vss nmos_lvt l=20n nfin=2 $ u
-Cu47c u47c vss {1.7f*cfac}
+Nsw47c c3 dly_therm_47 u47c vss nmos_lvt l=20n nfin=2 $ u
+Cu47c u47c vss {1.2f*cfac}
 Rb47c u47c vss {1meg*rfac}
-Nsw48t t8 dly_therm_48 u48t vss nmos_lvt l=20n nfin=2 $ u
-Cu48t u48t vss {1.7f*cfac}
+Nsw48t t4 dly_therm_48 u48t vss nmos_lvt l=20n nfin=2 $ u
+Cu48t u48t vss {1.2f*cfac}
 Rb48t u48t vss {1meg*rfac}
-Nsw48c c8 dly_therm_48 u48c vss nmos_lvt l=20n nfin=2 $ u
-Cu48c u48c vss {1.7f*cfac}
+Nsw48c c4 dly_therm_48 u48c vss nmos_lvt l=20n nfin=2 $ u
+Cu48c u48c vss {1.2f*cfac}
 Rb48c u48c vss {1meg*rfac}
-Nsw49t t9 dly_therm_49 u49t vss nmos_lvt l=20n nfin=2 $ u
-Cu49t u49t vss {1.7f*cfac}
+Nsw49t t5 dly_therm_49 u49t vss nmos_lvt l=20n nfin=2 $ u
+Cu49t u49t vss {1.2f*cfac}
 Rb49t u49t vss {1meg*rfac}
-Nsw49c c9 dly_therm_49 u49c vss nmos_lvt l=20n nfin=2 $ u
-Cu49c u49c vss {1.7f*cfac}
+Nsw49c c5 dly_therm_49 u49c vss nmos_lvt l=20n nfin=2 $ u
+Cu49c u49c vss {1.2f*cfac}
 Rb49c u49c vss {1meg*rfac}
-Nsw50t t10 dly_therm_50 u50t vss nmos_lvt l=20n nfin=2 $ u
-Cu50t u50t vss {1.7f*cfac}
+Nsw50t t6 dly_therm_50 u50t vss nmos_lvt l=20n nfin=2 $ u
+Cu50t u50t vss {1.2f*cfac}
 Rb50t u50t vss {1meg*rfac}
-Nsw50c c10 dly_therm_50 u50c vss nmos_lvt l=20n nfin=2 $ u
-Cu50c u50c vss {1.7f*cfac}
+Nsw50c c6 dly_therm_50 u50c vss nmos_lvt l=20n nfin=2 $ u
+Cu50c u50c vss {1.2f*cfac}
 Rb50c u50c vss {1meg*rfac}
-Nsw51t t11 dly_therm_51 u51t vss nmos_lvt l=20n nfin=2 $ u
-Cu51t u51t vss {1.7f*cfac}
+Nsw51t t7 dly_therm_51 u51t vss nmos_lvt l=20n nfin=2 $ u
+Cu51t u51t vss {1.2f*cfac}
 Rb51t u51t vss {1meg*rfac}
-Nsw51c c11 dly_therm_51 u51c vss nmos_lvt l=20n nfin=2 $ u
-Cu51c u51c vss {1.7f*cfac}
+Nsw51c c7 dly_therm_51 u51c vss nmos_lvt l=20n nfin=2 $ u
+Cu51c u51c vss {1.2f*cfac}
 Rb51c u51c vss {1meg*rfac}
-Nsw52t t12 dly_therm_52 u52t vss nmos_lvt l=20n nfin=2 $ u
-Cu52t u52t vss {1.7f*cfac}
+Nsw52t t8 dly_therm_52 u52t vss nmos_lvt l=20n nfin=2 $ u
+Cu52t u52t vss {1.2f*cfac}
 Rb52t u52t vss {1meg*rfac}
-Nsw52c c12 dly_therm_52 u52c vss nmos_lvt l=20n nfin=2 $ u
-Cu52c u52c vss {1.7f*cfac}
+Nsw52c c8 dly_therm_52 u52c vss nmos_lvt l=20n nfin=2 $ u
+Cu52c u52c vss {1.2f*cfac}
 Rb52c u52c vss {1meg*rfac}
-Nsw53t t13 dly_therm_53 u53t vss nmos_lvt l=20n nfin=2 $ u
-Cu53t u53t vss {1.7f*cfac}
+Nsw53t t9 dly_therm_53 u53t vss nmos_lvt l=20n nfin=2 $ u
+Cu53t u53t vss {1.2f*cfac}
 Rb53t u53t vss {1meg*rfac}
-Nsw53c c13 dly_therm_53 u53c vss nmos_lvt l=20n nfin=2 $ u
-Cu53c u53c vss {1.7f*cfac}
+Nsw53c c9 dly_therm_53 u53c vss nmos_lvt l=20n nfin=2 $ u
+Cu53c u53c vss {1.2f*cfac}
 Rb53c u53c vss {1meg*rfac}
-Nsw54t t14 dly_therm_54 u54t vss nmos_lvt l=20n nfin=2 $ u
-Cu54t u54t vss {1.7f*cfac}
+Nsw54t t10 dly_therm_54 u54t vss nmos_lvt l=20n nfin=2 $ u
+Cu54t u54t vss {1.2f*cfac}
 Rb54t u54t vss {1meg*rfac}
-Nsw54c c14 dly_therm_54 u54c vss nmos_lvt l=20n nfin=2 $ u
-Cu54c u54c vss {1.7f*cfac}
+Nsw54c c10 dly_therm_54 u54c vss nmos_lvt l=20n nfin=2 $ u
+Cu54c u54c vss {1.2f*cfac}
 Rb54c u54c vss {1meg*rfac}
-Nsw55t t15 dly_therm_55 u55t vss nmos_lvt l=20n nfin=2 $ u
-Cu55t u55t vss {1.7f*cfac}
+Nsw55t t11 dly_therm_55 u55t vss nmos_lvt l=20n nfin=2 $ u
+Cu55t u55t vss {1.2f*cfac}
 Rb55t u55t vss {1meg*rfac}
-Nsw55c c15 dly_therm_55 u55c vss nmos_lvt l=20n nfin=2 $ u
-Cu55c u55c vss {1.7f*cfac}
+Nsw55c c11 dly_therm_55 u55c vss nmos_lvt l=20n nfin=2 $ u
+Cu55c u55c vss {1.2f*cfac}
 Rb55c u55c vss {1meg*rfac}
-Nsw56t t16 dly_therm_56 u56t vss nmos_lvt l=20n nfin=2 $ u
-Cu56t u56t vss {1.7f*cfac}
+Nsw56t t12 dly_therm_56 u56t vss nmos_lvt l=20n nfin=2 $ u
+Cu56t u56t vss {1.2f*cfac}
 Rb56t u56t vss {1meg*rfac}
-Nsw56c c16 dly_therm_56 u56c vss nmos_lvt l=20n nfin=2 $ u
-Cu56c u56c vss {1.7f*cfac}
+Nsw56c c12 dly_therm_56 u56c vss nmos_lvt l=20n nfin=2 $ u
+Cu56c u56c vss {1.2f*cfac}
 Rb56c u56c vss {1meg*rfac}
-Nsw57t t17 dly_therm_57 u57t vss nmos_lvt l=20n nfin=2 $ u
-Cu57t u57t vss {1.7f*cfac}
+Nsw57t t13 dly_therm_57 u57t vss nmos_lvt l=20n nfin=2 $ u
+Cu57t u57t vss {1.2f*cfac}
 Rb57t u57t vss {1meg*rfac}
-Nsw57c c17 dly_therm_57 u57c vss nmos_lvt l=20n nfin=2 $ u
-Cu57c u57c vss {1.7f*cfac}
+Nsw57c c13 dly_therm_57 u57c vss nmos_lvt l=20n nfin=2 $ u
+Cu57c u57c vss {1.2f*cfac}
 Rb57c u57c vss {1meg*rfac}
-Nsw58t t18 dly_therm_58 u58t vss nmos_lvt l=20n nfin=2 $ u
-Cu58t u58t vss {1.7f*cfac}
+Nsw58t t14 dly_therm_58 u58t vss nmos_lvt l=20n nfin=2 $ u
+Cu58t u58t vss {1.2f*cfac}
 Rb58t u58t vss {1meg*rfac}
-Nsw58c c18 dly_therm_58 u58c vss nmos_lvt l=20n nfin=2 $ u
-Cu58c u58c vss {1.7f*cfac}
+Nsw58c c14 dly_therm_58 u58c vss nmos_lvt l=20n nfin=2 $ u
+Cu58c u58c vss {1.2f*cfac}
 Rb58c u58c vss {1meg*rfac}
-Nsw59t out dly_therm_59 u59t vss nmos_lvt l=20n nfin=2 $ u
-Cu59t u59t vss {1.7f*cfac}
+Nsw59t t15 dly_therm_59 u59t vss nmos_lvt l=20n nfin=2 $ u
+Cu59t u59t vss {1.2f*cfac}
 Rb59t u59t vss {1meg*rfac}
-Nsw59c c19 dly_therm_59 u59c vss nmos_lvt l=20n nfin=2 $ u
-Cu59c u59c vss {1.7f*cfac}
+Nsw59c c15 dly_therm_59 u59c vss nmos_lvt l=20n nfin=2 $ u
+Cu59c u59c vss {1.2f*cfac}
 Rb59c u59c vss {1meg*rfac}
-Nsw60t t0 dly_therm_60 u60t vss nmos_lvt l=20n nfin=2 $ u
-Cu60t u60t vss {1.7f*cfac}
+Nsw60t t16 dly_therm_60 u60t vss nmos_lvt l=20n nfin=2 $ u
+Cu60t u60t vss {1.2f*cfac}
 Rb60t u60t vss {1meg*rfac}
-Nsw60c c0 dly_therm_60 u60c vss nmos_lvt l=20n nfin=2 $ u
-Cu60c u60c vss {1.7f*cfac}
+Nsw60c c16 dly_therm_60 u60c vss nmos_lvt l=20n nfin=2 $ u
+Cu60c u60c vss {1.2f*cfac}
 Rb60c u60c vss {1meg*rfac}
-Nsw61t t1 dly_therm_61 u61t vss nmos_lvt l=20n nfin=2 $ u
-Cu61t u61t vss {1.7f*cfac}
+Nsw61t t17 dly_therm_61 u61t vss nmos_lvt l=20n nfin=2 $ u
+Cu61t u61t vss {1.2f*cfac}
 Rb61t u61t vss {1meg*rfac}
-Nsw61c c1 dly_therm_61 u61c vss nmos_lvt l=20n nfin=2 $ u
-Cu61c u61c vss {1.7f*cfac}
+Nsw61c c17 dly_therm_61 u61c vss nmos_lvt l=20n nfin=2 $ u
+Cu61c u61c vss {1.2f*cfac}
 Rb61c u61c vss {1meg*rfac}
-Nsw62t t2 dly_therm_62 u62t vss nmos_lvt l=20n nfin=2 $ u
-Cu62t u62t vss {1.7f*cfac}
+Nsw62t t18 dly_therm_62 u62t vss nmos_lvt l=20n nfin=2 $ u
+Cu62t u62t vss {1.2f*cfac}
 Rb62t u62t vss {1meg*rfac}
-Nsw62c c2 dly_therm_62 u62c vss nmos_lvt l=20n nfin=2 $ u
-Cu62c u62c vss {1.7f*cfac}
+Nsw62c c18 dly_therm_62 u62c vss nmos_lvt l=20n nfin=2 $ u
+Cu62c u62c vss {1.2f*cfac}
 Rb62c u62c vss {1meg*rfac}
-Cdum c19 vss {3f*cfac}
+Cdum c23 vss {3f*cfac}
 
 * wire loads
 Cw_inb inb vss {wire*cfac}
@@ -570,6 +602,10 @@ Cw_t15 t15 vss {wire*cfac}
 Cw_t16 t16 vss {wire*cfac}
 Cw_t17 t17 vss {wire*cfac}
 Cw_t18 t18 vss {wire*cfac}
+Cw_t19 t19 vss {wire*cfac}
+Cw_t20 t20 vss {wire*cfac}
+Cw_t21 t21 vss {wire*cfac}
+Cw_t22 t22 vss {wire*cfac}
 Cw_out out vss {wire*cfac}
 Cw_c0 c0 vss {wire*cfac}
 Cw_c1 c1 vss {wire*cfac}
@@ -591,6 +627,10 @@ Cw_c16 c16 vss {wire*cfac}
 Cw_c17 c17 vss {wire*cfac}
 Cw_c18 c18 vss {wire*cfac}
 Cw_c19 c19 vss {wire*cfac}
+Cw_c20 c20 vss {wire*cfac}
+Cw_c21 c21 vss {wire*cfac}
+Cw_c22 c22 vss {wire*cfac}
+Cw_c23 c23 vss {wire*cfac}
 Cw_u0t u0t vss {wire*cfac}
 Cw_u0c u0c vss {wire*cfac}
 Cw_u1t u1t vss {wire*cfac}

@@ -6,8 +6,8 @@
 * capture in that window at the slow corner.
 Nclk_a_n clk_b clk vss vss nmos_lvt l=20n nfin=1 $ delay stage, light load on the strongarm clock
 Nclk_a_p clk_b clk vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, light load on the strongarm clock
-Nclk_b_n clk_d clk_b vss vss nmos_lvt l=20n nfin=2 $ drives three flop clock gates
-Nclk_b_p clk_d clk_b vdd vdd pmos_lvt l=20n nfin=2 $ drives three flop clock gates
+Nclk_b_n clk_d clk_b vss vss nmos_lvt l=20n nfin=2 $ drives four flop clock gates
+Nclk_b_p clk_d clk_b vdd vdd pmos_lvt l=20n nfin=2 $ drives four flop clock gates
 
 * true single-phase flop, positive edge, inverting
 Nin_up_p in_stack d vdd vdd pmos_lvt l=20n nfin=2 $ two-stack pull-up

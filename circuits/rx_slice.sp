@@ -13,7 +13,7 @@ Nsa_even_2n sa_even_2 sa_even_1 vss vss nmos_lvt l=20n nfin=1 $ slow middle stag
 Nsa_even_2p sa_even_2 sa_even_1 vdd vdd pmos_lvt l=20n nfin=1 $ slow middle stage sets most of the delay
 Nsa_even_3n ck_sa_even sa_even_2 vss vss nmos_lvt l=20n nfin=3 $ drives two strongarms and one retime clock
 Nsa_even_3p ck_sa_even sa_even_2 vdd vdd pmos_lvt l=20n nfin=3 $ drives two strongarms and one retime clock
-Csa_even sa_even_2 vss {0.7f*cfac}
+Csa_even sa_even_2 vss {0.4f*cfac}
 
 Nsa_odd_1n sa_odd_1 ck0 vss vss nmos_lvt l=20n nfin=1 $ light load on the clock input
 Nsa_odd_1p sa_odd_1 ck0 vdd vdd pmos_lvt l=20n nfin=1 $ light load on the clock input
@@ -21,7 +21,7 @@ Nsa_odd_2n sa_odd_2 sa_odd_1 vss vss nmos_lvt l=20n nfin=1 $ slow middle stage s
 Nsa_odd_2p sa_odd_2 sa_odd_1 vdd vdd pmos_lvt l=20n nfin=1 $ slow middle stage sets most of the delay
 Nsa_odd_3n ck_sa_odd sa_odd_2 vss vss nmos_lvt l=20n nfin=3 $ drives two strongarms and one retime clock
 Nsa_odd_3p ck_sa_odd sa_odd_2 vdd vdd pmos_lvt l=20n nfin=3 $ drives two strongarms and one retime clock
-Csa_odd sa_odd_2 vss {0.7f*cfac}
+Csa_odd sa_odd_2 vss {0.4f*cfac}
 
 * samplers, even on ck0 and odd on ck180
 Xsampler_e_hi pad vref_hi ck0 ck180 cal_en trim_e_hi_0 trim_e_hi_1 trim_e_hi_2 trim_e_hi_3 trim_e_hi_4 trim_e_hi_5 cs_e_hi_pad cs_e_hi_ref vdd vss cs_sampler

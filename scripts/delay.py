@@ -4,8 +4,9 @@
 The bench writes time, the input clock v(ck_p)-v(ck_n) and ck0 with wrdata. Each
 rising zero crossing of the input clock launches one ck0 rising edge; the delay of
 an edge is the time from the input crossing to the ck0 rising crossing that it
-launched. Code k is applied from start + k*hold to start + (k+1)*hold, and an edge
-belongs to the code that was applied when it was launched.
+launched. Code k is applied from start + k*hold to start + (k+1)*hold. An edge belongs to
+code k when it was launched and arrived at ck0 within that window, so that it met
+no other code on its way; the first such edge of each code is left out.
 """
 import argparse
 import math
@@ -123,19 +124,20 @@ def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None):
     if not pairs:
         raise DelayError("no ck0 edge follows the input clock")
 
-    # every input edge launched long enough before the end must have arrived
+    # edges lost after the last ck0 edge leave no gap behind them
     longest = max(delay for _, delay in pairs)
-    paired = {index for index, _ in pairs}
-    due = [index for index in range(len(t_in)) if t_in[index] + longest + period < time[-1]]
-    missing += sum(1 for index in due if index not in paired and index > pairs[0][0])
+    last = pairs[-1][0]
+    missing += sum(1 for index in range(last + 1, len(t_in))
+                   if t_in[index] + longest + period < time[-1])
 
     delays = []
     for code in range(codes):
         begin = start + code * hold
+        # an edge still in the path when the next code arrives saw two codes
         members = sorted((t_in[index], delay) for index, delay in pairs
-                         if begin <= t_in[index] < begin + hold)
+                         if begin <= t_in[index] and t_in[index] + delay < begin + hold)
         if len(members) < 2:
-            raise DelayError(f"code {code}: fewer than two edges in its window")
+            raise DelayError(f"code {code}: fewer than two edges launched and arrived within its window")
         delays.append(1e12 * float(np.mean([delay for _, delay in members[1:]])))
     return {"delays_ps": delays, "missing_edges": missing}
 
@@ -162,7 +164,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("wave", help="wrdata file with time, vin and ck0")
     parser.add_argument("--start", type=float, default=1130.0, help="start of the code 0 window, ps")
-    parser.add_argument("--hold", type=float, default=375.0, help="time each code is held, ps")
+    parser.add_argument("--hold", type=float, default=750.0, help="time each code is held, ps")
     parser.add_argument("--period", type=float, default=125.0, help="clock period, ps")
     parser.add_argument("--codes", type=int, default=64, help="number of codes")
     parser.add_argument("--vdd", type=float, default=None, help="supply; ck0 is read at vdd/2")

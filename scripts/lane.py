@@ -3,10 +3,12 @@
 
 Run by signoff as a command bench. It reads the corner from SIGNOFF_* variables, includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST in its decks, works in $SIGNOFF_DIR and prints its figures as name = value on stdout.
-Two ngspice runs are made at the corner. The short front run (pad-side blocks and the clock path) places the
-strobe and thresholds; the lane run simulates the whole dq_slice on those codes.
+Two short front runs place the strobe and the thresholds: one folds the pad eye of the DQ line with the
+pad-side blocks, the other steps the delay code through the clock path. The lane run then simulates the whole
+dq_slice with the channel and the bench DRAM on those codes.
 """
 
+import collections
 import dataclasses
 import os
 import pathlib
@@ -27,24 +29,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 15e-12
-
+CHANNEL_PARTS = ["channel", "clock_channel", "dram_pad", "dram_driver", "dram_rx", "clock_source"]
 LEVELS = ["rx_slice", "demux_2to8", "ser_8to2", "dq_slice"]
-BENCH_PARTS = ["channel", "clock_channel", "dram_pad", "dram_driver", "dram_rx", "clock_source", "lane_channel"]
 
-# read burst: idle high, a clock-like preamble, then PRBS7 from the DRAM
+# the forwarded clock's rising crossings line up with bit boundaries, every period from CLOCK_REFERENCE
 READ_START = 13 * UI
-# the forwarded clock's rising crossings, every period from here, line up with the bit boundaries
 CLOCK_REFERENCE = READ_START - 6 * PERIOD
 RESET_RELEASE = 0.617e-9
-PREAMBLE = [1, 0] * 4
+PREAMBLE = [1, 0, 1, 0]
 READ_PRBS = 130
-# write burst: idle words of ones around PRBS7 words from the slice
-WRITE_WORDS = 5
-TURNAROUND = 0.4e-9
-LANE_END = 15e-9
-FRONT_PRBS = 72
+# the write burst is PRBS7 words between idle words of ones
+WRITE_WORDS = 4
+CHANNEL_DELAY = 0.33e-9
+LANE_END = 13.6e-9
+FRONT_PRBS = 64
 FRONT_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
-FRONT_HOLD = 4  # clock periods each code is held in the front run
+FRONT_HOLD = 4  # clock periods that each code is held in the front run
+FRONT_CLOCK_END = 0.6e-9 + len(FRONT_CODES) * FRONT_HOLD * PERIOD + 0.1e-9
 
 
 class LaneError(Exception):
@@ -79,14 +80,12 @@ def level(on, vdd):
     return f"dc {vdd if on else 0}"
 
 
-def step(times_levels, vdd):
-    """PWL of a logic signal: (time, 0/1) pairs, each change a 20 ps ramp."""
-    points = []
-    for moment, value in times_levels:
-        if points:
-            points.append(f"{moment:.6e} {points[-1].split()[1]}")
-        points.append(f"{moment + 20e-12:.6e} {vdd * value:.4f}")
-    return "pwl(0 " + points[0].split()[1] + " " + " ".join(points) + ")"
+def step(changes, vdd):
+    """PWL of a logic signal from (time, 0 or 1) pairs, each change a 20 ps ramp."""
+    points = [(0.0, changes[0][1])]
+    for moment, value in changes[1:]:
+        points += [(moment, points[-1][1]), (moment + 20e-12, value)]
+    return "pwl(" + " ".join(f"{moment:.6e} {vdd * value:.4f}" for moment, value in points) + ")"
 
 
 def thermometer(code):
@@ -106,10 +105,6 @@ def read_pattern(count):
     return PREAMBLE + prbs.prbs7(count, seed=0x7F)
 
 
-def neighbour_patterns(count):
-    return prbs.prbs7(count, seed=0x15), prbs.prbs7(count, seed=0x4B)
-
-
 def static_inputs(codes, vdd):
     lines = []
     for unit, on in enumerate(thermometer(codes["delay"])):
@@ -126,69 +121,108 @@ def static_inputs(codes, vdd):
     return lines
 
 
-def dram_inputs(dq_bits, end_of_read, vdd):
-    first_neighbour, second_neighbour = neighbour_patterns(int(LANE_END / UI) + 8)
-    lines = []
-    lines += source("dram_din", "dram_din", prbs.pwl([1] * round(READ_START / UI) + dq_bits + [1], UI, 0.0, 0, vdd, EDGE), 100)
+def dram_inputs(dq_bits, end_of_read, stop, vdd):
+    count = int(stop / UI) + 8
+    lead = round(READ_START / UI)
+    lines = source("dram_din", "dram_din", prbs.pwl([1] * lead + dq_bits + [1], UI, 0.0, 0, vdd, EDGE), 100)
     # neighbours are push-pull 40 ohm drivers, so their open-circuit voltage swings rail to rail
-    lines += [f"vn1_din n1_din 0 {prbs.pwl(first_neighbour, UI, 0.0, 0, vdd, EDGE)}"]
-    lines += [f"vn2_din n2_din 0 {prbs.pwl(second_neighbour, UI, 0.0, 0, vdd, EDGE)}"]
+    lines += [f"vn1_din n1_din 0 {prbs.pwl(prbs.prbs7(count, seed=0x15), UI, 0.0, 0, vdd, EDGE)}"]
+    lines += [f"vn2_din n2_din 0 {prbs.pwl(prbs.prbs7(count, seed=0x4B), UI, 0.0, 0, vdd, EDGE)}"]
     lines += source("dram_oe", "dram_oe", step([(0, 1), (end_of_read, 0)], vdd), 100)
     lines += source("dram_term", "dram_term_en", step([(0, 0), (end_of_read, 1)], vdd), 100)
     return lines
 
 
+def divider_reset(vdd):
+    return source("div_rst", "div_rst_n", step([(0, 0), (RESET_RELEASE, 1)], vdd), 100)
+
+
 # ngspice
 
-def run_ngspice(deck, folder, stop):
-    log = folder / (deck.stem + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|aborted|timestep too small", line)]
-    if done.returncode != 0 or bad:
-        raise LaneError(f"ngspice failed on {deck.name} (exit {done.returncode}): {(bad or ['see the log'])[0].strip()[:160]}")
-    result = waves.read(folder / (deck.stem + ".txt"))
-    if result.time[-1] < 0.999 * stop:
-        raise LaneError(f"{deck.name} stopped at {result.time[-1]:.4g} s of {stop:.4g} s")
-    return result
-
-
-def deck_text(title, corner, body, vectors, stop, name, levels=()):
+def deck_text(title, corner, parts, body, vectors, stop, name):
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
-    includes += [f".include {ROOT / 'circuits' / level}.sp" for level in levels]
-    includes += [f".include {ROOT / 'testbench' / part}.sp" for part in BENCH_PARTS]
-    control = [".options acct", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
-               f"tran 1p {stop:.4e} 0 1p", f"wrdata {name}.txt " + " ".join(vectors), ".endc"]
+    includes += [f".include {ROOT / path}" for path in parts]
+    # source stepping straight away: gmin stepping fails on the dividers and the reference DAC and costs minutes
+    control = [".options noopiter gminsteps=0", ".control", "set wr_singlescale", "set wr_vecnames",
+               "save " + " ".join(vectors), f"tran 1p {stop:.4e} 0 1p", f"wrdata {name}.txt " + " ".join(vectors),
+               "rusage totiter traniter tranpoints", ".endc"]
     return "\n".join([title, *includes, *body, *control, ".end", ""])
 
 
-def devices(netlist_text):
-    return len(re.findall(r"(?im)^\s*n\w*\s.*\b[np]mos_lvt\b", netlist_text))
+def start_ngspice(corner, name, text):
+    (corner.folder / f"{name}.sp").write_text(text)
+    log = open(corner.folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-# front run: pad eye and strobe table
+def finish_ngspice(corner, name, process, stop):
+    code = process.wait()
+    text = (corner.folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|aborted|timestep too small", line)]
+    if code != 0 or bad:
+        raise LaneError(f"ngspice failed on {name}.sp (exit {code}): {(bad or ['see its log'])[0].strip()[:160]}")
+    result = waves.read(corner.folder / f"{name}.txt")
+    if result.time[-1] < 0.999 * stop:
+        raise LaneError(f"{name}.sp stopped at {result.time[-1]:.4g} s of {stop:.4g} s")
+    return result
+
+
+def transistors(texts, top):
+    """Transistors in one instance of `top`, counted through the subcircuit hierarchy."""
+    body, current = collections.defaultdict(list), None
+    for text in texts:
+        for line in re.sub(r"\n\+", " ", text).split("\n"):
+            words = line.split()
+            if not words or words[0][0] in "*$;":
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+            elif keyword.startswith(".ends"):
+                current = None
+            elif current:
+                body[current].append(words)
+    if top not in body:
+        raise LaneError(f"no subcircuit {top} to count")
+
+    def count(name):
+        total = 0
+        for words in body[name]:
+            if words[0][0] in "nN":
+                total += 1
+            elif words[0][0] in "xX":
+                total += count([word for word in words[1:] if "=" not in word][-1].lower())
+        return total
+    return count(top)
+
+
+# front runs: pad eye and strobe table
 
 def front(corner):
     vdd = corner.vdd
     dq_bits = read_pattern(FRONT_PRBS)
-    start = READ_START
-    stop = start + len(dq_bits) * UI + 1.6e-9
-    schedule = [(0.6e-9 + index * FRONT_HOLD * PERIOD, code) for index, code in enumerate(FRONT_CODES)]
-    body = (ROOT / "testbench" / "lane_front.sp").read_text().split("\n")
-    body += [f".param clock_start={CLOCK_REFERENCE:.6e}"]
-    body += dram_inputs(dq_bits, stop + 1e-9, vdd)
-    for unit in range(63):
-        changes = [(moment, 1 if unit < code else 0) for moment, code in schedule]
-        body += source(f"dly{unit}", f"dly_therm_{unit}", step(changes, vdd), 1000)
-    body += source("div_rst", "div_rst_n", step([(0, 0), (RESET_RELEASE, 1)], vdd), 100)
-    vectors = ["v(dq)", "v(ck0)", "v(tx_clk2g)"]
-    (corner.folder / "front.sp").write_text(deck_text(f"dq slice front run, {corner.name}", corner, body, vectors, stop, "front"))
-    result = run_ngspice(corner.folder / "front.sp", corner.folder, stop)
+    pad_end = READ_START + len(dq_bits) * UI + 1.6e-9
+    pad_body = dram_inputs(dq_bits, pad_end + 1e-9, pad_end, vdd)
+    pad_parts = [f"testbench/{part}.sp" for part in CHANNEL_PARTS[:-1]]
+    pad_parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_front_pad.sp"]
 
-    first = len(PREAMBLE) + 1
-    pad = eye.conditioned(result.time, result["v(dq)"], dq_bits, start, UI, first, len(dq_bits) - 6, 0.0, 1.5e-9)
-    edges = bits.rising_edges(result.time, result["v(ck0)"], vdd / 2)
+    schedule = [(0.6e-9 + index * FRONT_HOLD * PERIOD, code) for index, code in enumerate(FRONT_CODES)]
+    clock_body = [f".param clock_start={CLOCK_REFERENCE:.6e}"] + divider_reset(vdd)
+    for unit in range(63):
+        changes = [(0, 0)] + [(moment, 1 if unit < code else 0) for moment, code in schedule]
+        clock_body += source(f"dly{unit}", f"dly_therm_{unit}", step(changes, vdd), 1000)
+    clock_parts = ["testbench/clock_channel.sp", "testbench/clock_source.sp", "testbench/lane_supplies.sp",
+                   "testbench/lane_clock_channel.sp", "testbench/lane_front_clock.sp"]
+
+    runs = {"front_pad": (pad_parts, pad_body, ["v(dq)"], pad_end),
+            "front_clock": (clock_parts, clock_body, ["v(ck0)", "v(tx_clk2g)"], FRONT_CLOCK_END)}
+    started = {name: start_ngspice(corner, name, deck_text(f"dq slice {name.replace('_', ' ')} run, {corner.name}", corner, *run[:3], run[3], name))
+               for name, run in runs.items()}
+    pad_waves = finish_ngspice(corner, "front_pad", started["front_pad"], pad_end)
+    clock_waves = finish_ngspice(corner, "front_clock", started["front_clock"], FRONT_CLOCK_END)
+
+    pad = eye.conditioned(pad_waves.time, pad_waves["v(dq)"], dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, 1.5e-9)
+    edges = bits.rising_edges(clock_waves.time, clock_waves["v(ck0)"], vdd / 2)
     delays = []
     for moment, code in schedule:
         inside = edges[(edges > moment + PERIOD) & (edges < moment + FRONT_HOLD * PERIOD)]
@@ -198,12 +232,13 @@ def front(corner):
     delays = np.unwrap(np.array(delays) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
     if np.any(np.diff(delays) <= 0):
         raise LaneError(f"the strobe delay does not rise with the code: {np.round(delays * 1e12, 1)} ps")
-    return pad, np.interp(np.arange(64), FRONT_CODES, delays), bits.rising_edges(result.time, result["v(tx_clk2g)"], vdd / 2)
+    tx_edges = bits.rising_edges(clock_waves.time, clock_waves["v(tx_clk2g)"], vdd / 2)
+    return pad, np.interp(np.arange(64), FRONT_CODES, delays), tx_edges
 
 
 def choose_codes(pad, strobe, vdd):
     """The lowest delay code that puts a ck0 edge nearest the centre of the conditioned pad eye."""
-    # the bits and the forwarded clock leave the DRAM together, so the delay is taken from the clock source edge
+    # the bits and the forwarded clock leave the DRAM together, so the strobe is timed from the clock source
     phase = (CLOCK_REFERENCE + strobe - (READ_START + pad.centre)) % UI
     phase = np.where(phase > UI / 2, phase - UI, phase)
     best = int(np.argmin(np.abs(phase) + 1e-15 * np.arange(64)))
@@ -216,37 +251,37 @@ def choose_codes(pad, strobe, vdd):
 def lane(corner, codes, tx_edges):
     vdd = corner.vdd
     dq_bits = read_pattern(READ_PRBS)
-    end_of_read = READ_START + len(dq_bits) * UI + 0.6e-9
-    body = (ROOT / "testbench" / "lane_bench.sp").read_text().split("\n")
-    body += [f".param clock_start={CLOCK_REFERENCE:.6e}"]
-    body += dram_inputs(dq_bits, end_of_read, vdd)
-    body += static_inputs(codes, vdd)
-    body += source("div_rst", "div_rst_n", step([(0, 0), (RESET_RELEASE, 1)], vdd), 100)
-    body += source("term", "term_en", step([(0, 1), (end_of_read, 0)], vdd), 100)
-    body += source("drv", "drv_en", step([(0, 0), (end_of_read + TURNAROUND / 2, 1)], vdd), 100)
+    last_bit_sent = READ_START + len(dq_bits) * UI
+    dram_turnaround = last_bit_sent + 2 * UI
+    slice_turnaround = last_bit_sent + CHANNEL_DELAY + 2 * UI
 
-    # tx_data changes at tx_clk2g falling edges, which the front run gave; the burst is captured after the turnaround
-    # tx_div runs on the undelayed clock from a fixed reset, so the front run's edges carry on at the same period
+    body = [f".param clock_start={CLOCK_REFERENCE:.6e}"]
+    body += dram_inputs(dq_bits, dram_turnaround, LANE_END, vdd)
+    body += static_inputs(codes, vdd)
+    body += divider_reset(vdd)
+    body += source("term", "term_en", step([(0, 1), (slice_turnaround, 0)], vdd), 100)
+    body += source("drv", "drv_en", step([(0, 0), (slice_turnaround, 1)], vdd), 100)
+
+    # tx_div runs on the undelayed clock from a fixed reset, so the front run's edges carry on at the same period;
+    # tx_data changes at tx_clk2g falling edges, the first word reaching the pad just after the turnaround
     if len(tx_edges) < 4:
         raise LaneError("tx_clk2g has too few edges in the front run")
     period = float(np.median(np.diff(tx_edges)))
     falling = tx_edges[0] + period / 2 + period * np.arange(int((LANE_END - tx_edges[0]) / period))
-    burst_words = np.array(prbs.prbs7(8 * WRITE_WORDS, seed=0x33)).reshape(WRITE_WORDS, 8)
-    launch = [moment for moment in falling if moment > end_of_read - 0.3e-9][:WRITE_WORDS + 2]
+    launch = [moment for moment in falling if moment > slice_turnaround - 0.5e-9][:WRITE_WORDS + 2]
     if len(launch) < WRITE_WORDS + 2:
         raise LaneError("tx_clk2g has too few edges before the end of the lane run")
-    word_list = [[1] * 8] + [list(word) for word in burst_words] + [[1] * 8]
+    burst = np.array(prbs.prbs7(8 * WRITE_WORDS, seed=0x33)).reshape(WRITE_WORDS, 8)
+    word_list = [[1] * 8] + [list(word) for word in burst] + [[1] * 8]
     for bit in range(8):
         changes = [(0, 1)] + [(moment, word[bit]) for moment, word in zip(launch, word_list)]
         body += source(f"tx{bit}", f"tx_data_{bit}", step(changes, vdd), 100)
 
-    vectors = ["v(dq)", "v(dram_dq)", "v(rx_clk2g)", "v(tx_clk2g)", *(f"v(rx_data_{bit})" for bit in range(8)),
-               "i(vvdd_rx)", "i(vvdd_clk)"]
-    deck = deck_text(f"dq slice lane, {corner.name}", corner, body, vectors, LANE_END, "lane", LEVELS)
-    (corner.folder / "lane.sp").write_text(deck)
-    started = time.process_time()
-    result = run_ngspice(corner.folder / "lane.sp", corner.folder, LANE_END)
-    seconds = time.process_time() - started + _child_seconds()
+    parts = [f"circuits/{level}.sp" for level in LEVELS] + [f"testbench/{part}.sp" for part in CHANNEL_PARTS]
+    parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_clock_channel.sp", "testbench/lane_bench.sp"]
+    vectors = ["v(dq)", "v(dram_dq)", "v(rx_clk2g)", *(f"v(rx_data_{bit})" for bit in range(8)), "i(vvdd_rx)", "i(vvdd_clk)"]
+    process = start_ngspice(corner, "lane", deck_text(f"dq slice lane, {corner.name}", corner, parts, body, vectors, LANE_END, "lane"))
+    result = finish_ngspice(corner, "lane", process, LANE_END)
 
     figures = {"delay_code": codes["delay"], "hi_code": codes["hi"], "lo_code": codes["lo"],
                "strobe_error_ps": codes["strobe_error"] * 1e12}
@@ -255,7 +290,6 @@ def lane(corner, codes, tx_edges):
     received = bits.words(result, [f"v(rx_data_{bit})" for bit in range(8)], "v(rx_clk2g)", vdd, 1.5e-9, LANE_END)
     read = bits.compare(received, dq_bits, len(PREAMBLE), READ_PRBS)
     figures |= {"read_errors": read.errors, "read_bits": read.compared}
-
     clock = bits.rising_edges(result.time, result["v(rx_clk2g)"], vdd / 2)
     figures["data_rate_gbps"] = 8 / float(np.median(np.diff(clock))) / 1e9
 
@@ -268,31 +302,29 @@ def lane(corner, codes, tx_edges):
     energy = sum(result.energy(current, vdd, window, window + 128 * UI) for current in ("i(vvdd_rx)", "i(vvdd_clk)"))
     figures["rx_energy_pj"] = energy / 128 * 1e12
 
-    # write: the DRAM pad against the POD reference, at the centre of the write eye
+    # write: the DRAM pad against the POD reference at 0.7*VDD, at the centre of the write eye
     sent = [bit for word in word_list for bit in word]
-    captured = launch[0] + 2 * PERIOD
+    captured = launch[0] + period / 2
     latest = min(2.5e-9, result.time[-1] - captured - len(sent) * UI - UI)
     written, _, span = bits.sampled(result.time, result["v(dram_dq)"], sent, captured, UI, 0.0, latest, 0.7 * vdd)
     figures |= {"write_errors": written.errors, "write_bits": written.compared, "write_eye_ui": span}
 
-    figures |= {"devices": devices(corner.netlist.read_text()), "cpu_seconds": seconds}
+    texts = [corner.netlist.read_text()] + [(ROOT / "circuits" / f"{level}.sp").read_text() for level in LEVELS]
+    figures["transistors"] = transistors(texts, "dq_slice")
     return figures
 
 
-def _child_seconds():
-    usage = os.times()
-    return usage.children_user + usage.children_system
-
-
 def main():
+    started = time.process_time()
     corner = Corner.from_environment()
     try:
         pad, strobe, tx_edges = front(corner)
-        codes = choose_codes(pad, strobe, corner.vdd)
-        figures = lane(corner, codes, tx_edges)
+        figures = lane(corner, choose_codes(pad, strobe, corner.vdd), tx_edges)
     except (LaneError, eye.EyeError, bits.BitError, waves.WaveError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
+    usage = os.times()
+    figures["cpu_s"] = time.process_time() - started + usage.children_user + usage.children_system
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

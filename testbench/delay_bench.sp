@@ -39,138 +39,138 @@ Cck180 ck180 0 40f
 Ctck tck 0 25f
 Ctckb tckb 0 25f
 
-* code k enters at 1130 ps + k*375 ps (3 clock periods), at a falling input crossing; 20 ps edges through 1 kohm
-Vcode0 code0 0 pwl(0 0 1495p 0 1515p {vdd+dvdd})
+* code k enters at 1130 ps + k*750 ps (6 clock periods), at a falling input crossing; 20 ps edges through 1 kohm
+Vcode0 code0 0 pwl(0 0 1870p 0 1890p {vdd+dvdd})
 Rcode0 code0 dly_therm_0 1k
-Vcode1 code1 0 pwl(0 0 1870p 0 1890p {vdd+dvdd})
+Vcode1 code1 0 pwl(0 0 2620p 0 2640p {vdd+dvdd})
 Rcode1 code1 dly_therm_1 1k
-Vcode2 code2 0 pwl(0 0 2245p 0 2265p {vdd+dvdd})
+Vcode2 code2 0 pwl(0 0 3370p 0 3390p {vdd+dvdd})
 Rcode2 code2 dly_therm_2 1k
-Vcode3 code3 0 pwl(0 0 2620p 0 2640p {vdd+dvdd})
+Vcode3 code3 0 pwl(0 0 4120p 0 4140p {vdd+dvdd})
 Rcode3 code3 dly_therm_3 1k
-Vcode4 code4 0 pwl(0 0 2995p 0 3015p {vdd+dvdd})
+Vcode4 code4 0 pwl(0 0 4870p 0 4890p {vdd+dvdd})
 Rcode4 code4 dly_therm_4 1k
-Vcode5 code5 0 pwl(0 0 3370p 0 3390p {vdd+dvdd})
+Vcode5 code5 0 pwl(0 0 5620p 0 5640p {vdd+dvdd})
 Rcode5 code5 dly_therm_5 1k
-Vcode6 code6 0 pwl(0 0 3745p 0 3765p {vdd+dvdd})
+Vcode6 code6 0 pwl(0 0 6370p 0 6390p {vdd+dvdd})
 Rcode6 code6 dly_therm_6 1k
-Vcode7 code7 0 pwl(0 0 4120p 0 4140p {vdd+dvdd})
+Vcode7 code7 0 pwl(0 0 7120p 0 7140p {vdd+dvdd})
 Rcode7 code7 dly_therm_7 1k
-Vcode8 code8 0 pwl(0 0 4495p 0 4515p {vdd+dvdd})
+Vcode8 code8 0 pwl(0 0 7870p 0 7890p {vdd+dvdd})
 Rcode8 code8 dly_therm_8 1k
-Vcode9 code9 0 pwl(0 0 4870p 0 4890p {vdd+dvdd})
+Vcode9 code9 0 pwl(0 0 8620p 0 8640p {vdd+dvdd})
 Rcode9 code9 dly_therm_9 1k
-Vcode10 code10 0 pwl(0 0 5245p 0 5265p {vdd+dvdd})
+Vcode10 code10 0 pwl(0 0 9370p 0 9390p {vdd+dvdd})
 Rcode10 code10 dly_therm_10 1k
-Vcode11 code11 0 pwl(0 0 5620p 0 5640p {vdd+dvdd})
+Vcode11 code11 0 pwl(0 0 10120p 0 10140p {vdd+dvdd})
 Rcode11 code11 dly_therm_11 1k
-Vcode12 code12 0 pwl(0 0 5995p 0 6015p {vdd+dvdd})
+Vcode12 code12 0 pwl(0 0 10870p 0 10890p {vdd+dvdd})
 Rcode12 code12 dly_therm_12 1k
-Vcode13 code13 0 pwl(0 0 6370p 0 6390p {vdd+dvdd})
+Vcode13 code13 0 pwl(0 0 11620p 0 11640p {vdd+dvdd})
 Rcode13 code13 dly_therm_13 1k
-Vcode14 code14 0 pwl(0 0 6745p 0 6765p {vdd+dvdd})
+Vcode14 code14 0 pwl(0 0 12370p 0 12390p {vdd+dvdd})
 Rcode14 code14 dly_therm_14 1k
-Vcode15 code15 0 pwl(0 0 7120p 0 7140p {vdd+dvdd})
+Vcode15 code15 0 pwl(0 0 13120p 0 13140p {vdd+dvdd})
 Rcode15 code15 dly_therm_15 1k
-Vcode16 code16 0 pwl(0 0 7495p 0 7515p {vdd+dvdd})
+Vcode16 code16 0 pwl(0 0 13870p 0 13890p {vdd+dvdd})
 Rcode16 code16 dly_therm_16 1k
-Vcode17 code17 0 pwl(0 0 7870p 0 7890p {vdd+dvdd})
+Vcode17 code17 0 pwl(0 0 14620p 0 14640p {vdd+dvdd})
 Rcode17 code17 dly_therm_17 1k
-Vcode18 code18 0 pwl(0 0 8245p 0 8265p {vdd+dvdd})
+Vcode18 code18 0 pwl(0 0 15370p 0 15390p {vdd+dvdd})
 Rcode18 code18 dly_therm_18 1k
-Vcode19 code19 0 pwl(0 0 8620p 0 8640p {vdd+dvdd})
+Vcode19 code19 0 pwl(0 0 16120p 0 16140p {vdd+dvdd})
 Rcode19 code19 dly_therm_19 1k
-Vcode20 code20 0 pwl(0 0 8995p 0 9015p {vdd+dvdd})
+Vcode20 code20 0 pwl(0 0 16870p 0 16890p {vdd+dvdd})
 Rcode20 code20 dly_therm_20 1k
-Vcode21 code21 0 pwl(0 0 9370p 0 9390p {vdd+dvdd})
+Vcode21 code21 0 pwl(0 0 17620p 0 17640p {vdd+dvdd})
 Rcode21 code21 dly_therm_21 1k
-Vcode22 code22 0 pwl(0 0 9745p 0 9765p {vdd+dvdd})
+Vcode22 code22 0 pwl(0 0 18370p 0 18390p {vdd+dvdd})
 Rcode22 code22 dly_therm_22 1k
-Vcode23 code23 0 pwl(0 0 10120p 0 10140p {vdd+dvdd})
+Vcode23 code23 0 pwl(0 0 19120p 0 19140p {vdd+dvdd})
 Rcode23 code23 dly_therm_23 1k
-Vcode24 code24 0 pwl(0 0 10495p 0 10515p {vdd+dvdd})
+Vcode24 code24 0 pwl(0 0 19870p 0 19890p {vdd+dvdd})
 Rcode24 code24 dly_therm_24 1k
-Vcode25 code25 0 pwl(0 0 10870p 0 10890p {vdd+dvdd})
+Vcode25 code25 0 pwl(0 0 20620p 0 20640p {vdd+dvdd})
 Rcode25 code25 dly_therm_25 1k
-Vcode26 code26 0 pwl(0 0 11245p 0 11265p {vdd+dvdd})
+Vcode26 code26 0 pwl(0 0 21370p 0 21390p {vdd+dvdd})
 Rcode26 code26 dly_therm_26 1k
-Vcode27 code27 0 pwl(0 0 11620p 0 11640p {vdd+dvdd})
+Vcode27 code27 0 pwl(0 0 22120p 0 22140p {vdd+dvdd})
 Rcode27 code27 dly_therm_27 1k
-Vcode28 code28 0 pwl(0 0 11995p 0 12015p {vdd+dvdd})
+Vcode28 code28 0 pwl(0 0 22870p 0 22890p {vdd+dvdd})
 Rcode28 code28 dly_therm_28 1k
-Vcode29 code29 0 pwl(0 0 12370p 0 12390p {vdd+dvdd})
+Vcode29 code29 0 pwl(0 0 23620p 0 23640p {vdd+dvdd})
 Rcode29 code29 dly_therm_29 1k
-Vcode30 code30 0 pwl(0 0 12745p 0 12765p {vdd+dvdd})
+Vcode30 code30 0 pwl(0 0 24370p 0 24390p {vdd+dvdd})
 Rcode30 code30 dly_therm_30 1k
-Vcode31 code31 0 pwl(0 0 13120p 0 13140p {vdd+dvdd})
+Vcode31 code31 0 pwl(0 0 25120p 0 25140p {vdd+dvdd})
 Rcode31 code31 dly_therm_31 1k
-Vcode32 code32 0 pwl(0 0 13495p 0 13515p {vdd+dvdd})
+Vcode32 code32 0 pwl(0 0 25870p 0 25890p {vdd+dvdd})
 Rcode32 code32 dly_therm_32 1k
-Vcode33 code33 0 pwl(0 0 13870p 0 13890p {vdd+dvdd})
+Vcode33 code33 0 pwl(0 0 26620p 0 26640p {vdd+dvdd})
 Rcode33 code33 dly_therm_33 1k
-Vcode34 code34 0 pwl(0 0 14245p 0 14265p {vdd+dvdd})
+Vcode34 code34 0 pwl(0 0 27370p 0 27390p {vdd+dvdd})
 Rcode34 code34 dly_therm_34 1k
-Vcode35 code35 0 pwl(0 0 14620p 0 14640p {vdd+dvdd})
+Vcode35 code35 0 pwl(0 0 28120p 0 28140p {vdd+dvdd})
 Rcode35 code35 dly_therm_35 1k
-Vcode36 code36 0 pwl(0 0 14995p 0 15015p {vdd+dvdd})
+Vcode36 code36 0 pwl(0 0 28870p 0 28890p {vdd+dvdd})
 Rcode36 code36 dly_therm_36 1k
-Vcode37 code37 0 pwl(0 0 15370p 0 15390p {vdd+dvdd})
+Vcode37 code37 0 pwl(0 0 29620p 0 29640p {vdd+dvdd})
 Rcode37 code37 dly_therm_37 1k
-Vcode38 code38 0 pwl(0 0 15745p 0 15765p {vdd+dvdd})
+Vcode38 code38 0 pwl(0 0 30370p 0 30390p {vdd+dvdd})
 Rcode38 code38 dly_therm_38 1k
-Vcode39 code39 0 pwl(0 0 16120p 0 16140p {vdd+dvdd})
+Vcode39 code39 0 pwl(0 0 31120p 0 31140p {vdd+dvdd})
 Rcode39 code39 dly_therm_39 1k
-Vcode40 code40 0 pwl(0 0 16495p 0 16515p {vdd+dvdd})
+Vcode40 code40 0 pwl(0 0 31870p 0 31890p {vdd+dvdd})
 Rcode40 code40 dly_therm_40 1k
-Vcode41 code41 0 pwl(0 0 16870p 0 16890p {vdd+dvdd})
+Vcode41 code41 0 pwl(0 0 32620p 0 32640p {vdd+dvdd})
 Rcode41 code41 dly_therm_41 1k
-Vcode42 code42 0 pwl(0 0 17245p 0 17265p {vdd+dvdd})
+Vcode42 code42 0 pwl(0 0 33370p 0 33390p {vdd+dvdd})
 Rcode42 code42 dly_therm_42 1k
-Vcode43 code43 0 pwl(0 0 17620p 0 17640p {vdd+dvdd})
+Vcode43 code43 0 pwl(0 0 34120p 0 34140p {vdd+dvdd})
 Rcode43 code43 dly_therm_43 1k
-Vcode44 code44 0 pwl(0 0 17995p 0 18015p {vdd+dvdd})
+Vcode44 code44 0 pwl(0 0 34870p 0 34890p {vdd+dvdd})
 Rcode44 code44 dly_therm_44 1k
-Vcode45 code45 0 pwl(0 0 18370p 0 18390p {vdd+dvdd})
+Vcode45 code45 0 pwl(0 0 35620p 0 35640p {vdd+dvdd})
 Rcode45 code45 dly_therm_45 1k
-Vcode46 code46 0 pwl(0 0 18745p 0 18765p {vdd+dvdd})
+Vcode46 code46 0 pwl(0 0 36370p 0 36390p {vdd+dvdd})
 Rcode46 code46 dly_therm_46 1k
-Vcode47 code47 0 pwl(0 0 19120p 0 19140p {vdd+dvdd})
+Vcode47 code47 0 pwl(0 0 37120p 0 37140p {vdd+dvdd})
 Rcode47 code47 dly_therm_47 1k
-Vcode48 code48 0 pwl(0 0 19495p 0 19515p {vdd+dvdd})
+Vcode48 code48 0 pwl(0 0 37870p 0 37890p {vdd+dvdd})
 Rcode48 code48 dly_therm_48 1k
-Vcode49 code49 0 pwl(0 0 19870p 0 19890p {vdd+dvdd})
+Vcode49 code49 0 pwl(0 0 38620p 0 38640p {vdd+dvdd})
 Rcode49 code49 dly_therm_49 1k
-Vcode50 code50 0 pwl(0 0 20245p 0 20265p {vdd+dvdd})
+Vcode50 code50 0 pwl(0 0 39370p 0 39390p {vdd+dvdd})
 Rcode50 code50 dly_therm_50 1k
-Vcode51 code51 0 pwl(0 0 20620p 0 20640p {vdd+dvdd})
+Vcode51 code51 0 pwl(0 0 40120p 0 40140p {vdd+dvdd})
 Rcode51 code51 dly_therm_51 1k
-Vcode52 code52 0 pwl(0 0 20995p 0 21015p {vdd+dvdd})
+Vcode52 code52 0 pwl(0 0 40870p 0 40890p {vdd+dvdd})
 Rcode52 code52 dly_therm_52 1k
-Vcode53 code53 0 pwl(0 0 21370p 0 21390p {vdd+dvdd})
+Vcode53 code53 0 pwl(0 0 41620p 0 41640p {vdd+dvdd})
 Rcode53 code53 dly_therm_53 1k
-Vcode54 code54 0 pwl(0 0 21745p 0 21765p {vdd+dvdd})
+Vcode54 code54 0 pwl(0 0 42370p 0 42390p {vdd+dvdd})
 Rcode54 code54 dly_therm_54 1k
-Vcode55 code55 0 pwl(0 0 22120p 0 22140p {vdd+dvdd})
+Vcode55 code55 0 pwl(0 0 43120p 0 43140p {vdd+dvdd})
 Rcode55 code55 dly_therm_55 1k
-Vcode56 code56 0 pwl(0 0 22495p 0 22515p {vdd+dvdd})
+Vcode56 code56 0 pwl(0 0 43870p 0 43890p {vdd+dvdd})
 Rcode56 code56 dly_therm_56 1k
-Vcode57 code57 0 pwl(0 0 22870p 0 22890p {vdd+dvdd})
+Vcode57 code57 0 pwl(0 0 44620p 0 44640p {vdd+dvdd})
 Rcode57 code57 dly_therm_57 1k
-Vcode58 code58 0 pwl(0 0 23245p 0 23265p {vdd+dvdd})
+Vcode58 code58 0 pwl(0 0 45370p 0 45390p {vdd+dvdd})
 Rcode58 code58 dly_therm_58 1k
-Vcode59 code59 0 pwl(0 0 23620p 0 23640p {vdd+dvdd})
+Vcode59 code59 0 pwl(0 0 46120p 0 46140p {vdd+dvdd})
 Rcode59 code59 dly_therm_59 1k
-Vcode60 code60 0 pwl(0 0 23995p 0 24015p {vdd+dvdd})
+Vcode60 code60 0 pwl(0 0 46870p 0 46890p {vdd+dvdd})
 Rcode60 code60 dly_therm_60 1k
-Vcode61 code61 0 pwl(0 0 24370p 0 24390p {vdd+dvdd})
+Vcode61 code61 0 pwl(0 0 47620p 0 47640p {vdd+dvdd})
 Rcode61 code61 dly_therm_61 1k
-Vcode62 code62 0 pwl(0 0 24745p 0 24765p {vdd+dvdd})
+Vcode62 code62 0 pwl(0 0 48370p 0 48390p {vdd+dvdd})
 Rcode62 code62 dly_therm_62 1k
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 25600p 0 1p
+tran 0.5p 49600p 0 1p
 
 let vin = v(ck_p) - v(ck_n)
 wrdata delay_wave.txt vin v(ck0)
@@ -211,7 +211,7 @@ end
 let r1 = -1
 let f1 = -1
 let r2 = -1
-let td = 25155p
+let td = 48780p
 meas tran r1 when v(ck0)=$&vh rise=1 td=$&td
 meas tran f1 when v(ck0)=$&vh fall=1 td=$&r1
 meas tran r2 when v(ck0)=$&vh rise=1 td=$&f1
@@ -242,9 +242,9 @@ end
 let ia = 1
 let ib = 1
 let ic = 1
-meas tran ia avg i(vrx) from=1130p to=1505p
-meas tran ib avg i(vdl) from=1130p to=1505p
-meas tran ic avg i(vbf) from=1130p to=1505p
+meas tran ia avg i(vrx) from=1130p to=1880p
+meas tran ib avg i(vdl) from=1130p to=1880p
+meas tran ic avg i(vbf) from=1130p to=1880p
 if (ia < 0) & (ib < 0) & (ic < 0)
   let pa = -ia * vrx * 1e6
   let pb = -ib * vrx * 1e6
@@ -259,9 +259,9 @@ end
 let ia = 1
 let ib = 1
 let ic = 1
-meas tran ia avg i(vrx) from=24755p to=25130p
-meas tran ib avg i(vdl) from=24755p to=25130p
-meas tran ic avg i(vbf) from=24755p to=25130p
+meas tran ia avg i(vrx) from=48380p to=49130p
+meas tran ib avg i(vdl) from=48380p to=49130p
+meas tran ic avg i(vbf) from=48380p to=49130p
 if (ia < 0) & (ib < 0) & (ic < 0)
   let pa = -ia * vrx * 1e6
   let pb = -ib * vrx * 1e6

@@ -9,6 +9,12 @@ rx_slice testbench, 16 Gb/s, 20 mV past each threshold
 * thresholds: vref near 0.7*vdd, h1 near 45 mV
 .param vth_hi={0.765*vdd} vth_lo={0.635*vdd}
 
+* driver source levels that put the pad 20 mV past a threshold or at a pod rail
+* (the pad sits at 0.6*source + 0.4*vdd)
+.param above_hi={(vth_hi+0.02-0.4*vdd)/0.6} below_hi={(vth_hi-0.02-0.4*vdd)/0.6}
+.param above_lo={(vth_lo+0.02-0.4*vdd)/0.6} below_lo={(vth_lo-0.02-0.4*vdd)/0.6}
+.param pod_high={vdd} pod_low=0
+
 vsupply vdd 0 {vdd}
 vslice vdd_slice 0 {vdd}
 
@@ -20,55 +26,56 @@ rlo_top vdd vref_lo {3.65k*rfac}
 rlo_bot vref_lo 0 {6.35k*rfac}
 clo vref_lo 0 {2p*cfac}
 
-* pad: 40 ohm driver against 60 ohm termination, levels set at the pad
+* pad: 40 ohm driver against 60 ohm termination, one bit every 62.5 ps from 400 ps
+* bits below_hi and above_lo lie between the thresholds, so they read 0 after a 1 and 1 after a 0
 vdrive drive 0 pwl(
-+ 0 {(vdd-0.4*vdd)/0.6}
-+ 423.75p {(vdd-0.4*vdd)/0.6} 438.75p {(0.4*vdd-0.4*vdd)/0.6}
-+ 486.25p {(0.4*vdd-0.4*vdd)/0.6} 501.25p {(vdd-0.4*vdd)/0.6}
-+ 548.75p {(vdd-0.4*vdd)/0.6} 563.75p {(0.4*vdd-0.4*vdd)/0.6}
-+ 611.25p {(0.4*vdd-0.4*vdd)/0.6} 626.25p {(vth_hi+0.02-0.4*vdd)/0.6}
-+ 673.75p {(vth_hi+0.02-0.4*vdd)/0.6} 688.75p {(vth_lo-0.02-0.4*vdd)/0.6}
-+ 736.25p {(vth_lo-0.02-0.4*vdd)/0.6} 751.25p {(vth_hi+0.02-0.4*vdd)/0.6}
-+ 798.75p {(vth_hi+0.02-0.4*vdd)/0.6} 813.75p {(vth_lo-0.02-0.4*vdd)/0.6}
-+ 861.25p {(vth_lo-0.02-0.4*vdd)/0.6} 876.25p {(vth_hi-0.02-0.4*vdd)/0.6}
-+ 923.75p {(vth_hi-0.02-0.4*vdd)/0.6} 938.75p {(vth_hi+0.02-0.4*vdd)/0.6}
-+ 986.25p {(vth_hi+0.02-0.4*vdd)/0.6} 1001.25p {(vth_hi-0.02-0.4*vdd)/0.6}
-+ 1048.75p {(vth_hi-0.02-0.4*vdd)/0.6} 1063.75p {(vth_lo-0.02-0.4*vdd)/0.6}
-+ 1111.25p {(vth_lo-0.02-0.4*vdd)/0.6} 1126.25p {(vth_lo+0.02-0.4*vdd)/0.6}
-+ 1173.75p {(vth_lo+0.02-0.4*vdd)/0.6} 1188.75p {(vth_hi+0.02-0.4*vdd)/0.6}
-+ 1236.25p {(vth_hi+0.02-0.4*vdd)/0.6} 1251.25p {(vth_lo+0.02-0.4*vdd)/0.6}
-+ 1298.75p {(vth_lo+0.02-0.4*vdd)/0.6} 1313.75p {(vth_lo-0.02-0.4*vdd)/0.6}
-+ 1361.25p {(vth_lo-0.02-0.4*vdd)/0.6} 1376.25p {(vth_hi+0.02-0.4*vdd)/0.6}
-+ 1423.75p {(vth_hi+0.02-0.4*vdd)/0.6} 1438.75p {(vth_hi-0.02-0.4*vdd)/0.6}
-+ 1486.25p {(vth_hi-0.02-0.4*vdd)/0.6} 1501.25p {(vth_lo-0.02-0.4*vdd)/0.6}
-+ 1548.75p {(vth_lo-0.02-0.4*vdd)/0.6} 1563.75p {(vth_hi-0.02-0.4*vdd)/0.6}
-+ 1611.25p {(vth_hi-0.02-0.4*vdd)/0.6} 1626.25p {(0.4*vdd-0.4*vdd)/0.6}
-+ 1673.75p {(0.4*vdd-0.4*vdd)/0.6} 1688.75p {(vth_lo+0.02-0.4*vdd)/0.6}
-+ 1736.25p {(vth_lo+0.02-0.4*vdd)/0.6} 1751.25p {(vdd-0.4*vdd)/0.6}
-+ 1798.75p {(vdd-0.4*vdd)/0.6} 1813.75p {(vth_lo+0.02-0.4*vdd)/0.6}
-+ 1861.25p {(vth_lo+0.02-0.4*vdd)/0.6} 1876.25p {(vth_hi+0.02-0.4*vdd)/0.6}
-+ 1923.75p {(vth_hi+0.02-0.4*vdd)/0.6} 1938.75p {(vth_hi+0.02-0.4*vdd)/0.6}
-+ 1986.25p {(vth_hi+0.02-0.4*vdd)/0.6} 2001.25p {(vth_hi-0.02-0.4*vdd)/0.6}
-+ 2048.75p {(vth_hi-0.02-0.4*vdd)/0.6} 2063.75p {(vth_hi-0.02-0.4*vdd)/0.6}
-+ 2111.25p {(vth_hi-0.02-0.4*vdd)/0.6} 2126.25p {(vth_lo-0.02-0.4*vdd)/0.6}
-+ 2173.75p {(vth_lo-0.02-0.4*vdd)/0.6} 2188.75p {(vth_lo-0.02-0.4*vdd)/0.6}
-+ 2236.25p {(vth_lo-0.02-0.4*vdd)/0.6} 2251.25p {(vth_lo+0.02-0.4*vdd)/0.6}
-+ 2298.75p {(vth_lo+0.02-0.4*vdd)/0.6} 2313.75p {(vth_lo+0.02-0.4*vdd)/0.6}
-+ 2361.25p {(vth_lo+0.02-0.4*vdd)/0.6} 2376.25p {(vdd-0.4*vdd)/0.6}
-+ 2423.75p {(vdd-0.4*vdd)/0.6} 2438.75p {(vdd-0.4*vdd)/0.6}
-+ 2486.25p {(vdd-0.4*vdd)/0.6} 2501.25p {(0.4*vdd-0.4*vdd)/0.6}
-+ 2548.75p {(0.4*vdd-0.4*vdd)/0.6} 2563.75p {(0.4*vdd-0.4*vdd)/0.6}
-+ 2611.25p {(0.4*vdd-0.4*vdd)/0.6} 2626.25p {(vth_hi+0.02-0.4*vdd)/0.6}
-+ 2673.75p {(vth_hi+0.02-0.4*vdd)/0.6} 2688.75p {(vth_lo-0.02-0.4*vdd)/0.6}
-+ 2736.25p {(vth_lo-0.02-0.4*vdd)/0.6} 2751.25p {(vth_hi-0.02-0.4*vdd)/0.6}
-+ 2798.75p {(vth_hi-0.02-0.4*vdd)/0.6} 2813.75p {(vth_lo+0.02-0.4*vdd)/0.6}
++ 0 {pod_high}
++ 423.75p {pod_high} 438.75p {pod_low}
++ 486.25p {pod_low} 501.25p {pod_high}
++ 548.75p {pod_high} 563.75p {pod_low}
++ 611.25p {pod_low} 626.25p {above_hi}
++ 673.75p {above_hi} 688.75p {below_lo}
++ 736.25p {below_lo} 751.25p {above_hi}
++ 798.75p {above_hi} 813.75p {below_lo}
++ 861.25p {below_lo} 876.25p {below_hi}
++ 923.75p {below_hi} 938.75p {above_hi}
++ 986.25p {above_hi} 1001.25p {below_hi}
++ 1048.75p {below_hi} 1063.75p {below_lo}
++ 1111.25p {below_lo} 1126.25p {above_lo}
++ 1173.75p {above_lo} 1188.75p {above_hi}
++ 1236.25p {above_hi} 1251.25p {above_lo}
++ 1298.75p {above_lo} 1313.75p {below_lo}
++ 1361.25p {below_lo} 1376.25p {above_hi}
++ 1423.75p {above_hi} 1438.75p {below_hi}
++ 1486.25p {below_hi} 1501.25p {below_lo}
++ 1548.75p {below_lo} 1563.75p {below_hi}
++ 1611.25p {below_hi} 1626.25p {pod_low}
++ 1673.75p {pod_low} 1688.75p {above_lo}
++ 1736.25p {above_lo} 1751.25p {pod_high}
++ 1798.75p {pod_high} 1813.75p {above_lo}
++ 1861.25p {above_lo} 1876.25p {above_hi}
++ 1923.75p {above_hi} 1938.75p {above_hi}
++ 1986.25p {above_hi} 2001.25p {below_hi}
++ 2048.75p {below_hi} 2063.75p {below_hi}
++ 2111.25p {below_hi} 2126.25p {below_lo}
++ 2173.75p {below_lo} 2188.75p {below_lo}
++ 2236.25p {below_lo} 2251.25p {above_lo}
++ 2298.75p {above_lo} 2313.75p {above_lo}
++ 2361.25p {above_lo} 2376.25p {pod_high}
++ 2423.75p {pod_high} 2438.75p {pod_high}
++ 2486.25p {pod_high} 2501.25p {pod_low}
++ 2548.75p {pod_low} 2563.75p {pod_low}
++ 2611.25p {pod_low} 2626.25p {above_hi}
++ 2673.75p {above_hi} 2688.75p {below_lo}
++ 2736.25p {below_lo} 2751.25p {below_hi}
++ 2798.75p {below_hi} 2813.75p {above_lo}
 + )
 rdrive drive pad {40*rfac}
 rterm vdd pad {60*rfac}
 cpad pad 0 {180f*cfac}
 
 * clocks: pwl into two inverters, 40 fF of other load on each phase
-* the pwl edges lead ck0/ck180 by the inverter delay, about 8 ps
+* the pulse edges lead ck0/ck180 by the inverter delay, about 6 ps
 vck0 ck0_src 0 pulse(0 {vdd} 388.00p 12p 12p 50.50p 125.0p)
 vck180 ck180_src 0 pulse({vdd} 0 388.00p 12p 12p 50.50p 125.0p)
 Ndrv_ck0_1n ck0_mid ck0_src 0 0 nmos_lvt l=20n nfin=20
@@ -93,60 +100,63 @@ Cd_even d_even 0 {1f*cfac}
 Cd_odd d_odd 0 {1f*cfac}
 
 Xslice pad vref_hi vref_lo ck0 ck180 cal_en dfe_force_0 dfe_force_1
-+ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero
++ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero
++ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero
 + d_even d_odd vdd_slice 0 rx_slice
 
-* the latches are bistable, so their state is seeded to help the operating point
-.nodeset v(xslice.dec_e_hi)=0 v(xslice.dec_e_hi_b)={vdd} v(xslice.dec_e_lo)=0 v(xslice.dec_e_lo_b)={vdd}
-.nodeset v(xslice.dec_o_hi)=0 v(xslice.dec_o_hi_b)={vdd} v(xslice.dec_o_lo)=0 v(xslice.dec_o_lo_b)={vdd}
+* the dynamic nodes of the slice have no dc operating point that ngspice finds
+* at every corner, so the run starts from rest with the thresholds preset and
+* settles during the 400 ps before the first compared bit
+.ic v(vref_hi)={0.765*vdd} v(vref_lo)={0.635*vdd}
 
-.tran 0.5p 3200p
+.tran 0.5p 3200p uic
 
 .control
 run
 let half = v(vdd)[0]/2
 
-* each bit read from d_even or d_odd at the next opposite clock edge (187.5 ps after sampling)
-meas tran bit_00 find v(d_even) when v(ck180)=$&half rise=2
-meas tran bit_01 find v(d_odd) when v(ck0)=$&half rise=3
-meas tran bit_02 find v(d_even) when v(ck180)=$&half rise=3
-meas tran bit_03 find v(d_odd) when v(ck0)=$&half rise=4
-meas tran bit_04 find v(d_even) when v(ck180)=$&half rise=4
-meas tran bit_05 find v(d_odd) when v(ck0)=$&half rise=5
-meas tran bit_06 find v(d_even) when v(ck180)=$&half rise=5
-meas tran bit_07 find v(d_odd) when v(ck0)=$&half rise=6
-meas tran bit_08 find v(d_even) when v(ck180)=$&half rise=6
-meas tran bit_09 find v(d_odd) when v(ck0)=$&half rise=7
-meas tran bit_10 find v(d_even) when v(ck180)=$&half rise=7
-meas tran bit_11 find v(d_odd) when v(ck0)=$&half rise=8
-meas tran bit_12 find v(d_even) when v(ck180)=$&half rise=8
-meas tran bit_13 find v(d_odd) when v(ck0)=$&half rise=9
-meas tran bit_14 find v(d_even) when v(ck180)=$&half rise=9
-meas tran bit_15 find v(d_odd) when v(ck0)=$&half rise=10
-meas tran bit_16 find v(d_even) when v(ck180)=$&half rise=10
-meas tran bit_17 find v(d_odd) when v(ck0)=$&half rise=11
-meas tran bit_18 find v(d_even) when v(ck180)=$&half rise=11
-meas tran bit_19 find v(d_odd) when v(ck0)=$&half rise=12
-meas tran bit_20 find v(d_even) when v(ck180)=$&half rise=12
-meas tran bit_21 find v(d_odd) when v(ck0)=$&half rise=13
-meas tran bit_22 find v(d_even) when v(ck180)=$&half rise=13
-meas tran bit_23 find v(d_odd) when v(ck0)=$&half rise=14
-meas tran bit_24 find v(d_even) when v(ck180)=$&half rise=14
-meas tran bit_25 find v(d_odd) when v(ck0)=$&half rise=15
-meas tran bit_26 find v(d_even) when v(ck180)=$&half rise=15
-meas tran bit_27 find v(d_odd) when v(ck0)=$&half rise=16
-meas tran bit_28 find v(d_even) when v(ck180)=$&half rise=16
-meas tran bit_29 find v(d_odd) when v(ck0)=$&half rise=17
-meas tran bit_30 find v(d_even) when v(ck180)=$&half rise=17
-meas tran bit_31 find v(d_odd) when v(ck0)=$&half rise=18
-meas tran bit_32 find v(d_even) when v(ck180)=$&half rise=18
-meas tran bit_33 find v(d_odd) when v(ck0)=$&half rise=19
-meas tran bit_34 find v(d_even) when v(ck180)=$&half rise=19
-meas tran bit_35 find v(d_odd) when v(ck0)=$&half rise=20
-meas tran bit_36 find v(d_even) when v(ck180)=$&half rise=20
-meas tran bit_37 find v(d_odd) when v(ck0)=$&half rise=21
-meas tran bit_38 find v(d_even) when v(ck180)=$&half rise=21
-meas tran bit_39 find v(d_odd) when v(ck0)=$&half rise=22
+* each bit read from d_even or d_odd at the opposite clock edge 187.5 ps after it was sampled;
+* clock edges are counted from 380 ps, after the start-up edges
+meas tran bit_00 find v(d_even) when v(ck180)=$&half rise=2 td=380p
+meas tran bit_01 find v(d_odd) when v(ck0)=$&half rise=3 td=380p
+meas tran bit_02 find v(d_even) when v(ck180)=$&half rise=3 td=380p
+meas tran bit_03 find v(d_odd) when v(ck0)=$&half rise=4 td=380p
+meas tran bit_04 find v(d_even) when v(ck180)=$&half rise=4 td=380p
+meas tran bit_05 find v(d_odd) when v(ck0)=$&half rise=5 td=380p
+meas tran bit_06 find v(d_even) when v(ck180)=$&half rise=5 td=380p
+meas tran bit_07 find v(d_odd) when v(ck0)=$&half rise=6 td=380p
+meas tran bit_08 find v(d_even) when v(ck180)=$&half rise=6 td=380p
+meas tran bit_09 find v(d_odd) when v(ck0)=$&half rise=7 td=380p
+meas tran bit_10 find v(d_even) when v(ck180)=$&half rise=7 td=380p
+meas tran bit_11 find v(d_odd) when v(ck0)=$&half rise=8 td=380p
+meas tran bit_12 find v(d_even) when v(ck180)=$&half rise=8 td=380p
+meas tran bit_13 find v(d_odd) when v(ck0)=$&half rise=9 td=380p
+meas tran bit_14 find v(d_even) when v(ck180)=$&half rise=9 td=380p
+meas tran bit_15 find v(d_odd) when v(ck0)=$&half rise=10 td=380p
+meas tran bit_16 find v(d_even) when v(ck180)=$&half rise=10 td=380p
+meas tran bit_17 find v(d_odd) when v(ck0)=$&half rise=11 td=380p
+meas tran bit_18 find v(d_even) when v(ck180)=$&half rise=11 td=380p
+meas tran bit_19 find v(d_odd) when v(ck0)=$&half rise=12 td=380p
+meas tran bit_20 find v(d_even) when v(ck180)=$&half rise=12 td=380p
+meas tran bit_21 find v(d_odd) when v(ck0)=$&half rise=13 td=380p
+meas tran bit_22 find v(d_even) when v(ck180)=$&half rise=13 td=380p
+meas tran bit_23 find v(d_odd) when v(ck0)=$&half rise=14 td=380p
+meas tran bit_24 find v(d_even) when v(ck180)=$&half rise=14 td=380p
+meas tran bit_25 find v(d_odd) when v(ck0)=$&half rise=15 td=380p
+meas tran bit_26 find v(d_even) when v(ck180)=$&half rise=15 td=380p
+meas tran bit_27 find v(d_odd) when v(ck0)=$&half rise=16 td=380p
+meas tran bit_28 find v(d_even) when v(ck180)=$&half rise=16 td=380p
+meas tran bit_29 find v(d_odd) when v(ck0)=$&half rise=17 td=380p
+meas tran bit_30 find v(d_even) when v(ck180)=$&half rise=17 td=380p
+meas tran bit_31 find v(d_odd) when v(ck0)=$&half rise=18 td=380p
+meas tran bit_32 find v(d_even) when v(ck180)=$&half rise=18 td=380p
+meas tran bit_33 find v(d_odd) when v(ck0)=$&half rise=19 td=380p
+meas tran bit_34 find v(d_even) when v(ck180)=$&half rise=19 td=380p
+meas tran bit_35 find v(d_odd) when v(ck0)=$&half rise=20 td=380p
+meas tran bit_36 find v(d_even) when v(ck180)=$&half rise=20 td=380p
+meas tran bit_37 find v(d_odd) when v(ck0)=$&half rise=21 td=380p
+meas tran bit_38 find v(d_even) when v(ck180)=$&half rise=21 td=380p
+meas tran bit_39 find v(d_odd) when v(ck0)=$&half rise=22 td=380p
 
 compose expected values 1 0 1 0 1 0 1 0 1 1 0 0 1 1 0 0 1 0 0 1 0 1 1 0 1 1 0 1 0 0 1 0 1 1 0 0 1 0 1 0
 compose read values bit_00 bit_01 bit_02 bit_03 bit_04 bit_05 bit_06 bit_07 bit_08 bit_09 bit_10 bit_11 bit_12 bit_13 bit_14 bit_15 bit_16 bit_17 bit_18 bit_19 bit_20 bit_21 bit_22 bit_23 bit_24 bit_25 bit_26 bit_27 bit_28 bit_29 bit_30 bit_31 bit_32 bit_33 bit_34 bit_35 bit_36 bit_37 bit_38 bit_39
@@ -163,7 +173,7 @@ end
 print errors
 
 * path delays on chosen bits: even bits 34 (fall) and 36 (rise), odd bits 33 (rise) and 35 (fall)
-meas tran edge_even_rise when v(ck0)=$&half rise=19
+meas tran edge_even_rise when v(ck0)=$&half rise=19 td=380p
 meas tran strongarm_even_rise when v(xslice.ck_sa_even)=$&half rise=1 td=$&edge_even_rise
 meas tran latch_even_rise when v(xslice.dec_e_hi)=$&half rise=1 td=$&edge_even_rise
 meas tran mux_even_rise when v(xslice.mux_even)=$&half rise=1 td=$&edge_even_rise
@@ -176,7 +186,7 @@ let t_mux_even_rise = mux_even_rise - edge_even_rise
 let t_capture_even_rise = capture_even_rise - edge_even_rise
 let t_d_even_rise = out_even_rise - edge_even_rise
 print t_strongarm_clock_even_rise t_latch_even_rise t_mux_even_rise t_capture_even_rise t_d_even_rise
-meas tran edge_even_fall when v(ck0)=$&half rise=18
+meas tran edge_even_fall when v(ck0)=$&half rise=18 td=380p
 meas tran strongarm_even_fall when v(xslice.ck_sa_even)=$&half rise=1 td=$&edge_even_fall
 meas tran latch_even_fall when v(xslice.dec_e_hi)=$&half fall=1 td=$&edge_even_fall
 meas tran mux_even_fall when v(xslice.mux_even)=$&half fall=1 td=$&edge_even_fall
@@ -189,7 +199,7 @@ let t_mux_even_fall = mux_even_fall - edge_even_fall
 let t_capture_even_fall = capture_even_fall - edge_even_fall
 let t_d_even_fall = out_even_fall - edge_even_fall
 print t_strongarm_clock_even_fall t_latch_even_fall t_mux_even_fall t_capture_even_fall t_d_even_fall
-meas tran edge_odd_rise when v(ck180)=$&half rise=17
+meas tran edge_odd_rise when v(ck180)=$&half rise=17 td=380p
 meas tran strongarm_odd_rise when v(xslice.ck_sa_odd)=$&half rise=1 td=$&edge_odd_rise
 meas tran latch_odd_rise when v(xslice.dec_o_hi)=$&half rise=1 td=$&edge_odd_rise
 meas tran mux_odd_rise when v(xslice.mux_odd)=$&half rise=1 td=$&edge_odd_rise
@@ -202,7 +212,7 @@ let t_mux_odd_rise = mux_odd_rise - edge_odd_rise
 let t_capture_odd_rise = capture_odd_rise - edge_odd_rise
 let t_d_odd_rise = out_odd_rise - edge_odd_rise
 print t_strongarm_clock_odd_rise t_latch_odd_rise t_mux_odd_rise t_capture_odd_rise t_d_odd_rise
-meas tran edge_odd_fall when v(ck180)=$&half rise=18
+meas tran edge_odd_fall when v(ck180)=$&half rise=18 td=380p
 meas tran strongarm_odd_fall when v(xslice.ck_sa_odd)=$&half rise=1 td=$&edge_odd_fall
 meas tran latch_odd_fall when v(xslice.dec_o_hi)=$&half fall=1 td=$&edge_odd_fall
 meas tran mux_odd_fall when v(xslice.mux_odd)=$&half fall=1 td=$&edge_odd_fall
@@ -226,7 +236,8 @@ while n < 20
   let now = expected[k]
   let before = expected[k-2]
   if now ne before
-    meas tran edge when v(ck0)=$&half rise=$&n
+    let edge = 0
+    meas tran edge when v(ck0)=$&half rise=$&n td=380p
     let start = edge + 60p
     let moved = 0
     meas tran moved when v(d_even)=$&half cross=1 td=$&start
@@ -251,7 +262,8 @@ while n < 20
   let now = expected[k]
   let before = expected[k-2]
   if now ne before
-    meas tran edge when v(ck180)=$&half rise=$&n
+    let edge = 0
+    meas tran edge when v(ck180)=$&half rise=$&n td=380p
     let start = edge + 60p
     let moved = 0
     meas tran moved when v(d_odd)=$&half cross=1 td=$&start
@@ -269,7 +281,7 @@ end
 print d_odd_changes d_odd_first d_odd_last
 
 * a held bit never moves: count every crossing after the first compared bit
-meas tran sampled when v(ck0)=$&half rise=2
+meas tran sampled when v(ck0)=$&half rise=2 td=380p
 let start = sampled + 60p
 let high = v(d_even) gt half
 let points = length(high)
@@ -288,7 +300,7 @@ while k < length(expected)
   let k = k + 2
 end
 print d_even_crossings d_even_expected_changes
-meas tran sampled when v(ck180)=$&half rise=2
+meas tran sampled when v(ck180)=$&half rise=2 td=380p
 let start = sampled + 60p
 let high = v(d_odd) gt half
 let points = length(high)
@@ -317,10 +329,10 @@ print slice_power_uw slice_energy_fj_per_bit
 * clock edges at the slice
 let low = v(vdd)[0]*0.2
 let high = v(vdd)[0]*0.8
-meas tran ck0_rise_start when v(ck0)=$&low rise=4
-meas tran ck0_rise_end when v(ck0)=$&high rise=4
-meas tran ck0_fall_start when v(ck0)=$&high fall=4
-meas tran ck0_fall_end when v(ck0)=$&low fall=4
+meas tran ck0_rise_start when v(ck0)=$&low rise=4 td=380p
+meas tran ck0_rise_end when v(ck0)=$&high rise=4 td=380p
+meas tran ck0_fall_start when v(ck0)=$&high fall=4 td=380p
+meas tran ck0_fall_end when v(ck0)=$&low fall=4 td=380p
 let ck0_rise_ps = (ck0_rise_end - ck0_rise_start)*1e12
 let ck0_fall_ps = (ck0_fall_end - ck0_fall_start)*1e12
 print ck0_rise_ps ck0_fall_ps

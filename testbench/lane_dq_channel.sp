@@ -1,11 +1,3 @@
-* supplies
-vvdd_rx vdd_rx 0 {vdd}
-vvdd_clk vdd_clk 0 {vdd}
-vvdd_tx vdd_tx 0 {vdd}
-vvdd_term vdd_term 0 {vdd}
-vvdd_dram vdd_dram 0 {vdd}
-vbench_on bench_on 0 {vdd}
-
 * channel with the bench dram and two neighbours
 xchannel dram_dq dram_n1 dram_n2 dq ctl_n1 ctl_n2 channel
 xdram_pad dram_dq dram_pad
@@ -20,8 +12,3 @@ xn2_pad dram_n2 dram_pad
 rn2_source n2_din dram_n2 40
 xn2_far_pad ctl_n2 dram_pad
 rn2_term ctl_n2 vdd_dram 60
-
-* forwarded clock, launched with the data at the dram end
-xclock_source clock_p clock_n clock_source start={clock_start-7.5p}
-xclock_channel clock_p clock_n ck_p ck_n clock_channel
-

@@ -1,8 +1,4 @@
-* pad-side blocks and the clock path of the slice, for placing the strobe and thresholds
-xesd dq vdd_tx 0 pad_esd
-xterm dq bench_on vdd_term 0 rx_term
-xdriver bench_on drive_off dq vdd_tx 0 pod_driver
-vdrive_off drive_off 0 0
+* clock path of the slice, for the strobe table and the tx_clk2g edges
 xckrx ck_p ck_n ck_in vdd_clk 0 clk_rx
 xdelay ck_in dly_therm_0 dly_therm_1 dly_therm_2 dly_therm_3 dly_therm_4 dly_therm_5 dly_therm_6
 + dly_therm_7 dly_therm_8 dly_therm_9 dly_therm_10 dly_therm_11 dly_therm_12 dly_therm_13
@@ -17,10 +13,10 @@ xdelay ck_in dly_therm_0 dly_therm_1 dly_therm_2 dly_therm_3 dly_therm_4 dly_the
 xbufrx ck_delayed ck0 ck180 vdd_clk 0 clk_buf
 xbuftx ck_in tck tckb vdd_tx 0 clk_buf
 xrxdiv ck180 ck0 div_rst_n rx4i rx4ib rx4q rx4qb rx2 rx2b vdd_rx 0 clk_div
-xtxdiv tck tckb div_rst_n tx4i tx4ib tx4q tx4qb tx_clk2g tx2b vdd_tx 0 clk_div
+xtxdiv tck tckb div_rst_n tx4i tx4ib tx4q tx4qb tx2 tx2b vdd_tx 0 clk_div
+xbuf2g tx2 tx_clk2g tx2_unused vdd_tx 0 clk_buf
 
-* stand-ins for the loads of rx_slice, demux_2to8 and ser_8to2 in this run only
-csample_load dq 0 15f
+* the loads of rx_slice, demux_2to8 and ser_8to2 are capacitors in this run only
 cck0_load ck0 0 25f
 cck180_load ck180 0 25f
 crx4i_load rx4i 0 8f
@@ -33,5 +29,6 @@ ctx4i_load tx4i 0 8f
 ctx4ib_load tx4ib 0 8f
 ctx4q_load tx4q 0 8f
 ctx4qb_load tx4qb 0 8f
-ctx_clk2g_load tx_clk2g 0 8f
+ctx2_load tx2 0 8f
+ctx_clk2g_load tx_clk2g 0 5f
 ctx2b_load tx2b 0 8f

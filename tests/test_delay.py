@@ -1,0 +1,147 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import delay  # noqa: E402
+
+PERIOD = 125.0
+START = 1000.0
+HOLD = 6 * PERIOD
+VDD = 0.7
+
+
+def synthetic(delays, drop=(), extra=(), offset=64.0, step=0.5):
+    """Input sine with rising zero crossings at START + offset + n*PERIOD, and ck0
+    rising at each crossing plus the delay of the code it was launched in."""
+    codes = len(delays)
+    end = START + codes * HOLD + 600.0
+    time = np.arange(0.0, end, step)
+    first = START + offset - 5 * PERIOD
+    vin = 0.2 * np.sin(2 * np.pi * (time - first) / PERIOD)
+    vin[time < first - PERIOD / 4] = -0.2
+    points = [(0.0, 0.0)]
+    launch = first
+    number = 0
+    while launch < end:
+        code = int((launch - START) // HOLD)
+        code = min(max(code, 0), codes - 1)
+        rise = launch + delays[code]
+        if number not in drop and rise + PERIOD / 2 + 5 < end:
+            points += [(rise - 5, 0.0), (rise + 5, VDD), (rise + PERIOD / 2 - 5, VDD), (rise + PERIOD / 2 + 5, 0.0)]
+        launch += PERIOD
+        number += 1
+    for at in extra:
+        points += [(at - 2, 0.0), (at, VDD), (at + 2, 0.0)]
+    points.sort()
+    ck0 = np.interp(time, [p[0] for p in points], [p[1] for p in points])
+    return time * 1e-12, vin, ck0
+
+
+def write(path, wave):
+    time, vin, ck0 = wave
+    with open(path, "w") as handle:
+        handle.write(" time             vin              v(ck0)\n")
+        for row in zip(time, vin, ck0):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def test_known_delays_longer_than_a_period():
+    table = [190.0, 193.5, 197.0, 201.0]
+    got = delay.delays_per_code(synthetic(table), START, HOLD, codes=4, threshold=VDD / 2)
+    assert got == pytest.approx(table, abs=0.05)
+
+
+def test_known_delays_shorter_than_a_period():
+    table = [40.0, 41.0, 43.5, 47.0]
+    got = delay.delays_per_code(synthetic(table), START, HOLD, codes=4, threshold=VDD / 2)
+    assert got == pytest.approx(table, abs=0.05)
+
+
+def test_figures_from_file(tmp_path, capsys):
+    table = [100.0, 102.0, 105.0, 106.0]
+    path = write(tmp_path / "wave.txt", synthetic(table))
+    args = [str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4", "--vdd", str(VDD)]
+    assert delay.main(args) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["range_ps"]) == pytest.approx(6.0, abs=0.05)
+    assert float(lines["max_step_ps"]) == pytest.approx(3.0, abs=0.05)
+    assert float(lines["delay_code0_ps"]) == pytest.approx(100.0, abs=0.05)
+    assert int(lines["reversals"]) == 0
+    assert int(lines["missing_edges"]) == 0
+
+
+def test_inverted_clock_is_half_a_period_off():
+    table = [100.0, 102.0, 104.0, 106.0]
+    time, vin, ck0 = synthetic(table)
+    got = delay.delays_per_code((time, vin, VDD - ck0), START, HOLD, codes=4, threshold=VDD / 2)
+    assert got[0] == pytest.approx(100.0 + PERIOD / 2, abs=0.05)
+
+
+@pytest.mark.parametrize("table, steps, worst", [
+    ([10.0, 9.8, 13.0, 16.0, 19.0, 22.0], 1, 3.2),
+    ([10.0, 13.0, 16.0, 19.0, 22.2, 22.0], 1, 3.2),
+    ([10.0, 9.8, 13.0, 16.0, 19.0, 18.9], 2, 3.2),
+])
+def test_reversals_and_worst_step(table, steps, worst):
+    result = delay.figures({"delays_ps": table, "missing_edges": 0})
+    assert result["reversals"] == steps
+    assert result["max_step_ps"] == pytest.approx(worst)
+    assert result["range_ps"] == pytest.approx(table[-1] - table[0])
+
+
+def test_flat_step_is_a_reversal():
+    result = delay.figures({"delays_ps": [1.0, 2.0, 2.0, 3.0], "missing_edges": 0})
+    assert result["reversals"] == 1
+
+
+def test_missing_edge_counted():
+    table = [120.0, 122.0, 124.0, 126.0]
+    result = delay.analyse(synthetic(table, drop=(20,)), START, HOLD, codes=4, threshold=VDD / 2)
+    assert result["missing_edges"] == 1
+    assert result["delays_ps"] == pytest.approx(table, abs=0.05)
+
+
+def test_doubled_edge_counted():
+    table = [120.0, 122.0, 124.0, 126.0]
+    # a dip inside the high phase of one ck0 cycle gives a second rising edge
+    glitch = START + 2 * HOLD + 64.0 + 2 * PERIOD + 124.0 + 30.0
+    time, vin, ck0 = synthetic(table)
+    dip = (time * 1e12 > glitch - 3) & (time * 1e12 < glitch + 3)
+    ck0 = ck0.copy()
+    ck0[dip] = 0.0
+    result = delay.analyse((time, vin, ck0), START, HOLD, codes=4, threshold=VDD / 2)
+    assert result["missing_edges"] == 1
+
+
+def test_missing_file_fails(tmp_path):
+    assert delay.main([str(tmp_path / "absent.txt")]) != 0
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    assert delay.main([str(path)]) != 0
+
+
+def test_garbled_file_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", synthetic([100.0, 101.0, 102.0, 103.0]))
+    lines = path.read_text().splitlines()
+    lines[500] = "1.0e-10 0.1 overflow"
+    path.write_text("\n".join(lines) + "\n")
+    assert delay.main([str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4"]) != 0
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time vin\n" + "\n".join(f"{i}e-12 0.1" for i in range(100)) + "\n")
+    assert delay.main([str(path)]) != 0
+
+
+def test_short_waveform_fails():
+    wave = synthetic([100.0, 101.0, 102.0, 103.0])
+    with pytest.raises(delay.DelayError):
+        delay.delays_per_code(wave, START, HOLD, codes=8, threshold=VDD / 2)
