@@ -33,15 +33,15 @@ CHANNEL_PARTS = ["channel", "clock_channel", "dram_pad", "dram_driver", "dram_rx
 LEVELS = ["rx_slice", "demux_2to8", "ser_8to2", "dq_slice"]
 
 # the forwarded clock's rising crossings line up with bit boundaries, every period from CLOCK_REFERENCE
-READ_START = 13 * UI
-CLOCK_REFERENCE = READ_START - 6 * PERIOD
+READ_START = 21 * UI
+CLOCK_REFERENCE = READ_START - 10 * PERIOD
 RESET_RELEASE = 0.617e-9
 PREAMBLE = [1, 0, 1, 0]
 READ_PRBS = 130
 # the write burst is PRBS7 words between idle words of ones
 WRITE_WORDS = 4
 CHANNEL_DELAY = 0.33e-9
-LANE_END = 13.6e-9
+LANE_END = 14.1e-9
 FRONT_PRBS = 64
 FRONT_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
 FRONT_HOLD = 4  # clock periods that each code is held in the front run
@@ -142,9 +142,10 @@ def divider_reset(vdd):
 def deck_text(title, corner, parts, body, vectors, stop, name):
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
     includes += [f".include {ROOT / path}" for path in parts]
-    # source stepping straight away: gmin stepping fails on the dividers and the reference DAC and costs minutes
-    control = [".options noopiter gminsteps=0", ".control", "set wr_singlescale", "set wr_vecnames",
-               "save " + " ".join(vectors), f"tran 1p {stop:.4e} 0 1p", f"wrdata {name}.txt " + " ".join(vectors),
+    # the run starts from rest with the supplies ramping, because the dividers' and demux's single-phase flops
+    # have no DC operating point that ngspice finds at every corner
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               "save " + " ".join(vectors), f"tran 1p {stop:.4e} 0 1p uic", f"wrdata {name}.txt " + " ".join(vectors),
                "rusage totiter traniter tranpoints", ".endc"]
     return "\n".join([title, *includes, *body, *control, ".end", ""])
 
@@ -241,7 +242,12 @@ def choose_codes(pad, strobe, vdd):
     # the bits and the forwarded clock leave the DRAM together, so the strobe is timed from the clock source
     phase = (CLOCK_REFERENCE + strobe - (READ_START + pad.centre)) % UI
     phase = np.where(phase > UI / 2, phase - UI, phase)
-    best = int(np.argmin(np.abs(phase) + 1e-15 * np.arange(64)))
+    # a code is aligned when no neighbour comes closer and it lies within one step of the centre;
+    # the range covers more than a UI, so the lowest aligned code is taken
+    closer, steps = np.abs(phase), np.abs(np.gradient(strobe))
+    aligned = [code for code in range(64) if all(closer[code] <= closer[other] for other in (code - 1, code + 1) if 0 <= other < 64)
+               and closer[code] <= steps[code]]
+    best = aligned[0] if aligned else int(np.argmin(closer))
     return {"delay": best, "hi": dac_code(pad.threshold_after_one, vdd), "lo": dac_code(pad.threshold_after_zero, vdd),
             "strobe_error": float(phase[best])}
 
@@ -258,6 +264,12 @@ def lane(corner, codes, tx_edges):
     body = [f".param clock_start={CLOCK_REFERENCE:.6e}"]
     body += dram_inputs(dq_bits, dram_turnaround, LANE_END, vdd)
     body += static_inputs(codes, vdd)
+    # the reference outputs settle over 100 ns behind their decoupling, so they and the samplers' reference
+    # sides start at their DC values; charging the sampling capacitors from zero would pull them down by 6 mV
+    for name in ("hi", "lo"):
+        volts = vdd * (0.45 + 0.5 * codes[name] / 127)
+        body += [f".ic v(xdut.vref_{name})={volts:.5f}"]
+        body += [f".ic v(xdut.xsampler.xsampler_{phase}_{name}.{node})={volts:.5f}" for phase in ("e", "o") for node in ("in_ref", "samp_ref")]
     body += divider_reset(vdd)
     body += source("term", "term_en", step([(0, 1), (slice_turnaround, 0)], vdd), 100)
     body += source("drv", "drv_en", step([(0, 0), (slice_turnaround, 1)], vdd), 100)
@@ -279,7 +291,8 @@ def lane(corner, codes, tx_edges):
 
     parts = [f"circuits/{level}.sp" for level in LEVELS] + [f"testbench/{part}.sp" for part in CHANNEL_PARTS]
     parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_clock_channel.sp", "testbench/lane_bench.sp"]
-    vectors = ["v(dq)", "v(dram_dq)", "v(rx_clk2g)", *(f"v(rx_data_{bit})" for bit in range(8)), "i(vvdd_rx)", "i(vvdd_clk)"]
+    vectors = ["v(dq)", "v(dram_dq)", "v(rx_clk2g)", *(f"v(rx_data_{bit})" for bit in range(8)), "i(vvdd_rx)", "i(vvdd_clk)",
+               "v(xdut.vref_hi)", "v(xdut.vref_lo)"]
     process = start_ngspice(corner, "lane", deck_text(f"dq slice lane, {corner.name}", corner, parts, body, vectors, LANE_END, "lane"))
     result = finish_ngspice(corner, "lane", process, LANE_END)
 
@@ -296,9 +309,13 @@ def lane(corner, codes, tx_edges):
     # pad eye of the lane itself, conditioned on the prior bit
     pad = eye.conditioned(result.time, result["v(dq)"], dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, 1.5e-9)
     figures |= {"eye_height_mv": pad.height * 1e3, "eye_width_ui": pad.width_ui}
+    window = READ_START + len(PREAMBLE) * UI + pad.centre
+
+    # thresholds as the samplers see them, loaded by their own kick-back
+    for name in ("hi", "lo"):
+        figures[f"vref_{name}_mv"] = float(np.mean(result.at(f"v(xdut.vref_{name})", window + np.arange(128) * UI))) * 1e3
 
     # energy of vdd_rx and vdd_clk over 128 read bits at the pad
-    window = READ_START + len(PREAMBLE) * UI + pad.centre
     energy = sum(result.energy(current, vdd, window, window + 128 * UI) for current in ("i(vvdd_rx)", "i(vvdd_clk)"))
     figures["rx_energy_pj"] = energy / 128 * 1e12
 

@@ -180,43 +180,43 @@ let vrx = v(vdd_rx)[0]
 let nok = 0
 
 * duty error (high time minus half the period) of a clock after time td
-let r1 = -1
-let f1 = -1
-let r2 = -1
+let rx_rise = -1
+let rx_fall = -1
+let rx_next_rise = -1
 let td = 1130p
-meas tran r1 when v(rxo)=$&vh rise=1 td=$&td
-meas tran f1 when v(rxo)=$&vh fall=1 td=$&r1
-meas tran r2 when v(rxo)=$&vh rise=1 td=$&f1
-if (r1 > td) & (f1 > r1) & (r2 > f1)
-  let err = (f1 - r1 - (r2 - r1) / 2) * 1e12
+meas tran rx_rise when v(rxo)=$&vh rise=1 td=$&td
+meas tran rx_fall when v(rxo)=$&vh fall=1 td=$&rx_rise
+meas tran rx_next_rise when v(rxo)=$&vh rise=1 td=$&rx_fall
+if (rx_rise > td) & (rx_fall > rx_rise) & (rx_next_rise > rx_fall)
+  let err = (rx_fall - rx_rise - (rx_next_rise - rx_rise) / 2) * 1e12
   echo "rx_duty_err_ps = $&err"
 else
   echo "error: rx duty cycle not measured"
   let nok = nok + 1
 end
-let r1 = -1
-let f1 = -1
-let r2 = -1
+let ck0_code0_rise = -1
+let ck0_code0_fall = -1
+let ck0_code0_next_rise = -1
 let td = 1130p
-meas tran r1 when v(ck0)=$&vh rise=1 td=$&td
-meas tran f1 when v(ck0)=$&vh fall=1 td=$&r1
-meas tran r2 when v(ck0)=$&vh rise=1 td=$&f1
-if (r1 > td) & (f1 > r1) & (r2 > f1)
-  let err = (f1 - r1 - (r2 - r1) / 2) * 1e12
+meas tran ck0_code0_rise when v(ck0)=$&vh rise=1 td=$&td
+meas tran ck0_code0_fall when v(ck0)=$&vh fall=1 td=$&ck0_code0_rise
+meas tran ck0_code0_next_rise when v(ck0)=$&vh rise=1 td=$&ck0_code0_fall
+if (ck0_code0_rise > td) & (ck0_code0_fall > ck0_code0_rise) & (ck0_code0_next_rise > ck0_code0_fall)
+  let err = (ck0_code0_fall - ck0_code0_rise - (ck0_code0_next_rise - ck0_code0_rise) / 2) * 1e12
   echo "ck0_code0_duty_err_ps = $&err"
 else
   echo "error: ck0_code0 duty cycle not measured"
   let nok = nok + 1
 end
-let r1 = -1
-let f1 = -1
-let r2 = -1
+let ck0_code63_rise = -1
+let ck0_code63_fall = -1
+let ck0_code63_next_rise = -1
 let td = 48780p
-meas tran r1 when v(ck0)=$&vh rise=1 td=$&td
-meas tran f1 when v(ck0)=$&vh fall=1 td=$&r1
-meas tran r2 when v(ck0)=$&vh rise=1 td=$&f1
-if (r1 > td) & (f1 > r1) & (r2 > f1)
-  let err = (f1 - r1 - (r2 - r1) / 2) * 1e12
+meas tran ck0_code63_rise when v(ck0)=$&vh rise=1 td=$&td
+meas tran ck0_code63_fall when v(ck0)=$&vh fall=1 td=$&ck0_code63_rise
+meas tran ck0_code63_next_rise when v(ck0)=$&vh rise=1 td=$&ck0_code63_fall
+if (ck0_code63_rise > td) & (ck0_code63_fall > ck0_code63_rise) & (ck0_code63_next_rise > ck0_code63_fall)
+  let err = (ck0_code63_fall - ck0_code63_rise - (ck0_code63_next_rise - ck0_code63_rise) / 2) * 1e12
   echo "ck0_code63_duty_err_ps = $&err"
 else
   echo "error: ck0_code63 duty cycle not measured"
@@ -224,14 +224,14 @@ else
 end
 
 * ck180 falling against ck0 rising at code 0
-let r1 = -1
-let f1 = -1
+let skew_ck0_rise = -1
+let skew_ck180_fall = -1
 let td = 1130p
-meas tran r1 when v(ck0)=$&vh rise=1 td=$&td
-let td = r1 - 20p
-meas tran f1 when v(ck180)=$&vh fall=1 td=$&td
-if (r1 > 1130p) & (f1 > r1 - 20p) & (f1 < r1 + 20p)
-  let skew = (f1 - r1) * 1e12
+meas tran skew_ck0_rise when v(ck0)=$&vh rise=1 td=$&td
+let td = skew_ck0_rise - 20p
+meas tran skew_ck180_fall when v(ck180)=$&vh fall=1 td=$&td
+if (skew_ck0_rise > 1130p) & (skew_ck180_fall > skew_ck0_rise - 20p) & (skew_ck180_fall < skew_ck0_rise + 20p)
+  let skew = (skew_ck180_fall - skew_ck0_rise) * 1e12
   echo "ck180_skew_ps = $&skew"
 else
   echo "error: ck0 and ck180 crossing not measured"
@@ -239,16 +239,16 @@ else
 end
 
 * power over the code 0 and code 63 windows
-let ia = 1
-let ib = 1
-let ic = 1
-meas tran ia avg i(vrx) from=1130p to=1880p
-meas tran ib avg i(vdl) from=1130p to=1880p
-meas tran ic avg i(vbf) from=1130p to=1880p
-if (ia < 0) & (ib < 0) & (ic < 0)
-  let pa = -ia * vrx * 1e6
-  let pb = -ib * vrx * 1e6
-  let pc = -ic * vrx * 1e6
+let i_clk_rx_code0 = 1
+meas tran i_clk_rx_code0 avg i(vrx) from=1130p to=1880p
+let i_delay_line_code0 = 1
+meas tran i_delay_line_code0 avg i(vdl) from=1130p to=1880p
+let i_clk_buf_code0 = 1
+meas tran i_clk_buf_code0 avg i(vbf) from=1130p to=1880p
+if (i_clk_rx_code0 < 0) & (i_delay_line_code0 < 0) & (i_clk_buf_code0 < 0)
+  let pa = -i_clk_rx_code0 * vrx * 1e6
+  let pb = -i_delay_line_code0 * vrx * 1e6
+  let pc = -i_clk_buf_code0 * vrx * 1e6
   echo "clk_rx_power_uw_code0 = $&pa"
   echo "delay_line_power_uw_code0 = $&pb"
   echo "clk_buf_power_uw_code0 = $&pc"
@@ -256,16 +256,16 @@ else
   echo "error: power at code0 not measured"
   let nok = nok + 1
 end
-let ia = 1
-let ib = 1
-let ic = 1
-meas tran ia avg i(vrx) from=48380p to=49130p
-meas tran ib avg i(vdl) from=48380p to=49130p
-meas tran ic avg i(vbf) from=48380p to=49130p
-if (ia < 0) & (ib < 0) & (ic < 0)
-  let pa = -ia * vrx * 1e6
-  let pb = -ib * vrx * 1e6
-  let pc = -ic * vrx * 1e6
+let i_clk_rx_code63 = 1
+meas tran i_clk_rx_code63 avg i(vrx) from=48380p to=49130p
+let i_delay_line_code63 = 1
+meas tran i_delay_line_code63 avg i(vdl) from=48380p to=49130p
+let i_clk_buf_code63 = 1
+meas tran i_clk_buf_code63 avg i(vbf) from=48380p to=49130p
+if (i_clk_rx_code63 < 0) & (i_delay_line_code63 < 0) & (i_clk_buf_code63 < 0)
+  let pa = -i_clk_rx_code63 * vrx * 1e6
+  let pb = -i_delay_line_code63 * vrx * 1e6
+  let pc = -i_clk_buf_code63 * vrx * 1e6
   echo "clk_rx_power_uw_code63 = $&pa"
   echo "delay_line_power_uw_code63 = $&pb"
   echo "clk_buf_power_uw_code63 = $&pc"

@@ -10,6 +10,7 @@ demux_2to8 with rx_div, and clk_div on its own
 vdd vdd 0 {vdd}
 vdiv_a vdd_div_a 0 {vdd}
 vdemux_a vdd_demux_a 0 {vdd}
+vdiv_c vdd_div_c 0 {vdd}
 
 * ck0 rises at 100p + k*125p, ck180 half a period later
 vck0 ck0_src 0 pwl(0 0 94p 0 106p {vdd} 156.5p {vdd} 168.5p 0 219p 0) r=94p
@@ -127,7 +128,7 @@ Cw_d_odd_b d_odd_b 0 {wire*cfac}
 Xck0_c ck0_src ck0_c vdd clock_driver
 Xck180_c ck180_src ck180_c vdd clock_driver
 Xrst_c rst_src_c rst_n_c vdd inverter
-Xdiv_c ck180_c ck0_c rst_n_c c4i_c c4ib_c c4q_c c4qb_c c2_c c2b_c vdd 0 clk_div
+Xdiv_c ck180_c ck0_c rst_n_c c4i_c c4ib_c c4q_c c4qb_c c2_c c2b_c vdd_div_c 0 clk_div
 Cload_c4i_c c4i_c 0 {15f*cfac}
 Cload_c4ib_c c4ib_c 0 {15f*cfac}
 Cload_c4q_c c4q_c 0 {15f*cfac}
@@ -144,6 +145,9 @@ run
 let failures = 0
 let tend = time[length(time)-1]
 print tend
+if tend lt 4.399e-9
+  let failures = failures + 1
+end
 meas tran vsupply avg v(vdd) from=1n to=2n
 let vh = 0.5*vsupply
 let v20 = 0.2*vsupply
@@ -151,7 +155,7 @@ let v80 = 0.8*vsupply
 let v10 = 0.1*vsupply
 let v90 = 0.9*vsupply
 
-* start-up: the first c4i rise must come on the 3rd ck rising edge after rst_n rises
+* start-up, the first c4i rise must come on the 3rd ck rising edge after rst_n rises
 foreach c a c
   let t_rst = -1
   let t_first_i = -1
@@ -353,17 +357,20 @@ foreach c a b
   print bits_checked errors late_min_ps late_max_ps
 end
 
-* supply power of copy a over four word periods
+* supply power over four word periods, copy a with its real loads, copy c with 15 fF
 let i_div = 1
 let i_demux = 1
+let i_div_15f = 1
 meas tran i_div avg i(vdiv_a) from=2n to=4n
 meas tran i_demux avg i(vdemux_a) from=2n to=4n
-if i_div gt 0 or i_demux gt 0
+meas tran i_div_15f avg i(vdiv_c) from=2n to=4n
+if i_div gt 0 or i_demux gt 0 or i_div_15f gt 0
   let failures = failures + 1
 end
 let p_rx_div_uw = -i_div*vsupply*1e6
 let p_demux_uw = -i_demux*vsupply*1e6
-print p_rx_div_uw p_demux_uw
+let p_div_15f_uw = -i_div_15f*vsupply*1e6
+print p_rx_div_uw p_demux_uw p_div_15f_uw
 print failures
 .endc
 .end

@@ -6,8 +6,10 @@ rx_slice testbench, 16 Gb/s, 20 mV past each threshold
 .include ../circuits/rx_retime.sp
 .include ../circuits/rx_slice.sp
 
-* thresholds: vref near 0.7*vdd, h1 near 45 mV
-.param vth_hi={0.765*vdd} vth_lo={0.635*vdd}
+* thresholds from resistor dividers: vref near 0.7*vdd, h1 near 45 mV
+* about 200 ohm at each tap, so the sampler load moves the thresholds by well under 1 mV
+.param r_hi_top=235 r_hi_bot=765 r_lo_top=365 r_lo_bot=635
+.param vth_hi={vdd*r_hi_bot/(r_hi_top+r_hi_bot)} vth_lo={vdd*r_lo_bot/(r_lo_top+r_lo_bot)}
 
 * driver source levels that put the pad 20 mV past a threshold or at a pod rail
 * (the pad sits at 0.6*source + 0.4*vdd)
@@ -19,11 +21,11 @@ vsupply vdd 0 {vdd}
 vslice vdd_slice 0 {vdd}
 
 * reference dividers with decoupling
-rhi_top vdd vref_hi {2.35k*rfac}
-rhi_bot vref_hi 0 {7.65k*rfac}
+rhi_top vdd vref_hi {r_hi_top*rfac}
+rhi_bot vref_hi 0 {r_hi_bot*rfac}
 chi vref_hi 0 {2p*cfac}
-rlo_top vdd vref_lo {3.65k*rfac}
-rlo_bot vref_lo 0 {6.35k*rfac}
+rlo_top vdd vref_lo {r_lo_top*rfac}
+rlo_bot vref_lo 0 {r_lo_bot*rfac}
 clo vref_lo 0 {2p*cfac}
 
 * pad: 40 ohm driver against 60 ohm termination, one bit every 62.5 ps from 400 ps
@@ -75,9 +77,9 @@ rterm vdd pad {60*rfac}
 cpad pad 0 {180f*cfac}
 
 * clocks: pwl into two inverters, 40 fF of other load on each phase
-* the pulse edges lead ck0/ck180 by the inverter delay, about 6 ps
-vck0 ck0_src 0 pulse(0 {vdd} 388.00p 12p 12p 50.50p 125.0p)
-vck180 ck180_src 0 pulse({vdd} 0 388.00p 12p 12p 50.50p 125.0p)
+* the source edges lead ck0/ck180 by the inverter delay, about 6 ps
+vck0 ck0_src 0 pwl(0 0 12p {vdd} 62.5p {vdd} 74.5p 0 125p 0) r=0 td=388.00p
+vck180 ck180_src 0 pwl(0 {vdd} 12p 0 62.5p 0 74.5p {vdd} 125p {vdd}) r=0 td=388.00p
 Ndrv_ck0_1n ck0_mid ck0_src 0 0 nmos_lvt l=20n nfin=20
 Ndrv_ck0_1p ck0_mid ck0_src vdd vdd pmos_lvt l=20n nfin=20
 Ndrv_ck0_2n ck0 ck0_mid 0 0 nmos_lvt l=20n nfin=80
@@ -107,7 +109,7 @@ Xslice pad vref_hi vref_lo ck0 ck180 cal_en dfe_force_0 dfe_force_1
 * the dynamic nodes of the slice have no dc operating point that ngspice finds
 * at every corner, so the run starts from rest with the thresholds preset and
 * settles during the 400 ps before the first compared bit
-.ic v(vref_hi)={0.765*vdd} v(vref_lo)={0.635*vdd}
+.ic v(vref_hi)={vth_hi} v(vref_lo)={vth_lo}
 
 .tran 0.5p 3200p uic
 

@@ -16,7 +16,7 @@ Each output was driven by one inverter from the output node of the flop that hol
 it. In reset that node sits high while ck keeps running, and the output stage of a
 true single-phase clock flop conducts from the clock edge until its precharged node
 falls, so it pulled the node down briefly at every edge. The output stage was also
-three times stronger than the precharged stage before it. The pulses clocked the c2
+four times as wide as the precharged stage before it. The pulses clocked the c2
 flops and every demux flop during reset.
 
 Fix

@@ -16,6 +16,7 @@ The divider and demux flops are dynamic. Whichever level a clock starts at, some
 their nodes have no path to a supply, and the ring of four 4 GHz flops can hold
 several patterns, so the circuit has no unique DC solution. The model returned nan
 during the Newton iterations, and gmin and source stepping failed from there.
+Source stepping alone (``noopiter`` with ``gminsteps=0``) also fails at ss.
 
 Fix
 ---
