@@ -85,12 +85,190 @@ Ports
 Results
 -------
 
-RESULTS
+All lane figures come from scripts/lane.py at the named corner, which is the command bench lane of
+signoff/dq_slice.toml (``make lane``). The other figures come from the named testbench decks. Every one is a
+transistor schematic simulation in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - PRBS7 read errors (130 bits, 16 Gb/s)
+     - 0
+     - 0
+     - 0
+     - 0
+     - lane
+   * - write burst errors at the DRAM pad (48 bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - lane
+   * - conditioned pad eye height
+     - at least 90 mV at ss
+     - 206 mV
+     - 178 mV
+     - 220 mV
+     - lane
+   * - conditioned pad eye width
+     - at least 0.45 UI at ss
+     - 0.86 UI
+     - 0.86 UI
+     - 0.86 UI
+     - lane
+   * - write eye at the DRAM pad, error-free span
+     - none
+     - 0.69 UI
+     - 0.53 UI
+     - 0.66 UI
+     - lane
+   * - receiver energy, vdd_rx and vdd_clk
+     - at most 0.25 pJ/bit at tt
+     - 0.093 pJ/bit
+     - 0.061 pJ/bit
+     - 0.131 pJ/bit
+     - lane
+   * - thresholds seen by the samplers (hi, lo)
+     - none
+     - 542, 455 mV
+     - 523, 435 mV
+     - 566, 478 mV
+     - lane
+   * - strobe delay range
+     - at least 70 ps at ff
+     - 101.7 ps
+     - 141.3 ps
+     - 74.6 ps
+     - delay
+   * - largest strobe delay step
+     - at most 4 ps at ss
+     - 2.07 ps
+     - 2.95 ps
+     - 1.49 ps
+     - delay
+   * - strobe delay reversals and lost edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - delay
+   * - insertion delay at code 0, clock source to ck0
+     - 60 ps at ss (plan)
+     - 149.2 ps
+     - 193.5 ps
+     - 123.6 ps
+     - delay
+   * - delay change for a 35 mV supply step, code 0 and 63
+     - none
+     -
+     - 8.8, 12.9 ps
+     -
+     - delay
+   * - driver pull-down at VDD/2, untrimmed
+     - 32 to 48 ohm
+     - 40.1 ohm
+     - 45.8 ohm
+     - 35.4 ohm
+     - driver
+   * - sampler kT/C noise
+     - 0.85 mV (budget)
+     - 0.75 mV
+     - 0.81 mV
+     - 0.75 mV
+     - noise
+   * - channel loss at 8 GHz, pads included
+     - at least 8 dB
+     - 8.79 dB
+     -
+     -
+     - channel
+   * - far-end crosstalk from both neighbours at 8 GHz
+     - at least -30 dB
+     - -26.3 dB
+     -
+     -
+     - channel
+
+The lane chose delay codes 29, 0 and 53 and DAC codes 84/52, 87/53 and 83/52 (hi/lo) at tt, ss and ff. The
+thresholds seen by the samplers sit 2 to 4 mV under their DAC taps, because charging the sampling capacitors
+at start-up draws on the 2.5 pF decoupling, which recovers over about 100 ns. The eye and offset figures with
+every wire load doubled are printed by the ss lane of ``make signoff`` and are not yet copied here.
+
+The rows not met or not built yet are listed in signoff/pending. The largest are the real-number model, the
+logic and its flow, the IBIS and AMI models, the offset and chain testbenches, and the four faults. The delay
+line misses two aims of the plan, the 110 ps range at ff that holds a whole window and the 60 ps insertion at
+ss, and the lane misses its 10 CPU minute aim.
+
+Simulation cost
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Transistors
+     - Simulated
+     - CPU
+   * - lane at tt (two front runs and the lane run)
+     - 1,918 in dq_slice
+     - 14.1 ns at steps of 1 ps or less
+     - 1,268 s, with two other lanes and the delay testbench sharing the machine
+   * - delay testbench, each corner
+     - about 350
+     - 49.6 ns
+     - 388 to 436 s
+
+The lane misses the 10 CPU minute aim. Each BSIM-CMG instance costs about 5 us per Newton iteration, and the
+lane takes about 3.9 iterations per time point.
 
 Blocks
 ------
 
-BLOCKS
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Transistors
+     - Function
+   * - pad_esd
+     - 2
+     - clamps to both rails and pad metal, 135 fF at tt
+   * - rx_term
+     - 3
+     - 52 ohm and a PMOS switch to vdd_term, 59 ohm at tt
+   * - pod_driver
+     - 18
+     - 40 ohm pull-down and 60 ohm pull-up, each mostly resistor
+   * - ref_dac
+     - 536
+     - one string of 128 steps, two PMOS tap trees, 2.5 pF on each output
+   * - rx_slice (cs_sampler, strongarm, rs_latch, dfe_mux, rx_retime)
+     - 266
+     - four charge-steering samplers with trim, the loop-unrolled DFE and retiming
+   * - clk_rx
+     - 9
+     - 100 ohm termination and a self-biased NMOS pair
+   * - delay_line
+     - 320
+     - two complementary inverter rails with 126 switched loads under 63 thermometer bits
+   * - clk_buf (three instances)
+     - 42
+     - complementary clock buffers for ck0/ck180, tck/tckb and tx_clk2g
+   * - clk_div (two instances)
+     - 236
+     - rx_div and tx_div, each retiming div_rst_n on its own clock
+   * - demux_2to8
+     - 250
+     - 1:2 on 4 GHz I/Q, 1:2 on 2 GHz, realigned on rx_clk2g
+   * - ser_8to2 and tx_mux
+     - 236
+     - 8:4 and 4:2 on tx_div's clocks, last-stage latches, 2:1 on tck
 
 Plots
 -----

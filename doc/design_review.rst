@@ -28,7 +28,8 @@ exist, and the part is listed in signoff/pending.
      - serious
      - Probes a few codes either side of each window edge every 256 words. Insertion at code 0 capped at
        60 ps at ss. Supply-step line in the timing budget. Slopes with temperature and supply in the model.
-     - Delay testbench (insertion and supply slope). model_strobe_margin row: not built yet.
+     - Delay testbench (insertion and supply slope). The cap is missed: insertion at code 0 is 193.5 ps at
+       ss (delay testbench, schematic), listed in signoff/pending. model_strobe_margin row: not built yet.
    * - D3
      - Lock at the reset delay code with h1 = 0 can sit on the crossing at ss, so a word-aligned checker
        never locks.
@@ -96,9 +97,10 @@ exist, and the part is listed in signoff/pending.
      - An 80 ps range at ff cannot always hold both edges of one 0.55 UI window, so a good lane times out
        or centres on a cut window.
      - serious
-     - Delay range at least 110 ps at ff (one UI, a window, probe codes and drift). Training to be run in
-       the model at data phases across a whole UI.
-     - Delay testbench at ff. Model training sweep over phase: not built yet.
+     - Delay range at least 110 ps at ff (one UI, a window, probe codes and drift), held by the project's
+       own row delay_range_full_window. Training to be run in the model at data phases across a whole UI.
+     - Delay testbench at ff: 74.6 ps, so the row is still open and listed. Model training sweep over
+       phase: not built yet.
    * - D14
      - div_rst_n released asynchronously reaches the retiming flops of 16 slices near a clock edge with
        20 ps of skew, so some slices start a cycle late and write 2 UI late.
@@ -118,5 +120,6 @@ exist, and the part is listed in signoff/pending.
        added by the trained code moves with the supply as well, up to 7.7 ps at ss.
      - serious
      - The budget takes the shift over the whole delay at the highest trained code, and the model runs its
-       supply step at that code. The delay testbench reports the supply slope at code 0 and code 63.
+       supply step at that code. The delay line moves by 8.8 ps at code 0 and 12.9 ps at code 63 for a
+       35 mV step at ss (schematic), far above the 3.3 ps line, so the timing budget must be redone.
      - Delay testbench. Budget script and model supply-step run: not built yet.

@@ -44,7 +44,8 @@ CHANNEL_DELAY = 0.33e-9
 LANE_END = 14.1e-9
 FRONT_PRBS = 64
 FRONT_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
-FRONT_HOLD = 4  # clock periods that each code is held in the front run
+FRONT_HOLD = 6  # clock periods that each code is held in the front run
+FRONT_SETTLE = 3  # periods skipped after a code change, since the clock path holds up to 2.7 periods at ss
 FRONT_CLOCK_END = 0.6e-9 + len(FRONT_CODES) * FRONT_HOLD * PERIOD + 0.1e-9
 
 
@@ -226,7 +227,7 @@ def front(corner):
     edges = bits.rising_edges(clock_waves.time, clock_waves["v(ck0)"], vdd / 2)
     delays = []
     for moment, code in schedule:
-        inside = edges[(edges > moment + PERIOD) & (edges < moment + FRONT_HOLD * PERIOD)]
+        inside = edges[(edges > moment + FRONT_SETTLE * PERIOD) & (edges < moment + FRONT_HOLD * PERIOD)]
         if len(inside) < 2:
             raise LaneError(f"ck0 has too few edges while the delay code is {code}")
         delays.append(float(np.mean((inside - CLOCK_REFERENCE) % PERIOD)))

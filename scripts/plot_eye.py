@@ -37,7 +37,7 @@ def main(folder, out):
         axis.set_xlabel("time from eye centre (ps)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("v(dq) (V)")
-    figure.suptitle(f"read eye at the pad, {folder.name}: {pad.height * 1e3:.0f} mV, {pad.width_ui:.2f} UI "
+    figure.suptitle(f"read eye at the pad, lane at {folder.name}: {pad.height * 1e3:.0f} mV, {pad.width_ui:.2f} UI "
                     f"(transistor lane, {last - first} PRBS7 bits)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)

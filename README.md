@@ -21,10 +21,28 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PRBS7 read errors, 130 bits at 16 Gb/s through the channel | 0 | 0 | 0 | 0 | lane, transistors |
+| Write burst errors at the DRAM pad, 48 bits | 0 | 0 | 0 | 0 | lane, transistors |
+| Eye at the pad conditioned on the prior bit, height | at least 90 mV at ss | 206 mV | 178 mV | 220 mV | lane, transistors |
+| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.86 UI | 0.86 UI | 0.86 UI | lane, transistors |
+| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.093 pJ/bit | 0.061 pJ/bit | 0.131 pJ/bit | lane, transistors |
+| Strobe delay range | at least 70 ps at ff | 101.7 ps | 141.3 ps | 74.6 ps | delay testbench, transistors |
+| Largest strobe delay step | at most 4 ps at ss | 2.07 ps | 2.95 ps | 1.49 ps | delay testbench, transistors |
+| Strobe delay reversals | 0 | 0 | 0 | 0 | delay testbench, transistors |
+| Driver pull-down at VDD/2, untrimmed | 32 to 48 ohm | 40.1 ohm | 45.8 ohm | 35.4 ohm | driver testbench, transistors |
+| Channel loss at 8 GHz, pads included | at least 8 dB | 8.79 dB | | | channel testbench (passive) |
+| Far-end crosstalk from both neighbours at 8 GHz | at least -30 dB | -26.3 dB | | | channel testbench (passive) |
+| Sampler kT/C noise | (budget 0.85 mV) | 0.75 mV | 0.81 mV | 0.75 mV | noise testbench, transistors |
+| Offset after trim, model agreement, model error rate, chain, logic, flow | see the specification | not built | | | |
+
+The lane figures come from scripts/lane.py at each corner (the same run as `make lane`), the others from the
+named testbench decks, all in ngspice. The lane chose delay codes 29, 0 and 53 and DAC codes 84/52, 87/53 and
+83/52 (hi/lo) at tt, ss and ff. The lane holds 1,918 transistors.
 
 Every figure above comes from ngspice on the transistor schematics (no layout is drawn on this kit). The
-lane carries 130 PRBS7 bits of a read and a 56-bit write burst, so its zero-error rows show that those bits
+lane carries 130 PRBS7 bits of a read and a 48-bit write burst, so its zero-error rows show that those bits
 were right and prove no error rate. Rows not met yet, and parts of the specification not built yet, are listed
 in signoff/pending, which CI prints.
 
@@ -48,10 +66,12 @@ Both need ngspice 45 with OSDI, the ASAP7 kit under $PDK_ROOT, Python 3.11 with 
 matplotlib for the plots. `.ci/run` installs the Python packages into build/venv and runs the tests and the
 sign-off.
 
-Until the logic and the real-number model exist, the lane picks its own delay, Vref and h1 codes. A short front
-run of the pad-side blocks and the clock path folds the pad waveform into an eye conditioned on the prior bit,
-sets the two thresholds at the centres of its two conditioned eyes, and steps the delay code over eight codes to
-place a ck0 edge at the eye centre. The lane prints the codes it chose.
+Until the logic and the real-number model exist, the lane picks its own delay, Vref and h1 codes, as
+signoff/pending also records. Two short front runs come first. One folds the pad waveform of the pad-side blocks
+into an eye conditioned on the prior bit and sets the two thresholds at the centres of its two conditioned eyes.
+The other steps the delay code over eight codes through the clock path and places a ck0 edge at the eye centre
+with the lowest code that reaches it. The lane prints the codes it chose. The front runs stand capacitors in for
+the samplers' pad and clock loads, which only moves where the codes are placed.
 
 ## Files
 
