@@ -4,7 +4,7 @@ Late c2 in the serialiser
 Failure
 -------
 
-The first ser_8to2 switched its bit 2 and bit 6 mux on c2 itself. With the transistor
+The first ser_8to2 switched its bit 2 and bit 6 mux on c2 itself. With an earlier transistor
 clk_div in place of the testbench's divider sources, c2 arrives about 50 ps after c4i at
 ss (c4i 49 ps and c2 98 ps after the tck edge), and the write-path testbench
 (testbench/tx_tb.sp at ss, with clk_div driving ser_8to2) read 11 of 96 bits wrong. With the
@@ -27,3 +27,4 @@ matters there. The other two muxes switch on c2 at the start or the middle of th
 between their bits, where a late c2 costs nothing. The testbench now also runs a case
 with c2 50 ps behind c4i. In that case sa settles 43.9 ps before it is selected at ss,
 and with clk_div driving ser_8to2 no bit is lost at tt, ss or ff (41.6 ps at ss).
+The lane, with the final clk_div, writes its burst without error at tt, ss and ff.
