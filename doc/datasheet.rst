@@ -198,7 +198,8 @@ transistor schematic simulation in ngspice.
 The lane chose delay codes 29, 0 and 53 and DAC codes 84/52, 87/53 and 83/52 (hi/lo) at tt, ss and ff. The
 thresholds seen by the samplers sit 2 to 4 mV under their DAC taps, because charging the sampling capacitors
 at start-up draws on the 2.5 pF decoupling, which recovers over about 100 ns. The eye and offset figures with
-every wire load doubled are printed by the ss lane of ``make signoff`` and are not yet copied here.
+every wire load doubled are not measured yet. With the doubled loads at ss the delay line stops toggling at
+code 63, so the lane's front run cannot build its strobe table and the lane stops there.
 
 The rows not met or not built yet are listed in signoff/pending. The largest are the real-number model, the
 logic and its flow, the IBIS and AMI models, the offset and chain testbenches, and the four faults. The delay
@@ -218,7 +219,7 @@ Simulation cost
    * - lane at tt (two front runs and the lane run)
      - 1,918 in dq_slice
      - 14.1 ns at steps of 1 ps or less
-     - 1,268 s, with two other lanes and the delay testbench sharing the machine
+     - 1,107 s in ``.ci/run``, with the other lanes and the delay testbenches sharing 8 cores
    * - delay testbench, each corner
      - about 350
      - 49.6 ns

@@ -43,8 +43,9 @@ exist, and the part is listed in signoff/pending.
      - serious
      - About 7 fF per side of sampling capacitance, switch R_on·C under 3 ps, kT/C in the model, budget at
        5.2 sigma.
-     - Bench noise (.noise of the cs_sampler sampling network, printed at every corner, 100 °C at ss).
-       Budget script and model: not built yet.
+     - Bench noise and the project's row sampler_ktc_noise (at most 0.85 mV): 0.81 mV at ss (100 °C),
+       0.75 mV at tt and ff, from a .noise run of the cs_sampler sampling network. Budget script and
+       model: not built yet.
    * - D5
      - The model's strobe was the delay line alone, and the model carried mismatch the lane lacks, so codes
        centred on the model land off centre in the lane.

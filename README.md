@@ -34,7 +34,7 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Driver pull-down at VDD/2, untrimmed | 32 to 48 ohm | 40.1 ohm | 45.8 ohm | 35.4 ohm | driver testbench, transistors |
 | Channel loss at 8 GHz, pads included | at least 8 dB | 8.79 dB | | | channel testbench (passive) |
 | Far-end crosstalk from both neighbours at 8 GHz | at least -30 dB | -26.3 dB | | | channel testbench (passive) |
-| Sampler kT/C noise | (budget 0.85 mV) | 0.75 mV | 0.81 mV | 0.75 mV | noise testbench, transistors |
+| Sampler kT/C noise | at most 0.85 mV (own row) | 0.75 mV | 0.81 mV | 0.75 mV | noise testbench, transistors |
 | Offset after trim, model agreement, model error rate, chain, logic, flow | see the specification | not built | | | |
 
 The lane figures come from scripts/lane.py at each corner (the same run as `make lane`), the others from the
@@ -60,6 +60,7 @@ list, and the slice is not signed off while it is.
 | `make lane` | runs the transistor lane at the typical corner (`CORNER=ss` or `ff` for the others) |
 | `make test` | runs the tests of the measurement code |
 | `make signoff` | runs the whole sign-off, every bench at every corner |
+| `make delay`, `make noise`, `make channel` | run one of the short testbenches |
 | `make plots` | remakes the plots in doc/ |
 
 Both need ngspice 45 with OSDI, the ASAP7 kit under $PDK_ROOT, Python 3.11 with numpy and pytest, and
