@@ -219,7 +219,7 @@ Simulation cost
    * - lane at tt (two front runs and the lane run)
      - 1,918 in dq_slice
      - 14.1 ns at steps of 1 ps or less
-     - 1,107 s in ``.ci/run``, with the other lanes and the delay testbenches sharing 8 cores
+     - 997 to 1,107 s in two runs of ``.ci/run``, with the other lanes and the delay testbenches sharing 8 cores
    * - delay testbench, each corner
      - about 350
      - 49.6 ns
