@@ -271,6 +271,10 @@ Blocks
      - 236
      - 8:4 and 4:2 on tx_div's clocks, last-stage latches, 2:1 on tck
 
+The transistor counts are taken by scripts/lane.py from the netlist that the lane simulates. The pad capacitance of
+pad_esd (135 fF) and the resistance of rx_term (59 ohm) at tt come from ac and dc runs of the transistor schematics
+in characterisation decks that are not kept in the project. No testbench of the project checks them yet.
+
 Plots
 -----
 

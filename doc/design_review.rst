@@ -122,5 +122,5 @@ exist, and the part is listed in signoff/pending.
      - serious
      - The budget takes the shift over the whole delay at the highest trained code, and the model runs its
        supply step at that code. The delay line moves by 8.8 ps at code 0 and 12.9 ps at code 63 for a
-       35 mV step at ss (schematic), far above the 3.3 ps line, so the timing budget must be redone.
+       35 mV step at ss (delay testbench with dvdd = 35 mV, schematic), far above the 3.3 ps line, so the timing budget must be redone.
      - Delay testbench. Budget script and model supply-step run: not built yet.

@@ -20,3 +20,5 @@ The control block also lets scripts/plot_channel.py add a ``wrdata`` of the same
 The inductors of each section first had couplings only between neighbouring lines.
 ngspice then printed a warning about an incomplete set of K couplings for every
 section, about 2,000 lines a run, so the outer lines now couple at a quarter of kL.
+
+The bench is testbench/channel_bench.sp, an ngspice ac run of the passive channel.

@@ -35,3 +35,5 @@ for both. The outer lines couple to each other at a quarter of kL.
    * - final channel
      - 8.79 dB
      - -26.3 dB
+
+The figures come from ngspice ac runs of testbench/channel_bench.sp on the passive channel model.

@@ -37,3 +37,5 @@ output legs are unchanged, so each leg still measures 40 ohm at VDD/2 at tt.
      - 15.0 ps
      - 36.8 ohm
      - 37.3 ohm
+
+The figures come from ngspice runs of the transistor schematic of testbench/dram_driver.sp into the channel bench load, in a deck that is not kept in the project; the corners changed the device models only.

@@ -21,3 +21,5 @@ The reflection stays plain in the pulse response. For a 62.5 ps, 1 V bit sent fr
 leading edge of the 0.47 V incident pulse, where the channel without stubs returns less
 than 0.03 V. At the far end the stub lowers the peak from 0.340 V to 0.326 V and adds a
 shoulder about 30 ps after it.
+
+The figures come from ngspice ac and transient runs of the passive channel model (testbench/channel_bench.sp and the pulse test in tests/test_channel.py).

@@ -22,3 +22,5 @@ The bench holds each code for six periods, and scripts/delay.py keeps only the e
 that were launched and reached ck0 within the same code window, less the first one.
 Every code keeps at least two such edges at ss. The same run then gives steps that are
 even within each group of units and no reversal.
+
+The figures come from testbench/delay_bench.sp and two static runs at fixed codes, ngspice on the transistor schematics at ss; the static runs are not kept in the project.

@@ -25,3 +25,5 @@ The line is now two complementary rails with a weak cross-coupled inverter pair 
 every stage. The pair holds the rails in opposite states through every edge, so a duty
 error cannot build up. The same bench now shows every edge at every code at ss, tt
 and ff.
+
+The figures come from testbench/delay_bench.sp at ss on the transistor schematics of the earlier single-chain line.

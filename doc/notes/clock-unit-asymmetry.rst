@@ -26,3 +26,5 @@ is the falling edge of the clock, so both clock edges move by the same step. A s
 on the ground side of the capacitor loads both edges alike, but when off it leaves the
 capacitor in series with about 0.17 fF of wire and overlap on the node, which almost
 doubled the stage delay at code 0, so it was not used.
+
+The figures come from a six-stage characterisation deck of transistor schematics at tt, which is not kept in the project.

@@ -26,3 +26,5 @@ They add about 15 ps at ss and track the divider delay over the corners, so the
 window sits near the middle of the capture. The same testbench with toff_a and
 toff_b moved until the first bit error shows 17.1 ps of hold margin and 20.8 ps of
 setup margin at ss, and more than 21 ps on each side at tt and ff.
+
+All figures are from testbench/demux_tb.sp, ngspice on the transistor schematics.

@@ -28,3 +28,5 @@ reset. The precharged stages were made as strong as the output stages, so the di
 the nodes that sit high stays far below the predriver threshold. The same testbench
 now reports first_c4i_edge = 3 for both copies at tt, ss and ff, with c4i, c4q and c2
 below 1 mV in reset.
+
+All figures are from testbench/demux_tb.sp, ngspice on the transistor schematics.

@@ -24,3 +24,5 @@ falls first. A plain keeper would beat so weak a pull-down, so the pmos half of 
 keeper is cut off while the clock is high. The same run now shows a glitch on q
 below 1 % of VDD (5.1 mV at ss) at tt, ss and ff, and the flop still holds its
 output while its clock is stopped, as it is in reset.
+
+The figures come from a characterisation deck of one demux_flop (transistor schematic), which is not kept in the project.

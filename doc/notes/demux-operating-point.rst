@@ -27,3 +27,5 @@ but it does not make the operating point reliable. The testbench therefore start
 the transient from zero (uic) and lets the reset set the state. A deck that contains
 clk_div or demux_2to8, the lane included, must do the same or give these nodes
 initial conditions.
+
+The failures were seen in testbench/demux_tb.sp on the transistor schematics.

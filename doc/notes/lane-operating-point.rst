@@ -26,3 +26,5 @@ Every lane deck now starts from rest (``uic``) with its supplies ramping from ze
 periods. The reference DAC outputs, which settle behind 2.5 pF over about 100 ns,
 start at their DC values through ``.ic``. The read burst starts 1.31 ns into the run,
 after the channel has charged to its idle level.
+
+The iteration counts and times come from the lane decks that scripts/lane.py writes, ngspice on the transistor schematics.

@@ -29,3 +29,5 @@ within 1.2 uV. The ref_dac testbench now takes 33 to 35 CPU seconds at each
 corner. The same options do not help once the samplers are attached, whose
 trim nodes are held only by off switches, so the testbench draws their
 kick-back as ideal charge.
+
+The run times and iteration counts come from testbench/ref_dac_tb.sp and small decks of the same transistor devices, which are not kept in the project.

@@ -22,3 +22,5 @@ error is unchanged, and the DNL at ss went from 0.032 to 0.035 LSB.
 The samplers of rx_slice turn out to draw much less than the 32 nA assumed.
 With two of them and their strongarms on vref_hi at code 80, the net charge per
 clock period stays within ±0.3 fC and changes sign with the data.
+
+The resistances come from testbench/ref_dac_tb.sp at ss on the transistor schematic. The kick-back figure comes from a deck of ref_dac with two cs_sampler and strongarm instances, transistor schematics, which is not kept in the project.

@@ -24,3 +24,5 @@ Every operating point in the ref_dac testbench is range-checked and counted in
 ``op_failures``, and the rx_term figures are taken only where both solvers
 agree. Any deck that uses an operating point of these models should check that
 its node voltages lie between the rails.
+
+The sweep was a resistance sweep of the rx_term transistor schematic at ss in a deck that is not kept in the project.

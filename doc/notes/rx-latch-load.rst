@@ -25,3 +25,5 @@ The input devices sit at the foot of each nand stack and the feedback devices ne
 the outputs. Each input now sees a formed channel in either state. The deck reads both
 polarities of a 10 mV step correctly and the hysteresis measured with a slow ramp is
 about 2 mV.
+
+The chain deck (cs_sampler, strongarm and rs_latch, transistor schematics, tt) is not kept in the project; testbench/rx_slice_tb.sp covers the same blocks inside rx_slice.

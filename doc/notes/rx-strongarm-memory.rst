@@ -22,3 +22,5 @@ Fix
 
 A one-fin pmos on each pair drain, gated by the strongarm clock, returns both drains to
 vdd in the reset phase. The strongarm has 11 devices.
+
+The chain deck (cs_sampler, strongarm and rs_latch, transistor schematics, tt) is not kept in the project; testbench/rx_slice_tb.sp covers the same blocks inside rx_slice.

@@ -16,3 +16,5 @@ The strongarm clock of each phase comes from three inverters after the opposite 
 the middle one lightly loaded. In the rx_slice testbench it rises 26 ps after the
 sampling edge at tt, 36 ps at ss and 20 ps at ff, when the sampler gain is near 2, and
 the strongarm still reaches half swing about 6 ps before the sampler precharges at ss.
+
+The timing figures come from testbench/rx_slice_tb.sp, ngspice on the transistor schematics.

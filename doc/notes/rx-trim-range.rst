@@ -27,3 +27,5 @@ c_d is 1.5 fF, c_t is 10 fF, the cross-coupled pair has 2 fins, and the bank tot
 0.6*vdd, and -68/+83 mV at ff and 0.8*vdd. The response compresses at large codes, so
 the steps are largest near zero, 6 to 9 mV, and calibration that picks the nearer of
 the two codes around the flip leaves at most 4.5 mV.
+
+The ramps and the ten mismatch seeds were run on a chain deck of transistor schematics that is not kept in the project. The offset testbench that the specification asks for is not built yet.

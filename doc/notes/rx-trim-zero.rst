@@ -26,3 +26,5 @@ the same size. Codes 0 and +0 are now 2 to 3 mV apart and in order at tt, ss and
 The magnitude capacitors are sized so that each bit adds its binary share once its own
 off-state load is taken away, which keeps the steps at the major carries (7 to 8, 15 to
 16) near one LSB.
+
+The ramps were run on a chain deck of transistor schematics that is not kept in the project.

@@ -26,3 +26,5 @@ NOR and din inverter ahead of them were scaled to suit. In testbench/tx_tb.sp th
 now rises in 19.3 ps and falls in 16.5 ps (10-90%) at tt, and every pad crossing lies
 within 4 ps of its place on the tck grid. The pull-down and pull-up resistances are
 unchanged.
+
+All figures are from testbench/tx_tb.sp, ngspice on the transistor schematics.

@@ -26,3 +26,5 @@ stopped. The output stage (three fins in each branch) overrides it on every risi
 edge. The flop grew from 11 to 13 devices and ser_8to2 from 202 to 226. The operating
 point now converges at tt and ff directly and at ss through source stepping, and the
 write path carries every bit of the testbench without error at tt, ss and ff.
+
+The failure and the fix were seen in testbench/tx_tb.sp on the transistor schematics.

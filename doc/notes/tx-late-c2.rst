@@ -28,3 +28,5 @@ between their bits, where a late c2 costs nothing. The testbench now also runs a
 with c2 50 ps behind c4i. In that case sa settles 43.9 ps before it is selected at ss,
 and with clk_div driving ser_8to2 no bit is lost at tt, ss or ff (41.6 ps at ss).
 The lane, with the final clk_div, writes its burst without error at tt, ss and ff.
+
+All figures are from testbench/tx_tb.sp and the lane, ngspice on the transistor schematics.
