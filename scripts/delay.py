@@ -7,6 +7,12 @@ an edge is the time from the input crossing to the ck0 rising crossing that it
 launched. Code k is applied from start + k*hold to start + (k+1)*hold. An edge belongs to
 code k when it was launched and arrived at ck0 within that window, so that it met
 no other code on its way; the first such edge of each code is left out.
+
+After the last code the bench steps every clock supply, one window of the same length
+each, in the order of SUPPLY_WINDOWS. The strobe shift for a supply step is the delay in
+the stepped window less the delay at the same code and the nominal supply. ck0 is read
+at one level in every window (half the nominal supply with --vdd), because the sampling
+switches turn off at a level set by the pad, which does not move with the clock supply.
 """
 import argparse
 import math
@@ -14,6 +20,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+
+# (code, supply) of each window after the sweep, where "last" is the highest code; None is
+# a window that is not measured, while the highest code settles or the codes fall to 0
+SUPPLY_WINDOWS = (None, ("last", "down"), None, ("last", "up"), None, (0, "nominal"), (0, "down"), (0, "up"))
 
 
 class DelayError(Exception):
@@ -99,19 +110,22 @@ def pair_edges(t_in, t_out, period):
     return pairs, missing
 
 
-def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None):
+def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None, supply_windows=0):
     """Delay per code and edge check.
 
     wave is a path or a (time, vin, ck0) tuple, times in seconds. threshold is the
     ck0 crossing level (vdd/2); by default the midpoint of the levels of ck0.
-    Returns a dict with delays_ps (one per code) and missing_edges.
+    supply_windows more windows follow the codes. Returns a dict with delays_ps (one
+    per code), supply_delays_ps (one per supply window) and missing_edges.
     """
     time, vin, ck0 = load_wave(wave) if isinstance(wave, (str, Path)) else map(np.asarray, wave)
     period = period_ps * 1e-12
     start = start_ps * 1e-12
     hold = hold_ps * 1e-12
-    if time[-1] < start + codes * hold:
-        raise DelayError("waveform ends before the last code window")
+    windows = codes + supply_windows
+    if time[-1] < start + windows * hold:
+        last = "supply window" if supply_windows else "code window"
+        raise DelayError(f"waveform ends before the last {last}")
     if threshold is None:
         low, high = np.percentile(ck0, [1, 99])
         threshold = 0.5 * (low + high)
@@ -131,15 +145,16 @@ def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None):
                    if t_in[index] + longest + period < time[-1])
 
     delays = []
-    for code in range(codes):
-        begin = start + code * hold
-        # an edge still in the path when the next code arrives saw two codes
+    for window in range(windows):
+        begin = start + window * hold
+        # an edge still in the path when the next window begins saw two codes or supplies
         members = sorted((t_in[index], delay) for index, delay in pairs
                          if begin <= t_in[index] and t_in[index] + delay < begin + hold)
         if len(members) < 2:
-            raise DelayError(f"code {code}: fewer than two edges launched and arrived within its window")
+            name = f"code {window}" if window < codes else f"supply window {window - codes}"
+            raise DelayError(f"{name}: fewer than two edges launched and arrived within its window")
         delays.append(1e12 * float(np.mean([delay for _, delay in members[1:]])))
-    return {"delays_ps": delays, "missing_edges": missing}
+    return {"delays_ps": delays[:codes], "supply_delays_ps": delays[codes:], "missing_edges": missing}
 
 
 def delays_per_code(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None):
@@ -147,10 +162,36 @@ def delays_per_code(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshol
     return analyse(wave, start_ps, hold_ps, codes, period_ps, threshold)["delays_ps"]
 
 
+def supply_shifts(delays, supply_delays):
+    """Strobe shift in ps for each supply step at the lowest and highest code, and the
+    largest magnitude of them, from the code delays and the SUPPLY_WINDOWS delays."""
+    if len(supply_delays) != len(SUPPLY_WINDOWS):
+        raise DelayError(f"{len(supply_delays)} supply windows, expected {len(SUPPLY_WINDOWS)}")
+    last = len(delays) - 1
+    # code 0 is referred to a nominal window after the sweep, next to its own steps
+    nominal = {last: delays[last]}
+    stepped = {}
+    for window, value in zip(SUPPLY_WINDOWS, supply_delays):
+        if window is None:
+            continue
+        code, supply = window
+        code = last if code == "last" else code
+        if supply == "nominal":
+            nominal[code] = value
+        else:
+            stepped[(code, supply)] = value
+    shifts = {}
+    for code in (0, last):
+        for supply in ("down", "up"):
+            shifts[f"supply_shift_{supply}_code{code}_ps"] = stepped[(code, supply)] - nominal[code]
+    shifts["supply_shift_worst_ps"] = max(abs(value) for value in shifts.values())
+    return shifts
+
+
 def figures(result):
     delays = result["delays_ps"]
     steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
-    return {
+    values = {
         "delay_code0_ps": delays[0],
         "delay_code63_ps": delays[-1],
         "range_ps": delays[-1] - delays[0],
@@ -158,6 +199,9 @@ def figures(result):
         "reversals": sum(1 for step in steps if step <= 0),
         "missing_edges": result["missing_edges"],
     }
+    if result.get("supply_delays_ps"):
+        values.update(supply_shifts(delays, result["supply_delays_ps"]))
+    return values
 
 
 def main(argv=None):
@@ -171,11 +215,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result = analyse(args.wave, args.start, args.hold, args.codes, args.period,
-                         None if args.vdd is None else args.vdd / 2)
+                         None if args.vdd is None else args.vdd / 2, len(SUPPLY_WINDOWS))
+        values = figures(result)
     except DelayError as error:
         print(f"delay.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(result).items():
+    for name, value in values.items():
         text = str(value) if isinstance(value, int) else f"{value:.3f}"
         if isinstance(value, float) and not math.isfinite(value):
             print(f"delay.py: {name} is not finite", file=sys.stderr)

@@ -3,9 +3,9 @@
 
 Run by signoff as a command bench. It reads the corner from SIGNOFF_* variables, includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST in its decks, works in $SIGNOFF_DIR and prints its figures as name = value on stdout.
-Two short front runs place the strobe and the thresholds: one folds the pad eye of the DQ line with the
-pad-side blocks, the other steps the delay code through the clock path. The lane run then simulates the whole
-dq_slice with the channel and the bench DRAM on those codes.
+The blocks are measured at the corner and the logic trains on the real-number model (scripts/model.py), with no
+mismatch; the lane run then simulates the whole dq_slice with the channel and the bench DRAM on the delay, Vref,
+h1 and trim codes that the logic found, and the model's own pad eye is compared with the lane's.
 """
 
 import collections
@@ -24,6 +24,7 @@ import bits  # noqa: E402
 import eye  # noqa: E402
 import prbs  # noqa: E402
 import waves  # noqa: E402
+import model  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -42,11 +43,9 @@ READ_PRBS = 130
 WRITE_WORDS = 4
 CHANNEL_DELAY = 0.33e-9
 LANE_END = 14.1e-9
-FRONT_PRBS = 64
-FRONT_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
-FRONT_HOLD = 6  # clock periods that each code is held in the front run
-FRONT_SETTLE = 3  # periods skipped after a code change, since the clock path holds up to 2.7 periods at ss
-FRONT_CLOCK_END = 0.6e-9 + len(FRONT_CODES) * FRONT_HOLD * PERIOD + 0.1e-9
+# a 2 ps step limit keeps the lane's eye within 1 % of a 1 ps run at tt, and most steps are set by the edges anyway
+LANE_STEP = 2e-12
+TX_CLOCK_END = 3.2e-9
 
 
 class LaneError(Exception):
@@ -102,6 +101,13 @@ def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
+def trim_bits(signed):
+    """Sign and magnitude, little-endian: bit 5 set raises the threshold."""
+    if not -31 <= signed <= 31:
+        raise LaneError(f"trim code {signed} lies outside -31..31")
+    return code_bits(abs(signed), 5) + [1 if signed > 0 else 0]
+
+
 def read_pattern(count):
     return PREAMBLE + prbs.prbs7(count, seed=0x7F)
 
@@ -113,9 +119,9 @@ def static_inputs(codes, vdd):
     for name in ("hi", "lo"):
         for bit, on in enumerate(code_bits(codes[name], 7)):
             lines += source(f"{name}{bit}", f"{name}_code_{bit}", level(on, vdd), 1000)
-    for sampler in ("e_hi", "e_lo", "o_hi", "o_lo"):
-        for bit in range(6):
-            lines += source(f"trim_{sampler}{bit}", f"trim_{sampler}_{bit}", level(0, vdd), 1000)
+    for sampler, trim in zip(("e_hi", "e_lo", "o_hi", "o_lo"), codes["trims"]):
+        for bit, on in enumerate(trim_bits(trim)):
+            lines += source(f"trim_{sampler}{bit}", f"trim_{sampler}_{bit}", level(on, vdd), 1000)
     lines += source("cal", "cal_en", level(0, vdd), 1000)
     lines += source("force0", "dfe_force_0", level(0, vdd), 1000)
     lines += source("force1", "dfe_force_1", level(0, vdd), 1000)
@@ -140,13 +146,13 @@ def divider_reset(vdd):
 
 # ngspice
 
-def deck_text(title, corner, parts, body, vectors, stop, name):
+def deck_text(title, corner, parts, body, vectors, stop, name, step=1e-12):
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
     includes += [f".include {ROOT / path}" for path in parts]
     # the run starts from rest with the supplies ramping, because the dividers' and demux's single-phase flops
     # have no DC operating point that ngspice finds at every corner
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               "save " + " ".join(vectors), f"tran 1p {stop:.4e} 0 1p uic", f"wrdata {name}.txt " + " ".join(vectors),
+               "save " + " ".join(vectors), f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic", f"wrdata {name}.txt " + " ".join(vectors),
                "rusage totiter traniter tranpoints", ".endc"]
     return "\n".join([title, *includes, *body, *control, ".end", ""])
 
@@ -198,59 +204,41 @@ def transistors(texts, top):
     return count(top)
 
 
-# front runs: pad eye and strobe table
+# write clock: tx_div runs from a fixed reset on the undelayed clock, so its edges carry on into the lane run
 
-def front(corner):
-    vdd = corner.vdd
-    dq_bits = read_pattern(FRONT_PRBS)
-    pad_end = READ_START + len(dq_bits) * UI + 1.6e-9
-    pad_body = dram_inputs(dq_bits, pad_end + 1e-9, pad_end, vdd)
-    pad_parts = [f"testbench/{part}.sp" for part in CHANNEL_PARTS[:-1]]
-    pad_parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_front_pad.sp"]
-
-    schedule = [(0.6e-9 + index * FRONT_HOLD * PERIOD, code) for index, code in enumerate(FRONT_CODES)]
-    clock_body = [f".param clock_start={CLOCK_REFERENCE:.6e}"] + divider_reset(vdd)
-    for unit in range(63):
-        changes = [(0, 0)] + [(moment, 1 if unit < code else 0) for moment, code in schedule]
-        clock_body += source(f"dly{unit}", f"dly_therm_{unit}", step(changes, vdd), 1000)
-    clock_parts = ["testbench/clock_channel.sp", "testbench/clock_source.sp", "testbench/lane_supplies.sp",
-                   "testbench/lane_clock_channel.sp", "testbench/lane_front_clock.sp"]
-
-    runs = {"front_pad": (pad_parts, pad_body, ["v(dq)"], pad_end),
-            "front_clock": (clock_parts, clock_body, ["v(ck0)", "v(tx_clk2g)"], FRONT_CLOCK_END)}
-    started = {name: start_ngspice(corner, name, deck_text(f"dq slice {name.replace('_', ' ')} run, {corner.name}", corner, *run[:3], run[3], name))
-               for name, run in runs.items()}
-    pad_waves = finish_ngspice(corner, "front_pad", started["front_pad"], pad_end)
-    clock_waves = finish_ngspice(corner, "front_clock", started["front_clock"], FRONT_CLOCK_END)
-
-    pad = eye.conditioned(pad_waves.time, pad_waves["v(dq)"], dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, 1.5e-9)
-    edges = bits.rising_edges(clock_waves.time, clock_waves["v(ck0)"], vdd / 2)
-    delays = []
-    for moment, code in schedule:
-        inside = edges[(edges > moment + FRONT_SETTLE * PERIOD) & (edges < moment + FRONT_HOLD * PERIOD)]
-        if len(inside) < 2:
-            raise LaneError(f"ck0 has too few edges while the delay code is {code}")
-        delays.append(float(np.mean((inside - CLOCK_REFERENCE) % PERIOD)))
-    delays = np.unwrap(np.array(delays) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
-    if np.any(np.diff(delays) <= 0):
-        raise LaneError(f"the strobe delay does not rise with the code: {np.round(delays * 1e12, 1)} ps")
-    tx_edges = bits.rising_edges(clock_waves.time, clock_waves["v(tx_clk2g)"], vdd / 2)
-    return pad, np.interp(np.arange(64), FRONT_CODES, delays), tx_edges
+def start_tx_clock(corner):
+    body = [f".param clock_start={CLOCK_REFERENCE:.6e}"] + divider_reset(corner.vdd)
+    parts = ["testbench/clock_channel.sp", "testbench/clock_source.sp", "testbench/lane_supplies.sp",
+             "testbench/lane_clock_channel.sp", "testbench/lane_tx_clock.sp"]
+    text = deck_text(f"dq slice write clock run, {corner.name}", corner, parts, body, ["v(tx_clk2g)"], TX_CLOCK_END, "tx_clock")
+    return start_ngspice(corner, "tx_clock", text)
 
 
-def choose_codes(pad, strobe, vdd):
-    """The lowest delay code that puts a ck0 edge nearest the centre of the conditioned pad eye."""
-    # the bits and the forwarded clock leave the DRAM together, so the strobe is timed from the clock source
-    phase = (CLOCK_REFERENCE + strobe - (READ_START + pad.centre)) % UI
-    phase = np.where(phase > UI / 2, phase - UI, phase)
-    # a code is aligned when no neighbour comes closer and it lies within one step of the centre;
-    # the range covers more than a UI, so the lowest aligned code is taken
-    closer, steps = np.abs(phase), np.abs(np.gradient(strobe))
-    aligned = [code for code in range(64) if all(closer[code] <= closer[other] for other in (code - 1, code + 1) if 0 <= other < 64)
-               and closer[code] <= steps[code]]
-    best = aligned[0] if aligned else int(np.argmin(closer))
-    return {"delay": best, "hi": dac_code(pad.threshold_after_one, vdd), "lo": dac_code(pad.threshold_after_zero, vdd),
-            "strobe_error": float(phase[best])}
+def finish_tx_clock(corner, process):
+    result = finish_ngspice(corner, "tx_clock", process, TX_CLOCK_END)
+    return bits.rising_edges(result.time, result["v(tx_clk2g)"], corner.vdd / 2)
+
+
+def trained_codes(corner):
+    """Block measurement at the corner and training on the model; bit 0 sits at the lane's data phase."""
+    params = model.measure(corner.folder)
+    binary = model.build(corner.folder)
+    codes = model.train(corner.folder, params, binary)
+    for name, top in (("delay", 63), ("hi", 127), ("lo", 127)):
+        if not 0 <= codes[name] <= top:
+            raise LaneError(f"the trained {name} code {codes[name]} lies outside 0..{top}")
+    return params, binary, codes
+
+
+def strobe_error(result, pad, vdd):
+    """ck0 rising crossings against the centre of the bit each one samples, mean over the read, in seconds."""
+    edges = bits.rising_edges(result.time, result["v(xdut.ck0)"], vdd / 2)
+    centres = READ_START + pad.centre + UI * np.arange(len(PREAMBLE) + 1, READ_PRBS)
+    edges = edges[(edges > centres[0] - UI / 2) & (edges < centres[-1] + UI / 2)]
+    if len(edges) < 8:
+        raise LaneError("ck0 has too few edges over the read")
+    offsets = (edges - centres[0] + UI / 2) % UI - UI / 2
+    return float(np.mean(offsets))
 
 
 # lane run
@@ -275,10 +263,9 @@ def lane(corner, codes, tx_edges):
     body += source("term", "term_en", step([(0, 1), (slice_turnaround, 0)], vdd), 100)
     body += source("drv", "drv_en", step([(0, 0), (slice_turnaround, 1)], vdd), 100)
 
-    # tx_div runs on the undelayed clock from a fixed reset, so the front run's edges carry on at the same period;
     # tx_data changes at tx_clk2g falling edges, the first word reaching the pad just after the turnaround
     if len(tx_edges) < 4:
-        raise LaneError("tx_clk2g has too few edges in the front run")
+        raise LaneError("tx_clk2g has too few edges in the write clock run")
     period = float(np.median(np.diff(tx_edges)))
     falling = tx_edges[0] + period / 2 + period * np.arange(int((LANE_END - tx_edges[0]) / period))
     launch = [moment for moment in falling if moment > slice_turnaround - 0.5e-9][:WRITE_WORDS + 2]
@@ -293,12 +280,12 @@ def lane(corner, codes, tx_edges):
     parts = [f"circuits/{level}.sp" for level in LEVELS] + [f"testbench/{part}.sp" for part in CHANNEL_PARTS]
     parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_clock_channel.sp", "testbench/lane_bench.sp"]
     vectors = ["v(dq)", "v(dram_dq)", "v(rx_clk2g)", *(f"v(rx_data_{bit})" for bit in range(8)), "i(vvdd_rx)", "i(vvdd_clk)",
-               "v(xdut.vref_hi)", "v(xdut.vref_lo)"]
-    process = start_ngspice(corner, "lane", deck_text(f"dq slice lane, {corner.name}", corner, parts, body, vectors, LANE_END, "lane"))
+               "v(xdut.vref_hi)", "v(xdut.vref_lo)", "v(xdut.ck0)"]
+    process = start_ngspice(corner, "lane", deck_text(f"dq slice lane, {corner.name}", corner, parts, body, vectors, LANE_END, "lane", LANE_STEP))
     result = finish_ngspice(corner, "lane", process, LANE_END)
 
-    figures = {"delay_code": codes["delay"], "hi_code": codes["hi"], "lo_code": codes["lo"],
-               "strobe_error_ps": codes["strobe_error"] * 1e12}
+    figures = {"delay_code": codes["delay"], "hi_code": codes["hi"], "lo_code": codes["lo"]}
+    figures |= {f"trim_{name}": trim for name, trim in zip(("e_hi", "e_lo", "o_hi", "o_lo"), codes["trims"])}
 
     # read: the demux words against the bits sent
     received = bits.words(result, [f"v(rx_data_{bit})" for bit in range(8)], "v(rx_clk2g)", vdd, 1.5e-9, LANE_END)
@@ -310,6 +297,7 @@ def lane(corner, codes, tx_edges):
     # pad eye of the lane itself, conditioned on the prior bit
     pad = eye.conditioned(result.time, result["v(dq)"], dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, 1.5e-9)
     figures |= {"eye_height_mv": pad.height * 1e3, "eye_width_ui": pad.width_ui}
+    figures["strobe_error_ps"] = strobe_error(result, pad, vdd) * 1e12
     window = READ_START + len(PREAMBLE) * UI + pad.centre
 
     # thresholds as the samplers see them, loaded by their own kick-back
@@ -329,18 +317,40 @@ def lane(corner, codes, tx_edges):
 
     texts = [corner.netlist.read_text()] + [(ROOT / "circuits" / f"{level}.sp").read_text() for level in LEVELS]
     figures["transistors"] = transistors(texts, "dq_slice")
-    return figures
+    return figures, pad
+
+
+def model_eye(corner, params, binary):
+    """The model's conditioned pad eye on the lane's own read and neighbour bits."""
+    dq_bits = read_pattern(READ_PRBS)
+    count = int(LANE_END / UI) + 8
+    time_axis, volts = model.pad_wave(corner.folder, params, binary, dq_bits, READ_START, prbs.prbs7(count, seed=0x15),
+                                      prbs.prbs7(count, seed=0x4B), READ_START + (len(dq_bits) + 8) * UI)
+    return eye.conditioned(time_axis, volts, dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, 1.5e-9)
+
+
+def error_pct(model_value, lane_value):
+    if lane_value <= 0:
+        raise LaneError(f"the lane's eye figure {lane_value} leaves no error to take")
+    return 100 * abs(model_value - lane_value) / lane_value
 
 
 def main():
     started = time.process_time()
     corner = Corner.from_environment()
     try:
-        pad, strobe, tx_edges = front(corner)
-        figures = lane(corner, choose_codes(pad, strobe, corner.vdd), tx_edges)
-    except (LaneError, eye.EyeError, bits.BitError, waves.WaveError) as error:
+        tx_process = start_tx_clock(corner)
+        params, binary, codes = trained_codes(corner)
+        tx_edges = finish_tx_clock(corner, tx_process)
+        figures, pad = lane(corner, codes, tx_edges)
+        modelled = model_eye(corner, params, binary)
+    except (LaneError, model.ModelError, eye.EyeError, bits.BitError, waves.WaveError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
+    figures |= {"model_eye_height_mv": modelled.height * 1e3, "model_eye_width_ui": modelled.width_ui,
+                "model_height_error_pct": error_pct(modelled.height, pad.height),
+                "model_width_error_pct": error_pct(modelled.width_ui, pad.width_ui),
+                "model_window_left_ps": codes["window_left_ps"], "model_window_right_ps": codes["window_right_ps"]}
     usage = os.times()
     figures["cpu_s"] = time.process_time() - started + usage.children_user + usage.children_system
     for name, value in figures.items():

@@ -22,14 +22,18 @@ vtrim trim 0 0
 
 Xsampler pad vref ck ckb cal_en trim trim trim trim trim trim out_pad out_ref vdd 0 cs_sampler
 
-* integrate far past the switch pole (about 40 GHz) so the whole kT/C is caught
 .options sparse
-.noise v(xsampler.samp_pad) vdrive dec 20 1meg 100T
 
+* integrate far past the switch pole (about 40 GHz) so the whole kT/C is caught
+* the latch pair decides on samp_pad - samp_ref, so the two sides add as the pair sees them
 .control
-run
-setplot noise2
-let ktc_noise_mv = onoise_total*1e3
+noise v(xsampler.samp_pad) vdrive dec 20 1meg 100T
+noise v(xsampler.samp_pad, xsampler.samp_ref) vdrive dec 20 1meg 100T
+
+* plots named explicitly so that a failed second run cannot reuse the first one's total
+let ktc_noise_mv = noise2.onoise_total*1e3
+let ktc_input_mv = noise4.onoise_total*1e3
 print ktc_noise_mv
+print ktc_input_mv
 .endc
 .end

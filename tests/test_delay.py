@@ -61,9 +61,14 @@ def test_known_delays_shorter_than_a_period():
     assert got == pytest.approx(table, abs=0.05)
 
 
+# code 3 settling and at -35 mV, settling and at +35 mV, codes falling, then code 0 at
+# nominal, -35 mV and +35 mV
+SUPPLY = [125.0, 118.9, 90.0, 97.0, 130.0, 103.0, 111.8, 96.5]
+
+
 def test_figures_from_file(tmp_path, capsys):
     table = [100.0, 102.0, 105.0, 106.0]
-    path = write(tmp_path / "wave.txt", synthetic(table))
+    path = write(tmp_path / "wave.txt", synthetic(table + SUPPLY))
     args = [str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4", "--vdd", str(VDD)]
     assert delay.main(args) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -145,3 +150,66 @@ def test_short_waveform_fails():
     wave = synthetic([100.0, 101.0, 102.0, 103.0])
     with pytest.raises(delay.DelayError):
         delay.delays_per_code(wave, START, HOLD, codes=8, threshold=VDD / 2)
+
+
+def test_supply_shifts_from_file(tmp_path, capsys):
+    table = [100.0, 102.0, 105.0, 106.0]
+    path = write(tmp_path / "wave.txt", synthetic(table + SUPPLY))
+    args = [str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4", "--vdd", str(VDD)]
+    assert delay.main(args) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["supply_shift_down_code3_ps"]) == pytest.approx(12.9, abs=0.05)
+    assert float(lines["supply_shift_up_code3_ps"]) == pytest.approx(-9.0, abs=0.05)
+    # code 0 is referred to its own nominal window after the sweep, 3 ps above code window 0
+    assert float(lines["supply_shift_down_code0_ps"]) == pytest.approx(8.8, abs=0.05)
+    assert float(lines["supply_shift_up_code0_ps"]) == pytest.approx(-6.5, abs=0.05)
+    assert float(lines["supply_shift_worst_ps"]) == pytest.approx(12.9, abs=0.05)
+    assert float(lines["range_ps"]) == pytest.approx(6.0, abs=0.05)
+
+
+@pytest.mark.parametrize("down0, up0, down_last, up_last, worst", [
+    (8.8, -6.5, 12.9, -9.0, 12.9),
+    (8.8, -14.0, 12.9, -9.0, 14.0),
+    (15.0, -6.5, 12.9, -9.0, 15.0),
+    (8.8, -6.5, 12.9, -13.5, 13.5),
+    (-2.0, 1.0, -0.5, 0.7, 2.0),
+])
+def test_worst_shift_is_largest_magnitude(down0, up0, down_last, up_last, worst):
+    delays = [100.0, 104.0, 108.0]
+    supply = [130.0, 108.0 + down_last, 80.0, 108.0 + up_last, 150.0, 101.0, 101.0 + down0, 101.0 + up0]
+    shifts = delay.supply_shifts(delays, supply)
+    assert shifts["supply_shift_down_code0_ps"] == pytest.approx(down0)
+    assert shifts["supply_shift_up_code0_ps"] == pytest.approx(up0)
+    assert shifts["supply_shift_down_code2_ps"] == pytest.approx(down_last)
+    assert shifts["supply_shift_up_code2_ps"] == pytest.approx(up_last)
+    assert shifts["supply_shift_worst_ps"] == pytest.approx(worst)
+
+
+def test_wrong_number_of_supply_windows_fails():
+    with pytest.raises(delay.DelayError):
+        delay.supply_shifts([100.0, 104.0], [110.0, 110.0, 98.0, 98.0, 100.0, 100.0, 108.0])
+
+
+def test_missing_supply_windows_fail(tmp_path, capsys):
+    path = write(tmp_path / "wave.txt", synthetic([100.0, 102.0, 105.0, 106.0]))
+    args = [str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4", "--vdd", str(VDD)]
+    assert delay.main(args) != 0
+    assert "supply window" in capsys.readouterr().err
+
+
+def test_run_stopped_in_a_supply_window_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", synthetic([100.0, 102.0, 105.0, 106.0] + SUPPLY))
+    lines = path.read_text().splitlines()
+    stop = int((START + 10.5 * HOLD) / 0.5)
+    path.write_text("\n".join(lines[:stop]) + "\n")
+    args = [str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4", "--vdd", str(VDD)]
+    assert delay.main(args) != 0
+
+
+def test_dead_clock_in_a_supply_window_fails(tmp_path, capsys):
+    # launches 65 to 70 fall in the code 0 window at -35 mV
+    wave = synthetic([100.0, 102.0, 105.0, 106.0] + SUPPLY, drop=range(65, 71))
+    path = write(tmp_path / "wave.txt", wave)
+    args = [str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4", "--vdd", str(VDD)]
+    assert delay.main(args) != 0
+    assert "supply window 6" in capsys.readouterr().err

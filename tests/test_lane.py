@@ -1,7 +1,5 @@
-import numpy as np
 import pytest
 
-import eye
 import lane
 
 
@@ -19,25 +17,23 @@ def test_code_bits_are_little_endian():
     assert sum(lane.thermometer(63)) == 63
 
 
-def pad_eye(centre):
-    return eye.Eye(0.2, 0.9, centre, 0.545, 0.455)
+def test_trim_bits_are_sign_and_magnitude():
+    assert lane.trim_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert lane.trim_bits(5) == [1, 0, 1, 0, 0, 1]
+    assert lane.trim_bits(-5) == [1, 0, 1, 0, 0, 0]
+    assert lane.trim_bits(31) == [1, 1, 1, 1, 1, 1]
+    with pytest.raises(lane.LaneError):
+        lane.trim_bits(32)
+    with pytest.raises(lane.LaneError):
+        lane.trim_bits(-32)
 
 
-def test_strobe_lands_on_the_eye_centre_with_the_lowest_code():
-    # 2 ps a code from 120 ps: the edge meets the centre at two codes a UI apart, and the lower one is taken
-    strobe = 120e-12 + 2e-12 * np.arange(64)
-    centre = lane.CLOCK_REFERENCE + 150e-12 - lane.READ_START
-    codes = lane.choose_codes(pad_eye(centre), strobe, 0.7)
-    assert codes["delay"] == 15
-    assert abs(codes["strobe_error"]) < 1e-15
-    later = lane.choose_codes(pad_eye(centre + 20e-12), strobe, 0.7)
-    assert later["delay"] == 25
-
-
-def test_thresholds_become_codes():
-    codes = lane.choose_codes(pad_eye(0.0), 120e-12 + 2e-12 * np.arange(64), 0.7)
-    assert (codes["hi"], codes["lo"]) == (lane.dac_code(0.545, 0.7), lane.dac_code(0.455, 0.7))
-    assert codes["hi"] > codes["lo"]
+def test_model_error_is_relative_to_the_lane():
+    assert lane.error_pct(0.18, 0.2) == pytest.approx(10.0)
+    assert lane.error_pct(0.22, 0.2) == pytest.approx(10.0)
+    assert lane.error_pct(0.1, 0.2) == pytest.approx(50.0)
+    with pytest.raises(lane.LaneError):
+        lane.error_pct(0.1, 0.0)
 
 
 def test_step_is_monotonic_in_time():

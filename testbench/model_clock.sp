@@ -1,4 +1,7 @@
-* clock path of the slice, for the strobe table and the tx_clk2g edges
+* clock path of the slice from the clock pins to ck0 and ck180
+* dvdd moves every clock supply together for the supply slope
+vvdd_clk vdd_clk 0 pwl(0 0 50p {vdd+dvdd})
+vvdd_tx vdd_tx 0 pwl(0 0 50p {vdd+dvdd})
 xckrx ck_p ck_n ck_in vdd_clk 0 clk_rx
 xdelay ck_in dly_therm_0 dly_therm_1 dly_therm_2 dly_therm_3 dly_therm_4 dly_therm_5 dly_therm_6
 + dly_therm_7 dly_therm_8 dly_therm_9 dly_therm_10 dly_therm_11 dly_therm_12 dly_therm_13
@@ -12,23 +15,9 @@ xdelay ck_in dly_therm_0 dly_therm_1 dly_therm_2 dly_therm_3 dly_therm_4 dly_the
 + ck_delayed vdd_clk 0 delay_line
 xbufrx ck_delayed ck0 ck180 vdd_clk 0 clk_buf
 xbuftx ck_in tck tckb vdd_tx 0 clk_buf
-xrxdiv ck180 ck0 div_rst_n rx4i rx4ib rx4q rx4qb rx2 rx2b vdd_rx 0 clk_div
-xtxdiv tck tckb div_rst_n tx4i tx4ib tx4q tx4qb tx2 tx2b vdd_tx 0 clk_div
-xbuf2g tx2 tx_clk2g tx2_unused vdd_tx 0 clk_buf
 
-* the loads of rx_slice, demux_2to8 and ser_8to2 are capacitors in this run only
+* the loads of rx_slice, rx_div and the write path are capacitors, as in the lane's front run
 cck0_load ck0 0 25f
 cck180_load ck180 0 25f
-crx4i_load rx4i 0 8f
-crx4ib_load rx4ib 0 8f
-crx4q_load rx4q 0 8f
-crx4qb_load rx4qb 0 8f
-crx2_load rx2 0 8f
-crx2b_load rx2b 0 8f
-ctx4i_load tx4i 0 8f
-ctx4ib_load tx4ib 0 8f
-ctx4q_load tx4q 0 8f
-ctx4qb_load tx4qb 0 8f
-ctx2_load tx2 0 8f
-ctx_clk2g_load tx_clk2g 0 5f
-ctx2b_load tx2b 0 8f
+ctck_load tck 0 25f
+ctckb_load tckb 0 25f

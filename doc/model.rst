@@ -1,0 +1,268 @@
+Real-number model
+=================
+
+The model describes the DQ slice's read path in SystemVerilog with real numbers and closes the training and
+tracking loops around the logic RTL, which it instantiates unchanged for all 16 bits. It runs in Verilator only.
+Every block takes its numbers from a parameter file measured in ngspice at the corner under test by
+scripts/model_params.py, so the model is an estimate of the transistor schematic at that corner and never a
+measurement of it.
+
+Time is in picoseconds from the first rising crossing of the forwarded clock at its source, which recurs every
+125 ps. DQ bit n of a lane leaves the bench DRAM driver with its edge centred on n·UI + φ, where φ is the lane's
+own data phase.
+
+Blocks
+------
+
+Each block is one file in model/.
+
+================  ==========================================================================================
+File              Contents
+================  ==========================================================================================
+params.sv         parameter file reader and range checks
+noise.sv          seeded random stream (xorshift64*, Box-Muller)
+channel.sv        pad voltage from the pulse responses
+clock_path.sv     strobe delay and the ck180 instant
+ref_dac.sv        code to volts with settling
+sampler.sv        charge-steering sampler, trim and DFE select
+dram.sv           bench DRAM of one bit
+dq_lane.sv        one bit: DRAM, channel, clock path, ref_dac, four samplers, DFE, 1:8 demux, checker
+dq_model.sv       the 16 lanes around dq_logic, clocks and totals
+track_tb.sv       top of the training, tracking and pad-wave runs
+unit_tb.sv        block harness of tests/test_model.py
+================  ==========================================================================================
+
+Channel
+~~~~~~~
+
+The pad voltage of a lane is the superposition of the measured pulses, scaled with the supply because the POD
+levels are ratiometric:
+
+.. math::
+
+   v(t) = \frac{V}{V_0}\Big[v_{low} + \sum_k b_k\,p_{dq}(t - kT - \varphi)
+          + \sum_k a_k\,p_{n1}(t - kT - \varphi) + \sum_k c_k\,p_{n2}(t - kT - \varphi)\Big]
+
+where T is the UI, V₀ is vdd_v of the parameter file, b_k the bits sent, and a_k, c_k the two neighbours' own
+PRBS7 streams (seeded per lane). Pulses are interpolated linearly between their samples and are zero outside
+them. The lane evaluates the sum on 64 grid points a UI from tables of partial sums over 8 bits, which gives the
+same value as the direct sum at every grid point, and interpolates between grid points. The sampler's aperture
+average is applied to the pulses before the tables are built (mean of 9 points over aperture_ps, centred on the
+instant), since averaging a sum of pulses equals summing averaged pulses. The pad-wave run evaluates the direct
+sum without the aperture.
+
+Clock path
+~~~~~~~~~~
+
+The ck0 sample following forwarded-clock crossing k lies at k·125 ps plus
+
+.. math::
+
+   s(c) = s_0 + \sigma\,(s_c - s_0) + \frac{ds_c}{dT}(T - T_0) + \frac{ds_c}{dV}(V - V_0) + t_{so}
+
+where c is the delay code (the number of ones of dly_therm), s_c is strobe_ps, σ is strobe_step_scale and
+t_so is sample_offset_ps. The ck180 sample follows at UI + ck0_duty_ps[c]. Each sampling instant gets its own
+Gaussian jitter. The code is read once per ck0 edge, so a code change moves the next edge.
+
+Sampler and DFE
+~~~~~~~~~~~~~~~
+
+A sampler at reference voltage r (vref_hi or vref_lo as ref_dac drives it) decides 1 when
+
+.. math::
+
+   v_{in} + n > r + \big(v_{os} + \Delta(s, r, T)\big)/1000
+
+with the offset v_os and the trim shift Δ in millivolts. Δ is trim_code_mv interpolated linearly in V_CM = r
+between the trim_vcm_v points (and extended along the end segments beyond them), times
+1 + trim_temp_per_c·(T − T₀). The trim code is sign and magnitude, s = +mag when bit 5 is set and −mag otherwise,
+and because trim_code_mv is a threshold shift that rises with s, raising s raises the threshold. The noise n is
+Gaussian with σ = √(noise² + ktc_noise_mv²), drawn for each sampler and decision. An input within
+sensitivity_mv of the threshold decides by a seeded coin toss. With cal_en set, each sampler's input is its own
+reference r, so only the noise, offset and trim decide.
+
+The select of each phase follows the other phase's last decided bit:
+
+=========  ==============  ====================
+dfe_force  last bit        decision taken from
+=========  ==============  ====================
+0          1               vref_hi sampler
+0          0               vref_lo sampler
+1          either          vref_hi sampler
+2          either          vref_lo sampler
+=========  ==============  ====================
+
+ref_dac
+~~~~~~~
+
+An output is dac_v[code]·V/V₀. After a code change at t₁ the difference between the output just before the
+change and the new target decays as exp(−(t − t₁)/τ) with τ = dac_settle_ns. The string follows the supply at
+once.
+
+Demultiplexer and receive clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider counts ck0 edges from the release of div_rst_n. A byte holds the samples of four ck0 edges, each ck0
+sample followed by its ck180 sample, so rx_data[0] is the earliest bit. rx_data changes and rx_clk2g falls at the
+ck0 edge after the byte is complete, and rx_clk2g rises two ck0 edges later, so rx_clk2g moves with the strobe.
+
+Bench DRAM
+~~~~~~~~~~
+
+The dram_pattern value sampled on word_clk rising edge m sets the word launched from the first UI boundary
+after edge m + 2 (DRAM_LATENCY_WORDS). The patterns are:
+
+=====  ==================================================================
+Value  Bits sent
+=====  ==================================================================
+0      user data, 32 bits a word from the lane's own xorshift64* stream
+1      PRBS7 (x⁷ + x⁶ + 1), each lane from its own seed
+2      ALIGN_WORD of rtl/dq_logic_pkg.sv, bit 0 first
+3      ones (bus idle)
+=====  ==================================================================
+
+Lane faults
+~~~~~~~~~~~
+
+lane_fault 1 and 2 force every decision of the lane to 0 and 1. With lane_fault 3 the lane's rx_clk2g and
+rx_data stop.
+
+Read checker
+~~~~~~~~~~~~
+
+Errors are counted against the bits each lane's DRAM sent, never by the logic's PRBS checker. Once train_done
+is set with train_fail clear, each lane searches the first 1024 bit offsets for the one at which four delivered
+words in a row equal the user data sent. That latency is then fixed, so a later slip counts as errors. A lane
+that finds no such offset within 256 words counts 32 errors for every later word. A word delivered while
+probe_active is set counts as a probe word against the bits sent. A word delivered with idle_gap set, or whose
+bits were not all sent as user data, is counted as skipped.
+
+Shadow samplers
+~~~~~~~~~~~~~~~
+
+Every user bit sampled after the checker has locked, outside probe bursts, idle gaps and calibration, is also
+decided at offsets of i·UI/64 from its own sampling instant, with the same jitter, noise draw and thresholds as
+the real decision and the reference chosen by the bit sent before it. An input within sensitivity_mv of the
+threshold counts as an error there, since the sampler may decide it either way. Over each 1024 such bits of a
+lane, the error-free window is the span around the strobe in which no bit failed, and each edge is placed half a
+step inside the first failing offset. The strobe margin is the smaller distance from the strobe to either edge.
+
+Assertions
+~~~~~~~~~~
+
+Each lane stops the simulation with $fatal when, more than two word_clk cycles after reset:
+
+- its dly_therm is not a thermometer code or moves by more than one unit in one word_clk cycle;
+- its dfe_force is 3;
+- any of its logic inputs is unknown.
+
+Verilator simulates two states, so the unknown check never fires in this model. The logic's reset test in
+Icarus covers unknown outputs.
+
+The model also stops on an environment outside its range (temp_c −40 to 150 °C, vdd_v 0.5 to 0.9 V,
+strobe_step_scale 0.1 to 10, a data phase beyond ±1000 ps), on a ck0 edge that would come before the previous
+sample, and on a parameter file that breaks the rules below. It clamps nothing.
+
+Parameter file
+--------------
+
+The file named by +params=FILE is plain text, one parameter a line, a name followed by its values separated by
+blanks. Lines starting with # are comments, and the first of them say that the file is generated, by which
+script, at which corner and from which ngspice runs. An array is written as its name, its length and then its
+values. Every name below must be present exactly once. An unknown name, a repeated name, a value that is not a
+number, a length that does not match, a missing name or a value outside its range stops the model with $fatal
+and a message that names the file, the line and the parameter.
+
+=======================  ==================  ==================================================================  ========================================
+Name                     Values              Meaning                                                             Range
+=======================  ==================  ==================================================================  ========================================
+corner                   word                tt, ss, ff or a crossed corner's name
+vdd_v                    1                   supply of the measurement runs (V₀)                                 0.5 to 0.9
+temp_c                   1                   temperature of the measurement runs (T₀)                            −40 to 150
+ui_ps                    1                   UI                                                                  62.5 within 1e-6
+pulse_step_ps            1                   sample spacing of the pulses                                        0.1 to 1
+pad_low_v, pad_high_v    1 each              pad voltage with the DRAM sending 0s and 1s, rx_term on              0 to vdd_v, high above low + 0.1 V
+pulse_dq                 N, then N values    pad voltage minus pad_low_v for a single 1 bit                      N 200 to 5000, each below vdd_v
+pulse_n1, pulse_n2       N, then N values    pad voltage change for a single 1 bit on neighbour 1 or 2           N 200 to 5000, each below vdd_v
+strobe_ps                64, then 64         forwarded-clock crossing to the ck0 crossing at VDD/2, per code     0 to 1000, rising with the code
+strobe_temp_ps_per_c     64, then 64         slope of the strobe with temperature                                below 2 in magnitude
+strobe_vdd_ps_per_v      64, then 64         slope of the strobe with the clock supplies                         below 2000 in magnitude
+ck0_duty_ps              64, then 64         ck0 high time minus half a period                                   below 60 in magnitude
+dac_v                    128, then 128       ref_dac output per code at vdd_v                                    0 to vdd_v, rising with the code
+dac_settle_ns            1                   time constant of a ref_dac output after a one-code change           0 to 1000
+ktc_noise_mv             1                   input-referred kT/C noise of a sampler, both sides, rms             0 to 10
+trim_vcm_v               K, then K           common-mode voltages of the trim measurement                        K at least 3, rising
+trim_code_mv             63·K, then values   threshold shift of s = −31 to 31 at each trim_vcm_v, in blocks      below 200 in magnitude, rising with s
+trim_temp_per_c          1                   relative change of the trim weight per °C                           below 0.05 in magnitude
+sensitivity_mv           1                   smallest input past the threshold that resolves at 16 Gb/s          0 to 50
+aperture_ps              1                   sampler aperture, full width                                        0 to 30
+sample_offset_ps         1                   sampling instant minus the ck0 crossing at VDD/2                    below 30 in magnitude
+=======================  ==================  ==================================================================  ========================================
+
+The pulses start at the launch edge of the pulsed bit and must fit in 128 UI. The trim table holds the 63 codes
+of the first trim_vcm_v, then those of the next, and so on.
+
+Runs
+----
+
+model/track_tb.sv has three modes, chosen by +mode.
+
+=======  =========================================================================================================
+Mode     Run
+=======  =========================================================================================================
+train    no offsets, data phase 0 on every bit, supply and temperature of the parameter file; prints bit 0's codes
+track    the tracking run below
+wave     the direct channel sum on bits from files, for the lane's comparison of conditioned pad eyes
+=======  =========================================================================================================
+
+Before training, the testbench loads STROBE[code] with s(c) at the parameter file's supply and temperature in
+units of 0.1 ps.
+
+Tracking run
+~~~~~~~~~~~~
+
+The command bench ``model`` (scripts/model.py) measures the parameters at the corner in $SIGNOFF_DIR, builds the
+model there with Verilator (``-O2``, two jobs, no cache) and runs the tracking mode. The run:
+
+- draws each sampler's input-referred offset from a Gaussian of 18 mV sigma with a fixed seed;
+- places lane i at a data phase of i·UI/16;
+- trains at 0 °C and the corner's supply (0.7 V at tt, 0.665 V at ss, 0.735 V at ff) with tracking enabled;
+- runs 3000 word_clk cycles of tracking while the temperature ramps linearly from 0 to 100 °C, and halfway
+  through steps the supply by 35 mV over 10 ns toward the far end of its range (down at tt and ff, up at ss);
+- assumes 0.6 ps rms jitter on every sampling instant and 2 mV rms input noise, on top of the kT/C noise.
+
+Every register other than STROBE keeps its reset value, so tracking probes every 256 words as in the product.
+The ramp takes 6 µs of simulated time, far faster than any real temperature change, so this run holds the tracking
+to a harder drift than it meets in use.
+
+The run prints these figures as name = value. Bits are counted over all 16 bits.
+
+=====================  ========================================================================================
+Figure                 Meaning
+=====================  ========================================================================================
+track_errors           bit errors in user words delivered during tracking
+track_bits             user bits compared during tracking
+strobe_margin_ui       worst strobe margin of the shadow samplers over every lane and the whole run, step included
+data_rate_gbps         8 bits per period of bit 0's rx_clk2g during tracking
+jitter_ps_rms          jitter assumed
+noise_mv_rms           input noise assumed
+probe_errors           bit errors in words delivered during probe bursts
+probe_bits             bits of those words
+offset_sigma_mv        sigma of the drawn sampler offsets
+delay_code ... trims   bit 0's trained codes as the logic reports them
+skipped_words          words neither user nor probe (idle gaps, pattern changes)
+bitN_errors            track_errors of bit N alone
+bitN_margin_ps         strobe margin of bit N alone
+train_words            word_clk cycles from START to the end of training
+cpu_s                  CPU seconds of the bench, the parameter measurement included
+=====================  ========================================================================================
+
+Lane 0 writes its strobe and window edges after every 1024 shadow bits to model_track.txt, from which
+scripts/plot_track.py draws doc/model_track_ss.png.
+
+Results
+-------
+
+No tracking run has yet been made on a parameter file measured in full by scripts/model_params.py. The parameter
+sets available so far estimate the strobe table and its slopes, the trim, the sensitivity and the aperture rather
+than measure them, so their figures are not recorded here, and doc/model_track_ss.png has not been drawn.

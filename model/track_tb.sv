@@ -1,0 +1,238 @@
+`timescale 1ps/1fs
+
+module track_tb;
+
+  localparam int BITS = 16;
+  localparam real OFFSET_SIGMA_MV = 18.0;
+  localparam real JITTER_PS_RMS = 0.6;
+  localparam real NOISE_MV_RMS = 2.0;
+  localparam real SUPPLY_STEP_V = 0.035;
+  localparam real SUPPLY_STEP_PS = 10000.0;
+  localparam real WORD_PS = 2000.0;
+
+  logic        rst_n = 1'b0;
+  logic        reg_write = 1'b0;
+  logic [11:0] reg_addr = '0;
+  logic [31:0] reg_wdata = '0;
+  logic [31:0] reg_rdata;
+  logic        word_clk;
+  real         temp_c, vdd_v;
+  real         phase_ps [BITS];
+  real         offset_mv [BITS][4];
+  logic [1:0]  lane_fault [BITS];
+  real         strobe_step_scale = 1.0;
+  logic [BITS*32-1:0] wr_word = '0;
+  logic [BITS*8-1:0]  tx_data;
+  logic        tx_clk2g;
+  longint      user_words, user_errors, probe_words, probe_errors;
+  logic        train_busy, train_done, train_fail, track_active;
+
+  dq_model #(.JITTER_PS_RMS(JITTER_PS_RMS), .NOISE_MV_RMS(NOISE_MV_RMS), .SEED(1), .SHADOW(1'b1)) model (.*);
+
+  string mode;
+
+  // register port
+  task automatic write_register(input logic [11:0] address, input logic [31:0] data);
+    @(negedge word_clk);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge word_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [11:0] address, output logic [31:0] data);
+    @(negedge word_clk);
+    reg_addr = address;
+    @(negedge word_clk);
+    @(negedge word_clk);
+    data = reg_rdata;
+  endtask
+
+  function automatic real real_plusarg(string name, real fallback);
+    string text;
+    if (!$value$plusargs({name, "=%s"}, text)) return fallback;
+    if (!params::is_number(text)) $fatal(1, "track_tb: +%s=%s is not a number", name, text);
+    return text.atoreal();
+  endfunction
+
+  // every code's delay to the sampling instant at the measurement corner, in 0.1 ps
+  task automatic load_strobe_table();
+    for (int code = 0; code < 64; code++)
+      write_register(dq_logic_pkg::ADDR_STROBE + 12'(code),
+                     32'($rtoi(10.0 * clock_path::strobe_ps(code, params::temp_c, params::vdd_v, 1.0) + 0.5)));
+  endtask
+
+  task automatic train(input bit track, input int max_words, input int interval);
+    int words = 0;
+    repeat (8) @(negedge word_clk);
+    rst_n = 1'b1;
+    repeat (8) @(negedge word_clk);
+    load_strobe_table();
+    if (interval > 0) write_register(dq_logic_pkg::ADDR_TRACK_INTERVAL, 32'(interval));
+    write_register(dq_logic_pkg::ADDR_CTRL, track ? 32'h3 : 32'h1);
+    while (!train_done && !train_fail) begin
+      @(negedge word_clk);
+      words++;
+      if (words >= max_words) $fatal(1, "track_tb: training did not finish within %0d words", max_words);
+    end
+    $display("train_words = %0d", words);
+  endtask
+
+  task automatic report_bit0();
+    logic [31:0] value;
+    string names [14] = '{"delay_code", "hi_code", "lo_code", "trim_e_hi", "trim_e_lo", "trim_o_hi", "trim_o_lo",
+                          "cal_fail", "window_left_units", "window_right_units", "vref_low", "vref_high", "bit_slip", "bit_status"};
+    for (int k = 0; k < 14; k++) begin
+      read_register(dq_logic_pkg::ADDR_PER_BIT + 12'(k), value);
+      $display("%s = %0d", names[k], $signed(value));
+    end
+  endtask
+
+  // pad wave: the channel block alone on bits given in files
+  function automatic void read_bits(string name, ref bit bits[]);
+    string path, line;
+    int fd;
+    if (!$value$plusargs({name, "=%s"}, path)) $fatal(1, "track_tb: +%s=FILE is missing", name);
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "track_tb: cannot open %s", path);
+    if ($fgets(line, fd) == 0) $fatal(1, "track_tb: %s is empty", path);
+    $fclose(fd);
+    while (line.len() > 0 && (line.getc(line.len() - 1) == "\n" || line.getc(line.len() - 1) == "\r")) line = line.substr(0, line.len() - 2);
+    bits = new[line.len()];
+    for (int i = 0; i < line.len(); i++) begin
+      if (line.getc(i) != "0" && line.getc(i) != "1") $fatal(1, "track_tb: %s holds '%c' at column %0d, not a bit", path, line.getc(i), i + 1);
+      bits[i] = line.getc(i) == "1";
+    end
+  endfunction
+
+  task automatic pad_wave();
+    bit dq[], n1[], n2[];
+    string out;
+    int fd;
+    real start_ps = real_plusarg("dq_start_ps", -1.0);
+    real stop_ps = real_plusarg("stop_ps", -1.0);
+    real step_ps = real_plusarg("step_ps", 1.0);
+    if (start_ps < 0.0 || stop_ps <= 0.0 || step_ps <= 0.0) $fatal(1, "track_tb: pad wave needs +dq_start_ps, +stop_ps and a positive +step_ps");
+    if (!$value$plusargs("wave=%s", out)) $fatal(1, "track_tb: +wave=FILE is missing");
+    read_bits("dq_bits", dq);
+    read_bits("n1_bits", n1);
+    read_bits("n2_bits", n2);
+    fd = $fopen(out, "w");
+    if (fd == 0) $fatal(1, "track_tb: cannot write %s", out);
+    for (longint i = 0; i * step_ps <= stop_ps + 1e-9; i++)
+      $fdisplay(fd, "%.6e %.9e", i * step_ps * 1e-12, channel::pad_volts(dq, n1, n2, start_ps, i * step_ps, params::vdd_v));
+    $fclose(fd);
+  endtask
+
+  // tracking: temperature ramps from 0 to 100 C over the run, the supply steps halfway toward the far end
+  real track_start_ps = -1.0;
+  real track_words = 0.0;
+  real supply_start_v, supply_end_v;
+
+  initial begin
+    real elapsed, length, step_start;
+    forever begin
+      #250;
+      if (track_start_ps >= 0.0) begin
+        elapsed = $realtime - track_start_ps;
+        length = track_words * WORD_PS;
+        step_start = track_start_ps + length / 2.0;
+        temp_c = 100.0 * (elapsed < length ? elapsed / length : 1.0);
+        if ($realtime <= step_start) vdd_v = supply_start_v;
+        else if ($realtime >= step_start + SUPPLY_STEP_PS) vdd_v = supply_end_v;
+        else vdd_v = supply_start_v + (supply_end_v - supply_start_v) * ($realtime - step_start) / SUPPLY_STEP_PS;
+      end
+    end
+  end
+
+  initial begin
+    noise::random_stream offsets;
+    int max_train_words;
+
+    foreach (lane_fault[i]) lane_fault[i] = 2'd0;
+    foreach (phase_ps[i]) phase_ps[i] = 0.0;
+    foreach (offset_mv[i, j]) offset_mv[i][j] = 0.0;
+    temp_c = 25.0;
+    vdd_v = 0.7;
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "track_tb: +mode=train, track or wave is missing");
+    #0.5;
+    temp_c = params::temp_c;
+    vdd_v = params::vdd_v;
+    max_train_words = $rtoi(real_plusarg("train_words", 200000));
+
+    case (mode)
+      "wave": begin
+        pad_wave();
+        $finish;
+      end
+
+      "train": begin
+        train(1'b0, max_train_words, 0);
+        $display("train_done = %0d", train_done);
+        $display("train_fail = %0d", train_fail);
+        report_bit0();
+        $finish;
+      end
+
+      "track": begin
+        // offsets, phases and the corner's supply start
+        offsets = new(64'd20261219);
+        foreach (offset_mv[i, j]) offset_mv[i][j] = offsets.gaussian(OFFSET_SIGMA_MV);
+        foreach (phase_ps[i]) phase_ps[i] = i * params::ui_ps / BITS;
+        supply_start_v = params::vdd_v;
+        supply_end_v = (params::vdd_v < 0.7 - 1e-3) ? params::vdd_v + SUPPLY_STEP_V : params::vdd_v - SUPPLY_STEP_V;
+        temp_c = 0.0;
+        vdd_v = supply_start_v;
+        track_words = real_plusarg("track_words", 3000);
+
+        train(1'b1, max_train_words, $rtoi(real_plusarg("track_interval", 0)));
+        $display("train_fail = %0d", train_fail);
+        if (train_fail) $fatal(1, "track_tb: training failed, so there is nothing to track");
+        report_bit0();
+
+        track_start_ps = $realtime;
+        repeat ($rtoi(track_words)) @(posedge word_clk);
+        $display("track_words = %0d", $rtoi(track_words));
+        $display("track_errors = %0d", user_errors);
+        $display("track_bits = %0d", user_words * 32);
+        $display("skipped_words = %0d", model.skipped_words);
+        $display("lanes_unlocked = %0d", model.lanes_unlocked);
+        $display("shadow_bits = %0d", model.shadow_bits);
+        $display("strobe_margin_ui = %0.4f", model.worst_margin_ps / params::ui_ps);
+        $display("strobe_margin_ps = %0.3f", model.worst_margin_ps);
+        $display("data_rate_gbps = %0.4f", rate_gbps());
+        $display("jitter_ps_rms = %0.3f", JITTER_PS_RMS);
+        $display("noise_mv_rms = %0.3f", NOISE_MV_RMS);
+        $display("probe_errors = %0d", probe_errors);
+        $display("probe_bits = %0d", probe_words * 32);
+        $display("offset_sigma_mv = %0.1f", OFFSET_SIGMA_MV);
+        for (int i = 0; i < BITS; i++) begin
+          $display("bit%0d_errors = %0d", i, model.lane_user_errors[i]);
+          $display("bit%0d_margin_ps = %0.3f", i, model.lane_margin_ps[i]);
+        end
+        $display("temp_end_c = %0.2f", temp_c);
+        $display("vdd_end_v = %0.4f", vdd_v);
+        $finish;
+      end
+
+      default: $fatal(1, "track_tb: unknown mode %s", mode);
+    endcase
+  end
+
+  // data rate from lane 0's receive clock over the tracking run
+  longint rate_edges = 0;
+  real rate_first_ps = -1.0, rate_last_ps = -1.0;
+
+  always @(posedge model.rx_clk2g[0]) if (track_start_ps >= 0.0) begin
+    if (rate_first_ps < 0.0) rate_first_ps = $realtime;
+    else rate_edges++;
+    rate_last_ps = $realtime;
+  end
+
+  function automatic real rate_gbps();
+    if (rate_edges < 2) return 0.0;
+    return 8.0 * rate_edges / (rate_last_ps - rate_first_ps) * 1000.0;
+  endfunction
+
+endmodule

@@ -1,0 +1,153 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def unit(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on the PATH, so the model harness cannot be built")
+    folder = tmp_path_factory.mktemp("model_unit")
+    return folder, model.build_unit(folder)
+
+
+def figures(unit, check, params="model_good.params"):
+    folder, binary = unit
+    text = model.run(folder, binary, [f"+params={CASES / params}", f"+check={check}"], f"unit_{check}")
+    return model.parse_figures(text, ["params_read"])
+
+
+# parameter reader
+
+@pytest.mark.parametrize("case, words", [
+    ("model_missing.params", ["parameter ktc_noise_mv is missing"]),
+    ("model_unknown.params", ["line 25", "unknown parameter jitter_ps"]),
+    ("model_garbled.params", ["line 17", "dac_settle_ns", "'1O' is not a number"]),
+    ("model_range.params", ["line 3", "vdd_v", "1.2 is outside 0.5..0.9"]),
+    ("model_twice.params", ["line 25", "aperture_ps given again"]),
+    ("model_short.params", ["line 15", "ck0_duty_ps", "length 63 is outside 64..64"]),
+    ("model_reversed.params", ["line 12", "strobe_ps", "does not rise"]),
+])
+def test_reader_refuses(unit, case, words):
+    with pytest.raises(model.ModelError) as refused:
+        figures(unit, "none", case)
+    message = refused.value.args[0]
+    assert case in message
+    for word in words:
+        assert word in message
+
+
+def test_reader_refuses_missing_file(unit, tmp_path):
+    with pytest.raises(model.ModelError, match="absent.params: the parameter file cannot be opened"):
+        figures(unit, "none", tmp_path / "absent.params")
+
+
+def test_reader_accepts_good_file(unit):
+    assert figures(unit, "none")["params_read"] == 1
+
+
+# blocks against known answers of tests/cases/model_good.params
+
+def test_channel_sum(unit):
+    got = figures(unit, "channel")
+    # dq bits 0 1 1 0 1 0 0 0 each add 0.1 V from 100 to 163 ps after launch, neighbour 1 bit 3 adds 10 mV
+    expected = {150: 0.28, 212: 0.38, 275: 0.38, 337: 0.28, 400: 0.39, 460: 0.28}
+    for moment, volts in expected.items():
+        assert got[f"direct_{moment}"] == pytest.approx(volts, abs=1e-6)
+        assert got[f"grid_{moment}"] == pytest.approx(volts, abs=1e-6)
+    assert got["direct_scaled"] == pytest.approx(0.38 * 1.1, abs=1e-6)
+
+
+def test_strobe_formula(unit):
+    got = figures(unit, "strobe")
+    assert got["strobe_code0"] == pytest.approx(103.0)
+    assert got["strobe_code10"] == pytest.approx(123.0)
+    assert got["strobe_code10_scaled"] == pytest.approx(143.0)
+    assert got["strobe_code10_hot"] == pytest.approx(123.0 + 0.11 * 50)
+    assert got["strobe_code10_low"] == pytest.approx(123.0 + 210 * 0.035)
+    assert got["odd_after_even_code10"] == pytest.approx(63.1)
+    assert got["thermometer_5"] == 5
+    assert got["thermometer_ok"] == 1
+    assert got["thermometer_gap"] == 0
+
+
+def test_trim_interpolation(unit):
+    got = figures(unit, "trim")
+    assert got["signed_trim_100101"] == 5
+    assert got["signed_trim_000101"] == -5
+    assert got["trim_s10_at_first"] == pytest.approx(10.0)
+    assert got["trim_s10_between"] == pytest.approx(13.75)
+    assert got["trim_s10_above"] == pytest.approx(25.0)
+    assert got["trim_sm20_at_last"] == pytest.approx(-40.0)
+    assert got["trim_s10_hot"] == pytest.approx(10.8)
+
+
+def test_dfe_select(unit):
+    got = figures(unit, "dfe")
+    # each figure is the decision with (hi, lo) = (1, 0) then (0, 1)
+    assert got["dfe_force0_previous0"] == 1
+    assert got["dfe_force0_previous1"] == 10
+    assert got["dfe_force1_previous0"] == 10
+    assert got["dfe_force1_previous1"] == 10
+    assert got["dfe_force2_previous0"] == 1
+    assert got["dfe_force2_previous1"] == 1
+
+
+def test_sampler(unit):
+    got = figures(unit, "sampler")
+    assert got["sampler_threshold"] == pytest.approx(0.504)
+    assert got["sampler_above"] == 1
+    assert got["sampler_below"] == 0
+    assert got["sampler_noise_mv"] == pytest.approx(1.0)
+
+
+def test_dac_settling(unit):
+    got = figures(unit, "dac")
+    code64, code65 = 0.315 + 64 * 0.35 / 127, 0.315 + 65 * 0.35 / 127
+    assert got["dac_code64"] == pytest.approx(code64, abs=1e-6)
+    assert got["dac_at_change"] == pytest.approx(code64, abs=1e-6)
+    assert got["dac_after_tau"] == pytest.approx(code65 + (code64 - code65) / math.e, abs=1e-6)
+    assert got["dac_settled"] == pytest.approx(code65, abs=1e-6)
+    assert got["dac_settled_low_supply"] == pytest.approx(0.9 * code65, abs=1e-6)
+
+
+# figures printed by the model
+
+def test_figures_parsed():
+    text = "train_words = 120\n- track_tb.sv:12: Verilog $finish\ntrack_errors = 0\nstrobe_margin_ui = 0.1834\n"
+    got = model.parse_figures(text, ["track_errors", "strobe_margin_ui"])
+    assert got == {"train_words": 120, "track_errors": 0, "strobe_margin_ui": 0.1834}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("track_errors = 0\nstrobe_margin_ui = 0.1x\n", "strobe_margin_ui on line 2 is not a number"),
+    ("track_errors = 0\nStrobe margin = 3\n", "line 2 of the model output is not a figure"),
+    ("track_errors = nan\nstrobe_margin_ui = 1\n", "track_errors on line 1 is nan"),
+    ("track_errors = 0\n", "the model printed no strobe_margin_ui"),
+    ("", "the model printed no track_errors, strobe_margin_ui"),
+])
+def test_garbled_figures_fail(text, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.parse_figures(text, ["track_errors", "strobe_margin_ui"])
+
+
+def test_wave_file_checked(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.7\n1e-12 0.69\n2e-12 0.68\n")
+    time, volts = model.read_wave(path, 2e-12, 1e-12)
+    assert list(volts) == [0.7, 0.69, 0.68]
+    with pytest.raises(model.ModelError, match="stops at"):
+        model.read_wave(path, 5e-12, 1e-12)
+    path.write_text("0 0.7\n1e-12 garbled\n")
+    with pytest.raises(model.ModelError, match="cannot be read"):
+        model.read_wave(path, 1e-12, 1e-12)
+    with pytest.raises(model.ModelError, match="cannot be read"):
+        model.read_wave(tmp_path / "absent.txt", 1e-12, 1e-12)
