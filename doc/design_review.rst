@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of the slice was reviewed before design against the specification alone. The findings D1 to D11
-come from that review and D12 to D16 from a second reading of the plan. Each row gives the failing case, its
+come from that review and D12 to D16 from a second reading of the plan. D17 to D25 come from a review of the
+first transistor lane, and D26 to D30 from a review of the revised plan by a reviewer who saw only the
+specification and the plan. Each row gives the failing case, its
 severity, the fix taken and the test or run that covers it. "Not built yet" means the covering part does not
 exist, and the part is listed in signoff/pending.
 
@@ -21,7 +23,9 @@ exist, and the part is listed in signoff/pending.
      - serious
      - Each sampler is calibrated with cal_en at its own threshold, again after the h1 scan, and one sampler
        per idle gap while tracking. The model's trim gain follows V_CM and temperature.
-     - cal_en input switch in cs_sampler. Offset bench and model tracking run: not built yet.
+     - cal_en input switch in cs_sampler. The logic calibrates each sampler at its own threshold (logic
+       testbench), and the model's trim follows V_CM and temperature (model tracking run). Offset bench: not
+       built yet.
    * - D2
      - Tracking probed inside the guard band and moved too rarely for a 35 mV supply step on a clock path of
        over 100 ps insertion.
@@ -29,14 +33,15 @@ exist, and the part is listed in signoff/pending.
      - Probes a few codes either side of each window edge every 256 words. Insertion at code 0 capped at
        60 ps at ss. Supply-step line in the timing budget. Slopes with temperature and supply in the model.
      - Delay testbench (insertion and supply slope). The cap is missed: insertion at code 0 is 193.5 ps at
-       ss (delay testbench, schematic), listed in signoff/pending. model_strobe_margin row: not built yet.
+       ss (delay testbench, schematic), listed in signoff/pending. model_strobe_margin row, with the model's
+       temperature and supply slopes from its own clock runs.
    * - D3
      - Lock at the reset delay code with h1 = 0 can sit on the crossing at ss, so a word-aligned checker
        never locks.
      - serious
      - h1 preloaded from the register block. Self-synchronising PRBS7 check during the delay scan. Bit slip
        last, at the chosen centre.
-     - Logic testbench case with the data half a UI from the reset code: not built yet.
+     - Logic testbench case with the data half a UI from the reset code.
    * - D4
      - A 1 fF sampled node gives 2.3 mV rms kT/C noise at 100 °C, and zero errors in 10^6 bits needs
        5.2 sigma, so the voltage budget overflowed.
@@ -44,16 +49,17 @@ exist, and the part is listed in signoff/pending.
      - About 7 fF per side of sampling capacitance, switch R_on·C under 3 ps, kT/C in the model, budget at
        5.2 sigma.
      - Bench noise and the project's row sampler_ktc_noise (at most 0.85 mV): 0.81 mV at ss (100 °C),
-       0.75 mV at tt and ff, from a .noise run of the cs_sampler sampling network. Budget script and
-       model: not built yet.
+       0.75 mV at tt and ff, from a .noise run of the cs_sampler sampling network. The model takes the
+       noise of both sides from its own .noise run. Budget script: not built yet.
    * - D5
      - The model's strobe was the delay line alone, and the model carried mismatch the lane lacks, so codes
        centred on the model land off centre in the lane.
      - serious
      - Strobe measured from the clock pads to the sampling instant for every code. The run that gives the
        lane's codes carries no mismatch.
-     - Lane: its front run measures the strobe from the forwarded clock source to ck0. Model rows: not
-       built yet.
+     - The model's strobe table is measured from the forwarded clock source through the clock channel to
+       ck0 for every code, and the lane runs on the codes that the logic found on the model with no
+       mismatch. Rows model_eye_height and model_eye_width, and the lane's read at every corner.
    * - D6
      - A segmented delay code changing from 7 to 8 flips four bits at once, so one edge can see any code
        from 0 to 15, a 20 ps jump at ss.
@@ -65,8 +71,8 @@ exist, and the part is listed in signoff/pending.
        unretimed div_rst_n can start dividers 2 UI apart.
      - serious
      - tx_div on the undelayed clock times the write path. Each divider retimes div_rst_n on its own clock.
-     - Lane write burst checked at the DRAM pad. Skewed read codes across bits in the logic testbench: not
-       built yet.
+     - Lane write burst checked at the DRAM pad. Logic testbench case with read codes skewed across the 16
+       bits, checking that every write word leaves on one tx_clk2g edge.
    * - D8
      - A four-high Bazes receiver has no headroom at 0.665 V with a 0.5 V input common mode.
      - serious
@@ -81,7 +87,7 @@ exist, and the part is listed in signoff/pending.
      - A 75.6 ps range at ff leaves no room to centre and track a window near code 0.
      - minor
      - Range raised (see D13). Training picks the earliest window with full margin.
-     - delay_range row. Logic testbench with the eye near code 0: not built yet.
+     - delay_range row. Logic testbench case with the window near code 0.
    * - D11
      - The CPU plan counted only the lane, so CI could pass 30 minutes.
      - minor
@@ -93,15 +99,15 @@ exist, and the part is listed in signoff/pending.
      - serious
      - The align step sends a fixed 32-bit word whose 32 rotations all differ and slips until it matches.
        The logic testbench compares delivered non-PRBS words with the words sent.
-     - Logic testbench: not built yet.
+     - Logic testbench: align, then delivered user words compared with the words sent.
    * - D13
      - An 80 ps range at ff cannot always hold both edges of one 0.55 UI window, so a good lane times out
        or centres on a cut window.
      - serious
      - Delay range at least 110 ps at ff (one UI, a window, probe codes and drift), held by the project's
        own row delay_range_full_window. Training to be run in the model at data phases across a whole UI.
-     - Delay testbench at ff: 74.6 ps, so the row is still open and listed. Model training sweep over
-       phase: not built yet.
+     - Delay testbench at ff: 74.6 ps, so the row is still open and listed. Logic testbench: training at 8
+       data phases across a UI on the model.
    * - D14
      - div_rst_n released asynchronously reaches the retiming flops of 16 slices near a clock edge with
        20 ps of skew, so some slices start a cycle late and write 2 UI late.
@@ -123,4 +129,105 @@ exist, and the part is listed in signoff/pending.
      - The budget takes the shift over the whole delay at the highest trained code, and the model runs its
        supply step at that code. The delay line moves by 8.8 ps at code 0 and 12.9 ps at code 63 for a
        35 mV step at ss (delay testbench with dvdd = 35 mV, schematic), far above the 3.3 ps line, so the timing budget must be redone.
-     - Delay testbench. Budget script and model supply-step run: not built yet.
+     - Delay testbench (shift at codes 0 and 63, see D18). The model runs its supply step at the trained
+       code of each bit. Budget script: not built yet.
+   * - D17
+     - The noise testbench integrated the kT/C noise of the pad side only. The reference side samples Vref on
+       its own capacitor through its own switch, so the input-referred noise is the rms sum of both sides.
+     - serious
+     - The noise testbench also prints the noise of the difference of both sampled nodes, and the model and
+       the voltage budget take it.
+     - Noise testbench, figure ktc_input_mv and row sampler_ktc_input_noise (at most 1.2 mV): 1.060, 1.141
+       and 1.053 mV at tt, ss and ff (schematic). The model reads ktc_noise_mv of both sides from its own
+       .noise run. Budget script: not built yet.
+   * - D18
+     - A 35 mV supply step moves the strobe by far more than the timing budget's 4 ps, because every
+       picosecond of the clock path moves with the supply, and a switched-load line of 110 ps range at ff
+       has well over 100 ps of delay at ss.
+     - serious
+     - The clock path must compensate its supply sensitivity. Tracking moves the strobe at once by the
+       probe's offset when a probe fails on the inside of an edge.
+     - Delay testbench prints the shift for a 35 mV step at codes 0 and 63 both ways: worst 12.4, 15.6 and
+       8.1 ps at tt, ss and ff (schematic). The model takes its supply slope from its own clock run and runs
+       the step (model_strobe_margin). The redesign of the clock path is not built yet.
+   * - D19
+     - At ss the StrongARM is still resolving a small input when its sampler precharges, so an input 5 mV
+       past the threshold reads wrong after a 1, 0, 0 history.
+     - serious
+     - The StrongARM must resolve a 3 mV input before the precharge at ss, shown by the chain testbench.
+     - Chain testbench and its smallest-overdrive row: not built yet.
+   * - D20
+     - rx_retime captures the mux output with 9.5 ps of setup at ss, and hold is the smaller side at ff.
+     - minor
+     - The capture is centred with at least 15 ps of setup and of hold at every corner.
+     - Chain testbench rows on setup and hold: not built yet.
+   * - D21
+     - ck0's duty error drifts with the code at hot ss, to -8.4 ps at code 63 (and -22.3 ps with the clock
+       through the clock channel, model parameter run at ss).
+     - serious
+     - Duty error at most 1 ps at every code and corner, doubled wires included.
+     - The model carries ck0_duty_ps for every code from its own clock run. The delay testbench row and the
+       clock path redesign: not built yet.
+   * - D22
+     - The channel's skin and dielectric branches stop adding loss above 4 and 12 GHz, so the line loses
+       less at 28 to 40 GHz than at 12 GHz and its pulse is too sharp.
+     - minor
+     - More branches per section, so the loss rises smoothly to 24 GHz, with a test that halves the
+       sections.
+     - Channel test: not built yet.
+   * - D23
+     - The pad eye holds one fixed pair of neighbour patterns. Worst-case alignment of both neighbours
+       costs about 32 mV and 0.2 UI by peak distortion.
+     - minor
+     - The datasheet names the neighbour patterns, and the model prints a peak-distortion eye with
+       worst-case crosstalk beside it.
+     - Datasheet names the patterns (PRBS7 seeds 0x15 and 0x4B). The model's peak-distortion figure: not
+       built yet.
+   * - D24
+     - With 12 mV of mismatch on every device the untrimmed offset has an 18 mV sigma, and at ss the trim
+       reaches only 2.9 sigma, so about one interface in five would have a calibration failure.
+     - serious
+     - The trim covers at least 4.5 sigma at every corner.
+     - Offset testbench and its range row: not built yet. The model draws offsets of 18 mV sigma and flags
+       saturated samplers through the logic's calibration.
+   * - D25
+     - The trim's weights run backwards at the carries into bit 2, so a calibration that steps one code at
+       a time can stop on a code that is not the nearest.
+     - minor
+     - The trim is monotonic over all 64 codes, and calibration ends on the nearer of the two codes around
+       the flip.
+     - Calibration ends on the nearer code (logic testbench). The model parameter run at tt measures 8
+       reversals over the 63 codes at 0.7·VDD, the largest 3.05 mV, and the model carries them. The
+       circuit fix and the offset row on reversals: not built yet.
+   * - D26
+     - A window near either end of the delay range has an edge outside it, so for part of every UI of data
+       phase no window can be probed on both sides.
+     - serious
+     - An edge outside the range is taken from the same edge of the next window, one UI away, through the
+       strobe table, and tracking probes it there.
+     - Logic testbench: training at 8 data phases across a UI with the fast corner's step size.
+   * - D27
+     - A self-synchronising PRBS7 checker predicts 0 from an all-zero stream, so a lane stuck at 0 passes.
+     - serious
+     - A burst whose ones are outside 40 to 60 % fails. The model counts errors against the bits sent.
+     - Logic testbench cases with the lane stuck at 0 and at 1. Model tracking run (errors against the bits
+       sent).
+   * - D28
+     - The timing budget took the window at zero height while the voltage budget spends ±36.8 mV about each
+       threshold, and tracking can leave the strobe a whole step from centre.
+     - serious
+     - The window is the eye's width at the trained thresholds with the noise and jitter, and the budget
+       takes a whole delay step.
+     - Model: shadow samplers at the trained thresholds find the error-free window over the whole run,
+       model_strobe_margin. Budget script: not built yet.
+   * - D29
+     - The lane took 17 to 28 CPU minutes, so four lane runs would push CI past its time.
+     - serious
+     - The lane comes down to 10 CPU minutes with its block measurement and training.
+     - CPU of every bench in the datasheet. Not met: see signoff/pending (lane_cpu).
+   * - D30
+     - A capture taken from the same phase's next edge plus a gate delay loses hold at ff.
+     - minor
+     - The capture comes from the opposite phase through gates, so it slides with the data.
+     - Chain testbench rows at every corner: not built yet.
+

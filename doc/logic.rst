@@ -4,8 +4,10 @@ Logic
 The logic of the DQ slice (``dq_logic``) runs on the 500 MHz word clock and serves 16 DQ bits. It holds the
 register block, a self-synchronising PRBS7 checker per bit, per-sampler offset calibration, the read-training
 sequencer with a time-out on every step, tracking, the 8:32 stage of each bit on its own ``rx_clk2g`` and the
-32:8 stage on ``tx_clk2g``. One sequencer serves all 16 bits, and per-bit state is kept only where each bit needs
-its own. The RTL is synthesisable SystemVerilog in ``rtl/``, one module a file.
+32:8 stage on ``tx_clk2g``. One sequencer serves all 16 bits. It sends each command to the 16 copies of
+``dq_bit``, which hold a bit's codes, window and flags and act on the command at once, and it does the wide
+arithmetic (window search, strobe-table look-ups, nearest-code search) for one bit at a time on shared logic.
+The RTL is synthesisable SystemVerilog in ``rtl/``, one module a file.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +22,9 @@ its own. The RTL is synthesisable SystemVerilog in ``rtl/``, one module a file.
    * - ``dq_regs.sv``
      - register block and strobe table
    * - ``dq_sequencer.sv``
-     - training, calibration, tracking and the per-bit results
+     - training and tracking sequence, shared window and strobe-table arithmetic
+   * - ``dq_bit.sv``
+     - state and per-bit steps of one bit: codes, trims, calibration, windows, probes, alignment
    * - ``dq_prbs_check.sv``
      - PRBS7 checker, ones and word counts of one bit
    * - ``dq_rx_lane.sv``
@@ -28,7 +32,7 @@ its own. The RTL is synthesisable SystemVerilog in ``rtl/``, one module a file.
    * - ``dq_tx_serial.sv``
      - 32:8 stage of all bits
    * - ``dq_delay_step.sv``
-     - thermometer delay code of one bit
+     - delay code of one bit, moved one step a word clock, and its thermometer decode
    * - ``dq_reset_sync.sv``
      - reset synchroniser
 
@@ -172,9 +176,9 @@ ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it.
      - 16
    * - 0x007
      - SETTLE_WORDS
-     - [5:0] words waited after a code change
+     - [5:0] words waited after a ref_dac code change
      - 1..63
-     - 4
+     - 40
    * - 0x008
      - TRACK_INTERVAL
      - [15:0] words between tracking events
@@ -182,12 +186,13 @@ ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it.
      - 256
    * - 0x009
      - PROBE_CODES
-     - [3:0] probe distance from a window edge, delay and DAC codes
+     - [3:0] probe distance from a window edge, and the step of a window that has moved, delay and DAC codes
      - 1..8
      - 3
    * - 0x00A
      - MARGIN_UNITS
-     - [15:0] least distance from the strobe to each edge of a window with full margin
+     - [15:0] least distance from the strobe to each edge of a window with full margin, and most distance from
+       its centre
      - 0..625
      - 63
    * - 0x010..0x018
@@ -274,9 +279,11 @@ alone, the other bits train on, and STATUS fail is set at the end. Done with fai
 While training runs, ``term_en`` is on and ``drv_en`` off whatever WRITE_MODE holds.
 
 Every measurement moves the codes, waits until each bit's delay has reached its target one unit a word clock,
-then waits SETTLE_WORDS plus four words (the 8:32 stage, the FIFO and the slip register), and then counts the
-words of every bit. A measurement waits for every bit, so a bit that delivers no words holds the step until
-its time-out.
+then waits five words (the 8:32 stage, the FIFO, the slip register and one more), or four words plus
+SETTLE_WORDS when a ref_dac code has changed since the last measurement, and then counts the words of every
+bit. A delay step takes effect at the next clock edge, while a ref_dac tap settles with a time constant of tens
+of nanoseconds, so only a DAC change waits the longer time. A measurement waits for every bit, so a bit that
+delivers no words holds the step until its time-out.
 
 A PRBS burst passes when the checker saw no error in BURST_WORDS words and the share of ones lies between 40
 and 60 %. The checker predicts each bit from the bits 6 and 7 earlier in the received stream (x^7 + x^6 + 1),
@@ -295,7 +302,9 @@ would pass, from passing.
    Its edges are the strobe-table values of its first and last passing code. An edge at code 0 or 63 lies
    outside the range and is taken from the same edge of the neighbouring window, one UI away (UI_UNITS). The
    strobe goes to the code nearest the window centre, and the window is taken when that code lies at least
-   MARGIN_UNITS from both edges. A bit with no such window fails.
+   MARGIN_UNITS from both edges and at most MARGIN_UNITS from the centre. A window whose centre lies beyond
+   the range is therefore passed over for the next one, which starts tracking near its middle. A bit with no
+   such window fails.
 4. Vref scan. At each bit's delay centre, Vref is swept over 20..107 with hi = Vref + h1 and lo = Vref − h1.
    The longest passing run gives the Vref window and its centre.
 5. h1 scan. A delay scan is made at h1 = preload, preload − 4 and preload + 4 (within 0..40), and each bit
@@ -310,22 +319,55 @@ Tracking
 --------
 
 After a training with fail clear, and while TRACK_EN is set and WRITE_MODE clear, the sequencer makes an
-event every TRACK_INTERVAL words, in turn: a probe of the left delay edge, of the right delay edge, of the low
-Vref edge, of the high Vref edge, and an idle gap.
+event once TRACK_INTERVAL words have passed since the end of the last one. Three events in four are delay
+events, and every fourth is a Vref event or an idle gap, in turn. Each bit keeps its own window: the left
+and right delay edges as strobe-table units and as the code and UI offset at which they are probed, and the
+low and high Vref edges as DAC codes.
 
-A probe raises ``probe_active`` and asks the DRAM for PRBS7. It waits until the user words already sent have
-been sampled, measures a burst PROBE_CODES outside the edge and one PROBE_CODES inside it, returns to the
-trained codes and asks for user data again. ``probe_active`` falls once the last PRBS word has been delivered.
-A delay edge outside the range is probed at its equivalent one UI away through the strobe table. An outside
-probe that passes moves the edge out to it. An inside probe that fails moves the edge past it and moves the
-strobe (or Vref) at once by PROBE_CODES away from that edge. The probe codes are worked out, and the delay
-edges and centre updated, while user data flows. The centre then steps one code toward the window centre, and
-Vref one DAC code toward the middle of its window.
+A delay or Vref event raises ``probe_active`` and asks the DRAM for PRBS7. Once the user words in flight have
+been delivered, all 16 bits probe together, the low (left) edge first and then the high (right) edge. Each
+edge is measured with one PRBS burst PROBE_CODES inside it and then one PROBE_CODES outside it, and its
+window is updated as below. Every bit then returns to its working codes, the sequencer asks for user data
+again (after a Vref event only once SETTLE_WORDS have passed, so that ref_dac has settled back), and
+``probe_active`` falls once the last PRBS word has been delivered. SETTLE_WORDS must therefore cover about
+three ref_dac time constants while tracking runs, which its reset value of 40 words (80 ns) does at tt.
 
-When the window centre lies beyond code 0 or 63 and its equivalent one UI away lies inside the range, the next
-event is a window switch. Under ``probe_active``, the bit's strobe walks to the code nearest the centre of the
-neighbouring window, its edges move by a UI, and its slip moves by one bit the other way, so the delivered
-words keep their latency.
+.. list-table::
+   :header-rows: 1
+
+   * - Inside probe
+     - Outside probe
+     - Update
+   * - passes
+     - fails
+     - none
+   * - passes
+     - passes
+     - the edge moves out by one code
+   * - fails
+     - either
+     - the eye has moved: both edges and the working code move PROBE_CODES away from that edge at once
+
+A passing outside probe widens the window by one code only, so a noisy burst moves it little. A failing
+inside probe moves the strobe at once, because after a supply step the strobe may already sit near that edge.
+
+A delay probe walks the strobe one code a word clock, and every word sampled on the walk from the middle of
+the window to the inside probe and on to the outside probe is checked as well. A probe therefore passes only
+when the window reaches it without a gap. The self-synchronising check alone passes a strobe that has slipped
+into the neighbouring eye, and a window whose edge has lagged by more than the gap between two eyes would
+then be followed into that eye. An edge whose probes would leave the range is first moved to its equivalent
+one UI away through the strobe table, and its walk starts from the code nearest the middle of the window in
+that UI.
+
+After a delay event the strobe-table units of both edges are brought up to date, one bit at a time, while
+user data flows. The working code of every bit whose window moved or whose strobe is still stepping moves one
+code toward the window centre, unless it has just moved away from a failed edge. Vref moves one DAC code
+toward the middle of its window after each Vref event, within the same rules.
+
+When the window centre lies more than MARGIN_UNITS beyond code 0 or 63 and its equivalent one UI away lies
+inside the range, a window switch follows. Under ``probe_active``, the bit's strobe walks to the code nearest
+the centre of the neighbouring window, its edges move by a UI, and its slip moves by one bit the other way, so
+the delivered words keep their latency.
 
 An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of every bit, in turn, is measured
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
@@ -351,10 +393,10 @@ Testbench
 
 ``testbench/logic_tb.sv`` closes the loops around the real-number model (``dq_model``) with the tt parameter
 set, in Verilator. The model's lanes take their data phases and sampler offsets when they start, so each case
-is its own run, and ``scripts/logic.py`` builds the bench once and adds up the runs. The bench shortens
-BURST_WORDS to 4 and SETTLE_WORDS to 1 for training, and sets BURST_WORDS to 16 and TRACK_INTERVAL to 16 for
-tracking, to stay inside its CPU budget. Every check is made by the bench itself, and each failed check is
-printed by name.
+is its own run, and ``scripts/logic.py`` builds the bench once and adds up the runs. To stay inside its CPU
+budget the bench trains with BURST_WORDS 4 and SETTLE_WORDS 1, and tracks with TRACK_INTERVAL 16,
+BURST_WORDS 8 and SETTLE_WORDS 40 (three ref_dac time constants at tt). Every check is made by the bench
+itself, and each failed check is printed by name.
 
 .. list-table::
    :header-rows: 1
@@ -362,22 +404,24 @@ printed by name.
    * - Run
      - Cases
    * - ``skew``
-     - 6, 7 and 9: data phases spread over a UI across the 16 bits, writes launched together (every byte lane
-       checked on every ``tx_clk2g`` edge for 40 words), 3,000 words of user data compared by the model, then
-       the temperature ramped to 100 °C over 6,000 words and the supply stepped down by 35 mV over 10 ns while
-       tracking
-   * - ``phases``
-     - 1, 3 and 4 at the fast corner's step size (``strobe_step_scale`` 0.73): eight data phases from 0 to
-       54.7 ps on bits 0..7, the eye edge at the reset code on bits 8..11, the eye centre at code 0 on bits
-       12..15
-   * - ``faults``
-     - 2 and 5: bit 3 stuck at 0, bit 9 stuck at 1, a 200 mV offset on sampler ``o_lo`` of bit 12
+     - 6, 7 and 9: data phases spread over a UI across the 16 bits, trained with tracking off, then writes
+       launched together (every byte lane checked on every ``tx_clk2g`` edge for 40 words), 1,500 words of user
+       data compared by the model, then 3,500 words in which the temperature rises by 1 °C every 30 words up to
+       100 °C and the supply steps down by 35 mV over 10 ns after 1,500 words, all while tracking
+   * - ``training``
+     - 1 to 5 at the fast corner's step size (``strobe_step_scale`` 0.73): eight data phases from 0 to 54.7 ps
+       on bits 0..7, the eye edge at the reset code on bits 8, 9 and 15, the eye centre at code 0 on bits 10
+       and 11, bit 12 stuck at 0, bit 13 stuck at 1, and a 200 mV offset on sampler ``o_lo`` of bit 14
    * - ``dead``
      - the register block (reset values, refused writes, ERROR), then 8: bit 5 without a receive clock must end
        on the calibration time-out
 
 A trained bit must have its trained flag and no failure flag, at least 6.3 ps from the strobe to each window
 edge, a window between 0.48 and 1 UI, and the model's sampling instant within 0.3 UI of the middle of its eye.
+After the drift, tracking is switched off, the event under way is let finish, and every bit must have its
+strobe at least 6.3 ps inside the window that the logic holds and the model's sampling instant within
+0.25 UI of the middle of its eye. The model counts user words and their errors against the bits sent, and
+the bench asks for zero errors in at least a tenth of the words that the bus could carry.
 ``scripts/logic.py`` also runs ``testbench/logic_reset_tb.sv`` in Icarus on the RTL alone, with every input
 driven and the clocks running, and counts the output bits that are unknown in reset or 32 word clocks after
 its release.
@@ -386,9 +430,9 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of
-``python3 scripts/logic.py build/logic/run1 --params build/model_params/tt.params``, on the provisional tt
-parameter set that ``scripts/model_params.py`` had written at the time (``model/params/tt.params`` was not
-committed yet). CPU is that of each Verilator run as Verilator reports it.
+``python3 scripts/logic.py build/logic2/final --params model/params/tt.params`` on the tt parameter set that
+``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
+Verilator reports it, and the total is that of the whole command, build and reset test included.
 
 .. list-table::
    :header-rows: 1
@@ -400,41 +444,42 @@ committed yet). CPU is that of each Verilator run as Verilator reports it.
      - Training words
      - CPU s
    * - ``skew``
-     - 110
-     - 21
-     - 0
-     - 10,214
-     - 38.9
-   * - ``phases``
-     - 70
+     - 111
      - 0
      - 0
-     - 10,257
-     - 18.0
-   * - ``faults``
-     - 63
+     - 11,342
+     - 16.0
+   * - ``training``
+     - 66
      - 0
      - 3
-     - 11,656
-     - 21.7
+     - 13,225
+     - 13.6
    * - ``dead``
      - 34
      - 0
      - 0
      - 1,004 (time-out)
-     - 2.2
+     - 0.9
    * - total
-     - 277
-     - 21
+     - 211
+     - 0
      - 3
      -
-     - 323.0 with the build
+     - 112.1
 
-The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run, every bit trained and
-the writes launched together, but bit 11 trained at code 0 with its window centre below the range, 0.304 UI
-from the middle of its eye against the bench's 0.3 UI, and the 3,000 words before the drift gave 28,576 user
-words with 0 errors, fewer than the 32,000 that the bench asks for because probes take a large share at a
-TRACK_INTERVAL of 16. Under the drift, tracking did not hold the
-strobe in the eye: 591 errors in 76,336 user words, and most bits ended 0.26 to 0.43 UI from the middle of
-their eye. Tracking under drift is therefore not met yet. The whole bench took 323 CPU seconds, over its budget
-of 180, most of it in the Verilator build while other builds shared the machine.
+The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run every bit trained within
+0.09 UI of the middle of its eye, and the 1,500 words before the drift delivered 6,064 user words with 0
+errors. Over the 3,500 words of drift, with the supply step, 21,504 user words arrived with 0 errors, and
+every bit ended within 0.15 UI of the middle of its eye and at least 6.3 ps inside the window that the
+logic holds. The bus carried user data for about 38 % of the words during the drift, because at a
+TRACK_INTERVAL of 16 the probe bursts take the larger share.
+
+The same RTL was also run, outside its own bench, in the model's tracking bench (``model/track_tb.sv``,
+3,000 words from 0 to 100 °C with a 35 mV supply step, sampler offsets of 18 mV sigma). With the tracking
+settings of this bench written after training it counted 0 errors in 616,960 user bits, with the strobe at
+worst 4.4 ps inside the error-free window that the model's shadow samplers find. With the reset values
+(TRACK_INTERVAL 256, BURST_WORDS 16) it counted 0 errors in 855,552 user bits and a worst margin of 1.5 ps.
+The 0.1 UI (6.25 ps) margin of the specification's model row is therefore not met yet. That bench drifts the
+eye by about 4.7 delay codes between two delay events, more than the PROBE_CODES (3) by which a failed
+inside probe moves the window, so the strobe lags the drift while the temperature ramps.

@@ -64,6 +64,11 @@ where c is the delay code (the number of ones of dly_therm), s_c is strobe_ps, �
 t_so is sample_offset_ps. The ck180 sample follows at UI + ck0_duty_ps[c]. Each sampling instant gets its own
 Gaussian jitter. The code is read once per ck0 edge, so a code change moves the next edge.
 
+A lane wakes only on the ck0 edges that move rx_clk2g (every second edge) and takes the samples of the
+following edge at the same time, which quarters the scheduler's work. The logic's outputs change on word_clk,
+so a code or threshold change can reach a sample up to 190 ps before it is made. That is a shift of when an
+output takes effect, not of where the strobe sits.
+
 Sampler and DFE
 ~~~~~~~~~~~~~~~
 
@@ -143,9 +148,13 @@ Shadow samplers
 Every user bit sampled after the checker has locked, outside probe bursts, idle gaps and calibration, is also
 decided at offsets of i·UI/64 from its own sampling instant, with the same jitter, noise draw and thresholds as
 the real decision and the reference chosen by the bit sent before it. An input within sensitivity_mv of the
-threshold counts as an error there, since the sampler may decide it either way. Over each 1024 such bits of a
-lane, the error-free window is the span around the strobe in which no bit failed, and each edge is placed half a
-step inside the first failing offset. The strobe margin is the smaller distance from the strobe to either edge.
+threshold counts as an error there, since the sampler may decide it either way. On each side the edge of the
+error-free window is placed half a step inside the nearest failing offset. Because the offsets are taken from
+each bit's own instant, the edges of all bits of a run can be compared directly, and a lane's margin on each
+side is the smallest over every bit of the run. The strobe margin is the smaller of the two.
+
+With +shadow_every=N only every Nth such bit is swept (N odd keeps both phases). The bench sweeps every bit,
+because on the 16,000-word tt run of the results below every third bit read the margin 2.0 ps wider.
 
 Assertions
 ~~~~~~~~~~
@@ -222,47 +231,63 @@ Tracking run
 ~~~~~~~~~~~~
 
 The command bench ``model`` (scripts/model.py) measures the parameters at the corner in $SIGNOFF_DIR, builds the
-model there with Verilator (``-O2``, two jobs, no cache) and runs the tracking mode. The run:
+model there with Verilator and runs the tracking mode for 32,000 word_clk cycles (64 µs). The run:
 
 - draws each sampler's input-referred offset from a Gaussian of 18 mV sigma with a fixed seed;
 - places lane i at a data phase of i·UI/16;
 - trains at 0 °C and the corner's supply (0.7 V at tt, 0.665 V at ss, 0.735 V at ff) with tracking enabled;
-- runs 3000 word_clk cycles of tracking while the temperature ramps linearly from 0 to 100 °C, and halfway
-  through steps the supply by 35 mV over 10 ns toward the far end of its range (down at tt and ff, up at ss);
+- ramps the temperature linearly from 0 to 100 °C over the run;
+- steps the supply by 35 mV over 10 ns toward the far end of its range (down at tt and ff, up at ss), starting
+  as the first delay event that ends after the middle of the run ends (at three quarters of the run if none
+  does);
 - assumes 0.6 ps rms jitter on every sampling instant and 2 mV rms input noise, on top of the kT/C noise.
 
-Every register other than STROBE keeps its reset value, so tracking probes every 256 words as in the product.
-The ramp takes 6 µs of simulated time, far faster than any real temperature change, so this run holds the tracking
-to a harder drift than it meets in use.
+The step is placed just after a delay event so that the strobe carries the whole shift for at least one
+TRACK_INTERVAL before a probe can see it. Every register other than STROBE keeps its reset value, so tracking
+makes an event every TRACK_INTERVAL of 256 words as in the product, and the run prints the value it reads back.
 
-The run prints these figures as name = value. Bits are counted over all 16 bits.
+The ramp is compressed. 100 °C in 64 µs is 1.6 °C/µs, far faster than any die or package heats, so the run
+holds the tracking to a harder drift than it meets in use. The run is long enough that the ramp moves the
+strobe by less than one delay step between two delay events, which probe both edges. The run prints the worst
+such drift over every lane and pair of events, in picoseconds from strobe_temp_ps_per_c at the lane's code and
+in delay steps at that code.
 
-=====================  ========================================================================================
-Figure                 Meaning
-=====================  ========================================================================================
-track_errors           bit errors in user words delivered during tracking
-track_bits             user bits compared during tracking
-strobe_margin_ui       worst strobe margin of the shadow samplers over every lane and the whole run, step included
-data_rate_gbps         8 bits per period of bit 0's rx_clk2g during tracking
-jitter_ps_rms          jitter assumed
-noise_mv_rms           input noise assumed
-probe_errors           bit errors in words delivered during probe bursts
-probe_bits             bits of those words
-offset_sigma_mv        sigma of the drawn sampler offsets
-delay_code ... trims   bit 0's trained codes as the logic reports them
-skipped_words          words neither user nor probe (idle gaps, pattern changes)
-bitN_errors            track_errors of bit N alone
-bitN_margin_ps         strobe margin of bit N alone
-train_words            word_clk cycles from START to the end of training
-cpu_s                  CPU seconds of the bench, the parameter measurement included
-=====================  ========================================================================================
+The run prints these figures as name = value, and scripts/model.py adds the totals over the 16 bits.
 
-Lane 0 writes its strobe and window edges after every 1024 shadow bits to model_track.txt, from which
-scripts/plot_track.py draws doc/model_track_ss.png.
+==========================  ===================================================================================
+Figure                      Meaning
+==========================  ===================================================================================
+track_errors                bit errors in user words delivered during tracking, against the bits sent
+track_bits                  user bits compared during tracking
+strobe_margin_ui            smallest strobe margin of the shadow samplers over every bit and the whole run
+strobe_margin_ps            the same in picoseconds
+worst_bit                   the bit with that margin
+worst_side_right            1 when that margin is to the right (later) edge
+probe_errors, probe_bits    errors and bits of the words delivered during probe bursts
+skipped_bits                bits of words neither user nor probe (idle gaps, pattern changes)
+shadow_bits                 bits swept by the shadow samplers
+lanes_unlocked              bits whose checker found no latency (each later word counts 32 errors)
+data_rate_gbps              8 bits per period of bit 0's rx_clk2g during tracking
+jitter_ps_rms               jitter assumed
+noise_mv_rms                input noise assumed
+offset_sigma_mv             sigma of the drawn sampler offsets
+delay_code ... trims        bit 0's trained codes as the logic reports them
+train_words                 word_clk cycles from START to the end of training
+track_interval_words        TRACK_INTERVAL read back after training
+track_us, step_at_us        length of the tracking run, start of the supply step within it
+track_events, delay_events  tracking events, and those that moved the strobe to probe
+words_per_delay_event       mean spacing of the delay events
+ramp_drift_per_event_ps     worst strobe drift of the ramp between two delay events
+ramp_drift_per_event_steps  the same in delay steps
+bitN_*                      per bit: user_bits, errors, probe_bits, probe_errors, other_bits, shadow_bits,
+                            unlocked, left_ps and right_ps (its margins), left_at_us and right_at_us (when)
+measure_cpu_s, build_cpu_s  CPU seconds of the parameter measurement and the Verilator build
+track_cpu_s, cpu_s          CPU seconds of the run, and of the whole bench
+==========================  ===================================================================================
+
+Lane 0 (or the lane given by +trace_lane) writes its mean strobe and window edges after every 1024 shadow bits
+to model_track.txt in $SIGNOFF_DIR, from which scripts/plot_track.py draws doc/model_track_ss.png.
 
 Results
 -------
 
-No tracking run has yet been made on a parameter file measured in full by scripts/model_params.py. The parameter
-sets available so far estimate the strobe table and its slopes, the trim, the sensitivity and the aperture rather
-than measure them, so their figures are not recorded here, and doc/model_track_ss.png has not been drawn.

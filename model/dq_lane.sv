@@ -34,15 +34,7 @@ module dq_lane #(
   input  logic        rd_valid,
   input  logic        check_enable,
   input  logic        probe_active,
-  input  logic        idle_gap,
-  output longint      user_words,
-  output longint      user_errors,
-  output longint      probe_words,
-  output longint      probe_errors,
-  output longint      skipped_words,
-  output bit          lock_failed,
-  output real         worst_margin_ps,
-  output longint      shadow_bits
+  input  logic        idle_gap
 );
 
   /* verilator no_inline_module */
@@ -61,13 +53,23 @@ module dq_lane #(
   logic [6:0] neighbour_1, neighbour_2;
   bit ready = 0;
 
+  // counts read by dq_model once a word clock
+  longint user_words, user_errors, probe_words, probe_errors, skipped_words, shadow_bits;
+  bit lock_failed;
+  real worst_left_ps, worst_right_ps, worst_margin_ps;
+  real worst_left_at_ps = -1.0, worst_right_at_ps = -1.0;
+
   // setup
   int trace_fd = 0;
+  int trace_lane;
+  int shadow_every;
 
   initial begin
     string trace_name;
     user_words = 0; user_errors = 0; probe_words = 0; probe_errors = 0; skipped_words = 0;
     lock_failed = 0;
+    worst_left_ps = params::ui_ps;
+    worst_right_ps = params::ui_ps;
     worst_margin_ps = params::ui_ps;
     shadow_bits = 0;
     rx_clk2g = 1'b0;
@@ -87,7 +89,10 @@ module dq_lane #(
     stream = new(64'(SEED) * 64'd7919 + 64'(lane));
     neighbour_1 = 7'((lane * 5 + 'h15) % 127 + 1);
     neighbour_2 = 7'((lane * 11 + 'h4B) % 127 + 1);
-    if (lane == 0 && $value$plusargs("trace=%s", trace_name)) begin
+    if (!$value$plusargs("trace_lane=%d", trace_lane)) trace_lane = 0;
+    if (!$value$plusargs("shadow_every=%d", shadow_every)) shadow_every = 1;
+    if (shadow_every < 1) $fatal(1, "dq_model: +shadow_every=%0d is not a positive count", shadow_every);
+    if (lane == trace_lane && $value$plusargs("trace=%s", trace_name)) begin
       trace_fd = $fopen(trace_name, "w");
       if (trace_fd == 0) $fatal(1, "dq_model: cannot write the trace file %s", trace_name);
       $fdisplay(trace_fd, "# time_ns temp_c vdd_v delay_code strobe_ps left_edge_ps right_edge_ps");
@@ -149,8 +154,15 @@ module dq_lane #(
     if (interval_bits == SHADOW_INTERVAL) begin
       real left_ps = (left_fail - 0.5) * step;
       real right_ps = (right_fail - 0.5) * step;
-      real margin = (left_ps < right_ps) ? left_ps : right_ps;
-      if (margin < worst_margin_ps) worst_margin_ps = margin;
+      if (left_ps < worst_left_ps) begin
+        worst_left_ps = left_ps;
+        worst_left_at_ps = $realtime;
+      end
+      if (right_ps < worst_right_ps) begin
+        worst_right_ps = right_ps;
+        worst_right_at_ps = $realtime;
+      end
+      worst_margin_ps = (worst_left_ps < worst_right_ps) ? worst_left_ps : worst_right_ps;
       if (trace_fd != 0 && strobe_count > 0) begin
         real strobe = strobe_sum / strobe_count;
         $fdisplay(trace_fd, "%0.3f %0.3f %0.5f %0d %0.3f %0.3f %0.3f", $realtime / 1000.0, temp_c, vdd_v,
@@ -167,6 +179,7 @@ module dq_lane #(
   // samplers and DFE
   bit last_bit = 1'b0;
   bit locked = 0;
+  int shadow_turn = 0;
 
   function automatic bit sample(int phase, real t_ps);
     real vdd = vdd_v;
@@ -197,7 +210,8 @@ module dq_lane #(
           strobe_sum += t_ps - (n * params::ui_ps + phase_ps);
           strobe_count++;
         end
-        shadow(t_ps, n, threshold_hi, threshold_lo, noise_hi, noise_lo);
+        shadow_turn = (shadow_turn + 1) % shadow_every;
+        if (shadow_turn == 0) shadow(t_ps, n, threshold_hi, threshold_lo, noise_hi, noise_lo);
       end
     end
     return decided;
@@ -205,44 +219,58 @@ module dq_lane #(
 
   // clock path, sampling and 1:8 demux
   // ck0 edge k follows forwarded-clock crossing k; the divider counts ck0 edges from div_rst_n release
+  longint edge_count = 0;
+  int divider_count = 0;
+  real last_sample_ps = -1.0e9;
+  logic [7:0] collected = '0;
+
+  task automatic sample_edge();
+    int code = clock_path::thermometer_code(dly_therm);
+    real edge_ps = edge_count * PERIOD_PS + clock_path::strobe_ps(code, temp_c, vdd_v, strobe_step_scale);
+    real even_ps, odd_ps;
+    even_ps = edge_ps + stream.gaussian(JITTER_PS_RMS);
+    odd_ps = edge_ps + clock_path::odd_after_even_ps(code) + stream.gaussian(JITTER_PS_RMS);
+    if (even_ps <= last_sample_ps) $fatal(1, "dq_model: lane %0d ck0 edge %0d at %0.3f ps comes before the previous sample", lane, edge_count, even_ps);
+    if (odd_ps <= even_ps) $fatal(1, "dq_model: lane %0d ck180 edge %0d comes before its ck0 sample", lane, edge_count);
+    collected[2 * divider_count] = sample(0, even_ps);
+    collected[2 * divider_count + 1] = sample(1, odd_ps);
+    last_sample_ps = odd_ps;
+    if (div_rst_n) divider_count = (divider_count + 1) % 4;
+    edge_count++;
+  endtask
+
+  // The lane wakes only on the ck0 edges that move rx_clk2g and samples the next edge as well, which
+  // quarters the scheduler's work. That edge sees the logic's outputs up to 125 ps early.
+  function automatic real next_edge_ps();
+    return edge_count * PERIOD_PS + clock_path::strobe_ps(clock_path::thermometer_code(dly_therm), temp_c, vdd_v, strobe_step_scale);
+  endfunction
+
   initial begin
-    longint k;
-    int count, code;
     bit started;
-    logic [7:0] collected;
-    real edge_ps, even_ps, odd_ps;
-    k = 0;
-    count = 0;
+    real next_ps;
     started = 0;
-    collected = '0;
     wait (ready);
+    next_ps = next_edge_ps();
     forever begin
-      code = clock_path::thermometer_code(dly_therm);
-      edge_ps = k * PERIOD_PS + clock_path::strobe_ps(code, temp_c, vdd_v, strobe_step_scale);
-      even_ps = edge_ps + stream.gaussian(JITTER_PS_RMS);
-      odd_ps = edge_ps + clock_path::odd_after_even_ps(code) + stream.gaussian(JITTER_PS_RMS);
-      if (even_ps <= $realtime) $fatal(1, "dq_model: lane %0d ck0 edge %0d at %0.3f ps comes before the previous sample", lane, k, even_ps);
-      #(even_ps - $realtime);
+      if (next_ps <= $realtime) $fatal(1, "dq_model: lane %0d ck0 edge %0d at %0.3f ps comes before the previous one", lane, edge_count, next_ps);
+      #(next_ps - $realtime);
 
       if (!div_rst_n) begin
-        count = 0;
+        divider_count = 0;
         started = 0;
         rx_clk2g = 1'b0;
       end else begin
-        if (count == 0 && started && lane_fault != 2'd3) begin
+        if (divider_count == 0 && started && lane_fault != 2'd3) begin
           rx_data = collected;
           rx_clk2g = 1'b0;
         end
-        if (count == 2 && lane_fault != 2'd3) rx_clk2g = 1'b1;
+        if (divider_count == 2 && lane_fault != 2'd3) rx_clk2g = 1'b1;
         started = 1;
       end
 
-      collected[2 * count] = sample(0, even_ps);
-      if (odd_ps <= $realtime) $fatal(1, "dq_model: lane %0d ck180 edge %0d comes before its ck0 sample", lane, k);
-      #(odd_ps - $realtime);
-      collected[2 * count + 1] = sample(1, odd_ps);
-      if (div_rst_n) count = (count + 1) % 4;
-      k++;
+      sample_edge();
+      if (div_rst_n && divider_count % 2 == 1) sample_edge();
+      next_ps = next_edge_ps();
     end
   end
 

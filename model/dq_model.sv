@@ -87,7 +87,7 @@ module dq_model #(
   longint lane_user_words [BITS], lane_user_errors [BITS], lane_probe_words [BITS], lane_probe_errors [BITS];
   longint lane_skipped_words [BITS], lane_shadow_bits [BITS];
   bit     lane_lock_failed [BITS];
-  real    lane_margin_ps [BITS];
+  real    lane_margin_ps [BITS], lane_left_ps [BITS], lane_right_ps [BITS], lane_left_at_ps [BITS], lane_right_at_ps [BITS];
   logic   check_enable;
 
   assign check_enable = train_done && !train_fail;
@@ -102,33 +102,55 @@ module dq_model #(
       .offset_o_hi_mv(offset_mv[i][2]), .offset_o_lo_mv(offset_mv[i][3]),
       .lane_fault(lane_fault[i]),
       .rx_clk2g(rx_clk2g[i]), .rx_data(rx_data[i*8 +: 8]),
-      .rd_word(rd_word[i*32 +: 32]), .rd_valid(rd_valid[i]), .check_enable, .probe_active, .idle_gap,
-      .user_words(lane_user_words[i]), .user_errors(lane_user_errors[i]),
-      .probe_words(lane_probe_words[i]), .probe_errors(lane_probe_errors[i]),
-      .skipped_words(lane_skipped_words[i]), .lock_failed(lane_lock_failed[i]),
-      .worst_margin_ps(lane_margin_ps[i]), .shadow_bits(lane_shadow_bits[i])
+      .rd_word(rd_word[i*32 +: 32]), .rd_valid(rd_valid[i]), .check_enable, .probe_active, .idle_gap
     );
+
+    always @(posedge word_clk) begin
+      lane_user_words[i] = lane.user_words;
+      lane_user_errors[i] = lane.user_errors;
+      lane_probe_words[i] = lane.probe_words;
+      lane_probe_errors[i] = lane.probe_errors;
+      lane_skipped_words[i] = lane.skipped_words;
+      lane_shadow_bits[i] = lane.shadow_bits;
+      lane_lock_failed[i] = lane.lock_failed;
+      lane_margin_ps[i] = lane.worst_margin_ps;
+      lane_left_ps[i] = lane.worst_left_ps;
+      lane_right_ps[i] = lane.worst_right_ps;
+      lane_left_at_ps[i] = lane.worst_left_at_ps;
+      lane_right_at_ps[i] = lane.worst_right_at_ps;
+    end
   end
 
-  // totals over the 16 bits
+  // totals over the 16 bits, refreshed once a word clock, since a combinational sum wakes on every sample
   longint skipped_words, shadow_bits;
   int     lanes_unlocked;
   real    worst_margin_ps;
 
-  always_comb begin
+  initial begin
     user_words = 0; user_errors = 0; probe_words = 0; probe_errors = 0; skipped_words = 0; shadow_bits = 0;
     lanes_unlocked = 0;
     worst_margin_ps = 1.0e9;
+  end
+
+  always @(negedge word_clk) begin
+    longint words, errors, probes, probe_bit_errors, skipped, shadowed;
+    int unlocked;
+    real worst;
+    words = 0; errors = 0; probes = 0; probe_bit_errors = 0; skipped = 0; shadowed = 0;
+    unlocked = 0;
+    worst = 1.0e9;
     for (int i = 0; i < BITS; i++) begin
-      user_words += lane_user_words[i];
-      user_errors += lane_user_errors[i];
-      probe_words += lane_probe_words[i];
-      probe_errors += lane_probe_errors[i];
-      skipped_words += lane_skipped_words[i];
-      shadow_bits += lane_shadow_bits[i];
-      lanes_unlocked += int'(lane_lock_failed[i]);
-      if (lane_margin_ps[i] < worst_margin_ps) worst_margin_ps = lane_margin_ps[i];
+      words += lane_user_words[i];
+      errors += lane_user_errors[i];
+      probes += lane_probe_words[i];
+      probe_bit_errors += lane_probe_errors[i];
+      skipped += lane_skipped_words[i];
+      shadowed += lane_shadow_bits[i];
+      unlocked += int'(lane_lock_failed[i]);
+      if (lane_margin_ps[i] < worst) worst = lane_margin_ps[i];
     end
+    user_words = words; user_errors = errors; probe_words = probes; probe_errors = probe_bit_errors;
+    skipped_words = skipped; shadow_bits = shadowed; lanes_unlocked = unlocked; worst_margin_ps = worst;
   end
 
 endmodule

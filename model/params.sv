@@ -190,10 +190,10 @@ package params;
     in_range("ktc_noise_mv", ktc_noise_mv, 0, 10);
     rising("trim_vcm_v", trim_vcm_v);
     bounded("trim_code_mv", trim_code_mv, 200);
+    // reversals between codes are carried as measured; the whole range must raise the threshold
     for (int block = 0; block < trim_vcm_v.size(); block++)
-      for (int s = 1; s < TRIM_CODES; s++)
-        if (!(trim_code_mv[block * TRIM_CODES + s] > trim_code_mv[block * TRIM_CODES + s - 1]))
-          fail("trim_code_mv", $sformatf("shift of code %0d does not rise above code %0d at %g V", s - 31, s - 32, trim_vcm_v[block]));
+      if (!(trim_code_mv[block * TRIM_CODES + TRIM_CODES - 1] - trim_code_mv[block * TRIM_CODES] >= 20.0))
+        fail("trim_code_mv", $sformatf("shift of code 31 does not rise 20 mV above code -31 at %g V", trim_vcm_v[block]));
     if (!(trim_temp_per_c > -0.05 && trim_temp_per_c < 0.05)) fail("trim_temp_per_c", $sformatf("%g is not within +-0.05", trim_temp_per_c));
     in_range("sensitivity_mv", sensitivity_mv, 0, 50);
     in_range("aperture_ps", aperture_ps, 0, 30);

@@ -125,30 +125,109 @@ module track_tb;
     $fclose(fd);
   endtask
 
-  // tracking: temperature ramps from 0 to 100 C over the run, the supply steps halfway toward the far end
+  // tracking environment: the temperature ramps from 0 to 100 C over the run, and the supply steps toward
+  // the far end of its range as the first delay event after the middle of the run ends
   real track_start_ps = -1.0;
   real track_words = 0.0;
   real supply_start_v, supply_end_v;
+  real step_start_ps = -1.0;
 
   initial begin
-    real elapsed, length, step_start;
+    real elapsed, length;
     forever begin
       #250;
       if (track_start_ps >= 0.0) begin
         elapsed = $realtime - track_start_ps;
         length = track_words * WORD_PS;
-        step_start = track_start_ps + length / 2.0;
         temp_c = 100.0 * (elapsed < length ? elapsed / length : 1.0);
-        if ($realtime <= step_start) vdd_v = supply_start_v;
-        else if ($realtime >= step_start + SUPPLY_STEP_PS) vdd_v = supply_end_v;
-        else vdd_v = supply_start_v + (supply_end_v - supply_start_v) * ($realtime - step_start) / SUPPLY_STEP_PS;
+        if (step_start_ps < 0.0 && elapsed >= 0.75 * length) step_start_ps = $realtime;
+        if (step_start_ps < 0.0 || $realtime <= step_start_ps) vdd_v = supply_start_v;
+        else if ($realtime >= step_start_ps + SUPPLY_STEP_PS) vdd_v = supply_end_v;
+        else vdd_v = supply_start_v + (supply_end_v - supply_start_v) * ($realtime - step_start_ps) / SUPPLY_STEP_PS;
       end
     end
   end
 
+  // tracking events, and the strobe drift of the ramp between two delay events in delay steps
+  int  events = 0, delay_events = 0;
+  bit  in_event = 0, moved = 0;
+  int  event_code [BITS];
+  real event_temp_c, last_delay_temp_c = -1000.0;
+  real first_delay_ps = -1.0, last_delay_ps = -1.0;
+  real worst_drift_ps = 0.0, worst_drift_steps = 0.0;
+
+  function automatic real local_step_ps(int code);
+    real below = (code > 0) ? params::strobe_ps[code] - params::strobe_ps[code - 1] : 1.0e9;
+    real above = (code < 63) ? params::strobe_ps[code + 1] - params::strobe_ps[code] : 1.0e9;
+    return (below < above) ? below : above;
+  endfunction
+
+  always @(posedge word_clk) if (track_start_ps >= 0.0) begin
+    if (model.probe_active && !in_event) begin
+      in_event = 1;
+      moved = 0;
+      event_temp_c = temp_c;
+      for (int i = 0; i < BITS; i++) event_code[i] = $countones(model.dly_therm[i*63 +: 63]);
+    end else if (model.probe_active) begin
+      for (int i = 0; i < BITS; i++) if ($countones(model.dly_therm[i*63 +: 63]) != event_code[i]) moved = 1;
+    end else if (in_event) begin
+      in_event = 0;
+      events++;
+      if (moved) begin
+        delay_events++;
+        if (first_delay_ps < 0.0) first_delay_ps = $realtime;
+        last_delay_ps = $realtime;
+        if (last_delay_temp_c > -1000.0)
+          for (int i = 0; i < BITS; i++) begin
+            automatic real drift = params::strobe_temp_ps_per_c[event_code[i]] * (event_temp_c - last_delay_temp_c);
+            if (drift < 0.0) drift = -drift;
+            if (drift > worst_drift_ps) worst_drift_ps = drift;
+            if (drift / local_step_ps(event_code[i]) > worst_drift_steps) worst_drift_steps = drift / local_step_ps(event_code[i]);
+          end
+        last_delay_temp_c = event_temp_c;
+        if (step_start_ps < 0.0 && $realtime - track_start_ps >= 0.5 * track_words * WORD_PS) step_start_ps = $realtime;
+      end
+    end
+  end
+
+  task automatic report_track();
+    repeat (2) @(negedge word_clk);
+    $display("track_words = %0d", $rtoi(track_words));
+    $display("track_us = %0.3f", track_words * WORD_PS / 1.0e6);
+    $display("step_at_us = %0.3f", (step_start_ps - track_start_ps) / 1.0e6);
+    $display("supply_start_v = %0.4f", supply_start_v);
+    $display("supply_end_v = %0.4f", vdd_v);
+    $display("temp_end_c = %0.2f", temp_c);
+    $display("track_events = %0d", events);
+    $display("delay_events = %0d", delay_events);
+    $display("words_per_delay_event = %0.1f", delay_events > 1 ? (last_delay_ps - first_delay_ps) / WORD_PS / (delay_events - 1) : 0.0);
+    $display("ramp_drift_per_event_ps = %0.3f", worst_drift_ps);
+    $display("ramp_drift_per_event_steps = %0.3f", worst_drift_steps);
+    $display("data_rate_gbps = %0.4f", rate_gbps());
+    $display("jitter_ps_rms = %0.3f", JITTER_PS_RMS);
+    $display("noise_mv_rms = %0.3f", NOISE_MV_RMS);
+    $display("offset_sigma_mv = %0.1f", OFFSET_SIGMA_MV);
+    $display("ui_ps = %0.4f", params::ui_ps);
+    $display("shadow_every = %0d", model.lanes[0].lane.shadow_every);
+    for (int i = 0; i < BITS; i++) begin
+      $display("bit%0d_user_bits = %0d", i, 32 * model.lane_user_words[i]);
+      $display("bit%0d_errors = %0d", i, model.lane_user_errors[i]);
+      $display("bit%0d_probe_bits = %0d", i, 32 * model.lane_probe_words[i]);
+      $display("bit%0d_probe_errors = %0d", i, model.lane_probe_errors[i]);
+      $display("bit%0d_other_bits = %0d", i, 32 * model.lane_skipped_words[i]);
+      $display("bit%0d_shadow_bits = %0d", i, model.lane_shadow_bits[i]);
+      $display("bit%0d_unlocked = %0d", i, model.lane_lock_failed[i]);
+      $display("bit%0d_left_ps = %0.3f", i, model.lane_left_ps[i]);
+      $display("bit%0d_right_ps = %0.3f", i, model.lane_right_ps[i]);
+      $display("bit%0d_left_at_us = %0.3f", i, (model.lane_left_at_ps[i] - track_start_ps) / 1.0e6);
+      $display("bit%0d_right_at_us = %0.3f", i, (model.lane_right_at_ps[i] - track_start_ps) / 1.0e6);
+    end
+  endtask
+
   initial begin
     noise::random_stream offsets;
     int max_train_words;
+    logic [31:0] interval;
 
     foreach (lane_fault[i]) lane_fault[i] = 2'd0;
     foreach (phase_ps[i]) phase_ps[i] = 0.0;
@@ -184,35 +263,19 @@ module track_tb;
         supply_end_v = (params::vdd_v < 0.7 - 1e-3) ? params::vdd_v + SUPPLY_STEP_V : params::vdd_v - SUPPLY_STEP_V;
         temp_c = 0.0;
         vdd_v = supply_start_v;
-        track_words = real_plusarg("track_words", 3000);
+        track_words = real_plusarg("track_words", -1.0);
+        if (track_words < 1.0) $fatal(1, "track_tb: +track_words=N, a positive count of word clocks, is missing");
 
         train(1'b1, max_train_words, $rtoi(real_plusarg("track_interval", 0)));
         $display("train_fail = %0d", train_fail);
         if (train_fail) $fatal(1, "track_tb: training failed, so there is nothing to track");
         report_bit0();
+        read_register(dq_logic_pkg::ADDR_TRACK_INTERVAL, interval);
+        $display("track_interval_words = %0d", interval);
 
         track_start_ps = $realtime;
         repeat ($rtoi(track_words)) @(posedge word_clk);
-        $display("track_words = %0d", $rtoi(track_words));
-        $display("track_errors = %0d", user_errors);
-        $display("track_bits = %0d", user_words * 32);
-        $display("skipped_words = %0d", model.skipped_words);
-        $display("lanes_unlocked = %0d", model.lanes_unlocked);
-        $display("shadow_bits = %0d", model.shadow_bits);
-        $display("strobe_margin_ui = %0.4f", model.worst_margin_ps / params::ui_ps);
-        $display("strobe_margin_ps = %0.3f", model.worst_margin_ps);
-        $display("data_rate_gbps = %0.4f", rate_gbps());
-        $display("jitter_ps_rms = %0.3f", JITTER_PS_RMS);
-        $display("noise_mv_rms = %0.3f", NOISE_MV_RMS);
-        $display("probe_errors = %0d", probe_errors);
-        $display("probe_bits = %0d", probe_words * 32);
-        $display("offset_sigma_mv = %0.1f", OFFSET_SIGMA_MV);
-        for (int i = 0; i < BITS; i++) begin
-          $display("bit%0d_errors = %0d", i, model.lane_user_errors[i]);
-          $display("bit%0d_margin_ps = %0.3f", i, model.lane_margin_ps[i]);
-        end
-        $display("temp_end_c = %0.2f", temp_c);
-        $display("vdd_end_v = %0.4f", vdd_v);
+        report_track();
         $finish;
       end
 

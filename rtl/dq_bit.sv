@@ -37,7 +37,6 @@ module dq_bit
   output logic [5:0]         target,
   output logic [5:0]         centre,
   output logic [63:0]        pass_vec,
-  output logic               win_found,
   output logic               best_valid,
   output logic signed [18:0] left_edge,
   output logic signed [18:0] right_edge,
@@ -46,6 +45,11 @@ module dq_bit
   output logic signed [2:0]  left_wrap,
   output logic signed [2:0]  right_wrap,
   output logic               jumped,
+  output logic               dirty,
+  output logic               map_left,
+  output logic               map_right,
+  output logic               wrapped_left,
+  output logic               wrapped_right,
   output logic [1:0]         switch_way,
   output logic [1:0]         cal_done,
   output logic               gap_done,
@@ -76,7 +80,9 @@ module dq_bit
   logic [1:0]        holdoff;
   logic [6:0]        attempts;
   logic [3:0]        flags;
+  logic              win_found;
   logic              pass_out, pass_in, gap_up;
+  logic [5:0]        start_left, start_right;
 
   logic [18:0]       ones5;
   logic              burst_pass;
@@ -93,6 +99,11 @@ module dq_bit
   assign probe_offset = $signed({6'd0, probe_codes});
   assign settled      = locked || failed;
   assign cal_failure  = |cal_fail;
+  // an edge whose probes would leave the range
+  assign map_left     = left_code < 6'(probe_codes) || left_code > 6'd63 - 6'(probe_codes);
+  assign map_right    = right_code < 6'(probe_codes) || right_code > 6'd63 - 6'(probe_codes);
+  assign wrapped_left  = left_wrap != 3'sd0;
+  assign wrapped_right = right_wrap != 3'sd0;
 
   function automatic logic [5:0] clamp_code(input logic signed [9:0] code);
     if (code < 0)       return 6'd0;
@@ -156,9 +167,12 @@ module dq_bit
       pass_out    <= 1'b0;
       pass_in     <= 1'b0;
       jumped      <= 1'b0;
+      dirty       <= 1'b0;
       switch_way  <= '0;
       gap_up      <= 1'b0;
       gap_done    <= 1'b0;
+      start_left  <= '0;
+      start_right <= '0;
     end else begin
       case (op)
 
@@ -338,7 +352,17 @@ module dq_bit
           end
         end
 
-        OP_TRAIN_END: flags[BIT_STATUS_TRAINED] <= !failed;
+        OP_TRAIN_END: begin
+          flags[BIT_STATUS_TRAINED] <= !failed;
+          dirty                     <= 1'b1;
+        end
+
+        // a delay probe walks out from the middle of the window of its own UI: the strobe, or for an edge
+        // probed one UI away the code nearest the middle of that window
+        OP_PROBE_START: begin
+          if (arg_mode[0]) target <= wrapped_right ? start_right : centre;
+          else             target <= wrapped_left ? start_left : centre;
+        end
 
         // probes: arg_flag picks vref, arg_mode[0] the right or high edge, arg_mode[1] the inside probe
         OP_PROBE_SET: begin
@@ -359,23 +383,22 @@ module dq_bit
           else             pass_out <= burst_pass;
         end
 
-        // one code per probe by the outcome; a failed inside probe moves the strobe at once
+        // a failed inside probe means that the eye has moved, so the window and the strobe move PROBE_CODES
+        // away from that edge at once; a passing outside probe widens the window by one code only
         OP_EDGE_UPDATE: begin
-          jumped <= !pass_in;
-          if (!arg_mode[0]) begin
-            if (!pass_in) begin
-              left_code <= clamp_code($signed({4'd0, left_code}) + 10'sd1);
-              centre    <= clamp_code($signed({4'd0, centre}) + probe_offset);
-            end else if (pass_out) begin
-              left_code <= clamp_code($signed({4'd0, left_code}) - 10'sd1);
-            end
-          end else begin
-            if (!pass_in) begin
-              right_code <= clamp_code($signed({4'd0, right_code}) - 10'sd1);
-              centre     <= clamp_code($signed({4'd0, centre}) - probe_offset);
-            end else if (pass_out) begin
-              right_code <= clamp_code($signed({4'd0, right_code}) + 10'sd1);
-            end
+          logic signed [9:0] inward, outward;
+          inward  = arg_mode[0] ? -probe_offset : probe_offset;
+          outward = arg_mode[0] ? 10'sd1 : -10'sd1;
+          if (!arg_mode[0]) jumped <= !pass_in;
+          else if (!pass_in) jumped <= 1'b1;
+          if (!pass_in || pass_out) dirty <= 1'b1;
+          if (!pass_in) begin
+            centre     <= clamp_code($signed({4'd0, centre}) + inward);
+            left_code  <= clamp_code($signed({4'd0, left_code}) + inward);
+            right_code <= clamp_code($signed({4'd0, right_code}) + inward);
+          end else if (pass_out) begin
+            if (arg_mode[0]) right_code <= clamp_code($signed({4'd0, right_code}) + outward);
+            else             left_code  <= clamp_code($signed({4'd0, left_code}) + outward);
           end
         end
 
@@ -384,20 +407,13 @@ module dq_bit
           low  = wide(vref_low);
           high = wide(vref_high);
           next = wide(vref);
-          if (!arg_mode[0]) begin
-            if (!pass_in) begin
-              low  = low + 10'sd1;
-              next = next + probe_offset;
-            end else if (pass_out) begin
-              low  = low - 10'sd1;
-            end
-          end else begin
-            if (!pass_in) begin
-              high = high - 10'sd1;
-              next = next - probe_offset;
-            end else if (pass_out) begin
-              high = high + 10'sd1;
-            end
+          if (!pass_in) begin
+            low  = arg_mode[0] ? low - probe_offset : low + probe_offset;
+            high = arg_mode[0] ? high - probe_offset : high + probe_offset;
+            next = arg_mode[0] ? next - probe_offset : next + probe_offset;
+          end else if (pass_out) begin
+            if (arg_mode[0]) high = high + 10'sd1;
+            else             low  = low - 10'sd1;
           end
           middle = (low + high) >>> 1;
           if (pass_in) begin
@@ -423,6 +439,7 @@ module dq_bit
             left_wrap  <= (switch_way == 2'd1) ? left_wrap + 3'sd1 : left_wrap - 3'sd1;
             right_wrap <= (switch_way == 2'd1) ? right_wrap + 3'sd1 : right_wrap - 3'sd1;
             switch_way <= 2'd0;
+            dirty      <= 1'b1;
           end
         end
 
@@ -493,10 +510,19 @@ module dq_bit
           right_wrap <= arg_right_wrap;
         end
 
+        // a bit stays dirty while its strobe is still stepping toward the centre
+        OP_SEL_START: if (selected) begin
+          if (arg_mode[0]) start_right <= arg_code;
+          else             start_left  <= arg_code;
+        end
+
         OP_SEL_CENTRE: if (selected) begin
           centre     <= arg_code;
           switch_way <= arg_switch;
-          if (arg_flag) target <= arg_code;
+          if (arg_flag) begin
+            target <= arg_code;
+            dirty  <= arg_code != centre;
+          end
         end
 
         default: ;

@@ -7,17 +7,27 @@ module dq_delay_step (
   output logic        at_target
 );
 
+  logic [5:0] next_code;
+
   assign at_target = (code == target);
 
-  // one step a cycle, so a change flips exactly one capacitor
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)               code <= 6'd0;
-    else if (target > code)   code <= code + 6'd1;
-    else if (target < code)   code <= code - 6'd1;
+  always_comb begin
+    next_code = code;
+    if (target > code)      next_code = code + 6'd1;
+    else if (target < code) next_code = code - 6'd1;
   end
 
-  always_comb
-    for (int k = 0; k < 63; k++)
-      therm[k] = code > 6'(k);
+  // one step a cycle, so a change flips exactly one capacitor; the thermometer is registered because a
+  // decode of the binary code can glitch across several units when the code carries (31 to 32)
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code  <= 6'd0;
+      therm <= '0;
+    end else begin
+      code <= next_code;
+      for (int k = 0; k < 63; k++)
+        therm[k] <= next_code > 6'(k);
+    end
+  end
 
 endmodule

@@ -49,7 +49,7 @@ module dq_logic
   logic [15:0]       strobe_value;
   logic [31:0]       status, bit_value;
   logic [3:0]        bit_select, bit_field;
-  logic              count_clear, count_en;
+  logic              count_clear, count_restart, count_watch, count_en;
   logic [10:0]       count_limit;
   logic [BITS*11-1:0] words;
   logic [BITS-1:0]   error;
@@ -92,7 +92,7 @@ module dq_logic
     .strobe_index, .strobe_value,
     .words, .error, .ones, .ones_even, .ones_odd, .rd_word, .rd_valid,
     .delay_code, .at_target,
-    .count_clear, .count_en, .count_limit,
+    .count_clear, .count_restart, .count_watch, .count_en, .count_limit,
     .delay_target, .hi_code, .lo_code, .trim, .cal_en, .dfe_force, .slip,
     .dram_pattern, .busy, .done, .fail, .track_active, .probe_active, .idle_gap, .status,
     .bit_select, .bit_field, .bit_value
@@ -108,7 +108,7 @@ module dq_logic
     dq_prbs_check check (
       .clk(word_clk), .rst_n(word_rst_n),
       .word(rd_word[i*32 +: 32]), .valid(rd_valid[i]),
-      .clear(count_clear), .count_en, .limit(count_limit),
+      .clear(count_clear), .restart(count_restart), .watch(count_watch), .count_en, .limit(count_limit),
       .words(words[i*11 +: 11]), .error(error[i]), .ones(ones[i*16 +: 16]),
       .ones_even(ones_even[i*7 +: 7]), .ones_odd(ones_odd[i*7 +: 7])
     );

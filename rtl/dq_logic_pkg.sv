@@ -78,7 +78,7 @@ package dq_logic_pkg;
   localparam logic [6:0]  RESET_VREF           = 7'd68;
   localparam logic [15:0] RESET_UI_UNITS       = 16'd625;
   localparam logic [10:0] RESET_BURST_WORDS    = 11'd16;
-  localparam logic [5:0]  RESET_SETTLE_WORDS   = 6'd4;
+  localparam logic [5:0]  RESET_SETTLE_WORDS   = 6'd40;
   localparam logic [15:0] RESET_TRACK_INTERVAL = 16'd256;
   localparam logic [3:0]  RESET_PROBE_CODES    = 4'd3;
   localparam logic [15:0] RESET_MARGIN_UNITS   = 16'd63;
@@ -110,7 +110,7 @@ package dq_logic_pkg;
   localparam int GAP_TRIM_STEPS = 4;
 
   // commands from the sequencer to the per-bit state; OP_SEL_* act on the selected bit only
-  typedef enum logic [4:0] {
+  typedef enum logic [5:0] {
     OP_NONE,
     OP_PRELOAD,
     OP_CAL_BEGIN, OP_CAL_SET, OP_CAL_EVAL,
@@ -118,10 +118,10 @@ package dq_logic_pkg;
     OP_VREF_BEGIN, OP_DAC, OP_VREF_EVAL, OP_VREF_DONE,
     OP_H1_TRY, OP_H1_DONE,
     OP_ALIGN_BEGIN, OP_ALIGN, OP_TRAIN_END,
-    OP_PROBE_SET, OP_PROBE_EVAL, OP_EDGE_UPDATE, OP_VREF_UPDATE, OP_SWITCH_APPLY,
+    OP_PROBE_START, OP_PROBE_SET, OP_PROBE_EVAL, OP_EDGE_UPDATE, OP_VREF_UPDATE, OP_SWITCH_APPLY,
     OP_GAP_BEGIN, OP_GAP_FIRST, OP_GAP_STEP, OP_GAP_EVAL,
     OP_RESTORE,
-    OP_SEL_WINDOW, OP_SEL_EDGE, OP_SEL_CENTRE
+    OP_SEL_WINDOW, OP_SEL_EDGE, OP_SEL_CENTRE, OP_SEL_START
   } bit_op_t;
 
   // PRBS7, x^7 + x^6 + 1: bit n = bit n-6 xor bit n-7

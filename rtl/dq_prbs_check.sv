@@ -4,6 +4,8 @@ module dq_prbs_check (
   input  logic [31:0] word,
   input  logic        valid,
   input  logic        clear,
+  input  logic        restart,
+  input  logic        watch,
   input  logic        count_en,
   input  logic [10:0] limit,
   output logic [10:0] words,
@@ -52,12 +54,22 @@ module dq_prbs_check (
         ones      <= '0;
         ones_even <= '0;
         ones_odd  <= '0;
-      end else if (count_en && valid && words < limit) begin
-        words <= words + 11'd1;
-        error <= error | (|mismatch);
-        ones  <= ones + {11'd0, even_count} + {11'd0, odd_count};
-        ones_even <= (ones_even > 7'd111) ? 7'd127 : ones_even + {2'd0, even_count};
-        ones_odd  <= (ones_odd > 7'd111) ? 7'd127 : ones_odd + {2'd0, odd_count};
+      end else begin
+        // a restart begins a new burst but keeps the errors seen since the last clear
+        if (restart) begin
+          words     <= '0;
+          ones      <= '0;
+          ones_even <= '0;
+          ones_odd  <= '0;
+        end else if (count_en && valid && words < limit) begin
+          words <= words + 11'd1;
+          ones  <= ones + {11'd0, even_count} + {11'd0, odd_count};
+          ones_even <= (ones_even > 7'd111) ? 7'd127 : ones_even + {2'd0, even_count};
+          ones_odd  <= (ones_odd > 7'd111) ? 7'd127 : ones_odd + {2'd0, odd_count};
+        end
+        // while watch is set, words outside a burst are checked too
+        if (valid && (watch || (count_en && !restart && words < limit)))
+          error <= error | (|mismatch);
       end
     end
   end

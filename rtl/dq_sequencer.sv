@@ -31,6 +31,8 @@ module dq_sequencer
   input  logic [BITS-1:0]    at_target,
 
   output logic              count_clear,
+  output logic              count_restart,
+  output logic              count_watch,
   output logic              count_en,
   output logic [10:0]       count_limit,
 
@@ -66,11 +68,11 @@ module dq_sequencer
     S_ALIGN_START, S_ALIGN_RUN,
     S_TRAIN_END,
     S_TRACK_WAIT, S_EVENT_START,
-    S_MAP_BIT, S_MAP_FETCH, S_MAP_SET,
-    S_PROBE_ON, S_PROBE_OUT, S_PROBE_OUT_EVAL, S_PROBE_IN_EVAL, S_PROBE_UPDATE,
+    S_MAP_BIT, S_MAP_FETCH, S_MAP_SET, S_START_BIT, S_START_SET,
+    S_PROBE_ON, S_PROBE_START, S_PROBE_SIDE, S_PROBE_EVAL, S_PROBE_NEXT, S_PROBE_TURN,
     S_GAP_START, S_GAP_FIRST, S_GAP_STEP, S_GAP_EVAL, S_GAP_CHECK,
-    S_RESTORE, S_EVENT_END, S_EVENT_CLOSE,
-    S_UPD_FIRST, S_UPD_LAST, S_UPD_BIT, S_UPD_EDGE, S_UPD_CENTRE, S_UPD_STEP,
+    S_RESTORE, S_EVENT_END, S_EVENT_USER, S_EVENT_CLOSE,
+    S_UPD_FIRST, S_UPD_LAST, S_UPD_BIT, S_UPD_LEFT, S_UPD_RIGHT, S_UPD_CENTRE, S_UPD_STEP,
     S_SW_START, S_SW_BIT, S_SW_SET, S_SW_ON, S_SW_APPLY,
     S_MEAS_MOVE, S_MEAS_SETTLE, S_MEAS_COUNT,
     S_WAIT,
@@ -83,11 +85,9 @@ module dq_sequencer
   localparam logic [5:0] H1_MAX     = 6'd40;
   localparam int H1_CANDIDATES = 2 * H1_SPAN + 1;
 
-  localparam logic [2:0] EVENT_LEFT  = 3'd0;
-  localparam logic [2:0] EVENT_RIGHT = 3'd1;
-  localparam logic [2:0] EVENT_LOW   = 3'd2;
-  localparam logic [2:0] EVENT_HIGH  = 3'd3;
-  localparam logic [2:0] EVENT_GAP   = 3'd4;
+  localparam logic [1:0] EVENT_DELAY = 2'd0;
+  localparam logic [1:0] EVENT_VREF  = 2'd1;
+  localparam logic [1:0] EVENT_GAP   = 2'd2;
 
   state_t state, meas_return, wait_return, search_return, sync_return;
 
@@ -109,7 +109,6 @@ module dq_sequencer
   logic [5:0]         bit_target     [BITS];
   logic [5:0]         bit_centre     [BITS];
   logic [63:0]        bit_pass       [BITS];
-  logic               bit_win_found  [BITS];
   logic               bit_best_valid [BITS];
   logic signed [18:0] bit_left       [BITS];
   logic signed [18:0] bit_right      [BITS];
@@ -118,6 +117,9 @@ module dq_sequencer
   logic signed [2:0]  bit_left_wrap  [BITS];
   logic signed [2:0]  bit_right_wrap [BITS];
   logic               bit_jumped     [BITS];
+  logic [BITS-1:0]    bit_dirty;
+  logic [2*BITS-1:0]  bit_map;
+  logic [2*BITS-1:0]  bit_wrapped;
   logic [1:0]         bit_switch     [BITS];
   logic [1:0]         bit_cal_done   [BITS];
   logic               bit_gap_done   [BITS];
@@ -158,8 +160,12 @@ module dq_sequencer
   logic signed [18:0] strobe_first, strobe_last;
   logic signed [18:0] centre_units, centre_strobe, edge_units;
   logic               map_up;
+  logic               map_right;
   logic signed [1:0]  centre_way;
-  logic [2:0]         event_index;
+  logic [1:0]         event_index;
+  logic [1:0]         delay_count;
+  logic               gap_next;
+  logic [5:0]         cursor;
   logic               delay_event;
   logic               right_side;
   logic               switching;
@@ -170,6 +176,8 @@ module dq_sequencer
   logic [1:0]         pattern;
   logic               cal_enable;
   logic [1:0]         force_pair;
+  logic               dac_moved;
+  logic               meas_keep;
 
   // shared arithmetic
   logic signed [18:0] strobe_signed, ui_signed, margin_signed;
@@ -216,11 +224,13 @@ module dq_sequencer
       .ones_even(ones_even[i*7 +: 7]), .ones_odd(ones_odd[i*7 +: 7]),
       .rd_word(rd_word[i*32 +: 32]), .rd_valid(rd_valid[i]), .delay_code(delay_code[i*6 +: 6]),
       .target(bit_target[i]), .centre(bit_centre[i]), .pass_vec(bit_pass[i]),
-      .win_found(bit_win_found[i]), .best_valid(bit_best_valid[i]),
+      .best_valid(bit_best_valid[i]),
       .left_edge(bit_left[i]), .right_edge(bit_right[i]),
       .left_code(bit_left_code[i]), .right_code(bit_right_code[i]),
       .left_wrap(bit_left_wrap[i]), .right_wrap(bit_right_wrap[i]),
-      .jumped(bit_jumped[i]), .switch_way(bit_switch[i]),
+      .jumped(bit_jumped[i]), .dirty(bit_dirty[i]), .map_left(bit_map[2*i]), .map_right(bit_map[2*i+1]),
+      .wrapped_left(bit_wrapped[2*i]), .wrapped_right(bit_wrapped[2*i+1]),
+      .switch_way(bit_switch[i]),
       .cal_done(bit_cal_done[i]), .gap_done(bit_gap_done[i]), .words_done(bit_words_done[i]),
       .settled(bit_settled[i]), .failed(bit_failed[i]), .cal_failure(bit_cal_fail[i]),
       .hi(hi_code[i*7 +: 7]), .lo(lo_code[i*7 +: 7]), .trim(trim[i*24 +: 24]), .slip(slip[i*6 +: 6]),
@@ -237,6 +247,14 @@ module dq_sequencer
     found = 7'd64;
     for (int k = 63; k >= 0; k--)
       if (vector[k] && 7'(k) >= from) found = 7'(k);
+    return found;
+  endfunction
+
+  function automatic logic [5:0] first_at(input logic [31:0] vector, input logic [5:0] from);
+    logic [5:0] found;
+    found = 6'd32;
+    for (int k = 31; k >= 0; k--)
+      if (vector[k] && 6'(k) >= from) found = 6'(k);
     return found;
   endfunction
 
@@ -325,9 +343,13 @@ module dq_sequencer
       centre_strobe  <= '0;
       edge_units     <= '0;
       map_up         <= 1'b0;
+      map_right      <= 1'b0;
       centre_way     <= '0;
       strobe_index   <= '0;
       event_index    <= '0;
+      delay_count    <= '0;
+      gap_next       <= 1'b0;
+      cursor         <= '0;
       delay_event    <= 1'b0;
       right_side     <= 1'b0;
       switching      <= 1'b0;
@@ -338,14 +360,23 @@ module dq_sequencer
       pattern        <= PATTERN_IDLE;
       cal_enable     <= 1'b0;
       force_pair     <= FORCE_NONE;
+      dac_moved      <= 1'b0;
+      meas_keep      <= 1'b0;
+      count_restart  <= 1'b0;
+      count_watch    <= 1'b0;
       probe_active   <= 1'b0;
       idle_gap       <= 1'b0;
       count_clear    <= 1'b0;
       count_en       <= 1'b0;
     end else begin
-      count_clear <= 1'b0;
-      op          <= OP_NONE;
+      count_clear   <= 1'b0;
+      count_restart <= 1'b0;
+      op            <= OP_NONE;
       op_bit      <= bit_index;
+      // SETTLE_WORDS is waited only after a ref_dac change, which settles far slower than a delay step
+      if (op == OP_PRELOAD || op == OP_DAC || op == OP_VREF_DONE || op == OP_H1_TRY || op == OP_H1_DONE
+          || (op == OP_PROBE_SET && arg_flag))
+        dac_moved <= 1'b1;
 
       // step time-outs
       if (timer_step != step) begin
@@ -356,6 +387,9 @@ module dq_sequencer
       end
       if (tracking && (probe_active || idle_gap))
         event_timer <= event_timer + 24'd1;
+      // the interval runs from the end of the last event, during the update that follows it
+      if (tracking && !probe_active && !idle_gap && interval_count != 16'hFFFF)
+        interval_count <= interval_count + 16'd1;
 
       if (busy && timer_step == step && step_timer >= step_limit && state != S_TIMEOUT) begin
         state        <= S_TIMEOUT;
@@ -594,7 +628,8 @@ module dq_sequencer
           S_SCAN_DONE: begin
             if (h1_scan) begin
               h1_index <= h1_index + 2'd1;
-              state    <= (h1_index == 2'(H1_CANDIDATES - 1)) ? S_H1_DONE : S_H1_NEXT;
+              if (h1_index == 2'(H1_CANDIDATES - 1)) state <= S_H1_DONE;
+              else                                   state <= S_H1_NEXT;
             end else begin
               op <= OP_SCAN_DONE;
               if (step == STEP_DELAY_SCAN) begin
@@ -695,7 +730,8 @@ module dq_sequencer
               step           <= STEP_TRACK;
               tracking       <= 1'b1;
               interval_count <= '0;
-              event_index    <= EVENT_LEFT;
+              delay_count    <= '0;
+              gap_next       <= 1'b0;
               state          <= S_TRACK_WAIT;
             end else begin
               step  <= STEP_IDLE;
@@ -714,19 +750,18 @@ module dq_sequencer
               step     <= STEP_PRELOAD;
               state    <= S_PRELOAD;
             end else if (track_en && !write_mode) begin
-              if (interval_count + 16'd1 >= track_interval) begin
-                interval_count <= '0;
-                state          <= S_EVENT_START;
-              end else begin
-                interval_count <= interval_count + 16'd1;
+              if (interval_count >= track_interval) begin
+                if (delay_count == 2'd3) event_index <= gap_next ? EVENT_GAP : EVENT_VREF;
+                else                     event_index <= EVENT_DELAY;
+                state <= S_EVENT_START;
               end
             end
           end
 
           S_EVENT_START: begin
             bit_index   <= '0;
-            delay_event <= event_index == EVENT_LEFT || event_index == EVENT_RIGHT;
-            right_side  <= event_index == EVENT_RIGHT || event_index == EVENT_HIGH;
+            delay_event <= event_index == EVENT_DELAY;
+            right_side  <= 1'b0;
             if (event_index == EVENT_GAP) begin
               // user words still in flight are sampled before the samplers are tied off
               idle_gap    <= 1'b1;
@@ -734,8 +769,9 @@ module dq_sequencer
               wait_count  <= 8'(DRAM_LATENCY_WORDS + PIPE_WORDS);
               wait_return <= S_GAP_START;
               state       <= S_WAIT;
-            end else if (event_index == EVENT_LEFT || event_index == EVENT_RIGHT) begin
-              state <= S_MAP_BIT;
+            end else if (event_index == EVENT_DELAY) begin
+              cursor <= '0;
+              state  <= S_MAP_BIT;
             end else begin
               state <= S_PROBE_ON;
             end
@@ -743,17 +779,51 @@ module dq_sequencer
 
           // an edge whose probes would leave the range is moved to its equivalent one UI away
           S_MAP_BIT: begin
+            logic [5:0] found;
             logic [5:0] code;
-            code = right_side ? bit_right_code[bit_index] : bit_left_code[bit_index];
-            map_up <= code < 6'(probe_codes);
-            if (code < 6'(probe_codes) || code > 6'd63 - 6'(probe_codes)) begin
+            found = first_at(bit_map, cursor);
+            code  = found[0] ? bit_right_code[found[4:1]] : bit_left_code[found[4:1]];
+            bit_index <= found[4:1];
+            map_right <= found[0];
+            map_up    <= code < 6'(probe_codes);
+            cursor    <= found + 6'd1;
+            if (found == 6'd32) begin
+              cursor <= '0;
+              state  <= S_START_BIT;
+            end else begin
               strobe_index <= code;
               state        <= S_MAP_FETCH;
-            end else if (bit_index == 4'(BITS - 1)) begin
+            end
+          end
+
+          // the middle of the window one UI away, where the probes of an edge probed there start
+          S_START_BIT: begin
+            logic [5:0]         found;
+            logic signed [18:0] middle;
+            logic signed [2:0]  wrap;
+            found  = first_at(bit_wrapped, cursor);
+            middle = (bit_left[found[4:1]] + bit_right[found[4:1]]) >>> 1;
+            wrap   = found[0] ? bit_right_wrap[found[4:1]] : bit_left_wrap[found[4:1]];
+            bit_index <= found[4:1];
+            map_right <= found[0];
+            cursor    <= found + 6'd1;
+            if (found == 6'd32) begin
               state <= S_PROBE_ON;
             end else begin
-              bit_index <= bit_index + 4'd1;
+              search_target <= middle - wrap_units(wrap);
+              search_return <= S_START_SET;
+              search_code   <= '0;
+              search_bit    <= 3'd5;
+              strobe_index  <= 6'd32;
+              state         <= S_SRCH_ITER;
             end
+          end
+
+          S_START_SET: begin
+            op       <= OP_SEL_START;
+            arg_mode <= {1'b0, map_right};
+            arg_code <= search_code;
+            state    <= S_START_BIT;
           end
 
           S_MAP_FETCH: begin
@@ -775,59 +845,79 @@ module dq_sequencer
             arg_right_code <= bit_right_code[bit_index];
             arg_left_wrap  <= bit_left_wrap[bit_index];
             arg_right_wrap <= bit_right_wrap[bit_index];
-            if (right_side) begin
+            if (map_right) begin
               arg_right_code <= search_code;
               arg_right_wrap <= bit_right_wrap[bit_index] + shift;
             end else begin
               arg_left_code <= search_code;
               arg_left_wrap <= bit_left_wrap[bit_index] + shift;
             end
-            if (bit_index == 4'(BITS - 1)) begin
-              state <= S_PROBE_ON;
-            end else begin
-              bit_index <= bit_index + 4'd1;
-              state     <= S_MAP_BIT;
-            end
+            sync_return <= S_MAP_BIT;
+            state       <= S_SYNC;
           end
 
-          // probes, all bits at once: outside the edge, then inside it
+          // probes, all bits at once: inside the edge, then outside it. A delay probe also checks every word
+          // sampled on the walk out from the strobe, so that a probe can pass only if the window reaches it
+          // without a gap, never in the next eye
           S_PROBE_ON: begin
             probe_active <= 1'b1;
             pattern      <= PATTERN_PRBS7;
-            wait_count   <= 8'(DRAM_LATENCY_WORDS);
-            wait_return  <= S_PROBE_OUT;
+            wait_count   <= 8'(DRAM_LATENCY_WORDS + PIPE_WORDS + 1);
+            wait_return  <= S_PROBE_START;
             state        <= S_WAIT;
           end
 
-          S_PROBE_OUT: begin
-            op          <= OP_PROBE_SET;
-            arg_flag    <= !delay_event;
-            arg_mode    <= {1'b0, right_side};
-            meas_words  <= burst_words;
-            meas_return <= S_PROBE_OUT_EVAL;
-            state       <= S_MEAS_MOVE;
-          end
-
-          S_PROBE_OUT_EVAL: begin
-            op          <= OP_PROBE_EVAL;
-            sync_return <= S_PROBE_IN_EVAL;
-            state       <= S_SYNC;
-          end
-
-          S_PROBE_IN_EVAL: begin
-            if (!arg_mode[1]) begin
-              arg_mode[1] <= 1'b1;
-              op          <= OP_PROBE_SET;
+          S_PROBE_START: begin
+            if (delay_event) begin
+              op          <= OP_PROBE_START;
+              arg_mode    <= {1'b0, right_side};
+              meas_keep   <= 1'b0;
+              meas_words  <= 11'd0;
+              meas_return <= S_PROBE_SIDE;
               state       <= S_MEAS_MOVE;
             end else begin
-              state <= S_PROBE_UPDATE;
+              state <= S_PROBE_SIDE;
             end
           end
 
-          S_PROBE_UPDATE: begin
-            op          <= delay_event ? OP_EDGE_UPDATE : OP_VREF_UPDATE;
-            sync_return <= S_RESTORE;
+          S_PROBE_SIDE: begin
+            op          <= OP_PROBE_SET;
+            arg_flag    <= !delay_event;
+            arg_mode    <= {1'b1, right_side};
+            count_clear <= 1'b1;
+            count_watch <= delay_event;
+            meas_keep   <= 1'b1;
+            meas_words  <= burst_words;
+            meas_return <= S_PROBE_EVAL;
+            state       <= S_MEAS_MOVE;
+          end
+
+          S_PROBE_EVAL: begin
+            op          <= OP_PROBE_EVAL;
+            sync_return <= S_PROBE_NEXT;
             state       <= S_SYNC;
+          end
+
+          S_PROBE_NEXT: begin
+            if (arg_mode[1]) begin
+              arg_mode[1] <= 1'b0;
+              op          <= OP_PROBE_SET;
+              state       <= S_MEAS_MOVE;
+            end else begin
+              if (delay_event) op <= OP_EDGE_UPDATE;
+              else             op <= OP_VREF_UPDATE;
+              count_watch <= 1'b0;
+              sync_return <= S_PROBE_TURN;
+              state       <= S_SYNC;
+            end
+          end
+
+          // the low edge first, then the high edge
+          S_PROBE_TURN: begin
+            right_side <= 1'b1;
+            meas_keep  <= 1'b0;
+            if (right_side) state <= S_RESTORE;
+            else            state <= S_PROBE_START;
           end
 
           // idle gap: one sampler of every bit stepped toward its flip
@@ -878,22 +968,33 @@ module dq_sequencer
             state       <= S_SYNC;
           end
 
+          // user data waits for ref_dac to settle back from a Vref probe
           S_EVENT_END: begin
             if (all_at_target) begin
-              pattern     <= PATTERN_USER;
-              wait_count  <= 8'(DRAM_LATENCY_WORDS + PIPE_WORDS);
-              wait_return <= S_EVENT_CLOSE;
+              wait_count  <= (event_index == EVENT_VREF && !switching) ? {2'd0, settle_words} : 8'd0;
+              wait_return <= S_EVENT_USER;
               state       <= S_WAIT;
             end
+          end
+
+          S_EVENT_USER: begin
+            pattern     <= PATTERN_USER;
+            wait_count  <= 8'(DRAM_LATENCY_WORDS + PIPE_WORDS);
+            wait_return <= S_EVENT_CLOSE;
+            state       <= S_WAIT;
           end
 
           S_EVENT_CLOSE: begin
             probe_active <= 1'b0;
             idle_gap     <= 1'b0;
-            bit_index    <= '0;
-            switching    <= 1'b0;
-            if (!switching)
-              event_index <= (event_index == EVENT_GAP) ? EVENT_LEFT : event_index + 3'd1;
+            bit_index      <= '0;
+            cursor         <= '0;
+            switching      <= 1'b0;
+            interval_count <= '0;
+            if (!switching) begin
+              delay_count <= delay_count + 2'd1;
+              if (delay_count == 2'd3) gap_next <= !gap_next;
+            end
             if (delay_event && !switching) begin
               strobe_index <= 6'd0;
               state        <= S_UPD_FIRST;
@@ -915,18 +1016,31 @@ module dq_sequencer
             state       <= S_UPD_BIT;
           end
 
+          // only bits whose edges moved or whose strobe is still stepping
           S_UPD_BIT: begin
-            strobe_index <= right_side ? bit_right_code[bit_index] : bit_left_code[bit_index];
-            state        <= S_UPD_EDGE;
+            logic [5:0] found;
+            found = first_at({16'd0, bit_dirty}, cursor);
+            bit_index    <= found[3:0];
+            cursor       <= found + 6'd1;
+            strobe_index <= bit_left_code[found[3:0]];
+            if (found == 6'd32) begin
+              delay_event <= 1'b0;
+              state       <= S_SW_START;
+            end else begin
+              state <= S_UPD_LEFT;
+            end
           end
 
-          S_UPD_EDGE: begin
-            logic signed [18:0] left, right, wrapped;
-            left  = bit_left[bit_index];
-            right = bit_right[bit_index];
-            wrapped = strobe_signed + wrap_units(right_side ? bit_right_wrap[bit_index] : bit_left_wrap[bit_index]);
-            if (right_side) right = wrapped;
-            else            left  = wrapped;
+          S_UPD_LEFT: begin
+            edge_units   <= strobe_signed + wrap_units(bit_left_wrap[bit_index]);
+            strobe_index <= bit_right_code[bit_index];
+            state        <= S_UPD_RIGHT;
+          end
+
+          S_UPD_RIGHT: begin
+            logic signed [18:0] left, right;
+            left  = edge_units;
+            right = strobe_signed + wrap_units(bit_right_wrap[bit_index]);
             op             <= OP_SEL_EDGE;
             arg_left       <= left;
             arg_right      <= right;
@@ -969,24 +1083,19 @@ module dq_sequencer
             if (!bit_jumped[bit_index] && centre_way != 2'sd0
                 && distance(strobe_signed, centre_units) < distance(centre_strobe, centre_units))
               code = (centre_way > 0) ? code + 6'd1 : code - 6'd1;
-            op         <= OP_SEL_CENTRE;
-            arg_code   <= code;
-            arg_switch <= way;
-            arg_flag   <= 1'b1;
-            if (bit_index == 4'(BITS - 1)) begin
-              delay_event <= 1'b0;
-              sync_return <= S_SW_START;
-              state       <= S_SYNC;
-            end else begin
-              bit_index <= bit_index + 4'd1;
-              state     <= S_UPD_BIT;
-            end
+            op          <= OP_SEL_CENTRE;
+            arg_code    <= code;
+            arg_switch  <= way;
+            arg_flag    <= 1'b1;
+            sync_return <= S_UPD_BIT;
+            state       <= S_SYNC;
           end
 
           // window switch: the strobe walks one UI under probe_active and the slip takes up the bit
           S_SW_START: begin
             bit_index <= '0;
-            state     <= any_switch ? S_SW_BIT : S_TRACK_WAIT;
+            if (any_switch) state <= S_SW_BIT;
+            else            state <= S_TRACK_WAIT;
           end
 
           S_SW_BIT: begin
@@ -1034,23 +1143,25 @@ module dq_sequencer
           // measurement: codes reached, settle, then count words
           S_MEAS_MOVE: begin
             if (all_at_target && op == OP_NONE) begin
-              wait_count <= 8'(PIPE_WORDS) + {2'd0, settle_words};
+              wait_count <= 8'(PIPE_WORDS) + (dac_moved ? {2'd0, settle_words} : 8'd1);
+              dac_moved  <= 1'b0;
               state      <= S_MEAS_SETTLE;
             end
           end
 
           S_MEAS_SETTLE: begin
             if (wait_count == 8'd0) begin
-              count_clear <= 1'b1;
-              count_en    <= 1'b1;
-              state       <= S_MEAS_COUNT;
+              count_clear   <= !meas_keep;
+              count_restart <= meas_keep;
+              count_en      <= 1'b1;
+              state         <= S_MEAS_COUNT;
             end else begin
               wait_count <= wait_count - 8'd1;
             end
           end
 
           S_MEAS_COUNT: begin
-            if (!count_clear && all_words_done) begin
+            if (!count_clear && !count_restart && all_words_done) begin
               count_en <= 1'b0;
               state    <= meas_return;
             end
@@ -1098,6 +1209,8 @@ module dq_sequencer
             cal_enable   <= 1'b0;
             force_pair   <= FORCE_NONE;
             count_en     <= 1'b0;
+            count_watch  <= 1'b0;
+            meas_keep    <= 1'b0;
             h1_scan      <= 1'b0;
             pattern      <= PATTERN_USER;
             step         <= STEP_IDLE;

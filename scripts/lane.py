@@ -46,6 +46,8 @@ LANE_END = 14.1e-9
 # a 2 ps step limit keeps the lane's eye within 1 % of a 1 ps run at tt, and most steps are set by the edges anyway
 LANE_STEP = 2e-12
 TX_CLOCK_END = 3.2e-9
+# the channel's delay is searched over this span when the pad eye is folded
+FOLD_SEARCH = 1.5e-9
 
 
 class LaneError(Exception):
@@ -295,7 +297,7 @@ def lane(corner, codes, tx_edges):
     figures["data_rate_gbps"] = 8 / float(np.median(np.diff(clock))) / 1e9
 
     # pad eye of the lane itself, conditioned on the prior bit
-    pad = eye.conditioned(result.time, result["v(dq)"], dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, 1.5e-9)
+    pad = eye.conditioned(result.time, result["v(dq)"], dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, FOLD_SEARCH)
     figures |= {"eye_height_mv": pad.height * 1e3, "eye_width_ui": pad.width_ui}
     figures["strobe_error_ps"] = strobe_error(result, pad, vdd) * 1e12
     window = READ_START + len(PREAMBLE) * UI + pad.centre
@@ -325,8 +327,8 @@ def model_eye(corner, params, binary):
     dq_bits = read_pattern(READ_PRBS)
     count = int(LANE_END / UI) + 8
     time_axis, volts = model.pad_wave(corner.folder, params, binary, dq_bits, READ_START, prbs.prbs7(count, seed=0x15),
-                                      prbs.prbs7(count, seed=0x4B), READ_START + (len(dq_bits) + 8) * UI)
-    return eye.conditioned(time_axis, volts, dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, 1.5e-9)
+                                      prbs.prbs7(count, seed=0x4B), READ_START + (len(dq_bits) + 8) * UI + FOLD_SEARCH)
+    return eye.conditioned(time_axis, volts, dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, FOLD_SEARCH)
 
 
 def error_pct(model_value, lane_value):

@@ -15,9 +15,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ["skew", "phases", "faults", "dead"]
-RTL = ["rtl/dq_logic_pkg.sv", "rtl/dq_reset_sync.sv", "rtl/dq_delay_step.sv", "rtl/dq_prbs_check.sv",
-       "rtl/dq_rx_lane.sv", "rtl/dq_tx_serial.sv", "rtl/dq_regs.sv", "rtl/dq_sequencer.sv", "rtl/dq_logic.sv"]
+CASES = ["skew", "training", "dead"]
+RTL = ["rtl/dq_logic_pkg.sv", "rtl/dq_reset_sync.sv", "rtl/dq_delay_step.sv", "rtl/dq_bit.sv",
+       "rtl/dq_prbs_check.sv", "rtl/dq_rx_lane.sv", "rtl/dq_tx_serial.sv", "rtl/dq_regs.sv", "rtl/dq_sequencer.sv",
+       "rtl/dq_logic.sv"]
 MODEL_PACKAGES = ["model/params.sv", "model/noise.sv", "model/channel.sv", "model/clock_path.sv", "model/ref_dac.sv",
                   "model/sampler.sv", "model/dram.sv"]
 MODEL_MODULES = ["model/dq_lane.sv", "model/dq_model.sv"]
@@ -102,8 +103,10 @@ def build_bench(folder):
     for path in sources:
         if not path.is_file():
             raise LogicError(f"{path}: no such file")
-    command = ["verilator", "--binary", "--timing", "-O2", "-j", "2", "-Wno-ZERODLY", "--timescale", "1ps/1fs",
-               "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND", "-MAKEFLAGS", "OPT_FAST=-O2", "--top-module", "logic_tb",
+    # -O1 on the generated code and -O0 on its start-up code: the build costs more CPU at -O2 than the runs save
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-ZERODLY", "--timescale", "1ps/1fs",
+               "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND", "--x-assign", "fast", "--x-initial", "fast",
+               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1", "--top-module", "logic_tb",
                "-Mdir", str(folder / "logic_obj"), "-o", "logic_tb"] + [str(path) for path in sources]
     run(command, folder, BUILD_SECONDS, "logic_build")
     return folder / "logic_obj" / "logic_tb"

@@ -17,10 +17,14 @@ PACKAGES = ["model/params.sv", "model/noise.sv", "model/channel.sv", "model/cloc
 MODULES = ["model/dq_lane.sv", "model/dq_model.sv", "model/track_tb.sv"]
 BUILD_MINUTES = 10
 RUN_MINUTES = 20
+BITS = 16
+TRACK_WORDS = 32000
 
-TRACK_FIGURES = ["track_errors", "track_bits", "strobe_margin_ui", "data_rate_gbps", "jitter_ps_rms", "noise_mv_rms",
-                 "probe_errors", "probe_bits", "offset_sigma_mv", "delay_code", "hi_code", "lo_code",
-                 "trim_e_hi", "trim_e_lo", "trim_o_hi", "trim_o_lo"]
+TRACK_FIGURES = ["track_words", "track_interval_words", "step_at_us", "delay_events", "ramp_drift_per_event_steps",
+                 "data_rate_gbps", "jitter_ps_rms", "noise_mv_rms", "offset_sigma_mv", "ui_ps", "delay_code", "hi_code",
+                 "lo_code", "trim_e_hi", "trim_e_lo", "trim_o_hi", "trim_o_lo"]
+BIT_FIGURES = ["user_bits", "errors", "probe_bits", "probe_errors", "other_bits", "shadow_bits", "unlocked", "left_ps",
+               "right_ps"]
 TRAIN_FIGURES = ["train_done", "train_fail", "delay_code", "hi_code", "lo_code", "trim_e_hi", "trim_e_lo", "trim_o_hi",
                  "trim_o_lo", "window_left_units", "window_right_units", "vref_low", "vref_high"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -68,8 +72,9 @@ def sources():
 def verilate(folder, top, files):
     folder = pathlib.Path(folder).resolve()
     target = folder / f"obj_{top}"
-    command = ["verilator", "--binary", "--timing", "-O2", "-j", "2", "--timescale", "1ps/1fs",
-               "-Wno-ZERODLY", "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND", "-MAKEFLAGS", "OPT_FAST=-O2",
+    # the generated code is mostly scheduling, so -O1 runs as fast as -O2 and builds in two thirds of the time
+    command = ["verilator", "--binary", "--timing", "-O2", "--x-assign", "fast", "-j", "2", "--timescale", "1ps/1fs",
+               "-Wno-ZERODLY", "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0",
                "--top-module", top, "-Mdir", str(target), "-o", top, *files]
     log = folder / f"{top}_build.log"
     try:
@@ -180,9 +185,37 @@ def measure(folder):
         raise ModelError(f"the block measurement failed: {error}") from None
 
 
-def track(folder, params, binary):
-    arguments = [f"+params={pathlib.Path(params).resolve()}", "+mode=track", f"+trace={(pathlib.Path(folder) / 'model_track.txt').resolve()}"]
-    return parse_figures(run(folder, binary, arguments, "model_track"), TRACK_FIGURES)
+def totals(figures, bits=BITS):
+    """Sums over the bits and the worst strobe margin of any bit on either side; every bit must report in full."""
+    names = [f"bit{index}_{name}" for index in range(bits) for name in BIT_FIGURES]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"the model printed no {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
+    if not figures.get("ui_ps", 0) > 0:
+        raise ModelError("the model printed no positive ui_ps")
+    blind = [index for index in range(bits) if figures[f"bit{index}_shadow_bits"] <= 0]
+    if blind:
+        raise ModelError(f"bit {blind[0]} had no shadow samples, so its window was never measured")
+    result = {}
+    for total, name in (("track_bits", "user_bits"), ("track_errors", "errors"), ("probe_bits", "probe_bits"),
+                        ("probe_errors", "probe_errors"), ("skipped_bits", "other_bits"), ("shadow_bits", "shadow_bits"),
+                        ("lanes_unlocked", "unlocked")):
+        result[total] = sum(figures[f"bit{index}_{name}"] for index in range(bits))
+    sides = [(figures[f"bit{index}_{side}_ps"], index, side) for index in range(bits) for side in ("left", "right")]
+    margin, worst_bit, worst_side = min(sides)
+    result["strobe_margin_ps"] = margin
+    result["strobe_margin_ui"] = margin / figures["ui_ps"]
+    result["worst_bit"] = worst_bit
+    result["worst_side_right"] = int(worst_side == "right")
+    return result
+
+
+def track(folder, params, binary, words=TRACK_WORDS):
+    arguments = [f"+params={pathlib.Path(params).resolve()}", "+mode=track", f"+track_words={words}",
+                 f"+trace={(pathlib.Path(folder) / 'model_track.txt').resolve()}"]
+    figures = parse_figures(run(folder, binary, arguments, "model_track"), TRACK_FIGURES)
+    figures.update(totals(figures))
+    return figures
 
 
 def main():
@@ -191,23 +224,29 @@ def main():
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
         print("model: SIGNOFF_DIR is not set to a folder: run the model through signoff", file=sys.stderr)
         return 1
+    marks = [cpu_seconds()]
     try:
         params = measure(folder)
-        measured = time.time()
+        marks.append(cpu_seconds())
         binary = build(folder)
-        built = time.time()
+        marks.append(cpu_seconds())
         figures = track(folder, params, binary)
+        marks.append(cpu_seconds())
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    usage = os.times()
-    figures["cpu_s"] = usage.user + usage.system + usage.children_user + usage.children_system
-    figures["measure_wall_s"] = measured - started
-    figures["build_wall_s"] = built - measured
-    figures["track_wall_s"] = time.time() - built
+    for name, first, last in zip(("measure", "build", "track"), marks, marks[1:]):
+        figures[f"{name}_cpu_s"] = last - first
+    figures["cpu_s"] = marks[-1]
+    figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def cpu_seconds():
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

@@ -119,10 +119,11 @@ def validate(values):
         raise ModelParamsError(f"trim_code_mv has {len(clean['trim_code_mv'])} values, not 63 for each of {blocks} voltages")
     if np.max(np.abs(clean["trim_code_mv"])) >= 200:
         raise ModelParamsError("trim_code_mv reaches 200 mV in size")
+    # the trim may reverse between codes (design review D25), and the model carries that as measured,
+    # but over its whole range it must raise the threshold
     for block, shifts in enumerate(clean["trim_code_mv"].reshape(blocks, TRIM_CODES)):
-        if np.any(np.diff(shifts) <= 0):
-            code = int(np.argmax(np.diff(shifts) <= 0)) - 31
-            raise ModelParamsError(f"trim_code_mv does not rise from code {code} to {code + 1} at "
+        if not shifts[-1] - shifts[0] >= 20:
+            raise ModelParamsError(f"trim_code_mv does not rise by 20 mV from code -31 to code 31 at "
                                    f"{clean['trim_vcm_v'][block]:g} V")
     _scalar_in(clean, "trim_temp_per_c", -0.05, 0.05)
     if abs(clean["trim_temp_per_c"]) >= 0.05:
@@ -332,18 +333,17 @@ def linear_slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
-def pair_launches(launches, arrivals, period, jump=0.0):
+def pair_launches(launches, arrivals, period):
     """Each arrival edge with the launch edge that caused it, counting from the first launch.
 
     The path is quiet before the first launch, so the first arrival after it belongs to it and every later
     arrival to the next launch; a missing or doubled edge is an error, since it would shift every delay after it.
-    jump is the largest change of delay between two edges that the run can hold.
     """
     arrivals = np.asarray(arrivals)[np.asarray(arrivals) > launches[0]]
     if len(arrivals) == 0:
         raise ModelParamsError("no clock edge arrives after the first launch")
     gaps = np.diff(arrivals)
-    if len(gaps) and (gaps.min() < 0.8 * period - jump or gaps.max() > 1.2 * period + jump):
+    if len(gaps) and (gaps.min() < 0.8 * period or gaps.max() > 1.2 * period):
         raise ModelParamsError(f"the arriving clock skips or doubles an edge (gaps {gaps.min() * 1e12:.1f} to "
                                f"{gaps.max() * 1e12:.1f} ps)")
     count = min(len(arrivals), len(launches))
@@ -408,7 +408,7 @@ PULSE_COUNT = 1900
 PULSE_BITS = {"pulse_dq": 24, "pulse_n1": 50, "pulse_n2": 76}
 ONES_FROM = 102
 PAD_END = 128 * UI
-# four sampler inputs, two tracking and two holding; from a pad run with the samplers clocked, at tt
+# the four samplers' inputs, as in pad_esd's budget; testbench/model_pad.sp compares it with clocked samplers
 SAMPLER_LOAD = "15f"
 
 
@@ -454,19 +454,11 @@ def pad_figures(run):
 
 CLOCK_START = 0.3e-9          # first rising crossing of the clock source's p side
 SETTLE_PERIODS = 3           # clock periods launched before code 0 is measured, while the channel charges
-SWITCH_JUMP = 160e-12        # the most that the strobe moves from code 0 to 63
 UNITS = 63
 STAGES = 22                  # code k adds one unit to each rail of stage k mod 22
 SLOPE_CODES = (0, 63)
 HOT_STEP = 25.0
 SUPPLY_STEP = -0.035
-
-
-def stand_in():
-    """Bench clock behind 50 ohm and an RC stand-in for the channel, as in the delay testbench."""
-    return [f"xclock_source src_p src_n clock_source start={CLOCK_START - 7.5e-12:.6e}",
-            "rch_p src_p ch_p 50", "rch_n src_n ch_n 50", "cch_p ch_p 0 200f", "cch_n ch_n 0 200f",
-            "rpin_p ch_p ck_p 50", "rpin_n ch_n ck_n 50", "cpin_p ck_p 0 200f", "cpin_n ck_n 0 200f"]
 
 
 def unit_stage(unit):
@@ -496,19 +488,6 @@ def clock_deck(corner, name, body, stop, temp=None):
     return Run(name, text, stop)
 
 
-def clock_levels(corner, dvdd=0.0):
-    return [f".param dvdd={dvdd}"]
-
-
-def pin_run(corner):
-    """The clock channel into the clock path, codes 0 and then 63, for the delay from the source to ck_in."""
-    switch = CLOCK_START + 7.5 * PERIOD
-    body = clock_levels(corner) + [f"xclock_source clock_p clock_n clock_source start={CLOCK_START - 7.5e-12:.6e}",
-                                   "xclock_channel clock_p clock_n ck_p ck_n clock_channel"]
-    body += code_sources({unit: switch for unit in range(UNITS)}, corner.vdd)
-    return clock_deck(corner, "model_clock_pins", body, switch + 7 * PERIOD), switch
-
-
 def arrivals(result, node, vdd, direction=+1):
     return crossings(result.time, result[node], vdd / 2, direction)
 
@@ -517,17 +496,34 @@ def launches_of(run):
     return CLOCK_START + PERIOD * np.arange(int((run.stop - CLOCK_START) / PERIOD) + 1)
 
 
-def stage_delays(result, vdd, rises, falls):
-    """Per stage and clock cycle, the delay from a ck_in rising edge to the transition it causes at the stage
-    output, and from a ck_in falling edge to its transition; rail stage k inverts k + 1 times."""
-    rising, falling = [], []
+def follow(starts, stations):
+    """Time at each station of the edge that leaves at each start: at every station the first edge after the one
+    before it. A stage delay is far below a clock period, so an edge swallowed elsewhere cannot be picked up."""
+    times = []
+    for start in starts:
+        moment, path = start, []
+        for edges in stations:
+            later = edges[edges > moment]
+            if len(later) == 0:
+                break
+            moment = later[0]
+            path.append(moment)
+        if len(path) < len(stations):
+            break
+        times.append(path)
+    if not times:
+        raise ModelParamsError("no clock edge reaches ck0 through every stage")
+    return np.array(times)
+
+
+def stations(result, vdd, direction):
+    """Edges at every stage output and at ck0 for an edge of the given direction at ck_in; stage k inverts k + 1
+    times, and ck0 follows ck_in."""
+    found = []
     for stage in range(STAGES):
-        node = f"v(xdelay.t{stage})"
-        same = +1 if stage % 2 else -1
-        rising.append(pair_launches(rises, arrivals(result, node, vdd, same), PERIOD, SWITCH_JUMP))
-        falling.append(pair_launches(falls, arrivals(result, node, vdd, -same), PERIOD, SWITCH_JUMP))
-    count = min(min(map(len, rising)), min(map(len, falling)))
-    return np.array([row[:count] for row in rising]), np.array([row[:count] for row in falling])
+        same = direction if stage % 2 else -direction
+        found.append(arrivals(result, f"v(xdelay.t{stage})", vdd, same))
+    return found + [arrivals(result, "v(ck0)", vdd, direction)]
 
 
 def code_cycles(launches, delays, switch):
@@ -549,20 +545,26 @@ def two_code_run(corner, name, dvdd=0.0, temp=None):
 
 
 def two_code_figures(run, vdd, switch):
-    """Source to ck_in and to ck0 at codes 0 and 63, with the stage timing at both codes."""
+    """Source to ck_in and to ck0 at codes 0 and 63, with the stage timing at both codes.
+
+    Every unit switches at once, so an edge in the line at that moment can be swallowed; each ck0 edge is therefore
+    traced back through the stages to the ck_in edge that caused it, and ck_in is paired with the source by count.
+    """
     result, launches = run.waves, launches_of(run)
     to_pin = pair_launches(launches, arrivals(result, "v(ck_in)", vdd), PERIOD)
-    to_ck0 = pair_launches(launches, arrivals(result, "v(ck0)", vdd), PERIOD, SWITCH_JUMP)
+    rises = launches[:len(to_pin)] + to_pin
+    falls = arrivals(result, "v(ck_in)", vdd, -1)
+    falls = falls[falls > rises[0]]
+    rising = follow(rises, stations(result, vdd, +1))
+    falling = follow(falls, stations(result, vdd, -1))
+    count = min(len(rising), len(falling))
+    to_ck0 = rising[:count, -1] - launches[:count]
     before, after = code_cycles(launches, to_ck0, switch)
     settled = to_pin[before]
     if np.ptp(settled) > 0.5e-12:
         raise ModelParamsError(f"the clock at ck_in is not steady in {run.name} ({np.ptp(settled) * 1e12:.2f} ps)")
-    rises = launches[:len(to_pin)] + to_pin
-    falls = arrivals(result, "v(ck_in)", vdd, -1)
-    falls = falls[falls > rises[0]]
-    rising, falling = stage_delays(result, vdd, rises, falls)
-    last = min(len(to_ck0), rising.shape[1])
-    after = [index for index in after if index < last]
+    rising = (rising[:count, :-1] - rises[:count, None]).T
+    falling = (falling[:count, :-1] - falls[:count, None]).T
     high = falls[before] - rises[before]
     return {"pin": float(np.mean(settled)), "pin_high": float(np.mean(high)),
             "code0": float(np.mean(to_ck0[before])), "code63": float(np.mean(to_ck0[after])),
@@ -886,6 +888,7 @@ DAC_HI, DAC_LO = 84, 52
 DAC_CHECKS = (0, 31, 52, 96, 127)
 DAC_STEP_AT = 1e-9
 DAC_STOP = 1.5e-6
+DAC_DROOP = 5e-3
 
 
 def dac_run(corner):
@@ -924,18 +927,24 @@ def settle_time(time, volts, start, final):
 
 
 def dac_figures(run, vdd):
+    """Output per code: the string's taps from one operating point, corrected by the droop that the loaded selector
+    shows at the checked codes (straight between them), since gate leakage of the loads drops up to a few millivolts
+    across the selector at the slow corner."""
     taps = echoed(run, "model_tap")
     if len(taps) != 128 or np.any(taps < 0) or np.any(taps > vdd):
         raise ModelParamsError("the ref_dac operating point holds taps outside the rails")
-    checks = echoed(run, "model_check")
-    for code, volts in zip(DAC_CHECKS, checks):
-        if abs(volts - taps[code]) > 1e-3:
-            raise ModelParamsError(f"vref_lo at code {code} is {volts:.4f} V, not its tap {taps[code]:.4f} V")
-    start = echoed(run, "model_vref_hi")[0]
-    if abs(start - taps[DAC_HI]) > 1e-3:
-        raise ModelParamsError(f"vref_hi at code {DAC_HI} is {start:.4f} V, not its tap {taps[DAC_HI]:.4f} V")
-    tau = settle_time(run.waves.time, run.waves["v(vref_hi)"], DAC_STEP_AT + 20e-12, taps[DAC_HI + 1])
-    return {"dac_v": taps, "dac_settle_ns": tau * 1e9}
+    codes = list(DAC_CHECKS) + [DAC_HI]
+    outputs = list(echoed(run, "model_check")) + [echoed(run, "model_vref_hi")[0]]
+    if len(outputs) != len(codes):
+        raise ModelParamsError(f"the ref_dac run checked {len(outputs) - 1} codes, not {len(DAC_CHECKS)}")
+    droop = np.array(outputs) - taps[codes]
+    if np.max(np.abs(droop)) > DAC_DROOP:
+        worst = int(np.argmax(np.abs(droop)))
+        raise ModelParamsError(f"the ref_dac output at code {codes[worst]} is {droop[worst] * 1e3:.1f} mV from its tap")
+    order = np.argsort(codes)
+    table = taps + np.interp(np.arange(128), np.array(codes)[order], droop[order])
+    tau = settle_time(run.waves.time, run.waves["v(vref_hi)"], DAC_STEP_AT + 20e-12, table[DAC_HI + 1])
+    return {"dac_v": table, "dac_settle_ns": tau * 1e9}
 
 
 # the whole measurement
@@ -1096,6 +1105,13 @@ def main(argv=None):
     return 0
 
 
+def trim_reversals(shifts):
+    """Code steps whose threshold shift falls, and the largest fall, in the units of shifts."""
+    falls = -np.diff(np.asarray(shifts, dtype=float))
+    falls = falls[falls > 0]
+    return len(falls), float(np.max(falls)) if len(falls) else 0.0
+
+
 def print_figures(values, cpu):
     strobe, trim = values["strobe_ps"], values["trim_code_mv"].reshape(len(values["trim_vcm_v"]), TRIM_CODES)
     dq = values["pulse_dq"]
@@ -1115,6 +1131,8 @@ def print_figures(values, cpu):
     for index, vcm in enumerate(values["trim_vcm_v"]):
         figures[f"trim_low_mv_at_{vcm * 1e3:.0f}mv"] = trim[index][0]
         figures[f"trim_high_mv_at_{vcm * 1e3:.0f}mv"] = trim[index][-1]
+    centre = trim[len(trim) // 2]
+    figures["trim_reversals"], figures["trim_largest_reversal_mv"] = trim_reversals(centre)
     for name in ("trim_temp_per_c", "sensitivity_mv", "aperture_ps", "sample_offset_ps"):
         figures[name] = values[name]
     figures |= {f"cpu_s_{name}": seconds for name, seconds in cpu.items()}

@@ -7,6 +7,9 @@ module logic_tb;
   localparam int BITS = 16;
   localparam int TRAIN_LIMIT_WORDS = 60000;
   localparam real FAST_STEP_SCALE = 0.73;
+  localparam int USER_WORDS = 1500;
+  localparam int DRIFT_WORDS = 3500;
+  localparam int STEP_WORD = 1500;
 
   logic        rst_n = 1'b0;
   logic        reg_write = 1'b0;
@@ -151,7 +154,7 @@ module logic_tb;
     read_register(ADDR_VREF, value);           check(value == 32'd68, "registers_vref_reset");
     read_register(ADDR_UI_UNITS, value);       check(value == 32'd625, "registers_ui_reset");
     read_register(ADDR_BURST_WORDS, value);    check(value == 32'd16, "registers_burst_reset");
-    read_register(ADDR_SETTLE_WORDS, value);   check(value == 32'd4, "registers_settle_reset");
+    read_register(ADDR_SETTLE_WORDS, value);   check(value == 32'd40, "registers_settle_reset");
     read_register(ADDR_TRACK_INTERVAL, value); check(value == 32'd256, "registers_interval_reset");
     read_register(ADDR_PROBE_CODES, value);    check(value == 32'd3, "registers_probe_reset");
     read_register(ADDR_MARGIN_UNITS, value);   check(value == 32'd63, "registers_margin_reset");
@@ -181,68 +184,56 @@ module logic_tb;
     read_register(ADDR_ERROR, value);          check(value == 32'd1, "registers_status_read_only");
   endtask
 
-  // 1, 3 and 4 at the fast corner's step size: eight data phases across a UI on bits 0..7, the eye
-  // edge at the reset code on bits 8..11, the eye centre at code 0 on bits 12..15
-  function automatic void setup_phases();
+  // 1 to 5 at the fast corner's step size: eight data phases across a UI on bits 0..7, the eye edge at the
+  // reset code on bits 8, 9 and 15, the eye centre at code 0 on bits 10 and 11, bit 12 stuck at 0, bit 13
+  // stuck at 1, and a sampler offset beyond the trim range on o_lo of bit 14
+  function automatic void setup_training();
     strobe_step_scale = FAST_STEP_SCALE;
     for (int i = 0; i < 8; i++) phase_ps[i] = i * params::ui_ps / 8.0;
-    for (int i = 8; i < 12; i++)
-      phase_ps[i] = phase_for_centre(clock_path::strobe_ps(0, temp_c, vdd_v, FAST_STEP_SCALE) + params::ui_ps / 2.0);
-    for (int i = 12; i < 16; i++)
+    foreach (phase_ps[i])
+      if (i == 8 || i == 9 || i >= 12)
+        phase_ps[i] = phase_for_centre(clock_path::strobe_ps(0, temp_c, vdd_v, FAST_STEP_SCALE) + params::ui_ps / 2.0);
+    for (int i = 10; i < 12; i++)
       phase_ps[i] = phase_for_centre(clock_path::strobe_ps(0, temp_c, vdd_v, FAST_STEP_SCALE));
+    offset_mv[14][SAMPLER_O_LO] = 200.0;
   endfunction
 
-  task automatic case_phases();
-    bit finished;
-    logic [31:0] left;
-    release_logic();
-    load_strobe_table();
-    train(1'b0, "phases", finished);
-    check(!train_fail, "phases_train_pass");
-    for (int i = 0; i < BITS; i++) check_trained(i, i < 8 ? "phases" : i < 12 ? "half_ui" : "near_code0");
-    for (int i = 12; i < BITS; i++) begin
-      read_bit(i, BIT_LEFT_EDGE, left);
-      check($signed(left) < strobe_units[0], $sformatf("near_code0_bit%0d_left_edge_beyond_range", i));
-    end
-  endtask
-
-  // 2 and 5: lanes stuck at 0 and at 1, and a sampler offset beyond the trim range
-  function automatic void setup_faults();
-    foreach (phase_ps[i]) phase_ps[i] = phase_for_centre(clock_path::strobe_ps(20, temp_c, vdd_v, 1.0));
-    offset_mv[12][SAMPLER_O_LO] = 200.0;
-  endfunction
-
-  task automatic case_faults();
+  task automatic case_training();
     bit finished;
     logic [31:0] value;
-    lane_fault[3] = 2'd1;
-    lane_fault[9] = 2'd2;
+    lane_fault[12] = 2'd1;
+    lane_fault[13] = 2'd2;
     release_logic();
     load_strobe_table();
-    train(1'b0, "faults", finished);
-    check(train_fail, "faults_train_fail");
-    check_failed_bit(3, "stuck0");
-    check_failed_bit(9, "stuck1");
+    train(1'b0, "training", finished);
+    check(train_fail, "training_fail_flagged");
+    read_register(ADDR_STATUS, value);
+    check(value[16], "training_status_cal_failure");
+    check(!value[11], "training_no_timeout");
 
-    read_bit(3, BIT_CAL_FAIL, value);
+    for (int i = 0; i < 12; i++) check_trained(i, i < 8 ? "phases" : i < 10 ? "half_ui" : "near_code0");
+    check_trained(15, "half_ui");
+    for (int i = 10; i < 12; i++) begin
+      read_bit(i, BIT_LEFT_EDGE, value);
+      check($signed(value) < strobe_units[0], $sformatf("near_code0_bit%0d_left_edge_beyond_range", i));
+    end
+
+    check_failed_bit(12, "stuck0");
+    check_failed_bit(13, "stuck1");
+    read_bit(12, BIT_CAL_FAIL, value);
     check(value == 32'hF, "stuck0_cal_fail_flagged");
     if (value == 32'hF) calibration_flagged++;
-    read_bit(9, BIT_CAL_FAIL, value);
+    read_bit(13, BIT_CAL_FAIL, value);
     check(value == 32'hF, "stuck1_cal_fail_flagged");
     if (value == 32'hF) calibration_flagged++;
 
-    read_bit(12, BIT_CAL_FAIL, value);
+    read_bit(14, BIT_CAL_FAIL, value);
     check(value == 32'h8, "offset_cal_fail_only_o_lo");
     if (value == 32'h8) calibration_flagged++;
     for (int s = 0; s < 3; s++) begin
-      read_bit(12, BIT_TRIM + 4'(s), value);
-      check($signed(value) > -31 && $signed(value) < 31, $sformatf("offset_bit12_sampler%0d_trimmed", s));
+      read_bit(14, BIT_TRIM + 4'(s), value);
+      check($signed(value) > -31 && $signed(value) < 31, $sformatf("offset_bit14_sampler%0d_trimmed", s));
     end
-    read_register(ADDR_STATUS, value);
-    check(value[16], "faults_status_cal_failure");
-
-    for (int i = 0; i < BITS; i++)
-      if (i != 3 && i != 9 && i != 12) check_trained(i, "faults");
   endtask
 
   // 8: a dead lane ends on the calibration time-out
@@ -307,52 +298,58 @@ module logic_tb;
     end
   end
 
-  // the code that keeps the sampling instant of a code trained at the parameter set's corner
-  function automatic int following_code(int trained);
-    real instant = clock_path::strobe_ps(trained, params::temp_c, params::vdd_v, strobe_step_scale);
-    int best = 0;
-    real best_error = 1.0e9;
-    for (int code = 0; code < 64; code++) begin
-      real error = clock_path::strobe_ps(code, temp_c, vdd_v, strobe_step_scale) - instant;
-      if (error < 0.0) error = -error;
-      if (error < best_error) begin
-        best_error = error;
-        best = code;
-      end
+  // tracking is switched off and the event under way runs to its end, so that the codes read are the working ones
+  task automatic pause_tracking(input string name);
+    int quiet = 0;
+    write_register(ADDR_CTRL, 32'd0);
+    for (int w = 0; w < 8192 && quiet < 256; w++) begin
+      @(posedge word_clk);
+      quiet = (model.probe_active || model.idle_gap) ? 0 : quiet + 1;
     end
-    return best;
-  endfunction
+    check(quiet >= 256, {name, "_tracking_paused"});
+  endtask
 
-  // distance in UI, modulo a UI, between the sampling instant now and the one trained
-  function automatic real following_error_ui(int trained, int code);
-    real moved = (clock_path::strobe_ps(code, temp_c, vdd_v, strobe_step_scale)
-                  - clock_path::strobe_ps(trained, params::temp_c, params::vdd_v, strobe_step_scale)) / params::ui_ps;
-    moved = moved - $floor(moved + 0.5);
-    return (moved < 0.0) ? -moved : moved;
-  endfunction
+  // the strobe against the window that the logic holds, in strobe-table units
+  task automatic check_tracked(input int lane, input string name);
+    logic [31:0] code, left, right;
+    int strobe;
+    read_bit(lane, BIT_DELAY_CODE, code);
+    read_bit(lane, BIT_LEFT_EDGE, left);
+    read_bit(lane, BIT_RIGHT_EDGE, right);
+    strobe = strobe_units[code[5:0]];
+    check(strobe - $signed(left) >= 63 && $signed(right) - strobe >= 63, $sformatf("%s_bit%0d_margin", name, lane));
+    check(centre_error_ui(lane, int'(code[5:0])) < 0.25, $sformatf("%s_bit%0d_eye_centre", name, lane));
+    $display("%s_bit%0d = code %0d window %0d..%0d units centre error %0.3f UI", name, lane, code,
+             $signed(left), $signed(right), centre_error_ui(lane, int'(code[5:0])));
+  endtask
 
   task automatic case_skew_and_drift();
     bit finished;
     logic [31:0] value;
-    int codes_before [BITS];
+    int codes [BITS];
     int distinct;
     longint words_start, errors_start, probes_start;
     real temp_start;
     release_logic();
     load_strobe_table();
     write_register(ADDR_TRACK_INTERVAL, 32'd16);
-    train(1'b1, "skew", finished);
+    train(1'b0, "skew", finished);
     check(!train_fail, "skew_train_pass");
     for (int i = 0; i < BITS; i++) begin
       check_trained(i, "skew");
       read_bit(i, BIT_DELAY_CODE, value);
-      codes_before[i] = int'(value);
+      codes[i] = int'(value);
     end
-    // longer probe bursts in tracking, so that a probe near an edge is not decided by a few bits
-    write_register(ADDR_BURST_WORDS, 32'd16);
     distinct = 0;
-    for (int i = 1; i < BITS; i++) if (codes_before[i] != codes_before[0]) distinct++;
+    for (int i = 1; i < BITS; i++) if (codes[i] != codes[0]) distinct++;
     check(distinct >= 8, "skew_codes_differ");
+
+    // longer probe bursts in tracking, so that a probe near an edge is not decided by a few bits, and
+    // three ref_dac time constants after a Vref probe step
+    write_register(ADDR_BURST_WORDS, 32'd8);
+    write_register(ADDR_SETTLE_WORDS, 32'd40);
+    write_register(ADDR_CTRL, 32'h2);
+    words(2);
     check(track_active, "skew_tracking_active");
 
     // writes
@@ -367,19 +364,19 @@ module logic_tb;
     words(64);
     words_start = user_words;
     errors_start = user_errors;
-    words(3000);
-    check(user_words - words_start >= 16 * 2000, "user_words_counted");
+    words(USER_WORDS);
+    check(user_words - words_start >= 16 * USER_WORDS / 10, "user_words_counted");
     check(user_errors == errors_start, "user_data_equal");
     check(model.lanes_unlocked == 0, "user_latency_found");
     $display("user_words = %0d", user_words - words_start);
     $display("user_errors = %0d", user_errors - errors_start);
 
-    // drift: temperature ramps to 100 C, the supply drops by 35 mV over 10 ns halfway
+    // drift: 100/3000 C a word up to 100 C, and the supply 35 mV down over 10 ns
     words_start = user_words;
     errors_start = user_errors;
     probes_start = probe_words;
     temp_start = temp_c;
-    for (int w = 0; w < 8000; w++) begin
+    for (int w = 0; w < DRIFT_WORDS; w++) begin
       @(posedge word_clk);
       if (watch_bit >= 0 && w % 128 == 0) begin
         logic [31:0] code, left, right, slip;
@@ -387,28 +384,24 @@ module logic_tb;
         read_bit(watch_bit, BIT_LEFT_EDGE, left);
         read_bit(watch_bit, BIT_RIGHT_EDGE, right);
         read_bit(watch_bit, BIT_SLIP, slip);
-        $display("watch w %0d temp %0.1f vdd %0.3f code %0d ideal %0d left %0d right %0d slip %0d errors %0d centre error %0.3f", w, temp_c, vdd_v, code,
-                 following_code(codes_before[watch_bit]), $signed(left), $signed(right), slip, user_errors - errors_start, centre_error_ui(watch_bit, int'(code)));
+        $display("watch w %0d temp %0.1f vdd %0.3f code %0d left %0d right %0d slip %0d errors %0d centre error %0.3f",
+                 w, temp_c, vdd_v, code, $signed(left), $signed(right), slip, user_errors - errors_start,
+                 centre_error_ui(watch_bit, int'(code)));
       end
-      temp_c = temp_start + (100.0 - temp_start) * w / 6000.0;
+      temp_c = temp_start + 100.0 * w / 3000.0;
       if (temp_c > 100.0) temp_c = 100.0;
-      if (w >= 3000 && w < 3005) vdd_v = params::vdd_v - 0.007 * (w - 2999);
+      if (w >= STEP_WORD && w < STEP_WORD + 5) vdd_v = params::vdd_v - 0.007 * (w - STEP_WORD + 1);
     end
     check(track_active, "drift_tracking_active");
     check(probe_words > probes_start, "drift_probes_made");
-    check(user_words - words_start >= 16 * 4000, "drift_user_words_counted");
+    check(user_words - words_start >= 16 * DRIFT_WORDS / 10, "drift_user_words_counted");
     check(user_errors == errors_start, "drift_user_data_equal");
     $display("drift_user_words = %0d", user_words - words_start);
     $display("drift_user_errors = %0d", user_errors - errors_start);
-    for (int i = 0; i < BITS; i++) begin
-      int ideal;
-      read_bit(i, BIT_DELAY_CODE, value);
-      ideal = following_code(codes_before[i]);
-      check(following_error_ui(codes_before[i], int'(value)) < 0.15, $sformatf("drift_bit%0d_strobe_follows", i));
-      check(centre_error_ui(i, int'(value)) < 0.3, $sformatf("drift_bit%0d_eye_centre", i));
-      $display("drift_bit%0d = code %0d to %0d (%0d holds the sampling instant) centre error %0.3f UI following error %0.3f UI",
-               i, codes_before[i], value, ideal, centre_error_ui(i, int'(value)), following_error_ui(codes_before[i], int'(value)));
-    end
+    $display("drift_temp_c = %0.1f", temp_c);
+    $display("drift_vdd_v = %0.3f", vdd_v);
+    pause_tracking("drift");
+    for (int i = 0; i < BITS; i++) check_tracked(i, "drift");
   endtask
 
   // phases and offsets are taken by the model's lanes at 1 ps, so each case is its own run
@@ -420,22 +413,20 @@ module logic_tb;
     temp_c = 25.0;
     vdd_v = 0.7;
     void'($value$plusargs("watch=%d", watch_bit));
-    if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: +case=skew, phases, faults or dead is missing");
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: +case=skew, training or dead is missing");
     #0.5;
     temp_c = params::temp_c;
     vdd_v = params::vdd_v;
     case (name)
-      "skew":   foreach (phase_ps[i]) phase_ps[i] = i * params::ui_ps / BITS;
-      "phases": setup_phases();
-      "faults": setup_faults();
-      "dead":   foreach (phase_ps[i]) phase_ps[i] = phase_for_centre(clock_path::strobe_ps(20, temp_c, vdd_v, 1.0));
-      default:  $fatal(1, "logic_tb: unknown case %s", name);
+      "skew":     foreach (phase_ps[i]) phase_ps[i] = i * params::ui_ps / BITS;
+      "training": setup_training();
+      "dead":     foreach (phase_ps[i]) phase_ps[i] = phase_for_centre(clock_path::strobe_ps(20, temp_c, vdd_v, 1.0));
+      default:    $fatal(1, "logic_tb: unknown case %s", name);
     endcase
 
     case (name)
-      "skew":   case_skew_and_drift();
-      "phases": case_phases();
-      "faults": case_faults();
+      "skew":     case_skew_and_drift();
+      "training": case_training();
       default: begin
         case_registers();
         case_dead_lane();

@@ -151,3 +151,55 @@ def test_wave_file_checked(tmp_path):
         model.read_wave(path, 1e-12, 1e-12)
     with pytest.raises(model.ModelError, match="cannot be read"):
         model.read_wave(tmp_path / "absent.txt", 1e-12, 1e-12)
+
+
+# totals over the bits
+
+def bit_figures(bits, **changes):
+    figures = {"ui_ps": 62.5}
+    for index in range(bits):
+        figures.update({f"bit{index}_user_bits": 1000 + index, f"bit{index}_errors": index % 2,
+                        f"bit{index}_probe_bits": 100, f"bit{index}_probe_errors": 7, f"bit{index}_other_bits": 32,
+                        f"bit{index}_shadow_bits": 900, f"bit{index}_unlocked": 0,
+                        f"bit{index}_left_ps": 20.0, f"bit{index}_right_ps": 18.0})
+    figures.update(changes)
+    return figures
+
+
+def test_totals_sum_over_bits():
+    got = model.totals(bit_figures(4), bits=4)
+    assert got["track_bits"] == 4006
+    assert got["track_errors"] == 2
+    assert got["probe_bits"] == 400
+    assert got["probe_errors"] == 28
+    assert got["skipped_bits"] == 128
+    assert got["lanes_unlocked"] == 0
+    assert got["strobe_margin_ps"] == 18.0
+    assert got["strobe_margin_ui"] == pytest.approx(18.0 / 62.5)
+
+
+@pytest.mark.parametrize("first, second, worst, bit, right", [
+    ((5.0, 30.0), (30.0, 9.0), 5.0, 1, 0),
+    ((30.0, 9.0), (5.0, 30.0), 5.0, 2, 0),
+    ((30.0, 4.0), (6.0, 30.0), 4.0, 1, 1),
+    ((6.0, 30.0), (30.0, 4.0), 4.0, 2, 1),
+    ((30.0, 30.0), (-0.5, -0.5), -0.5, 2, 0),
+])
+def test_totals_worst_margin_either_order(first, second, worst, bit, right):
+    changes = {"bit1_left_ps": first[0], "bit1_right_ps": first[1], "bit2_left_ps": second[0], "bit2_right_ps": second[1]}
+    got = model.totals(bit_figures(4, **changes), bits=4)
+    assert got["strobe_margin_ps"] == worst
+    assert got["strobe_margin_ui"] == pytest.approx(worst / 62.5)
+    assert got["worst_bit"] == bit
+    assert got["worst_side_right"] == right
+
+
+def test_totals_refuse_missing_or_blind_bits():
+    figures = bit_figures(4)
+    del figures["bit3_right_ps"]
+    with pytest.raises(model.ModelError, match="printed no bit3_right_ps"):
+        model.totals(figures, bits=4)
+    with pytest.raises(model.ModelError, match="bit 2 had no shadow samples"):
+        model.totals(bit_figures(4, bit2_shadow_bits=0), bits=4)
+    with pytest.raises(model.ModelError, match="no positive ui_ps"):
+        model.totals(bit_figures(4, ui_ps=0.0), bits=4)

@@ -75,12 +75,15 @@ def test_missing_and_unknown_names_are_refused(tmp_path):
         mp.write_params(tmp_path / "b.params", values)
 
 
-def test_trim_reversal_is_named_by_code_and_voltage(tmp_path):
+def test_trim_reversal_is_kept_but_a_flat_trim_is_refused(tmp_path):
     values = good_values()
     values["trim_code_mv"] = values["trim_code_mv"].copy()
-    values["trim_code_mv"][63 + 31 + 4] = values["trim_code_mv"][63 + 31 + 3]
-    with pytest.raises(mp.ModelParamsError, match="from code 3 to 4 at 0.49 V"):
-        mp.write_params(tmp_path / "bad.params", values)
+    values["trim_code_mv"][63 + 31 + 4] = values["trim_code_mv"][63 + 31 + 3] - 2.0
+    mp.write_params(tmp_path / "reversed.params", values)
+    assert mp.read_params(tmp_path / "reversed.params")["trim_code_mv"][63 + 31 + 4] == pytest.approx(values["trim_code_mv"][63 + 31 + 4])
+    values["trim_code_mv"][63:126] = np.linspace(5.0, 10.0, 63)
+    with pytest.raises(mp.ModelParamsError, match="does not rise by 20 mV from code -31 to code 31 at 0.49 V"):
+        mp.write_params(tmp_path / "flat.params", values)
 
 
 @pytest.mark.parametrize("case, words", [
@@ -269,3 +272,66 @@ def test_measure_refuses_a_corner_out_of_range(tmp_path):
 def test_hand_run_names_an_unknown_corner(tmp_path):
     with pytest.raises(mp.ModelParamsError, match="no corner nokit"):
         mp.hand_corner("nokit", tmp_path)
+
+
+def test_signoff_environment_is_read_and_checked(monkeypatch, tmp_path):
+    names = {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "100", "SIGNOFF_RFAC": "1.1",
+             "SIGNOFF_CFAC": "1.1", "SIGNOFF_WIRE": "1.5e-16", "SIGNOFF_DIR": str(tmp_path),
+             "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    for name, value in names.items():
+        monkeypatch.setenv(name, value)
+    where = mp.environment_corner()
+    assert (where["corner"], where["vdd"], where["temp"], where["cfac"]) == ("ss", 0.665, 100.0, 1.1)
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(mp.ModelParamsError, match="not a number"):
+        mp.environment_corner()
+    monkeypatch.delenv("SIGNOFF_WIRE")
+    with pytest.raises(mp.ModelParamsError, match="SIGNOFF_WIRE"):
+        mp.environment_corner()
+
+
+def test_edges_traced_through_stages_skip_a_swallowed_edge():
+    starts = 1e-9 + PERIOD * np.arange(5)
+    first, second, last = starts + 10e-12, starts + 20e-12, starts + 60e-12
+    times = mp.follow(starts, [first, second, last])
+    assert times[:, -1] - starts == pytest.approx(np.full(5, 60e-12))
+    assert times[:, 0] - starts == pytest.approx(np.full(5, 10e-12))
+    lost = mp.follow(starts, [first, np.delete(second, 2), last])
+    assert lost[1, -1] - starts[1] == pytest.approx(60e-12)
+    assert lost[2, -1] - starts[2] == pytest.approx(60e-12 + PERIOD)
+    assert lost[3, -1] - starts[3] == pytest.approx(60e-12)
+    with pytest.raises(mp.ModelParamsError, match="no clock edge"):
+        mp.follow(starts, [first, second, last[:0]])
+
+
+def dac_run(droop_at_top):
+    taps = 0.7 * (114.3 + np.arange(128)) / 254
+    lines = [f"model_tap {code} {volts:.9f}" for code, volts in enumerate(taps)]
+    droop = {0: 0.0, 31: 0.0, 52: 0.0, 96: 0.0, 127: droop_at_top}
+    lines += [f"model_check {index} {taps[code] + droop[code]:.9f}" for index, code in enumerate(mp.DAC_CHECKS)]
+    lines += [f"model_vref_hi 0 {taps[84]:.9f}"]
+    run = mp.Run("model_dac", "", mp.DAC_STOP)
+    run.log = "\n".join(lines)
+    time = np.arange(0, mp.DAC_STOP, 1e-9)
+    final = taps[85]
+    volts = np.where(time < mp.DAC_STEP_AT, taps[84], final - (final - taps[84]) * np.exp(-(time - mp.DAC_STEP_AT) / 30e-9))
+    run.waves = type("Waves", (), {"time": time, "__getitem__": lambda self, name: volts})()
+    return run, taps
+
+
+def test_dac_table_takes_the_droop_of_the_loaded_selector():
+    run, taps = dac_run(-0.0015)
+    result = mp.dac_figures(run, 0.7)
+    assert result["dac_v"][127] == pytest.approx(taps[127] - 0.0015)
+    assert result["dac_v"][84] == pytest.approx(taps[84])
+    assert result["dac_v"][111] == pytest.approx(taps[111] - 0.0015 * (111 - 96) / 31)
+    assert result["dac_settle_ns"] == pytest.approx(30, rel=0.05)
+    with pytest.raises(mp.ModelParamsError, match="code 127 is -6.0 mV"):
+        mp.dac_figures(dac_run(-0.006)[0], 0.7)
+
+
+def test_trim_reversals_count_each_fall():
+    shifts = [-10.0, -6.0, -7.5, -2.0, 3.0, 2.0, 8.0]
+    assert mp.trim_reversals(shifts) == (2, pytest.approx(1.5))
+    assert mp.trim_reversals(sorted(shifts)) == (0, 0.0)
+    assert mp.trim_reversals([0.0, 1.0, -2.0]) == (1, pytest.approx(3.0))
