@@ -8,8 +8,11 @@ two on each clock phase at Vref+h1 and Vref-h1, which form a one-tap loop-unroll
 each phase is retimed and demultiplexed to eight bits at 2 Gb/s. Writes are serialised from eight bits at 2 Gb/s
 on the undelayed clock and driven by a 40 ohm pull-down and 60 ohm pull-up.
 
-Every figure below comes from ngspice on the transistor schematics of the blocks. Nothing is drawn on this kit,
-so no figure is extracted from a layout. The real-number model is not built yet, so no figure comes from it.
+The figures below come from ngspice on the transistor schematics of the blocks, or from the real-number model
+in Verilator where the table says so. Nothing is drawn on this kit, so no figure is extracted from a layout.
+The model takes every parameter from ngspice runs of the transistor schematics at the corner under test
+(scripts/model_params.py), and its error counts are estimates that assume 0.6 ps rms of jitter and 2 mV rms of
+input noise.
 
 Operating conditions
 --------------------
@@ -85,9 +88,11 @@ Ports
 Results
 -------
 
-All lane figures come from scripts/lane.py at the named corner, which is the command bench lane of
-signoff/dq_slice.toml (``make lane``). The other figures come from the named testbench decks. Every one is a
-transistor schematic simulation in ngspice.
+The lane figures come from scripts/lane.py at the named corner, which is the command bench lane of
+signoff/dq_slice.toml (``make lane``). Each lane run first measures the blocks at its corner, trains the logic on
+the real-number model with no mismatch, and then simulates the whole transistor slice on the codes found. The
+model figures come from scripts/model.py (``make model``), the logic figures from scripts/logic.py (``make
+logic``), and the other figures from the named testbench decks.
 
 .. list-table::
    :header-rows: 1
@@ -103,42 +108,66 @@ transistor schematic simulation in ngspice.
      - 0
      - 0
      - 0
-     - lane
+     - lane, transistors
    * - write burst errors at the DRAM pad (48 bits)
      - 0
      - 0
      - 0
      - 0
-     - lane
+     - lane, transistors
    * - conditioned pad eye height
      - at least 90 mV at ss
      - 206 mV
-     - 178 mV
-     - 220 mV
-     - lane
+     - 179 mV
+     - 215 mV
+     - lane, transistors
    * - conditioned pad eye width
      - at least 0.45 UI at ss
-     - 0.86 UI
-     - 0.86 UI
-     - 0.86 UI
-     - lane
+     - 0.84 UI
+     - 0.83 UI
+     - 0.84 UI
+     - lane, transistors
    * - write eye at the DRAM pad, error-free span
      - none
-     - 0.69 UI
-     - 0.53 UI
      - 0.66 UI
-     - lane
+     - 0.53 UI
+     - 0.59 UI
+     - lane, transistors
    * - receiver energy, vdd_rx and vdd_clk
      - at most 0.25 pJ/bit at tt
-     - 0.093 pJ/bit
-     - 0.061 pJ/bit
-     - 0.131 pJ/bit
-     - lane
-   * - thresholds seen by the samplers (hi, lo)
+     - 0.097 pJ/bit
+     - 0.067 pJ/bit
+     - 0.096 pJ/bit
+     - lane, transistors
+   * - codes trained on the model (delay, hi, lo)
      - none
-     - 542, 455 mV
-     - 523, 435 mV
-     - 566, 478 mV
+     - 34, 86, 54
+     - 8, 95, 63
+     - 5, 81, 57
+     - lane, model
+   * - ck0 crossing after the eye centre
+     - none
+     - 5.8 ps
+     - 9.9 ps
+     - 7.5 ps
+     - lane, transistors
+   * - model pad eye (height, width)
+     - none
+     - 213 mV, 0.88 UI
+     - 179 mV, 0.80 UI
+     - 224 mV, 0.89 UI
+     - lane, model
+   * - model against transistors, eye height
+     - at most 20 %
+     - 3.2 %
+     - 0.1 %
+     - 4.0 %
+     - lane
+   * - model against transistors, eye width
+     - at most 20 %
+     - 3.7 %
+     - 3.8 %
+     - 5.6 %
      - lane
    * - strobe delay range
      - at least 70 ps at ff
@@ -164,11 +193,11 @@ transistor schematic simulation in ngspice.
      - 193.5 ps
      - 123.6 ps
      - delay
-   * - delay change for a 35 mV supply step, code 0 and 63
-     - none
-     -
-     - 8.8, 12.9 ps
-     -
+   * - strobe shift for a 35 mV supply step, worst of codes 0 and 63 both ways
+     - 4 ps (plan)
+     - 12.4 ps
+     - 15.6 ps
+     - 8.1 ps
      - delay
    * - driver pull-down at VDD/2, untrimmed
      - 32 to 48 ohm
@@ -176,11 +205,17 @@ transistor schematic simulation in ngspice.
      - 45.8 ohm
      - 35.4 ohm
      - driver
-   * - sampler kT/C noise
+   * - sampler kT/C noise, pad side
      - 0.85 mV (budget)
      - 0.75 mV
      - 0.81 mV
      - 0.75 mV
+     - noise
+   * - sampler kT/C noise, both sides at the input
+     - at most 1.2 mV
+     - 1.06 mV
+     - 1.14 mV
+     - 1.05 mV
      - noise
    * - channel loss at 8 GHz, pads included
      - at least 8 dB
@@ -195,19 +230,81 @@ transistor schematic simulation in ngspice.
      -
      - channel
 
-The lane chose delay codes 29, 0 and 53 and DAC codes 84/52, 87/53 and 83/52 (hi/lo) at tt, ss and ff. The
-thresholds seen by the samplers sit 2 to 4 mV under their DAC taps, because charging the sampling capacitors
-at start-up draws on the 2.5 pF decoupling, which recovers over about 100 ns. The eye and offset figures with
-every wire load doubled are not measured yet. With the doubled loads at ss the delay line stops toggling at
-code 63, so the lane's front run cannot build its strobe table and the lane stops there.
+The logic trains to the earliest window with full margin, so the trained delay codes sit low in the range
+(34, 8 and 5 at tt, ss and ff). The ck0 crossing lies 5.8 to 9.9 ps after the centre of the lane's own pad eye,
+and the sampling instant, which the block measurement puts 3.9 to 7.4 ps before the ck0 crossing, lies within
+about 2.5 ps of it. The eye and offset figures with every wire load doubled are not measured yet. With the
+doubled loads at ss the delay line stops toggling at code 63, so the block measurement that the lane starts
+with finds too few ck0 edges and the lane stops there.
 
-The rows not met or not built yet are listed in signoff/pending. The largest are the real-number model, the
-logic and its flow, the IBIS and AMI models, the offset and chain testbenches, and the four faults. The delay
-line misses two aims of the plan, the 110 ps range at ff that holds a whole window and the 60 ps insertion at
-ss, and the lane misses its 10 CPU minute aim.
+The neighbour lines carry PRBS7 from seeds 0x15 and 0x4B in every lane run, so the pad eye holds that one pair of
+neighbour patterns. The model's tracking run gives each neighbour its own seeded PRBS on every bit.
+
+The rows not met or not built yet are listed in signoff/pending. The largest are the logic's flow, the IBIS and
+AMI models, the offset and chain testbenches, and three of the four faults. The delay line misses two aims of
+the plan, the 110 ps range at ff that holds a whole window and the 60 ps insertion at ss, and a 35 mV supply
+step moves the strobe by up to 15.6 ps at ss against the plan's 4 ps. The lane and the model bench miss their CPU
+aims.
+
+Model and logic
+---------------
+
+The logic (rtl/, described in doc/logic.rst) trains and tracks the 16 bits of a byte lane on the word clock. The
+real-number model (model/, described in doc/model.rst) stands in for the 16 slices, the channel and the bench
+DRAM, with every parameter measured by ngspice at the corner under test. Its tracking run trains with sampler
+offsets drawn at 18 mV sigma, then tracks 32,000 words while the temperature ramps from 0 to 100 °C and the
+supply steps by 35 mV over 10 ns toward the far end of its range. That ramp takes 64 us, far faster than any
+real one, and moves the strobe by less than one delay step between two probes of the same edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - bit errors during tracking, against the bits sent
+     - 0
+     - 0 in 9,177,600
+     - 0 in 9,034,752
+     - 0 in 8,899,072
+     - model
+   * - strobe inside each edge of the error-free window, worst over the run
+     - at least 0.1 UI
+     - 0.164 UI
+     - 0.086 UI
+     - 0.180 UI
+     - model
+   * - jitter and input noise assumed
+     - at least 0.6 ps and 2 mV rms
+     - 0.6 ps, 2 mV
+     - 0.6 ps, 2 mV
+     - 0.6 ps, 2 mV
+     - model
+   * - logic testbench failures, checks, calibration failures flagged
+     - 0, at least 100, at least 1
+     - 0, 211, 3
+     -
+     -
+     - logic (typical parameter set)
+   * - outputs unknown after reset, Icarus
+     - 0
+     - 0 of 2,393 bits
+     -
+     -
+     - logic
+
+The error counts are model estimates that assume 0.6 ps rms of jitter and 2 mV rms of input noise from fixed
+seeds. The strobe margin misses at ss because the 35 mV supply rise moves the strobe 12.9 ps earlier at the
+trained code there (block measurement), which the clock path does not yet compensate. The same run at 18 Gb/s,
+a stretch row, gives 0 errors in 9,234,432 bits at tt and 0 in 8,910,848 at ff, and its training fails at ss.
 
 Simulation cost
 ---------------
+
+CPU seconds were taken on a machine shared with other runs, so they vary by up to a third from run to run.
 
 .. list-table::
    :header-rows: 1
@@ -216,17 +313,29 @@ Simulation cost
      - Transistors
      - Simulated
      - CPU
-   * - lane at tt (two front runs and the lane run)
+   * - lane at ss and ff (block measurement, model build, training, write clock run and lane run)
      - 1,918 in dq_slice
-     - 14.1 ns at steps of 1 ps or less
-     - 997 to 1,107 s in two runs of ``.ci/run``, with the other lanes and the delay testbenches sharing 8 cores
+     - 14.1 ns at steps of 2 ps or less
+     - 1,926 s at ss, 2,121 s at ff
+   * - block measurement alone (scripts/model_params.py), each corner
+     - about 350 in the clock runs
+     - ten ngspice runs
+     - 483 to 527 s
+   * - model bench (block measurement, build, training, 32,000 tracked words at 16 and at 18 Gb/s)
+     - none in the model
+     - 64 us of tracking at each rate
+     - 852 s at tt, 737 s at ss, 812 s at ff
+   * - logic bench (build, three runs, Icarus reset test)
+     - none
+     - about 25,000 training words in all
+     - 118.5 s
    * - delay testbench, each corner
      - about 350
-     - 49.6 ns
-     - 388 to 436 s
+     - 55.6 ns
+     - 858 to 951 s
 
-The lane misses the 10 CPU minute aim. Each BSIM-CMG instance costs about 5 us per Newton iteration, and the
-lane takes about 3.9 iterations per time point.
+The lane misses the 10 CPU minute aim and the model bench its 5 CPU minutes. Each BSIM-CMG instance costs about
+5 us per Newton iteration, and the lane takes about 4 iterations per time point.
 
 Blocks
 ------
@@ -285,5 +394,12 @@ Plots
 
 .. figure:: eye_tt.png
 
-   Read eye at the pad in the transistor lane at tt, folded on the prior bit, with the two thresholds the lane
-   chose (made by scripts/plot_eye.py from the lane run of ``make lane``).
+   Read eye at the pad in the transistor lane at tt on the codes trained on the model, folded on the prior bit,
+   with the centre threshold of each conditioned eye (made by scripts/plot_eye.py from the lane run of
+   ``make lane``).
+
+.. figure:: model_track_ss.png
+
+   Strobe and both edges of the error-free window of one bit over the model's tracking run at ss, with the
+   temperature ramp and the 35 mV supply step (made by scripts/plot_track.py from the model run of
+   ``make model CORNER=ss``).

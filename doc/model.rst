@@ -8,8 +8,8 @@ scripts/model_params.py, so the model is an estimate of the transistor schematic
 measurement of it.
 
 Time is in picoseconds from the first rising crossing of the forwarded clock at its source, which recurs every
-125 ps. DQ bit n of a lane leaves the bench DRAM driver with its edge centred on n·UI + φ, where φ is the lane's
-own data phase.
+two UI (125 ps at 16 Gb/s). DQ bit n of a lane leaves the bench DRAM driver with its edge centred on n·UI + φ,
+where φ is the lane's own data phase.
 
 Blocks
 ------
@@ -140,7 +140,9 @@ is set with train_fail clear, each lane searches the first 1024 bit offsets for 
 words in a row equal the user data sent. That latency is then fixed, so a later slip counts as errors. A lane
 that finds no such offset within 256 words counts 32 errors for every later word. A word delivered while
 probe_active is set counts as a probe word against the bits sent. A word delivered with idle_gap set, or whose
-bits were not all sent as user data, is counted as skipped.
+bits were not all sent as user data, is counted as skipped. dq_model refreshes its totals over the 16 bits
+(user_words, user_errors, probe_words, probe_errors) once a word clock, because a sum kept up to date would wake
+the scheduler on every sample.
 
 Shadow samplers
 ~~~~~~~~~~~~~~~
@@ -154,7 +156,7 @@ each bit's own instant, the edges of all bits of a run can be compared directly,
 side is the smallest over every bit of the run. The strobe margin is the smaller of the two.
 
 With +shadow_every=N only every Nth such bit is swept (N odd keeps both phases). The bench sweeps every bit,
-because on the 16,000-word tt run of the results below every third bit read the margin 2.0 ps wider.
+for the reason given under CPU below.
 
 Assertions
 ~~~~~~~~~~
@@ -169,8 +171,9 @@ Verilator simulates two states, so the unknown check never fires in this model. 
 Icarus covers unknown outputs.
 
 The model also stops on an environment outside its range (temp_c −40 to 150 °C, vdd_v 0.5 to 0.9 V,
-strobe_step_scale 0.1 to 10, a data phase beyond ±1000 ps), on a ck0 edge that would come before the previous
-sample, and on a parameter file that breaks the rules below. It clamps nothing.
+strobe_step_scale 0.1 to 10, a data phase beyond ±1000 ps, a data rate outside 10 to 25 Gb/s), on a ck0 edge
+that would come before the previous sample, on a tracking run without a positive +track_words or with
++shadow_every below 1, and on a parameter file that breaks the rules below. It clamps nothing.
 
 Parameter file
 --------------
@@ -224,8 +227,11 @@ track    the tracking run below
 wave     the direct channel sum on bits from files, for the lane's comparison of conditioned pad eyes
 =======  =========================================================================================================
 
-Before training, the testbench loads STROBE[code] with s(c) at the parameter file's supply and temperature in
-units of 0.1 ps.
+Before training, the testbench loads STROBE[code] with s(c) at the supply and temperature of training, in units
+of 0.1 ps, and UI_UNITS with the UI (625, its reset value, at 16 Gb/s). The table is not reloaded while the
+temperature ramps, so by the end of a tracking run it is 100 °C stale, as a table loaded before training would
+be. A table loaded at the parameter file's temperature instead (100 °C at ss, while training runs at 0 °C)
+has its code spacing 16 % wide at ss, which moves an edge taken one UI away through the table by about 10 ps.
 
 Tracking run
 ~~~~~~~~~~~~
@@ -243,8 +249,9 @@ model there with Verilator and runs the tracking mode for 32,000 word_clk cycles
 - assumes 0.6 ps rms jitter on every sampling instant and 2 mV rms input noise, on top of the kT/C noise.
 
 The step is placed just after a delay event so that the strobe carries the whole shift for at least one
-TRACK_INTERVAL before a probe can see it. Every register other than STROBE keeps its reset value, so tracking
-makes an event every TRACK_INTERVAL of 256 words as in the product, and the run prints the value it reads back.
+TRACK_INTERVAL before a probe can see it. Every register except STROBE and UI_UNITS keeps its reset value, so
+tracking makes an event every TRACK_INTERVAL of 256 words as in the product, and the run prints the value it
+reads back.
 
 The ramp is compressed. 100 °C in 64 µs is 1.6 °C/µs, far faster than any die or package heats, so the run
 holds the tracking to a harder drift than it meets in use. The run is long enough that the ramp moves the
@@ -281,9 +288,20 @@ ramp_drift_per_event_ps     worst strobe drift of the ramp between two delay eve
 ramp_drift_per_event_steps  the same in delay steps
 bitN_*                      per bit: user_bits, errors, probe_bits, probe_errors, other_bits, shadow_bits,
                             unlocked, left_ps and right_ps (its margins), left_at_us and right_at_us (when)
+errors_18g, bits_18g        track_errors and track_bits of the 18 Gb/s run
+strobe_margin_18g_ui        strobe_margin_ui of the 18 Gb/s run
+train_fail_18g              1 when training failed at 18 Gb/s
 measure_cpu_s, build_cpu_s  CPU seconds of the parameter measurement and the Verilator build
-track_cpu_s, cpu_s          CPU seconds of the run, and of the whole bench
+track_cpu_s                 CPU seconds of the 16 Gb/s run
+track_18g_cpu_s, cpu_s      CPU seconds of the 18 Gb/s run, and of the whole bench
 ==========================  ===================================================================================
+
+The bench then makes the same run at 18 Gb/s (+rate_gbps=18). The UI becomes 55.6 ps, the forwarded clock
+9 GHz and word_clk 562.5 MHz, and each measured pulse is remade for the shorter bit from the step response,
+the sum of the measured pulses one UI apart, since the channel sum already takes the driver and channel as
+linear. The strobe table, the sampler and ref_dac keep their measured values. The run prints errors_18g,
+bits_18g and strobe_margin_18g_ui, or train_fail_18g = 1 and none of them when training fails at that rate
+(+train_fail_ends ends such a run without $fatal).
 
 Lane 0 (or the lane given by +trace_lane) writes its mean strobe and window edges after every 1024 shadow bits
 to model_track.txt in $SIGNOFF_DIR, from which scripts/plot_track.py draws doc/model_track_ss.png.
@@ -291,3 +309,87 @@ to model_track.txt in $SIGNOFF_DIR, from which scripts/plot_track.py draws doc/m
 Results
 -------
 
+The figures below are model estimates, not measurements of the transistor schematic. Each comes from one run
+of ``signoff sim signoff/dq_slice.toml model --corner C`` on the model files, the logic RTL and the parameter
+set measured in that run, with 0.6 ps rms jitter and 2 mV rms input noise besides the sampler's kT/C noise.
+The tt and ff runs wrote to ``--out build/model2/sig_tt`` and ``build/model2/sig_ff2``, the ss run to the
+default folder. Bits are counted over the 16 bits, and the margin is the smallest over every bit and the whole
+run, supply step included.
+
+==============================  ===================  ===================  ===================
+Figure                          tt                   ss                   ff
+==============================  ===================  ===================  ===================
+track_errors                    0                    0                    0
+track_bits                      9,177,600            9,034,752            8,899,072
+probe_bits                      7,048,704            7,145,472            7,336,448
+skipped_bits                    175,104              221,184              165,888
+strobe_margin_ui                0.164                0.086                0.180
+strobe margin, worst bit        10.25 ps, bit 8      5.37 ps, bit 5       11.23 ps, bit 15
+                                right edge           left edge            right edge
+data_rate_gbps                  16.0                 16.0                 16.0
+delay events, words apart       44, 720              42, 744              41, 766
+ramp drift between events       0.95 ps, 0.73 step   1.11 ps, 0.56 step   0.89 ps, 0.83 step
+supply step starts at           33.18 µs             33.07 µs             33.05 µs
+bit 0 delay, hi and lo codes    39, 81, 57           22, 93, 69           6, 79, 55
+training                        20,392 words         20,725 words         20,442 words
+errors_18g, bits_18g            0, 9,234,432         training failed      0, 8,910,848
+strobe_margin_18g_ui            0.070                                     0.086
+==============================  ===================  ===================  ===================
+
+The rows model_errors, model_bits, model_rate, model_jitter and model_noise are met at every corner, and
+model_strobe_margin is met at tt and ff and missed at ss.
+
+At ss no bit is in error, but bit 5 comes within 5.37 ps of the left edge of its window just after the
+supply step, and every bit's worst left margin falls within 2 µs after it (bitN_left_at_us). The cause is the
+clock path's supply sensitivity, which the model carries as measured. The 35 mV rise moves the strobe earlier
+by 12.9 ps at code 22 (strobe_vdd_ps_per_v of −368 ps/V in the block measurement), while the error-free window
+of bit 0 is 46 ps wide on average over 1024 bits and its edges come 3 to 5 ps closer over the whole run. A
+strobe held exactly at the centre when the step comes would keep only about 6 ps. The tracking can leave a
+bit up to a code and a half (3.4 ps at ss) off centre on top of that, because its edges follow the drift one
+code per event outward and PROBE_CODES (three codes) at once inward. A longer run cannot change this. The row
+needs the clock path's shift for a 35 mV step cut toward the plan's 4 ps (design review D18).
+
+Two faults of the run itself were found and fixed on the way. A run of 16,000 words let the ramp move the
+strobe by 1.4, 1.1 and 1.6 delay steps between delay events at tt, ss and ff, against 0.73, 0.56 and 0.83 at
+32,000 words. A strobe table loaded at the parameter file's temperature (100 °C at ss) while training ran at
+0 °C gave 1.47 ps of margin at ss in an earlier run of the same bench on the same parameter set, against
+5.37 ps with the table loaded at the training temperature.
+
+At 18 Gb/s the tt and ff runs delivered every user bit without error, but with 3.9 and 4.8 ps of margin
+(0.070 and 0.086 UI). At ss training failed (train_fail_18g = 1), so the ss run prints no
+errors_18g or bits_18g and those stretch rows are not measured there.
+
+CPU
+~~~
+
+The bench took these CPU seconds, with other runs sharing the machine:
+
+==================================  =====  =====  =====
+Part                                tt     ss     ff
+==================================  =====  =====  =====
+block measurement (ngspice)         514    490    473
+Verilator build                     114    116    113
+16 Gb/s run                         122    112    111
+18 Gb/s run                         102    18     115
+whole bench                         852    737    812
+==================================  =====  =====  =====
+
+The plan's budget is 300 CPU seconds a corner, so the bench misses it, mostly in the block measurement. The
+build and the run were cut as follows, each pair timed back to back on the same sources unless stated:
+
+- The build runs Verilator at ``-O2`` with ``--x-assign fast`` and compiles the fast files at ``-O1`` and the
+  slow ones at ``-O0``: 110 CPU seconds against 144 with ``-O2`` throughout. Compiling everything at ``-O0``
+  builds in 58 seconds but runs nine times slower, and ``-fno-inline`` saves nothing.
+- The lanes wake on every second ck0 edge instead of on every sample: a 3,000-word tt run took 32 CPU seconds
+  against 49 before, although the logic's new SETTLE_WORDS reset value had lengthened its training from 17,070
+  to 20,378 words in between.
+- The channel keeps each grid row's table offsets, and a lane that writes no trace sweeps only the offsets that
+  can still lower its worst margin: 110 against 144 CPU seconds for the 32,000-word tt run, with the same
+  figures.
+- Sweeping only every third bit (+shadow_every=3) cut a 16,000-word tt run of the model binary from 85 to 46
+  CPU seconds but read the margin 2.0 ps wider (10.25 against 8.30 ps), so the bench sweeps every bit.
+
+The 18 Gb/s run nearly doubles the cost of the model after the measurement wherever it trains, for two
+stretch rows that gate nothing.
+
+doc/model_track_ss.png shows bit 0's strobe and window edges over the ss run.

@@ -98,7 +98,7 @@ package channel;
     real phase_ps;
     bit [HISTORY-1:0] history [3];
     longint newest;
-    int patterns [RING][3][HISTORY / GROUP];
+    int bases [RING][3 * HISTORY / GROUP];
     real rows [RING][GRID];
     bit [GRID-1:0] done [RING];
 
@@ -118,7 +118,7 @@ package channel;
       slot = slot_of(newest);
       for (int source = 0; source < 3; source++)
         for (int group = 0; group < groups; group++)
-          patterns[slot][source][group] = int'(history[source][group * GROUP +: GROUP]);
+          bases[slot][source * groups + group] = table_index(source, group, int'(history[source][group * GROUP +: GROUP]), 0);
       done[slot] = '0;
     endfunction
 
@@ -131,9 +131,7 @@ package channel;
       real sum;
       if (done[slot][index]) return rows[slot][index];
       sum = params::pad_low_v;
-      for (int source = 0; source < 3; source++)
-        for (int group = 0; group < groups; group++)
-          sum += table_[table_index(source, group, patterns[slot][source][group], index)];
+      for (int k = 0; k < 3 * groups; k++) sum += table_[bases[slot][k] + index];
       rows[slot][index] = sum;
       done[slot][index] = 1'b1;
       return sum;

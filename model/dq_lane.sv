@@ -39,8 +39,6 @@ module dq_lane #(
 
   /* verilator no_inline_module */
 
-  localparam real PERIOD_PS = 125.0;
-  localparam real WORD_PS = 2000.0;
   localparam int MAX_LATENCY_BITS = 1024;
   localparam int LOCK_WORDS = 4;
   localparam int LOCK_GIVE_UP_WORDS = 256;
@@ -116,6 +114,7 @@ module dq_lane #(
 
   // shadow samplers
   int left_fail = 64, right_fail = 64;
+  int run_left_fail = 64, run_right_fail = 64;
   int interval_bits = 0;
   real strobe_sum = 0.0;
   int strobe_count = 0;
@@ -134,16 +133,20 @@ module dq_lane #(
     real threshold = previous ? threshold_hi : threshold_lo;
     real noise_v = previous ? noise_hi : noise_lo;
 
+    // a lane that writes no trace needs only the offsets that can still lower its worst of the run
+    int right_limit = (trace_fd == 0 && run_right_fail < right_fail) ? run_right_fail : right_fail;
+    int left_limit = (trace_fd == 0 && run_left_fail < left_fail) ? run_left_fail : left_fail;
+
     if (!shadow_correct(t_ps, threshold, noise_v, truth)) begin
       left_fail = 0;
       right_fail = 0;
     end
-    for (int i = 1; i < right_fail; i++)
+    for (int i = 1; i < right_limit && i < right_fail; i++)
       if (!shadow_correct(t_ps + i * step, threshold, noise_v, truth)) begin
         right_fail = i;
         break;
       end
-    for (int i = 1; i < left_fail; i++)
+    for (int i = 1; i < left_limit && i < left_fail; i++)
       if (!shadow_correct(t_ps - i * step, threshold, noise_v, truth)) begin
         left_fail = i;
         break;
@@ -163,6 +166,8 @@ module dq_lane #(
         worst_right_at_ps = $realtime;
       end
       worst_margin_ps = (worst_left_ps < worst_right_ps) ? worst_left_ps : worst_right_ps;
+      if (left_fail < run_left_fail) run_left_fail = left_fail;
+      if (right_fail < run_right_fail) run_right_fail = right_fail;
       if (trace_fd != 0 && strobe_count > 0) begin
         real strobe = strobe_sum / strobe_count;
         $fdisplay(trace_fd, "%0.3f %0.3f %0.5f %0d %0.3f %0.3f %0.3f", $realtime / 1000.0, temp_c, vdd_v,
@@ -226,7 +231,7 @@ module dq_lane #(
 
   task automatic sample_edge();
     int code = clock_path::thermometer_code(dly_therm);
-    real edge_ps = edge_count * PERIOD_PS + clock_path::strobe_ps(code, temp_c, vdd_v, strobe_step_scale);
+    real edge_ps = edge_count * params::period_ps() + clock_path::strobe_ps(code, temp_c, vdd_v, strobe_step_scale);
     real even_ps, odd_ps;
     even_ps = edge_ps + stream.gaussian(JITTER_PS_RMS);
     odd_ps = edge_ps + clock_path::odd_after_even_ps(code) + stream.gaussian(JITTER_PS_RMS);
@@ -242,7 +247,7 @@ module dq_lane #(
   // The lane wakes only on the ck0 edges that move rx_clk2g and samples the next edge as well, which
   // quarters the scheduler's work. That edge sees the logic's outputs up to 125 ps early.
   function automatic real next_edge_ps();
-    return edge_count * PERIOD_PS + clock_path::strobe_ps(clock_path::thermometer_code(dly_therm), temp_c, vdd_v, strobe_step_scale);
+    return edge_count * params::period_ps() + clock_path::strobe_ps(clock_path::thermometer_code(dly_therm), temp_c, vdd_v, strobe_step_scale);
   endfunction
 
   initial begin
@@ -346,7 +351,7 @@ module dq_lane #(
 
   always @(posedge word_clk) if (ready) begin
     dram_side.clock(dram_pattern);
-    if (rd_valid) check(longint'($floor($realtime / WORD_PS + 0.5)));
+    if (rd_valid) check(longint'($floor($realtime / params::word_ps() + 0.5)));
   end
 
   // assertions

@@ -33,27 +33,28 @@ module dq_model #(
 
   localparam int BITS = 16;
 
-  // parameters and tables before any lane starts
+  // parameters and tables before any lane starts, then the timebase: rising edges of tx_clk2g every
+  // 8 UI and of word_clk every 32 UI, both from t = 0
   initial begin
-    string path;
-    if (!$value$plusargs("params=%s", path)) $fatal(1, "dq_model: no parameter file given (+params=FILE)");
-    params::read(path);
-    channel::build_tables();
-  end
-
-  // timebase: rising edges of tx_clk2g every 500 ps and of word_clk every 2000 ps, both from t = 0
-  initial begin
+    string path, rate;
     tx_clk2g = 1'b1;
     word_clk = 1'b1;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "dq_model: no parameter file given (+params=FILE)");
+    params::read(path);
+    if ($value$plusargs("rate_gbps=%s", rate)) begin
+      if (!params::is_number(rate)) $fatal(1, "dq_model: +rate_gbps=%s is not a number", rate);
+      params::set_rate(rate.atoreal());
+    end
+    channel::build_tables();
     forever begin
-      #250 tx_clk2g = 1'b0;
-      #250 tx_clk2g = 1'b1;
-      #250 tx_clk2g = 1'b0;
-      #250 begin tx_clk2g = 1'b1; word_clk = 1'b0; end
-      #250 tx_clk2g = 1'b0;
-      #250 tx_clk2g = 1'b1;
-      #250 tx_clk2g = 1'b0;
-      #250 begin tx_clk2g = 1'b1; word_clk = 1'b1; end
+      #(params::ui_ps * 4.0) tx_clk2g = 1'b0;
+      #(params::ui_ps * 4.0) tx_clk2g = 1'b1;
+      #(params::ui_ps * 4.0) tx_clk2g = 1'b0;
+      #(params::ui_ps * 4.0) begin tx_clk2g = 1'b1; word_clk = 1'b0; end
+      #(params::ui_ps * 4.0) tx_clk2g = 1'b0;
+      #(params::ui_ps * 4.0) tx_clk2g = 1'b1;
+      #(params::ui_ps * 4.0) tx_clk2g = 1'b0;
+      #(params::ui_ps * 4.0) begin tx_clk2g = 1'b1; word_clk = 1'b1; end
     end
   end
 

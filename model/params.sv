@@ -200,4 +200,53 @@ package params;
     if (!(sample_offset_ps > -30 && sample_offset_ps < 30)) fail("sample_offset_ps", $sformatf("%g is not within +-30", sample_offset_ps));
   endfunction
 
+  function automatic real period_ps();
+    return 2.0 * ui_ps;
+  endfunction
+
+  function automatic real word_ps();
+    return 32.0 * ui_ps;
+  endfunction
+
+  function automatic real sample_of(ref real values[], input real t_ps);
+    real position = t_ps / pulse_step_ps;
+    int index = $rtoi($floor(position));
+    if (index < 0) return 0.0;
+    if (index >= values.size() - 1) return values[values.size() - 1];
+    return values[index] + (position - index) * (values[index + 1] - values[index]);
+  endfunction
+
+  // a pulse of another bit length from the step response, the sum of the measured pulses one UI apart;
+  // the channel and driver are taken as linear, as the channel sum already does
+  function automatic void stretch_pulse(ref real pulse[], input real new_ui_ps);
+    real step_response[] = new[pulse.size()];
+    real stretched[] = new[pulse.size()];
+    foreach (step_response[i]) begin
+      real t = i * pulse_step_ps;
+      real sum = 0.0;
+      for (int k = 0; t - k * ui_ps >= 0.0; k++) begin
+        real shifted = (t - k * ui_ps) / pulse_step_ps;
+        int index = $rtoi($floor(shifted));
+        if (index < pulse.size() - 1) sum += pulse[index] + (shifted - index) * (pulse[index + 1] - pulse[index]);
+      end
+      step_response[i] = sum;
+    end
+    foreach (stretched[i]) begin
+      real t = i * pulse_step_ps;
+      stretched[i] = step_response[i] - ((t >= new_ui_ps) ? sample_of(step_response, t - new_ui_ps) : 0.0);
+    end
+    pulse = stretched;
+  endfunction
+
+  // a run at another data rate: the pulses are remade for the new bit length and the clocks follow ui_ps
+  function automatic void set_rate(real gbps);
+    real new_ui_ps;
+    if (!(gbps >= 10.0 && gbps <= 25.0)) $fatal(1, "params: data rate %g Gb/s is outside 10..25", gbps);
+    new_ui_ps = 1000.0 / gbps;
+    stretch_pulse(pulse_dq, new_ui_ps);
+    stretch_pulse(pulse_n1, new_ui_ps);
+    stretch_pulse(pulse_n2, new_ui_ps);
+    ui_ps = new_ui_ps;
+  endfunction
+
 endpackage

@@ -8,7 +8,6 @@ module track_tb;
   localparam real NOISE_MV_RMS = 2.0;
   localparam real SUPPLY_STEP_V = 0.035;
   localparam real SUPPLY_STEP_PS = 10000.0;
-  localparam real WORD_PS = 2000.0;
 
   logic        rst_n = 1'b0;
   logic        reg_write = 1'b0;
@@ -56,11 +55,12 @@ module track_tb;
     return text.atoreal();
   endfunction
 
-  // every code's delay to the sampling instant at the measurement corner, in 0.1 ps
+  // every code's delay to the sampling instant at the supply and temperature of training, in 0.1 ps; the
+  // table then stays as loaded while the temperature ramps, as a table loaded before training would
   task automatic load_strobe_table();
     for (int code = 0; code < 64; code++)
       write_register(dq_logic_pkg::ADDR_STROBE + 12'(code),
-                     32'($rtoi(10.0 * clock_path::strobe_ps(code, params::temp_c, params::vdd_v, 1.0) + 0.5)));
+                     32'($rtoi(10.0 * clock_path::strobe_ps(code, temp_c, vdd_v, 1.0) + 0.5)));
   endtask
 
   task automatic train(input bit track, input int max_words, input int interval);
@@ -69,6 +69,7 @@ module track_tb;
     rst_n = 1'b1;
     repeat (8) @(negedge word_clk);
     load_strobe_table();
+    write_register(dq_logic_pkg::ADDR_UI_UNITS, 32'($rtoi(10.0 * params::ui_ps + 0.5)));
     if (interval > 0) write_register(dq_logic_pkg::ADDR_TRACK_INTERVAL, 32'(interval));
     write_register(dq_logic_pkg::ADDR_CTRL, track ? 32'h3 : 32'h1);
     while (!train_done && !train_fail) begin
@@ -138,7 +139,7 @@ module track_tb;
       #250;
       if (track_start_ps >= 0.0) begin
         elapsed = $realtime - track_start_ps;
-        length = track_words * WORD_PS;
+        length = track_words * params::word_ps();
         temp_c = 100.0 * (elapsed < length ? elapsed / length : 1.0);
         if (step_start_ps < 0.0 && elapsed >= 0.75 * length) step_start_ps = $realtime;
         if (step_start_ps < 0.0 || $realtime <= step_start_ps) vdd_v = supply_start_v;
@@ -185,7 +186,7 @@ module track_tb;
             if (drift / local_step_ps(event_code[i]) > worst_drift_steps) worst_drift_steps = drift / local_step_ps(event_code[i]);
           end
         last_delay_temp_c = event_temp_c;
-        if (step_start_ps < 0.0 && $realtime - track_start_ps >= 0.5 * track_words * WORD_PS) step_start_ps = $realtime;
+        if (step_start_ps < 0.0 && $realtime - track_start_ps >= 0.5 * track_words * params::word_ps()) step_start_ps = $realtime;
       end
     end
   end
@@ -193,14 +194,14 @@ module track_tb;
   task automatic report_track();
     repeat (2) @(negedge word_clk);
     $display("track_words = %0d", $rtoi(track_words));
-    $display("track_us = %0.3f", track_words * WORD_PS / 1.0e6);
+    $display("track_us = %0.3f", track_words * params::word_ps() / 1.0e6);
     $display("step_at_us = %0.3f", (step_start_ps - track_start_ps) / 1.0e6);
     $display("supply_start_v = %0.4f", supply_start_v);
     $display("supply_end_v = %0.4f", vdd_v);
     $display("temp_end_c = %0.2f", temp_c);
     $display("track_events = %0d", events);
     $display("delay_events = %0d", delay_events);
-    $display("words_per_delay_event = %0.1f", delay_events > 1 ? (last_delay_ps - first_delay_ps) / WORD_PS / (delay_events - 1) : 0.0);
+    $display("words_per_delay_event = %0.1f", delay_events > 1 ? (last_delay_ps - first_delay_ps) / params::word_ps() / (delay_events - 1) : 0.0);
     $display("ramp_drift_per_event_ps = %0.3f", worst_drift_ps);
     $display("ramp_drift_per_event_steps = %0.3f", worst_drift_steps);
     $display("data_rate_gbps = %0.4f", rate_gbps());
@@ -268,15 +269,22 @@ module track_tb;
 
         train(1'b1, max_train_words, $rtoi(real_plusarg("track_interval", 0)));
         $display("train_fail = %0d", train_fail);
-        if (train_fail) $fatal(1, "track_tb: training failed, so there is nothing to track");
-        report_bit0();
-        read_register(dq_logic_pkg::ADDR_TRACK_INTERVAL, interval);
-        $display("track_interval_words = %0d", interval);
 
-        track_start_ps = $realtime;
-        repeat ($rtoi(track_words)) @(posedge word_clk);
-        report_track();
-        $finish;
+        // $finish returns and the process runs on to the end of the time step, so no branch may fall through
+        if (train_fail && $test$plusargs("train_fail_ends")) begin
+          $finish;
+        end else if (train_fail) begin
+          $fatal(1, "track_tb: training failed, so there is nothing to track");
+        end else begin
+          report_bit0();
+          read_register(dq_logic_pkg::ADDR_TRACK_INTERVAL, interval);
+          $display("track_interval_words = %0d", interval);
+
+          track_start_ps = $realtime;
+          repeat ($rtoi(track_words)) @(posedge word_clk);
+          report_track();
+          $finish;
+        end
       end
 
       default: $fatal(1, "track_tb: unknown mode %s", mode);

@@ -75,6 +75,19 @@ module unit_tb;
     $display("dac_settled_low_supply = %.6f", tap.volts(1000.0 + 50.0 * tau_ps, 0.9 * params::vdd_v));
   endtask
 
+  // a 62.5 ps rectangle from 100 ps remade for a 50 ps bit
+  task automatic rate_change();
+    real times [6] = '{90.0, 120.0, 149.0, 151.0, 200.0, 400.0};
+    params::set_rate(20.0);
+    $display("rate_ui_ps = %.6f", params::ui_ps);
+    $display("rate_word_ps = %.6f", params::word_ps());
+    foreach (times[i]) $display("rate_pulse_%0d = %.6f", $rtoi(times[i]), params::sample_of(params::pulse_dq, times[i]));
+  endtask
+
+  task automatic rate_refused();
+    params::set_rate(30.0);
+  endtask
+
   initial begin
     string path;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "unit_tb: +params=FILE is missing");
@@ -89,6 +102,8 @@ module unit_tb;
         "dfe": dfe_select();
         "sampler": sampler_decisions();
         "dac": dac_settling();
+        "rate": rate_change();
+        "rate_refused": rate_refused();
         "none": ;
         default: $fatal(1, "unit_tb: unknown check %s", check);
       endcase

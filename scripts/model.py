@@ -19,6 +19,7 @@ BUILD_MINUTES = 10
 RUN_MINUTES = 20
 BITS = 16
 TRACK_WORDS = 32000
+STRETCH_GBPS = 18
 
 TRACK_FIGURES = ["track_words", "track_interval_words", "step_at_us", "delay_events", "ramp_drift_per_event_steps",
                  "data_rate_gbps", "jitter_ps_rms", "noise_mv_rms", "offset_sigma_mv", "ui_ps", "delay_code", "hi_code",
@@ -218,6 +219,22 @@ def track(folder, params, binary, words=TRACK_WORDS):
     return figures
 
 
+def track_fast(folder, params, binary, rate_gbps=STRETCH_GBPS, words=TRACK_WORDS):
+    """The same run at the stretch rate; a training that fails there is a result, reported as train_fail_18g."""
+    arguments = [f"+params={pathlib.Path(params).resolve()}", "+mode=track", f"+track_words={words}",
+                 f"+rate_gbps={rate_gbps}", "+train_fail_ends"]
+    text = run(folder, binary, arguments, "model_track_18g")
+    figures = parse_figures(text, ["train_fail"])
+    if figures["train_fail"] != 0:
+        return {"train_fail_18g": 1}
+    figures = parse_figures(text, TRACK_FIGURES)
+    if abs(figures["data_rate_gbps"] - rate_gbps) > 0.01:
+        raise ModelError(f"the {rate_gbps} Gb/s run delivered data at {figures['data_rate_gbps']} Gb/s")
+    result = totals(figures)
+    return {"train_fail_18g": 0, "errors_18g": result["track_errors"], "bits_18g": result["track_bits"],
+            "strobe_margin_18g_ui": result["strobe_margin_ui"], "probe_bits_18g": result["probe_bits"]}
+
+
 def main():
     started = time.time()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
@@ -232,16 +249,27 @@ def main():
         marks.append(cpu_seconds())
         figures = track(folder, params, binary)
         marks.append(cpu_seconds())
+        figures.update(track_fast(folder, params, binary))
+        marks.append(cpu_seconds())
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, first, last in zip(("measure", "build", "track"), marks, marks[1:]):
+    if figures["train_fail_18g"]:
+        print(f"model: training failed at {STRETCH_GBPS} Gb/s, so errors_18g and bits_18g are not printed", file=sys.stderr)
+    for name, first, last in zip(("measure", "build", "track", "track_18g"), marks, marks[1:]):
         figures[f"{name}_cpu_s"] = last - first
     figures["cpu_s"] = marks[-1]
     figures["wall_s"] = time.time() - started
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {format_figure(value)}")
     return 0
+
+
+def format_figure(value):
+    """Counts in full, so that a bit count of nine million is not rounded to six digits."""
+    if float(value).is_integer() and abs(value) < 1e15:
+        return str(int(value))
+    return f"{value:.6g}"
 
 
 def cpu_seconds():

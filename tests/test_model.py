@@ -203,3 +203,56 @@ def test_totals_refuse_missing_or_blind_bits():
         model.totals(bit_figures(4, bit2_shadow_bits=0), bits=4)
     with pytest.raises(model.ModelError, match="no positive ui_ps"):
         model.totals(bit_figures(4, ui_ps=0.0), bits=4)
+
+
+def test_figures_printed_in_full():
+    assert model.format_figure(9170944.0) == "9170944"
+    assert model.format_figure(0) == "0"
+    assert model.format_figure(0.132816) == "0.132816"
+    assert model.format_figure(-0.488) == "-0.488"
+
+
+def test_rate_change_remakes_pulse(unit):
+    got = figures(unit, "rate")
+    assert got["rate_ui_ps"] == pytest.approx(50.0)
+    assert got["rate_word_ps"] == pytest.approx(1600.0)
+    # the 0.1 V rectangle from 100 ps now ends 50 ps after its start
+    for moment, volts in {90: 0.0, 120: 0.1, 149: 0.1, 151: 0.0, 200: 0.0, 400: 0.0}.items():
+        assert got[f"rate_pulse_{moment}"] == pytest.approx(volts, abs=1e-9)
+
+
+def test_rate_out_of_range_refused(unit):
+    with pytest.raises(model.ModelError, match="30 Gb/s is outside 10..25"):
+        figures(unit, "rate_refused")
+
+
+def fake_binary(folder, lines):
+    script = folder / "fake_track_tb"
+    body = "".join(f"echo '{line}'\n" for line in lines)
+    script.write_text(f"#!/bin/sh\n{body}echo '- track_tb.sv:1: Verilog $finish'\n")
+    script.chmod(0o755)
+    return script
+
+
+def run_figures(figures):
+    return [f"{name} = {value}" for name, value in figures.items()]
+
+
+def test_fast_run_training_failure_is_a_result(tmp_path):
+    binary = fake_binary(tmp_path, ["train_words = 900", "train_fail = 1"])
+    assert model.track_fast(tmp_path, CASES / "model_good.params", binary) == {"train_fail_18g": 1}
+
+
+def test_fast_run_totals_and_rate(tmp_path):
+    common = {name: 1 for name in model.TRACK_FIGURES}
+    common.update(ui_ps=55.5556, data_rate_gbps=18.0, train_fail=0)
+    figures = bit_figures(16, bit4_errors=3, bit9_left_ps=2.5)
+    figures.update(common)
+    got = model.track_fast(tmp_path, CASES / "model_good.params", fake_binary(tmp_path, run_figures(figures)))
+    assert got["train_fail_18g"] == 0
+    assert got["errors_18g"] == 8 + 3
+    assert got["bits_18g"] == sum(1000 + index for index in range(16))
+    assert got["strobe_margin_18g_ui"] == pytest.approx(2.5 / 55.5556)
+    figures["data_rate_gbps"] = 16.0
+    with pytest.raises(model.ModelError, match="delivered data at 16.0 Gb/s"):
+        model.track_fast(tmp_path, CASES / "model_good.params", fake_binary(tmp_path, run_figures(figures)))

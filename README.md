@@ -25,26 +25,34 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 |---|---|---|---|---|---|
 | PRBS7 read errors, 130 bits at 16 Gb/s through the channel | 0 | 0 | 0 | 0 | lane, transistors |
 | Write burst errors at the DRAM pad, 48 bits | 0 | 0 | 0 | 0 | lane, transistors |
-| Eye at the pad conditioned on the prior bit, height | at least 90 mV at ss | 206 mV | 178 mV | 220 mV | lane, transistors |
-| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.86 UI | 0.86 UI | 0.86 UI | lane, transistors |
-| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.093 pJ/bit | 0.061 pJ/bit | 0.131 pJ/bit | lane, transistors |
+| Eye at the pad conditioned on the prior bit, height | at least 90 mV at ss | 206 mV | 179 mV | 215 mV | lane, transistors |
+| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.84 UI | 0.83 UI | 0.84 UI | lane, transistors |
+| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.097 pJ/bit | 0.067 pJ/bit | 0.096 pJ/bit | lane, transistors |
+| Model against transistors, conditioned eye height | within 20 % | 3.2 % | 0.1 % | 4.0 % | lane, model and transistors |
+| Model against transistors, conditioned eye width | within 20 % | 3.7 % | 3.8 % | 5.6 % | lane, model and transistors |
+| Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 9.18·10^6 | 0 in 9.03·10^6 | 0 in 8.90·10^6 | model estimate |
+| Strobe inside each edge of the error-free window | at least 0.1 UI | 0.164 UI | 0.086 UI | 0.180 UI | model estimate |
 | Strobe delay range | at least 70 ps at ff | 101.7 ps | 141.3 ps | 74.6 ps | delay testbench, transistors |
 | Largest strobe delay step | at most 4 ps at ss | 2.07 ps | 2.95 ps | 1.49 ps | delay testbench, transistors |
 | Strobe delay reversals | 0 | 0 | 0 | 0 | delay testbench, transistors |
 | Driver pull-down at VDD/2, untrimmed | 32 to 48 ohm | 40.1 ohm | 45.8 ohm | 35.4 ohm | driver testbench, transistors |
 | Channel loss at 8 GHz, pads included | at least 8 dB | 8.79 dB | | | channel testbench (passive) |
 | Far-end crosstalk from both neighbours at 8 GHz | at least -30 dB | -26.3 dB | | | channel testbench (passive) |
-| Sampler kT/C noise | at most 0.85 mV (own row) | 0.75 mV | 0.81 mV | 0.75 mV | noise testbench, transistors |
-| Offset after trim, model agreement, model error rate, chain, logic, flow | see the specification | not built | | | |
+| Sampler kT/C noise, pad side | at most 0.85 mV (own row) | 0.75 mV | 0.81 mV | 0.75 mV | noise testbench, transistors |
+| Sampler kT/C noise, both sides at the input | at most 1.2 mV (own row) | 1.06 mV | 1.14 mV | 1.05 mV | noise testbench, transistors |
+| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0, 211, 3 | | | logic testbench on the model |
+| Outputs unknown after reset, Icarus | 0 | 0 of 2,393 bits | | | logic reset test |
+| Offset after trim, chain, IBIS-AMI agreement, flow | see the specification | not built | | | |
 
-The lane figures come from scripts/lane.py at each corner (the same run as `make lane`), the others from the
-named testbench decks, all in ngspice. The lane chose delay codes 29, 0 and 53 and DAC codes 84/52, 87/53 and
-83/52 (hi/lo) at tt, ss and ff. The lane holds 1,918 transistors.
+The lane, model and logic figures come from scripts/lane.py, scripts/model.py and scripts/logic.py at each corner
+(`make lane`, `make model`, `make logic`), the others from the named testbench decks, all in ngspice and Verilator.
+The lane ran on the codes that the logic found by training on the model with no mismatch: delay code 34, DAC
+codes 86/54 (hi/lo) and trims of 0 at tt, delay code 8, DAC codes 95/63 and trims of 0 at ss and delay code 5, DAC codes 81/57 and trims of 0 at ff. The lane holds 1,918 transistors.
 
-Every figure above comes from ngspice on the transistor schematics (no layout is drawn on this kit). The
-lane carries 130 PRBS7 bits of a read and a 48-bit write burst, so its zero-error rows show that those bits
-were right and prove no error rate. Rows not met yet, and parts of the specification not built yet, are listed
-in signoff/pending, which CI prints.
+The transistor lane carries 130 PRBS7 bits of a read and a 48-bit write burst, so its zero-error rows show that
+those bits were right and prove no error rate. The model's error count is an estimate that assumes 0.6 ps rms of
+jitter and 2 mV rms of input noise. Rows not met yet, and parts of the specification not built yet, are listed in
+signoff/pending, which CI prints.
 
 ## Sign-off
 
@@ -58,29 +66,37 @@ list, and the slice is not signed off while it is.
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner (`CORNER=ss` or `ff` for the others) |
-| `make test` | runs the tests of the measurement code |
+| `make model` | runs the model's training and tracking at the typical corner (`CORNER=ss` or `ff`) |
+| `make logic` | runs the logic testbench around the model and the logic's reset test |
+| `make model-params` | remakes the committed typical parameter set from ngspice runs |
+| `make test` | runs the tests of the measurement code, the model's reader and the logic bench's parser |
 | `make signoff` | runs the whole sign-off, every bench at every corner |
 | `make delay`, `make noise`, `make channel` | run one of the short testbenches |
 | `make plots` | remakes the plots in doc/ |
 
-Both need ngspice 45 with OSDI, the ASAP7 kit under $PDK_ROOT, Python 3.11 with numpy and pytest, and
-matplotlib for the plots. `.ci/run` installs the Python packages into build/venv and runs the tests and the
+They need ngspice 45 with OSDI, the ASAP7 kit under $PDK_ROOT, Verilator 5 and Icarus Verilog, Python 3.11
+with numpy and pytest, and matplotlib for the plots. `.ci/run` installs the Python packages into build/venv and runs the tests and the
 sign-off.
 
-Until the logic and the real-number model exist, the lane picks its own delay, Vref and h1 codes, as
-signoff/pending also records. Two short front runs come first. One folds the pad waveform of the pad-side blocks
-into an eye conditioned on the prior bit and sets the two thresholds at the centres of its two conditioned eyes.
-The other steps the delay code over eight codes through the clock path and places a ck0 edge at the eye centre
-with the lowest code that reaches it. The lane prints the codes it chose. The front runs stand capacitors in for
-the samplers' pad and clock loads, which only moves where the codes are placed.
+The lane does not choose its own codes. Its bench first measures the blocks at the corner with ngspice
+(scripts/model_params.py: the channel's pulse responses with the bench DRAM driver and the pad-side blocks, the
+strobe from the forwarded clock source to ck0 for every delay code with its temperature and supply slopes, the
+reference DAC and the samplers' trim, noise and timing), then runs the logic's training on the real-number model
+with those parameters, and runs the transistor lane on the delay, Vref, h1 and trim codes that the logic found.
+The model's own pad eye on the lane's bits is compared with the lane's. The model bench measures the same way,
+then trains with sampler offsets of 18 mV sigma and tracks over more than 10^6 bits while the temperature ramps
+and the supply steps. The logic testbench runs the RTL around the model on the committed typical parameter set
+(model/params/tt.params, generated by `make model-params`).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, transistor-level SPICE; the levels rx_slice, demux_2to8, ser_8to2 and dq_slice |
-| testbench/ | the channel, the bench DRAM, the forwarded clock source and the testbenches |
-| scripts/ | the lane, the PRBS source, and the eye, bit and channel measurements |
-| tests/ | tests of the measurement code; tests/cases holds inputs written for them |
+| testbench/ | the channel, the bench DRAM, the forwarded clock source, the testbenches and the logic testbench |
+| rtl/ | the logic: register block, PRBS7, calibration, training and tracking, 8:32 and 32:8 stages |
+| model/ | the real-number model of the channel, clock path, samplers and reference DAC, and its parameter sets |
+| scripts/ | the lane, the block measurement, the model and logic benches, the PRBS source, and the eye, bit and channel measurements |
+| tests/ | tests of the measurement code and the model's reader; tests/cases holds inputs written for them, tests/faults the planted faults |
 | doc/ | datasheet, design review, design notes and plots |
 | signoff/ | the configuration, the locked limits and the pending list |
