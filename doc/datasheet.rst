@@ -89,7 +89,8 @@ Results
 -------
 
 The lane figures come from scripts/lane.py at the named corner, which is the command bench lane of
-signoff/dq_slice.toml (``make lane``). Each lane run first measures the blocks at its corner, trains the logic on
+signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (42.7 minutes of wall time,
+223 CPU minutes in all). Each lane run first measures the blocks at its corner, trains the logic on
 the real-number model with no mismatch, and then simulates the whole transistor slice on the codes found. The
 model figures come from scripts/model.py (``make model``), the logic figures from scripts/logic.py (``make
 logic``), and the other figures from the named testbench decks.
@@ -118,13 +119,13 @@ logic``), and the other figures from the named testbench decks.
    * - conditioned pad eye height
      - at least 90 mV at ss
      - 206 mV
-     - 179 mV
+     - 180 mV
      - 215 mV
      - lane, transistors
    * - conditioned pad eye width
      - at least 0.45 UI at ss
      - 0.84 UI
-     - 0.83 UI
+     - 0.84 UI
      - 0.84 UI
      - lane, transistors
    * - write eye at the DRAM pad, error-free span
@@ -136,19 +137,19 @@ logic``), and the other figures from the named testbench decks.
    * - receiver energy, vdd_rx and vdd_clk
      - at most 0.25 pJ/bit at tt
      - 0.097 pJ/bit
-     - 0.067 pJ/bit
+     - 0.069 pJ/bit
      - 0.096 pJ/bit
      - lane, transistors
    * - codes trained on the model (delay, hi, lo)
      - none
-     - 34, 86, 54
-     - 8, 95, 63
-     - 5, 81, 57
+     - 35, 81, 57
+     - 11, 92, 68
+     - 5, 80, 56
      - lane, model
    * - ck0 crossing after the eye centre
      - none
-     - 5.8 ps
-     - 9.9 ps
+     - 7.5 ps
+     - 14.6 ps
      - 7.5 ps
      - lane, transistors
    * - model pad eye (height, width)
@@ -159,14 +160,14 @@ logic``), and the other figures from the named testbench decks.
      - lane, model
    * - model against transistors, eye height
      - at most 20 %
-     - 3.2 %
-     - 0.1 %
+     - 3.6 %
+     - 0.3 %
      - 4.0 %
      - lane
    * - model against transistors, eye width
      - at most 20 %
      - 3.7 %
-     - 3.8 %
+     - 5.6 %
      - 5.6 %
      - lane
    * - strobe delay range
@@ -231,9 +232,9 @@ logic``), and the other figures from the named testbench decks.
      - channel
 
 The logic trains to the earliest window with full margin, so the trained delay codes sit low in the range
-(34, 8 and 5 at tt, ss and ff). The ck0 crossing lies 5.8 to 9.9 ps after the centre of the lane's own pad eye,
-and the sampling instant, which the block measurement puts 3.9 to 7.4 ps before the ck0 crossing, lies within
-about 2.5 ps of it. The eye and offset figures with every wire load doubled are not measured yet. With the
+(35, 11 and 5 at tt, ss and ff). The ck0 crossing lies 7.5 to 14.6 ps after the centre of the lane's own pad
+eye, and the block measurement puts the sampling instant 3.9 to 7.4 ps before the ck0 crossing, so the
+sampling instant lies 2 to 7 ps after the centre. The eye and offset figures with every wire load doubled are not measured yet. With the
 doubled loads at ss the delay line stops toggling at code 63, so the block measurement that the lane starts
 with finds too few ck0 edges and the lane stops there.
 
@@ -313,10 +314,10 @@ CPU seconds were taken on a machine shared with other runs, so they vary by up t
      - Transistors
      - Simulated
      - CPU
-   * - lane at ss and ff (block measurement, model build, training, write clock run and lane run)
+   * - lane (block measurement, model build, training, write clock run and lane run)
      - 1,918 in dq_slice
      - 14.1 ns at steps of 2 ps or less
-     - 1,926 s at ss, 2,121 s at ff
+     - 2,302 s at tt, 2,242 s at ss, 2,501 s at ff in one run of ``.ci/run``
    * - block measurement alone (scripts/model_params.py), each corner
      - about 350 in the clock runs
      - ten ngspice runs

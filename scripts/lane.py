@@ -232,6 +232,21 @@ def trained_codes(corner):
     return params, binary, codes
 
 
+def data_rate(edges, bits_per_edge):
+    """Gb/s from the fitted period of a clock's edges, to 1 Mb/s.
+
+    Each interpolated crossing carries up to a few tenths of a picosecond from the time step, so the period is
+    fitted over every edge and the rate is given only to the 1 Mb/s that such a fit resolves.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 4:
+        raise LaneError(f"{len(edges)} clock edges are too few to give the data rate")
+    period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    if not period > 0:
+        raise LaneError("the clock edges do not advance in time")
+    return round(bits_per_edge / period / 1e9, 3)
+
+
 def strobe_error(result, pad, vdd):
     """ck0 rising crossings against the centre of the bit each one samples, mean over the read, in seconds."""
     edges = bits.rising_edges(result.time, result["v(xdut.ck0)"], vdd / 2)
@@ -294,7 +309,7 @@ def lane(corner, codes, tx_edges):
     read = bits.compare(received, dq_bits, len(PREAMBLE), READ_PRBS)
     figures |= {"read_errors": read.errors, "read_bits": read.compared}
     clock = bits.rising_edges(result.time, result["v(rx_clk2g)"], vdd / 2)
-    figures["data_rate_gbps"] = 8 / float(np.median(np.diff(clock))) / 1e9
+    figures["data_rate_gbps"] = data_rate(clock[clock > 1.5e-9], 8)
 
     # pad eye of the lane itself, conditioned on the prior bit
     pad = eye.conditioned(result.time, result["v(dq)"], dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, FOLD_SEARCH)

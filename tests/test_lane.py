@@ -59,3 +59,17 @@ x2 m y vdd vss inv
     assert lane.transistors([cells, top], "top") == 6
     with pytest.raises(lane.LaneError):
         lane.transistors([cells], "top")
+
+
+def test_data_rate_from_fitted_edges():
+    import numpy as np
+    edges = 1e-9 + 500e-12 * np.arange(20)
+    wobble = np.where(np.arange(20) % 2, 0.15e-12, -0.15e-12)
+    assert lane.data_rate(edges + wobble, 8) == 16.0
+    assert lane.data_rate(edges[::-1][::-1] - wobble, 8) == 16.0
+    assert lane.data_rate(1e-9 + 1e-9 * np.arange(10), 8) == 8.0
+    assert lane.data_rate(1e-9 + 501e-12 * np.arange(20), 8) == pytest.approx(15.968, abs=1e-3)
+    with pytest.raises(lane.LaneError):
+        lane.data_rate(edges[:3], 8)
+    with pytest.raises(lane.LaneError):
+        lane.data_rate(edges[::-1], 8)

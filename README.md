@@ -25,11 +25,11 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 |---|---|---|---|---|---|
 | PRBS7 read errors, 130 bits at 16 Gb/s through the channel | 0 | 0 | 0 | 0 | lane, transistors |
 | Write burst errors at the DRAM pad, 48 bits | 0 | 0 | 0 | 0 | lane, transistors |
-| Eye at the pad conditioned on the prior bit, height | at least 90 mV at ss | 206 mV | 179 mV | 215 mV | lane, transistors |
-| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.84 UI | 0.83 UI | 0.84 UI | lane, transistors |
-| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.097 pJ/bit | 0.067 pJ/bit | 0.096 pJ/bit | lane, transistors |
-| Model against transistors, conditioned eye height | within 20 % | 3.2 % | 0.1 % | 4.0 % | lane, model and transistors |
-| Model against transistors, conditioned eye width | within 20 % | 3.7 % | 3.8 % | 5.6 % | lane, model and transistors |
+| Eye at the pad conditioned on the prior bit, height | at least 90 mV at ss | 206 mV | 180 mV | 215 mV | lane, transistors |
+| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.84 UI | 0.84 UI | 0.84 UI | lane, transistors |
+| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.097 pJ/bit | 0.069 pJ/bit | 0.096 pJ/bit | lane, transistors |
+| Model against transistors, conditioned eye height | within 20 % | 3.6 % | 0.3 % | 4.0 % | lane, model and transistors |
+| Model against transistors, conditioned eye width | within 20 % | 3.7 % | 5.6 % | 5.6 % | lane, model and transistors |
 | Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 9.18·10^6 | 0 in 9.03·10^6 | 0 in 8.90·10^6 | model estimate |
 | Strobe inside each edge of the error-free window | at least 0.1 UI | 0.164 UI | 0.086 UI | 0.180 UI | model estimate |
 | Strobe delay range | at least 70 ps at ff | 101.7 ps | 141.3 ps | 74.6 ps | delay testbench, transistors |
@@ -45,9 +45,10 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Offset after trim, chain, IBIS-AMI agreement, flow | see the specification | not built | | | |
 
 The lane, model and logic figures come from scripts/lane.py, scripts/model.py and scripts/logic.py at each corner
-(`make lane`, `make model`, `make logic`), the others from the named testbench decks, all in ngspice and Verilator.
-The lane ran on the codes that the logic found by training on the model with no mismatch: delay code 34, DAC
-codes 86/54 (hi/lo) and trims of 0 at tt, delay code 8, DAC codes 95/63 and trims of 0 at ss and delay code 5, DAC codes 81/57 and trims of 0 at ff. The lane holds 1,918 transistors.
+(`make lane`, `make model`, `make logic`; the lane, model and logic figures are those of one run of `.ci/run` on a
+clean clone), the others from the named testbench decks, all in ngspice and Verilator.
+The lane ran on the codes that the logic found by training on the model with no mismatch: delay code 35, DAC
+codes 81/57 (hi/lo) and trims of 0 at tt, delay code 11, DAC codes 92/68 and trims of 0 at ss and delay code 5, DAC codes 80/56 and trims of 0 at ff. The lane holds 1,918 transistors.
 
 The transistor lane carries 130 PRBS7 bits of a read and a 48-bit write burst, so its zero-error rows show that
 those bits were right and prove no error rate. The model's error count is an estimate that assumes 0.6 ps rms of
