@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/dq_slice.toml
 
-.PHONY: test lane model logic model-params channel noise delay signoff plots clean
+.PHONY: test lane model logic model-params channel noise delay chain crossed signoff plots clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -29,12 +29,24 @@ noise:
 delay:
 	signoff sim $(CONFIG) delay --corner $(CORNER)
 
+chain:
+	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+# the shortest testbench of each block at the crossed corners, outside the sign-off (JOBS runs at a time)
+crossed:
+	scripts/crossed.sh
+
 signoff:
 	signoff run $(CONFIG)
 
 plots:
 	$(PYTHON) scripts/plot_channel.py doc/channel.png
 	$(PYTHON) scripts/plot_eye.py build/signoff/dq_slice.sim.lane/spec/lane/tt doc/eye_tt.png
+	signoff sim $(CONFIG) chain --corner tt,ss,ff --out build/plots/chain
+	signoff sim $(CONFIG) chain --corner ss --at wire=3e-16 --out build/plots/chain_wire2x
+	$(PYTHON) scripts/plot_chain.py doc/chain_margin.png tt=build/plots/chain/spec/chain/tt \
+	  ss=build/plots/chain/spec/chain/ss ff=build/plots/chain/spec/chain/ff \
+	  "ss, wires doubled=build/plots/chain_wire2x/spec/chain/ss_wire_3e-16"
 	$(PYTHON) scripts/plot_track.py build/signoff/dq_slice.sim.model/spec/model/ss/model_track.txt doc/model_track_ss.png ss
 
 clean:

@@ -1,13 +1,18 @@
 .subckt rx_retime d clk q vdd vss
 
-* local clock delay
-* capture two inverters after the opposite phase's strongarm clock. the mux
-* output is valid for about one ui once settled, and this delay centres the
-* capture in that window at the slow corner.
-Nclk_a_n clk_b clk vss vss nmos_lvt l=20n nfin=1 $ delay stage, light load on the strongarm clock
-Nclk_a_p clk_b clk vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, light load on the strongarm clock
-Nclk_b_n clk_d clk_b vss vss nmos_lvt l=20n nfin=2 $ drives four flop clock gates
-Nclk_b_p clk_d clk_b vdd vdd pmos_lvt l=20n nfin=2 $ drives four flop clock gates
+* capture clock
+* four gates after the opposite phase's strongarm clock, one of them a copy of the rs_latch
+* nand, so the capture moves with the mux output over corners and sits near the middle of
+* the one ui that the output holds each bit.
+Nclk_a_n clk_b clk vss vss nmos_lvt l=20n nfin=1 $ light load on the strongarm clock
+Nclk_a_p clk_b clk vdd vdd pmos_lvt l=20n nfin=1 $ light load on the strongarm clock
+Nclk_nand_p clk_c clk_b vdd vdd pmos_lvt l=20n nfin=2 $ the rs_latch nand, its other input held on
+Nclk_nand_n clk_c clk_b clk_stack vss nmos_lvt l=20n nfin=2 $ the rs_latch nand, its other input held on
+Nclk_foot_n clk_stack vdd vss vss nmos_lvt l=20n nfin=2 $ the rs_latch nand, its other input held on
+Nclk_c_n clk_e clk_c vss vss nmos_lvt l=20n nfin=1 $ delay stage
+Nclk_c_p clk_e clk_c vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+Nclk_b_n clk_d clk_e vss vss nmos_lvt l=20n nfin=2 $ drives four flop clock gates
+Nclk_b_p clk_d clk_e vdd vdd pmos_lvt l=20n nfin=2 $ drives four flop clock gates
 
 * true single-phase flop, positive edge, inverting
 Nin_up_p in_stack d vdd vdd pmos_lvt l=20n nfin=2 $ two-stack pull-up
@@ -28,6 +33,9 @@ Nbuf_n q q_b vss vss nmos_lvt l=20n nfin=2 $ drives the demux flops
 Nbuf_p q q_b vdd vdd pmos_lvt l=20n nfin=3 $ drives the demux flops
 
 Cw_clk_b clk_b vss {wire*cfac}
+Cw_clk_c clk_c vss {wire*cfac}
+Cw_clk_stack clk_stack vss {wire*cfac}
+Cw_clk_e clk_e vss {wire*cfac}
 Cw_clk_d clk_d vss {wire*cfac}
 Cw_in_stack in_stack vss {wire*cfac}
 Cw_node_a node_a vss {wire*cfac}

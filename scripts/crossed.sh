@@ -1,0 +1,87 @@
+#!/usr/bin/env bash
+# Runs the shortest testbench of each block at the crossed corners, outside the sign-off.
+# The crossed corners are added to a copy of the configuration beside the locked ones.
+# Each run leaves its printout in build/crossed/<bench>_<case>.txt and its tables in build/crossed/<bench>_<case>/.
+# The hand testbenches of the divider and demux, the write path and ref_dac have no rows, so they run from a copy
+# of the configuration with a bench entry each; their figures are read against the block's own design notes.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+jobs=${JOBS:-4}
+out=build/crossed
+mkdir -p "$out"
+
+config=$out/dq_slice.toml
+cp signoff/dq_slice.toml "$config"
+cat >> "$config" <<'EOF'
+
+# the crossed corners: slow and cold, fast and hot at the low supply, passives against the devices
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 0.665
+temp = 0
+params = {rfac = 1.1, cfac = 1.1, wire = 1.5e-16}
+
+[[corner]]
+name = "ff_hot_low"
+process = "ff"
+vdd = 0.665
+temp = 100
+params = {rfac = 0.9, cfac = 0.9, wire = 1.5e-16}
+
+[[corner]]
+name = "ff_passives_high"
+process = "ff"
+vdd = 0.735
+temp = 0
+params = {rfac = 1.1, cfac = 1.1, wire = 1.5e-16}
+
+[[corner]]
+name = "ss_passives_low"
+process = "ss"
+vdd = 0.665
+temp = 100
+params = {rfac = 0.9, cfac = 0.9, wire = 1.5e-16}
+
+[[bench]]
+name = "demux"
+deck = "testbench/demux_tb.sp"
+
+[[bench]]
+name = "tx"
+deck = "testbench/tx_tb.sp"
+
+[[bench]]
+name = "ref_dac"
+deck = "testbench/ref_dac_tb.sp"
+EOF
+
+benches=(${BENCHES:-driver noise delay chain offset demux tx ref_dac})
+cases=(ss_cold ff_hot_low ff_passives_high ss_passives_low)
+
+runs=$out/runs.txt
+: > "$runs"
+for case in "${cases[@]}"; do
+  for bench in "${benches[@]}"; do
+    echo "$bench $case" >> "$runs"
+  done
+done
+
+run_one() {
+  local bench=$1 case=$2
+  local log=build/crossed/${bench}_${case}.txt
+  if signoff sim build/crossed/dq_slice.toml "$bench" --corner "$case" -j 1 \
+      --out "build/crossed/${bench}_${case}" > "$log" 2>&1; then
+    echo "$bench $case: ran"
+  else
+    echo "$bench $case: FAILED (exit $?), see $log"
+  fi
+}
+export -f run_one
+
+xargs -P "$jobs" -L 1 bash -c 'run_one "$@"' _ < "$runs" | tee "$out/summary.txt"
+grep -h "^row " "$out"/*_*.txt | sort > "$out/rows.txt" || true
+echo "rows judged at the crossed corners: $out/rows.txt"
+if grep -q FAILED "$out/summary.txt"; then
+  exit 1
+fi
