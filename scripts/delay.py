@@ -22,6 +22,11 @@ from pathlib import Path
 import numpy as np
 
 
+# window timing of testbench/delay_bench.sp
+START_PS = 1130.0
+HOLD_PS = 625.0
+PERIOD_PS = 125.0
+
 # (code, supply) of each window after the sweep, where "last" is the highest code; None is
 # a window that is not measured, while the highest code settles or the codes fall to 0
 SUPPLY_WINDOWS = (None, ("last", "down"), None, ("last", "up"), None, (0, "nominal"), (0, "down"), (0, "up"))
@@ -77,6 +82,11 @@ def rising_crossings(time, value, level, hysteresis):
     return np.array(crossings)
 
 
+def falling_crossings(time, value, level, hysteresis):
+    """Times where value falls through level, after being above level + hysteresis."""
+    return rising_crossings(time, -np.asarray(value), -level, hysteresis)
+
+
 def pair_edges(t_in, t_out, period):
     """Pair each ck0 rising edge with the input edge that launched it.
 
@@ -116,7 +126,9 @@ def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None, 
     wave is a path or a (time, vin, ck0) tuple, times in seconds. threshold is the
     ck0 crossing level (vdd/2); by default the midpoint of the levels of ck0.
     supply_windows more windows follow the codes. Returns a dict with delays_ps (one
-    per code), supply_delays_ps (one per supply window) and missing_edges.
+    per code), supply_delays_ps (one per supply window), duty_errors_ps (one per code)
+    and missing_edges. The duty error is the ck0 high time less half the period, from
+    the same edges as the delay.
     """
     time, vin, ck0 = load_wave(wave) if isinstance(wave, (str, Path)) else map(np.asarray, wave)
     period = period_ps * 1e-12
@@ -132,6 +144,7 @@ def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None, 
     swing = np.max(ck0) - np.min(ck0)
     t_in = rising_crossings(time, vin, 0.0, 0.02 * (np.max(vin) - np.min(vin)))
     t_out = rising_crossings(time, ck0, threshold, 0.02 * swing)
+    t_fall = falling_crossings(time, ck0, threshold, 0.02 * swing)
     if len(t_in) < 2 or len(t_out) < 1:
         raise DelayError("no clock edges in the waveform")
     pairs, missing = pair_edges(t_in, t_out, period)
@@ -144,7 +157,7 @@ def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None, 
     missing += sum(1 for index in range(last + 1, len(t_in))
                    if t_in[index] + longest + period < time[-1])
 
-    delays = []
+    delays, duties = [], []
     for window in range(windows):
         begin = start + window * hold
         # an edge still in the path when the next window begins saw two codes or supplies
@@ -154,7 +167,28 @@ def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None, 
             name = f"code {window}" if window < codes else f"supply window {window - codes}"
             raise DelayError(f"{name}: fewer than two edges launched and arrived within its window")
         delays.append(1e12 * float(np.mean([delay for _, delay in members[1:]])))
-    return {"delays_ps": delays[:codes], "supply_delays_ps": delays[codes:], "missing_edges": missing}
+        if window < codes:
+            duties.append(duty_error(members[1:], t_out, t_fall, begin + hold, period, window))
+    return {"delays_ps": delays[:codes], "supply_delays_ps": delays[codes:], "duty_errors_ps": duties,
+            "missing_edges": missing}
+
+
+def duty_error(members, t_out, t_fall, end, period, code):
+    """Mean ck0 high time less half the period, in ps, over the edges of one code window.
+    A high phase must end before the next rising edge and inside the window."""
+    errors = []
+    for launch, delay in members:
+        rise = launch + delay
+        later = t_fall[t_fall > rise]
+        if len(later) == 0 or later[0] >= end:
+            continue
+        following = t_out[t_out > rise]
+        if len(following) and following[0] < later[0]:
+            raise DelayError(f"code {code}: ck0 rises twice without falling")
+        errors.append(later[0] - rise - period / 2)
+    if not errors:
+        raise DelayError(f"code {code}: no ck0 high phase ends inside its window")
+    return 1e12 * float(np.mean(errors))
 
 
 def delays_per_code(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None):
@@ -199,6 +233,11 @@ def figures(result):
         "reversals": sum(1 for step in steps if step <= 0),
         "missing_edges": result["missing_edges"],
     }
+    duties = result.get("duty_errors_ps")
+    if duties:
+        worst = max(range(len(duties)), key=lambda code: abs(duties[code]))
+        values["duty_err_worst_ps"] = abs(duties[worst])
+        values["duty_err_worst_code"] = worst
     if result.get("supply_delays_ps"):
         values.update(supply_shifts(delays, result["supply_delays_ps"]))
     return values
@@ -207,9 +246,9 @@ def figures(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("wave", help="wrdata file with time, vin and ck0")
-    parser.add_argument("--start", type=float, default=1130.0, help="start of the code 0 window, ps")
-    parser.add_argument("--hold", type=float, default=750.0, help="time each code is held, ps")
-    parser.add_argument("--period", type=float, default=125.0, help="clock period, ps")
+    parser.add_argument("--start", type=float, default=START_PS, help="start of the code 0 window, ps")
+    parser.add_argument("--hold", type=float, default=HOLD_PS, help="time each code is held, ps")
+    parser.add_argument("--period", type=float, default=PERIOD_PS, help="clock period, ps")
     parser.add_argument("--codes", type=int, default=64, help="number of codes")
     parser.add_argument("--vdd", type=float, default=None, help="supply; ck0 is read at vdd/2")
     args = parser.parse_args(argv)

@@ -13,24 +13,26 @@ HOLD = 6 * PERIOD
 VDD = 0.7
 
 
-def synthetic(delays, drop=(), extra=(), offset=64.0, step=0.5):
-    """Input sine with rising zero crossings at START + offset + n*PERIOD, and ck0
-    rising at each crossing plus the delay of the code it was launched in."""
+def synthetic(delays, drop=(), extra=(), offset=64.0, step=0.5, duty=None, start=START, hold=HOLD):
+    """Input sine with rising zero crossings at start + offset + n*PERIOD, and ck0
+    rising at each crossing plus the delay of the code it was launched in, high for
+    half a period plus the duty error of that code."""
     codes = len(delays)
-    end = START + codes * HOLD + 600.0
+    end = start + codes * hold + 600.0
     time = np.arange(0.0, end, step)
-    first = START + offset - 5 * PERIOD
+    first = start + offset - 5 * PERIOD
     vin = 0.2 * np.sin(2 * np.pi * (time - first) / PERIOD)
     vin[time < first - PERIOD / 4] = -0.2
     points = [(0.0, 0.0)]
     launch = first
     number = 0
     while launch < end:
-        code = int((launch - START) // HOLD)
+        code = int((launch - start) // hold)
         code = min(max(code, 0), codes - 1)
         rise = launch + delays[code]
-        if number not in drop and rise + PERIOD / 2 + 5 < end:
-            points += [(rise - 5, 0.0), (rise + 5, VDD), (rise + PERIOD / 2 - 5, VDD), (rise + PERIOD / 2 + 5, 0.0)]
+        high = PERIOD / 2 + (duty[code] if duty else 0.0)
+        if number not in drop and rise + high + 5 < end:
+            points += [(rise - 5, 0.0), (rise + 5, VDD), (rise + high - 5, VDD), (rise + high + 5, 0.0)]
         launch += PERIOD
         number += 1
     for at in extra:
@@ -213,3 +215,82 @@ def test_dead_clock_in_a_supply_window_fails(tmp_path, capsys):
     args = [str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4", "--vdd", str(VDD)]
     assert delay.main(args) != 0
     assert "supply window 6" in capsys.readouterr().err
+
+
+def test_known_duty_errors():
+    table = [150.0, 152.0, 154.0, 156.0]
+    errors = [0.0, 1.5, -3.0, 6.0]
+    result = delay.analyse(synthetic(table, duty=errors), START, HOLD, codes=4, threshold=VDD / 2)
+    assert result["duty_errors_ps"] == pytest.approx(errors, abs=0.05)
+    assert result["delays_ps"] == pytest.approx(table, abs=0.05)
+
+
+def test_inverted_clock_turns_the_duty_error_round():
+    table = [100.0, 102.0, 104.0, 106.0]
+    time, vin, ck0 = synthetic(table, duty=[2.0, 2.0, 2.0, 2.0])
+    result = delay.analyse((time, vin, VDD - ck0), START, HOLD, codes=4, threshold=VDD / 2)
+    assert result["duty_errors_ps"] == pytest.approx([-2.0] * 4, abs=0.05)
+
+
+@pytest.mark.parametrize("errors, worst, code", [
+    ([0.2, -4.5, 3.0, 0.1], 4.5, 1),
+    ([0.2, 3.0, -4.5, 0.1], 4.5, 2),
+    ([4.5, -3.0, 0.0, 0.1], 4.5, 0),
+    ([0.1, -0.3, 0.2, 0.8], 0.8, 3),
+])
+def test_worst_duty_error_is_largest_magnitude(errors, worst, code):
+    result = delay.figures({"delays_ps": [100.0, 102.0, 104.0, 106.0], "missing_edges": 0,
+                            "duty_errors_ps": errors})
+    assert result["duty_err_worst_ps"] == pytest.approx(worst)
+    assert result["duty_err_worst_code"] == code
+
+
+def test_duty_error_from_file(tmp_path, capsys):
+    table = [100.0, 102.0, 105.0, 106.0]
+    errors = [0.5, -0.7, 2.5, -1.0]
+    path = write(tmp_path / "wave.txt", synthetic(table + SUPPLY, duty=errors + [0.0] * len(SUPPLY)))
+    args = [str(path), "--start", str(START), "--hold", str(HOLD), "--codes", "4", "--vdd", str(VDD)]
+    assert delay.main(args) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["duty_err_worst_ps"]) == pytest.approx(2.5, abs=0.05)
+    assert int(lines["duty_err_worst_code"]) == 2
+
+
+def test_clock_stuck_high_in_a_code_fails():
+    table = [100.0, 102.0, 104.0, 106.0]
+    time, vin, ck0 = synthetic(table)
+    ck0 = ck0.copy()
+    stuck = (time * 1e12 > START + 2 * HOLD) & (time * 1e12 < START + 3 * HOLD)
+    ck0[stuck] = VDD
+    with pytest.raises(delay.DelayError):
+        delay.analyse((time, vin, ck0), START, HOLD, codes=4, threshold=VDD / 2)
+
+
+def test_strobe_plot_from_runs(tmp_path):
+    import plot_strobe
+    table = [180.0 + 2.0 * code for code in range(64)]
+    time, vin, ck0 = synthetic(table + SUPPLY, offset=72.0, start=delay.START_PS, hold=delay.HOLD_PS)
+    wave = write(tmp_path / "wave.txt", (time, vin, ck0))
+    out = tmp_path / "strobe.png"
+    assert plot_strobe.main([str(out), f"tt=0.7={wave}", f"ss=0.7={wave}"]) == 0
+    assert out.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("argument", ["tt=0.7", "tt=seven={wave}", "tt=1.5={wave}", "=0.7={wave}", "tt=0.7={absent}"])
+def test_strobe_plot_rejects_bad_runs(tmp_path, argument):
+    import plot_strobe
+    wave = write(tmp_path / "wave.txt", synthetic([100.0, 101.0, 102.0, 103.0]))
+    text = argument.format(wave=wave, absent=tmp_path / "absent.txt")
+    out = tmp_path / "strobe.png"
+    assert plot_strobe.main([str(out), text]) != 0
+    assert not out.exists()
+
+
+
+def test_window_timing_matches_the_testbench():
+    deck = (Path(__file__).resolve().parents[1] / "testbench" / "delay_bench.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith(".param start="))
+    values = dict(item.split("=") for item in line.split()[1:])
+    assert float(values["start"].rstrip("p")) == delay.START_PS
+    assert float(values["hold"].rstrip("p")) == delay.HOLD_PS
+    assert delay.HOLD_PS % delay.PERIOD_PS == 0

@@ -1,0 +1,31 @@
+ck0 duty error in the third round of units
+==========================================
+
+Failure
+-------
+
+At ss the duty-cycle error of ck0 moves by about -0.04 ps a code up to code 43 and by
+about -0.33 ps a code from code 44, where the third round of units starts, and reaches
+-7.9 ps at code 63. With every wire load doubled it reaches -25.8 ps there. The crossed
+corners give 1.3 ps at ss and 0 °C and 2.2 ps at ss with the passives at 0.9, and tt, ff and
+the crossed ff corners stay within 0.51 ps at every code.
+
+Cause
+-----
+
+From code 44 on, a stage carries a third unit on each rail. The unit's nmos switch loads
+the rising edge of its rail far more than the falling one, and the steps change at the same
+boundary, from about 2.4 to 2.85 ps, so a stage with three units at ss is the likely cause.
+It was not isolated further.
+
+Fix
+---
+
+None yet. Spreading the units over more stages keeps every stage below three units but
+raises the insertion delay and the supply shift with it (see the notes on the range against
+the step and on supply compensation). testbench/delay_bench.sp now prints the worst duty
+error over every code as duty_err_worst_ps, with its code, so the row can be held at every
+corner.
+
+The figures come from testbench/delay_bench.sp with scripts/delay.py at tt, ss and ff,
+ngspice on the transistor schematics.

@@ -1,0 +1,40 @@
+Delay range at ff against the step at ss
+========================================
+
+Failure
+-------
+
+The line gives 73.5 ps of range at ff against the 110 ps that one UI, a window and the
+probe codes need. Larger units or more of them push the largest step at ss past 4 ps or
+stop the line at code 63 at ss.
+
+Cause
+-----
+
+The range at ss is 1.9 times the range at ff (140.4 against 73.5 ps), so 110 ps at ff means
+about 209 ps at ss, 3.3 ps a step on average. The steps must then be even within 20 %,
+while the present ones run from 1.4 to 3.0 ps at ss: a unit adds about 0.75 ps a
+femtofarad on a light stage and 2.4 ps a femtofarad on a loaded one, most likely because
+its switch has time to charge it on a slow node. Three single-rail lines with one unit on each of
+two neighbouring stages per code, 44 loaded stages, were tried on a characterisation deck
+(clk_rx, the trial line and clk_buf at codes 0 and 63, ck0 duty error at ss and code 63):
+
+==================================================  ==========  ==========  ================
+Line                                                ff range    ss range    ck0 duty, ss 63
+==================================================  ==========  ==========  ================
+switch under a 0.9 fF unit, 8p/6n stages            110 ps      272 ps      0.6 ps
+switch above a 1.5 fF unit, 12p/9n stages           62 ps       122 ps      4.1 ps
+4-fin switch above a 1.0 fF unit, 8p/6n stages      146 ps      300 ps      2.4 ps
+==================================================  ==========  ==========  ================
+
+Fix
+---
+
+None yet, and the line is electrically unchanged. A plain line cannot hold both rows
+unless its steps are even within 20 % at ss. Stages whose current comes from a resistor-referenced bias
+brought the ratio down to 1.22 (see the supply compensation note), which would leave a
+wide margin on the step.
+
+The figures come from testbench/delay_bench.sp at ss and ff and from characterisation decks
+of transistor schematics (clk_rx, the trial line and clk_buf at fixed codes), which are not
+kept in the project.
