@@ -47,6 +47,9 @@ plots:
 	$(PYTHON) scripts/plot_chain.py doc/chain_margin.png tt=build/plots/chain/spec/chain/tt \
 	  ss=build/plots/chain/spec/chain/ss ff=build/plots/chain/spec/chain/ff \
 	  "ss, wires doubled=build/plots/chain_wire2x/spec/chain/ss_wire_3e-16"
+	for corner in tt ss ff; do signoff sim $(CONFIG) delay --corner $$corner --out build/plots/delay_$$corner || exit 1; done
+	$(PYTHON) scripts/plot_strobe.py doc/strobe_code.png tt=0.70=build/plots/delay_tt/spec/delay/tt/delay_wave.txt \
+	  ss=0.665=build/plots/delay_ss/spec/delay/ss/delay_wave.txt ff=0.735=build/plots/delay_ff/spec/delay/ff/delay_wave.txt
 	$(PYTHON) scripts/plot_track.py build/signoff/dq_slice.sim.model/spec/model/ss/model_track.txt doc/model_track_ss.png ss
 
 clean:

@@ -4,8 +4,9 @@
 Run by signoff as a command bench. It reads the corner from SIGNOFF_* variables, includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST in its decks, works in $SIGNOFF_DIR and prints its figures as name = value on stdout.
 The blocks are measured at the corner and the logic trains on the real-number model (scripts/model.py), with no
-mismatch; the lane run then simulates the whole dq_slice with the channel and the bench DRAM on the delay, Vref,
-h1 and trim codes that the logic found, and the model's own pad eye is compared with the lane's.
+mismatch. The read then runs through the channel and the bench DRAM on the delay, Vref, h1 and trim codes that
+the logic found, with every block of the read, the clock path and the pad as transistors, and the write runs in a
+deck of its own with the write path, its clock and the pad; the model's own pad eye is compared with the lane's.
 """
 
 import collections
@@ -15,7 +16,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -39,10 +39,16 @@ CLOCK_REFERENCE = READ_START - 10 * PERIOD
 RESET_RELEASE = 0.617e-9
 PREAMBLE = [1, 0, 1, 0]
 READ_PRBS = 130
-# the write burst is PRBS7 words between idle words of ones
+# the read deck ends once the demux has handed over the word with the last bit (near 11 ns at tt) and the
+# pad eye's fold search is covered
+READ_END = 11.5e-9
+# the write burst is PRBS7 words between idle words of ones; the bus turns round as after a read, the dram
+# a channel delay before the slice, and the first word leaves within 0.5 ns before the slice turns round
 WRITE_WORDS = 4
 CHANNEL_DELAY = 0.33e-9
-LANE_END = 14.1e-9
+WRITE_TURNAROUND = 2.1e-9
+# span searched for the burst's arrival at the dram pad
+WRITE_SEARCH = 1.1e-9
 # a 2 ps step limit keeps the lane's eye within 1 % of a 1 ps run at tt, and most steps are set by the edges anyway
 LANE_STEP = 2e-12
 TX_CLOCK_END = 3.2e-9
@@ -165,8 +171,15 @@ def start_ngspice(corner, name, text):
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish_ngspice(corner, name, process, stop):
-    code = process.wait()
+def finish_ngspice(corner, name, process, stop, cpu=None):
+    """Wait for a run, unless its caller has, and read its waveform; cpu, if given, takes the run's own CPU
+    seconds under its name."""
+    if process.returncode is None:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if cpu is not None:
+            cpu[name] = usage.ru_utime + usage.ru_stime
+    code = process.returncode
     text = (corner.folder / f"{name}.log").read_text(errors="replace")
     bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|aborted|timestep too small", line)]
     if code != 0 or bad:
@@ -216,8 +229,8 @@ def start_tx_clock(corner):
     return start_ngspice(corner, "tx_clock", text)
 
 
-def finish_tx_clock(corner, process):
-    result = finish_ngspice(corner, "tx_clock", process, TX_CLOCK_END)
+def finish_tx_clock(corner, process, cpu):
+    result = finish_ngspice(corner, "tx_clock", process, TX_CLOCK_END, cpu)
     return bits.rising_edges(result.time, result["v(tx_clk2g)"], corner.vdd / 2)
 
 
@@ -258,17 +271,13 @@ def strobe_error(result, pad, vdd):
     return float(np.mean(offsets))
 
 
-# lane run
+# lane runs: the read and the write are separate decks, each with the blocks that its direction uses
 
-def lane(corner, codes, tx_edges):
+def start_read(corner, codes):
     vdd = corner.vdd
     dq_bits = read_pattern(READ_PRBS)
-    last_bit_sent = READ_START + len(dq_bits) * UI
-    dram_turnaround = last_bit_sent + 2 * UI
-    slice_turnaround = last_bit_sent + CHANNEL_DELAY + 2 * UI
-
     body = [f".param clock_start={CLOCK_REFERENCE:.6e}"]
-    body += dram_inputs(dq_bits, dram_turnaround, LANE_END, vdd)
+    body += dram_inputs(dq_bits, READ_END, READ_END, vdd)
     body += static_inputs(codes, vdd)
     # the reference outputs settle over 100 ns behind their decoupling, so they and the samplers' reference
     # sides start at their DC values; charging the sampling capacitors from zero would pull them down by 6 mV
@@ -277,35 +286,24 @@ def lane(corner, codes, tx_edges):
         body += [f".ic v(xdut.vref_{name})={volts:.5f}"]
         body += [f".ic v(xdut.xsampler.xsampler_{phase}_{name}.{node})={volts:.5f}" for phase in ("e", "o") for node in ("in_ref", "samp_ref")]
     body += divider_reset(vdd)
-    body += source("term", "term_en", step([(0, 1), (slice_turnaround, 0)], vdd), 100)
-    body += source("drv", "drv_en", step([(0, 0), (slice_turnaround, 1)], vdd), 100)
-
-    # tx_data changes at tx_clk2g falling edges, the first word reaching the pad just after the turnaround
-    if len(tx_edges) < 4:
-        raise LaneError("tx_clk2g has too few edges in the write clock run")
-    period = float(np.median(np.diff(tx_edges)))
-    falling = tx_edges[0] + period / 2 + period * np.arange(int((LANE_END - tx_edges[0]) / period))
-    launch = [moment for moment in falling if moment > slice_turnaround - 0.5e-9][:WRITE_WORDS + 2]
-    if len(launch) < WRITE_WORDS + 2:
-        raise LaneError("tx_clk2g has too few edges before the end of the lane run")
-    burst = np.array(prbs.prbs7(8 * WRITE_WORDS, seed=0x33)).reshape(WRITE_WORDS, 8)
-    word_list = [[1] * 8] + [list(word) for word in burst] + [[1] * 8]
-    for bit in range(8):
-        changes = [(0, 1)] + [(moment, word[bit]) for moment, word in zip(launch, word_list)]
-        body += source(f"tx{bit}", f"tx_data_{bit}", step(changes, vdd), 100)
-
+    body += source("term", "term_en", level(1, vdd), 100)
+    body += source("drv", "drv_en", level(0, vdd), 100)
     parts = [f"circuits/{level}.sp" for level in LEVELS] + [f"testbench/{part}.sp" for part in CHANNEL_PARTS]
-    parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_clock_channel.sp", "testbench/lane_bench.sp"]
-    vectors = ["v(dq)", "v(dram_dq)", "v(rx_clk2g)", *(f"v(rx_data_{bit})" for bit in range(8)), "i(vvdd_rx)", "i(vvdd_clk)",
+    parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_clock_channel.sp",
+              "testbench/lane_read_slice.sp", "testbench/lane_read_bench.sp"]
+    vectors = ["v(dq)", "v(rx_clk2g)", *(f"v(rx_data_{bit})" for bit in range(8)), "i(vvdd_rx)", "i(vvdd_clk)",
                "v(xdut.vref_hi)", "v(xdut.vref_lo)", "v(xdut.ck0)"]
-    process = start_ngspice(corner, "lane", deck_text(f"dq slice lane, {corner.name}", corner, parts, body, vectors, LANE_END, "lane", LANE_STEP))
-    result = finish_ngspice(corner, "lane", process, LANE_END)
+    text = deck_text(f"dq slice read lane, {corner.name}", corner, parts, body, vectors, READ_END, "lane_read", LANE_STEP)
+    return start_ngspice(corner, "lane_read", text)
 
-    figures = {"delay_code": codes["delay"], "hi_code": codes["hi"], "lo_code": codes["lo"]}
-    figures |= {f"trim_{name}": trim for name, trim in zip(("e_hi", "e_lo", "o_hi", "o_lo"), codes["trims"])}
 
-    # read: the demux words against the bits sent
-    received = bits.words(result, [f"v(rx_data_{bit})" for bit in range(8)], "v(rx_clk2g)", vdd, 1.5e-9, LANE_END)
+def read_figures(corner, result):
+    vdd = corner.vdd
+    dq_bits = read_pattern(READ_PRBS)
+    figures = {}
+
+    # the demux words against the bits sent
+    received = bits.words(result, [f"v(rx_data_{bit})" for bit in range(8)], "v(rx_clk2g)", vdd, 1.5e-9, READ_END)
     read = bits.compare(received, dq_bits, len(PREAMBLE), READ_PRBS)
     figures |= {"read_errors": read.errors, "read_bits": read.compared}
     clock = bits.rising_edges(result.time, result["v(rx_clk2g)"], vdd / 2)
@@ -324,14 +322,78 @@ def lane(corner, codes, tx_edges):
     # energy of vdd_rx and vdd_clk over 128 read bits at the pad
     energy = sum(result.energy(current, vdd, window, window + 128 * UI) for current in ("i(vvdd_rx)", "i(vvdd_clk)"))
     figures["rx_energy_pj"] = energy / 128 * 1e12
+    return figures, pad
 
-    # write: the DRAM pad against the POD reference at 0.7*VDD, at the centre of the write eye
-    sent = [bit for word in word_list for bit in word]
+
+def write_plan(tx_edges):
+    """Launch times of the write words at tx_clk2g falling edges, the words, and the deck's end."""
+    if len(tx_edges) < 4:
+        raise LaneError("tx_clk2g has too few edges in the write clock run")
+    period = float(np.median(np.diff(tx_edges)))
+    falling = tx_edges[0] + period / 2 + period * np.arange(WRITE_WORDS + 4 + int((WRITE_TURNAROUND - tx_edges[0]) / period))
+    launch = [moment for moment in falling if moment > WRITE_TURNAROUND - 0.5e-9][:WRITE_WORDS + 2]
+    if len(launch) < WRITE_WORDS + 2:
+        raise LaneError("tx_clk2g has too few edges for the write words")
+    burst = np.array(prbs.prbs7(8 * WRITE_WORDS, seed=0x33)).reshape(WRITE_WORDS, 8)
+    word_list = [[1] * 8] + [list(word) for word in burst] + [[1] * 8]
     captured = launch[0] + period / 2
-    latest = min(2.5e-9, result.time[-1] - captured - len(sent) * UI - UI)
-    written, _, span = bits.sampled(result.time, result["v(dram_dq)"], sent, captured, UI, 0.0, latest, 0.7 * vdd)
-    figures |= {"write_errors": written.errors, "write_bits": written.compared, "write_eye_ui": span}
+    stop = captured + 8 * len(word_list) * UI + UI + WRITE_SEARCH
+    return launch, word_list, captured, stop
 
+
+def start_write(corner, tx_edges):
+    vdd = corner.vdd
+    launch, word_list, _, stop = write_plan(tx_edges)
+    body = [f".param clock_start={CLOCK_REFERENCE:.6e}"]
+    # the bench dram sends idle ones until it turns round, and its neighbours keep sending
+    body += dram_inputs([], WRITE_TURNAROUND - CHANNEL_DELAY, stop, vdd)
+    body += divider_reset(vdd)
+    body += source("term", "term_en", step([(0, 1), (WRITE_TURNAROUND, 0)], vdd), 100)
+    body += source("drv", "drv_en", step([(0, 0), (WRITE_TURNAROUND, 1)], vdd), 100)
+    for bit in range(8):
+        changes = [(0, 1)] + [(moment, word[bit]) for moment, word in zip(launch, word_list)]
+        body += source(f"tx{bit}", f"tx_data_{bit}", step(changes, vdd), 100)
+    parts = [f"circuits/{level}.sp" for level in LEVELS] + [f"testbench/{part}.sp" for part in CHANNEL_PARTS]
+    parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_clock_channel.sp",
+              "testbench/lane_write_slice.sp", "testbench/lane_write_bench.sp"]
+    text = deck_text(f"dq slice write lane, {corner.name}", corner, parts, body, ["v(dq)", "v(dram_dq)"], stop,
+                     "lane_write", LANE_STEP)
+    return start_ngspice(corner, "lane_write", text), stop
+
+
+def write_figures(corner, result, tx_edges):
+    """The dram pad against the POD reference at 0.7*VDD, at the centre of the write eye."""
+    _, word_list, captured, _ = write_plan(tx_edges)
+    sent = [bit for word in word_list for bit in word]
+    latest = min(2.5e-9, result.time[-1] - captured - len(sent) * UI - UI)
+    written, _, span = bits.sampled(result.time, result["v(dram_dq)"], sent, captured, UI, 0.0, latest, 0.7 * corner.vdd)
+    return {"write_errors": written.errors, "write_bits": written.compared, "write_eye_ui": span}
+
+
+def lane(corner, codes, cpu):
+    """Both lane decks, at most two ngspice runs at once: the read starts with the write clock run, and the
+    write starts when the write clock run has given its edges."""
+    tx_process = start_tx_clock(corner)
+    read_process = start_read(corner, codes)
+    try:
+        tx_edges = finish_tx_clock(corner, tx_process, cpu)
+        write_process, write_stop = start_write(corner, tx_edges)
+    except BaseException:
+        read_process.kill()
+        read_process.wait()
+        raise
+    try:
+        read_result = finish_ngspice(corner, "lane_read", read_process, READ_END, cpu)
+    except BaseException:
+        write_process.kill()
+        write_process.wait()
+        raise
+    write_result = finish_ngspice(corner, "lane_write", write_process, write_stop, cpu)
+
+    figures = {"delay_code": codes["delay"], "hi_code": codes["hi"], "lo_code": codes["lo"]}
+    figures |= {f"trim_{name}": trim for name, trim in zip(("e_hi", "e_lo", "o_hi", "o_lo"), codes["trims"])}
+    read, pad = read_figures(corner, read_result)
+    figures |= read | write_figures(corner, write_result, tx_edges)
     texts = [corner.netlist.read_text()] + [(ROOT / "circuits" / f"{level}.sp").read_text() for level in LEVELS]
     figures["transistors"] = transistors(texts, "dq_slice")
     return figures, pad
@@ -340,10 +402,16 @@ def lane(corner, codes, tx_edges):
 def model_eye(corner, params, binary):
     """The model's conditioned pad eye on the lane's own read and neighbour bits."""
     dq_bits = read_pattern(READ_PRBS)
-    count = int(LANE_END / UI) + 8
+    count = int(READ_END / UI) + 8
     time_axis, volts = model.pad_wave(corner.folder, params, binary, dq_bits, READ_START, prbs.prbs7(count, seed=0x15),
                                       prbs.prbs7(count, seed=0x4B), READ_START + (len(dq_bits) + 8) * UI + FOLD_SEARCH)
     return eye.conditioned(time_axis, volts, dq_bits, READ_START, UI, len(PREAMBLE) + 1, len(dq_bits) - 6, 0.0, FOLD_SEARCH)
+
+
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for."""
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
 
 
 def error_pct(model_value, lane_value):
@@ -353,13 +421,12 @@ def error_pct(model_value, lane_value):
 
 
 def main():
-    started = time.process_time()
     corner = Corner.from_environment()
+    cpu, started = {}, cpu_seconds()
     try:
-        tx_process = start_tx_clock(corner)
         params, binary, codes = trained_codes(corner)
-        tx_edges = finish_tx_clock(corner, tx_process)
-        figures, pad = lane(corner, codes, tx_edges)
+        cpu["training"] = cpu_seconds() - started
+        figures, pad = lane(corner, codes, cpu)
         modelled = model_eye(corner, params, binary)
     except (LaneError, model.ModelError, eye.EyeError, bits.BitError, waves.WaveError) as error:
         print(f"lane: {error}", file=sys.stderr)
@@ -368,8 +435,8 @@ def main():
                 "model_height_error_pct": error_pct(modelled.height, pad.height),
                 "model_width_error_pct": error_pct(modelled.width_ui, pad.width_ui),
                 "model_window_left_ps": codes["window_left_ps"], "model_window_right_ps": codes["window_right_ps"]}
-    usage = os.times()
-    figures["cpu_s"] = time.process_time() - started + usage.children_user + usage.children_system
+    figures |= {f"cpu_s_{name}": seconds for name, seconds in cpu.items()}
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -455,14 +455,61 @@ def pad_figures(run):
 CLOCK_START = 0.3e-9          # first rising crossing of the clock source's p side
 SETTLE_PERIODS = 3           # clock periods launched before code 0 is measured, while the channel charges
 UNITS = 63
-STAGES = 22                  # code k adds one unit to each rail of stage k mod 22
 SLOPE_CODES = (0, 63)
 HOT_STEP = 25.0
 SUPPLY_STEP = -0.035
 
 
-def unit_stage(unit):
-    return unit % STAGES
+@dataclasses.dataclass(frozen=True)
+class DelayLine:
+    """The stages of delay_line up to the last one that carries a unit, as nets t0..t<stages-1>, and the stages
+    that each unit loads."""
+
+    stages: int
+    unit_stages: tuple
+
+    def stages_of(self, unit):
+        return self.unit_stages[unit]
+
+
+def delay_line_map(text):
+    """Stages that every dly_therm unit loads, from the delay_line subcircuit of a netlist.
+
+    A unit loads each stage net t<k> on a device that dly_therm_<unit> gates (drain or source) or on a subcircuit
+    instance that it selects. Stage k inverts k + 1 times, so every stage from t0 to the last one with a unit must
+    exist for the edges to be followed through the line.
+    """
+    devices, instances, inside = [], [], False
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        words = [word.lower() for word in line.split()]
+        if not words or words[0][0] in "*$;":
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == "delay_line":
+            inside = True
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] == "n" and len(words) > 4:
+            devices.append(words)
+        elif inside and words[0][0] == "x":
+            instances.append([word for word in words[1:] if "=" not in word][:-1])
+    if not devices and not instances:
+        raise ModelParamsError("the netlist holds no delay_line subcircuit with devices")
+    nets = {net for words in devices for net in words[1:5]} | {net for nodes in instances for net in nodes}
+    stage_net = re.compile(r"t(\d+)")
+    unit_stages = []
+    for unit in range(UNITS):
+        select = f"dly_therm_{unit}"
+        loaded = [net for words in devices if words[2] == select for net in (words[1], words[3])]
+        loaded += [net for nodes in instances if select in nodes for net in nodes]
+        found = sorted({int(match.group(1)) for match in map(stage_net.fullmatch, loaded) if match})
+        if not found:
+            raise ModelParamsError(f"{select} loads no stage net t<k> of delay_line")
+        unit_stages.append(tuple(found))
+    count = max(max(found) for found in unit_stages) + 1
+    missing = [f"t{stage}" for stage in range(count) if f"t{stage}" not in nets]
+    if missing:
+        raise ModelParamsError(f"delay_line has no stage net {', '.join(missing)}")
+    return DelayLine(count, tuple(unit_stages))
 
 
 def code_sources(switch_times, vdd, ramp=10e-12):
@@ -480,8 +527,8 @@ def code_sources(switch_times, vdd, ramp=10e-12):
     return lines
 
 
-def clock_deck(corner, name, body, stop, temp=None):
-    vectors = ["v(ck_in)", "v(ck0)"] + [f"v(xdelay.t{stage})" for stage in range(STAGES)]
+def clock_deck(corner, name, body, stop, line, temp=None):
+    vectors = ["v(ck_in)", "v(ck0)"] + [f"v(xdelay.t{stage})" for stage in range(line.stages)]
     parts = ["testbench/clock_source.sp", "testbench/clock_channel.sp", "testbench/model_clock.sp"]
     text = deck(f"model parameters: {name.replace('_', ' ')}, {corner.name}", corner, parts, body,
                 control_transient(stop, vectors, name), temp)
@@ -516,11 +563,11 @@ def follow(starts, stations):
     return np.array(times)
 
 
-def stations(result, vdd, direction):
+def stations(result, vdd, direction, line):
     """Edges at every stage output and at ck0 for an edge of the given direction at ck_in; stage k inverts k + 1
     times, and ck0 follows ck_in."""
     found = []
-    for stage in range(STAGES):
+    for stage in range(line.stages):
         same = direction if stage % 2 else -direction
         found.append(arrivals(result, f"v(xdelay.t{stage})", vdd, same))
     return found + [arrivals(result, "v(ck0)", vdd, direction)]
@@ -535,16 +582,16 @@ def code_cycles(launches, delays, switch):
     return before[1:], after[1:]
 
 
-def two_code_run(corner, name, dvdd=0.0, temp=None):
+def two_code_run(corner, name, line, dvdd=0.0, temp=None):
     """The clock channel into the clock path at code 0 and then 63, switched at once between clock edges."""
     switch = CLOCK_START + 10.5 * PERIOD
     body = [f".param dvdd={dvdd}", f"xclock_source clock_p clock_n clock_source start={CLOCK_START - 7.5e-12:.6e}",
             "xclock_channel clock_p clock_n ck_p ck_n clock_channel"]
     body += code_sources({unit: switch for unit in range(UNITS)}, corner.vdd + dvdd)
-    return clock_deck(corner, name, body, switch + 9 * PERIOD, temp), switch
+    return clock_deck(corner, name, body, switch + 9 * PERIOD, line, temp), switch
 
 
-def two_code_figures(run, vdd, switch):
+def two_code_figures(run, vdd, switch, line):
     """Source to ck_in and to ck0 at codes 0 and 63, with the stage timing at both codes.
 
     Every unit switches at once, so an edge in the line at that moment can be swallowed; each ck0 edge is therefore
@@ -555,8 +602,8 @@ def two_code_figures(run, vdd, switch):
     rises = launches[:len(to_pin)] + to_pin
     falls = arrivals(result, "v(ck_in)", vdd, -1)
     falls = falls[falls > rises[0]]
-    rising = follow(rises, stations(result, vdd, +1))
-    falling = follow(falls, stations(result, vdd, -1))
+    rising = follow(rises, stations(result, vdd, +1, line))
+    falling = follow(falls, stations(result, vdd, -1, line))
     count = min(len(rising), len(falling))
     to_ck0 = rising[:count, -1] - launches[:count]
     before, after = code_cycles(launches, to_ck0, switch)
@@ -572,36 +619,37 @@ def two_code_figures(run, vdd, switch):
             "falling": (falling[:, before].mean(axis=1), falling[:, after].mean(axis=1))}
 
 
-def unit_share(code):
-    """Share of each stage's units that are on at a code."""
-    on, total = np.zeros(STAGES), np.zeros(STAGES)
+def unit_share(code, line):
+    """Share of each stage's units that are on at a code; a stage without units has none to turn on."""
+    on, total = np.zeros(line.stages), np.zeros(line.stages)
     for unit in range(UNITS):
-        total[unit_stage(unit)] += 1
-        on[unit_stage(unit)] += unit < code
-    return on / total
+        for stage in line.stages_of(unit):
+            total[stage] += 1
+            on[stage] += unit < code
+    return np.divide(on, total, out=np.zeros(line.stages), where=total > 0)
 
 
-def stage_timing(code, at_zero, at_full):
+def stage_timing(code, at_zero, at_full, line):
     """Stage delays at a code, from those at codes 0 and 63: each stage adds its own extra delay in proportion to
     the share of its units that are on."""
     own = np.diff(np.concatenate([[0.0], at_full - at_zero]))
-    return at_zero + np.cumsum(own * unit_share(code))
+    return at_zero + np.cumsum(own * unit_share(code, line))
 
 
-def stepped_schedule(pins, high, timing, first_cycle):
+def stepped_schedule(pins, high, timing, first_cycle, line):
     """Switch times that turn on unit j between the falling edge of the cycle at code j and the rising edge of the
-    next cycle at its stage, so every edge of a cycle sees exactly one code.
+    next cycle at every stage that it loads, so every edge of a cycle sees exactly one code.
 
     pins: ck_in rising crossings by cycle; high: ck_in high time; timing: (rising, falling) stage delays at codes 0, 63.
     """
     rising, falling = timing
     times = {}
     for unit in range(UNITS):
-        cycle, stage = first_cycle + unit, unit_stage(unit)
-        fall = pins[cycle] + high + stage_timing(unit, *falling)[stage]
-        rise = pins[cycle + 1] + stage_timing(unit + 1, *rising)[stage]
+        cycle, stages = first_cycle + unit, list(line.stages_of(unit))
+        fall = pins[cycle] + high + max(stage_timing(unit, *falling, line)[stages])
+        rise = pins[cycle + 1] + min(stage_timing(unit + 1, *rising, line)[stages])
         if rise - fall < 20e-12:
-            raise ModelParamsError(f"no quiet time at stage {stage} to switch unit {unit}")
+            raise ModelParamsError(f"no quiet time at stage {', '.join(map(str, stages))} to switch unit {unit}")
         times[unit] = (fall + rise) / 2
     return times
 
@@ -610,25 +658,26 @@ FIRST_CYCLE = SETTLE_PERIODS + 1
 QUIET = 8e-12
 
 
-def stepped_run(corner, pins_ps, high, timing, code63):
+def stepped_run(corner, pins_ps, high, timing, code63, line):
     pins = CLOCK_START + PERIOD * np.arange(FIRST_CYCLE + 66) + pins_ps
-    schedule = stepped_schedule(pins, high, timing, FIRST_CYCLE)
+    schedule = stepped_schedule(pins, high, timing, FIRST_CYCLE, line)
     body = [".param dvdd=0", f"xclock_source clock_p clock_n clock_source start={CLOCK_START - 7.5e-12:.6e}",
             "xclock_channel clock_p clock_n ck_p ck_n clock_channel"]
     body += code_sources(schedule, corner.vdd)
     stop = CLOCK_START + (FIRST_CYCLE + 63) * PERIOD + code63 + PERIOD
-    return clock_deck(corner, "model_clock_codes", body, stop), schedule
+    return clock_deck(corner, "model_clock_codes", body, stop, line), schedule
 
 
-def stepped_figures(run, vdd, schedule):
+def stepped_figures(run, vdd, schedule, line):
     """Strobe and ck0 duty error for each code, one code a clock cycle; a unit switched near an edge is an error."""
     result, launches = run.waves, launches_of(run)
     for unit, moment in schedule.items():
-        node = f"v(xdelay.t{unit_stage(unit)})"
-        edges = np.concatenate([arrivals(result, node, vdd, +1), arrivals(result, node, vdd, -1)])
-        if np.min(np.abs(edges - moment)) < QUIET:
-            raise ModelParamsError(f"unit {unit} of the delay line switched {np.min(np.abs(edges - moment)) * 1e12:.1f} ps "
-                                   "from an edge at its stage")
+        for stage in line.stages_of(unit):
+            node = f"v(xdelay.t{stage})"
+            edges = np.concatenate([arrivals(result, node, vdd, +1), arrivals(result, node, vdd, -1)])
+            if np.min(np.abs(edges - moment)) < QUIET:
+                raise ModelParamsError(f"unit {unit} of the delay line switched {np.min(np.abs(edges - moment)) * 1e12:.1f} "
+                                       f"ps from an edge at stage {stage}")
     to_ck0 = pair_launches(launches, arrivals(result, "v(ck0)", vdd), PERIOD)
     if len(to_ck0) < FIRST_CYCLE + 64:
         raise ModelParamsError("ck0 has too few edges for every code")
@@ -968,9 +1017,10 @@ def measured(folder, header, netlist, corner, vdd, temp, rfac, cfac, wire, jobs=
     vcms = [share * vdd for share in VCM_SHARES]
     hot = temperature_step(temp)
 
-    nominal, switch = two_code_run(place, "model_clock_pins")
-    warm, _ = two_code_run(place, "model_clock_temp", temp=temp + hot)
-    low, _ = two_code_run(place, "model_clock_supply", dvdd=SUPPLY_STEP)
+    line = delay_line_map(pathlib.Path(netlist).read_text(errors="replace"))
+    nominal, switch = two_code_run(place, "model_clock_pins", line)
+    warm, _ = two_code_run(place, "model_clock_temp", line, temp=temp + hot)
+    low, _ = two_code_run(place, "model_clock_supply", line, dvdd=SUPPLY_STEP)
     trim, trim_where = trim_stimulus(vdd, [(vcms[CENTRE], range(-31, 32))] +
                                      [(vcm, TRIM_SUBSET) for index, vcm in enumerate(vcms) if index != CENTRE])
     trim_hot, trim_hot_where = trim_stimulus(vdd, [(vcms[CENTRE], TRIM_HOT_CODES)])
@@ -978,10 +1028,10 @@ def measured(folder, header, netlist, corner, vdd, temp, rfac, cfac, wire, jobs=
     stepped = {}
 
     def after_pins(run):
-        figures = two_code_figures(run, vdd, switch)
+        figures = two_code_figures(run, vdd, switch, line)
         stepped["pins"] = figures
         code_run, stepped["schedule"] = stepped_run(place, figures["pin"], figures["pin_high"],
-                                                    (figures["rising"], figures["falling"]), figures["code63"])
+                                                    (figures["rising"], figures["falling"]), figures["code63"], line)
         return [code_run]
 
     runs = [nominal, pad_run(place), sampler_run(place, "model_trim", trim), warm, low,
@@ -992,15 +1042,15 @@ def measured(folder, header, netlist, corner, vdd, temp, rfac, cfac, wire, jobs=
     values = {"corner": corner, "vdd_v": vdd, "temp_c": temp, "ui_ps": UI_PS}
     values |= pad_figures(done["model_pad"])
 
-    strobe, duty = stepped_figures(done["model_clock_codes"], vdd, stepped["schedule"])
+    strobe, duty = stepped_figures(done["model_clock_codes"], vdd, stepped["schedule"], line)
     pins = stepped["pins"]
     for code, two_code in ((0, pins["code0"]), (63, pins["code63"])):
         if abs(strobe[code] - two_code) > 1e-12:
             raise ModelParamsError(f"code {code} gives {strobe[code] * 1e12:.2f} ps stepped one code a cycle but "
                                    f"{two_code * 1e12:.2f} ps held, so the stepped run is not clean")
     values["strobe_ps"], values["ck0_duty_ps"] = strobe * 1e12, duty * 1e12
-    values["strobe_temp_ps_per_c"] = slopes(pins, two_code_figures(done["model_clock_temp"], vdd, switch), hot) * 1e12
-    values["strobe_vdd_ps_per_v"] = slopes(pins, two_code_figures(done["model_clock_supply"], vdd + SUPPLY_STEP, switch),
+    values["strobe_temp_ps_per_c"] = slopes(pins, two_code_figures(done["model_clock_temp"], vdd, switch, line), hot) * 1e12
+    values["strobe_vdd_ps_per_v"] = slopes(pins, two_code_figures(done["model_clock_supply"], vdd + SUPPLY_STEP, switch, line),
                                            SUPPLY_STEP) * 1e12
 
     thresholds = trim_thresholds(done["model_trim"], vdd, trim, trim_where)

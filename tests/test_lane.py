@@ -73,3 +73,33 @@ def test_data_rate_from_fitted_edges():
         lane.data_rate(edges[:3], 8)
     with pytest.raises(lane.LaneError):
         lane.data_rate(edges[::-1], 8)
+
+
+def test_write_words_launch_within_half_a_nanosecond_before_the_turnaround():
+    import numpy as np
+    edges = 0.7e-9 + 500e-12 * np.arange(6)
+    launch, words, captured, stop = lane.write_plan(edges)
+    assert launch[0] == pytest.approx(1.95e-9)
+    assert np.diff(launch) == pytest.approx(np.full(lane.WRITE_WORDS + 1, 500e-12))
+    assert words[0] == [1] * 8 and words[-1] == [1] * 8 and len(words) == lane.WRITE_WORDS + 2
+    assert captured == pytest.approx(2.2e-9)
+    assert stop == pytest.approx(2.2e-9 + 49 * lane.UI + lane.WRITE_SEARCH)
+    later, _, _, _ = lane.write_plan(edges + 100e-12)
+    assert later[0] == pytest.approx(2.05e-9)
+    assert lane.WRITE_TURNAROUND - 0.5e-9 < later[0] <= lane.WRITE_TURNAROUND
+    with pytest.raises(lane.LaneError):
+        lane.write_plan(edges[:3])
+
+
+def test_read_and_write_slices_hold_the_blocks_of_their_direction():
+    import pathlib
+    root = pathlib.Path(lane.__file__).resolve().parent.parent
+    cells = [path.read_text() for path in sorted((root / "circuits").glob("*.sp"))]
+    texts = cells + [(root / "testbench" / name).read_text() for name in ("lane_read_slice.sp", "lane_write_slice.sp")]
+    count = {name: lane.transistors(texts, name) for name in ("dq_slice", "dq_slice_read", "dq_slice_write", "ser_8to2",
+                                                               "tx_mux", "clk_div", "clk_buf", "clk_rx", "cs_sampler",
+                                                               "pad_esd", "rx_term", "pod_driver")}
+    write_only = count["ser_8to2"] + count["tx_mux"] + count["clk_div"] + count["clk_buf"]
+    assert count["dq_slice_read"] + write_only == count["dq_slice"]
+    pad = count["pad_esd"] + count["rx_term"] + count["pod_driver"] + 4 * count["cs_sampler"]
+    assert count["dq_slice_write"] == pad + count["clk_rx"] + write_only + count["clk_buf"]

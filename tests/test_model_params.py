@@ -203,22 +203,77 @@ def test_trim_bits_sign_and_magnitude():
         mp.trim_bits(32)
 
 
+ROUND_ROBIN = mp.DelayLine(22, tuple((unit % 22,) for unit in range(63)))
+
+
+def test_delay_line_map_from_the_netlist():
+    line = mp.delay_line_map((CASES / "model_params_delay_line.sp").read_text())
+    assert line.stages == 9
+    assert line.stages_of(0) == (8,) and line.stages_of(8) == (0,) and line.stages_of(9) == (8,)
+    assert line.unit_stages == tuple((8 - unit % 9,) for unit in range(63))
+
+
+def test_delay_line_map_of_units_on_two_stages():
+    line = mp.delay_line_map((CASES / "model_params_delay_line_pairs.sp").read_text())
+    assert line.stages == 10
+    assert line.stages_of(0) == (0, 1) and line.stages_of(4) == (8, 9) and line.stages_of(5) == (0, 1)
+
+
+def test_delay_line_map_of_the_slice():
+    line = mp.delay_line_map((CASES.parent.parent / "circuits" / "delay_line.sp").read_text())
+    assert len(line.unit_stages) == 63
+    assert {stage for stages in line.unit_stages for stage in stages} <= set(range(line.stages))
+
+
+def test_delay_line_map_refuses_a_unit_without_a_stage():
+    with pytest.raises(mp.ModelParamsError, match="dly_therm_40"):
+        mp.delay_line_map((CASES / "model_params_delay_line_unit_missing.sp").read_text())
+
+
+def test_delay_line_map_refuses_a_missing_stage_net():
+    with pytest.raises(mp.ModelParamsError, match="t3"):
+        mp.delay_line_map((CASES / "model_params_delay_line_stage_missing.sp").read_text())
+
+
+def test_delay_line_map_refuses_a_netlist_without_the_line():
+    with pytest.raises(mp.ModelParamsError, match="no delay_line"):
+        mp.delay_line_map((CASES / "model_params_garbled.params").read_text())
+
+
 def test_stage_timing_follows_the_units_that_are_on():
-    zero = np.arange(mp.STAGES) * 4e-12
-    full = zero + np.arange(1, mp.STAGES + 1) * 2e-12
-    assert mp.stage_timing(0, zero, full) == pytest.approx(zero)
-    assert mp.stage_timing(63, zero, full) == pytest.approx(full)
-    one = mp.stage_timing(1, zero, full)
+    zero = np.arange(22) * 4e-12
+    full = zero + np.arange(1, 23) * 2e-12
+    assert mp.stage_timing(0, zero, full, ROUND_ROBIN) == pytest.approx(zero)
+    assert mp.stage_timing(63, zero, full, ROUND_ROBIN) == pytest.approx(full)
+    one = mp.stage_timing(1, zero, full, ROUND_ROBIN)
     assert one[0] == pytest.approx(zero[0] + 2e-12 / 3)
     assert one[5] == pytest.approx(zero[5] + 2e-12 / 3)
 
 
+def test_stage_timing_follows_the_line_map():
+    line = mp.delay_line_map((CASES / "model_params_delay_line.sp").read_text())
+    zero = np.zeros(9)
+    full = np.arange(1, 10) * 1e-12
+    # unit 0 sits on the last stage, so code 1 moves only that stage's own extra delay
+    assert mp.stage_timing(1, zero, full, line)[:8] == pytest.approx(np.zeros(8))
+    assert mp.stage_timing(1, zero, full, line)[8] == pytest.approx(1e-12 / 7)
+
+
 def test_switch_times_sit_between_fall_and_next_rise():
     pins = 1e-9 + PERIOD * np.arange(80)
-    zero = np.full(mp.STAGES, 10e-12)
-    times = mp.stepped_schedule(pins, PERIOD / 2, ((zero, zero), (zero, zero)), 3)
+    zero = np.full(22, 10e-12)
+    times = mp.stepped_schedule(pins, PERIOD / 2, ((zero, zero), (zero, zero)), 3, ROUND_ROBIN)
     assert times[0] == pytest.approx(pins[3] + 10e-12 + 0.75 * PERIOD)
     assert times[62] - times[61] == pytest.approx(PERIOD)
+
+
+def test_switch_times_keep_clear_of_every_stage_of_a_unit():
+    pins = 1e-9 + PERIOD * np.arange(80)
+    delays = np.arange(10) * 10e-12
+    for pair in ((0, 1), (1, 0)):
+        line = mp.DelayLine(10, tuple(pair if unit == 0 else (9,) for unit in range(63)))
+        times = mp.stepped_schedule(pins, PERIOD / 2, ((delays, delays), (delays, delays)), 3, line)
+        assert times[0] == pytest.approx(pins[3] + 0.75 * PERIOD + 5e-12)
 
 
 def test_sampling_instant_cancels_injection():
