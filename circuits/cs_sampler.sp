@@ -46,11 +46,22 @@ Nbit_2 trim_bot_2 trim_2 vss vss nmos_lvt l=20n nfin=1 $ minimum size is fast en
 Nbit_3 trim_bot_3 trim_3 vss vss nmos_lvt l=20n nfin=3 $ scaled with its capacitor
 Nbit_4 trim_bot_4 trim_4 vss vss nmos_lvt l=20n nfin=6 $ scaled with its capacitor
 
-* the bank leaves its off-state load on the selected side, so a dummy of that
-* load sits on the other side to keep the two zero codes together
+* the bank leaves its off-state load on the selected side, so a replica of the
+* cleared bank sits on the other side to keep the two zero codes together. it is
+* a replica rather than one capacitor because that load moves with the wire load
+* on the floating plates.
 Ndummy_pad trim_dummy trim_5 out_pad vdd pmos_lvt l=20n nfin=16 $ matches the sign switch
 Ndummy_ref trim_dummy trim_5_b out_ref vdd pmos_lvt l=20n nfin=16 $ matches the sign switch
-Cdummy trim_dummy vss {0.75f*cfac}
+Cdummy_0 trim_dummy dummy_bot_0 {0.66f*cfac}
+Cdummy_1 trim_dummy dummy_bot_1 {1.17f*cfac}
+Cdummy_2 trim_dummy dummy_bot_2 {2.18f*cfac}
+Cdummy_3 trim_dummy dummy_bot_3 {4.28f*cfac}
+Cdummy_4 trim_dummy dummy_bot_4 {8.4f*cfac}
+Ndummy_bit_0 dummy_bot_0 vss vss vss nmos_lvt l=20n nfin=1 $ held off, same junction as nbit_0
+Ndummy_bit_1 dummy_bot_1 vss vss vss nmos_lvt l=20n nfin=1 $ held off, same junction as nbit_1
+Ndummy_bit_2 dummy_bot_2 vss vss vss nmos_lvt l=20n nfin=1 $ held off, same junction as nbit_2
+Ndummy_bit_3 dummy_bot_3 vss vss vss nmos_lvt l=20n nfin=3 $ held off, same junction as nbit_3
+Ndummy_bit_4 dummy_bot_4 vss vss vss nmos_lvt l=20n nfin=6 $ held off, same junction as nbit_4
 
 * wire load
 Cw_cal_en_b cal_en_b vss {wire*cfac}
@@ -70,4 +81,9 @@ Cw_trim_bot_1 trim_bot_1 vss {wire*cfac}
 Cw_trim_bot_2 trim_bot_2 vss {wire*cfac}
 Cw_trim_bot_3 trim_bot_3 vss {wire*cfac}
 Cw_trim_bot_4 trim_bot_4 vss {wire*cfac}
+Cw_dummy_bot_0 dummy_bot_0 vss {wire*cfac}
+Cw_dummy_bot_1 dummy_bot_1 vss {wire*cfac}
+Cw_dummy_bot_2 dummy_bot_2 vss {wire*cfac}
+Cw_dummy_bot_3 dummy_bot_3 vss {wire*cfac}
+Cw_dummy_bot_4 dummy_bot_4 vss {wire*cfac}
 .ends cs_sampler
