@@ -110,10 +110,10 @@ def code_bits(code, width):
 
 
 def trim_bits(signed):
-    """Sign and magnitude, little-endian: bit 5 set raises the threshold."""
+    """Sign and magnitude, little-endian: bit 5 set raises the threshold. Zero goes out as +0, as the logic sends it."""
     if not -31 <= signed <= 31:
         raise LaneError(f"trim code {signed} lies outside -31..31")
-    return code_bits(abs(signed), 5) + [1 if signed > 0 else 0]
+    return code_bits(abs(signed), 5) + [1 if signed >= 0 else 0]
 
 
 def read_pattern(count):

@@ -18,7 +18,7 @@ def test_code_bits_are_little_endian():
 
 
 def test_trim_bits_are_sign_and_magnitude():
-    assert lane.trim_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert lane.trim_bits(0) == [0, 0, 0, 0, 0, 1]
     assert lane.trim_bits(5) == [1, 0, 1, 0, 0, 1]
     assert lane.trim_bits(-5) == [1, 0, 1, 0, 0, 0]
     assert lane.trim_bits(31) == [1, 1, 1, 1, 1, 1]
