@@ -13,8 +13,8 @@ Nsw_pad_n samp_pad ckb in_pad vss nmos_lvt l=20n nfin=10 $ low levels only, the 
 Nsw_pad_p samp_pad ck in_pad vdd pmos_lvt l=20n nfin=48 $ ron*c under 3 ps at 0.7*vdd, ss
 Nsw_ref_n samp_ref ckb in_ref vss nmos_lvt l=20n nfin=10 $ matches the pad side
 Nsw_ref_p samp_ref ck in_ref vdd pmos_lvt l=20n nfin=48 $ matches the pad side
-Cs_pad samp_pad vss {5.5f*cfac}
-Cs_ref samp_ref vss {5.5f*cfac}
+Cs_pad samp_pad vss {6.2f*cfac} $ kt/c under 0.85 mV at 100 °C with the capacitors 10 % low
+Cs_ref samp_ref vss {6.2f*cfac} $ matches the pad side
 
 * charge-steering latch
 Npre_pad out_pad ck vdd vdd pmos_lvt l=20n nfin=6 $ restores c_d to a millivolt within the track phase

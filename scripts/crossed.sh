@@ -4,6 +4,7 @@
 # Each run leaves its printout in build/crossed/<bench>_<case>.txt and its tables in build/crossed/<bench>_<case>/.
 # The hand testbenches of the divider and demux, the write path and ref_dac have no rows, so they run from a copy
 # of the configuration with a bench entry each; their figures are read against the block's own design notes.
+# The write path's deck walks its edges until a measure finds none, so that measure may fail.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-4}
@@ -50,6 +51,7 @@ deck = "testbench/demux_tb.sp"
 [[bench]]
 name = "tx"
 deck = "testbench/tx_tb.sp"
+may_fail = ["t"]
 
 [[bench]]
 name = "ref_dac"
