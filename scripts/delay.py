@@ -168,14 +168,24 @@ def analyse(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None, 
             raise DelayError(f"{name}: fewer than two edges launched and arrived within its window")
         delays.append(1e12 * float(np.mean([delay for _, delay in members[1:]])))
         if window < codes:
-            duties.append(duty_error(members[1:], t_out, t_fall, begin + hold, period, window))
+            duties.append(duty_error(members, t_out, t_fall, begin + hold, period, window))
     return {"delays_ps": delays[:codes], "supply_delays_ps": delays[codes:], "duty_errors_ps": duties,
             "missing_edges": missing}
 
 
 def duty_error(members, t_out, t_fall, end, period, code):
-    """Mean ck0 high time less half the period, in ps, over the edges of one code window.
-    A high phase must end before the next rising edge and inside the window."""
+    """Mean ck0 high time less half the period, in ps, over the edges of one code window after its first.
+    A high phase must end before the next rising edge and inside the window. When the delay is so long that
+    only the first edge's high phase ends inside the window, that one is taken alone."""
+    errors = high_phases(members[1:], t_out, t_fall, end, period, code)
+    if not errors:
+        errors = high_phases(members[:1], t_out, t_fall, end, period, code)
+    if not errors:
+        raise DelayError(f"code {code}: no ck0 high phase ends inside its window")
+    return 1e12 * float(np.mean(errors))
+
+
+def high_phases(members, t_out, t_fall, end, period, code):
     errors = []
     for launch, delay in members:
         rise = launch + delay
@@ -186,9 +196,7 @@ def duty_error(members, t_out, t_fall, end, period, code):
         if len(following) and following[0] < later[0]:
             raise DelayError(f"code {code}: ck0 rises twice without falling")
         errors.append(later[0] - rise - period / 2)
-    if not errors:
-        raise DelayError(f"code {code}: no ck0 high phase ends inside its window")
-    return 1e12 * float(np.mean(errors))
+    return errors
 
 
 def delays_per_code(wave, start_ps, hold_ps, codes=64, period_ps=125.0, threshold=None):

@@ -225,6 +225,28 @@ def test_known_duty_errors():
     assert result["delays_ps"] == pytest.approx(table, abs=0.05)
 
 
+def test_duty_error_of_long_delays_from_the_first_edge():
+    # the second edge of each code rises inside its window but falls after it
+    table = [520.0, 522.0, 524.0, 526.0]
+    errors = [1.0, -2.0, 3.0, 0.5]
+    result = delay.analyse(synthetic(table, duty=errors), START, HOLD, codes=4, threshold=VDD / 2)
+    assert result["duty_errors_ps"] == pytest.approx(errors, abs=0.05)
+    assert result["delays_ps"] == pytest.approx(table, abs=0.05)
+
+
+def test_duty_error_prefers_the_later_edges():
+    table = [150.0, 152.0, 154.0, 156.0]
+    time, vin, ck0 = synthetic(table, duty=[2.0, 2.0, 2.0, 2.0])
+    ck0 = ck0.copy()
+    # a short first high phase in every code window, which the later edges outvote
+    for code in range(4):
+        launch = START + code * HOLD + 64.0 + table[code]
+        short = (time * 1e12 > launch + 40.0) & (time * 1e12 < launch + 70.0)
+        ck0[short] = 0.0
+    result = delay.analyse((time, vin, ck0), START, HOLD, codes=4, threshold=VDD / 2)
+    assert result["duty_errors_ps"] == pytest.approx([2.0] * 4, abs=0.05)
+
+
 def test_inverted_clock_turns_the_duty_error_round():
     table = [100.0, 102.0, 104.0, 106.0]
     time, vin, ck0 = synthetic(table, duty=[2.0, 2.0, 2.0, 2.0])

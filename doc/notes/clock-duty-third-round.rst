@@ -21,11 +21,10 @@ It was not isolated further.
 Fix
 ---
 
-None yet. Spreading the units over more stages keeps every stage below three units but
-raises the insertion delay and the supply shift with it (see the notes on the range against
-the step and on supply compensation). testbench/delay_bench.sp now prints the worst duty
-error over every code as duty_err_worst_ps, with its code, so the row can be held at every
-corner.
+The line was rebuilt on a regulated supply with units of 0.5 to 0.8 fF (see the note on the regulated line).
+With the switch gate at vdd, above the regulated swing, the plate follows most of the swing, and no stage
+carries more than 2.4 fF of units. The worst duty error over every code is now 0.57 ps at tt, 0.54 ps at ss,
+0.48 ps at ff and 0.76 ps at ss with every wire load doubled.
 
-The figures come from testbench/delay_bench.sp with scripts/delay.py at tt, ss and ff,
-ngspice on the transistor schematics.
+The figures come from testbench/delay_bench.sp with scripts/delay.py at tt, ss and ff, ngspice on the
+transistor schematics.

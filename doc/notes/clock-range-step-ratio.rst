@@ -30,11 +30,11 @@ switch above a 1.5 fF unit, 12p/9n stages           62 ps       122 ps      4.1 
 Fix
 ---
 
-None yet, and the line is electrically unchanged. A plain line cannot hold both rows
-unless its steps are even within 20 % at ss. Stages whose current comes from a resistor-referenced bias
-brought the ratio down to 1.22 (see the supply compensation note), which would leave a
-wide margin on the step.
+The loaded stages now run from a regulated supply that is higher at ss than at ff (see the note on the
+regulated line). The range at ss is 1.16 times the range at ff, and units of 0.5 to 0.8 fF give 130.8 ps of
+range at ff with a largest step of 3.66 ps at ss.
 
-The figures come from testbench/delay_bench.sp at ss and ff and from characterisation decks
-of transistor schematics (clk_rx, the trial line and clk_buf at fixed codes), which are not
-kept in the project.
+The figures of the trial lines come from testbench/delay_bench.sp at ss and ff and from characterisation decks
+of transistor schematics (clk_rx, the trial line and clk_buf at fixed codes), which are not kept in the
+project. The figures of the regulated line come from testbench/delay_bench.sp at ss and ff on the transistor
+schematics.

@@ -35,12 +35,10 @@ the supply in its reference, moved code 0 by +16.2 and -13.4 ps at ss, no better
 Fix
 ---
 
-None yet. The line is electrically unchanged and the shift is listed as missed. A starved stage needs a
-bias current that falls slightly with the supply, which the reference above does not give
-at 0.665 V without cascodes. Note that the starved stages did track the corners far better
-than plain ones (a unit of 2 fF added 10.7 ps at ss and 8.8 ps at ff, against a ratio of
-1.9 for the present line), so a supply-independent bias would also ease the range and step
-rows.
+None that meets the row yet. The loaded stages now run from a regulated supply inside delay_line (see the note
+on the regulated line), which brings the shift at ss to 14.35 ps (+7.5 and -5.5 ps at code 0, -11.7 and +14.4
+ps at code 63) and at tt to 9.28 ps. The stage and reference attempts above remain on record, and the attempts
+with a regulator are listed in the note on the regulated line.
 
-The figures of the path come from testbench/delay_bench.sp at ss; the stage figures from
+The figures of the path come from testbench/delay_bench.sp at ss and tt; the stage figures from
 characterisation decks of transistor schematics at ss and ff.
