@@ -4,6 +4,10 @@
 Run by signoff as a command bench (offset), or by hand with --corner. Every device of cs_sampler, strongarm and
 rs_latch gets a threshold shift (delvtrand) drawn from fixed seeds, in per-instance copies of the cells, and the
 four samplers of rx_slice run in a copy of rx_slice that gives each sampler its own pad and cal_en net.
+
+Every sampler's calibration sweep is simulated from code -31. With --from-table the trim table runs first and
+each sweep starts at the first code that the table and the sampler's untrimmed threshold do not show to read 1
+(first_code); that halves the CPU time but moved one code of 40 at tt, so it is not the default.
 """
 
 import argparse
@@ -35,7 +39,8 @@ CLOCK_START = 0.2e-9
 # ck0 rises about this long after the bench clock's rising crossing (clk_buf), and ck180 half a period later
 BUFFER_DELAY = 12e-12
 # a decision is read this long after its sampling edge, and the next input is set at the same moment, 20 ps
-# before the same phase's next sampling edge; the rs latch takes over 90 ps at ss with doubled wires
+# before the same phase's next sampling edge. The rs latch's falling output takes up to 120 ps at ss with doubled
+# wires, so a read between levels is taken again a period later (late_read).
 READ_AFTER = 105e-12
 WARMUP = 4
 # cal_en reaches the wide calibration select through a minimum inverter, so a change of mode takes more than the
@@ -54,6 +59,13 @@ SPAN_STEPS = 10
 NEAR_SPAN = 0.016
 NEAR_STEPS = 7
 TABLE_STEP = 0.01
+# a calibration decision is taken as 1 without simulation when the threshold predicted from the untrimmed one and
+# the trim table lies this far below the input, plus this share of the trim step
+SKIP_MARGIN = 6e-3
+SKIP_WEIGHT = 0.25
+# a sweep that starts below code 0 has just moved the whole bank to the other output, whose floating plates
+# settle over tens of periods; a sweep from -31 had done so long before it reached the flip
+SIGN_SETTLE = 12
 # a fall of the threshold smaller than half of this is not counted as a reversal
 RESOLUTION = 2 * SPAN / 2 ** SPAN_STEPS
 
@@ -196,6 +208,7 @@ class Probe:
     code: int = 0
     sign: int = None
     calibrate: bool = False
+    phase: str = "untrimmed"     # the search the period belongs to, for the profile of the run
 
 
 @dataclasses.dataclass
@@ -204,13 +217,13 @@ class Seen:
     difference: float = 0.0      # out_ref minus out_pad when the strongarm fired, volts
 
 
-def bisect(code, centre, span, steps):
+def bisect(code, centre, span, steps, phase="untrimmed"):
     """Threshold by halving [centre - span, centre + span]; None when every decision had the same value, so the
     threshold lies outside."""
     low, high, answers = centre - span, centre + span, set()
     for _ in range(steps):
         middle = (low + high) / 2
-        seen = yield Probe(middle, code)
+        seen = yield Probe(middle, code, phase=phase)
         answers.add(seen.decision)
         if seen.decision:
             high = middle
@@ -226,27 +239,30 @@ def nearer_code(step, count, previous):
     return step - 1 if abs(count - half) >= abs(previous - half) else step
 
 
-def walk():
+def walk(start=-TRIM_TOP):
     """The logic's calibration: the trim swept up from -31 with the input tied to the threshold.
 
-    Returns the code it keeps and whether it flagged a calibration failure. The first periods in calibration
-    only let cal_en settle. A step's decision is taken in the second period at its code. A trim capacitor whose
-    plate is let go or the sign that moves the bank takes several periods to settle, and the logic's 64
+    Returns the code it keeps and whether it flagged a calibration failure. The sweep is simulated from start on;
+    the codes below start are those that first_code found to read 1. The first periods in calibration only let
+    cal_en and the trim settle. A step's decision is taken in the second period at its code. A trim capacitor
+    whose plate is let go or the sign that moves the bank takes several periods to settle, and the logic's 64
     decisions a step are dominated by the settled ones, so a step that reads 0 is held for SETTLED periods and
     its last decision taken; from a settled 0 the codes below are checked the same way until one reads 1.
     """
-    for _ in range(MODE_SETTLE):
-        yield Probe(code=-TRIM_TOP, calibrate=True)
+    if not -TRIM_TOP <= start <= TRIM_TOP:
+        raise OffsetError(f"the calibration sweep cannot start at code {start}")
+    for _ in range(MODE_SETTLE + (SIGN_SETTLE if -TRIM_TOP < start < 0 else 0)):
+        yield Probe(code=start, calibrate=True, phase="calibration")
 
     def settled(step):
         for _ in range(SETTLED - 1):
-            yield Probe(code=step, calibrate=True)
-        seen = yield Probe(code=step, calibrate=True)
+            yield Probe(code=step, calibrate=True, phase="calibration")
+        seen = yield Probe(code=step, calibrate=True, phase="calibration")
         return seen.decision
 
-    for step in range(-TRIM_TOP, TRIM_TOP + 1):
-        yield Probe(code=step, calibrate=True)
-        seen = yield Probe(code=step, calibrate=True)
+    for step in range(start, TRIM_TOP + 1):
+        yield Probe(code=step, calibrate=True, phase="calibration")
+        seen = yield Probe(code=step, calibrate=True, phase="calibration")
         if seen.decision or (yield from settled(step)):
             if step == TRIM_TOP:
                 return TRIM_TOP, True
@@ -260,33 +276,89 @@ def walk():
     raise OffsetError("the calibration sweep ended without a decision")
 
 
+def table_index(code):
+    """Place of a logic code in the trim table; the logic sends code 0 as +0."""
+    if not -TRIM_TOP <= code <= TRIM_TOP:
+        raise OffsetError(f"trim code {code} lies outside -{TRIM_TOP} to {TRIM_TOP}")
+    return code + TRIM_TOP if code < 0 else code + TRIM_TOP + 1
+
+
+def predicted_step(table, code):
+    """How far a trim code moves the threshold from code 0, by the table of the sampler without mismatch."""
+    table = np.asarray(table, dtype=float)
+    if len(table) != 2 * (TRIM_TOP + 1) or not np.all(np.isfinite(table)):
+        raise OffsetError(f"a trim table must hold {2 * (TRIM_TOP + 1)} finite thresholds")
+    return float(table[table_index(code)] - table[table_index(0)])
+
+
+def skip_bound(step):
+    return SKIP_MARGIN + SKIP_WEIGHT * abs(step)
+
+
+def first_code(untrimmed, table):
+    """The lowest code whose calibration decision is not known to be 1, where the simulated sweep starts.
+
+    The codes below it are not simulated. Each is taken to read 1 because the sampler's own untrimmed threshold,
+    moved by that code's step in the trim table of the sampler without mismatch, lies below the tied input by
+    more than skip_bound of the step. The table carries the trim's reversals; the bound covers a mismatched
+    sampler's trim weight, the calibration path against the pad path and the table's own error, and calibrated
+    checks it again at the code the sweep keeps.
+    """
+    for code in range(-TRIM_TOP, TRIM_TOP + 1):
+        step = predicted_step(table, code)
+        if untrimmed + step >= -skip_bound(step):
+            return code
+    return TRIM_TOP
+
+
 @dataclasses.dataclass
 class Result:
     untrimmed: float
     trimmed: float
     code: int
     failed: bool
+    start: int = -TRIM_TOP
+    predicted: float = None      # trimmed threshold by the table, when the sweep was started from it
+    swept_again: bool = False    # the table missed the sampler and every code was simulated
 
 
-def calibrated():
+def calibrated(table=None):
     """Untrimmed threshold, the logic's calibration and the trimmed threshold of one sampler, relative to its
-    reference."""
-    upper = yield Probe(BIG, 0)
-    lower = yield Probe(-BIG, 0)
-    if upper.decision == lower.decision:
-        raise OffsetError(f"the sampler chain reads +{BIG * 1e3:.0f} mV and -{BIG * 1e3:.0f} mV alike")
+    reference. table, when given, returns the trim table of the sampler without mismatch at the same reference,
+    and the sweep starts at first_code; without it every code from -31 is simulated. When the trimmed threshold
+    lies further from the table's prediction than the bound of first_code, the sweep is run again from -31."""
     untrimmed = yield from bisect(0, 0.0, SPAN, SPAN_STEPS)
     if untrimmed is None:
+        upper = yield Probe(BIG, 0)
+        lower = yield Probe(-BIG, 0)
+        if upper.decision == lower.decision:
+            raise OffsetError(f"the sampler chain reads +{BIG * 1e3:.0f} mV and -{BIG * 1e3:.0f} mV alike")
         raise OffsetError(f"the untrimmed threshold lies beyond {SPAN * 1e3:.0f} mV")
-    code, failed = yield from walk()
+    known = None if table is None else table()
+    start = -TRIM_TOP if known is None else first_code(untrimmed, known)
+    code, failed, trimmed = yield from swept(start)
+    if known is None:
+        return Result(untrimmed, trimmed, code, failed)
+    step = predicted_step(known, code)
+    predicted = untrimmed + step
+    if abs(trimmed - predicted) < skip_bound(step):
+        return Result(untrimmed, trimmed, code, failed, start, predicted)
+    # the table misses this sampler, so the codes passed over are not shown to read 1: the whole sweep is run
+    code, failed, trimmed = yield from swept(-TRIM_TOP)
+    return Result(untrimmed, trimmed, code, failed, -TRIM_TOP, None, True)
+
+
+def swept(start):
+    """The logic's sweep from start and the threshold at the code it keeps."""
+    code, failed = yield from walk(start)
     for _ in range(MODE_SETTLE):
-        yield Probe(0.0, code)
-    trimmed = None if failed else (yield from bisect(code, 0.0, NEAR_SPAN, NEAR_STEPS))
+        yield Probe(0.0, code, phase="trimmed")
+    trimmed = None if failed else (yield from bisect(code, 0.0, NEAR_SPAN, NEAR_STEPS, "trimmed"))
     if trimmed is None:
-        trimmed = yield from bisect(code, 0.0, SPAN, SPAN_STEPS)
+        trimmed = yield from bisect(code, 0.0, SPAN, SPAN_STEPS, "trimmed")
     if trimmed is None:
         raise OffsetError(f"the threshold at trim code {code} lies beyond {SPAN * 1e3:.0f} mV")
-    return Result(untrimmed, trimmed, code, failed)
+    return code, failed, trimmed
 
 
 def trim_table(codes):
@@ -297,9 +369,9 @@ def trim_table(codes):
         changed = 1 if bits is None else sum(old != new for old, new in zip(bits, trim_bits(code, sign)))
         bits = trim_bits(code, sign)
         for _ in range(changed):
-            yield Probe(TABLE_STEP, code, sign)
-        above = yield Probe(TABLE_STEP, code, sign)
-        below = yield Probe(-TABLE_STEP, code, sign)
+            yield Probe(TABLE_STEP, code, sign, phase="table")
+        above = yield Probe(TABLE_STEP, code, sign, phase="table")
+        below = yield Probe(-TABLE_STEP, code, sign, phase="table")
         gain = (above.difference - below.difference) / (2 * TABLE_STEP)
         if gain <= 0:
             raise OffsetError(f"the sampler output does not rise with its input at trim code {code}")
@@ -556,9 +628,12 @@ def deck(corner, title, cells, slice_lines, slice_name, references, first):
 
 
 def run_deck(corner, name, cells, slice_lines, slice_name, references, procedures, analog=False):
-    """Runs the four samplers' procedures together, one sampling edge each a period, and returns their results
-    and the CPU seconds of the run."""
-    vdd, probes, results, readings, unsettled = corner.vdd, {}, {}, {s: [] for s in SAMPLERS}, 0
+    """Runs the four samplers' procedures together, one sampling edge each a period, and returns their results,
+    the mean of each reference, the CPU seconds of the run, the count of unsettled decisions and the periods
+    spent in each search."""
+    vdd, probes, results, readings = corner.vdd, {}, {}, {s: [] for s in SAMPLERS}
+    unsettled = {"again": 0, "as_it_stands": 0}
+    periods, late = {"deck": 0}, {s: 0 for s in SAMPLERS}
     for sampler, procedure in procedures.items():
         probes[sampler] = next(procedure)
     limit = WARMUP + 4 + 4 * MODE_SETTLE + 2 * SPAN_STEPS + 4 * TRIM_TOP + 2 * TRIM_TOP * SETTLED + NEAR_STEPS + 12 * (TRIM_TOP + 2)
@@ -593,11 +668,16 @@ def run_deck(corner, name, cells, slice_lines, slice_name, references, procedure
             alters = []
             for number, sampler in enumerate(phase):
                 level = values[3 + number]
-                # a decision still on its way when it is read is taken as it stands, and counted
-                unsettled += 0.2 * vdd < level < 0.8 * vdd
                 difference = values[3 + len(phase) + 2 * number] - values[4 + len(phase) + 2 * number] if analog else 0.0
                 reference = vref[sampler[2:]]
                 readings[sampler].append(reference)
+                periods[probes[sampler].phase] = periods.get(probes[sampler].phase, 0) + 1
+                if not analog and late_read(level, vdd, late[sampler]):
+                    late[sampler] += 1
+                    unsettled["again"] += 1
+                    continue
+                unsettled["as_it_stands"] += late[sampler] > 0 and 0.2 * vdd < level < 0.8 * vdd
+                late[sampler] = 0
                 seen = Seen(1 if level > vdd / 2 else 0, difference)
                 try:
                     probe = procedures[sampler].send(seen)
@@ -606,6 +686,7 @@ def run_deck(corner, name, cells, slice_lines, slice_name, references, procedure
                     continue
                 alters += changes(sampler, probes[sampler], probe, references, vdd)
                 probes[sampler] = probe
+            periods["deck"] += odd
             index, odd = (index + 1, False) if odd else (index, True)
             session.send(alters + ["delete all", f"stop when time > {sample_time(index, odd) + READ_AFTER:.6e}", "resume"])
         cpu = session.close()
@@ -613,7 +694,16 @@ def run_deck(corner, name, cells, slice_lines, slice_name, references, procedure
         session.kill()
         raise
     means = {sampler: float(np.mean(values)) for sampler, values in readings.items()}
-    return results, means, cpu, unsettled
+    return results, means, cpu, unsettled, periods
+
+
+def late_read(level, vdd, before):
+    """Whether a decision is read again a period later, with its input held, because the rs latch output has not
+    reached a logic level READ_AFTER past its sampling edge. A falling output can be that slow on a clear
+    decision (ss with doubled wires), and with the input held the latch has nothing to change in the next period.
+    A second read between levels is a slow decision of the strongarm itself, whose input then lies within a
+    fraction of a millivolt of its threshold, and is taken as it stands."""
+    return not before and 0.2 * vdd < level < 0.8 * vdd
 
 
 def changes(sampler, old, new, references, vdd):
@@ -649,18 +739,23 @@ def cell_copies(netlist_text, seed):
     return lines, names, np.concatenate(list(shifts.values()))
 
 
-def seed_run(corner, netlist_text, slice_text, references, seed):
+def seed_run(corner, netlist_text, slice_text, references, seed, tables=None):
+    """tables, when given, returns the trim tables by reference name once the table run has them."""
     cells, names, shifts = cell_copies(netlist_text, seed)
     slice_name = f"offset_slice_seed{seed}"
     slice_lines = slice_copy(slice_text, slice_name, names)
-    results, means, cpu, unsettled = run_deck(corner, f"offset_seed{seed}", cells, slice_lines, slice_name, references,
-                                              {sampler: calibrated() for sampler in SAMPLERS})
+    procedures = {sampler: calibrated(None if tables is None else (lambda name=sampler[2:]: tables()[name]))
+                  for sampler in SAMPLERS}
+    results, means, cpu, unsettled, periods = run_deck(corner, f"offset_seed{seed}", cells, slice_lines, slice_name,
+                                                       references, procedures)
     # thresholds were searched about each reference's open-circuit voltage; move them onto the reference node
     for sampler, result in results.items():
         shift = references[sampler[2:]][0] - means[sampler]
         result.untrimmed += shift
         result.trimmed += shift
-    return results, shifts, cpu, unsettled
+        if result.predicted is not None:
+            result.predicted += shift
+    return results, shifts, cpu, unsettled, periods
 
 
 def table_run(corner, slice_text, references):
@@ -668,12 +763,12 @@ def table_run(corner, slice_text, references):
     slice_lines = slice_copy(slice_text, "offset_slice_nominal", names)
     codes = table_codes()
     halves = {"e_hi": codes[:TRIM_TOP + 2], "o_hi": codes[TRIM_TOP:], "e_lo": codes[:TRIM_TOP + 2], "o_lo": codes[TRIM_TOP:]}
-    results, _, cpu, _ = run_deck(corner, "offset_table", [], slice_lines, "offset_slice_nominal", references,
-                                  {sampler: trim_table(half) for sampler, half in halves.items()}, analog=True)
-    return {name: joined_table(results[f"e_{name}"], results[f"o_{name}"]) for name in ("hi", "lo")}, cpu
+    results, _, cpu, _, periods = run_deck(corner, "offset_table", [], slice_lines, "offset_slice_nominal", references,
+                                           {sampler: trim_table(half) for sampler, half in halves.items()}, analog=True)
+    return {name: joined_table(results[f"e_{name}"], results[f"o_{name}"]) for name in ("hi", "lo")}, cpu, periods
 
 
-def measure(corner, jobs=2):
+def measure(corner, jobs=2, full_sweep=True):
     for name, value, low, high in (("vdd", corner.vdd, 0.5, 0.9), ("temp", corner.temp, -40, 150),
                                    ("rfac", corner.rfac, 0.5, 2), ("cfac", corner.cfac, 0.5, 2),
                                    ("wire", corner.wire, 0, 1e-14)):
@@ -691,11 +786,14 @@ def measure(corner, jobs=2):
 
     from concurrent.futures import ThreadPoolExecutor
     ABORT.clear()
+    # the table is submitted first, so a seed run that waits for it never holds the only worker
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         table_job = pool.submit(table_run, corner, slice_text, references)
-        seed_jobs = {seed: pool.submit(seed_run, corner, netlist_text, slice_text, references, seed) for seed in SEEDS}
+        known = None if full_sweep else (lambda: table_job.result()[0])
+        seed_jobs = {seed: pool.submit(seed_run, corner, netlist_text, slice_text, references, seed, known)
+                     for seed in SEEDS}
         try:
-            tables, cpu["table"] = table_job.result()
+            tables, cpu["table"], table_periods = table_job.result()
             outcomes = {}
             for seed, job in seed_jobs.items():
                 outcomes[seed] = job.result()
@@ -705,10 +803,10 @@ def measure(corner, jobs=2):
             for job in seed_jobs.values():
                 job.cancel()
             raise
-    return figures(references, tables, outcomes, cpu)
+    return figures(references, tables, outcomes, cpu, table_periods)
 
 
-def figures(references, tables, outcomes, cpu):
+def figures(references, tables, outcomes, cpu, table_periods):
     untrimmed = np.array([result.untrimmed for results, *_ in outcomes.values() for result in results.values()])
     trimmed = np.array([result.trimmed for results, *_ in outcomes.values() for result in results.values()])
     failures = sum(result.failed for results, *_ in outcomes.values() for result in results.values())
@@ -724,7 +822,25 @@ def figures(references, tables, outcomes, cpu):
               "calibration_failures": failures,
               "trimmed_worst_signed_mv": worst(trimmed) * 1e3, "untrimmed_worst_signed_mv": worst(untrimmed) * 1e3,
               "drawn_sigma_mv": float(np.std(shifts)) * 1e3, "devices_drawn": len(shifts),
-              "decisions_read_unsettled": sum(unsettled for *_, unsettled in outcomes.values())}
+              "decisions_read_again": sum(outcome[3]["again"] for outcome in outcomes.values()),
+              "decisions_unsettled_as_they_stand": sum(outcome[3]["as_it_stands"] for outcome in outcomes.values())}
+    predicted = [result.trimmed - result.predicted for results, *_ in outcomes.values() for result in results.values()
+                 if result.predicted is not None]
+    if predicted:
+        values["table_prediction_worst_mv"] = abs(worst(predicted)) * 1e3
+        values["calibration_codes_skipped"] = sum(result.start + TRIM_TOP for results, *_ in outcomes.values()
+                                                  for result in results.values())
+    values["calibration_swept_again"] = sum(result.swept_again for results, *_ in outcomes.values()
+                                            for result in results.values())
+    for seed, (results, *_) in outcomes.items():
+        values |= {f"code_seed{seed}_{sampler}": result.code for sampler, result in results.items()}
+    seed_periods = {}
+    for *_, periods in outcomes.values():
+        for phase, count in periods.items():
+            seed_periods[phase] = seed_periods.get(phase, 0) + count
+    values |= {"periods_seed_decks": seed_periods.pop("deck"), "periods_table_deck": table_periods["deck"]}
+    values |= {f"sampler_periods_{phase}": count for phase, count in seed_periods.items()}
+    values["sampler_periods_table"] = table_periods.get("table", 0)
     for name, (down, up) in sides.items():
         steps = np.diff(tables[name])
         values |= {f"trim_down_{name}_mv": down * 1e3, f"trim_up_{name}_mv": up * 1e3,
@@ -804,6 +920,8 @@ def main(argv=None):
     parser.add_argument("--at", help="changes to that corner, as vdd=0.665,temp=0")
     parser.add_argument("--folder", type=pathlib.Path, help="run folder for --corner (default build/offset/CORNER)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, 1 to 4")
+    parser.add_argument("--from-table", action="store_true",
+                        help="start each calibration sweep at first_code instead of code -31")
     args = parser.parse_args(argv)
     started = time.process_time()
     try:
@@ -812,7 +930,7 @@ def main(argv=None):
                                  settings(args.at))
         else:
             corner = environment_corner()
-        values = measure(corner, args.jobs)
+        values = measure(corner, args.jobs, not args.from_table)
     except (OffsetError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

@@ -120,9 +120,100 @@ def test_calibration_of_a_sampler_with_a_linear_trim():
 def test_calibration_refuses_a_dead_chain():
     procedure = offset.calibrated()
     next(procedure)
-    procedure.send(offset.Seen(1))
+    for _ in range(offset.SPAN_STEPS + 1):
+        procedure.send(offset.Seen(1))
     with pytest.raises(offset.OffsetError, match="alike"):
         procedure.send(offset.Seen(1))
+
+
+def test_calibration_refuses_an_offset_beyond_the_search():
+    procedure = offset.calibrated()
+    next(procedure)
+    for _ in range(offset.SPAN_STEPS):
+        procedure.send(offset.Seen(0))
+    procedure.send(offset.Seen(1))
+    with pytest.raises(offset.OffsetError, match="beyond"):
+        procedure.send(offset.Seen(0))
+
+
+def linear_table(per_code):
+    return np.array([per_code * code for code in range(-offset.TRIM_TOP, 1)] +
+                    [per_code * code for code in range(0, offset.TRIM_TOP + 1)])
+
+
+def test_table_index_puts_code_0_on_plus_0():
+    assert offset.table_index(-31) == 0 and offset.table_index(-1) == 30
+    assert offset.table_index(0) == 32 and offset.table_index(31) == 63
+    with pytest.raises(offset.OffsetError, match="outside"):
+        offset.table_index(-32)
+
+
+def test_first_code_skips_only_codes_well_below_the_flip():
+    table = linear_table(0.004)
+    # the threshold must lie 6 mV plus a quarter of the step below the tied input: codes up to +2 for -21 mV
+    assert offset.first_code(-0.021, table) == 3
+    # +22 mV: code -10 puts it at -18 mV (bound 16 mV), code -9 at -14 mV (bound 15 mV)
+    assert offset.first_code(0.022, table) == -9
+    assert offset.first_code(0.2, table) == -31
+    assert offset.first_code(-0.5, table) == 31
+
+
+def test_first_code_stops_at_a_reversal_far_below_the_flip():
+    table = linear_table(0.004)
+    table[offset.table_index(-20)] = table[offset.table_index(0)] + 0.02
+    assert offset.first_code(-0.021, table) == -20
+    with pytest.raises(offset.OffsetError, match="64 finite"):
+        offset.first_code(-0.021, table[:63])
+    table[5] = float("nan")
+    with pytest.raises(offset.OffsetError, match="64 finite"):
+        offset.first_code(-0.021, table)
+
+
+def test_walk_from_a_later_start_keeps_the_same_code():
+    full, full_periods = drive(offset.walk(), None, flip=7)
+    short, short_periods = drive(offset.walk(4), None, flip=7)
+    assert full == short == (6, False)
+    assert short_periods == full_periods - 2 * 35
+    with pytest.raises(offset.OffsetError, match="start"):
+        next(offset.walk(32))
+
+
+def test_walk_waits_longer_at_a_start_below_zero():
+    # the start moves the bank to the other side, so the sweep from -5 holds its first code for the sign's settling
+    below, below_periods = drive(offset.walk(-5), None, flip=-2)
+    above, above_periods = drive(offset.walk(4), None, flip=7)
+    assert below == (-3, False) and above == (6, False)
+    assert below_periods - above_periods == offset.SIGN_SETTLE
+
+
+def test_walk_steps_down_below_a_start_that_reads_0():
+    assert drive(offset.walk(4), None, flip=2)[0] == (1, False)
+
+
+@pytest.mark.parametrize("untrimmed", [-0.021, 0.027])
+def test_calibration_from_the_table_matches_the_full_sweep(untrimmed):
+    def threshold(code):
+        return untrimmed + 0.004 * code
+
+    flip = next(code for code in range(-31, 32) if threshold(code) >= 0)
+    full, full_periods = drive(offset.calibrated(), threshold, flip=flip)
+    table = linear_table(0.004)
+    short, short_periods = drive(offset.calibrated(lambda: table), threshold, flip=flip)
+    assert (short.code, short.failed) == (full.code, full.failed) == (flip - 1, False)
+    assert short.trimmed == full.trimmed and short.untrimmed == full.untrimmed
+    assert short.start > -31 and short_periods < full_periods - 20
+    assert short.predicted == pytest.approx(threshold(short.code), abs=offset.RESOLUTION)
+
+
+def test_calibration_sweeps_every_code_when_the_table_misses_the_sampler():
+    # the sampler's trim is three times as strong as the table says, so the codes passed over were not shown to read 1
+    def threshold(code):
+        return -0.021 + 0.012 * code
+
+    full, _ = drive(offset.calibrated(), threshold, flip=2)
+    again, _ = drive(offset.calibrated(lambda: linear_table(0.004)), threshold, flip=2)
+    assert again.swept_again and again.start == -31 and again.predicted is None
+    assert (again.code, again.trimmed) == (full.code, full.trimmed) == (1, pytest.approx(-0.009, abs=0.13e-3))
 
 
 def test_trim_table_from_the_output_at_the_strongarm_clock():
@@ -146,6 +237,14 @@ def test_trim_table_refuses_an_output_that_falls_with_the_input():
     procedure.send(offset.Seen(0, 0.01))
     with pytest.raises(offset.OffsetError, match="does not rise"):
         procedure.send(offset.Seen(0, 0.02))
+
+
+def test_a_late_read_is_taken_again_once():
+    assert not offset.late_read(0.69, 0.7, 0)
+    assert not offset.late_read(0.01, 0.7, 0)
+    assert offset.late_read(0.447, 0.7, 0)
+    assert offset.late_read(0.278, 0.7, 0)
+    assert not offset.late_read(0.447, 0.7, 1)
 
 
 # figures

@@ -32,7 +32,7 @@ Fix
 
 The loaded stages now run from a regulated supply that is higher at ss than at ff (see the note on the
 regulated line). The range at ss is 1.16 times the range at ff, and units of 0.5 to 0.8 fF give 130.8 ps of
-range at ff with a largest step of 3.66 ps at ss.
+range at ff with a largest step of 3.66 ps at ss. That line is not adopted, because the model's block measurement could not follow its settling, so circuits/delay_line.sp keeps the unregulated line and this miss stands (see the note on the regulated line).
 
 The figures of the trial lines come from testbench/delay_bench.sp at ss and ff and from characterisation decks
 of transistor schematics (clk_rx, the trial line and clk_buf at fixed codes), which are not kept in the

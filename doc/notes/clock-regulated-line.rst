@@ -1,6 +1,10 @@
 Delay line on a regulated supply
 ================================
 
+This line is not in circuits/delay_line.sp. It was built and measured on the delay testbench, and then
+set aside because the block measurement could not follow it (see Not adopted below). The line in the
+project is the unregulated one, in the same unit-subcircuit form.
+
 The 22 loaded stages of delay_line run from vreg, a local supply made by clk_reg inside delay_line from the
 line's own vdd. vreg is 4/3 of the gate voltage of a diode-connected reference device, so it sits higher at ss
 than at ff, and the line slows more at ff than at ss. The switch gates of the units stay at the code level
@@ -94,3 +98,15 @@ from a level tied to vreg are the next steps.
 
 The figures of the attempts come from characterisation decks (clk_rx, the trial line with its regulator and
 clk_buf at codes 0 and 63, supply held), which are not kept in the project.
+
+Not adopted
+-----------
+
+The model's block measurement (scripts/model_params.py) failed on this line at both corners where it was run
+through ``signoff sim ... model``. At tt the strobe of code 0 read 492.11 ps in the run that steps one code a
+cycle and 493.73 ps held, 1.6 ps apart against the measurement's own 1 ps check, because vreg still settles
+nanoseconds after the clock starts. At ss the run that switches from code 0 to code 63 at once found too few
+ck0 edges. Starting the clock runs from their operating point instead of from rest did not cure either. The
+lane and the model both start with that measurement, so the line was taken back to the unregulated one until
+the regulator settles within the first clock periods, and the measurement waits for it. Design review D32 and
+D34 name the same settling, and D31 the shift at code 63 that the vdd-level switch gates cause.

@@ -29,12 +29,11 @@ so its majority is the settled decision. The trim table waits one period for eac
 Open
 ----
 
-The decisions are read 105 ps after the sampling edge, 20 ps before the same phase's next one, and a decision
-that is not at a logic level then is taken as it stands and counted (decisions_read_unsettled: 0 of 3,924 at
-tt, 108 of 3,900 at ss). At ss with doubled wires the rs_latch output is still moving at that moment even for
-150 mV either side of the threshold (447 mV and 278 mV, falling, on the first probes of seed 1), so the
-testbench stops with "reads +150 mV and -150 mV alike" and gives no figure there. Reading later would leave
-the next input too little time to settle, or cost a second period for every probe.
+The decisions are read 105 ps after the sampling edge, 20 ps before the same phase's next one. A decision that
+was not at a logic level then used to be taken as it stands (decisions_read_unsettled: 0 of 3,924 at tt, 108
+of 3,900 at ss), and at ss with doubled wires that stopped the testbench. Such a read is now taken again a
+period later with the input held, as described in the note on reading the RS latch too early with doubled
+wires.
 
 The figures come from scripts/offset.py at tt and ss, ngspice on the transistor schematics. cal_en is static
 in operation, so its slow edge is left as it is.
