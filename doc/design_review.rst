@@ -4,7 +4,9 @@ Design review
 The plan of the slice was reviewed before design against the specification alone. The findings D1 to D11
 come from that review and D12 to D16 from a second reading of the plan. D17 to D25 come from a review of the
 first transistor lane, and D26 to D30 from a review of the revised plan by a reviewer who saw only the
-specification and the plan. Each row gives the failing case, its
+specification and the plan. D31 to D36 come from the same kind of review of the plan as changed for the offset
+and chain testbenches, the lane's two decks, the larger sampling capacitors, the retime capture and a delay
+line on a local regulated supply (the regulated line was later set aside, see D32). Each row gives the failing case, its
 severity, the fix taken and the test or run that covers it. "Not built yet" means the covering part does not
 exist, and the part is listed in signoff/pending.
 
@@ -147,27 +149,34 @@ exist, and the part is listed in signoff/pending.
      - serious
      - The clock path must compensate its supply sensitivity. Tracking moves the strobe at once by the
        probe's offset when a probe fails on the inside of an edge.
-     - Delay testbench prints the shift for a 35 mV step at codes 0 and 63 both ways: worst 12.4, 15.6 and
-       8.1 ps at tt, ss and ff (schematic). The model takes its supply slope from its own clock run and runs
-       the step (model_strobe_margin). The redesign of the clock path is not built yet.
+     - Delay testbench, own row delay_supply_shift (at most 4 ps at ss): 15.5 ps at ss, 12.5 at tt and 8.2 at
+       ff (schematic), not met after the recorded attempts in signoff/pending, among them a line on a
+       regulated supply (14.35 ps) that is not adopted. model_strobe_margin takes the step in the model.
    * - D19
      - At ss the StrongARM is still resolving a small input when its sampler precharges, so an input 5 mV
        past the threshold reads wrong after a 1, 0, 0 history.
      - serious
-     - The StrongARM must resolve a 3 mV input before the precharge at ss, shown by the chain testbench.
-     - Chain testbench and its smallest-overdrive row: not built yet.
+     - The StrongARM's input, latch and tail devices are larger, and the chain testbench runs bits between
+       the thresholds at every corner and scans the overdrive down to 3 mV.
+     - Chain testbench, own row chain_min_overdrive (at most 10 mV): every bit reads at 3 mV at tt, ss and ff
+       and at the four crossed corners (schematic). The aim of resolving 3 mV before the precharge at ss is
+       missed (90.2 ps against 62.1 ps after three recorded attempts), see signoff/pending
+       (strongarm_resolution).
    * - D20
      - rx_retime captures the mux output with 9.5 ps of setup at ss, and hold is the smaller side at ff.
      - minor
      - The capture is centred with at least 15 ps of setup and of hold at every corner.
-     - Chain testbench rows on setup and hold: not built yet.
+     - Chain testbench, own rows chain_retime_setup and chain_retime_hold (at least 15 ps): 41.4/32.3,
+       32.3/46.4 and 47.7/24.4 ps of setup/hold at tt, ss and ff (schematic, chain testbench runs while the
+       bench was designed).
    * - D21
      - ck0's duty error drifts with the code at hot ss, to -8.4 ps at code 63 (and -22.3 ps with the clock
        through the clock channel, model parameter run at ss).
      - serious
      - Duty error at most 1 ps at every code and corner, doubled wires included.
-     - The model carries ck0_duty_ps for every code from its own clock run. The delay testbench row and the
-       clock path redesign: not built yet.
+     - Delay testbench measures the duty error at every code, own row delay_duty_cycle (at most 1 ps): 7.85
+       ps at code 63 at ss and 25.8 ps with doubled wires, not met (the regulated line held 0.48 to 0.59 ps
+       but is not adopted). The model carries ck0_duty_ps for every code.
    * - D22
      - The channel's skin and dielectric branches stop adding loss above 4 and 12 GHz, so the line loses
        less at 28 to 40 GHz than at 12 GHz and its pulse is too sharp.
@@ -188,8 +197,9 @@ exist, and the part is listed in signoff/pending.
        reaches only 2.9 sigma, so about one interface in five would have a calibration failure.
      - serious
      - The trim covers at least 4.5 sigma at every corner.
-     - Offset testbench and its range row: not built yet. The model draws offsets of 18 mV sigma and flags
-       saturated samplers through the logic's calibration.
+     - Offset testbench, own row trim_range_sigma (at least 4.5): 3.84, 3.02 and 4.38 at tt, ss and ff, not
+       met after five recorded banks (signoff/pending). offset_trimmed holds at every corner because no
+       sampler of the ten seeds needs more than the range.
    * - D25
      - The trim's weights run backwards at the carries into bit 2, so a calibration that steps one code at
        a time can stop on a code that is not the nearest.
@@ -197,8 +207,8 @@ exist, and the part is listed in signoff/pending.
      - The trim is monotonic over all 64 codes, and calibration ends on the nearer of the two codes around
        the flip.
      - Calibration ends on the nearer code (logic testbench). The model parameter run at tt measures 8
-       reversals over the 63 codes at 0.7·VDD, the largest 3.05 mV, and the model carries them. The
-       circuit fix and the offset row on reversals: not built yet.
+       reversals over the 63 codes at 0.7·VDD, the largest 3.05 mV, and the model carries them. Offset
+       testbench, own row trim_reversals: 18, 25 and 14 reversals at tt, ss and ff, not met (signoff/pending).
    * - D26
      - A window near either end of the delay range has an edge outside it, so for part of every UI of data
        phase no window can be probed on both sides.
@@ -224,10 +234,59 @@ exist, and the part is listed in signoff/pending.
      - The lane took 17 to 28 CPU minutes, so four lane runs would push CI past its time.
      - serious
      - The lane comes down to 10 CPU minutes with its block measurement and training.
-     - CPU of every bench in the datasheet. Not met: see signoff/pending (lane_cpu).
+     - CPU of every bench in the datasheet. The lane runs as a read deck and a write deck (1,567 to 2,007
+       CPU s), still over the aim: see signoff/pending (lane_cpu, offset_cpu, model_params_cpu).
    * - D30
      - A capture taken from the same phase's next edge plus a gate delay loses hold at ff.
      - minor
-     - The capture comes from the opposite phase through gates, so it slides with the data.
-     - Chain testbench rows at every corner: not built yet.
-
+     - The capture comes from the opposite phase's StrongARM clock through four gates (an inverter, a copy
+       of the RS latch's NAND and two inverters), so it slides with the data.
+     - Chain testbench rows chain_retime_setup and chain_retime_hold at every corner, and at the four crossed
+       corners (hold 24.4 ps at ff, 26.0 ps at ff with the passives at +10 %).
+   * - D31
+     - With the other timing items at ss the supply step may take 4.95 ps, but the strobe moves +7.5/-5.5 ps
+       at code 0 and -11.7/+14.4 ps at code 63 on the regulated line, and clk_rx, clk_buf and the stages on
+       vdd alone give about 4 ps, so for about a fifth of data phases at ss no trained code keeps the margin.
+     - serious
+     - Drive each unit switch from an inverter on the line's own supply, so the switch overdrive follows the
+       line, and measure the shift at every eighth code, not only at codes 0 and 63.
+     - Not fixed. delay_supply_shift stays in signoff/pending; the delay testbench measures codes 0 and 63.
+   * - D32
+     - The regulator lets about half of a 35 mV drop and a fifth of a rise through to the line, its
+       reference being fed from the supply, and nothing measures vreg, its loop or its start-up.
+     - serious
+     - Bias the reference independently of the supply with a start-up device, settle the lowest supply that
+       the step reaches, and measure vreg against vdd, the loop's phase margin and start-up.
+     - The regulated line is set aside (doc/notes/clock-regulated-line.rst): the block measurement could not
+       follow its settling. Not built.
+   * - D33
+     - The lane's read deck has the driver switched off with still inputs, and the write deck has its
+       samplers' clocks tied, so a slip in which the transmit side disturbs a read (a pull-down leg not
+       qualified by drv_en) passes both decks.
+     - serious
+     - Keep tx_mux and the serialiser's last latches switching in the read deck with the driver disabled only
+       by drv_en, and clock the samplers in the write deck.
+     - Not done in this landing: the read deck keeps pod_driver as transistors with drv_en low and its data
+       input held. Listed in signoff/pending (lane_split_coupling).
+   * - D34
+     - A regulated line starting from its operating point droops when the clock starts, so the first bits of
+       a short run see another strobe than the trained one.
+     - minor
+     - Measure the settling after the clock starts and begin comparing after it.
+     - Seen in the block measurement with the regulated line (1.6 ps between the stepped and held code 0 at
+       tt), which is why that line is set aside. The unregulated line has no such settling.
+   * - D35
+     - Tracking that moves the strobe at once by a probe's offset writes several codes at once, so several
+       units flip together and one half period shrinks by up to 9 ps at ss.
+     - minor
+     - Every multi-code move is a series of single steps on successive word clocks.
+     - The registered thermometer in rtl/dq_delay_step.sv moves at most one unit per word clock, so a move
+       of several codes is several steps. The model (model/dq_lane.sv) stops the logic and model runs with an
+       error if dly_therm moves more than one unit in a word clock.
+   * - D36
+     - The CPU table adds to 227, not 240 minutes, two decks do not cut the lane's CPU, and the faults rerun
+       long benches, so CI passes its aim.
+     - minor
+     - Put measured CPU in the table and aim the faults at short benches.
+     - CPU of every bench in the datasheet from the clean-clone run; the circuit faults sit on the chain and
+       noise testbenches. Over the aim: signoff/pending (lane_cpu, offset_cpu, ci_cpu).
