@@ -89,11 +89,11 @@ Results
 -------
 
 The lane figures come from scripts/lane.py at the named corner, which is the command bench lane of
-signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (42.7 minutes of wall time,
-223 CPU minutes in all). Each lane run first measures the blocks at its corner, trains the logic on
+signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (41.3 minutes of wall time,
+277 CPU minutes in all), as are every other figure of this table and the next. Each lane run first measures the blocks at its corner, trains the logic on
 the real-number model with no mismatch, and then simulates the whole transistor slice on the codes found. The
-model figures come from scripts/model.py (``make model``), the logic figures from scripts/logic.py (``make
-logic``), and the other figures from the named testbench decks.
+model figures come from scripts/model.py (``make model``), the offset figures from scripts/offset.py, the logic
+figures from scripts/logic.py (``make logic``), and the other figures from the named testbench decks.
 
 .. list-table::
    :header-rows: 1
@@ -118,33 +118,33 @@ logic``), and the other figures from the named testbench decks.
      - lane, transistors
    * - conditioned pad eye height
      - at least 90 mV at ss
-     - 206 mV
-     - 180 mV
+     - 205 mV
+     - 179 mV
      - 215 mV
      - lane, transistors
    * - conditioned pad eye width
      - at least 0.45 UI at ss
      - 0.84 UI
-     - 0.84 UI
+     - 0.83 UI
      - 0.84 UI
      - lane, transistors
    * - write eye at the DRAM pad, error-free span
      - none
      - 0.66 UI
-     - 0.53 UI
-     - 0.59 UI
+     - 0.56 UI
+     - 0.63 UI
      - lane, transistors
    * - receiver energy, vdd_rx and vdd_clk
      - at most 0.25 pJ/bit at tt
-     - 0.097 pJ/bit
-     - 0.069 pJ/bit
-     - 0.096 pJ/bit
+     - 0.099 pJ/bit
+     - 0.068 pJ/bit
+     - 0.098 pJ/bit
      - lane, transistors
    * - codes trained on the model (delay, hi, lo)
      - none
-     - 35, 81, 57
-     - 11, 92, 68
-     - 5, 80, 56
+     - 36, 80, 56
+     - 9, 93, 69
+     - 6, 81, 57
      - lane, model
    * - ck0 crossing after the eye centre
      - none
@@ -160,27 +160,27 @@ logic``), and the other figures from the named testbench decks.
      - lane, model
    * - model against transistors, eye height
      - at most 20 %
-     - 3.6 %
-     - 0.3 %
+     - 3.8 %
+     - 0.1 %
      - 4.0 %
      - lane
    * - model against transistors, eye width
      - at most 20 %
      - 3.7 %
-     - 5.6 %
+     - 3.8 %
      - 5.6 %
      - lane
    * - strobe delay range
      - at least 70 ps at ff
-     - 101.7 ps
-     - 141.3 ps
-     - 74.6 ps
+     - 100.8 ps
+     - 140.4 ps
+     - 73.5 ps (110 ps own row missed)
      - delay
    * - largest strobe delay step
      - at most 4 ps at ss
-     - 2.07 ps
-     - 2.95 ps
-     - 1.49 ps
+     - 2.12 ps
+     - 2.99 ps
+     - 1.63 ps
      - delay
    * - strobe delay reversals and lost edges
      - 0
@@ -190,16 +190,64 @@ logic``), and the other figures from the named testbench decks.
      - delay
    * - insertion delay at code 0, clock source to ck0
      - 60 ps at ss (plan)
-     - 149.2 ps
-     - 193.5 ps
-     - 123.6 ps
+     - 151.4 ps
+     - 195.8 ps
+     - 126.0 ps
      - delay
    * - strobe shift for a 35 mV supply step, worst of codes 0 and 63 both ways
-     - 4 ps (plan)
-     - 12.4 ps
-     - 15.6 ps
-     - 8.1 ps
+     - at most 4 ps at ss (own row)
+     - 12.5 ps
+     - 15.5 ps (missed)
+     - 8.2 ps
      - delay
+   * - ck0 duty-cycle error, worst over every code
+     - at most 1 ps (own row)
+     - 0.51 ps
+     - 7.85 ps (missed)
+     - 0.14 ps
+     - delay
+   * - offset after trim, worst of 40 samplers, 12 mV sigma on every device
+     - at most 10 mV
+     - 5.4 mV
+     - 7.2 mV
+     - 5.6 mV
+     - offset
+   * - offset before trim, worst and sigma of 40 samplers
+     - reported
+     - 28.8, 15.7 mV
+     - 29.1, 16.0 mV
+     - 28.6, 15.6 mV
+     - offset
+   * - trim range over the untrimmed sigma, smaller side
+     - at least 4.5 (own row)
+     - 3.97 (missed)
+     - 3.11 (missed)
+     - 4.42 (missed)
+     - offset
+   * - trim threshold reversals over 64 codes, both thresholds
+     - 0 (own row)
+     - 19 (missed)
+     - 25 (missed)
+     - 14 (missed)
+     - offset
+   * - chain errors, 66 bits at 16 Gb/s, 20 mV past the selected threshold
+     - 0
+     - 0
+     - 0
+     - 0
+     - chain
+   * - chain, smallest overdrive read without error
+     - at most 10 mV (own row)
+     - 1.5 mV
+     - 1.5 mV
+     - 1.3 mV
+     - chain
+   * - chain, setup and hold at the rx_retime capture
+     - at least 15 ps (own rows)
+     - 41.7, 32.2 ps
+     - 32.6, 46.3 ps
+     - 47.9, 24.3 ps
+     - chain
    * - driver pull-down at VDD/2, untrimmed
      - 32 to 48 ohm
      - 40.1 ohm
@@ -208,15 +256,15 @@ logic``), and the other figures from the named testbench decks.
      - driver
    * - sampler kT/C noise, pad side
      - 0.85 mV (budget)
-     - 0.75 mV
-     - 0.81 mV
-     - 0.75 mV
+     - 0.72 mV
+     - 0.77 mV
+     - 0.71 mV
      - noise
    * - sampler kT/C noise, both sides at the input
      - at most 1.2 mV
-     - 1.06 mV
-     - 1.14 mV
-     - 1.05 mV
+     - 1.01 mV
+     - 1.09 mV
+     - 1.01 mV
      - noise
    * - channel loss at 8 GHz, pads included
      - at least 8 dB
@@ -232,20 +280,193 @@ logic``), and the other figures from the named testbench decks.
      - channel
 
 The logic trains to the earliest window with full margin, so the trained delay codes sit low in the range
-(35, 11 and 5 at tt, ss and ff). The ck0 crossing lies 7.5 to 14.6 ps after the centre of the lane's own pad
-eye, and the block measurement puts the sampling instant 3.9 to 7.4 ps before the ck0 crossing, so the
-sampling instant lies 2 to 7 ps after the centre. The eye and offset figures with every wire load doubled are not measured yet. With the
-doubled loads at ss the delay line stops toggling at code 63, so the block measurement that the lane starts
-with finds too few ck0 edges and the lane stops there.
-
-The neighbour lines carry PRBS7 from seeds 0x15 and 0x4B in every lane run, so the pad eye holds that one pair of
-neighbour patterns. The model's tracking run gives each neighbour its own seeded PRBS on every bit.
+(36, 9 and 6 at tt, ss and ff). The neighbour lines carry PRBS7 from seeds 0x15 and 0x4B in every lane run, so the
+pad eye holds that one pair of neighbour patterns. The model's tracking run gives each neighbour its own seeded
+PRBS on every bit.
 
 The rows not met or not built yet are listed in signoff/pending. The largest are the logic's flow, the IBIS and
-AMI models, the offset and chain testbenches, and three of the four faults. The delay line misses two aims of
-the plan, the 110 ps range at ff that holds a whole window and the 60 ps insertion at ss, and a 35 mV supply
-step moves the strobe by up to 15.6 ps at ss against the plan's 4 ps. The lane and the model bench miss their CPU
-aims.
+AMI models, the trim's range and monotonic steps, and the clock path's range at ff, duty error at ss and supply
+shift. A line on a local regulated supply met the range, step and duty rows on the delay testbench but is not
+adopted, because the model's block measurement could not follow its settling (doc/notes/clock-regulated-line.rst).
+
+Read chain
+----------
+
+The chain testbench (testbench/chain_bench.sp with scripts/chain.py, ``make chain``) drives the pad through 40 ohm
+with 15 ps edges, with pad_esd, rx_term and the switched-off pod_driver on it, clocks rx_slice through clk_buf,
+and loads it with rx_div and the first flops of demux_2to8, which capture the bits. Its two thresholds come from a
+resistor divider with ref_dac's output resistance (18.7 kohm) and decoupling (2.5 pF), because ref_dac's 536
+devices would double the testbench's CPU. Each bit lies 20 mV past the threshold that the previous bit selects, so
+half of the bits lie between the two thresholds (h1 about 40 mV about 0.7·VDD). After 72 bits at 20 mV the
+overdrive steps down to 10, 5 and 3 mV for 16 bits each. The printed overdrive is the pad less the selected
+threshold just before each sampling edge, so it reads 18 to 19 mV at the 20 mV step.
+
+Offset
+------
+
+The offset testbench (scripts/offset.py) draws a threshold offset of 12 mV sigma through delvtrand on every device
+of cs_sampler, strongarm and rs_latch, from seeds 1 to 10, into per-instance copies of the cells in a copy of
+rx_slice, so that 40 samplers run with their own StrongARM clocks, muxes and retime flops. Each reference comes from
+an equivalent source with ref_dac's output voltage, resistance and decoupling at DAC codes 84 (vref_hi) and 52
+(vref_lo), the register reset values. Thresholds are found by bisection on the decisions. The calibration follows
+the logic: cal_en ties each sampler to its own threshold and the trim steps up from -31 until the decision flips.
+The transient is free of noise, so the 64 decisions of a step all agree and the two counts around the flip tie,
+and the lower code is kept, as the logic does on a tie. The trim table (all 64 codes at both thresholds) is taken
+on a sampler without mismatch.
+
+Doubled wire loads
+------------------
+
+Nothing is drawn on this kit, so the layout step is a rerun with the wire load of every local net doubled from
+0.15 to 0.3 fF. The offset figures come from the clean-clone run, the others from runs of the named testbench
+while it was designed, all schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.15 fF
+     - 0.3 fF
+     - Run
+   * - offset after trim, worst of 40 samplers, tt, ss, ff
+     - 5.4, 7.2, 5.6 mV
+     - 4.4, 6.6, 4.4 mV
+     - offset
+   * - offset before trim, worst, tt, ss, ff
+     - 28.8, 29.1, 28.6 mV
+     - 29.3, 62.4, 28.6 mV
+     - offset
+   * - conditioned pad eye at ss, height and width
+     - 179 mV, 0.83 UI
+     - not measured
+     - lane
+   * - chain at ss, smallest overdrive read without error
+     - 1.5 mV
+     - 18.2 mV (one error at the 10 mV step)
+     - chain
+   * - chain at ss, setup and hold at capture
+     - 32.6, 46.3 ps
+     - 23.8, 66.1 ps
+     - chain
+   * - strobe range, largest step and worst duty error at ss
+     - 140.4, 2.99, 7.85 ps
+     - 151.5, 3.34, 25.8 ps
+     - delay
+
+The offset after trim holds because calibration absorbs the extra load, but at ss the vref_lo samplers sit about
+9 mV off at trim code 0, where the trim's off-state wire load is on one side only, so the chain testbench, which
+runs every sampler at code 0, loses a bit at 10 mV. With the doubled loads at ss the clock through the clock
+channel dies in the delay line at code 63 (the RC stand-in of the delay testbench still toggles there), so the
+lane stops in its block measurement and the doubled-wire eye is not measured.
+
+Crossed corners
+---------------
+
+``make crossed`` (scripts/crossed.sh) runs the shortest testbench of each block at four crossings of the
+specification's ranges that the locked corners leave out. They are added as corners to a copy of the
+configuration, so each run is an ordinary ``signoff sim`` of the bench. The hand testbenches of the divider and
+demultiplexer (testbench/demux_tb.sp), the write path (testbench/tx_tb.sp) and ref_dac (testbench/ref_dac_tb.sp)
+run the same way. The lane and the model bench were not run at these corners, because each takes about half an
+hour of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - slow
+     - 0.665 V
+     - 0 °C
+     - +10 %
+   * - ff_hot_low
+     - fast
+     - 0.665 V
+     - 100 °C
+     - -10 %
+   * - ff_passives_high
+     - fast
+     - 0.735 V
+     - 0 °C
+     - +10 %
+   * - ss_passives_low
+     - slow
+     - 0.665 V
+     - 100 °C
+     - -10 %
+
+The figures below are schematic, from one run of ``make crossed`` after the sampling capacitors were raised
+to 6.2 fF (the delay and offset lines are named where they come from another run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ff_passives_high
+     - ss_passives_low
+   * - driver pull-down at VDD/2
+     - 32 to 48 ohm
+     - 44.7 ohm
+     - 36.4 ohm
+     - 42.2 ohm
+     - 39.1 ohm
+   * - kT/C noise, pad side and both sides at the input
+     - 0.85 and 1.2 mV
+     - 0.66, 0.93 mV
+     - 0.84, 1.18 mV
+     - 0.66, 0.93 mV
+     - 0.84, 1.18 mV
+   * - chain errors in 66 bits at 16 Gb/s, 20 mV past the selected threshold
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - chain, smallest overdrive read without error
+     - 10 mV
+     - 1.60 mV
+     - 1.60 mV
+     - 0.93 mV
+     - 2.14 mV
+   * - chain, setup and hold at the rx_retime capture
+     - 15 ps
+     - 35.1, 41.5 ps
+     - 43.5, 30.9 ps
+     - 46.2, 26.0 ps
+     - 35.2, 42.7 ps
+   * - demux_2to8 and rx_div, errors in 48 bits and margin after the capture edge
+     - none
+     - 0, 27.6 to 33.9 ps
+     - 0, 17.6 to 21.5 ps
+     - 0, 16.3 to 19.9 ps
+     - 0, 26.1 to 31.9 ps
+   * - write path, bit errors and the last latch's hold after deselect
+     - none
+     - 0, 17.6 ps
+     - 0, 14.9 ps
+     - 0, 14.5 ps
+     - 0, 17.3 ps
+   * - ref_dac monotonic, largest DNL, kick-back
+     - none
+     - yes, 0.0002 LSB, 1.45 mV
+     - yes, 0.036 LSB, 1.77 mV
+     - yes, 0.0002 LSB, 1.45 mV
+     - yes, 0.034 LSB, 1.77 mV
+
+The first run of ``make crossed``, with 5.5 fF sampling capacitors, missed the kT/C rows at ff_hot_low (0.874 and
+1.233 mV) and ss_passives_low (0.877 and 1.237 mV). The capacitors are now 6.2 fF, and both cases stay in the
+configuration as own rows (doc/notes/rx-sampler-noise-crossed.rst). The delay testbench ran at the crossed
+corners on the present line while the clock path was redesigned: range 124.4, 91.7, 82.8 and 128.0 ps, largest
+step 2.63, 1.87, 1.87 and 2.55 ps, worst duty error 1.31, 0.32, 0.23 and 2.21 ps and supply shift 17.6, 12.2, 8.5
+and 15.9 ps at ss_cold, ff_hot_low, ff_passives_high and ss_passives_low, with every code toggling and no reversal.
+The offset testbench ran only at ss_cold (7.14 mV after trim, before the dummy and capacitor changes), because a
+run takes about 16 CPU minutes.
 
 Model and logic
 ---------------
@@ -268,15 +489,15 @@ real one, and moves the strobe by less than one delay step between two probes of
      - Run
    * - bit errors during tracking, against the bits sent
      - 0
-     - 0 in 9,177,600
-     - 0 in 9,034,752
-     - 0 in 8,899,072
+     - 0 in 9,229,824
+     - 0 in 9,059,328
+     - 0 in 8,889,856
      - model
    * - strobe inside each edge of the error-free window, worst over the run
      - at least 0.1 UI
-     - 0.164 UI
-     - 0.086 UI
-     - 0.180 UI
+     - 0.133 UI
+     - 0.055 UI (missed)
+     - 0.195 UI
      - model
    * - jitter and input noise assumed
      - at least 0.6 ps and 2 mV rms
@@ -298,45 +519,53 @@ real one, and moves the strobe by less than one delay step between two probes of
      - logic
 
 The error counts are model estimates that assume 0.6 ps rms of jitter and 2 mV rms of input noise from fixed
-seeds. The strobe margin misses at ss because the 35 mV supply rise moves the strobe 12.9 ps earlier at the
-trained code there (block measurement), which the clock path does not yet compensate. The same run at 18 Gb/s,
-a stretch row, gives 0 errors in 9,234,432 bits at tt and 0 in 8,910,848 at ff, and its training fails at ss.
+seeds. The strobe margin misses at ss because the 35 mV supply rise moves the strobe by up to 15.5 ps there
+(delay testbench), which the clock path does not yet compensate. The same run at 18 Gb/s, a stretch row, gives
+0 errors at tt and ff, and its training fails at ss.
 
 Simulation cost
 ---------------
 
-CPU seconds were taken on a machine shared with other runs, so they vary by up to a third from run to run.
+CPU seconds of the clean-clone run of ``.ci/run`` (277 CPU minutes and 41.3 minutes of wall time on 8 cores),
+taken while other runs shared the machine, so they vary by up to a third from run to run. The deck testbenches
+print no CPU time, so their lines come from ``signoff sim`` runs of the same decks while they were designed.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Transistors
      - Simulated
      - CPU
-   * - lane (block measurement, model build, training, write clock run and lane run)
-     - 1,918 in dq_slice
-     - 14.1 ns at steps of 2 ps or less
-     - 2,302 s at tt, 2,242 s at ss, 2,501 s at ff in one run of ``.ci/run``
-   * - block measurement alone (scripts/model_params.py), each corner
-     - about 350 in the clock runs
-     - ten ngspice runs
-     - 483 to 527 s
-   * - model bench (block measurement, build, training, 32,000 tracked words at 16 and at 18 Gb/s)
-     - none in the model
+   * - lane (block measurement and training, write clock run, read deck, write deck), tt, ss, ff
+     - 1,948 transistors, 130 read and 48 write bits
+     - 1,736, 1,714 and 1,833 s (read deck 819 to 885 s, write deck 180 to 196 s)
+   * - lane at ss with doubled wires
+     - stops in its block measurement
+     - about 300 s
+   * - model bench (block measurement, build, training, 32,000 tracked words at 16 and 18 Gb/s)
      - 64 us of tracking at each rate
-     - 852 s at tt, 737 s at ss, 812 s at ff
-   * - logic bench (build, three runs, Icarus reset test)
-     - none
-     - about 25,000 training words in all
-     - 118.5 s
+     - 945, 779 and 790 s
+   * - offset testbench, tt, ss, ff
+     - 40 samplers, about 100 clock cycles each
+     - 979, 936 and 994 s
+   * - offset testbench with doubled wires
+     - the same
+     - 1,234, 1,281 and 1,281 s
+   * - logic bench and its reset test
+     - about 25,000 training words
+     - 95 s
+   * - chain testbench, each corner
+     - 120 bits at 16 Gb/s
+     - 136 to 166 s
    * - delay testbench, each corner
-     - about 350
-     - 55.6 ns
-     - 858 to 951 s
+     - 64 codes of five clock periods and the supply steps
+     - 446 to 543 s
+   * - faults (logic, chain and noise), every corner
+     - their rows
+     - 214 s of wall time
 
-The lane misses the 10 CPU minute aim and the model bench its 5 CPU minutes. Each BSIM-CMG instance costs about
-5 us per Newton iteration, and the lane takes about 4 iterations per time point.
+The lane, the offset testbench and the model bench miss their CPU aims of the plan (10, 4 and 5 CPU minutes),
+and the whole run its 180 CPU minutes; signoff/pending lists each with its recorded attempts.
 
 Blocks
 ------
@@ -360,7 +589,7 @@ Blocks
      - 536
      - one string of 128 steps, two PMOS tap trees, 2.5 pF on each output
    * - rx_slice (cs_sampler, strongarm, rs_latch, dfe_mux, rx_retime)
-     - 266
+     - 296
      - four charge-steering samplers with trim, the loop-unrolled DFE and retiming
    * - clk_rx
      - 9
@@ -404,3 +633,14 @@ Plots
    Strobe and both edges of the error-free window of one bit over the model's tracking run at ss, with the
    temperature ramp and the 35 mV supply step (made by scripts/plot_track.py from the model run of
    ``make model CORNER=ss``).
+
+.. figure:: chain_margin.png
+
+   Bits in error against the smallest overdrive past the selected threshold in the chain testbench at tt, ss and
+   ff, and at ss with every wire load doubled (made by scripts/plot_chain.py from chain testbench runs of
+   ``make plots``).
+
+.. figure:: strobe_code.png
+
+   Strobe delay from the clock source to ck0 against the delay code at tt, ss and ff (made by
+   scripts/plot_strobe.py from delay testbench runs of ``make plots``).

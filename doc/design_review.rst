@@ -139,8 +139,9 @@ exist, and the part is listed in signoff/pending.
      - serious
      - The noise testbench also prints the noise of the difference of both sampled nodes, and the model and
        the voltage budget take it.
-     - Noise testbench, figure ktc_input_mv and row sampler_ktc_input_noise (at most 1.2 mV): 1.060, 1.141
-       and 1.053 mV at tt, ss and ff (schematic). The model reads ktc_noise_mv of both sides from its own
+     - Noise testbench, figure ktc_input_mv and row sampler_ktc_input_noise (at most 1.2 mV): 1.01, 1.09 and
+       1.01 mV at tt, ss and ff (schematic, clean-clone run), and 1.18 mV at the two crossed corners where it
+       is highest, own rows after the sampling capacitors grew to 6.2 fF. The model reads ktc_noise_mv of both sides from its own
        .noise run. Budget script: not built yet.
    * - D18
      - A 35 mV supply step moves the strobe by far more than the timing budget's 4 ps, because every
@@ -159,16 +160,15 @@ exist, and the part is listed in signoff/pending.
      - The StrongARM's input, latch and tail devices are larger, and the chain testbench runs bits between
        the thresholds at every corner and scans the overdrive down to 3 mV.
      - Chain testbench, own row chain_min_overdrive (at most 10 mV): every bit reads at 3 mV at tt, ss and ff
-       and at the four crossed corners (schematic). The aim of resolving 3 mV before the precharge at ss is
+       (clean-clone run) and at the four crossed corners (make crossed), schematic. The aim of resolving 3 mV before the precharge at ss is
        missed (90.2 ps against 62.1 ps after three recorded attempts), see signoff/pending
        (strongarm_resolution).
    * - D20
      - rx_retime captures the mux output with 9.5 ps of setup at ss, and hold is the smaller side at ff.
      - minor
      - The capture is centred with at least 15 ps of setup and of hold at every corner.
-     - Chain testbench, own rows chain_retime_setup and chain_retime_hold (at least 15 ps): 41.4/32.3,
-       32.3/46.4 and 47.7/24.4 ps of setup/hold at tt, ss and ff (schematic, chain testbench runs while the
-       bench was designed).
+     - Chain testbench, own rows chain_retime_setup and chain_retime_hold (at least 15 ps): 41.7/32.2,
+       32.6/46.3 and 47.9/24.3 ps of setup/hold at tt, ss and ff (schematic, clean-clone run of .ci/run).
    * - D21
      - ck0's duty error drifts with the code at hot ss, to -8.4 ps at code 63 (and -22.3 ps with the clock
        through the clock channel, model parameter run at ss).
@@ -197,7 +197,7 @@ exist, and the part is listed in signoff/pending.
        reaches only 2.9 sigma, so about one interface in five would have a calibration failure.
      - serious
      - The trim covers at least 4.5 sigma at every corner.
-     - Offset testbench, own row trim_range_sigma (at least 4.5): 3.84, 3.02 and 4.38 at tt, ss and ff, not
+     - Offset testbench, own row trim_range_sigma (at least 4.5): 3.97, 3.11 and 4.42 at tt, ss and ff (clean-clone run), not
        met after five recorded banks (signoff/pending). offset_trimmed holds at every corner because no
        sampler of the ten seeds needs more than the range.
    * - D25
@@ -208,7 +208,7 @@ exist, and the part is listed in signoff/pending.
        the flip.
      - Calibration ends on the nearer code (logic testbench). The model parameter run at tt measures 8
        reversals over the 63 codes at 0.7·VDD, the largest 3.05 mV, and the model carries them. Offset
-       testbench, own row trim_reversals: 18, 25 and 14 reversals at tt, ss and ff, not met (signoff/pending).
+       testbench, own row trim_reversals: 19, 25 and 14 reversals at tt, ss and ff, not met (signoff/pending).
    * - D26
      - A window near either end of the delay range has an edge outside it, so for part of every UI of data
        phase no window can be probed on both sides.
@@ -234,15 +234,15 @@ exist, and the part is listed in signoff/pending.
      - The lane took 17 to 28 CPU minutes, so four lane runs would push CI past its time.
      - serious
      - The lane comes down to 10 CPU minutes with its block measurement and training.
-     - CPU of every bench in the datasheet. The lane runs as a read deck and a write deck (1,567 to 2,007
-       CPU s), still over the aim: see signoff/pending (lane_cpu, offset_cpu, model_params_cpu).
+     - CPU of every bench in the datasheet. The lane runs as a read deck and a write deck (1,714 to 1,833
+       CPU s in the clean-clone run), still over the aim: see signoff/pending (lane_cpu, offset_cpu, model_params_cpu).
    * - D30
      - A capture taken from the same phase's next edge plus a gate delay loses hold at ff.
      - minor
      - The capture comes from the opposite phase's StrongARM clock through four gates (an inverter, a copy
        of the RS latch's NAND and two inverters), so it slides with the data.
      - Chain testbench rows chain_retime_setup and chain_retime_hold at every corner, and at the four crossed
-       corners (hold 24.4 ps at ff, 26.0 ps at ff with the passives at +10 %).
+       corners (hold 24.3 ps at ff in the clean-clone run, 26.0 ps at ff with the passives at +10 % in make crossed).
    * - D31
      - With the other timing items at ss the supply step may take 4.95 ps, but the strobe moves +7.5/-5.5 ps
        at code 0 and -11.7/+14.4 ps at code 63 on the regulated line, and clk_rx, clk_buf and the stages on
