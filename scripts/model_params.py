@@ -1091,8 +1091,9 @@ LEAF_CELLS = ["pad_esd", "rx_term", "ref_dac", "cs_sampler", "strongarm", "rs_la
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 
 
-def hand_corner(name, folder):
-    """Header and cells for a run outside signoff, from the corners of the locked limits."""
+def hand_corner(name, folder, changes=None):
+    """Header and cells for a run outside signoff, from the corners of the locked limits, with changes (a dict of
+    vdd, temp, rfac, cfac or wire) in place of the corner's own values."""
     import tomllib
     limits = tomllib.loads((ROOT / "signoff" / "dq_slice.limits.toml").read_text())
     corners = {entry["name"]: entry for entry in limits.get("corner", [])}
@@ -1105,16 +1106,20 @@ def hand_corner(name, folder):
     for path in (models, osdi):
         if not path.is_file():
             raise ModelParamsError(f"{path} is missing")
+    settings = {"vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
+    settings |= {key: float(value) for key, value in entry.get("params", {}).items()}
+    for key, value in (changes or {}).items():
+        if key not in ("vdd", "temp", "rfac", "cfac", "wire"):
+            raise ModelParamsError(f"a change names {key}, not vdd, temp, rfac, cfac or wire")
+        settings[key] = float(value)
     folder.mkdir(parents=True, exist_ok=True)
-    params = entry.get("params", {})
-    header = [f"* {name}", f".include {models}", ".option seed=1 itl1=1000", f".temp {entry['temp']}",
-              f".param vdd={entry['vdd']}"] + [f".param {key}={value}" for key, value in params.items()]
+    header = [f"* {name}", f".include {models}", ".option seed=1 itl1=1000", f".temp {settings['temp']:g}"]
+    header += [f".param {key}={settings[key]:g}" for key in ("vdd", "rfac", "cfac", "wire")]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     (folder / "cells.spice").write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in LEAF_CELLS))
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT + [f"osdi {osdi}"]) + "\n")
     return {"folder": folder, "header": folder / "header.spice", "netlist": folder / "cells.spice", "corner": name,
-            "vdd": float(entry["vdd"]), "temp": float(entry["temp"]), "rfac": float(params["rfac"]),
-            "cfac": float(params["cfac"]), "wire": float(params["wire"])}
+            **settings}
 
 
 def environment_corner():

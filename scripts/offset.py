@@ -22,6 +22,9 @@ import time
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIGMA = 12e-3
 SEEDS = tuple(range(1, 11))
@@ -854,53 +857,24 @@ def figures(references, tables, outcomes, cpu, table_periods):
 
 # corner
 
-SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-LEAF_CELLS = ["pad_esd", "rx_term", "ref_dac", "cs_sampler", "strongarm", "rs_latch", "dfe_mux", "rx_retime", "clk_rx",
-              "delay_line", "clk_buf", "clk_div", "demux_flop", "ser_flop", "ser_latch", "tx_mux", "pod_driver"]
+def as_corner(where):
+    return Corner(where["corner"], where["vdd"], where["temp"], where["rfac"], where["cfac"], where["wire"],
+                  where["folder"], where["header"], where["netlist"])
 
 
 def hand_corner(name, folder, changes):
-    """Header and cells for a run outside signoff, from the corners of the locked limits."""
-    import tomllib
-    limits = tomllib.loads((ROOT / "signoff" / "dq_slice.limits.toml").read_text())
-    corners = {entry["name"]: entry for entry in limits.get("corner", [])}
-    if name not in corners:
-        raise OffsetError(f"no corner {name} in signoff/dq_slice.limits.toml (there are {', '.join(corners)})")
-    entry = corners[name]
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
-    models = kit / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
-    osdi = kit / "models" / "osdi" / "bsimcmg.osdi"
-    for path in (models, osdi):
-        if not path.is_file():
-            raise OffsetError(f"{path} is missing")
-    settings = {"vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
-    settings |= {key: float(value) for key, value in entry.get("params", {}).items()}
-    for key, value in changes.items():
-        if key not in ("vdd", "temp", "rfac", "cfac", "wire"):
-            raise OffsetError(f"--at names {key}, not vdd, temp, rfac, cfac or wire")
-        settings[key] = value
-    folder.mkdir(parents=True, exist_ok=True)
-    header = [f"* {name}", f".include {models}", ".option seed=1 itl1=1000", f".temp {settings['temp']:g}"]
-    header += [f".param {key}={settings[key]:g}" for key in ("vdd", "rfac", "cfac", "wire")]
-    (folder / "header.spice").write_text("\n".join(header) + "\n")
-    (folder / "cells.spice").write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in LEAF_CELLS))
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT + [f"osdi {osdi}"]) + "\n")
-    return Corner(name, settings["vdd"], settings["temp"], settings["rfac"], settings["cfac"], settings["wire"],
-                  folder, folder / "header.spice", folder / "cells.spice")
+    """Header and cells for a run outside signoff, as the block measurement makes them."""
+    try:
+        return as_corner(model_params.hand_corner(name, folder, changes))
+    except model_params.ModelParamsError as error:
+        raise OffsetError(str(error)) from None
 
 
 def environment_corner():
-    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RFAC", "SIGNOFF_CFAC", "SIGNOFF_WIRE",
-             "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in names if name not in os.environ]
-    if missing:
-        raise OffsetError(f"{', '.join(missing)} not set: run through signoff, or by hand with --corner")
     try:
-        numbers = [float(os.environ[f"SIGNOFF_{key}"]) for key in ("VDD", "TEMP", "RFAC", "CFAC", "WIRE")]
-    except ValueError as error:
-        raise OffsetError(f"a SIGNOFF_ variable is not a number: {error}") from None
-    return Corner(os.environ["SIGNOFF_CORNER"], *numbers, pathlib.Path(os.environ["SIGNOFF_DIR"]),
-                  pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]))
+        return as_corner(model_params.environment_corner())
+    except model_params.ModelParamsError as error:
+        raise OffsetError(str(error)) from None
 
 
 def settings(text):

@@ -364,7 +364,7 @@ def test_a_large_delvtrand_moves_the_device(tmp_path):
             "x1 d g 0 one_plain", "x2 d g 0 one_shifted", "x3 d h 0 one_plain", ".control", "op",
             "echo \"check $&@n.x1.nx[ids] $&@n.x2.nx[ids] $&@n.x3.nx[ids]\"", ".endc", ".end", ""]
     (tmp_path / "check.sp").write_text("\n".join(deck))
-    (tmp_path / ".spiceinit").write_text("\n".join(offset.SPICE_INIT + [f"osdi {osdi}"]) + "\n")
+    (tmp_path / ".spiceinit").write_text("\n".join(offset.model_params.SPICE_INIT + [f"osdi {osdi}"]) + "\n")
     output = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     line = next((line for line in output.split("\n") if line.startswith("check ")), None)
     assert line, output[-500:]
