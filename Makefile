@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/dq_slice.toml
 
-.PHONY: test lane model logic model-params channel noise delay chain crossed signoff plots clean
+.PHONY: test lane model logic model-params channel noise delay chain offset crossed signoff plots clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +31,10 @@ delay:
 
 chain:
 	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+# the offset testbench runs two ngspice processes of its own
+offset:
+	signoff sim $(CONFIG) offset --corner $(CORNER) -j 1
 
 # the shortest testbench of each block at the crossed corners, outside the sign-off (JOBS runs at a time)
 crossed:

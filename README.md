@@ -87,6 +87,7 @@ list, and the slice is not signed off while it is.
 | `make test` | runs the tests of the measurement code, the model's reader and the logic bench's parser |
 | `make signoff` | runs the whole sign-off, every bench at every corner |
 | `make delay`, `make chain`, `make noise`, `make channel` | run one of the short testbenches |
+| `make offset` | runs the fixed-seed mismatch testbench (40 samplers) at the typical corner (`CORNER=ss` or `ff`) |
 | `make crossed` | runs the shortest testbench of each block at the crossed corners |
 | `make plots` | remakes the plots in doc/ |
 
