@@ -465,8 +465,9 @@ configuration as own rows (doc/notes/rx-sampler-noise-crossed.rst). The delay te
 corners on the present line while the clock path was redesigned: range 124.4, 91.7, 82.8 and 128.0 ps, largest
 step 2.63, 1.87, 1.87 and 2.55 ps, worst duty error 1.31, 0.32, 0.23 and 2.21 ps and supply shift 17.6, 12.2, 8.5
 and 15.9 ps at ss_cold, ff_hot_low, ff_passives_high and ss_passives_low, with every code toggling and no reversal.
-The offset testbench ran only at ss_cold (7.14 mV after trim, before the dummy and capacitor changes), because a
-run takes about 16 CPU minutes.
+The offset testbench, in a later run of ``make crossed`` with BENCHES=offset, gives 7.14, 5.80, 6.17 and 6.62 mV
+after trim (6.89, 4.44, 5.72 and 6.41 mV with doubled wires), and a trim range of 3.14, 4.36, 4.38 and 3.48 times
+the untrimmed sigma at the same four corners, so the trim rows miss there as at the locked corners.
 
 Model and logic
 ---------------
