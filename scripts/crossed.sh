@@ -13,36 +13,21 @@ mkdir -p "$out"
 
 config=$out/dq_slice.toml
 cp signoff/dq_slice.toml "$config"
-cat >> "$config" <<'EOF'
-
 # the crossed corners: slow and cold, fast and hot at the low supply, passives against the devices
-[[corner]]
-name = "ss_cold"
-process = "ss"
-vdd = 0.665
-temp = 0
-params = {rfac = 1.1, cfac = 1.1, wire = 1.5e-16}
+# (name, models, vdd, temperature, rfac and cfac)
+corners=(
+  "ss_cold ss 0.665 0 1.1"
+  "ff_hot_low ff 0.665 100 0.9"
+  "ff_passives_high ff 0.735 0 1.1"
+  "ss_passives_low ss 0.665 100 0.9"
+)
+for entry in "${corners[@]}"; do
+  read -r name process vdd temp passives <<< "$entry"
+  printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nparams = {rfac = %s, cfac = %s, wire = 1.5e-16}\n' \
+    "$name" "$process" "$vdd" "$temp" "$passives" "$passives" >> "$config"
+done
 
-[[corner]]
-name = "ff_hot_low"
-process = "ff"
-vdd = 0.665
-temp = 100
-params = {rfac = 0.9, cfac = 0.9, wire = 1.5e-16}
-
-[[corner]]
-name = "ff_passives_high"
-process = "ff"
-vdd = 0.735
-temp = 0
-params = {rfac = 1.1, cfac = 1.1, wire = 1.5e-16}
-
-[[corner]]
-name = "ss_passives_low"
-process = "ss"
-vdd = 0.665
-temp = 100
-params = {rfac = 0.9, cfac = 0.9, wire = 1.5e-16}
+cat >> "$config" <<'EOF'
 
 [[bench]]
 name = "demux"
@@ -59,7 +44,8 @@ deck = "testbench/ref_dac_tb.sp"
 EOF
 
 benches=(${BENCHES:-driver noise delay chain offset demux tx ref_dac})
-cases=(ss_cold ff_hot_low ff_passives_high ss_passives_low)
+cases=()
+for entry in "${corners[@]}"; do cases+=("${entry%% *}"); done
 
 runs=$out/runs.txt
 : > "$runs"
