@@ -282,7 +282,9 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
 The logic trains to the earliest window with full margin, so the trained delay codes sit low in the range
 (36, 9 and 6 at tt, ss and ff). The neighbour lines carry PRBS7 from seeds 0x15 and 0x4B in every lane run, so the
 pad eye holds that one pair of neighbour patterns. The model's tracking run gives each neighbour its own seeded
-PRBS on every bit.
+PRBS on every bit. The read and the write run as two decks. In the read deck tx_mux keeps switching two PRBS7
+streams into pod_driver, which only drv_en holds off the pad, and in the write deck the four samplers sample on
+bench clocks, so a disturbance of either direction by the other reaches the lane's rows.
 
 The rows not met or not built yet are listed in signoff/pending. The largest are the logic's flow, the IBIS and
 AMI models, the trim's range and monotonic steps, and the clock path's range at ff, duty error at ss and supply

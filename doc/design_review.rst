@@ -266,8 +266,12 @@ exist, and the part is listed in signoff/pending.
      - serious
      - Keep tx_mux and the serialiser's last latches switching in the read deck with the driver disabled only
        by drv_en, and clock the samplers in the write deck.
-     - Not done in this landing: the read deck keeps pod_driver as transistors with drv_en low and its data
-       input held. Listed in signoff/pending (lane_split_coupling).
+     - The read deck keeps tx_mux switching two PRBS7 streams at the serialiser's rate into pod_driver, which
+       only drv_en holds off the pad, and the write deck clocks its four samplers from bench clocks at 8 GHz.
+       Covered by the lane rows prbs_read, prbs_write, eye_height and eye_width at every corner (at tt:
+       205.2 mV and 0.844 UI with 0 errors in 130 read bits, 0 errors in 48 write bits; signoff sim lane at tt
+       and a write-deck run on the same corner, schematic). The serialiser's own latches stay out of the read
+       deck as capacitors on tck and tckb.
    * - D34
      - A regulated line starting from its operating point droops when the clock starts, so the first bits of
        a short run see another strobe than the trained one.

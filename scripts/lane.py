@@ -148,6 +148,24 @@ def dram_inputs(dq_bits, end_of_read, stop, vdd):
     return lines
 
 
+def transmit_streams(stop, vdd):
+    """tx_mux inputs for the read deck: PRBS7 at the serialiser's rate, each stream changing while its branch
+    is off, so the pre-driver switches behind drv_en through the whole read."""
+    count = int(stop / PERIOD) + 2
+    lines = []
+    for name, seed, start in (("stream_a", 0x33, CLOCK_REFERENCE + 0.75 * PERIOD),
+                              ("stream_b", 0x5A, CLOCK_REFERENCE + 0.25 * PERIOD)):
+        lines += source(name, name, prbs.pwl(prbs.prbs7(count, seed=seed), PERIOD, start, 0, vdd, EDGE), 100)
+    return lines
+
+
+def sampler_clocks(vdd):
+    """ck0 and ck180 for the write deck's samplers, from the bench clock's start, edges of 15 ps."""
+    high = PERIOD / 2 - EDGE
+    return [line for name, delay in (("ck0", CLOCK_REFERENCE), ("ck180", CLOCK_REFERENCE + PERIOD / 2))
+            for line in source(name, name, f"pulse(0 {vdd:.4f} {delay:.6e} {EDGE:.1e} {EDGE:.1e} {high:.6e} {PERIOD:.6e})", 100)]
+
+
 def divider_reset(vdd):
     return source("div_rst", "div_rst_n", step([(0, 0), (RESET_RELEASE, 1)], vdd), 100)
 
@@ -288,6 +306,7 @@ def start_read(corner, codes):
     body += divider_reset(vdd)
     body += source("term", "term_en", level(1, vdd), 100)
     body += source("drv", "drv_en", level(0, vdd), 100)
+    body += transmit_streams(READ_END, vdd)
     parts = [f"circuits/{level}.sp" for level in LEVELS] + [f"testbench/{part}.sp" for part in CHANNEL_PARTS]
     parts += ["testbench/lane_supplies.sp", "testbench/lane_dq_channel.sp", "testbench/lane_clock_channel.sp",
               "testbench/lane_read_slice.sp", "testbench/lane_read_bench.sp"]
@@ -350,6 +369,7 @@ def start_write(corner, tx_edges):
     body += divider_reset(vdd)
     body += source("term", "term_en", step([(0, 1), (WRITE_TURNAROUND, 0)], vdd), 100)
     body += source("drv", "drv_en", step([(0, 0), (WRITE_TURNAROUND, 1)], vdd), 100)
+    body += sampler_clocks(vdd)
     for bit in range(8):
         changes = [(0, 1)] + [(moment, word[bit]) for moment, word in zip(launch, word_list)]
         body += source(f"tx{bit}", f"tx_data_{bit}", step(changes, vdd), 100)

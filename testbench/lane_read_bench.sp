@@ -1,5 +1,5 @@
 * the slice for the read
-xdut dq ck_p ck_n rx_data_0 rx_data_1 rx_data_2 rx_data_3 rx_data_4 rx_data_5 rx_data_6 rx_data_7
+xdut dq ck_p ck_n stream_a stream_b rx_data_0 rx_data_1 rx_data_2 rx_data_3 rx_data_4 rx_data_5 rx_data_6 rx_data_7
 + rx_clk2g term_en drv_en cal_en div_rst_n dfe_force_0 dfe_force_1 dly_therm_0 dly_therm_1
 + dly_therm_2 dly_therm_3 dly_therm_4 dly_therm_5 dly_therm_6 dly_therm_7 dly_therm_8 dly_therm_9
 + dly_therm_10 dly_therm_11 dly_therm_12 dly_therm_13 dly_therm_14 dly_therm_15 dly_therm_16

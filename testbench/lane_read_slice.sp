@@ -1,7 +1,8 @@
 * the read lane's slice: dq_slice with its read path, clock path and pad as transistors; the write path's
-* tx_div, ser_8to2 and tx_mux are left out, their clock inputs are capacitors on tck and tckb, and pod_driver
-* stays on the pad, released by drv_en, with its data input tied to the idle level
-.subckt dq_slice_read dq ck_p ck_n rx_data_0 rx_data_1 rx_data_2 rx_data_3 rx_data_4 rx_data_5
+* tx_div and ser_8to2 are left out and their clock inputs are capacitors on tck and tckb. tx_mux keeps
+* switching bench streams into pod_driver, which only drv_en holds off the pad, so a transmit side that
+* disturbs the read shows in the read's errors and eye
+.subckt dq_slice_read dq ck_p ck_n stream_a stream_b rx_data_0 rx_data_1 rx_data_2 rx_data_3 rx_data_4 rx_data_5
 + rx_data_6 rx_data_7 rx_clk2g term_en drv_en cal_en div_rst_n dfe_force_0 dfe_force_1 dly_therm_0
 + dly_therm_1 dly_therm_2 dly_therm_3 dly_therm_4 dly_therm_5 dly_therm_6 dly_therm_7 dly_therm_8
 + dly_therm_9 dly_therm_10 dly_therm_11 dly_therm_12 dly_therm_13 dly_therm_14 dly_therm_15
@@ -21,7 +22,7 @@
 * pad
 xesd dq vdd_tx vss pad_esd
 xterm dq term_en vdd_term vss rx_term
-xdriver vdd_tx drv_en dq vdd_tx vss pod_driver
+xdriver tx_serial drv_en dq vdd_tx vss pod_driver
 
 * thresholds
 xdac hi_code_0 hi_code_1 hi_code_2 hi_code_3 hi_code_4 hi_code_5 hi_code_6 lo_code_0 lo_code_1
@@ -42,10 +43,13 @@ xdelay ck_in dly_therm_0 dly_therm_1 dly_therm_2 dly_therm_3 dly_therm_4 dly_the
 xbufrx ck_delayed ck0 ck180 vdd_clk vss clk_buf
 xbuftx ck_in tck tckb vdd_tx vss clk_buf
 
-* gate load of tx_div, ser_8to2 and tx_mux, scaled by their clock fins (64 and 49) from the write clock run's
-* 25 fF for the 25 fins of ser_8to2 and tx_mux
-ctck_load tck vss {64f*cfac}
-ctckb_load tckb vss {49f*cfac}
+* gate load of tx_div and ser_8to2, scaled by their clock fins (50 and 35) from the write clock run's 25 fF
+* for the 25 fins of ser_8to2 and tx_mux
+ctck_load tck vss {50f*cfac}
+ctckb_load tckb vss {35f*cfac}
+
+* transmit serialiser's last stage, switching with the driver held off
+xmux stream_a stream_b tck tckb tx_serial vdd_tx vss tx_mux
 
 * read path
 xsampler dq vref_hi vref_lo ck0 ck180 cal_en dfe_force_0 dfe_force_1 trim_e_hi_0 trim_e_hi_1

@@ -99,7 +99,32 @@ def test_read_and_write_slices_hold_the_blocks_of_their_direction():
     count = {name: lane.transistors(texts, name) for name in ("dq_slice", "dq_slice_read", "dq_slice_write", "ser_8to2",
                                                                "tx_mux", "clk_div", "clk_buf", "clk_rx", "cs_sampler",
                                                                "pad_esd", "rx_term", "pod_driver")}
-    write_only = count["ser_8to2"] + count["tx_mux"] + count["clk_div"] + count["clk_buf"]
+    write_only = count["ser_8to2"] + count["clk_div"] + count["clk_buf"]
     assert count["dq_slice_read"] + write_only == count["dq_slice"]
     pad = count["pad_esd"] + count["rx_term"] + count["pod_driver"] + 4 * count["cs_sampler"]
-    assert count["dq_slice_write"] == pad + count["clk_rx"] + write_only + count["clk_buf"]
+    assert count["dq_slice_write"] == pad + count["clk_rx"] + write_only + count["tx_mux"] + count["clk_buf"]
+
+
+def test_transmit_streams_switch_through_the_read_half_a_period_apart():
+    lines = lane.transmit_streams(2e-9, 0.7)
+    assert [line.split()[0] for line in lines] == ["vstream_a", "rstream_a", "vstream_b", "rstream_b"]
+    edges = {}
+    for line in (lines[0], lines[2]):
+        numbers = [float(word) for word in line[line.index("PWL(") + 4:-1].split()]
+        times, volts = numbers[0::2], numbers[1::2]
+        assert set(volts) == {0.0, 0.7}
+        centres = [(times[k] + times[k + 1]) / 2 for k in range(1, len(times) - 1, 2)]
+        edges[line.split()[0]] = centres
+        assert len(centres) > 4 and centres[-1] < 2e-9 + 2 * lane.PERIOD
+    phase_a = (edges["vstream_a"][0] - lane.CLOCK_REFERENCE) % lane.PERIOD
+    phase_b = (edges["vstream_b"][0] - lane.CLOCK_REFERENCE) % lane.PERIOD
+    assert phase_a - phase_b == pytest.approx(lane.PERIOD / 2)
+
+
+def test_write_deck_sampler_clocks_are_opposite_phases_of_the_half_rate_clock():
+    lines = lane.sampler_clocks(0.7)
+    assert [line.split()[0] for line in lines] == ["vck0", "rck0", "vck180", "rck180"]
+    ck0, ck180 = (line[line.index("pulse(") + 6:-1].split() for line in (lines[0], lines[2]))
+    assert float(ck0[1]) == pytest.approx(0.7) and float(ck0[6]) == pytest.approx(lane.PERIOD)
+    assert float(ck180[2]) - float(ck0[2]) == pytest.approx(lane.PERIOD / 2)
+    assert float(ck0[5]) + float(ck0[3]) == pytest.approx(lane.PERIOD / 2)
