@@ -454,6 +454,7 @@ def pad_figures(run):
 
 CLOCK_START = 0.3e-9          # first rising crossing of the clock source's p side
 SETTLE_PERIODS = 3           # clock periods launched before code 0 is measured, while the channel charges
+STEADY = 0.5e-12             # largest spread of the line's delay over the cycles held at code 0
 UNITS = 63
 SLOPE_CODES = (0, 63)
 HOT_STEP = 25.0
@@ -576,10 +577,26 @@ def stations(result, vdd, direction, line):
 def code_cycles(launches, delays, switch):
     """Cycles that left the source after settling and reached ck0 before the switch, and those launched after it."""
     before = [index for index in range(SETTLE_PERIODS, len(delays)) if launches[index] + delays[index] < switch]
-    after = [index for index in range(len(delays)) if launches[index] > switch + PERIOD]
+    after = [index for index in range(len(delays)) if launches[index] > switch]
     if len(before) < 2 or len(after) < 2:
         raise ModelParamsError("too few ck0 edges at code 0 or code 63 in a two-code clock run")
     return before[1:], after[1:]
+
+
+def steady_cycles(cycles, delays):
+    """The cycles at code 0 from the first one after which the delay from ck_in to ck0 stays within STEADY.
+
+    The line's local supply settles for a few periods after the clock starts, so the held strobe is taken, and the
+    stepped run starts, only once the line has stopped moving. The clock channel's own settling is judged at ck_in.
+    """
+    if len(cycles) < 2:
+        raise ModelParamsError("fewer than two ck0 edges at code 0 to judge the settling of a two-code clock run")
+    for first in range(len(cycles) - 1):
+        if np.ptp(np.asarray(delays)[cycles[first:]]) <= STEADY:
+            return cycles[first:]
+    spread = np.ptp(np.asarray(delays)[cycles[-2:]]) * 1e12
+    raise ModelParamsError(f"the delay line at code 0 does not hold steady for two cycles in a two-code clock run "
+                           f"(the last two differ by {spread:.2f} ps)")
 
 
 def two_code_run(corner, name, line, dvdd=0.0, temp=None):
@@ -610,13 +627,15 @@ def two_code_figures(run, vdd, switch, line):
     settled = to_pin[before]
     if np.ptp(settled) > 0.5e-12:
         raise ModelParamsError(f"the clock at ck_in is not steady in {run.name} ({np.ptp(settled) * 1e12:.2f} ps)")
+    high = falls[before] - rises[before]
+    held = steady_cycles(before, to_ck0 - to_pin[:count])
     rising = (rising[:count, :-1] - rises[:count, None]).T
     falling = (falling[:count, :-1] - falls[:count, None]).T
-    high = falls[before] - rises[before]
     return {"pin": float(np.mean(settled)), "pin_high": float(np.mean(high)),
-            "code0": float(np.mean(to_ck0[before])), "code63": float(np.mean(to_ck0[after])),
-            "rising": (rising[:, before].mean(axis=1), rising[:, after].mean(axis=1)),
-            "falling": (falling[:, before].mean(axis=1), falling[:, after].mean(axis=1))}
+            "code0": float(np.mean(to_ck0[held])), "code63": float(np.mean(to_ck0[after])),
+            "rising": (rising[:, held].mean(axis=1), rising[:, after].mean(axis=1)),
+            "falling": (falling[:, held].mean(axis=1), falling[:, after].mean(axis=1)),
+            "first_cycle": max(FIRST_CYCLE, held[0])}
 
 
 def unit_share(code, line):
@@ -658,17 +677,19 @@ FIRST_CYCLE = SETTLE_PERIODS + 1
 QUIET = 8e-12
 
 
-def stepped_run(corner, pins_ps, high, timing, code63, line):
-    pins = CLOCK_START + PERIOD * np.arange(FIRST_CYCLE + 66) + pins_ps
-    schedule = stepped_schedule(pins, high, timing, FIRST_CYCLE, line)
+def stepped_run(corner, pins_ps, high, timing, code63, line, first_cycle=FIRST_CYCLE):
+    """Every code one clock cycle, code 0 on first_cycle, which is no earlier than the held strobe at code 0 of the
+    two-code run holds steady."""
+    pins = CLOCK_START + PERIOD * np.arange(first_cycle + 66) + pins_ps
+    schedule = stepped_schedule(pins, high, timing, first_cycle, line)
     body = [".param dvdd=0", f"xclock_source clock_p clock_n clock_source start={CLOCK_START - 7.5e-12:.6e}",
             "xclock_channel clock_p clock_n ck_p ck_n clock_channel"]
     body += code_sources(schedule, corner.vdd)
-    stop = CLOCK_START + (FIRST_CYCLE + 63) * PERIOD + code63 + PERIOD
+    stop = CLOCK_START + (first_cycle + 63) * PERIOD + code63 + PERIOD
     return clock_deck(corner, "model_clock_codes", body, stop, line), schedule
 
 
-def stepped_figures(run, vdd, schedule, line):
+def stepped_figures(run, vdd, schedule, line, first_cycle=FIRST_CYCLE):
     """Strobe and ck0 duty error for each code, one code a clock cycle; a unit switched near an edge is an error."""
     result, launches = run.waves, launches_of(run)
     for unit, moment in schedule.items():
@@ -679,10 +700,10 @@ def stepped_figures(run, vdd, schedule, line):
                 raise ModelParamsError(f"unit {unit} of the delay line switched {np.min(np.abs(edges - moment)) * 1e12:.1f} "
                                        f"ps from an edge at stage {stage}")
     to_ck0 = pair_launches(launches, arrivals(result, "v(ck0)", vdd), PERIOD)
-    if len(to_ck0) < FIRST_CYCLE + 64:
+    if len(to_ck0) < first_cycle + 64:
         raise ModelParamsError("ck0 has too few edges for every code")
-    strobe = to_ck0[FIRST_CYCLE:FIRST_CYCLE + 64]
-    rises = launches[FIRST_CYCLE:FIRST_CYCLE + 64] + strobe
+    strobe = to_ck0[first_cycle:first_cycle + 64]
+    rises = launches[first_cycle:first_cycle + 64] + strobe
     duty = duty_errors(rises, arrivals(result, "v(ck0)", vdd, -1), PERIOD)
     return strobe, duty
 
@@ -1031,7 +1052,8 @@ def measured(folder, header, netlist, corner, vdd, temp, rfac, cfac, wire, jobs=
         figures = two_code_figures(run, vdd, switch, line)
         stepped["pins"] = figures
         code_run, stepped["schedule"] = stepped_run(place, figures["pin"], figures["pin_high"],
-                                                    (figures["rising"], figures["falling"]), figures["code63"], line)
+                                                    (figures["rising"], figures["falling"]), figures["code63"], line,
+                                                    figures["first_cycle"])
         return [code_run]
 
     runs = [nominal, pad_run(place), sampler_run(place, "model_trim", trim), warm, low,
@@ -1042,7 +1064,8 @@ def measured(folder, header, netlist, corner, vdd, temp, rfac, cfac, wire, jobs=
     values = {"corner": corner, "vdd_v": vdd, "temp_c": temp, "ui_ps": UI_PS}
     values |= pad_figures(done["model_pad"])
 
-    strobe, duty = stepped_figures(done["model_clock_codes"], vdd, stepped["schedule"], line)
+    strobe, duty = stepped_figures(done["model_clock_codes"], vdd, stepped["schedule"], line,
+                                   stepped["pins"]["first_cycle"])
     pins = stepped["pins"]
     for code, two_code in ((0, pins["code0"]), (63, pins["code63"])):
         if abs(strobe[code] - two_code) > 1e-12:

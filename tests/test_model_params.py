@@ -345,6 +345,39 @@ def test_signoff_environment_is_read_and_checked(monkeypatch, tmp_path):
         mp.environment_corner()
 
 
+def test_two_code_cycles_around_the_switch():
+    launches = mp.CLOCK_START + PERIOD * np.arange(14)
+    switch = mp.CLOCK_START + 10.5 * PERIOD
+    before, after = mp.code_cycles(launches, np.full(14, 600e-12), switch)
+    assert before == [4, 5]
+    assert after == [12, 13]
+    before, _ = mp.code_cycles(launches, np.full(14, 300e-12), switch)
+    assert before == [4, 5, 6, 7, 8]
+    with pytest.raises(mp.ModelParamsError, match="too few ck0 edges"):
+        mp.code_cycles(launches[:12], np.full(12, 600e-12), switch)
+
+
+def test_held_strobe_starts_once_it_stops_moving():
+    cycles = list(range(3, 12))
+    settling = 8e-12 * np.exp(-(np.arange(12) - 3.0))
+    for sign in (+1, -1):
+        delays = 500e-12 + sign * settling
+        assert mp.steady_cycles(cycles, delays) == list(range(6, 12))
+    flat = np.full(12, 500e-12)
+    assert mp.steady_cycles(cycles, flat) == cycles
+
+
+def test_held_strobe_spread_is_held_to_half_a_picosecond():
+    cycles = [4, 5, 6]
+    assert mp.steady_cycles(cycles, np.array([0, 0, 0, 0, 500e-12, 500.45e-12, 500.2e-12])) == cycles
+    assert mp.steady_cycles(cycles, np.array([0, 0, 0, 0, 500e-12, 500.55e-12, 500.2e-12])) == [5, 6]
+    drifting = 500e-12 + 0.6e-12 * np.arange(7)
+    with pytest.raises(mp.ModelParamsError, match="line at code 0 does not hold steady"):
+        mp.steady_cycles(cycles, drifting)
+    with pytest.raises(mp.ModelParamsError, match="fewer than two"):
+        mp.steady_cycles([6], drifting)
+
+
 def test_edges_traced_through_stages_skip_a_swallowed_edge():
     starts = 1e-9 + PERIOD * np.arange(5)
     first, second, last = starts + 10e-12, starts + 20e-12, starts + 60e-12

@@ -23,8 +23,10 @@ Fix
 
 The line was rebuilt on a regulated supply with units of 0.5 to 0.8 fF (see the note on the regulated line).
 With the switch gate at vdd, above the regulated swing, the plate follows most of the swing, and no stage
-carries more than 2.4 fF of units. The worst duty error over every code is now 0.57 ps at tt, 0.54 ps at ss,
-0.48 ps at ff and 0.76 ps at ss with every wire load doubled. That line is not adopted, because the model's block measurement could not follow its settling, so circuits/delay_line.sp keeps the unregulated line and this miss stands (see the note on the regulated line).
+carries more than 2.4 fF of units. On the first regulator the worst duty error over every code was 0.57 ps at
+tt, 0.54 ps at ss, 0.48 ps at ff and 0.76 ps at ss with every wire load doubled. That regulator was set aside
+because the model's block measurement could not follow its settling. On the present one the worst duty error
+is 0.48 ps at tt, 0.68 ps at ss, 0.25 ps at ff and 0.84 ps at ss with every wire load doubled.
 
 The figures come from testbench/delay_bench.sp with scripts/delay.py at tt, ss and ff, ngspice on the
 transistor schematics.

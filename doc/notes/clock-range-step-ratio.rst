@@ -30,11 +30,14 @@ switch above a 1.5 fF unit, 12p/9n stages           62 ps       122 ps      4.1 
 Fix
 ---
 
-The loaded stages now run from a regulated supply that is higher at ss than at ff (see the note on the
-regulated line). The range at ss is 1.16 times the range at ff, and units of 0.5 to 0.8 fF give 130.8 ps of
-range at ff with a largest step of 3.66 ps at ss. That line is not adopted, because the model's block measurement could not follow its settling, so circuits/delay_line.sp keeps the unregulated line and this miss stands (see the note on the regulated line).
+The loaded stages now run from a regulated supply (see the note on the regulated line). The first regulator,
+higher at ss than at ff, brought the range at ss to 1.16 times the range at ff, and units of 0.5 to 0.8 fF gave
+130.8 ps at ff with a largest step of 3.66 ps at ss, but it was set aside because the model's block measurement
+could not follow its settling. The present regulator, whose reference is fed from vdd, holds vreg within 8 mV
+over the corners, so the range at ss is 1.42 times the range at ff. The same units give 110.7 ps at ff with a
+largest step of 2.94 ps at ss.
 
 The figures of the trial lines come from testbench/delay_bench.sp at ss and ff and from characterisation decks
 of transistor schematics (clk_rx, the trial line and clk_buf at fixed codes), which are not kept in the
-project. The figures of the regulated line come from testbench/delay_bench.sp at ss and ff on the transistor
+project. The figures of the regulated lines come from testbench/delay_bench.sp at ss and ff on the transistor
 schematics.

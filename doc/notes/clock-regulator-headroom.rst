@@ -24,5 +24,9 @@ about 100 ps. At ss it fell by about 7 mV for the step down and was still drifti
 pass device has only about 80 mV across it there and the reference follows vreg. That residue is what the
 supply-shift row still misses (see the note on the regulated line).
 
+The present regulator feeds its reference from vdd and replaces the 5 pF with 1 pF behind 200 ohm and 0.3 pF
+directly on vreg (see the note on the regulator settling). vreg sits at 0.524 V at ss, so the pass device
+has about 150 mV across it there.
+
 The figures come from characterisation decks of the regulator with a pulsed current load (transistor
 schematics, ngspice), which are not kept in the project.

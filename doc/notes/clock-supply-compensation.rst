@@ -36,9 +36,12 @@ Fix
 ---
 
 None that meets the row yet. The loaded stages now run from a regulated supply inside delay_line (see the note
-on the regulated line), which brings the shift at ss to 14.35 ps (+7.5 and -5.5 ps at code 0, -11.7 and +14.4
-ps at code 63) and at tt to 9.28 ps. The stage and reference attempts above remain on record, and the attempts
-with a regulator are listed in the note on the regulated line. That line is not adopted, because the model's block measurement could not follow its settling, so circuits/delay_line.sp keeps the unregulated line and this miss stands (see the note on the regulated line).
+on the regulated line). The first regulator brought the shift at ss to 14.35 ps (+7.5 and -5.5 ps at code 0,
+-11.7 and +14.4 ps at code 63) and at tt to 9.28 ps, but was set aside because the model's block measurement
+could not follow its settling. The present regulator, with its reference fed from vdd and about 150 mV across
+the pass device at ss, gives 9.97 ps at ss (+9.97 and -8.35 ps at code 0, +7.29 and -6.28 ps at code 63),
+7.85 ps at tt and 5.69 ps at ff. It passes about 40 % of a supply step to vreg. The stage and reference
+attempts above remain on record, and the attempts with a regulator are listed in the note on the regulated line.
 
-The figures of the path come from testbench/delay_bench.sp at ss and tt; the stage figures from
+The figures of the path come from testbench/delay_bench.sp at ss, tt and ff; the stage figures from
 characterisation decks of transistor schematics at ss and ff.

@@ -19,3 +19,19 @@ ss, and its redesign belongs to the clock path. The block measurement now reads 
 nets and the stages that each unit loads from delay_line in the corner's netlist, units on
 more than one stage included, so a line with other stages or another mapping of units to
 stages needs no change in scripts/model_params.py.
+
+The delay line is now the regulated one (see the notes on the duty gain of the unregulated line and on the
+regulated line). Fed through the clock channel at ss with wire 3e-16, ck0 toggles at code 63. The block
+measurement then stopped with "too few ck0 edges at code 0 or code 63" in its two-code run. Code 63 reaches
+ck0 about 765 ps after the source edge there, so the falling edge of the last cycle launched a period after
+the switch arrived after the run's end, and fewer than two cycles were left at code 63.
+
+Ending the two-code runs ten clock periods after the switch instead of nine let the measurement complete
+(strobe range 178.9 ps, largest step 3.85 ps), but lengthened the three runs by a period each. The held strobe
+at code 63 is now taken from the cycles launched after the switch rather than a period after it, the first of
+them still left out, so the runs keep their nine periods. In the runs of ten periods the strobe at code 63
+moved by at most 0.6 ps from the first cycle launched after the switch on, at any corner, and the stepped run
+checks the held value to 1 ps. The lane itself was not run again with doubled wires.
+
+The figures come from scripts/model_params.py at ss with wire 3e-16, run by hand on the transistor schematics.
+
