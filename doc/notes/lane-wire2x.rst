@@ -31,7 +31,12 @@ Ending the two-code runs ten clock periods after the switch instead of nine let 
 at code 63 is now taken from the cycles launched after the switch rather than a period after it, the first of
 them still left out, so the runs keep their nine periods. In the runs of ten periods the strobe at code 63
 moved by at most 0.6 ps from the first cycle launched after the switch on, at any corner, and the stepped run
-checks the held value to 1 ps. The lane itself was not run again with doubled wires.
+checks the held value to 1 ps.
 
-The figures come from scripts/model_params.py at ss with wire 3e-16, run by hand on the transistor schematics.
+On the regulated line the lane at ss with wire 3e-16 completes: delay code 12, DAC codes 97/65, 0 errors in
+130 read and 48 write bits, a conditioned pad eye of 179.4 mV and 0.828 UI (179.5 mV and 0.828 UI at the
+nominal wire load in the same run).
+
+The figures come from scripts/model_params.py at ss with wire 3e-16, run by hand, and from ``signoff sim ... lane
+--corner ss`` (which runs the doubled-wire rows at ss as well), both on the transistor schematics.
 
