@@ -3,7 +3,11 @@
 
 Run by signoff as a command bench (offset), or by hand with --corner. Every device of cs_sampler, strongarm and
 rs_latch gets a threshold shift (delvtrand) drawn from fixed seeds, in per-instance copies of the cells, and the
-four samplers of rx_slice run in a copy of rx_slice that gives each sampler its own pad and cal_en net.
+four samplers of rx_slice run in a copy of rx_slice that gives each sampler its own pad and cal_en net. The dfe muxes
+and the retime flops are left out of that copy, because the bench reads each decision at the rs_latch ahead of them,
+and each rx_retime keeps only its first clock stage, its load on the strongarm clock. ref_dac itself runs only in an
+operating point and an ac run at the two working codes, and the seed and table decks carry each of its outputs as a
+source with that output resistance and decoupling.
 
 Every sampler's calibration sweep is simulated from code -31. With --from-table the trim table runs first and
 each sweep starts at the first code that the table and the sampler's untrimmed threshold do not show to read 1
@@ -30,6 +34,9 @@ SIGMA = 12e-3
 SEEDS = tuple(range(1, 11))
 SAMPLERS = ("e_hi", "e_lo", "o_hi", "o_lo")
 MISMATCHED = {"cs_sampler": "Xsampler", "strongarm": "Xstrongarm", "rs_latch": "Xlatch"}
+# a copy of rx_retime that keeps only its first clock stage
+RETIME_INPUT = "rx_retime_input"
+SUPPLIES = {"vdd", "vss", "0"}
 
 # register reset values: Vref code 68 and h1 16
 HI_CODE, LO_CODE = 84, 52
@@ -41,10 +48,11 @@ PERIOD = 125e-12
 CLOCK_START = 0.2e-9
 # ck0 rises about this long after the bench clock's rising crossing (clk_buf), and ck180 half a period later
 BUFFER_DELAY = 12e-12
-# a decision is read this long after its sampling edge, and the next input is set at the same moment, 20 ps
+# a decision is read this long after its sampling edge, and the next input is set at the same moment, 19.5 ps
 # before the same phase's next sampling edge. The rs latch's falling output takes up to 120 ps at ss with doubled
-# wires, so a read between levels is taken again a period later (late_read).
-READ_AFTER = 105e-12
+# wires, so a read between levels is taken again a period later (late_read). The read falls on a corner of the
+# bench clock, where ngspice places a time point anyway, because a pause between corners costs about five more.
+READ_AFTER = PERIOD - 7.5e-12 - BUFFER_DELAY
 WARMUP = 4
 # cal_en reaches the wide calibration select through a minimum inverter, so a change of mode takes more than the
 # half UI between a decision and the next sampling edge; the decisions of these periods are not used
@@ -201,6 +209,53 @@ def slice_copy(text, name, cells):
     if missing:
         raise OffsetError(f"rx_slice has no instance {', '.join(missing)}")
     return copied + [".ends"]
+
+
+def retime_input(lines):
+    """The input stage of rx_retime, as RETIME_INPUT: the devices that its clock drives and the capacitors on their
+    nets. That stage is the retime's load on the strongarm clock."""
+    ports = lines[0].split()[2:]
+    for port in ("clk", "vdd", "vss"):
+        if port not in ports:
+            raise OffsetError(f"rx_retime has no port {port}")
+    elements = [line for line in lines[1:-1] if line.split("$")[0].split() and not line.lstrip().startswith("*")]
+    stage = [line for line in elements if line.split()[0][0] in "nN" and line.split()[2] == "clk"]
+    if not stage:
+        raise OffsetError("rx_retime has no device driven by its clock")
+    nets = {net for line in stage for net in line.split()[1:5]}
+    stage += [line for line in elements if line.split()[0][0] in "cC" and set(line.split()[1:3]) <= nets | SUPPLIES]
+    left = [line.split()[0] for line in elements if line not in stage and "clk" in line.split("$")[0].split()[1:]]
+    if left:
+        raise OffsetError(f"{', '.join(left)} of rx_retime also loads its clock")
+    return [f".subckt {RETIME_INPUT} clk vdd vss", *stage, f".ends {RETIME_INPUT}"]
+
+
+def pruned(lines, retime_ports):
+    """The slice copy without its dfe muxes, with each retime cut down to its input stage, and without the nets and
+    ports that are then left with nothing on them. retime_ports is the port list of rx_retime."""
+    kept = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1].lower() == "dfe_mux":
+            continue
+        if words and words[0][0] in "xX" and words[-1].lower() == "rx_retime":
+            if len(words) != len(retime_ports) + 2:
+                raise OffsetError(f"{words[0]} of rx_slice has {len(words) - 2} nets for the {len(retime_ports)} ports "
+                                  "of rx_retime")
+            nets = dict(zip(retime_ports, words[1:-1]))
+            line = " ".join([words[0], nets["clk"], nets["vdd"], nets["vss"], RETIME_INPUT])
+        kept.append(line)
+    used = set()
+    for line in kept:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            used |= set(words[1:-1])
+        elif words and words[0][0] in "nN":
+            used |= set(words[1:5])
+    kept = [line for line in kept if not line.split() or line.split()[0][0] not in "cC"
+            or set(line.split()[1:3]) - {"vss"} <= used]
+    ports = [port for port in lines[0].split()[2:] if port in used]
+    return [" ".join(lines[0].split()[:2] + ports), *kept, lines[-1]]
 
 
 # searches
@@ -621,7 +676,8 @@ def deck(corner, title, cells, slice_lines, slice_name, references, first):
             body += source(f"trim_{sampler}_{bit}", f"trim_{sampler}_{bit}", f"dc {vdd * on}", 1000)
         ics += [f"v(xslice.xsampler_{sampler}.{node})={volts:.6f}" for node in ("in_ref", "samp_ref", "in_pad", "samp_pad")]
     for bit in range(2):
-        body += source(f"force{bit}", f"dfe_force_{bit}", "dc 0", 1000)
+        if f"dfe_force_{bit}" in ports:
+            body += source(f"force{bit}", f"dfe_force_{bit}", "dc 0", 1000)
     body += [f"xslice {' '.join('0' if port == 'vss' else port for port in ports)} {slice_name}", ".ic " + " ".join(ics)]
     saved = [f"v(xslice.dec_{s})" for s in SAMPLERS] + ["v(vref_hi)", "v(vref_lo)", "v(xslice.ck_sa_even)",
                                                          "v(xslice.ck_sa_odd)"]
@@ -742,11 +798,21 @@ def cell_copies(netlist_text, seed):
     return lines, names, np.concatenate(list(shifts.values()))
 
 
+def bench_slice(netlist_text, slice_text, name, cells):
+    """The pruned slice copy and the input stage of the retime that it instances."""
+    bodies = subcircuits(netlist_text)
+    if "rx_retime" not in bodies:
+        raise OffsetError("the netlist holds no rx_retime")
+    retime = bodies["rx_retime"]
+    return retime_input(retime), pruned(slice_copy(slice_text, name, cells), retime[0].split()[2:])
+
+
 def seed_run(corner, netlist_text, slice_text, references, seed, tables=None):
     """tables, when given, returns the trim tables by reference name once the table run has them."""
     cells, names, shifts = cell_copies(netlist_text, seed)
     slice_name = f"offset_slice_seed{seed}"
-    slice_lines = slice_copy(slice_text, slice_name, names)
+    stages, slice_lines = bench_slice(netlist_text, slice_text, slice_name, names)
+    cells += stages
     procedures = {sampler: calibrated(None if tables is None else (lambda name=sampler[2:]: tables()[name]))
                   for sampler in SAMPLERS}
     results, means, cpu, unsettled, periods = run_deck(corner, f"offset_seed{seed}", cells, slice_lines, slice_name,
@@ -761,12 +827,12 @@ def seed_run(corner, netlist_text, slice_text, references, seed, tables=None):
     return results, shifts, cpu, unsettled, periods
 
 
-def table_run(corner, slice_text, references):
+def table_run(corner, netlist_text, slice_text, references):
     names = {(sampler, cell): cell for sampler in SAMPLERS for cell in MISMATCHED}
-    slice_lines = slice_copy(slice_text, "offset_slice_nominal", names)
+    stages, slice_lines = bench_slice(netlist_text, slice_text, "offset_slice_nominal", names)
     codes = table_codes()
     halves = {"e_hi": codes[:TRIM_TOP + 2], "o_hi": codes[TRIM_TOP:], "e_lo": codes[:TRIM_TOP + 2], "o_lo": codes[TRIM_TOP:]}
-    results, _, cpu, _, periods = run_deck(corner, "offset_table", [], slice_lines, "offset_slice_nominal", references,
+    results, _, cpu, _, periods = run_deck(corner, "offset_table", stages, slice_lines, "offset_slice_nominal", references,
                                            {sampler: trim_table(half) for sampler, half in halves.items()}, analog=True)
     return {name: joined_table(results[f"e_{name}"], results[f"o_{name}"]) for name in ("hi", "lo")}, cpu, periods
 
@@ -791,7 +857,7 @@ def measure(corner, jobs=2, full_sweep=True):
     ABORT.clear()
     # the table is submitted first, so a seed run that waits for it never holds the only worker
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        table_job = pool.submit(table_run, corner, slice_text, references)
+        table_job = pool.submit(table_run, corner, netlist_text, slice_text, references)
         known = None if full_sweep else (lambda: table_job.result()[0])
         seed_jobs = {seed: pool.submit(seed_run, corner, netlist_text, slice_text, references, seed, known)
                      for seed in SEEDS}

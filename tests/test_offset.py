@@ -330,6 +330,56 @@ def test_slice_copy_splits_pad_and_cal_en_and_renames_cells():
         offset.slice_copy(missing, "copy", names)
 
 
+
+def test_retime_input_keeps_the_first_clock_stage_only():
+    retime = offset.subcircuits((CASES / "offset_retime.sp").read_text())["rx_retime"]
+    stage = offset.retime_input(retime)
+    assert stage[0] == ".subckt rx_retime_input clk vdd vss" and stage[-1] == ".ends rx_retime_input"
+    assert [line.split()[0] for line in stage[1:-1]] == ["Nclk_a_n", "Nclk_a_p", "Cw_clk_b"]
+
+
+def test_retime_input_refuses_a_retime_it_cannot_cut():
+    retime = offset.subcircuits((CASES / "offset_retime.sp").read_text())["rx_retime"]
+    with pytest.raises(offset.OffsetError, match="no port clk"):
+        offset.retime_input([retime[0].replace(" clk ", " ck "), *retime[1:]])
+    with pytest.raises(offset.OffsetError, match="Rload of rx_retime also loads its clock"):
+        offset.retime_input([*retime[:-1], "Rload clk vss 1k", retime[-1]])
+    with pytest.raises(offset.OffsetError, match="Npass of rx_retime also loads its clock"):
+        offset.retime_input([*retime[:-1], "Npass node_a d clk vss nmos_lvt l=20n nfin=1", retime[-1]])
+    with pytest.raises(offset.OffsetError, match="no device driven by its clock"):
+        offset.retime_input([line for line in retime if not line.startswith("Nclk_a")])
+
+
+def test_pruned_slice_drops_the_muxes_and_keeps_the_retime_input():
+    text = (CASES / "offset_slice.sp").read_text()
+    names = {(sampler, cell): f"{cell}_{sampler}" for sampler in offset.SAMPLERS for cell in offset.MISMATCHED}
+    retime_ports = ["d", "clk", "q", "vdd", "vss"]
+    lines = offset.pruned(offset.slice_copy(text, "copy", names), retime_ports)
+    first = [line.split()[0] for line in lines]
+    assert not [name for name in first if name.startswith(("Xmux", "Cw_mux", "Cw_d_"))]
+    assert "Xretime_even ck_sa_odd vdd vss rx_retime_input" in lines
+    assert "Xretime_odd ck_sa_even vdd vss rx_retime_input" in lines
+    assert "Cw_dec_e_hi" in first and lines[-1] == ".ends"
+    ports = lines[0].split()[2:]
+    assert not {"dfe_force_0", "dfe_force_1", "d_even", "d_odd"} & set(ports)
+    assert {"pad_o_lo", "cal_en_e_hi", "vss"} <= set(ports)
+    # the ports of rx_retime in another order move the nets with them
+    swapped = offset.pruned(offset.slice_copy(text, "copy", names), ["clk", "d", "q", "vdd", "vss"])
+    assert "Xretime_even mux_even vdd vss rx_retime_input" in swapped
+    with pytest.raises(offset.OffsetError, match="5 ports of rx_retime"):
+        offset.pruned(offset.slice_copy(text.replace(" d_even vdd", " vdd"), "copy", names), retime_ports)
+
+
+def test_reads_fall_on_the_corners_of_the_bench_clock():
+    # the even read at the next rise of the bench clock, the odd read where it starts to fall
+    for index in (4, 37):
+        even = offset.sample_time(index, False) + offset.READ_AFTER
+        odd = offset.sample_time(index, True) + offset.READ_AFTER
+        assert even == pytest.approx(offset.CLOCK_START + (index + 1) * offset.PERIOD, abs=1e-16)
+        assert odd == pytest.approx(offset.CLOCK_START + (index + 1) * offset.PERIOD + 62.5e-12, abs=1e-16)
+        assert offset.sample_time(index + 1, False) - even == pytest.approx(19.5e-12, abs=1e-16)
+
+
 def test_printed_values_are_read_in_order_and_garbage_fails():
     lines = ["ngspice 4 -> print time[length(time)-1]", "time[length(time)-1] = 6.4382000000e-09",
              "v(a)[length(time)-1] = 7.0e-01"]

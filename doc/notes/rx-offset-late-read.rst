@@ -40,6 +40,8 @@ A decision whose rs_latch output lies between 20 % and 80 % of VDD at the read i
 The input is held, the sampler samples it again, and the decision is read one period later, when the latch has
 a clear decision to hold (decisions_read_again). Reading later in every period was not done, because the next
 input must be set 20 ps before the next sampling edge and the sampling network takes most of that to settle.
+The read has since moved to 105.5 ps, on a corner of the bench clock, to save time points, and the calibration
+codes held at tt and ss (see the note on the CPU time of the offset testbench).
 
 A first version stopped the testbench on a second read between levels with the same input, taking it for a
 chain that does not settle. At ss with doubled wires that stopped it in calibration on seed 2, where e_lo read

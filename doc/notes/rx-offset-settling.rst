@@ -29,11 +29,12 @@ so its majority is the settled decision. The trim table waits one period for eac
 Open
 ----
 
-The decisions are read 105 ps after the sampling edge, 20 ps before the same phase's next one. A decision that
-was not at a logic level then used to be taken as it stands (decisions_read_unsettled: 0 of 3,924 at tt, 108
-of 3,900 at ss), and at ss with doubled wires that stopped the testbench. Such a read is now taken again a
-period later with the input held, as described in the note on reading the RS latch too early with doubled
-wires.
+The decisions were read 105 ps after the sampling edge, 20 ps before the same phase's next one (now 105.5 ps
+and 19.5 ps, on a corner of the bench clock, as described in the note on the CPU time of the offset
+testbench). A decision that was not at a logic level then used to be taken as it stands
+(decisions_read_unsettled: 0 of 3,924 at tt, 108 of 3,900 at ss), and at ss with doubled wires that stopped
+the testbench. Such a read is now taken again a period later with the input held, as described in the note on
+reading the RS latch too early with doubled wires.
 
 The figures come from scripts/offset.py at tt and ss, ngspice on the transistor schematics. cal_en is static
 in operation, so its slow edge is left as it is.
