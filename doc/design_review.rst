@@ -6,7 +6,7 @@ come from that review and D12 to D16 from a second reading of the plan. D17 to D
 first transistor lane, and D26 to D30 from a review of the revised plan by a reviewer who saw only the
 specification and the plan. D31 to D36 come from the same kind of review of the plan as changed for the offset
 and chain testbenches, the lane's two decks, the larger sampling capacitors, the retime capture and a delay
-line on a local regulated supply (the regulated line was later set aside, see D32). Each row gives the failing case, its
+line on a local regulated supply. Each row gives the failing case, its
 severity, the fix taken and the test or run that covers it. "Not built yet" means the covering part does not
 exist, and the part is listed in signoff/pending.
 
@@ -150,9 +150,10 @@ exist, and the part is listed in signoff/pending.
      - serious
      - The clock path must compensate its supply sensitivity. Tracking moves the strobe at once by the
        probe's offset when a probe fails on the inside of an edge.
-     - Delay testbench, own row delay_supply_shift (at most 4 ps at ss): 15.5 ps at ss, 12.5 at tt and 8.2 at
-       ff (schematic), not met after the recorded attempts in signoff/pending, among them a line on a
-       regulated supply (14.35 ps) that is not adopted. model_strobe_margin takes the step in the model.
+     - Delay testbench, own row delay_supply_shift (at most 4 ps at ss): 10.54 ps at ss, 8.31 at tt and 6.33
+       at ff on the line on a local regulated supply (signoff sim delay, schematic; 15.5 ps at ss on the
+       unregulated line), not met after the recorded attempts in signoff/pending. model_strobe_margin takes
+       the step in the model.
    * - D19
      - At ss the StrongARM is still resolving a small input when its sampler precharges, so an input 5 mV
        past the threshold reads wrong after a 1, 0, 0 history.
@@ -174,9 +175,12 @@ exist, and the part is listed in signoff/pending.
        through the clock channel, model parameter run at ss).
      - serious
      - Duty error at most 1 ps at every code and corner, doubled wires included.
-     - Delay testbench measures the duty error at every code, own row delay_duty_cycle (at most 1 ps): 7.85
-       ps at code 63 at ss and 25.8 ps with doubled wires, not met (the regulated line held 0.48 to 0.59 ps
-       but is not adopted). The model carries ck0_duty_ps for every code.
+     - The line runs on a local regulated supply and clk_rx is duty-balanced. Delay testbench, own row
+       delay_duty_cycle (at most 1 ps) at every code: 0.62, 0.39 and 0.46 ps at tt, ss and ff and 0.27 to
+       0.68 ps at the four crossed corners (signoff sim delay and make crossed, schematic). The delay
+       testbench feeds clk_rx from 50 ohm sources with 200 fF pads. Through the clock channel the block
+       measurement gives -0.45, -0.99 and -0.35 ps at tt, ss and ff and -1.20 ps at ss with doubled wires,
+       which no row holds (doc/notes/clock-receiver-duty.rst). The model carries ck0_duty_ps for every code.
    * - D22
      - The channel's skin and dielectric branches stop adding loss above 4 and 12 GHz, so the line loses
        less at 28 to 40 GHz than at 12 GHz and its pulse is too sharp.
@@ -257,8 +261,11 @@ exist, and the part is listed in signoff/pending.
      - serious
      - Bias the reference independently of the supply with a start-up device, settle the lowest supply that
        the step reaches, and measure vreg against vdd, the loop's phase margin and start-up.
-     - The regulated line is set aside (doc/notes/clock-regulated-line.rst): the block measurement could not
-       follow its settling. Not built.
+     - Partly done. The reference is fed from vdd through a resistor, with a start-up device on the pass
+       gate, so it no longer waits for vreg, and vreg settles within about four clock periods of the clock's
+       start (doc/notes/clock-regulator-settling.rst). It still passes about 40 % of a supply step to vreg, a
+       reference biased independently of the supply is not built, and no kept testbench measures vreg, the
+       loop's phase margin or start-up; the regulator-only decks of that note are not kept.
    * - D33
      - The lane's read deck has the driver switched off with still inputs, and the write deck has its
        samplers' clocks tied, so a slip in which the transmit side disturbs a read (a pull-down leg not
@@ -277,8 +284,10 @@ exist, and the part is listed in signoff/pending.
        a short run see another strobe than the trained one.
      - minor
      - Measure the settling after the clock starts and begin comparing after it.
-     - Seen in the block measurement with the regulated line (1.6 ps between the stepped and held code 0 at
-       tt), which is why that line is set aside. The unregulated line has no such settling.
+     - The block measurement takes the held code-0 strobe from the first cycle after which the delay from
+       ck_in to ck0 stays within 0.5 ps, and starts its stepped run no earlier (scripts/model_params.py, tests
+       in tests/test_model_params.py); its 1 ps check of the stepped against the held strobe is unchanged.
+       The lane and the model bench run on the regulated line at every corner.
    * - D35
      - Tracking that moves the strobe at once by a probe's offset writes several codes at once, so several
        units flip together and one half period shrinks by up to 9 ps at ss.
