@@ -463,11 +463,14 @@ to 6.2 fF (the delay and offset lines are named where they come from another run
 
 The first run of ``make crossed``, with 5.5 fF sampling capacitors, missed the kT/C rows at ff_hot_low (0.874 and
 1.233 mV) and ss_passives_low (0.877 and 1.237 mV). The capacitors are now 6.2 fF, and both cases stay in the
-configuration as own rows (doc/notes/rx-sampler-noise-crossed.rst). The delay testbench ran at the crossed
-corners on the present line while the clock path was redesigned: range 124.4, 91.7, 82.8 and 128.0 ps, largest
-step 2.63, 1.87, 1.87 and 2.55 ps, worst duty error 1.31, 0.32, 0.23 and 2.21 ps and supply shift 17.6, 12.2, 8.5
-and 15.9 ps at ss_cold, ff_hot_low, ff_passives_high and ss_passives_low, with every code toggling and no reversal.
-The offset testbench, in a later run of ``make crossed`` with BENCHES=offset, gives 7.14, 5.80, 6.17 and 6.62 mV
+configuration as own rows (doc/notes/rx-sampler-noise-crossed.rst). The delay testbench, in a run of
+``make crossed`` with BENCHES=delay on the regulated line and the duty-balanced clk_rx, gives a range of 144.1,
+116.0, 148.0 and 116.0 ps, a largest step of 2.64, 2.05, 2.69 and 2.18 ps, a worst duty error of 0.68, 0.35, 0.63
+and 0.27 ps and a supply shift of 11.9, 8.1, 7.3 and 10.4 ps at ss_cold, ff_hot_low, ff_passives_high and
+ss_passives_low, with every code toggling and no reversal, so every delay row holds there except the supply
+shift, which misses as at the locked corners.
+The offset testbench, in a run of ``make crossed`` with BENCHES=offset made before its slice copy lost the retime
+flops and dfe muxes (a change that moved no calibration code at the locked corners), gives 7.14, 5.80, 6.17 and 6.62 mV
 after trim (6.89, 4.44, 5.72 and 6.41 mV with doubled wires), and a trim range of 3.14, 4.36, 4.38 and 3.48 times
 the untrimmed sigma at the same four corners, so the trim rows miss there as at the locked corners.
 

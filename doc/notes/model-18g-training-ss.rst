@@ -1,0 +1,26 @@
+Training at 18 Gb/s at the slow corner
+======================================
+
+Failure
+-------
+
+With the delay line on its local regulated supply and the duty-balanced clk_rx, the model bench's stretch run at
+18 Gb/s at ss ends with train_fail_18g = 1 after 21,150 training words, so errors_18g and bits_18g are not
+printed there. At tt and ff the same run trains and tracks 9.55e6 and 9.48e6 bits without error, with a strobe
+margin of 0.102 UI. At 16 Gb/s every corner trains and tracks without error (strobe margin 0.164, 0.148 and
+0.211 UI at tt, ss and ff). On the unregulated line the 18 Gb/s run trained at every corner.
+
+Cause
+-----
+
+Not yet analysed. The block measurement at ss gives the regulated line a strobe range of 157.8 ps against
+111.4 ps at ff and a code-0 strobe 4 to 5 ps later than before with the new clk_rx, so the training's delay sweep
+meets the 18 Gb/s window at other codes than on the old line.
+
+Fix
+---
+
+None yet. The stretch rows model_errors_18g and model_bits_18g stand in signoff/pending.
+
+The figures come from ``signoff sim signoff/dq_slice.toml model --corner tt,ss,ff``, the real-number model on
+parameters measured from the transistor schematics.
