@@ -13,9 +13,7 @@ margin of 0.102 UI. At 16 Gb/s every corner trains and tracks without error (str
 Cause
 -----
 
-Not yet analysed. The block measurement at ss gives the regulated line a strobe range of 157.8 ps against
-111.4 ps at ff and a code-0 strobe 4 to 5 ps later than before with the new clk_rx, so the training's delay sweep
-meets the 18 Gb/s window at other codes than on the old line.
+Not yet analysed. The run that fails differs from the one that trained in the delay line and clk_rx only.
 
 Fix
 ---
