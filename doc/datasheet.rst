@@ -287,9 +287,12 @@ streams into pod_driver, which only drv_en holds off the pad, and in the write d
 bench clocks, so a disturbance of either direction by the other reaches the lane's rows.
 
 The rows not met or not built yet are listed in signoff/pending. The largest are the logic's flow, the IBIS and
-AMI models, the trim's range and monotonic steps, and the clock path's range at ff, duty error at ss and supply
-shift. A line on a local regulated supply met the range, step and duty rows on the delay testbench but is not
-adopted, because the model's block measurement could not follow its settling (doc/notes/clock-regulated-line.rst).
+AMI models, the trim's range and monotonic steps, and the clock path's supply shift. The delay line runs on a
+local regulated supply (clk_reg in circuits/delay_line.sp), which holds its range at ff and its duty cycle at ss
+(doc/notes/clock-regulated-line.rst, doc/notes/clock-regulator-settling.rst), and clk_rx is built to keep ck0's
+duty error within 1 ps with the clock fed through the clock channel (doc/notes/clock-receiver-duty.rst). The delay
+testbench feeds clk_rx from 50 ohm sources with 200 fF pads. Through the clock channel, the block measurement at the
+start of the model bench gives ck0 a worst duty error of -0.45, -0.99 and -0.35 ps at tt, ss and ff.
 
 Read chain
 ----------
@@ -598,11 +601,12 @@ Blocks
      - 296
      - four charge-steering samplers with trim, the loop-unrolled DFE and retiming
    * - clk_rx
-     - 9
-     - 100 ohm termination and a self-biased NMOS pair
+     - 22
+     - 88 ohm termination, two self-biased NMOS pairs with swapped inputs, balanced restoring inverters
    * - delay_line
-     - 320
-     - two complementary inverter rails with 126 switched loads under 63 thermometer bits
+     - 330
+     - two complementary inverter rails with 126 switched loads under 63 thermometer bits, on a local
+       regulated supply (clk_reg, 10 transistors)
    * - clk_buf (three instances)
      - 42
      - complementary clock buffers for ck0/ck180, tck/tckb and tx_clk2g

@@ -177,7 +177,8 @@ exist, and the part is listed in signoff/pending.
      - Duty error at most 1 ps at every code and corner, doubled wires included.
      - The line runs on a local regulated supply and clk_rx is duty-balanced. Delay testbench, own row
        delay_duty_cycle (at most 1 ps) at every code: 0.62, 0.39 and 0.46 ps at tt, ss and ff and 0.27 to
-       0.68 ps at the four crossed corners (signoff sim delay and make crossed, schematic). The delay
+       0.68 ps at the four crossed corners, but 1.28 ps at ss with doubled wires (signoff sim delay and make
+       crossed, schematic; clock_duty_wire2x in signoff/pending). The delay
        testbench feeds clk_rx from 50 ohm sources with 200 fF pads. Through the clock channel the block
        measurement gives -0.45, -0.99 and -0.35 ps at tt, ss and ff and -1.20 ps at ss with doubled wires,
        which no row holds (doc/notes/clock-receiver-duty.rst). The model carries ck0_duty_ps for every code.

@@ -18,7 +18,7 @@ Not yet analysed. The run that fails differs from the one that trained in the de
 Fix
 ---
 
-None yet. The stretch rows model_errors_18g and model_bits_18g stand in signoff/pending.
+None yet. The case stands in signoff/pending (model_18g_ss).
 
 The figures come from ``signoff sim signoff/dq_slice.toml model --corner tt,ss,ff``, the real-number model on
 parameters measured from the transistor schematics.
