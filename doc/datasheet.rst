@@ -126,31 +126,31 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
      - at least 0.45 UI at ss
      - 0.84 UI
      - 0.83 UI
-     - 0.84 UI
+     - 0.86 UI
      - lane, transistors
    * - write eye at the DRAM pad, error-free span
      - none
      - 0.66 UI
-     - 0.56 UI
-     - 0.63 UI
+     - 0.50 UI
+     - 0.66 UI
      - lane, transistors
    * - receiver energy, vdd_rx and vdd_clk
      - at most 0.25 pJ/bit at tt
-     - 0.099 pJ/bit
-     - 0.068 pJ/bit
-     - 0.098 pJ/bit
+     - 0.079 pJ/bit
+     - 0.073 pJ/bit
+     - 0.104 pJ/bit
      - lane, transistors
    * - codes trained on the model (delay, hi, lo)
      - none
-     - 36, 80, 56
-     - 9, 93, 69
-     - 6, 81, 57
+     - 7, 81, 57
+     - 20, 92, 68
+     - 21, 81, 57
      - lane, model
    * - ck0 crossing after the eye centre
      - none
-     - 7.5 ps
-     - 14.6 ps
-     - 7.5 ps
+     - 7.8 ps
+     - 9.7 ps
+     - 7.3 ps
      - lane, transistors
    * - model pad eye (height, width)
      - none
@@ -161,26 +161,26 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
    * - model against transistors, eye height
      - at most 20 %
      - 3.8 %
-     - 0.1 %
-     - 4.0 %
+     - 0.2 %
+     - 3.8 %
      - lane
    * - model against transistors, eye width
      - at most 20 %
      - 3.7 %
      - 3.8 %
-     - 5.6 %
+     - 3.6 %
      - lane
    * - strobe delay range
      - at least 70 ps at ff
-     - 100.8 ps
-     - 140.4 ps
-     - 73.5 ps (110 ps own row missed)
+     - 132.6 ps
+     - 157.1 ps
+     - 110.7 ps
      - delay
    * - largest strobe delay step
      - at most 4 ps at ss
-     - 2.12 ps
-     - 2.99 ps
-     - 1.63 ps
+     - 2.43 ps
+     - 2.91 ps
+     - 1.95 ps
      - delay
    * - strobe delay reversals and lost edges
      - 0
@@ -190,21 +190,21 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
      - delay
    * - insertion delay at code 0, clock source to ck0
      - 60 ps at ss (plan)
-     - 151.4 ps
-     - 195.8 ps
-     - 126.0 ps
+     - 186.1 ps
+     - 228.6 ps
+     - 158.8 ps
      - delay
    * - strobe shift for a 35 mV supply step, worst of codes 0 and 63 both ways
      - at most 4 ps at ss (own row)
-     - 12.5 ps
-     - 15.5 ps (missed)
-     - 8.2 ps
+     - 8.3 ps
+     - 10.5 ps (missed)
+     - 6.3 ps
      - delay
    * - ck0 duty-cycle error, worst over every code
      - at most 1 ps (own row)
-     - 0.51 ps
-     - 7.85 ps (missed)
-     - 0.14 ps
+     - 0.62 ps
+     - 0.39 ps
+     - 0.46 ps
      - delay
    * - offset after trim, worst of 40 samplers, 12 mV sigma on every device
      - at most 10 mV
@@ -220,9 +220,9 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
      - offset
    * - trim range over the untrimmed sigma, smaller side
      - at least 4.5 (own row)
-     - 3.97 (missed)
-     - 3.11 (missed)
-     - 4.42 (missed)
+     - 3.98 (missed)
+     - 3.12 (missed)
+     - 4.43 (missed)
      - offset
    * - trim threshold reversals over 64 codes, both thresholds
      - 0 (own row)
@@ -280,7 +280,7 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
      - channel
 
 The logic trains to the earliest window with full margin, so the trained delay codes sit low in the range
-(36, 9 and 6 at tt, ss and ff). The neighbour lines carry PRBS7 from seeds 0x15 and 0x4B in every lane run, so the
+(7, 20 and 21 at tt, ss and ff). The neighbour lines carry PRBS7 from seeds 0x15 and 0x4B in every lane run, so the
 pad eye holds that one pair of neighbour patterns. The model's tracking run gives each neighbour its own seeded
 PRBS on every bit. The read and the write run as two decks. In the read deck tx_mux keeps switching two PRBS7
 streams into pod_driver, which only drv_en holds off the pad, and in the write deck the four samplers sample on
@@ -323,8 +323,9 @@ Doubled wire loads
 ------------------
 
 Nothing is drawn on this kit, so the layout step is a rerun with the wire load of every local net doubled from
-0.15 to 0.3 fF. The offset figures come from the clean-clone run, the others from runs of the named testbench
-while it was designed, all schematic.
+0.15 to 0.3 fF. The offset and eye figures come from the clean-clone run, the chain figures from runs of the chain
+testbench while it was designed and the strobe figures from ``signoff sim`` runs of the delay testbench on the
+present clock path, all schematic.
 
 .. list-table::
    :header-rows: 1
@@ -335,15 +336,15 @@ while it was designed, all schematic.
      - Run
    * - offset after trim, worst of 40 samplers, tt, ss, ff
      - 5.4, 7.2, 5.6 mV
-     - 4.4, 6.6, 4.4 mV
+     - 4.4, 10.4, 4.4 mV
      - offset
    * - offset before trim, worst, tt, ss, ff
      - 28.8, 29.1, 28.6 mV
-     - 29.3, 62.4, 28.6 mV
+     - 29.3, 29.9, 28.4 mV
      - offset
    * - conditioned pad eye at ss, height and width
-     - 179 mV, 0.83 UI
-     - not measured
+     - 179.5 mV, 0.83 UI
+     - 179.3 mV, 0.83 UI
      - lane
    * - chain at ss, smallest overdrive read without error
      - 1.5 mV
@@ -354,15 +355,18 @@ while it was designed, all schematic.
      - 23.8, 66.1 ps
      - chain
    * - strobe range, largest step and worst duty error at ss
-     - 140.4, 2.99, 7.85 ps
-     - 151.5, 3.34, 25.8 ps
+     - 157.1, 2.91, 0.39 ps
+     - 177.1, 3.27, 1.28 ps
      - delay
 
-The offset after trim holds because calibration absorbs the extra load, but at ss the vref_lo samplers sit about
-9 mV off at trim code 0, where the trim's off-state wire load is on one side only, so the chain testbench, which
-runs every sampler at code 0, loses a bit at 10 mV. With the doubled loads at ss the clock through the clock
-channel dies in the delay line at code 63 (the RC stand-in of the delay testbench still toggles there), so the
-lane stops in its block measurement and the doubled-wire eye is not measured.
+The offset after trim holds at tt and ff because calibration absorbs the extra load. At ss it reaches 10.4 mV,
+and 21 of the offset testbench's decisions there are still moving when they are read, so that figure is listed
+in signoff/pending (offset_wire2x_ss) until its cause is known. At ss the vref_lo samplers sit about 9 mV off at
+trim code 0, where the trim's off-state wire load is on one side only, so the chain testbench, which runs every
+sampler at code 0, loses a bit at 10 mV. The regulated delay line passes the clock at every code with the doubled
+loads, and the lane at ss reads without error with an eye within 0.1 % of the nominal one, but ck0's duty error
+reaches 1.28 ps at code 63 on the delay testbench there, against the 1 ps that the timing budget takes
+(clock_duty_wire2x in signoff/pending).
 
 Crossed corners
 ---------------
@@ -498,15 +502,15 @@ real one, and moves the strobe by less than one delay step between two probes of
      - Run
    * - bit errors during tracking, against the bits sent
      - 0
-     - 0 in 9,229,824
-     - 0 in 9,059,328
-     - 0 in 8,889,856
+     - 0 in 9,479,680
+     - 0 in 9,349,120
+     - 0 in 9,353,728
      - model
    * - strobe inside each edge of the error-free window, worst over the run
      - at least 0.1 UI
-     - 0.133 UI
-     - 0.055 UI (missed)
-     - 0.195 UI
+     - 0.164 UI
+     - 0.148 UI
+     - 0.211 UI
      - model
    * - jitter and input noise assumed
      - at least 0.6 ps and 2 mV rms
@@ -528,9 +532,10 @@ real one, and moves the strobe by less than one delay step between two probes of
      - logic
 
 The error counts are model estimates that assume 0.6 ps rms of jitter and 2 mV rms of input noise from fixed
-seeds. The strobe margin misses at ss because the 35 mV supply rise moves the strobe by up to 15.5 ps there
-(delay testbench), which the clock path does not yet compensate. The same run at 18 Gb/s, a stretch row, gives
-0 errors at tt and ff, and its training fails at ss.
+seeds. The strobe margin holds at every corner on the regulated delay line, where the 35 mV supply step moves the
+strobe by up to 10.5 ps at ss (delay testbench), against 15.5 ps and a margin of 0.055 UI at ss on the unregulated
+line. The same run at 18 Gb/s, a stretch row, gives 0 errors at tt and ff, and its training fails at ss
+(doc/notes/model-18g-training-ss.rst).
 
 Simulation cost
 ---------------

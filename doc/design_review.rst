@@ -34,9 +34,9 @@ exist, and the part is listed in signoff/pending.
      - serious
      - Probes a few codes either side of each window edge every 256 words. Insertion at code 0 capped at
        60 ps at ss. Supply-step line in the timing budget. Slopes with temperature and supply in the model.
-     - Delay testbench (insertion and supply slope). The cap is missed: insertion at code 0 is 193.5 ps at
-       ss (delay testbench, schematic), listed in signoff/pending. model_strobe_margin row, with the model's
-       temperature and supply slopes from its own clock runs.
+     - Delay testbench (insertion and supply slope). The cap is missed: insertion at code 0 is 228.6 ps at
+       ss on the regulated line (delay testbench, schematic), listed in signoff/pending. model_strobe_margin
+       row, with the model's temperature and supply slopes from its own clock runs (0.148 UI at ss, met).
    * - D3
      - Lock at the reset delay code with h1 = 0 can sit on the crossing at ss, so a word-aligned checker
        never locks.

@@ -4,16 +4,16 @@ Training at 18 Gb/s at the slow corner
 Failure
 -------
 
-With the delay line on its local regulated supply and the duty-balanced clk_rx, the model bench's stretch run at
-18 Gb/s at ss ends with train_fail_18g = 1 after 21,150 training words, so errors_18g and bits_18g are not
-printed there. At tt and ff the same run trains and tracks 9.55e6 and 9.48e6 bits without error, with a strobe
-margin of 0.102 UI. At 16 Gb/s every corner trains and tracks without error (strobe margin 0.164, 0.148 and
-0.211 UI at tt, ss and ff). On the unregulated line the 18 Gb/s run trained at every corner.
+The model bench's stretch run at 18 Gb/s at ss ends with train_fail_18g = 1 after 21,150 training words, so
+errors_18g and bits_18g are not printed there. At tt and ff the same run trains and tracks 9.55e6 and 9.48e6 bits
+without error, with a strobe margin of 0.102 UI. At 16 Gb/s every corner trains and tracks without error (strobe
+margin 0.164, 0.148 and 0.211 UI at tt, ss and ff). The clean-clone run on the unregulated line failed its
+18 Gb/s training at ss in the same way.
 
 Cause
 -----
 
-Not yet analysed. The run that fails differs from the one that trained in the delay line and clk_rx only.
+Not yet analysed.
 
 Fix
 ---

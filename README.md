@@ -26,24 +26,24 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | PRBS7 read errors, 130 bits at 16 Gb/s through the channel | 0 | 0 | 0 | 0 | lane, transistors |
 | Write burst errors at the DRAM pad, 48 bits | 0 | 0 | 0 | 0 | lane, transistors |
 | Eye at the pad conditioned on the prior bit, height | at least 90 mV at ss | 205 mV | 179 mV | 215 mV | lane, transistors |
-| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.84 UI | 0.83 UI | 0.84 UI | lane, transistors |
-| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.099 pJ/bit | 0.068 pJ/bit | 0.098 pJ/bit | lane, transistors |
-| Model against transistors, conditioned eye height | within 20 % | 3.8 % | 0.1 % | 4.0 % | lane, model and transistors |
-| Model against transistors, conditioned eye width | within 20 % | 3.7 % | 3.8 % | 5.6 % | lane, model and transistors |
-| Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 9.23·10^6 | 0 in 9.06·10^6 | 0 in 8.89·10^6 | model estimate |
-| Strobe inside each edge of the error-free window | at least 0.1 UI | 0.133 UI | 0.055 UI (missed) | 0.195 UI | model estimate |
+| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.84 UI | 0.83 UI | 0.86 UI | lane, transistors |
+| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.079 pJ/bit | 0.073 pJ/bit | 0.104 pJ/bit | lane, transistors |
+| Model against transistors, conditioned eye height | within 20 % | 3.8 % | 0.2 % | 3.8 % | lane, model and transistors |
+| Model against transistors, conditioned eye width | within 20 % | 3.7 % | 3.8 % | 3.6 % | lane, model and transistors |
+| Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 9.48·10^6 | 0 in 9.35·10^6 | 0 in 9.35·10^6 | model estimate |
+| Strobe inside each edge of the error-free window | at least 0.1 UI | 0.164 UI | 0.148 UI | 0.211 UI | model estimate |
 | Offset after trim, worst of 40 samplers with 12 mV sigma on every device | at most 10 mV | 5.4 mV | 7.2 mV | 5.6 mV | offset testbench, transistors |
 | Offset before trim, worst of 40 samplers | reported | 28.8 mV | 29.1 mV | 28.6 mV | offset testbench, transistors |
-| Trim range over the untrimmed sigma, smaller side | at least 4.5 (own row) | 3.97 (missed) | 3.11 (missed) | 4.42 (missed) | offset testbench, transistors |
+| Trim range over the untrimmed sigma, smaller side | at least 4.5 (own row) | 3.98 (missed) | 3.12 (missed) | 4.43 (missed) | offset testbench, transistors |
 | Trim threshold reversals over 64 codes | 0 (own row) | 19 (missed) | 25 (missed) | 14 (missed) | offset testbench, transistors |
 | Sampler-to-select chain errors, 66 bits at 16 Gb/s, 20 mV past the selected threshold | 0 | 0 | 0 | 0 | chain testbench, transistors |
 | Chain, smallest overdrive read without error | at most 10 mV (own row) | 1.5 mV | 1.5 mV | 1.3 mV | chain testbench, transistors |
 | Chain, setup and hold at the rx_retime capture | at least 15 ps (own rows) | 41.7, 32.2 ps | 32.6, 46.3 ps | 47.9, 24.3 ps | chain testbench, transistors |
-| Strobe delay range | at least 70 ps at ff, 110 ps (own row) | 100.8 ps | 140.4 ps | 73.5 ps (own row missed) | delay testbench, transistors |
-| Largest strobe delay step | at most 4 ps at ss | 2.12 ps | 2.99 ps | 1.63 ps | delay testbench, transistors |
+| Strobe delay range | at least 70 ps at ff, 110 ps (own row) | 132.6 ps | 157.1 ps | 110.7 ps | delay testbench, transistors |
+| Largest strobe delay step | at most 4 ps at ss | 2.43 ps | 2.91 ps | 1.95 ps | delay testbench, transistors |
 | Strobe delay reversals | 0 | 0 | 0 | 0 | delay testbench, transistors |
-| ck0 duty-cycle error, worst over every code | at most 1 ps (own row) | 0.51 ps | 7.85 ps (missed) | 0.14 ps | delay testbench, transistors |
-| Strobe shift for a 35 mV clock supply step | at most 4 ps at ss (own row) | 12.5 ps | 15.5 ps (missed) | 8.2 ps | delay testbench, transistors |
+| ck0 duty-cycle error, worst over every code | at most 1 ps (own row) | 0.62 ps | 0.39 ps | 0.46 ps | delay testbench, transistors |
+| Strobe shift for a 35 mV clock supply step | at most 4 ps at ss (own row) | 8.3 ps | 10.5 ps (missed) | 6.3 ps | delay testbench, transistors |
 | Driver pull-down at VDD/2, untrimmed | 32 to 48 ohm | 40.1 ohm | 45.8 ohm | 35.4 ohm | driver testbench, transistors |
 | Channel loss at 8 GHz, pads included | at least 8 dB | 8.79 dB | | | channel testbench (passive) |
 | Far-end crosstalk from both neighbours at 8 GHz | at least -30 dB | -26.3 dB | | | channel testbench (passive) |
@@ -53,16 +53,17 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
 
-Every figure comes from one run of `.ci/run` on a clean clone (41.3 minutes of wall time, 277 CPU minutes),
-through `signoff run` at each corner: the lane, model, offset and logic figures from scripts/lane.py,
-scripts/model.py, scripts/offset.py and scripts/logic.py, the others from the named testbench decks, all in
-ngspice and Verilator on the transistor schematics. The lane ran on the codes that the logic found by training on
-the model with no mismatch: delay code 36, DAC codes 80/56 (hi/lo) and trims of 0 at tt, delay code 9, DAC codes
-93/69 at ss and delay code 6, DAC codes 81/57 at ff. The lane holds 1,948 transistors and runs as a read deck and a
-write deck side by side. The kT/C rows also hold at two crossed corners (fast devices at 100 °C and 0.665 V, and
-slow devices with the capacitors 10 % low), and `make crossed` runs the shortest testbench of each block at four
-crossed corners (doc/datasheet.rst). With every wire load doubled the offset after trim is 4.4, 6.6 and 4.4 mV at
-tt, ss and ff, and the lane's eye at ss is not measured, because the clock dies in the delay line at code 63.
+Every figure comes from one run of `.ci/run` on a clean clone (36.6 minutes of wall time), through `signoff run`
+at each corner: the lane, model, offset and logic figures from scripts/lane.py, scripts/model.py,
+scripts/offset.py and scripts/logic.py, the others from the named testbench decks, all in ngspice and Verilator
+on the transistor schematics. The lane ran on the codes that the logic found by training on the model with no
+mismatch: delay code 7, DAC codes 81/57 (hi/lo) and trims of 0 at tt, delay code 20, DAC codes 92/68 at ss and
+delay code 21, DAC codes 81/57 at ff. The lane holds 1,971 transistors and runs as a read deck and a write deck
+side by side. The delay line runs on a local regulated supply. The kT/C rows also hold at two crossed corners
+(fast devices at 100 °C and 0.665 V, and slow devices with the capacitors 10 % low), and `make crossed` runs the
+shortest testbench of each block at four crossed corners (doc/datasheet.rst). With every wire load doubled the
+lane at ss reads without error with a conditioned eye of 179 mV and 0.83 UI, and the offset after trim is 4.4,
+10.4 and 4.4 mV at tt, ss and ff.
 
 The transistor lane carries 130 PRBS7 bits of a read and a 48-bit write burst, so its zero-error rows show that
 those bits were right and prove no error rate. The model's error count is an estimate that assumes 0.6 ps rms of
