@@ -89,8 +89,8 @@ Results
 -------
 
 The lane figures come from scripts/lane.py at the named corner, which is the command bench lane of
-signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (41.3 minutes of wall time,
-277 CPU minutes in all), as are every other figure of this table and the next. Each lane run first measures the blocks at its corner, trains the logic on
+signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (38.9 minutes of wall time,
+about 262 CPU minutes in all), as are every other figure of this table and the next. Each lane run first measures the blocks at its corner, trains the logic on
 the real-number model with no mismatch, and then simulates the whole transistor slice on the codes found. The
 model figures come from scripts/model.py (``make model``), the offset figures from scripts/offset.py, the logic
 figures from scripts/logic.py (``make logic``), and the other figures from the named testbench decks.
@@ -540,9 +540,10 @@ line. The same run at 18 Gb/s, a stretch row, gives 0 errors at tt and ff, and i
 Simulation cost
 ---------------
 
-CPU seconds of the clean-clone run of ``.ci/run`` (277 CPU minutes and 41.3 minutes of wall time on 8 cores),
-taken while other runs shared the machine, so they vary by up to a third from run to run. The deck testbenches
-print no CPU time, so their lines come from ``signoff sim`` runs of the same decks while they were designed.
+CPU seconds of the clean-clone run of ``.ci/run`` (about 262 CPU minutes and 38.9 minutes of wall time on 8
+cores; the whole figure is the CPU time of the run's process tree, sampled every 2 s until it ended). The runs
+shared the machine's cores, so each figure varies by up to a third from run to run. The deck testbenches print no
+CPU time, so their lines come from ``signoff sim`` runs of the same decks while they were designed.
 
 .. list-table::
    :header-rows: 1
@@ -551,20 +552,20 @@ print no CPU time, so their lines come from ``signoff sim`` runs of the same dec
      - Simulated
      - CPU
    * - lane (block measurement and training, write clock run, read deck, write deck), tt, ss, ff
-     - 1,948 transistors, 130 read and 48 write bits
-     - 1,736, 1,714 and 1,833 s (read deck 819 to 885 s, write deck 180 to 196 s)
+     - 1,971 transistors, 130 read and 48 write bits
+     - 1,768, 1,674 and 1,840 s (training 498 to 516 s, read deck 933 to 1,065 s, write deck 220 to 235 s)
    * - lane at ss with doubled wires
-     - stops in its block measurement
-     - about 300 s
+     - the same
+     - 1,655 s
    * - model bench (block measurement, build, training, 32,000 tracked words at 16 and 18 Gb/s)
      - 64 us of tracking at each rate
-     - 945, 779 and 790 s
+     - 697, 677 and 788 s (block measurement 406 to 501 s)
    * - offset testbench, tt, ss, ff
      - 40 samplers, about 100 clock cycles each
-     - 979, 936 and 994 s
+     - 770, 737 and 784 s
    * - offset testbench with doubled wires
      - the same
-     - 1,234, 1,281 and 1,281 s
+     - 624, 635 and 657 s
    * - logic bench and its reset test
      - about 25,000 training words
      - 95 s
@@ -573,13 +574,16 @@ print no CPU time, so their lines come from ``signoff sim`` runs of the same dec
      - 136 to 166 s
    * - delay testbench, each corner
      - 64 codes of five clock periods and the supply steps
-     - 446 to 543 s
+     - 352 to 410 s
    * - faults (logic, chain and noise), every corner
      - their rows
-     - 214 s of wall time
+     - 284 s of wall time
 
 The lane, the offset testbench and the model bench miss their CPU aims of the plan (10, 4 and 5 CPU minutes),
-and the whole run its 180 CPU minutes; signoff/pending lists each with its recorded attempts.
+and the whole run its 180 CPU minutes; signoff/pending lists each with its recorded attempts. Against the run
+before, the offset testbench lost the retime flops and dfe muxes of its slice copy (about a third less CPU, no
+calibration code moved at tt, ss, ff or tt with doubled wires), and the lane at ss with doubled wires now runs to
+its end.
 
 Blocks
 ------

@@ -53,7 +53,7 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
 
-Every figure comes from one run of `.ci/run` on a clean clone (36.6 minutes of wall time), through `signoff run`
+Every figure comes from one run of `.ci/run` on a clean clone (38.9 minutes of wall time, about 262 CPU minutes), through `signoff run`
 at each corner: the lane, model, offset and logic figures from scripts/lane.py, scripts/model.py,
 scripts/offset.py and scripts/logic.py, the others from the named testbench decks, all in ngspice and Verilator
 on the transistor schematics. The lane ran on the codes that the logic found by training on the model with no
