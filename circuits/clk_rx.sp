@@ -3,7 +3,7 @@
 * termination, centre tap decoupled
 Rterm_p ck_p ct {44*rfac} $ matches the clock channel's odd-mode impedance, so the start-up echo stays small
 Rterm_n ck_n ct {44*rfac} $ matched to rterm_p
-Cct ct vss {2p*cfac}
+Cct ct vss {2p*cfac} $ holds the centre tap against the common-mode edge of the forwarded clock
 
 * two mirror-loaded pairs with swapped inputs give y1 and y2 the same slow rising edge, so after the restoring
 * inverters the duty error is common to a and b, and the cross-coupled pair averages it out

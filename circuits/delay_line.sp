@@ -7,8 +7,8 @@ Nref ref ref vss vss nmos_lvt l=20n nfin=1 $ one fin at a high current density, 
 Cref ref vss {10f*cfac} $ kept small, so ref settles within about 1 ns of the supply ramp
 
 * feedback divider, vreg at 4/3 of ref
-Rfb_top vreg fb {14k*rfac}
-Rfb_bot fb vss {42k*rfac}
+Rfb_top vreg fb {14k*rfac} $ 56 k in all draws about 9 uA, small against the line's 0.5 mA
+Rfb_bot fb vss {42k*rfac} $ three times rfb_top, so vreg sits at 4/3 of ref
 
 * error amplifier, g rises with fb
 Ntail tail ref vss vss nmos_lvt l=20n nfin=16 $ 76 to 114 uA, so g keeps up with vreg at start-up
