@@ -12,6 +12,9 @@ package channel;
   int groups;
   real peak_ps;
 
+  // both pad levels of a lane moved by a fixed voltage, set by a testbench before the lanes start
+  real lane_shift_v [16] = '{default: 0.0};
+
   // linear interpolation of a pulse sampled every pulse_step_ps from its launch edge, zero outside it
   function automatic real pulse_at(ref real pulse[], input real t_ps);
     real position = t_ps / params::pulse_step_ps;
@@ -96,14 +99,16 @@ package channel;
   // that starts at each launch edge
   class lane_channel;
     real phase_ps;
+    real shift_v;
     bit [HISTORY-1:0] history [3];
     longint newest;
     int bases [RING][3 * HISTORY / GROUP];
     real rows [RING][GRID];
     bit [GRID-1:0] done [RING];
 
-    function new(real phase);
+    function new(real phase, real shift = 0.0);
       phase_ps = phase;
+      shift_v = shift;
       newest = -HISTORY - 1;
       foreach (history[i]) history[i] = '0;
     endfunction
@@ -154,7 +159,7 @@ package channel;
         $fatal(1, "channel: %0.3f ps is outside the %0d UI held (newest UI %0d)", t_ps, RING, newest);
       here = point(unit, int'(index & (GRID - 1)));
       there = point(next_unit, int'(next_index & (GRID - 1)));
-      return (here + fraction * (there - here)) * vdd / params::vdd_v;
+      return (here + fraction * (there - here)) * vdd / params::vdd_v + shift_v;
     endfunction
   endclass
 

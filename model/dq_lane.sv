@@ -74,7 +74,8 @@ module dq_lane #(
     rx_data = '0;
     #1;
     if (!(phase_ps >= -1000.0 && phase_ps <= 1000.0)) $fatal(1, "dq_model: lane %0d data phase %g ps is outside -1000..1000 ps", lane, phase_ps);
-    pad = new(phase_ps);
+    if (!(channel::lane_shift_v[lane] >= -0.3 && channel::lane_shift_v[lane] <= 0.3)) $fatal(1, "dq_model: lane %0d level shift %g V is outside -0.3..0.3 V", lane, channel::lane_shift_v[lane]);
+    pad = new(phase_ps, channel::lane_shift_v[lane]);
     dram_side = new(lane, 64'(SEED));
     dram_side.clock(2'd3);
     dram_side.clock(2'd3);

@@ -90,8 +90,11 @@ module dq_model #(
   bit     lane_lock_failed [BITS];
   real    lane_margin_ps [BITS], lane_left_ps [BITS], lane_right_ps [BITS], lane_left_at_ps [BITS], lane_right_at_ps [BITS];
   logic   check_enable;
+  bit     count_failed;
 
-  assign check_enable = train_done && !train_fail;
+  // +count_failed counts the delivered bits after a failed training as well, against the bits sent
+  initial count_failed = $test$plusargs("count_failed");
+  assign check_enable = train_done && (!train_fail || count_failed);
 
   for (genvar i = 0; i < BITS; i++) begin : lanes
     dq_lane #(.JITTER_PS_RMS(JITTER_PS_RMS), .NOISE_MV_RMS(NOISE_MV_RMS), .SEED(SEED), .SHADOW(SHADOW)) lane (

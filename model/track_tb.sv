@@ -80,15 +80,32 @@ module track_tb;
     $display("train_words = %0d", words);
   endtask
 
-  task automatic report_bit0();
+  task automatic report_bit0(input bit edge_times);
     logic [31:0] value;
-    string names [14] = '{"delay_code", "hi_code", "lo_code", "trim_e_hi", "trim_e_lo", "trim_o_hi", "trim_o_lo",
-                          "cal_fail", "window_left_units", "window_right_units", "vref_low", "vref_high", "bit_slip", "bit_status"};
-    for (int k = 0; k < 14; k++) begin
+    int fields [15];
+    string names [15] = '{"delay_code", "hi_code", "lo_code", "trim_e_hi", "trim_e_lo", "trim_o_hi", "trim_o_lo",
+                          "cal_fail", "window_left_code", "window_right_code", "vref_low", "vref_high", "bit_slip",
+                          "bit_status", "codes_per_ui"};
+    for (int k = 0; k < 15; k++) begin
       read_register(dq_logic_pkg::ADDR_PER_BIT + 12'(k), value);
-      $display("%s = %0d", names[k], $signed(value));
+      fields[k] = $signed(value);
+      $display("%s = %0d", names[k], fields[k]);
+    end
+    if (edge_times) begin
+      $display("window_left_ps = %0.3f", edge_ps(fields[8], fields[14]));
+      $display("window_right_ps = %0.3f", edge_ps(fields[9], fields[14]));
     end
   endtask
+
+  // a window edge in delay codes as a strobe time; an edge beyond the range is the same edge of the
+  // neighbouring window, one UI of codes away
+  function automatic real edge_ps(int code, int codes_per_ui);
+    if (code >= 0 && code <= 63) return clock_path::strobe_ps(code, temp_c, vdd_v, strobe_step_scale);
+    if (codes_per_ui <= 0 || code + codes_per_ui < 0 || code - codes_per_ui > 63)
+      $fatal(1, "track_tb: window edge at code %0d cannot be placed with %0d codes per UI", code, codes_per_ui);
+    if (code < 0) return clock_path::strobe_ps(code + codes_per_ui, temp_c, vdd_v, strobe_step_scale) - params::ui_ps;
+    return clock_path::strobe_ps(code - codes_per_ui, temp_c, vdd_v, strobe_step_scale) + params::ui_ps;
+  endfunction
 
   // pad wave: the channel block alone on bits given in files
   function automatic void read_bits(string name, ref bit bits[]);
@@ -191,6 +208,20 @@ module track_tb;
     end
   end
 
+  // the ramp's strobe drift over one TRACK_INTERVAL, worst over the codes that the bits held when tracking began
+  int interval_words = 0;
+  int start_code [BITS];
+
+  function automatic real interval_drift_ps();
+    real worst = 0.0;
+    for (int i = 0; i < BITS; i++) begin
+      real drift = params::strobe_temp_ps_per_c[start_code[i]] * 100.0 * interval_words / track_words;
+      if (drift < 0.0) drift = -drift;
+      if (drift > worst) worst = drift;
+    end
+    return worst;
+  endfunction
+
   task automatic report_track();
     repeat (2) @(negedge word_clk);
     $display("track_words = %0d", $rtoi(track_words));
@@ -204,6 +235,8 @@ module track_tb;
     $display("words_per_delay_event = %0.1f", delay_events > 1 ? (last_delay_ps - first_delay_ps) / params::word_ps() / (delay_events - 1) : 0.0);
     $display("ramp_drift_per_event_ps = %0.3f", worst_drift_ps);
     $display("ramp_drift_per_event_steps = %0.3f", worst_drift_steps);
+    $display("ramp_c_per_interval = %0.3f", 100.0 * interval_words / track_words);
+    $display("ramp_ps_per_interval = %0.3f", interval_drift_ps());
     $display("data_rate_gbps = %0.4f", rate_gbps());
     $display("jitter_ps_rms = %0.3f", JITTER_PS_RMS);
     $display("noise_mv_rms = %0.3f", NOISE_MV_RMS);
@@ -251,7 +284,7 @@ module track_tb;
         train(1'b0, max_train_words, 0);
         $display("train_done = %0d", train_done);
         $display("train_fail = %0d", train_fail);
-        report_bit0();
+        report_bit0(train_done && !train_fail);
         $finish;
       end
 
@@ -270,15 +303,15 @@ module track_tb;
         train(1'b1, max_train_words, $rtoi(real_plusarg("track_interval", 0)));
         $display("train_fail = %0d", train_fail);
 
-        // $finish returns and the process runs on to the end of the time step, so no branch may fall through
-        if (train_fail && $test$plusargs("train_fail_ends")) begin
-          $finish;
-        end else if (train_fail) begin
+        // a failed training is tracked on only where the model counts the bits of untrained codes too
+        if (train_fail && !model.count_failed) begin
           $fatal(1, "track_tb: training failed, so there is nothing to track");
         end else begin
-          report_bit0();
+          report_bit0(1'b0);
           read_register(dq_logic_pkg::ADDR_TRACK_INTERVAL, interval);
           $display("track_interval_words = %0d", interval);
+          interval_words = int'(interval);
+          for (int i = 0; i < BITS; i++) start_code[i] = $countones(model.dly_therm[i*63 +: 63]);
 
           track_start_ps = $realtime;
           repeat ($rtoi(track_words)) @(posedge word_clk);

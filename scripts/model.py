@@ -22,12 +22,13 @@ TRACK_WORDS = 32000
 STRETCH_GBPS = 18
 
 TRACK_FIGURES = ["track_words", "track_interval_words", "step_at_us", "delay_events", "ramp_drift_per_event_steps",
-                 "data_rate_gbps", "jitter_ps_rms", "noise_mv_rms", "offset_sigma_mv", "ui_ps", "delay_code", "hi_code",
+                 "ramp_c_per_interval", "ramp_ps_per_interval", "data_rate_gbps", "jitter_ps_rms", "noise_mv_rms", "offset_sigma_mv", "ui_ps", "delay_code", "hi_code",
                  "lo_code", "trim_e_hi", "trim_e_lo", "trim_o_hi", "trim_o_lo"]
 BIT_FIGURES = ["user_bits", "errors", "probe_bits", "probe_errors", "other_bits", "shadow_bits", "unlocked", "left_ps",
                "right_ps"]
 TRAIN_FIGURES = ["train_done", "train_fail", "delay_code", "hi_code", "lo_code", "trim_e_hi", "trim_e_lo", "trim_o_hi",
-                 "trim_o_lo", "window_left_units", "window_right_units", "vref_low", "vref_high"]
+                 "trim_o_lo", "window_left_code", "window_right_code", "codes_per_ui", "window_left_ps", "window_right_ps",
+                 "vref_low", "vref_high"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -131,7 +132,7 @@ def train(folder, params, binary):
         raise ModelError("training on the model failed with no mismatch at data phase 0")
     return {"delay": int(figures["delay_code"]), "hi": int(figures["hi_code"]), "lo": int(figures["lo_code"]),
             "trims": [int(figures[f"trim_{name}"]) for name in ("e_hi", "e_lo", "o_hi", "o_lo")],
-            "window_left_ps": figures["window_left_units"] / 10, "window_right_ps": figures["window_right_units"] / 10,
+            "window_left_ps": figures["window_left_ps"], "window_right_ps": figures["window_right_ps"],
             "vref_low": int(figures["vref_low"]), "vref_high": int(figures["vref_high"])}
 
 
@@ -186,8 +187,9 @@ def measure(folder):
         raise ModelError(f"the block measurement failed: {error}") from None
 
 
-def totals(figures, bits=BITS):
-    """Sums over the bits and the worst strobe margin of any bit on either side; every bit must report in full."""
+def totals(figures, bits=BITS, blind_allowed=False):
+    """Sums over the bits, the probe share and the worst strobe margin of any bit on either side; every bit must
+    report in full, and every bit must have been swept unless blind_allowed (a run on untrained codes)."""
     names = [f"bit{index}_{name}" for index in range(bits) for name in BIT_FIGURES]
     missing = [name for name in names if name not in figures]
     if missing:
@@ -195,13 +197,17 @@ def totals(figures, bits=BITS):
     if not figures.get("ui_ps", 0) > 0:
         raise ModelError("the model printed no positive ui_ps")
     blind = [index for index in range(bits) if figures[f"bit{index}_shadow_bits"] <= 0]
-    if blind:
+    if blind and not blind_allowed:
         raise ModelError(f"bit {blind[0]} had no shadow samples, so its window was never measured")
     result = {}
     for total, name in (("track_bits", "user_bits"), ("track_errors", "errors"), ("probe_bits", "probe_bits"),
                         ("probe_errors", "probe_errors"), ("skipped_bits", "other_bits"), ("shadow_bits", "shadow_bits"),
                         ("lanes_unlocked", "unlocked")):
         result[total] = sum(figures[f"bit{index}_{name}"] for index in range(bits))
+    delivered = result["track_bits"] + result["probe_bits"] + result["skipped_bits"]
+    if not delivered > 0:
+        raise ModelError("no bits were delivered during tracking, so the probe share has no base")
+    result["probe_share_pct"] = 100 * result["probe_bits"] / delivered
     sides = [(figures[f"bit{index}_{side}_ps"], index, side) for index in range(bits) for side in ("left", "right")]
     margin, worst_bit, worst_side = min(sides)
     result["strobe_margin_ps"] = margin
@@ -220,19 +226,21 @@ def track(folder, params, binary, words=TRACK_WORDS):
 
 
 def track_fast(folder, params, binary, rate_gbps=STRETCH_GBPS, words=TRACK_WORDS):
-    """The same run at the stretch rate; a training that fails there is a result, reported as train_fail_18g."""
+    """The same run at the stretch rate. A training that fails there is a result (train_fail_18g = 1): the run goes
+    on with the codes that training left, and the bits delivered are counted against the bits sent all the same."""
     arguments = [f"+params={pathlib.Path(params).resolve()}", "+mode=track", f"+track_words={words}",
-                 f"+rate_gbps={rate_gbps}", "+train_fail_ends"]
-    text = run(folder, binary, arguments, "model_track_18g")
-    figures = parse_figures(text, ["train_fail"])
-    if figures["train_fail"] != 0:
-        return {"train_fail_18g": 1}
-    figures = parse_figures(text, TRACK_FIGURES)
+                 f"+rate_gbps={rate_gbps}", "+count_failed"]
+    figures = parse_figures(run(folder, binary, arguments, "model_track_18g"), ["train_fail", *TRACK_FIGURES])
     if abs(figures["data_rate_gbps"] - rate_gbps) > 0.01:
         raise ModelError(f"the {rate_gbps} Gb/s run delivered data at {figures['data_rate_gbps']} Gb/s")
-    result = totals(figures)
-    return {"train_fail_18g": 0, "errors_18g": result["track_errors"], "bits_18g": result["track_bits"],
-            "strobe_margin_18g_ui": result["strobe_margin_ui"], "probe_bits_18g": result["probe_bits"]}
+    failed = int(figures["train_fail"] != 0)
+    result = totals(figures, blind_allowed=bool(failed))
+    fast = {"train_fail_18g": failed, "errors_18g": result["track_errors"], "bits_18g": result["track_bits"],
+            "probe_bits_18g": result["probe_bits"], "probe_share_18g_pct": result["probe_share_pct"]}
+    # the margin of a failed training would include bits whose window was never swept
+    if not failed:
+        fast["strobe_margin_18g_ui"] = result["strobe_margin_ui"]
+    return fast
 
 
 def main():
@@ -255,7 +263,8 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     if figures["train_fail_18g"]:
-        print(f"model: training failed at {STRETCH_GBPS} Gb/s, so errors_18g and bits_18g are not printed", file=sys.stderr)
+        print(f"model: training failed at {STRETCH_GBPS} Gb/s; errors_18g and bits_18g count the bits delivered on the "
+              "codes that it left", file=sys.stderr)
     for name, first, last in zip(("measure", "build", "track", "track_18g"), marks, marks[1:]):
         figures[f"{name}_cpu_s"] = last - first
     figures["cpu_s"] = marks[-1]

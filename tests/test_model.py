@@ -176,6 +176,18 @@ def test_totals_sum_over_bits():
     assert got["lanes_unlocked"] == 0
     assert got["strobe_margin_ps"] == 18.0
     assert got["strobe_margin_ui"] == pytest.approx(18.0 / 62.5)
+    assert got["probe_share_pct"] == pytest.approx(100 * 400 / (4006 + 400 + 128))
+
+
+def test_probe_share_against_every_bit_delivered():
+    got = model.totals(bit_figures(2, bit0_user_bits=9600, bit1_user_bits=9600, bit0_probe_bits=300,
+                                   bit1_probe_bits=100, bit0_other_bits=100, bit1_other_bits=300), bits=2)
+    assert got["probe_share_pct"] == pytest.approx(2.0)
+    swapped = model.totals(bit_figures(2, bit0_user_bits=9600, bit1_user_bits=9600, bit0_probe_bits=100,
+                                       bit1_probe_bits=300, bit0_other_bits=300, bit1_other_bits=100), bits=2)
+    assert swapped["probe_share_pct"] == pytest.approx(2.0)
+    with pytest.raises(model.ModelError, match="no bits were delivered"):
+        model.totals(bit_figures(1, bit0_user_bits=0, bit0_probe_bits=0, bit0_other_bits=0), bits=1)
 
 
 @pytest.mark.parametrize("first, second, worst, bit, right", [
@@ -238,21 +250,39 @@ def run_figures(figures):
     return [f"{name} = {value}" for name, value in figures.items()]
 
 
-def test_fast_run_training_failure_is_a_result(tmp_path):
+def fast_figures(**changes):
+    figures = bit_figures(16, **changes)
+    figures.update({name: 1 for name in model.TRACK_FIGURES})
+    figures.update(ui_ps=55.5556, data_rate_gbps=18.0, train_fail=0)
+    return figures
+
+
+def test_fast_run_training_failure_counts_the_bits_it_carried(tmp_path):
+    figures = fast_figures(bit3_errors=4096, bit3_shadow_bits=0, bit3_left_ps=55.5556, bit3_right_ps=55.5556)
+    figures["train_fail"] = 1
+    got = model.track_fast(tmp_path, CASES / "model_good.params", fake_binary(tmp_path, run_figures(figures)))
+    assert got["train_fail_18g"] == 1
+    assert got["errors_18g"] == 8 + 4096 - 1
+    assert got["bits_18g"] == sum(1000 + index for index in range(16))
+    assert "strobe_margin_18g_ui" not in got
+
+
+def test_fast_run_without_its_figures_fails(tmp_path):
     binary = fake_binary(tmp_path, ["train_words = 900", "train_fail = 1"])
-    assert model.track_fast(tmp_path, CASES / "model_good.params", binary) == {"train_fail_18g": 1}
+    with pytest.raises(model.ModelError, match="printed no"):
+        model.track_fast(tmp_path, CASES / "model_good.params", binary)
 
 
 def test_fast_run_totals_and_rate(tmp_path):
-    common = {name: 1 for name in model.TRACK_FIGURES}
-    common.update(ui_ps=55.5556, data_rate_gbps=18.0, train_fail=0)
-    figures = bit_figures(16, bit4_errors=3, bit9_left_ps=2.5)
-    figures.update(common)
+    figures = fast_figures(bit4_errors=3, bit9_left_ps=2.5)
     got = model.track_fast(tmp_path, CASES / "model_good.params", fake_binary(tmp_path, run_figures(figures)))
     assert got["train_fail_18g"] == 0
     assert got["errors_18g"] == 8 + 3
     assert got["bits_18g"] == sum(1000 + index for index in range(16))
     assert got["strobe_margin_18g_ui"] == pytest.approx(2.5 / 55.5556)
+    with pytest.raises(model.ModelError, match="bit 6 had no shadow samples"):
+        model.track_fast(tmp_path, CASES / "model_good.params",
+                         fake_binary(tmp_path, run_figures(fast_figures(bit6_shadow_bits=0))))
     figures["data_rate_gbps"] = 16.0
     with pytest.raises(model.ModelError, match="delivered data at 16.0 Gb/s"):
         model.track_fast(tmp_path, CASES / "model_good.params", fake_binary(tmp_path, run_figures(figures)))
