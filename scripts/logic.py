@@ -15,7 +15,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ["skew", "training", "dead"]
+CASES = ["skew", "training", "dead", "phases", "slow", "fast", "narrow", "vref_top"]
 RTL = ["rtl/dq_logic_pkg.sv", "rtl/dq_reset_sync.sv", "rtl/dq_delay_step.sv", "rtl/dq_bit.sv",
        "rtl/dq_prbs_check.sv", "rtl/dq_rx_lane.sv", "rtl/dq_tx_serial.sv", "rtl/dq_regs.sv", "rtl/dq_sequencer.sv",
        "rtl/dq_logic.sv"]
@@ -124,7 +124,9 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", help="work folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--params", default=str(ROOT / "model/params/tt.params"), help="model parameter set")
     parser.add_argument("--jobs", type=int, default=2, help="cases run at once")
+    parser.add_argument("--case", action="append", choices=CASES, help="run only this case (repeatable); the sign-off runs all")
     args = parser.parse_args(argv)
+    cases = args.case or CASES
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -145,7 +147,7 @@ def main(argv=None):
             return case, parse_case(text, case)
 
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = dict(pool.map(one, CASES))
+            results = dict(pool.map(one, cases))
         unknown = run_reset_test(folder)
         end = resource.getrusage(resource.RUSAGE_CHILDREN)
     except LogicError as error:

@@ -404,6 +404,449 @@ module logic_tb;
     for (int i = 0; i < BITS; i++) check_tracked(i, "drift");
   endtask
 
+  // registers and per-bit fields of the shared training engine
+  localparam logic [11:0] MARGIN_ADDRESS = 12'h00A;
+  localparam logic [3:0]  CODES_PER_UI_FIELD = 4'd14;
+  localparam int WIDEST_TAKEN = 5;
+  localparam int VREF_AT_BOUND = 6;
+  localparam int SECOND_SCAN = 7;
+  localparam int NO_CODES_PER_UI = 8;
+  localparam int MARGIN_UNREACHABLE = 128;
+  localparam int CHECK_WORDS = 1024;
+  localparam int SHARE_INTERVALS = 3;
+  localparam real PROBE_SHARE_LIMIT_PCT = 3.0;
+  localparam real EDGE_CLEARANCE_UI = 0.06;
+
+  // the model's own eye: extremes of the sampled pad voltage at offsets across one UI from the launch of a
+  // bit, by the bit and the bit before it (1 after 1, 0 after 1, 1 after 0, 0 after 0), noiseless, over
+  // PRBS7 on the bit and its neighbours
+  localparam int EYE_POINTS = 256;
+  localparam int EYE_BITS = 1016;
+  localparam int EYE_WARMUP = 160;
+
+  real eye_extreme [EYE_POINTS][4];
+
+  function automatic real eye_offset_ps(int point);
+    return channel::peak_ps - params::ui_ps / 2.0 + point * params::ui_ps / EYE_POINTS;
+  endfunction
+
+  function automatic void scan_eye(int lane);
+    channel::lane_channel pad = new(0.0, channel::lane_shift_v[lane]);
+    logic [6:0] dq = 7'((lane * 37 + 11) % 127 + 1);
+    logic [6:0] n1 = 7'((lane * 5 + 'h15) % 127 + 1);
+    logic [6:0] n2 = 7'((lane * 11 + 'h4B) % 127 + 1);
+    bit sent [longint];
+    foreach (eye_extreme[k]) eye_extreme[k] = '{1.0e9, -1.0e9, 1.0e9, -1.0e9};
+    for (longint n = EYE_WARMUP; n < EYE_WARMUP + EYE_BITS; n++)
+      for (int k = 0; k < EYE_POINTS; k++) begin
+        real t = n * params::ui_ps + eye_offset_ps(k);
+        real volts;
+        int group;
+        longint wanted = pad.needed(t + params::ui_ps + params::aperture_ps);
+        while (pad.newest < wanted) begin
+          longint next = pad.newest + 1;
+          dq = dq_logic_pkg::prbs7_next(dq);
+          n1 = dq_logic_pkg::prbs7_next(n1);
+          n2 = dq_logic_pkg::prbs7_next(n2);
+          sent[next] = dq[0];
+          pad.push(dq[0], n1[0], n2[0]);
+        end
+        volts = pad.seen(t, params::vdd_v);
+        group = (sent[n - 1] ? 0 : 2) + (sent[n] ? 0 : 1);
+        if (group % 2 == 0 ? volts < eye_extreme[k][group] : volts > eye_extreme[k][group]) eye_extreme[k][group] = volts;
+      end
+  endfunction
+
+  function automatic bit eye_passes(int point, real hi_v, real lo_v);
+    real margin_v = params::sensitivity_mv / 1000.0;
+    if (point < 0 || point >= EYE_POINTS) return 0;
+    return eye_extreme[point][0] >= hi_v + margin_v && eye_extreme[point][1] <= hi_v - margin_v &&
+           eye_extreme[point][2] >= lo_v + margin_v && eye_extreme[point][3] <= lo_v - margin_v;
+  endfunction
+
+  // the widest error-free span of the last eye scanned, in ps after the launch of a bit; the odd samplers
+  // have their own thresholds and sample the duty error later than the even ones
+  function automatic bit eye_window(real even_hi_v, real even_lo_v, real odd_hi_v, real odd_lo_v, real duty_ps,
+                                    output real left_ps, output real right_ps);
+    int shift = $rtoi($floor(duty_ps / (params::ui_ps / EYE_POINTS) + 0.5));
+    int best_start = -1, best_length = 0, start = -1;
+    for (int k = 0; k <= EYE_POINTS; k++) begin
+      bit open = k < EYE_POINTS && eye_passes(k, even_hi_v, even_lo_v) && eye_passes(k + shift, odd_hi_v, odd_lo_v);
+      if (open && start < 0) start = k;
+      if (!open && start >= 0) begin
+        if (k - start > best_length) begin
+          best_start = start;
+          best_length = k - start;
+        end
+        start = -1;
+      end
+    end
+    left_ps = eye_offset_ps(best_start) - params::ui_ps / EYE_POINTS / 2.0;
+    right_ps = left_ps + best_length * params::ui_ps / EYE_POINTS;
+    return best_length > 0;
+  endfunction
+
+  function automatic real dac_volts(int code);
+    return ref_dac::target_v(code, params::vdd_v);
+  endfunction
+
+  function automatic real threshold_volts(int lane, int sampler_index, int code, int trim);
+    real reference = dac_volts(code);
+    return reference + (offset_mv[lane][sampler_index] + sampler::trim_shift_mv(trim, reference, params::temp_c)) / 1000.0;
+  endfunction
+
+  // Vref codes whose two thresholds, h1 codes either side, both read the eye at one offset; the span of
+  // codes that pass, or 0 when none does
+  function automatic bit vref_window(int point, int h1, output int low, output int high);
+    low = -1;
+    high = -1;
+    for (int vref = h1; vref <= 127 - h1; vref++)
+      if (eye_passes(point, dac_volts(vref + h1), dac_volts(vref - h1))) begin
+        if (low < 0) low = vref;
+        high = vref;
+      end
+    return low >= 0;
+  endfunction
+
+  function automatic real fold_ui(real ps);
+    real folded = ps / params::ui_ps;
+    return folded - $floor(folded + 0.5);
+  endfunction
+
+  function automatic real line_ps(int code);
+    return clock_path::strobe_ps(code, temp_c, vdd_v, strobe_step_scale);
+  endfunction
+
+  function automatic real range_ui();
+    return (line_ps(63) - line_ps(0)) / params::ui_ps;
+  endfunction
+
+  // the larger of the two delay steps next to a code
+  function automatic real step_ps(int code);
+    real below = (code > 0) ? line_ps(code) - line_ps(code - 1) : 0.0;
+    real above = (code < 63) ? line_ps(code + 1) - line_ps(code) : 0.0;
+    return (below > above) ? below : above;
+  endfunction
+
+  // fewest and most codes that span one UI anywhere in the range
+  task automatic codes_per_ui_span(output int fewest, output int most);
+    fewest = 64;
+    most = 0;
+    for (int first = 0; first < 63; first++)
+      for (int last = first + 1; last <= 63; last++)
+        if (line_ps(last) - line_ps(first) >= params::ui_ps) begin
+          if (last - first < fewest) fewest = last - first;
+          if (last - first > most) most = last - first;
+          break;
+        end
+  endtask
+
+  // room left in the range for two like edges one UI apart, in UI (negative: the first scan holds no pair),
+  // and the smallest distance of any window edge from either end of the range
+  function automatic real pair_room_ui(real phase, real left_ps, real right_ps, output real clearance_ui);
+    real range = range_ui();
+    real first_left = (phase + left_ps - line_ps(0)) / params::ui_ps;
+    real first_right = (phase + right_ps - line_ps(0)) / params::ui_ps;
+    first_left -= $floor(first_left);
+    first_right -= $floor(first_right);
+    clearance_ui = 1.0;
+    for (int k = -1; k <= 3; k++)
+      for (int e = 0; e < 2; e++) begin
+        real position = ((e == 0) ? first_left : first_right) + k;
+        real from_start = (position < 0.0) ? -position : position;
+        real from_end = (position < range) ? range - position : position - range;
+        if (from_start < clearance_ui) clearance_ui = from_start;
+        if (from_end < clearance_ui) clearance_ui = from_end;
+      end
+    return range - 1.0 - ((first_left < first_right) ? first_left : first_right);
+  endfunction
+
+  localparam int PRELOAD_VREF = 68;
+  localparam int PRELOAD_H1 = 16;
+
+  // the thresholds and window of a trained bit in the model's eye, and its strobe's distance from that
+  // window's centre
+  task automatic model_centre(input int lane, output real error_ps, output real left_ps, output real right_ps, output bit open);
+    logic [31:0] code, hi, lo;
+    logic [31:0] trims [4];
+    real strobe;
+    read_bit(lane, BIT_DELAY_CODE, code);
+    read_bit(lane, BIT_HI_CODE, hi);
+    read_bit(lane, BIT_LO_CODE, lo);
+    for (int s = 0; s < 4; s++) read_bit(lane, BIT_TRIM + 4'(s), trims[s]);
+    scan_eye(lane);
+    open = eye_window(threshold_volts(lane, 0, int'(hi), $signed(trims[0])), threshold_volts(lane, 1, int'(lo), $signed(trims[1])),
+                      threshold_volts(lane, 2, int'(hi), $signed(trims[2])), threshold_volts(lane, 3, int'(lo), $signed(trims[3])),
+                      params::ck0_duty_ps[code[5:0]], left_ps, right_ps);
+    strobe = line_ps(int'(code[5:0])) - phase_ps[lane];
+    error_ps = fold_ui(strobe - (left_ps + right_ps) / 2.0) * params::ui_ps;
+  endtask
+
+  // the window at the preload thresholds, from lane 0's eye with no level shift
+  function automatic void preload_window(output real left_ps, output real right_ps);
+    real hi = dac_volts(PRELOAD_VREF + PRELOAD_H1), lo = dac_volts(PRELOAD_VREF - PRELOAD_H1);
+    scan_eye(0);
+    if (!eye_window(hi, lo, hi, lo, params::ck0_duty_ps[32], left_ps, right_ps))
+      $fatal(1, "logic_tb: the model's eye is closed at the preload thresholds");
+  endfunction
+
+  // the 16 data phases that leave the least room for a pair of like edges in the
+  // first scan, on a grid of UI/1024, each with every window edge clear of both ends of the range
+  real line_room_ui [BITS];
+
+  function automatic void setup_line(real scale);
+    real left, right, clearance;
+    real room [1024];
+    bit taken [1024];
+    strobe_step_scale = scale;
+    preload_window(left, right);
+    foreach (room[j]) begin
+      room[j] = pair_room_ui(j * params::ui_ps / 1024.0, left, right, clearance);
+      taken[j] = clearance < EDGE_CLEARANCE_UI;
+    end
+    for (int i = 0; i < BITS; i++) begin
+      int best = -1;
+      foreach (room[j]) if (!taken[j] && (best < 0 || room[j] < room[best])) best = j;
+      if (best < 0) $fatal(1, "logic_tb: no data phase leaves the window edges clear of the range ends");
+      taken[best] = 1;
+      phase_ps[i] = best * params::ui_ps / 1024.0;
+      line_room_ui[i] = room[best];
+    end
+    $display("line_range_ui = %0.3f", range_ui());
+    $display("line_preload_window_ps = %0.2f..%0.2f", left, right);
+  endfunction
+
+  // user words after training, counted by the model against the bits sent
+  task automatic check_delivery(input string name, input int count);
+    longint words_start, errors_start;
+    words(64);
+    words_start = user_words;
+    errors_start = user_errors;
+    words(count);
+    check(user_words - words_start >= 16 * count * 9 / 10, {name, "_user_words_counted"});
+    check(user_errors == errors_start, {name, "_words_equal_sent"});
+    check(model.lanes_unlocked == 0, {name, "_latency_found"});
+    $display("%s_user_words = %0d", name, user_words - words_start);
+    $display("%s_user_errors = %0d", name, user_errors - errors_start);
+  endtask
+
+  task automatic check_step_status(input int lane, input string name, output logic [31:0] flags);
+    read_bit(lane, BIT_STEP_STATUS, flags);
+    check(flags[BIT_STATUS_TRAINED] && flags[3:1] == 3'b000 && !flags[NO_CODES_PER_UI],
+          $sformatf("%s_bit%0d_trained", name, lane));
+  endtask
+
+  // the strobe within one delay step of the centre of the model's eye
+  task automatic check_model_centre(input int lane, input string name);
+    logic [31:0] code;
+    real error, left, right;
+    bit open;
+    read_bit(lane, BIT_DELAY_CODE, code);
+    model_centre(lane, error, left, right, open);
+    check(open, $sformatf("%s_bit%0d_model_eye_open", name, lane));
+
+    check((error < 0.0 ? -error : error) <= step_ps(int'(code[5:0])),
+          $sformatf("%s_bit%0d_model_centre", name, lane));
+    $display("%s_bit%0d_model = code %0d strobe %0.2f ps from the centre of %0.2f..%0.2f ps, step %0.2f ps", name,
+             lane, code, error, left, right, step_ps(int'(code[5:0])));
+  endtask
+
+  task automatic check_codes_per_ui(input int lane, input string name);
+    logic [31:0] learned;
+    int fewest, most;
+    codes_per_ui_span(fewest, most);
+    read_bit(lane, CODES_PER_UI_FIELD, learned);
+    check(int'(learned) >= fewest - 1 && int'(learned) <= most + 1, $sformatf("%s_bit%0d_codes_per_ui", name, lane));
+    $display("%s_bit%0d_codes_per_ui = %0d of %0d..%0d", name, lane, learned, fewest, most);
+  endtask
+
+  // a line slower or faster per code than the parameter set, every bit at a data phase with least room
+  task automatic case_line(input string name);
+    bit finished;
+    logic [31:0] value, flags;
+    release_logic();
+    read_register(ADDR_VREF, value);
+    check(value == PRELOAD_VREF, {name, "_vref_preload"});
+    read_register(ADDR_H1, value);
+    check(value == PRELOAD_H1, {name, "_h1_preload"});
+    train(1'b0, name, finished);
+    check(!train_fail, {name, "_train_pass"});
+    for (int i = 0; i < BITS; i++) begin
+      check_step_status(i, name, flags);
+      check(flags[SECOND_SCAN] == (line_room_ui[i] < 0.0), $sformatf("%s_bit%0d_second_scan_when_no_pair", name, i));
+      $display("%s_bit%0d_status = %h room %0.3f UI", name, i, flags, line_room_ui[i]);
+      check_codes_per_ui(i, name);
+      check_model_centre(i, name);
+
+    end
+    check_delivery(name, CHECK_WORDS);
+  endtask
+
+  // every window short of the margin: the widest is taken and flagged, and the bits still train
+  task automatic case_narrow();
+    bit finished;
+    logic [31:0] flags, code, left, right, learned;
+    release_logic();
+    write_register(MARGIN_ADDRESS, 32'(MARGIN_UNREACHABLE));
+    read_register(MARGIN_ADDRESS, left);
+    check(left == MARGIN_UNREACHABLE, "narrow_margin_written");
+    train(1'b0, "narrow", finished);
+    check(!train_fail, "narrow_train_pass");
+    for (int i = 0; i < BITS; i++) begin
+      check_step_status(i, "narrow", flags);
+      check(flags[WIDEST_TAKEN], $sformatf("narrow_bit%0d_widest_flagged", i));
+      read_bit(i, BIT_DELAY_CODE, code);
+      read_bit(i, BIT_LEFT_EDGE, left);
+      read_bit(i, BIT_RIGHT_EDGE, right);
+      read_bit(i, CODES_PER_UI_FIELD, learned);
+      check($signed(left) < $signed(code) && $signed(code) < $signed(right), $sformatf("narrow_bit%0d_strobe_inside", i));
+      check(2 * ($signed(right) - $signed(left)) >= $signed(learned), $sformatf("narrow_bit%0d_window_half_ui", i));
+      $display("narrow_bit%0d = code %0d window %0d..%0d codes, %0d codes per UI, status %h", i, code, $signed(left),
+               $signed(right), learned, flags);
+      check_model_centre(i, "narrow");
+    end
+    check_delivery("narrow", CHECK_WORDS);
+  endtask
+
+  // 8 data phases across a UI on a line of 1.76 UI range, on bits 0..7 as they are and on bits 8..15 with
+  // the pad levels raised until the top of the model's Vref window lies two codes inside the scan's bound
+  localparam real PHASE_RANGE_UI = 1.76;
+  int vref_low_expected [BITS], vref_high_expected [BITS];
+
+  // the middle of the window at a preload Vref, as an eye point
+  function automatic int eye_centre_point(int lane, int vref);
+    real left, right;
+    real hi = dac_volts(vref + PRELOAD_H1), lo = dac_volts(vref - PRELOAD_H1);
+    scan_eye(lane);
+    if (!eye_window(hi, lo, hi, lo, params::ck0_duty_ps[32], left, right)) return -1;
+    return $rtoi(((left + right) / 2.0 - eye_offset_ps(0)) / (params::ui_ps / EYE_POINTS) + 0.5);
+  endfunction
+
+  // pad levels of bit lane raised so that the model's Vref window, at the middle of the delay window of a
+  // preload Vref, has its top or its centre at a code; the shifted window is kept as the expected one
+  function automatic void raise_levels(int lane, int vref, bit centre, int code, string name);
+    int low, high, point;
+    string preload;
+    point = eye_centre_point(lane, vref);
+    if (point < 0 || !vref_window(point, PRELOAD_H1, low, high))
+      $fatal(1, "logic_tb: the model's eye of bit %0d is closed at the preload thresholds", lane);
+    channel::lane_shift_v[lane] = dac_volts(code) - dac_volts(centre ? (low + high) / 2 : high);
+    point = eye_centre_point(lane, vref);
+    preload = (point < 0) ? "closed" : "open";
+    if (point < 0 || !vref_window(point, PRELOAD_H1, vref_low_expected[lane], vref_high_expected[lane])) begin
+      vref_low_expected[lane] = -1;
+      vref_high_expected[lane] = -1;
+    end
+    $display("%s_bit%0d_level_shift = %0.1f mV, model Vref window %0d..%0d unshifted, %0d..%0d shifted, preload window %s",
+             name, lane, 1000.0 * channel::lane_shift_v[lane], low, high, vref_low_expected[lane], vref_high_expected[lane],
+             preload);
+  endfunction
+
+  function automatic void setup_phases();
+    strobe_step_scale = PHASE_RANGE_UI * params::ui_ps / (params::strobe_ps[63] - params::strobe_ps[0]);
+    for (int i = 0; i < BITS; i++) phase_ps[i] = (i % 8) * params::ui_ps / 8.0;
+    for (int i = 8; i < BITS; i++) raise_levels(i, PRELOAD_VREF, 1'b0, 127 - PRELOAD_H1 - 2, "phases");
+  endfunction
+
+  // the centre of the model's Vref window on the scan's bound, with VREF preloaded there so that the first
+  // delay scan sees an open eye
+  function automatic void setup_vref_top();
+    for (int i = 0; i < BITS; i++) begin
+      phase_ps[i] = i * params::ui_ps / BITS;
+      raise_levels(i, PRELOAD_VREF, 1'b1, 127 - PRELOAD_H1, "vref_top");
+    end
+  endfunction
+
+  // probe words over every word delivered, over whole intervals of tracking at the reset TRACK_INTERVAL
+  task automatic check_probe_share(input int burst_reset, input int settle_reset);
+    logic [31:0] interval;
+    longint probes_start, all_start, probes, all, errors_start;
+    int waited = 0;
+    read_register(ADDR_TRACK_INTERVAL, interval);
+    write_register(ADDR_BURST_WORDS, 32'(burst_reset));
+    write_register(ADDR_SETTLE_WORDS, 32'(settle_reset));
+    write_register(ADDR_CTRL, 32'h2);
+    while (!model.probe_active && waited < 2 * int'(interval) + 1024) begin
+      @(posedge word_clk);
+      waited++;
+    end
+    check(model.probe_active, "share_probe_seen");
+    probes_start = probe_words;
+    errors_start = user_errors;
+    all_start = user_words + probe_words + model.skipped_words;
+    words(SHARE_INTERVALS * int'(interval));
+    probes = probe_words - probes_start;
+    all = user_words + probe_words + model.skipped_words - all_start;
+    check(track_active, "share_tracking_active");
+    check(user_errors == errors_start, "share_words_equal_sent");
+    check(all >= 16 * SHARE_INTERVALS * int'(interval) * 9 / 10, "share_words_counted");
+    check(probes > 0, "share_probes_made");
+    check(100.0 * probes <= PROBE_SHARE_LIMIT_PCT * all, "share_probe_words");
+    $display("share_track_interval = %0d", interval);
+    $display("share_probe_words = %0d", probes);
+    $display("share_all_words = %0d", all);
+    $display("probe_share_pct = %0.3f", all > 0 ? 100.0 * probes / all : 0.0);
+  endtask
+
+  task automatic case_phases();
+    bit finished;
+    logic [31:0] value, flags, code, hi, lo, vref_high;
+    int burst_reset, settle_reset;
+    real range = range_ui();
+    release_logic();
+    read_register(ADDR_BURST_WORDS, value);
+    burst_reset = int'(value);
+    read_register(ADDR_SETTLE_WORDS, value);
+    settle_reset = int'(value);
+    train(1'b0, "phases", finished);
+    check(!train_fail, "phases_train_pass");
+    for (int i = 0; i < BITS; i++) begin
+      real from_start, from_end;
+      check_step_status(i, "phases", flags);
+      read_bit(i, BIT_DELAY_CODE, code);
+      read_bit(i, BIT_HI_CODE, hi);
+      read_bit(i, BIT_LO_CODE, lo);
+      read_bit(i, BIT_VREF_HIGH, vref_high);
+      from_start = (line_ps(int'(code[5:0])) - line_ps(0)) / params::ui_ps;
+      from_end = (line_ps(63) - line_ps(int'(code[5:0]))) / params::ui_ps;
+      check(from_start >= (range - 1.0) / 2.0 - step_ps(int'(code[5:0])) / params::ui_ps &&
+            from_end >= (range - 1.0) / 2.0 - step_ps(int'(code[5:0])) / params::ui_ps,
+            $sformatf("phases_bit%0d_inside_range", i));
+      $display("phases_bit%0d = code %0d, %0.3f and %0.3f UI from the ends of %0.3f UI, hi %0d lo %0d, status %h", i,
+               code, from_start, from_end, range, hi, lo, flags);
+      if (i >= 8) begin
+        check(vref_low_expected[i] >= 0 && (int'(hi + lo) - vref_low_expected[i] - vref_high_expected[i] <= 4) &&
+              (vref_low_expected[i] + vref_high_expected[i] - int'(hi + lo) <= 4), $sformatf("vref_high_bit%0d_centre", i));
+        check(!flags[VREF_AT_BOUND], $sformatf("vref_high_bit%0d_not_at_bound", i));
+        check(int'(vref_high) >= vref_high_expected[i] - 2, $sformatf("vref_high_bit%0d_top_found", i));
+      end
+    end
+    check_delivery("phases", CHECK_WORDS);
+    check_probe_share(burst_reset, settle_reset);
+  endtask
+
+  task automatic case_vref_top();
+    bit finished;
+    logic [31:0] flags, hi, lo, vref_high;
+    release_logic();
+    write_register(ADDR_VREF, 32'(127 - PRELOAD_H1));
+    train(1'b0, "vref_top", finished);
+    check(!train_fail, "vref_top_train_pass");
+    for (int i = 0; i < BITS; i++) begin
+      check_step_status(i, "vref_top", flags);
+      read_bit(i, BIT_HI_CODE, hi);
+      read_bit(i, BIT_LO_CODE, lo);
+      read_bit(i, BIT_VREF_HIGH, vref_high);
+      check(flags[VREF_AT_BOUND], $sformatf("vref_top_bit%0d_bound_flagged", i));
+      check(int'(vref_high) >= 127 - PRELOAD_H1 - 1, $sformatf("vref_top_bit%0d_scan_reaches_bound", i));
+      check(int'(hi + lo) >= 2 * vref_low_expected[i] && int'(hi + lo) <= 2 * vref_high_expected[i],
+            $sformatf("vref_top_bit%0d_inside_model_window", i));
+      $display("vref_top_bit%0d = hi %0d lo %0d, Vref high %0d, model window %0d..%0d, status %h", i, hi, lo, vref_high,
+               vref_low_expected[i], vref_high_expected[i], flags);
+    end
+    check_delivery("vref_top", CHECK_WORDS);
+  endtask
+
   // phases and offsets are taken by the model's lanes at 1 ps, so each case is its own run
   initial begin
     string name;
@@ -413,7 +856,7 @@ module logic_tb;
     temp_c = 25.0;
     vdd_v = 0.7;
     void'($value$plusargs("watch=%d", watch_bit));
-    if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: +case=skew, training or dead is missing");
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: +case=NAME is missing");
     #0.5;
     temp_c = params::temp_c;
     vdd_v = params::vdd_v;
@@ -421,12 +864,22 @@ module logic_tb;
       "skew":     foreach (phase_ps[i]) phase_ps[i] = i * params::ui_ps / BITS;
       "training": setup_training();
       "dead":     foreach (phase_ps[i]) phase_ps[i] = phase_for_centre(clock_path::strobe_ps(20, temp_c, vdd_v, 1.0));
+      "phases":   setup_phases();
+      "slow":     setup_line(1.2);
+      "fast":     setup_line(0.8);
+      "narrow":   foreach (phase_ps[i]) phase_ps[i] = i * params::ui_ps / BITS;
+      "vref_top": setup_vref_top();
       default:    $fatal(1, "logic_tb: unknown case %s", name);
     endcase
 
     case (name)
       "skew":     case_skew_and_drift();
       "training": case_training();
+      "phases":   case_phases();
+      "slow":     case_line("slow");
+      "fast":     case_line("fast");
+      "narrow":   case_narrow();
+      "vref_top": case_vref_top();
       default: begin
         case_registers();
         case_dead_lane();
