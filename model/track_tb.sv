@@ -55,21 +55,11 @@ module track_tb;
     return text.atoreal();
   endfunction
 
-  // every code's delay to the sampling instant at the supply and temperature of training, in 0.1 ps; the
-  // table then stays as loaded while the temperature ramps, as a table loaded before training would
-  task automatic load_strobe_table();
-    for (int code = 0; code < 64; code++)
-      write_register(dq_logic_pkg::ADDR_STROBE + 12'(code),
-                     32'($rtoi(10.0 * clock_path::strobe_ps(code, temp_c, vdd_v, 1.0) + 0.5)));
-  endtask
-
   task automatic train(input bit track, input int max_words, input int interval);
     int words = 0;
     repeat (8) @(negedge word_clk);
     rst_n = 1'b1;
     repeat (8) @(negedge word_clk);
-    load_strobe_table();
-    write_register(dq_logic_pkg::ADDR_UI_UNITS, 32'($rtoi(10.0 * params::ui_ps + 0.5)));
     if (interval > 0) write_register(dq_logic_pkg::ADDR_TRACK_INTERVAL, 32'(interval));
     write_register(dq_logic_pkg::ADDR_CTRL, track ? 32'h3 : 32'h1);
     while (!train_done && !train_fail) begin
@@ -83,7 +73,7 @@ module track_tb;
   task automatic report_bit0();
     logic [31:0] value;
     string names [14] = '{"delay_code", "hi_code", "lo_code", "trim_e_hi", "trim_e_lo", "trim_o_hi", "trim_o_lo",
-                          "cal_fail", "window_left_units", "window_right_units", "vref_low", "vref_high", "bit_slip", "bit_status"};
+                          "cal_fail", "window_left_code", "window_right_code", "vref_low", "vref_high", "bit_slip", "bit_status"};
     for (int k = 0; k < 14; k++) begin
       read_register(dq_logic_pkg::ADDR_PER_BIT + 12'(k), value);
       $display("%s = %0d", names[k], $signed(value));

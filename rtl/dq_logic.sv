@@ -40,24 +40,27 @@ module dq_logic
   logic              start, track_en, write_mode;
   logic [5:0]        h1;
   logic [6:0]        vref;
-  logic [15:0]       ui_units, track_interval, margin_units;
+  logic [15:0]       track_interval;
   logic [10:0]       burst_words;
   logic [5:0]        settle_words;
   logic [3:0]        probe_codes;
-  logic [9*24-1:0]   timeout;
-  logic [5:0]        strobe_index;
-  logic [15:0]       strobe_value;
+  logic [7:0]        margin;
+  logic [4:0]        scan_raise;
+  logic [9*5-1:0]    timeout;
   logic [31:0]       status, bit_value;
-  logic [3:0]        bit_select, bit_field;
-  logic              count_clear, count_restart, count_watch, count_en;
-  logic [10:0]       count_limit;
-  logic [BITS*11-1:0] words;
-  logic [BITS-1:0]   error;
-  logic [BITS*16-1:0] ones;
-  logic [BITS*7-1:0] ones_even, ones_odd;
-  logic [BITS*6-1:0] delay_code, delay_target;
-  logic [BITS-1:0]   at_target;
-  logic [BITS*6-1:0] slip;
+  logic [31:0]       bit_values [BITS];
+  logic              count_clear, count_restart, count_watch, counting;
+  logic [BITS-1:0]   at_target, error, seen_one, aligned;
+  logic [BITS*7-1:0] ones_even, ones_odd, slip;
+  logic [BITS*6-1:0] trim_selected;
+  logic [BITS-1:0]   load_target, load_dac, load_slip;
+  logic [BITS*4-1:0] load_trim;
+  logic [5:0]        next_target;
+  logic [6:0]        next_hi, next_lo, next_slip;
+  logic [23:0]       next_trim;
+  logic [1:0]        trim_select;
+  logic              cal_enable;
+  logic [1:0]        force_pair;
   logic              busy, done, fail;
   logic [1:0]        release_count;
 
@@ -78,46 +81,44 @@ module dq_logic
   dq_regs regs (
     .clk(word_clk), .rst_n(word_rst_n),
     .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
-    .status, .bit_value, .bit_select, .bit_field,
-    .start, .track_en, .write_mode, .h1, .vref, .ui_units, .burst_words, .settle_words,
-    .track_interval, .probe_codes, .margin_units, .timeout,
-    .strobe_index, .strobe_value
+    .status, .bit_value,
+    .start, .track_en, .write_mode, .h1, .vref, .burst_words, .settle_words,
+    .track_interval, .probe_codes, .margin, .scan_raise, .timeout
   );
 
-  dq_sequencer sequencer (
+  dq_sequencer engine (
     .clk(word_clk), .rst_n(word_rst_n),
     .start, .track_en, .write_mode,
-    .h1_reg(h1), .vref_reg(vref), .ui_units, .burst_words, .settle_words, .track_interval,
-    .probe_codes, .margin_units, .timeout,
-    .strobe_index, .strobe_value,
-    .words, .error, .ones, .ones_even, .ones_odd, .rd_word, .rd_valid,
-    .delay_code, .at_target,
-    .count_clear, .count_restart, .count_watch, .count_en, .count_limit,
-    .delay_target, .hi_code, .lo_code, .trim, .cal_en, .dfe_force, .slip,
-    .dram_pattern, .busy, .done, .fail, .track_active, .probe_active, .idle_gap, .status,
-    .bit_select, .bit_field, .bit_value
+    .h1_reg(h1), .vref_reg(vref), .burst_words, .settle_words, .track_interval,
+    .probe_codes, .margin, .scan_raise, .timeout,
+    .at_target, .error, .seen_one, .ones_even, .ones_odd, .aligned, .rd_valid, .trim_selected, .slip,
+    .load_target, .load_dac, .load_trim, .load_slip,
+    .next_target, .next_hi, .next_lo, .next_trim, .next_slip, .trim_select,
+    .count_clear, .count_restart, .count_watch, .counting,
+    .cal_enable, .force_pair, .dram_pattern, .busy, .done, .fail, .track_active, .probe_active, .idle_gap,
+    .status,
+    .bit_select(reg_addr[7:4]), .bit_field(reg_addr[3:0]), .bit_datapath_value(bit_values[reg_addr[7:4]]),
+    .bit_value
   );
 
   for (genvar i = 0; i < BITS; i++) begin : lane
-    dq_rx_lane rx (
-      .word_clk, .word_rst_n, .rst_n,
-      .rx_clk2g(rx_clk2g[i]), .rx_data(rx_data[i*8 +: 8]), .slip(slip[i*6 +: 6]),
-      .rd_word(rd_word[i*32 +: 32]), .rd_valid(rd_valid[i])
+    dq_bit slice (
+      .clk(word_clk), .rst_n(word_rst_n), .rst_n_async(rst_n),
+      .rx_clk2g(rx_clk2g[i]), .rx_data(rx_data[i*8 +: 8]),
+      .rd_word(rd_word[i*32 +: 32]), .rd_valid(rd_valid[i]),
+      .load_target(load_target[i]), .load_dac(load_dac[i]), .load_trim(load_trim[i*4 +: 4]),
+      .load_slip(load_slip[i]),
+      .next_target, .next_hi, .next_lo, .next_trim, .next_slip, .trim_select,
+      .count_clear, .count_restart, .count_watch, .counting,
+      .therm(dly_therm[i*63 +: 63]), .hi(hi_code[i*7 +: 7]), .lo(lo_code[i*7 +: 7]), .trim(trim[i*24 +: 24]),
+      .at_target(at_target[i]), .error(error[i]), .seen_one(seen_one[i]),
+      .ones_even(ones_even[i*7 +: 7]), .ones_odd(ones_odd[i*7 +: 7]), .aligned(aligned[i]),
+      .trim_selected(trim_selected[i*6 +: 6]), .slip(slip[i*7 +: 7]),
+      .field(reg_addr[3:0]), .value(bit_values[i])
     );
 
-    dq_prbs_check check (
-      .clk(word_clk), .rst_n(word_rst_n),
-      .word(rd_word[i*32 +: 32]), .valid(rd_valid[i]),
-      .clear(count_clear), .restart(count_restart), .watch(count_watch), .count_en, .limit(count_limit),
-      .words(words[i*11 +: 11]), .error(error[i]), .ones(ones[i*16 +: 16]),
-      .ones_even(ones_even[i*7 +: 7]), .ones_odd(ones_odd[i*7 +: 7])
-    );
-
-    dq_delay_step stepper (
-      .clk(word_clk), .rst_n(word_rst_n),
-      .target(delay_target[i*6 +: 6]), .code(delay_code[i*6 +: 6]),
-      .therm(dly_therm[i*63 +: 63]), .at_target(at_target[i])
-    );
+    assign cal_en[i]           = cal_enable;
+    assign dfe_force[i*2 +: 2] = force_pair;
   end
 
   dq_tx_serial #(.BITS(BITS)) tx (

@@ -32,14 +32,13 @@ package dq_logic_pkg;
   localparam logic [11:0] ADDR_ERROR          = 12'h002;
   localparam logic [11:0] ADDR_H1             = 12'h003;
   localparam logic [11:0] ADDR_VREF           = 12'h004;
-  localparam logic [11:0] ADDR_UI_UNITS       = 12'h005;
   localparam logic [11:0] ADDR_BURST_WORDS    = 12'h006;
   localparam logic [11:0] ADDR_SETTLE_WORDS   = 12'h007;
   localparam logic [11:0] ADDR_TRACK_INTERVAL = 12'h008;
   localparam logic [11:0] ADDR_PROBE_CODES    = 12'h009;
-  localparam logic [11:0] ADDR_MARGIN_UNITS   = 12'h00A;
+  localparam logic [11:0] ADDR_MARGIN         = 12'h00A;
+  localparam logic [11:0] ADDR_SCAN_RAISE     = 12'h00B;
   localparam logic [11:0] ADDR_TIMEOUT        = 12'h010;
-  localparam logic [11:0] ADDR_STROBE         = 12'h040;
   localparam logic [11:0] ADDR_PER_BIT        = 12'h100;
 
   // per-bit register offsets (address 0x100 + 16*bit + offset)
@@ -54,6 +53,7 @@ package dq_logic_pkg;
   localparam logic [3:0] BIT_VREF_HIGH   = 4'd11;
   localparam logic [3:0] BIT_SLIP        = 4'd12;
   localparam logic [3:0] BIT_STEP_STATUS = 4'd13;
+  localparam logic [3:0] BIT_CODES_PER_UI = 4'd14;
 
   // per-bit step status flags
   localparam int BIT_STATUS_TRAINED   = 0;
@@ -61,6 +61,10 @@ package dq_logic_pkg;
   localparam int BIT_STATUS_NO_VREF   = 2;
   localparam int BIT_STATUS_NO_ALIGN  = 3;
   localparam int BIT_STATUS_CAL_FAIL  = 4;
+  localparam int BIT_STATUS_NO_MARGIN = 5;
+  localparam int BIT_STATUS_VREF_BOUND = 6;
+  localparam int BIT_STATUS_RAISED    = 7;
+  localparam int BIT_STATUS_NO_UI     = 8;
 
   // sampler order
   localparam logic [1:0] SAMPLER_E_HI = 2'd0;
@@ -76,31 +80,32 @@ package dq_logic_pkg;
   // reset values
   localparam logic [6:0]  RESET_H1             = 7'd16;
   localparam logic [6:0]  RESET_VREF           = 7'd68;
-  localparam logic [15:0] RESET_UI_UNITS       = 16'd625;
   localparam logic [10:0] RESET_BURST_WORDS    = 11'd16;
   localparam logic [5:0]  RESET_SETTLE_WORDS   = 6'd40;
-  localparam logic [15:0] RESET_TRACK_INTERVAL = 16'd256;
+  localparam logic [15:0] RESET_TRACK_INTERVAL = 16'd4096;
   localparam logic [3:0]  RESET_PROBE_CODES    = 4'd3;
-  localparam logic [15:0] RESET_MARGIN_UNITS   = 16'd63;
+  localparam logic [7:0]  RESET_MARGIN         = 8'd26;
+  localparam logic [4:0]  RESET_SCAN_RAISE     = 5'd12;
 
-  // time-out defaults of steps 1..9, in word_clk cycles; the track step's bounds each probe burst or idle gap
-  function automatic logic [23:0] reset_timeout(input int step);
+  // time-out exponents of steps 1..9: a step times out after 2^N word clocks; the track step's bounds
+  // each probe burst, window switch or idle gap
+  function automatic logic [4:0] reset_timeout(input int step);
     case (step)
-      1:       return 24'd64;
-      2:       return 24'd8192;
-      3:       return 24'd16384;
-      4:       return 24'd16384;
-      5:       return 24'd65536;
-      6:       return 24'd8192;
-      7:       return 24'd16384;
-      8:       return 24'd4096;
-      default: return 24'd4096;
+      1:       return 5'd6;
+      2:       return 5'd13;
+      3:       return 5'd14;
+      4:       return 5'd14;
+      5:       return 5'd16;
+      6:       return 5'd13;
+      7:       return 5'd14;
+      8:       return 5'd12;
+      default: return 5'd12;
     endcase
   endfunction
 
-  // the words between a code output and the first delivered word sampled with it,
-  // waited on top of SETTLE_WORDS: the 8:32 stage, the fifo and the slip register
-  localparam int PIPE_WORDS = 4;
+  // the words between a code output and the first delivered word sampled with it, waited on top of
+  // SETTLE_WORDS: the byte path, the 8:32 stage, the fifo and the read register
+  localparam int PIPE_WORDS = 5;
 
   // h1 scan candidates: preload + H1_STEP * (-H1_SPAN .. H1_SPAN)
   localparam int H1_STEP = 4;
@@ -109,20 +114,17 @@ package dq_logic_pkg;
   // trim steps allowed to one sampler in an idle gap
   localparam int GAP_TRIM_STEPS = 4;
 
-  // commands from the sequencer to the per-bit state; OP_SEL_* act on the selected bit only
-  typedef enum logic [5:0] {
-    OP_NONE,
-    OP_PRELOAD,
-    OP_CAL_BEGIN, OP_CAL_SET, OP_CAL_EVAL,
-    OP_SCAN_BEGIN, OP_TARGET, OP_SCAN_EVAL, OP_SCAN_DONE,
-    OP_VREF_BEGIN, OP_DAC, OP_VREF_EVAL, OP_VREF_DONE,
-    OP_H1_TRY, OP_H1_DONE,
-    OP_ALIGN_BEGIN, OP_ALIGN, OP_TRAIN_END,
-    OP_PROBE_START, OP_PROBE_SET, OP_PROBE_EVAL, OP_EDGE_UPDATE, OP_VREF_UPDATE, OP_SWITCH_APPLY,
-    OP_GAP_BEGIN, OP_GAP_FIRST, OP_GAP_STEP, OP_GAP_EVAL,
-    OP_RESTORE,
-    OP_SEL_WINDOW, OP_SEL_EDGE, OP_SEL_CENTRE, OP_SEL_START
-  } bit_op_t;
+  // words of one calibration measurement: four even and four odd bits a word give 64 decisions a sampler
+  localparam int CAL_WORDS = 16;
+
+  // a passing run shorter than this is taken as noise, and two like edges closer than MIN_CODES_PER_UI
+  // are not one UI apart
+  localparam int MIN_RUN_CODES = 4;
+  localparam int MIN_CODES_PER_UI = 12;
+
+  // slip after reset and at the start of align; the delivered word lags the byte stream by 68 - slip bits
+  localparam logic [6:0] SLIP_START = 7'd32;
+  localparam int SLIP_DELAY = 68;
 
   // PRBS7, x^7 + x^6 + 1: bit n = bit n-6 xor bit n-7
   function automatic logic [6:0] prbs7_next(input logic [6:0] state);

@@ -10,31 +10,25 @@ module dq_regs
 
   input  logic [31:0]  status,
   input  logic [31:0]  bit_value,
-  output logic [3:0]   bit_select,
-  output logic [3:0]   bit_field,
 
   output logic         start,
   output logic         track_en,
   output logic         write_mode,
   output logic [5:0]   h1,
   output logic [6:0]   vref,
-  output logic [15:0]  ui_units,
   output logic [10:0]  burst_words,
   output logic [5:0]   settle_words,
   output logic [15:0]  track_interval,
   output logic [3:0]   probe_codes,
-  output logic [15:0]  margin_units,
-  output logic [9*24-1:0] timeout,
-
-  input  logic [5:0]   strobe_index,
-  output logic [15:0]  strobe_value
+  output logic [7:0]   margin,
+  output logic [4:0]   scan_raise,
+  output logic [9*5-1:0] timeout
 );
 
-  logic        error;
-  logic [15:0] strobe [64];
-  logic [23:0] timeout_reg [1:9];
-  logic        in_range;
-  logic        writable;
+  logic       error;
+  logic [4:0] timeout_reg [1:9];
+  logic       in_range;
+  logic       writable;
 
   // range of each writable field, and bits outside the fields must be zero
   always_comb begin
@@ -44,16 +38,14 @@ module dq_regs
     else if (reg_addr == ADDR_ERROR)           in_range = reg_wdata <= 32'd1;
     else if (reg_addr == ADDR_H1)              in_range = reg_wdata <= 32'd40;
     else if (reg_addr == ADDR_VREF)            in_range = reg_wdata >= 32'd20 && reg_wdata <= 32'd107;
-    else if (reg_addr == ADDR_UI_UNITS)        in_range = reg_wdata >= 32'd100 && reg_wdata <= 32'd2000;
     else if (reg_addr == ADDR_BURST_WORDS)     in_range = reg_wdata >= 32'd4 && reg_wdata <= 32'd1024;
     else if (reg_addr == ADDR_SETTLE_WORDS)    in_range = reg_wdata >= 32'd1 && reg_wdata <= 32'd63;
     else if (reg_addr == ADDR_TRACK_INTERVAL)  in_range = reg_wdata >= 32'd16 && reg_wdata <= 32'd65535;
     else if (reg_addr == ADDR_PROBE_CODES)     in_range = reg_wdata >= 32'd1 && reg_wdata <= 32'd8;
-    else if (reg_addr == ADDR_MARGIN_UNITS)    in_range = reg_wdata <= 32'd625;
+    else if (reg_addr == ADDR_MARGIN)          in_range = reg_wdata <= 32'd128;
+    else if (reg_addr == ADDR_SCAN_RAISE)      in_range = reg_wdata >= 32'd1 && reg_wdata <= 32'd31;
     else if (reg_addr >= ADDR_TIMEOUT && reg_addr <= ADDR_TIMEOUT + 12'd8)
-                                               in_range = reg_wdata >= 32'd1 && reg_wdata <= 32'd16777215;
-    else if (reg_addr >= ADDR_STROBE && reg_addr <= 12'h07F)
-                                               in_range = reg_wdata <= 32'd65535;
+                                               in_range = reg_wdata >= 32'd4 && reg_wdata <= 32'd24;
     else                                       writable = 1'b0;
   end
 
@@ -66,16 +58,14 @@ module dq_regs
       error          <= 1'b0;
       h1             <= RESET_H1[5:0];
       vref           <= RESET_VREF;
-      ui_units       <= RESET_UI_UNITS;
       burst_words    <= RESET_BURST_WORDS;
       settle_words   <= RESET_SETTLE_WORDS;
       track_interval <= RESET_TRACK_INTERVAL;
       probe_codes    <= RESET_PROBE_CODES;
-      margin_units   <= RESET_MARGIN_UNITS;
+      margin         <= RESET_MARGIN;
+      scan_raise     <= RESET_SCAN_RAISE;
       for (int k = 1; k <= 9; k++)
         timeout_reg[k] <= reset_timeout(k);
-      for (int c = 0; c < 64; c++)
-        strobe[c] <= 16'(20 * c + 1000);
     end else begin
       start <= 1'b0;
       if (reg_write) begin
@@ -89,27 +79,21 @@ module dq_regs
           if (reg_wdata[0]) error <= 1'b0;
         end else if (reg_addr == ADDR_H1)             h1             <= reg_wdata[5:0];
         else if (reg_addr == ADDR_VREF)               vref           <= reg_wdata[6:0];
-        else if (reg_addr == ADDR_UI_UNITS)           ui_units       <= reg_wdata[15:0];
         else if (reg_addr == ADDR_BURST_WORDS)        burst_words    <= reg_wdata[10:0];
         else if (reg_addr == ADDR_SETTLE_WORDS)       settle_words   <= reg_wdata[5:0];
         else if (reg_addr == ADDR_TRACK_INTERVAL)     track_interval <= reg_wdata[15:0];
         else if (reg_addr == ADDR_PROBE_CODES)        probe_codes    <= reg_wdata[3:0];
-        else if (reg_addr == ADDR_MARGIN_UNITS)       margin_units   <= reg_wdata[15:0];
-        else if (reg_addr >= ADDR_TIMEOUT && reg_addr <= ADDR_TIMEOUT + 12'd8)
-          timeout_reg[reg_addr[3:0] + 4'd1] <= reg_wdata[23:0];
+        else if (reg_addr == ADDR_MARGIN)             margin         <= reg_wdata[7:0];
+        else if (reg_addr == ADDR_SCAN_RAISE)         scan_raise     <= reg_wdata[4:0];
         else
-          strobe[reg_addr[5:0]] <= reg_wdata[15:0];
+          timeout_reg[reg_addr[3:0] + 4'd1] <= reg_wdata[4:0];
       end
     end
   end
 
   always_comb
     for (int k = 1; k <= 9; k++)
-      timeout[(k-1)*24 +: 24] = timeout_reg[k];
-
-  assign strobe_value = strobe[strobe_index];
-  assign bit_select   = reg_addr[7:4];
-  assign bit_field    = reg_addr[3:0];
+      timeout[(k-1)*5 +: 5] = timeout_reg[k];
 
   // reads, combinational
   always_comb begin
@@ -119,17 +103,15 @@ module dq_regs
     else if (reg_addr == ADDR_ERROR)           reg_rdata = {31'd0, error};
     else if (reg_addr == ADDR_H1)              reg_rdata = {26'd0, h1};
     else if (reg_addr == ADDR_VREF)            reg_rdata = {25'd0, vref};
-    else if (reg_addr == ADDR_UI_UNITS)        reg_rdata = {16'd0, ui_units};
     else if (reg_addr == ADDR_BURST_WORDS)     reg_rdata = {21'd0, burst_words};
     else if (reg_addr == ADDR_SETTLE_WORDS)    reg_rdata = {26'd0, settle_words};
     else if (reg_addr == ADDR_TRACK_INTERVAL)  reg_rdata = {16'd0, track_interval};
     else if (reg_addr == ADDR_PROBE_CODES)     reg_rdata = {28'd0, probe_codes};
-    else if (reg_addr == ADDR_MARGIN_UNITS)    reg_rdata = {16'd0, margin_units};
+    else if (reg_addr == ADDR_MARGIN)          reg_rdata = {24'd0, margin};
+    else if (reg_addr == ADDR_SCAN_RAISE)      reg_rdata = {27'd0, scan_raise};
     else if (reg_addr >= ADDR_TIMEOUT && reg_addr <= ADDR_TIMEOUT + 12'd8)
-      reg_rdata = {8'd0, timeout_reg[reg_addr[3:0] + 4'd1]};
-    else if (reg_addr >= ADDR_STROBE && reg_addr <= 12'h07F)
-      reg_rdata = {16'd0, strobe[reg_addr[5:0]]};
-    else if (reg_addr >= ADDR_PER_BIT && reg_addr <= 12'h1FF && reg_addr[3:0] <= BIT_STEP_STATUS)
+      reg_rdata = {27'd0, timeout_reg[reg_addr[3:0] + 4'd1]};
+    else if (reg_addr >= ADDR_PER_BIT && reg_addr <= 12'h1FF && reg_addr[3:0] <= BIT_CODES_PER_UI)
       reg_rdata = bit_value;
   end
 

@@ -9,267 +9,769 @@ module dq_sequencer
   input  logic              write_mode,
   input  logic [5:0]        h1_reg,
   input  logic [6:0]        vref_reg,
-  input  logic [15:0]       ui_units,
   input  logic [10:0]       burst_words,
   input  logic [5:0]        settle_words,
   input  logic [15:0]       track_interval,
   input  logic [3:0]        probe_codes,
-  input  logic [15:0]       margin_units,
-  input  logic [9*24-1:0]   timeout,
+  input  logic [7:0]        margin,
+  input  logic [4:0]        scan_raise,
+  input  logic [9*5-1:0]    timeout,
 
-  output logic [5:0]        strobe_index,
-  input  logic [15:0]       strobe_value,
-
-  input  logic [BITS*11-1:0] words,
+  input  logic [BITS-1:0]    at_target,
   input  logic [BITS-1:0]    error,
-  input  logic [BITS*16-1:0] ones,
+  input  logic [BITS-1:0]    seen_one,
   input  logic [BITS*7-1:0]  ones_even,
   input  logic [BITS*7-1:0]  ones_odd,
-  input  logic [BITS*32-1:0] rd_word,
+  input  logic [BITS-1:0]    aligned,
   input  logic [BITS-1:0]    rd_valid,
-  input  logic [BITS*6-1:0]  delay_code,
-  input  logic [BITS-1:0]    at_target,
+  input  logic [BITS*6-1:0]  trim_selected,
+  input  logic [BITS*7-1:0]  slip,
+
+  output logic [BITS-1:0]    load_target,
+  output logic [BITS-1:0]    load_dac,
+  output logic [BITS*4-1:0]  load_trim,
+  output logic [BITS-1:0]    load_slip,
+  output logic [5:0]         next_target,
+  output logic [6:0]         next_hi,
+  output logic [6:0]         next_lo,
+  output logic [23:0]        next_trim,
+  output logic [6:0]         next_slip,
+  output logic [1:0]         trim_select,
 
   output logic              count_clear,
   output logic              count_restart,
   output logic              count_watch,
-  output logic              count_en,
-  output logic [10:0]       count_limit,
+  output logic              counting,
 
-  output logic [BITS*6-1:0]  delay_target,
-  output logic [BITS*7-1:0]  hi_code,
-  output logic [BITS*7-1:0]  lo_code,
-  output logic [BITS*24-1:0] trim,
-  output logic [BITS-1:0]    cal_en,
-  output logic [BITS*2-1:0]  dfe_force,
-  output logic [BITS*6-1:0]  slip,
-  output logic [1:0]         dram_pattern,
-  output logic               busy,
-  output logic               done,
-  output logic               fail,
-  output logic               track_active,
-  output logic               probe_active,
-  output logic               idle_gap,
-  output logic [31:0]        status,
+  output logic              cal_enable,
+  output logic [1:0]        force_pair,
+  output logic [1:0]        dram_pattern,
+  output logic              busy,
+  output logic              done,
+  output logic              fail,
+  output logic              track_active,
+  output logic              probe_active,
+  output logic              idle_gap,
+  output logic [31:0]       status,
 
-  input  logic [3:0]         bit_select,
-  input  logic [3:0]         bit_field,
-  output logic [31:0]        bit_value
+  input  logic [3:0]        bit_select,
+  input  logic [3:0]        bit_field,
+  input  logic [31:0]       bit_datapath_value,
+  output logic [31:0]       bit_value
 );
 
-  typedef enum logic [6:0] {
-    S_IDLE, S_PRELOAD, S_SYNC,
-    S_CAL_START, S_CAL_STEP, S_CAL_EVAL, S_CAL_CHECK, S_CAL_NEXT,
-    S_SCAN_START, S_SCAN_STEP, S_SCAN_EVAL,
-    S_AN_BIT, S_AN_RUN, S_AN_RUN2, S_AN_LEFT, S_AN_RIGHT, S_AN_FETCH, S_AN_MARGIN, S_AN_NEXT,
-    S_SCAN_DONE,
-    S_VREF_START, S_VREF_STEP, S_VREF_EVAL, S_VREF_DONE,
+  // state of one bit, kept in a ring that turns once every 16 word clocks; the engine reads and
+  // rewrites the bit at the head, so that every bit passes through the same arithmetic in turn
+  typedef struct packed {
+    logic [5:0]        centre;
+    logic [6:0]        vref;
+    logic [5:0]        h1;
+    logic [3:0]        cal_fail;
+    logic signed [7:0] left;
+    logic signed [7:0] right;
+    logic [6:0]        vref_low;
+    logic [6:0]        vref_high;
+    logic [8:0]        flags;
+    logic [6:0]        ui;
+    logic [6:0]        count_a;
+    logic [6:0]        count_b;
+    logic              mark_a;
+    logic              mark_b;
+    logic              mark_c;
+    logic              jumped;
+    logic              dirty;
+    logic [1:0]        way;
+  } bit_state_t;
+
+  typedef enum logic [4:0] {
+    W_NONE, W_PRELOAD,
+    W_CAL_BEGIN, W_CAL_STEP,
+    W_SCAN_BEGIN, W_SCAN_STEP, W_SCAN_END,
+    W_VREF_BEGIN, W_VREF_STEP, W_VREF_END, W_H1_END,
+    W_ALIGN_BEGIN, W_ALIGN, W_TRAIN_END,
+    W_PROBE_START, W_PROBE_SET, W_PROBE_INSIDE, W_PROBE_OUTSIDE,
+    W_GAP_FIRST, W_GAP_EVAL,
+    W_RESTORE, W_UPDATE, W_SWITCH
+  } walk_t;
+
+  typedef enum logic [5:0] {
+    S_IDLE, S_PRELOAD,
+    S_CAL_START, S_CAL_MEASURE, S_CAL_CHECK, S_CAL_NEXT,
+    S_SCAN_START, S_SCAN_MEASURE, S_SCAN_EVAL, S_SCAN_NEXT, S_SCAN_ANALYSED,
+    S_VREF_START, S_VREF_MEASURE, S_VREF_EVAL, S_VREF_NEXT,
     S_H1_NEXT, S_H1_DONE,
-    S_ALIGN_START, S_ALIGN_RUN,
+    S_ALIGN_START, S_ALIGN_RUN, S_ALIGN_CHECK,
     S_TRAIN_END,
     S_TRACK_WAIT, S_EVENT_START,
-    S_MAP_BIT, S_MAP_FETCH, S_MAP_SET, S_START_BIT, S_START_SET,
-    S_PROBE_ON, S_PROBE_START, S_PROBE_SIDE, S_PROBE_EVAL, S_PROBE_NEXT, S_PROBE_TURN,
-    S_GAP_START, S_GAP_FIRST, S_GAP_STEP, S_GAP_EVAL, S_GAP_CHECK,
+    S_PROBE_SIDE, S_PROBE_WALKED, S_PROBE_ARM, S_PROBE_INSIDE_MEASURE, S_PROBE_INSIDE,
+    S_PROBE_OUTSIDE_MEASURE, S_PROBE_OUTSIDE, S_PROBE_TURN,
+    S_GAP_START, S_GAP_MEASURED, S_GAP_CHECK,
     S_RESTORE, S_EVENT_END, S_EVENT_USER, S_EVENT_CLOSE,
-    S_UPD_FIRST, S_UPD_LAST, S_UPD_BIT, S_UPD_LEFT, S_UPD_RIGHT, S_UPD_CENTRE, S_UPD_STEP,
-    S_SW_START, S_SW_BIT, S_SW_SET, S_SW_ON, S_SW_APPLY,
-    S_MEAS_MOVE, S_MEAS_SETTLE, S_MEAS_COUNT,
-    S_WAIT,
-    S_SRCH_ITER, S_SRCH_LOW, S_SRCH_HIGH,
+    S_UPDATE_DONE, S_SWITCH_ON, S_SWITCH_DONE,
+    S_WALK, S_MEAS_MOVE, S_MEAS_SETTLE, S_MEAS_COUNT, S_WAIT,
     S_TIMEOUT
   } state_t;
 
-  localparam logic [6:0] VREF_FIRST = 7'd20;
-  localparam logic [6:0] VREF_LAST  = 7'd107;
-  localparam logic [5:0] H1_MAX     = 6'd40;
-  localparam int H1_CANDIDATES = 2 * H1_SPAN + 1;
+  localparam logic [1:0] SCAN_FIRST    = 2'd0;
+  localparam logic [1:0] SCAN_RAISED   = 2'd1;
+  localparam logic [1:0] SCAN_H1       = 2'd2;
+  localparam logic [1:0] SCAN_RECENTRE = 2'd3;
 
   localparam logic [1:0] EVENT_DELAY = 2'd0;
   localparam logic [1:0] EVENT_VREF  = 2'd1;
   localparam logic [1:0] EVENT_GAP   = 2'd2;
 
-  state_t state, meas_return, wait_return, search_return, sync_return;
+  localparam logic [5:0] H1_MAX = 6'd40;
+  localparam int H1_CANDIDATES = 2 * H1_SPAN + 1;
 
-  // commands to the bits, registered
-  bit_op_t            op;
-  logic [3:0]         op_bit;
-  logic [5:0]         arg_code;
-  logic signed [5:0]  arg_step;
-  logic [6:0]         arg_vref;
-  logic [5:0]         arg_h1;
-  logic [1:0]         arg_mode;
-  logic               arg_flag;
-  logic signed [18:0] arg_left, arg_right;
-  logic [5:0]         arg_left_code, arg_right_code;
-  logic signed [2:0]  arg_left_wrap, arg_right_wrap;
-  logic [1:0]         arg_switch;
+  bit_state_t ring [BITS];
+  bit_state_t head, head_next;
+  logic [3:0] phase;
 
-  // per-bit state, read back
-  logic [5:0]         bit_target     [BITS];
-  logic [5:0]         bit_centre     [BITS];
-  logic [63:0]        bit_pass       [BITS];
-  logic               bit_best_valid [BITS];
-  logic signed [18:0] bit_left       [BITS];
-  logic signed [18:0] bit_right      [BITS];
-  logic [5:0]         bit_left_code  [BITS];
-  logic [5:0]         bit_right_code [BITS];
-  logic signed [2:0]  bit_left_wrap  [BITS];
-  logic signed [2:0]  bit_right_wrap [BITS];
-  logic               bit_jumped     [BITS];
-  logic [BITS-1:0]    bit_dirty;
-  logic [2*BITS-1:0]  bit_map;
-  logic [2*BITS-1:0]  bit_wrapped;
-  logic [1:0]         bit_switch     [BITS];
-  logic [1:0]         bit_cal_done   [BITS];
-  logic               bit_gap_done   [BITS];
-  logic               bit_words_done [BITS];
-  logic               bit_settled    [BITS];
-  logic               bit_failed     [BITS];
-  logic               bit_cal_fail   [BITS];
-  logic [31:0]        bit_values     [BITS];
+  state_t state, walk_return, meas_return, wait_return;
+  walk_t  walk_op;
+  logic [4:0]  walk_left;
+  logic        walk_all, walk_any;
+  logic        all_term, any_term;
 
-  // shared state
-  logic [3:0]         step;
-  logic               timed_out;
-  logic [3:0]         timeout_step;
-  logic [23:0]        step_timer;
-  logic [3:0]         timer_step;
-  logic [10:0]        meas_words;
-  logic [7:0]         wait_count;
-  logic [15:0]        interval_count;
-  logic               cal_pass;
-  logic signed [5:0]  cal_step;
-  logic [5:0]         scan_code;
-  logic [6:0]         vref_scan;
-  logic [1:0]         h1_index;
-  logic [5:0]         h1_base;
-  logic [5:0]         h1_try;
-  logic               h1_scan;
-  logic [3:0]         bit_index;
-  logic [6:0]         an_pos;
-  logic [5:0]         an_prev_end;
-  logic               an_prev_valid;
-  logic [5:0]         an_left_code, an_right_code;
-  logic               an_left_wrap, an_right_wrap;
-  logic signed [18:0] an_left, an_right;
-  logic signed [18:0] search_target;
-  logic [5:0]         search_code;
-  logic [2:0]         search_bit;
-  logic signed [18:0] search_low;
-  logic signed [18:0] strobe_first, strobe_last;
-  logic signed [18:0] centre_units, centre_strobe, edge_units;
-  logic               map_up;
-  logic               map_right;
-  logic signed [1:0]  centre_way;
-  logic [1:0]         event_index;
-  logic [1:0]         delay_count;
-  logic               gap_next;
-  logic [5:0]         cursor;
-  logic               delay_event;
-  logic               right_side;
-  logic               switching;
-  logic [1:0]         gap_sampler;
-  logic [2:0]         gap_steps;
-  logic [23:0]        event_timer;
-  logic               tracking;
-  logic [1:0]         pattern;
-  logic               cal_enable;
-  logic [1:0]         force_pair;
-  logic               dac_moved;
-  logic               meas_keep;
+  // control state
+  logic [3:0]  step;
+  logic        timed_out;
+  logic [3:0]  timeout_step;
+  logic [24:0] step_timer;
+  logic [3:0]  timer_step;
+  logic [24:0] event_timer;
+  logic [10:0] meas_words;
+  logic [10:0] words;
+  logic        count_en;
+  logic [7:0]  wait_count;
+  logic [15:0] interval_count;
+  logic        cal_pair;
+  logic signed [5:0] cal_step;
+  logic        cal_failure_any;
+  logic [5:0]  scan_code;
+  logic [1:0]  scan_kind;
+  logic [6:0]  vref_scan, vref_first, vref_last;
+  logic [1:0]  h1_index;
+  logic [5:0]  h1_base, h1_try;
+  logic [1:0]  event_index;
+  logic [1:0]  delay_count;
+  logic        gap_next;
+  logic        delay_event;
+  logic        right_side;
+  logic        switching;
+  logic [1:0]  gap_sampler;
+  logic [2:0]  gap_steps;
+  logic        tracking;
+  logic [1:0]  pattern;
+  logic        dac_moved;
+  logic        meas_keep;
+  logic        any_failed;
 
-  // shared arithmetic
-  logic signed [18:0] strobe_signed, ui_signed, margin_signed;
-  logic [18:0]        total_low, total_high;
-  logic [23:0]        step_limit;
-  logic [63:0]        sel_pass;
-  logic               all_at_target, all_words_done, all_cal_done, all_gap_done, all_settled, any_switch;
+  // the bit at the head
+  logic              head_pass;
+  logic [6:0]        head_count_e, head_count_o;
+  logic              head_failed;
+  logic signed [5:0] head_trim;
+  logic [6:0]        head_slip;
 
-  assign strobe_signed = $signed({3'b000, strobe_value});
-  assign ui_signed     = $signed({3'b000, ui_units});
-  assign margin_signed = $signed({3'b000, margin_units});
-  // 40 and 60 % of the burst's bits, against five times the ones
-  assign total_low     = {2'd0, meas_words, 6'd0};
-  assign total_high    = {2'd0, meas_words, 6'd0} + {3'd0, meas_words, 5'd0};
-  assign step_limit    = (timer_step >= 4'd1 && timer_step <= 4'd9) ? timeout[(timer_step - 4'd1) * 24 +: 24] : 24'hFFFFFF;
-  assign sel_pass      = bit_pass[bit_index];
+  assign head        = ring[BITS-1];
+  assign head_pass   = !error[phase] && seen_one[phase];
+  // the slip shifts even stream bits onto odd word bits
+  assign head_count_e = slip[phase*7] ? ones_odd[phase*7 +: 7] : ones_even[phase*7 +: 7];
+  assign head_count_o = slip[phase*7] ? ones_even[phase*7 +: 7] : ones_odd[phase*7 +: 7];
+  assign head_failed = head.flags[BIT_STATUS_NO_WINDOW] || head.flags[BIT_STATUS_NO_VREF]
+                       || head.flags[BIT_STATUS_NO_ALIGN] || head.flags[BIT_STATUS_NO_UI];
+  assign head_trim   = $signed(trim_selected[phase*6 +: 6]);
+  assign head_slip   = slip[phase*7 +: 7];
+  assign trim_select = gap_sampler;
 
+  function automatic logic [6:0] distance32(input logic [6:0] count);
+    return (count > 7'd32) ? count - 7'd32 : 7'd32 - count;
+  endfunction
+
+  function automatic logic [5:0] clamp_code(input logic signed [9:0] code);
+    if (code < 0)       return 6'd0;
+    else if (code > 63) return 6'd63;
+    else                return code[5:0];
+  endfunction
+
+  function automatic logic signed [7:0] clamp_edge(input logic signed [9:0] code);
+    if (code < -10'sd128)     return -8'sd128;
+    else if (code > 10'sd127) return 8'sd127;
+    else                      return code[7:0];
+  endfunction
+
+  function automatic logic [6:0] clamp_vref(input logic signed [9:0] level, input logic [5:0] spread);
+    logic signed [9:0] low, high;
+    low  = $signed({4'd0, spread});
+    high = 10'sd127 - $signed({4'd0, spread});
+    if (level < low)       return low[6:0];
+    else if (level > high) return high[6:0];
+    else                   return level[6:0];
+  endfunction
+
+  function automatic logic signed [9:0] wide(input logic [6:0] value);
+    return $signed({3'd0, value});
+  endfunction
+
+  // codes per UI times MARGIN / 256, rounded up
+  logic [6:0] margin_codes;
+  logic [14:0] margin_product;
+  assign margin_product = head.ui * margin;
+  assign margin_codes   = 7'((margin_product + 15'd255) >> 8);
+
+  // window of the head bit from its edges: a right edge below the left one belongs to the window
+  // before, so it is moved up by one UI; of the copies of that window one UI apart, the one whose
+  // centre lies farthest inside the range is taken
+  logic                    window_valid, window_margin;
+  logic signed [9:0]       window_left, window_right, window_centre, window_width;
   always_comb begin
-    all_at_target  = &at_target;
-    all_words_done = 1'b1;
-    all_cal_done   = 1'b1;
-    all_gap_done   = 1'b1;
-    all_settled    = 1'b1;
-    any_switch     = 1'b0;
-    for (int i = 0; i < BITS; i++) begin
-      all_words_done = all_words_done & bit_words_done[i];
-      all_cal_done   = all_cal_done & (&bit_cal_done[i]);
-      all_gap_done   = all_gap_done & bit_gap_done[i];
-      all_settled    = all_settled & bit_settled[i];
-      any_switch     = any_switch | (bit_switch[i] != 2'd0);
+    logic signed [9:0] left, right, centre, ui, best_centre, best_depth, shift, best_shift;
+    ui           = wide(head.ui);
+    left         = $signed({{2{head.left[7]}}, head.left});
+    right        = $signed({{2{head.right[7]}}, head.right});
+    window_valid = !head.left[7] && !head.right[7] && head.ui != 7'd0;
+    if (right < left) right = right + ui;
+    window_width  = right - left;
+    centre        = (left + right) >>> 1;
+    window_margin = (window_width >>> 1) >= wide(margin_codes);
+    best_centre   = centre;
+    best_shift    = '0;
+    best_depth    = -10'sd256;
+    for (int n = -2; n <= 1; n++) begin
+      logic signed [9:0] candidate, depth;
+      shift     = (n == -2) ? -(ui <<< 1) : (n == -1) ? -ui : (n == 0) ? 10'sd0 : ui;
+      candidate = centre + shift;
+      depth     = (candidate < 10'sd63 - candidate) ? candidate : 10'sd63 - candidate;
+      if (depth > best_depth) begin
+        best_depth  = depth;
+        best_centre = candidate;
+        best_shift  = shift;
+      end
     end
+    window_centre = best_centre;
+    window_left   = left + best_shift;
+    window_right  = right + best_shift;
   end
 
-  // bits
-  for (genvar i = 0; i < BITS; i++) begin : bits
-    dq_bit state_of_bit (
-      .clk, .rst_n,
-      .op, .selected(op_bit == 4'(i)),
-      .arg_code, .arg_step, .arg_vref, .arg_h1, .arg_mode, .arg_flag,
-      .arg_left, .arg_right, .arg_left_code, .arg_right_code, .arg_left_wrap, .arg_right_wrap, .arg_switch,
-      .probe_codes, .ui_units(ui_signed),
-      .meas_words, .total_low, .total_high,
-      .words(words[i*11 +: 11]), .error(error[i]), .ones(ones[i*16 +: 16]),
-      .ones_even(ones_even[i*7 +: 7]), .ones_odd(ones_odd[i*7 +: 7]),
-      .rd_word(rd_word[i*32 +: 32]), .rd_valid(rd_valid[i]), .delay_code(delay_code[i*6 +: 6]),
-      .target(bit_target[i]), .centre(bit_centre[i]), .pass_vec(bit_pass[i]),
-      .best_valid(bit_best_valid[i]),
-      .left_edge(bit_left[i]), .right_edge(bit_right[i]),
-      .left_code(bit_left_code[i]), .right_code(bit_right_code[i]),
-      .left_wrap(bit_left_wrap[i]), .right_wrap(bit_right_wrap[i]),
-      .jumped(bit_jumped[i]), .dirty(bit_dirty[i]), .map_left(bit_map[2*i]), .map_right(bit_map[2*i+1]),
-      .wrapped_left(bit_wrapped[2*i]), .wrapped_right(bit_wrapped[2*i+1]),
-      .switch_way(bit_switch[i]),
-      .cal_done(bit_cal_done[i]), .gap_done(bit_gap_done[i]), .words_done(bit_words_done[i]),
-      .settled(bit_settled[i]), .failed(bit_failed[i]), .cal_failure(bit_cal_fail[i]),
-      .hi(hi_code[i*7 +: 7]), .lo(lo_code[i*7 +: 7]), .trim(trim[i*24 +: 24]), .slip(slip[i*6 +: 6]),
-      .field(bit_field), .value(bit_values[i])
-    );
+  // per-bit arithmetic of the walk, on the bit at the head
+  always_comb begin
+    bit_state_t n;
+    logic [6:0]        level;
+    logic [5:0]        spread;
+    logic              set_dac;
+    logic signed [9:0] probe, edge_code, outward;
+    logic [6:0]        count, previous;
+    logic              majority, finished;
+    logic [1:0]        sampler;
+    logic [3:0]        cal_fail_next;
+    n           = head;
+    cal_fail_next = head.cal_fail;
+    count       = '0;
+    previous    = '0;
+    majority    = 1'b0;
+    finished    = 1'b0;
+    sampler     = '0;
+    all_term    = 1'b1;
+    any_term    = 1'b0;
+    set_dac     = 1'b0;
+    level       = head.vref;
+    spread      = head.h1;
+    next_target = head.centre;
+    next_trim   = '0;
+    next_slip   = head_slip;
+    load_target = '0;
+    load_dac    = '0;
+    load_trim   = '0;
+    load_slip   = '0;
+    probe       = '0;
+    edge_code   = '0;
+    outward     = '0;
 
-    assign delay_target[i*6 +: 6] = bit_target[i];
-    assign cal_en[i]              = cal_enable;
-    assign dfe_force[i*2 +: 2]    = force_pair;
+    case (walk_op)
+
+      W_PRELOAD: begin
+        n.vref      = vref_reg;
+        n.h1        = h1_reg;
+        n.centre    = '0;
+        n.cal_fail  = '0;
+        n.left      = '0;
+        n.right     = '0;
+        n.vref_low  = '0;
+        n.vref_high = '0;
+        n.flags     = '0;
+        n.ui        = '0;
+        n.count_a   = '0;
+        n.count_b   = '0;
+        n.mark_a    = 1'b0;
+        n.mark_b    = 1'b0;
+        n.mark_c    = 1'b0;
+        n.jumped    = 1'b0;
+        n.dirty     = 1'b0;
+        n.way       = '0;
+        level       = vref_reg;
+        spread      = h1_reg;
+        set_dac     = 1'b1;
+        next_target = '0;
+        next_slip   = SLIP_START;
+        load_target[phase] = 1'b1;
+        load_trim[phase*4 +: 4] = 4'hF;
+        load_slip[phase] = 1'b1;
+      end
+
+      // calibration of one pair: sampler {k, cal_pair} with k = 0 for e and 1 for o
+      W_CAL_BEGIN: begin
+        n.mark_a = 1'b0;
+        n.mark_b = 1'b0;
+        set_dac  = 1'b1;
+        next_trim = {4{6'(-6'sd31)}};
+        load_trim[phase*4 + {1'b0, cal_pair}] = 1'b1;
+        load_trim[phase*4 + {1'b1, cal_pair}] = 1'b1;
+      end
+
+      // the flip is the first step whose majority is 0 after a majority of 1; the sampler ends on
+      // whichever of the two codes around it has its count nearer 32
+      W_CAL_STEP: begin
+        for (int k = 0; k < 2; k++) begin
+          count    = (k == 0) ? head_count_e : head_count_o;
+          previous = (k == 0) ? head.count_a : head.count_b;
+          finished = (k == 0) ? head.mark_a : head.mark_b;
+          majority = count > 7'd32;
+          sampler  = {1'(k), cal_pair};
+          if (!finished) begin
+            if (cal_step == -6'sd31 && !majority) begin
+              finished            = 1'b1;
+              cal_fail_next[sampler] = 1'b1;
+            end else if (!majority) begin
+              finished            = 1'b1;
+              cal_fail_next[sampler] = 1'b0;
+              if (distance32(count) >= distance32(previous)) begin
+                next_trim[sampler*6 +: 6] = 6'(cal_step - 6'sd1);
+                load_trim[phase*4 + sampler] = 1'b1;
+              end
+            end else if (cal_step == 6'sd31) begin
+              finished            = 1'b1;
+              cal_fail_next[sampler] = 1'b1;
+            end else begin
+              next_trim[sampler*6 +: 6] = 6'(cal_step + 6'sd1);
+              load_trim[phase*4 + sampler] = 1'b1;
+            end
+          end
+          if (k == 0) begin
+            n.mark_a  = finished;
+            n.count_a = count;
+          end else begin
+            n.mark_b  = finished;
+            n.count_b = count;
+          end
+        end
+        n.cal_fail = cal_fail_next;
+        all_term = n.mark_a && n.mark_b;
+        any_term = |cal_fail_next;
+      end
+
+      // delay scans: edges are the first and last codes of passing runs; like edges MIN_CODES_PER_UI
+      // or more apart give the codes per UI
+      W_SCAN_BEGIN: begin
+        n.mark_a    = 1'b0;
+        n.count_a   = '0;
+        if (scan_kind == SCAN_RAISED) begin
+          n.vref_low  = 7'd127;
+          n.vref_high = 7'd127;
+        end else begin
+          n.left  = -8'sd1;
+          n.right = -8'sd1;
+        end
+        if (scan_kind == SCAN_FIRST) n.ui = '0;
+        level = (scan_kind == SCAN_RAISED) ? clamp_vref(wide(head.vref) + $signed({5'd0, scan_raise}), head.h1)
+                                           : head.vref;
+        spread = (scan_kind == SCAN_H1) ? h1_try : head.h1;
+        set_dac     = 1'b1;
+        next_target = '0;
+        load_target[phase] = 1'b1;
+      end
+
+      W_SCAN_STEP: begin
+        logic       rising, closing, learn, raised, left_valid, right_valid;
+        logic [6:0] run_start, run_end;
+        logic signed [9:0] left_code, right_code;
+        rising    = head_pass && !head.mark_a;
+        closing   = (!head_pass && head.mark_a) || (head_pass && scan_code == 6'd63);
+        run_start = rising ? {1'b0, scan_code} : head.count_a;
+        run_end   = head_pass ? {1'b0, scan_code} : {1'b0, scan_code} - 7'd1;
+        raised    = scan_kind == SCAN_RAISED;
+        learn     = head.ui == 7'd0 && (scan_kind == SCAN_FIRST || (raised && head.flags[BIT_STATUS_RAISED]));
+        left_code   = raised ? wide(head.vref_low) : $signed({{2{head.left[7]}}, head.left});
+        right_code  = raised ? wide(head.vref_high) : $signed({{2{head.right[7]}}, head.right});
+        left_valid  = raised ? head.vref_low != 7'd127 : !head.left[7];
+        right_valid = raised ? head.vref_high != 7'd127 : !head.right[7];
+        if (rising) n.count_a = run_start;
+        if (closing && run_end >= run_start && run_end - run_start >= 7'(MIN_RUN_CODES - 1)
+            && (!raised || learn)) begin
+          if (run_start != 7'd0) begin
+            if (!left_valid) begin
+              if (raised) n.vref_low = run_start;
+              else        n.left     = $signed({1'b0, run_start});
+            end else if (learn && wide(run_start) - left_code >= MIN_CODES_PER_UI) begin
+              n.ui = 7'(wide(run_start) - left_code);
+            end
+          end
+          if (run_end != 7'd63) begin
+            if (!right_valid) begin
+              if (raised) n.vref_high = run_end;
+              else        n.right     = $signed({1'b0, run_end});
+            end else if (learn && n.ui == 7'd0 && wide(run_end) - right_code >= MIN_CODES_PER_UI) begin
+              n.ui = 7'(wide(run_end) - right_code);
+            end
+          end
+        end
+        n.mark_a    = head_pass;
+        next_target = scan_code + 6'd1;
+        load_target[phase] = scan_code != 6'd63;
+      end
+
+      W_SCAN_END: begin
+        if (!head_failed) begin
+          case (scan_kind)
+            SCAN_FIRST: begin
+              if (head.ui == 7'd0) begin
+                n.flags[BIT_STATUS_RAISED] = 1'b1;
+                any_term = 1'b1;
+              end
+            end
+            SCAN_RAISED: begin
+              if (head.flags[BIT_STATUS_RAISED] && head.ui == 7'd0) begin
+                n.flags[BIT_STATUS_NO_UI]     = 1'b1;
+                n.flags[BIT_STATUS_NO_WINDOW] = 1'b1;
+              end
+            end
+            SCAN_H1: begin
+              if (window_valid && window_width > wide(head.count_b)) begin
+                n.count_b = 7'(window_width);
+                n.h1      = h1_try;
+              end
+            end
+            default: ;
+          endcase
+          if (scan_kind == SCAN_RECENTRE || (scan_kind == SCAN_FIRST && head.ui != 7'd0)
+              || (scan_kind == SCAN_RAISED && head.flags[BIT_STATUS_RAISED] && head.ui != 7'd0)) begin
+            if (window_valid) begin
+              n.centre = clamp_code(window_centre);
+              n.left   = clamp_edge(window_left);
+              n.right  = clamp_edge(window_right);
+              n.flags[BIT_STATUS_NO_MARGIN] = !window_margin;
+            end else begin
+              n.flags[BIT_STATUS_NO_WINDOW] = 1'b1;
+            end
+          end
+        end
+        level       = n.vref;
+        spread      = n.h1;
+        set_dac     = scan_kind != SCAN_FIRST;
+        next_target = n.centre;
+        load_target[phase] = 1'b1;
+      end
+
+      // vref scan at each bit's delay centre; the longest passing run is the window
+      W_VREF_BEGIN: begin
+        n.mark_a    = 1'b0;
+        n.count_a   = '0;
+        n.vref_low  = 7'd1;
+        n.vref_high = 7'd0;
+        level       = vref_scan;
+        set_dac     = 1'b1;
+      end
+
+      W_VREF_STEP: begin
+        logic       rising, closing, last;
+        logic [6:0] run_start, run_end;
+        last      = vref_scan == vref_last;
+        rising    = head_pass && !head.mark_a;
+        closing   = (!head_pass && head.mark_a) || (head_pass && last);
+        run_start = rising ? vref_scan : head.count_a;
+        run_end   = head_pass ? vref_scan : vref_scan - 7'd1;
+        if (rising) n.count_a = run_start;
+        if (closing) begin
+          logic [7:0] length, best;
+          length = {1'b0, run_end} - {1'b0, run_start} + 8'd1;
+          best   = (head.vref_high >= head.vref_low) ? {1'b0, head.vref_high} - {1'b0, head.vref_low} + 8'd1 : 8'd0;
+          if (length > best) begin
+            n.vref_low  = run_start;
+            n.vref_high = run_end;
+          end
+        end
+        n.mark_a = head_pass;
+        level    = vref_scan + 7'd1;
+        set_dac  = !last;
+      end
+
+      W_VREF_END: begin
+        if (!head_failed) begin
+          if (head.vref_high >= head.vref_low) begin
+            n.vref = 7'(({1'b0, head.vref_low} + {1'b0, head.vref_high}) >> 1);
+            n.flags[BIT_STATUS_VREF_BOUND] = head.vref_low == vref_first || head.vref_high == vref_last;
+          end else begin
+            n.flags[BIT_STATUS_NO_VREF] = 1'b1;
+          end
+        end
+        n.count_b = '0;
+        level     = n.vref;
+        set_dac   = 1'b1;
+      end
+
+      // h1 scan: each candidate's delay scan keeps the widest window's h1
+      W_H1_END: begin
+        if (!head_failed && head.count_b == 7'd0)
+          n.flags[BIT_STATUS_NO_WINDOW] = 1'b1;
+        set_dac = 1'b1;
+      end
+
+      // align: one bit a word clock, so a changed slip has reached the delivered words by the next
+      // visit; four matching words in a row lock the bit
+      W_ALIGN_BEGIN: begin
+        n.mark_a  = 1'b0;
+        n.count_a = '0;
+        n.count_b = '0;
+        next_slip = SLIP_START;
+        load_slip[phase] = 1'b1;
+      end
+
+      W_ALIGN: begin
+        if (!head_failed && !head.mark_a && rd_valid[phase]) begin
+          if (aligned[phase]) begin
+            n.count_b = head.count_b + 7'd1;
+            if (head.count_b == 7'd3) n.mark_a = 1'b1;
+          end else if (head.count_a == 7'd64) begin
+            n.flags[BIT_STATUS_NO_ALIGN] = 1'b1;
+          end else begin
+            n.count_b = '0;
+            n.count_a = head.count_a + 7'd1;
+            next_slip = {2'b01, head_slip[4:0] + 5'd1};
+            load_slip[phase] = 1'b1;
+          end
+        end
+        all_term = n.mark_a || n.flags[BIT_STATUS_NO_ALIGN] || head_failed;
+      end
+
+      W_TRAIN_END: begin
+        n.flags[BIT_STATUS_TRAINED] = !head_failed;
+        n.dirty  = 1'b1;
+        n.jumped = 1'b0;
+        n.way    = '0;
+        any_term = head_failed;
+      end
+
+      // a delay probe of an edge whose probes would leave the range is made at the same edge one UI
+      // away, and its walk starts from the working code moved by the same UI
+      W_PROBE_START: begin
+        logic signed [9:0] shift;
+        edge_code = right_side ? $signed({{2{head.right[7]}}, head.right}) : $signed({{2{head.left[7]}}, head.left});
+        shift = '0;
+        if (edge_code - $signed({6'd0, probe_codes}) < 0)       shift = wide(head.ui);
+        else if (edge_code + $signed({6'd0, probe_codes}) > 63) shift = -wide(head.ui);
+        n.count_a   = 7'(clamp_code(edge_code + shift));
+        next_target = clamp_code($signed({4'd0, head.centre}) + shift);
+        load_target[phase] = 1'b1;
+      end
+
+      // inside probe; a vref probe keeps both thresholds inside the DAC
+      W_PROBE_SET: begin
+        outward = right_side ? $signed({6'd0, probe_codes}) : -$signed({6'd0, probe_codes});
+        if (delay_event) begin
+          next_target = clamp_code(wide(head.count_a) - outward);
+          load_target[phase] = 1'b1;
+        end else begin
+          level   = clamp_vref(wide(right_side ? head.vref_high : head.vref_low) - outward, head.h1);
+          set_dac = 1'b1;
+        end
+      end
+
+      W_PROBE_INSIDE: begin
+        outward  = right_side ? $signed({6'd0, probe_codes}) : -$signed({6'd0, probe_codes});
+        n.mark_b = head_pass;
+        if (delay_event) begin
+          next_target = clamp_code(wide(head.count_a) + outward);
+          load_target[phase] = 1'b1;
+        end else begin
+          level   = clamp_vref(wide(right_side ? head.vref_high : head.vref_low) + outward, head.h1);
+          set_dac = 1'b1;
+        end
+      end
+
+      // a failed inside probe means that the eye has moved, so the window and the strobe move
+      // PROBE_CODES away from that edge at once; a passing outside probe widens the window by one
+      // code only
+      W_PROBE_OUTSIDE: begin
+        logic pass_in, pass_out;
+        logic signed [9:0] inward;
+        pass_in  = head.mark_b;
+        pass_out = head_pass;
+        inward   = right_side ? -$signed({6'd0, probe_codes}) : $signed({6'd0, probe_codes});
+        if (head_failed) begin
+          pass_in  = 1'b1;
+          pass_out = 1'b0;
+        end
+        if (delay_event) begin
+          if (!right_side) n.jumped = !pass_in;
+          else if (!pass_in) n.jumped = 1'b1;
+          if (!pass_in || pass_out) n.dirty = 1'b1;
+          if (!pass_in) begin
+            n.centre = clamp_code($signed({4'd0, head.centre}) + inward);
+            n.left   = clamp_edge($signed({{2{head.left[7]}}, head.left}) + inward);
+            n.right  = clamp_edge($signed({{2{head.right[7]}}, head.right}) + inward);
+          end else if (pass_out) begin
+            if (right_side) n.right = clamp_edge($signed({{2{head.right[7]}}, head.right}) + 10'sd1);
+            else            n.left  = clamp_edge($signed({{2{head.left[7]}}, head.left}) - 10'sd1);
+          end
+        end else begin
+          logic signed [9:0] low, high, next, middle;
+          low  = wide(head.vref_low);
+          high = wide(head.vref_high);
+          next = wide(head.vref);
+          if (!pass_in) begin
+            low  = low + inward;
+            high = high + inward;
+            next = next + inward;
+          end else if (pass_out) begin
+            if (right_side) high = high + 10'sd1;
+            else            low  = low - 10'sd1;
+          end
+          middle = (low + high) >>> 1;
+          if (pass_in) begin
+            if (middle > next)      next = next + 10'sd1;
+            else if (middle < next) next = next - 10'sd1;
+          end
+          n.vref_low  = clamp_vref(low, 6'd0);
+          n.vref_high = clamp_vref(high, 6'd0);
+          n.vref      = clamp_vref(next, head.h1);
+          level       = n.vref;
+          set_dac     = 1'b1;
+        end
+      end
+
+      // idle gap: one sampler stepped toward its flip, at most GAP_TRIM_STEPS codes
+      W_GAP_FIRST: begin
+        count    = gap_sampler[1] ? head_count_o : head_count_e;
+        n.mark_b = count > 7'd32;
+        n.count_a = count;
+        n.mark_c = 1'b0;
+        if (n.mark_b && head_trim != 6'sd31) begin
+          next_trim[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
+          load_trim[phase*4 + gap_sampler] = !head_failed;
+        end else if (!n.mark_b && head_trim != -6'sd31) begin
+          next_trim[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
+          load_trim[phase*4 + gap_sampler] = !head_failed;
+        end else begin
+          n.mark_c = 1'b1;
+        end
+        all_term = n.mark_c;
+      end
+
+      W_GAP_EVAL: begin
+        count = gap_sampler[1] ? head_count_o : head_count_e;
+        if (!head.mark_c) begin
+          if ((count > 7'd32) != head.mark_b) begin
+            // crossed the flip: keep whichever code lies nearer to it
+            n.mark_c = 1'b1;
+            if (distance32(head.count_a) < distance32(count)) begin
+              next_trim[gap_sampler*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
+              load_trim[phase*4 + gap_sampler] = !head_failed;
+            end
+          end else if (gap_steps > 3'(GAP_TRIM_STEPS)) begin
+            n.mark_c = 1'b1;
+          end else begin
+            n.count_a = count;
+            if (head.mark_b && head_trim != 6'sd31) begin
+              next_trim[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
+              load_trim[phase*4 + gap_sampler] = !head_failed;
+            end else if (!head.mark_b && head_trim != -6'sd31) begin
+              next_trim[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
+              load_trim[phase*4 + gap_sampler] = !head_failed;
+            end else begin
+              n.mark_c = 1'b1;
+            end
+          end
+        end
+        all_term = n.mark_c;
+      end
+
+      W_RESTORE: begin
+        next_target = head.centre;
+        load_target[phase] = 1'b1;
+        set_dac = !delay_event;
+      end
+
+      // one code toward the window middle, unless the strobe has just moved away from a failed edge;
+      // a middle more than the margin beyond the range is followed into the window one UI away
+      W_UPDATE: begin
+        logic signed [9:0] middle, ui, centre;
+        ui     = wide(head.ui);
+        middle = ($signed({{2{head.left[7]}}, head.left}) + $signed({{2{head.right[7]}}, head.right})) >>> 1;
+        centre = $signed({4'd0, head.centre});
+        n.way  = '0;
+        if (!head_failed && head.dirty) begin
+          if (middle < -wide(margin_codes) && middle + ui <= 10'sd63)
+            n.way = 2'd1;
+          else if (middle > 10'sd63 + wide(margin_codes) && middle - ui >= 10'sd0)
+            n.way = 2'd2;
+          n.dirty = 1'b0;
+          if (!head.jumped) begin
+            if (middle > centre && head.centre != 6'd63) begin
+              n.centre = head.centre + 6'd1;
+              n.dirty  = 1'b1;
+            end else if (middle < centre && head.centre != 6'd0) begin
+              n.centre = head.centre - 6'd1;
+              n.dirty  = 1'b1;
+            end
+          end
+        end
+        next_target = n.centre;
+        load_target[phase] = 1'b1;
+        any_term = n.way != 2'd0;
+      end
+
+      // window switch: the strobe goes to the window one UI away and the slip takes up the bit
+      W_SWITCH: begin
+        logic signed [9:0] middle, shift;
+        shift  = (head.way == 2'd1) ? wide(head.ui) : -wide(head.ui);
+        middle = ($signed({{2{head.left[7]}}, head.left}) + $signed({{2{head.right[7]}}, head.right})) >>> 1;
+        if (head.way != 2'd0) begin
+          n.centre = clamp_code(middle + shift);
+          n.left   = clamp_edge($signed({{2{head.left[7]}}, head.left}) + shift);
+          n.right  = clamp_edge($signed({{2{head.right[7]}}, head.right}) + shift);
+          n.way    = '0;
+          n.dirty  = 1'b1;
+          next_slip = (head.way == 2'd1) ? head_slip - 7'd1 : head_slip + 7'd1;
+          load_slip[phase] = 1'b1;
+        end
+        next_target = n.centre;
+        load_target[phase] = 1'b1;
+      end
+
+      default: ;
+    endcase
+
+    if (state != S_WALK) begin
+      load_target = '0;
+      load_dac    = '0;
+      load_trim   = '0;
+      load_slip   = '0;
+      set_dac     = 1'b0;
+    end
+    next_hi = ({1'b0, level} + {2'd0, spread} > 8'd127) ? 7'd127 : level + {1'b0, spread};
+    next_lo = ({1'b0, level} < {2'd0, spread}) ? 7'd0 : level - {1'b0, spread};
+    if (set_dac) load_dac[phase] = 1'b1;
+    head_next = n;
   end
 
-  function automatic logic [6:0] first_from(input logic [63:0] vector, input logic [6:0] from);
-    logic [6:0] found;
-    found = 7'd64;
-    for (int k = 63; k >= 0; k--)
-      if (vector[k] && 7'(k) >= from) found = 7'(k);
-    return found;
-  endfunction
-
-  function automatic logic [5:0] first_at(input logic [31:0] vector, input logic [5:0] from);
-    logic [5:0] found;
-    found = 6'd32;
-    for (int k = 31; k >= 0; k--)
-      if (vector[k] && 6'(k) >= from) found = 6'(k);
-    return found;
-  endfunction
-
-  function automatic logic signed [18:0] distance(input logic signed [18:0] a, input logic signed [18:0] b);
-    return (a > b) ? a - b : b - a;
-  endfunction
-
-  function automatic logic signed [18:0] wrap_units(input logic signed [2:0] wrap);
-    logic signed [18:0] units;
-    units = '0;
-    for (int k = 0; k < 3; k++)
-      if (wrap > $signed(3'(k)))       units = units + ui_signed;
-      else if (wrap < -$signed(3'(k))) units = units - ui_signed;
-    return units;
-  endfunction
+  // the ring turns every word clock; only the walk changes what passes the head. The ring takes no
+  // reset, because the preload writes every field before training reads it.
+  always_ff @(posedge clk) begin
+    for (int i = 1; i < BITS; i++)
+      ring[i] <= ring[i-1];
+    ring[0] <= (state == S_WALK) ? head_next : head;
+  end
 
   function automatic logic signed [5:0] h1_offset(input logic [1:0] index);
     // candidate order: the preload, then one step below and above it
@@ -282,119 +784,116 @@ module dq_sequencer
     return m * $signed(6'(H1_STEP));
   endfunction
 
+  logic [4:0] step_exponent;
+  logic       step_expired, event_expired;
+  assign step_exponent = (timer_step >= 4'd1 && timer_step <= 4'd9) ? timeout[(timer_step - 4'd1) * 5 +: 5] : 5'd24;
+  assign step_expired  = step_timer[step_exponent];
+  assign event_expired = event_timer[timeout[8*5 +: 5]];
+  assign counting      = count_en && words < meas_words;
+
+  // a walk visits each bit once, starting at whichever bit is at the head
+  task automatic walk(input walk_t operation, input state_t next);
+    walk_op     <= operation;
+    walk_left   <= 5'd16;
+    walk_all    <= 1'b1;
+    walk_any    <= 1'b0;
+    walk_return <= next;
+    state       <= S_WALK;
+  endtask
+
+  // codes moved, then settle and count
+  task automatic measure(input logic [10:0] length, input state_t next);
+    meas_words  <= length;
+    meas_return <= next;
+    state       <= S_MEAS_MOVE;
+  endtask
+
+  task automatic pause(input logic [7:0] length, input state_t next);
+    wait_count  <= length;
+    wait_return <= next;
+    state       <= S_WAIT;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= S_IDLE;
-      meas_return    <= S_IDLE;
-      wait_return    <= S_IDLE;
-      search_return  <= S_IDLE;
-      sync_return    <= S_IDLE;
-      op             <= OP_NONE;
-      op_bit         <= '0;
-      arg_code       <= '0;
-      arg_step       <= '0;
-      arg_vref       <= '0;
-      arg_h1         <= '0;
-      arg_mode       <= '0;
-      arg_flag       <= 1'b0;
-      arg_left       <= '0;
-      arg_right      <= '0;
-      arg_left_code  <= '0;
-      arg_right_code <= '0;
-      arg_left_wrap  <= '0;
-      arg_right_wrap <= '0;
-      arg_switch     <= '0;
-      step           <= STEP_IDLE;
-      busy           <= 1'b0;
-      done           <= 1'b0;
-      fail           <= 1'b0;
-      timed_out      <= 1'b0;
-      timeout_step   <= 4'd0;
-      step_timer     <= '0;
-      timer_step     <= 4'd0;
-      meas_words     <= '0;
-      wait_count     <= '0;
-      interval_count <= '0;
-      cal_pass       <= 1'b0;
-      cal_step       <= '0;
-      scan_code      <= '0;
-      vref_scan      <= '0;
-      h1_index       <= '0;
-      h1_base        <= '0;
-      h1_try         <= '0;
-      h1_scan        <= 1'b0;
-      bit_index      <= '0;
-      an_pos         <= '0;
-      an_prev_end    <= '0;
-      an_prev_valid  <= 1'b0;
-      an_left_code   <= '0;
-      an_right_code  <= '0;
-      an_left_wrap   <= 1'b0;
-      an_right_wrap  <= 1'b0;
-      an_left        <= '0;
-      an_right       <= '0;
-      search_target  <= '0;
-      search_code    <= '0;
-      search_bit     <= '0;
-      search_low     <= '0;
-      strobe_first   <= '0;
-      strobe_last    <= '0;
-      centre_units   <= '0;
-      centre_strobe  <= '0;
-      edge_units     <= '0;
-      map_up         <= 1'b0;
-      map_right      <= 1'b0;
-      centre_way     <= '0;
-      strobe_index   <= '0;
-      event_index    <= '0;
-      delay_count    <= '0;
-      gap_next       <= 1'b0;
-      cursor         <= '0;
-      delay_event    <= 1'b0;
-      right_side     <= 1'b0;
-      switching      <= 1'b0;
-      gap_sampler    <= '0;
-      gap_steps      <= '0;
-      event_timer    <= '0;
-      tracking       <= 1'b0;
-      pattern        <= PATTERN_IDLE;
-      cal_enable     <= 1'b0;
-      force_pair     <= FORCE_NONE;
-      dac_moved      <= 1'b0;
-      meas_keep      <= 1'b0;
-      count_restart  <= 1'b0;
-      count_watch    <= 1'b0;
-      probe_active   <= 1'b0;
-      idle_gap       <= 1'b0;
-      count_clear    <= 1'b0;
-      count_en       <= 1'b0;
+      phase           <= '0;
+      state           <= S_IDLE;
+      walk_return     <= S_IDLE;
+      meas_return     <= S_IDLE;
+      wait_return     <= S_IDLE;
+      walk_op         <= W_NONE;
+      walk_left       <= '0;
+      walk_all        <= 1'b1;
+      walk_any        <= 1'b0;
+      step            <= STEP_IDLE;
+      busy            <= 1'b0;
+      done            <= 1'b0;
+      fail            <= 1'b0;
+      timed_out       <= 1'b0;
+      timeout_step    <= '0;
+      step_timer      <= '0;
+      timer_step      <= '0;
+      event_timer     <= '0;
+      meas_words      <= '0;
+      words           <= '0;
+      count_en        <= 1'b0;
+      wait_count      <= '0;
+      interval_count  <= '0;
+      cal_pair        <= 1'b0;
+      cal_step        <= '0;
+      cal_failure_any <= 1'b0;
+      scan_code       <= '0;
+      scan_kind       <= SCAN_FIRST;
+      vref_scan       <= '0;
+      vref_first      <= '0;
+      vref_last       <= '0;
+      h1_index        <= '0;
+      h1_base         <= '0;
+      h1_try          <= '0;
+      event_index     <= '0;
+      delay_count     <= '0;
+      gap_next        <= 1'b0;
+      delay_event     <= 1'b0;
+      right_side      <= 1'b0;
+      switching       <= 1'b0;
+      gap_sampler     <= '0;
+      gap_steps       <= '0;
+      tracking        <= 1'b0;
+      pattern         <= PATTERN_IDLE;
+      cal_enable      <= 1'b0;
+      force_pair      <= FORCE_NONE;
+      dac_moved       <= 1'b0;
+      meas_keep       <= 1'b0;
+      count_clear     <= 1'b0;
+      count_restart   <= 1'b0;
+      count_watch     <= 1'b0;
+      probe_active    <= 1'b0;
+      idle_gap        <= 1'b0;
+      any_failed      <= 1'b0;
     end else begin
+      phase         <= phase + 4'd1;
       count_clear   <= 1'b0;
       count_restart <= 1'b0;
-      op            <= OP_NONE;
-      op_bit      <= bit_index;
-      // SETTLE_WORDS is waited only after a ref_dac change, which settles far slower than a delay step
-      if (op == OP_PRELOAD || op == OP_DAC || op == OP_VREF_DONE || op == OP_H1_TRY || op == OP_H1_DONE
-          || (op == OP_PROBE_SET && arg_flag))
-        dac_moved <= 1'b1;
 
       // step time-outs
       if (timer_step != step) begin
         timer_step <= step;
         step_timer <= '0;
-      end else if (busy) begin
-        step_timer <= step_timer + 24'd1;
+      end else if (busy && !step_expired) begin
+        step_timer <= step_timer + 25'd1;
       end
-      if (tracking && (probe_active || idle_gap))
-        event_timer <= event_timer + 24'd1;
+      if (tracking && (probe_active || idle_gap) && !event_expired)
+        event_timer <= event_timer + 25'd1;
       // the interval runs from the end of the last event, during the update that follows it
       if (tracking && !probe_active && !idle_gap && interval_count != 16'hFFFF)
         interval_count <= interval_count + 16'd1;
+      if (count_en && &rd_valid && words < meas_words)
+        words <= words + 11'd1;
 
-      if (busy && timer_step == step && step_timer >= step_limit && state != S_TIMEOUT) begin
+      if (busy && timer_step == step && step_expired && state != S_TIMEOUT) begin
         state        <= S_TIMEOUT;
         timeout_step <= step;
-      end else if (tracking && event_timer >= timeout[8*24 +: 24] && state != S_TIMEOUT) begin
+      end else if (tracking && event_expired && state != S_TIMEOUT) begin
         state        <= S_TIMEOUT;
         timeout_step <= STEP_TRACK;
       end else begin
@@ -415,61 +914,43 @@ module dq_sequencer
 
           // preload: thresholds conditioned from the start
           S_PRELOAD: begin
-            h1_base  <= h1_reg;
-            op       <= OP_PRELOAD;
-            arg_vref <= vref_reg;
-            arg_h1   <= h1_reg;
-            pattern  <= PATTERN_IDLE;
-            step     <= STEP_CALIBRATE;
-            state    <= S_CAL_START;
+            h1_base         <= h1_reg;
+            pattern         <= PATTERN_IDLE;
+            cal_failure_any <= 1'b0;
+            walk(W_PRELOAD, S_CAL_START);
+            step            <= STEP_PRELOAD;
           end
-
-          // one command has reached the bits
-          S_SYNC: state <= sync_return;
 
           // offset calibration, hi pair then lo pair
           S_CAL_START: begin
+            if (step == STEP_PRELOAD) step <= STEP_CALIBRATE;
             cal_enable <= 1'b1;
-            force_pair <= cal_pass ? FORCE_LO : FORCE_HI;
+            force_pair <= cal_pair ? FORCE_LO : FORCE_HI;
             cal_step   <= -6'sd31;
-            op         <= OP_CAL_BEGIN;
-            state      <= S_CAL_STEP;
+            walk(W_CAL_BEGIN, S_CAL_MEASURE);
           end
 
-          S_CAL_STEP: begin
-            op          <= OP_CAL_SET;
-            arg_mode    <= {1'b0, cal_pass};
-            arg_step    <= cal_step;
-            meas_words  <= 11'd4;
-            meas_return <= S_CAL_EVAL;
-            state       <= S_MEAS_MOVE;
-          end
+          S_CAL_MEASURE: measure(11'(CAL_WORDS), S_CAL_CHECK);
 
-          S_CAL_EVAL: begin
-            op          <= OP_CAL_EVAL;
-            sync_return <= S_CAL_CHECK;
-            state       <= S_SYNC;
-          end
-
-          S_CAL_CHECK: begin
-            if (all_cal_done || cal_step == 6'sd31) begin
-              state <= S_CAL_NEXT;
-            end else begin
-              cal_step <= cal_step + 6'sd1;
-              state    <= S_CAL_STEP;
-            end
-          end
+          S_CAL_CHECK: walk(W_CAL_STEP, S_CAL_NEXT);
 
           S_CAL_NEXT: begin
-            if (!cal_pass) begin
-              cal_pass <= 1'b1;
-              state    <= S_CAL_START;
+            cal_failure_any <= walk_any;
+            if (walk_all || cal_step == 6'sd31) begin
+              if (!cal_pair) begin
+                cal_pair <= 1'b1;
+                state    <= S_CAL_START;
+              end else begin
+                cal_pair   <= 1'b0;
+                cal_enable <= 1'b0;
+                force_pair <= FORCE_NONE;
+                scan_kind  <= (step == STEP_CALIBRATE) ? SCAN_FIRST : SCAN_RECENTRE;
+                step       <= (step == STEP_CALIBRATE) ? STEP_DELAY_SCAN : STEP_RECENTRE;
+                state      <= S_SCAN_START;
+              end
             end else begin
-              cal_pass   <= 1'b0;
-              cal_enable <= 1'b0;
-              force_pair <= FORCE_NONE;
-              step       <= (step == STEP_CALIBRATE) ? STEP_DELAY_SCAN : STEP_RECENTRE;
-              state      <= S_SCAN_START;
+              cal_step <= cal_step + 6'sd1;
+              measure(11'(CAL_WORDS), S_CAL_CHECK);
             end
           end
 
@@ -477,204 +958,61 @@ module dq_sequencer
           S_SCAN_START: begin
             pattern   <= PATTERN_PRBS7;
             scan_code <= '0;
-            op        <= OP_SCAN_BEGIN;
-            arg_flag  <= h1_scan;
-            state     <= S_SCAN_STEP;
+            walk(W_SCAN_BEGIN, S_SCAN_MEASURE);
           end
 
-          S_SCAN_STEP: begin
-            op          <= OP_TARGET;
-            arg_code    <= scan_code;
-            meas_words  <= burst_words;
-            meas_return <= S_SCAN_EVAL;
-            state       <= S_MEAS_MOVE;
-          end
+          S_SCAN_MEASURE: measure(burst_words, S_SCAN_EVAL);
 
-          S_SCAN_EVAL: begin
-            op       <= OP_SCAN_EVAL;
-            arg_code <= scan_code;
+          S_SCAN_EVAL: walk(W_SCAN_STEP, S_SCAN_NEXT);
+
+          S_SCAN_NEXT: begin
             if (scan_code == 6'd63) begin
-              bit_index   <= '0;
-              sync_return <= S_AN_BIT;
-              state       <= S_SYNC;
+              walk(W_SCAN_END, S_SCAN_ANALYSED);
             end else begin
               scan_code <= scan_code + 6'd1;
-              state     <= S_SCAN_STEP;
+              measure(burst_words, S_SCAN_EVAL);
             end
           end
 
-          // window search, one bit at a time, on shared arithmetic
-          S_AN_BIT: begin
-            an_pos        <= '0;
-            an_prev_valid <= 1'b0;
-            state         <= S_AN_RUN;
-          end
-
-          S_AN_RUN: begin
-            logic [6:0] first_pass, first_fail;
-            logic [5:0] run_end;
-            first_pass = first_from(sel_pass, an_pos);
-            first_fail = first_from(~sel_pass, (first_pass > 7'd63) ? 7'd64 : first_pass);
-            run_end    = (first_fail > 7'd63) ? 6'd63 : 6'(first_fail - 7'd1);
-            if (first_pass > 7'd63) begin
-              state <= S_AN_NEXT;
-            end else if (first_pass == 7'd0) begin
-              // left edge beyond code 0: take the next window's left edge, one UI earlier
-              if (run_end == 6'd63) begin
-                state <= S_AN_NEXT;
-              end else begin
-                an_right_code <= run_end;
-                an_right_wrap <= 1'b0;
-                an_prev_end   <= run_end;
-                an_prev_valid <= 1'b1;
-                an_pos        <= {1'b0, run_end} + 7'd1;
-                state         <= S_AN_RUN2;
-              end
-            end else if (run_end == 6'd63) begin
-              // right edge beyond code 63: take the previous window's right edge, one UI later
-              if (!an_prev_valid) begin
-                state <= S_AN_NEXT;
-              end else begin
-                an_left_code  <= first_pass[5:0];
-                an_left_wrap  <= 1'b0;
-                an_right_code <= an_prev_end;
-                an_right_wrap <= 1'b1;
-                an_prev_end   <= run_end;
-                an_pos        <= 7'd64;
-                strobe_index  <= first_pass[5:0];
-                state         <= S_AN_LEFT;
-              end
-            end else begin
-              an_left_code  <= first_pass[5:0];
-              an_left_wrap  <= 1'b0;
-              an_right_code <= run_end;
-              an_right_wrap <= 1'b0;
-              an_prev_end   <= run_end;
-              an_prev_valid <= 1'b1;
-              an_pos        <= {1'b0, run_end} + 7'd1;
-              strobe_index  <= first_pass[5:0];
-              state         <= S_AN_LEFT;
-            end
-          end
-
-          S_AN_RUN2: begin
-            logic [6:0] next_pass;
-            next_pass = first_from(sel_pass, an_pos);
-            if (next_pass > 7'd63) begin
-              state <= S_AN_NEXT;
-            end else begin
-              an_left_code <= next_pass[5:0];
-              an_left_wrap <= 1'b1;
-              an_pos       <= next_pass;
-              strobe_index <= next_pass[5:0];
-              state        <= S_AN_LEFT;
-            end
-          end
-
-          S_AN_LEFT: begin
-            an_left      <= an_left_wrap ? strobe_signed - ui_signed : strobe_signed;
-            strobe_index <= an_right_code;
-            state        <= S_AN_RIGHT;
-          end
-
-          S_AN_RIGHT: begin
-            logic signed [18:0] right;
-            right          = an_right_wrap ? strobe_signed + ui_signed : strobe_signed;
-            an_right      <= right;
-            search_target <= (an_left + right) >>> 1;
-            search_return <= S_AN_FETCH;
-            search_code   <= '0;
-            search_bit    <= 3'd5;
-            strobe_index  <= 6'd32;
-            state         <= S_SRCH_ITER;
-          end
-
-          S_AN_FETCH: begin
-            strobe_index <= search_code;
-            state        <= S_AN_MARGIN;
-          end
-
-          // taken when the nearest code lies within the margin of the centre and outside it from both edges
-          S_AN_MARGIN: begin
-            if (strobe_signed - an_left >= margin_signed && an_right - strobe_signed >= margin_signed
-                && distance(strobe_signed, search_target) <= margin_signed) begin
-              op             <= OP_SEL_WINDOW;
-              arg_flag       <= !bit_best_valid[bit_index]
-                                || an_right - an_left > bit_right[bit_index] - bit_left[bit_index];
-              arg_h1         <= h1_try;
-              arg_code       <= search_code;
-              arg_left       <= an_left;
-              arg_right      <= an_right;
-              arg_left_code  <= an_left_code;
-              arg_right_code <= an_right_code;
-              arg_left_wrap  <= an_left_wrap ? -3'sd1 : 3'sd0;
-              arg_right_wrap <= an_right_wrap ? 3'sd1 : 3'sd0;
-              state          <= S_AN_NEXT;
-            end else begin
-              state <= S_AN_RUN;
-            end
-          end
-
-          S_AN_NEXT: begin
-            if (bit_index == 4'(BITS - 1)) begin
-              sync_return <= S_SCAN_DONE;
-              state       <= S_SYNC;
-            end else begin
-              bit_index <= bit_index + 4'd1;
-              state     <= S_AN_BIT;
-            end
-          end
-
-          S_SCAN_DONE: begin
-            if (h1_scan) begin
+          S_SCAN_ANALYSED: begin
+            if (scan_kind == SCAN_FIRST && walk_any) begin
+              // some bit found no two like edges: a scan with both thresholds raised narrows the window
+              scan_kind <= SCAN_RAISED;
+              state     <= S_SCAN_START;
+            end else if (scan_kind == SCAN_FIRST || scan_kind == SCAN_RAISED) begin
+              step  <= STEP_VREF_SCAN;
+              state <= S_VREF_START;
+            end else if (scan_kind == SCAN_H1) begin
               h1_index <= h1_index + 2'd1;
               if (h1_index == 2'(H1_CANDIDATES - 1)) state <= S_H1_DONE;
               else                                   state <= S_H1_NEXT;
             end else begin
-              op <= OP_SCAN_DONE;
-              if (step == STEP_DELAY_SCAN) begin
-                step  <= STEP_VREF_SCAN;
-                state <= S_VREF_START;
-              end else begin
-                step  <= STEP_ALIGN;
-                state <= S_ALIGN_START;
-              end
+              step  <= STEP_ALIGN;
+              state <= S_ALIGN_START;
             end
           end
 
-          // vref scan at each bit's delay centre, hi and lo moved together
+          // vref scan at each bit's delay centre over every code that keeps both thresholds in the DAC
           S_VREF_START: begin
-            vref_scan <= VREF_FIRST;
-            op        <= OP_VREF_BEGIN;
-            state     <= S_VREF_STEP;
+            vref_scan  <= {1'b0, h1_base};
+            vref_first <= {1'b0, h1_base};
+            vref_last  <= 7'd127 - {1'b0, h1_base};
+            walk(W_VREF_BEGIN, S_VREF_MEASURE);
           end
 
-          S_VREF_STEP: begin
-            op          <= OP_DAC;
-            arg_vref    <= vref_scan;
-            meas_words  <= burst_words;
-            meas_return <= S_VREF_EVAL;
-            state       <= S_MEAS_MOVE;
-          end
+          S_VREF_MEASURE: measure(burst_words, S_VREF_EVAL);
 
-          S_VREF_EVAL: begin
-            op       <= OP_VREF_EVAL;
-            arg_vref <= vref_scan;
-            arg_flag <= vref_scan == VREF_LAST;
-            if (vref_scan == VREF_LAST) begin
-              state <= S_VREF_DONE;
+          S_VREF_EVAL: walk(W_VREF_STEP, S_VREF_NEXT);
+
+          S_VREF_NEXT: begin
+            if (vref_scan == vref_last) begin
+              step     <= STEP_H1_SCAN;
+              h1_index <= '0;
+              walk(W_VREF_END, S_H1_NEXT);
             end else begin
               vref_scan <= vref_scan + 7'd1;
-              state     <= S_VREF_STEP;
+              measure(burst_words, S_VREF_EVAL);
             end
-          end
-
-          S_VREF_DONE: begin
-            op       <= OP_VREF_DONE;
-            step     <= STEP_H1_SCAN;
-            h1_index <= '0;
-            h1_scan  <= 1'b1;
-            state    <= S_H1_NEXT;
           end
 
           // h1 scan: a delay scan at each candidate, the widest window wins
@@ -685,48 +1023,37 @@ module dq_sequencer
               h1_index <= h1_index + 2'd1;
               if (h1_index == 2'(H1_CANDIDATES - 1)) state <= S_H1_DONE;
             end else begin
-              h1_try <= candidate[5:0];
-              op     <= OP_H1_TRY;
-              arg_h1 <= candidate[5:0];
-              state  <= S_SCAN_START;
+              h1_try    <= candidate[5:0];
+              scan_kind <= SCAN_H1;
+              state     <= S_SCAN_START;
             end
           end
 
           S_H1_DONE: begin
-            op      <= OP_H1_DONE;
-            h1_scan <= 1'b0;
-            pattern <= PATTERN_IDLE;
-            step    <= STEP_RECALIBRATE;
-            state   <= S_CAL_START;
+            pattern   <= PATTERN_IDLE;
+            step      <= STEP_RECALIBRATE;
+            walk(W_H1_END, S_CAL_START);
           end
 
           // align
           S_ALIGN_START: begin
-            pattern     <= PATTERN_ALIGN;
-            op          <= OP_ALIGN_BEGIN;
-            wait_count  <= 8'(DRAM_LATENCY_WORDS + PIPE_WORDS) + {2'd0, settle_words};
-            wait_return <= S_ALIGN_RUN;
-            state       <= S_WAIT;
+            pattern <= PATTERN_ALIGN;
+            walk(W_ALIGN_BEGIN, S_ALIGN_RUN);
           end
 
-          S_ALIGN_RUN: begin
-            op <= OP_ALIGN;
-            if (all_settled) begin
-              op    <= OP_TRAIN_END;
-              state <= S_TRAIN_END;
-            end
+          S_ALIGN_RUN: pause(8'(DRAM_LATENCY_WORDS + PIPE_WORDS) + {2'd0, settle_words}, S_ALIGN_CHECK);
+
+          S_ALIGN_CHECK: begin
+            if (walk_op == W_ALIGN && walk_all) walk(W_TRAIN_END, S_TRAIN_END);
+            else                                walk(W_ALIGN, S_ALIGN_CHECK);
           end
 
           S_TRAIN_END: begin
-            logic any_failed;
-            any_failed = 1'b0;
-            for (int i = 0; i < BITS; i++)
-              any_failed = any_failed | bit_failed[i];
             busy    <= 1'b0;
             done    <= 1'b1;
-            fail    <= any_failed;
+            fail    <= walk_any;
             pattern <= PATTERN_USER;
-            if (!any_failed) begin
+            if (!walk_any) begin
               step           <= STEP_TRACK;
               tracking       <= 1'b1;
               interval_count <= '0;
@@ -759,157 +1086,49 @@ module dq_sequencer
           end
 
           S_EVENT_START: begin
-            bit_index   <= '0;
             delay_event <= event_index == EVENT_DELAY;
             right_side  <= 1'b0;
             if (event_index == EVENT_GAP) begin
               // user words still in flight are sampled before the samplers are tied off
-              idle_gap    <= 1'b1;
-              pattern     <= PATTERN_IDLE;
-              wait_count  <= 8'(DRAM_LATENCY_WORDS + PIPE_WORDS);
-              wait_return <= S_GAP_START;
-              state       <= S_WAIT;
-            end else if (event_index == EVENT_DELAY) begin
-              cursor <= '0;
-              state  <= S_MAP_BIT;
+              idle_gap <= 1'b1;
+              pattern  <= PATTERN_IDLE;
+              pause(8'(DRAM_LATENCY_WORDS + PIPE_WORDS), S_GAP_START);
             end else begin
-              state <= S_PROBE_ON;
+              probe_active <= 1'b1;
+              pattern      <= PATTERN_PRBS7;
+              pause(8'(DRAM_LATENCY_WORDS + PIPE_WORDS + 1), S_PROBE_SIDE);
             end
           end
 
-          // an edge whose probes would leave the range is moved to its equivalent one UI away
-          S_MAP_BIT: begin
-            logic [5:0] found;
-            logic [5:0] code;
-            found = first_at(bit_map, cursor);
-            code  = found[0] ? bit_right_code[found[4:1]] : bit_left_code[found[4:1]];
-            bit_index <= found[4:1];
-            map_right <= found[0];
-            map_up    <= code < 6'(probe_codes);
-            cursor    <= found + 6'd1;
-            if (found == 6'd32) begin
-              cursor <= '0;
-              state  <= S_START_BIT;
-            end else begin
-              strobe_index <= code;
-              state        <= S_MAP_FETCH;
-            end
-          end
-
-          // the middle of the window one UI away, where the probes of an edge probed there start
-          S_START_BIT: begin
-            logic [5:0]         found;
-            logic signed [18:0] middle;
-            logic signed [2:0]  wrap;
-            found  = first_at(bit_wrapped, cursor);
-            middle = (bit_left[found[4:1]] + bit_right[found[4:1]]) >>> 1;
-            wrap   = found[0] ? bit_right_wrap[found[4:1]] : bit_left_wrap[found[4:1]];
-            bit_index <= found[4:1];
-            map_right <= found[0];
-            cursor    <= found + 6'd1;
-            if (found == 6'd32) begin
-              state <= S_PROBE_ON;
-            end else begin
-              search_target <= middle - wrap_units(wrap);
-              search_return <= S_START_SET;
-              search_code   <= '0;
-              search_bit    <= 3'd5;
-              strobe_index  <= 6'd32;
-              state         <= S_SRCH_ITER;
-            end
-          end
-
-          S_START_SET: begin
-            op       <= OP_SEL_START;
-            arg_mode <= {1'b0, map_right};
-            arg_code <= search_code;
-            state    <= S_START_BIT;
-          end
-
-          S_MAP_FETCH: begin
-            search_target <= map_up ? strobe_signed + ui_signed : strobe_signed - ui_signed;
-            search_return <= S_MAP_SET;
-            search_code   <= '0;
-            search_bit    <= 3'd5;
-            strobe_index  <= 6'd32;
-            state         <= S_SRCH_ITER;
-          end
-
-          S_MAP_SET: begin
-            logic signed [2:0] shift;
-            shift          = map_up ? -3'sd1 : 3'sd1;
-            op             <= OP_SEL_EDGE;
-            arg_left       <= bit_left[bit_index];
-            arg_right      <= bit_right[bit_index];
-            arg_left_code  <= bit_left_code[bit_index];
-            arg_right_code <= bit_right_code[bit_index];
-            arg_left_wrap  <= bit_left_wrap[bit_index];
-            arg_right_wrap <= bit_right_wrap[bit_index];
-            if (map_right) begin
-              arg_right_code <= search_code;
-              arg_right_wrap <= bit_right_wrap[bit_index] + shift;
-            end else begin
-              arg_left_code <= search_code;
-              arg_left_wrap <= bit_left_wrap[bit_index] + shift;
-            end
-            sync_return <= S_MAP_BIT;
-            state       <= S_SYNC;
-          end
-
-          // probes, all bits at once: inside the edge, then outside it. A delay probe also checks every word
-          // sampled on the walk out from the strobe, so that a probe can pass only if the window reaches it
-          // without a gap, never in the next eye
-          S_PROBE_ON: begin
-            probe_active <= 1'b1;
-            pattern      <= PATTERN_PRBS7;
-            wait_count   <= 8'(DRAM_LATENCY_WORDS + PIPE_WORDS + 1);
-            wait_return  <= S_PROBE_START;
-            state        <= S_WAIT;
-          end
-
-          S_PROBE_START: begin
-            if (delay_event) begin
-              op          <= OP_PROBE_START;
-              arg_mode    <= {1'b0, right_side};
-              meas_keep   <= 1'b0;
-              meas_words  <= 11'd0;
-              meas_return <= S_PROBE_SIDE;
-              state       <= S_MEAS_MOVE;
-            end else begin
-              state <= S_PROBE_SIDE;
-            end
-          end
-
+          // probes, all bits at once: inside the edge, then outside it. A delay probe also checks every
+          // word sampled on the walk out from the strobe, so that a probe can pass only if the window
+          // reaches it without a gap, never in the next eye
           S_PROBE_SIDE: begin
-            op          <= OP_PROBE_SET;
-            arg_flag    <= !delay_event;
-            arg_mode    <= {1'b1, right_side};
+            if (delay_event) walk(W_PROBE_START, S_PROBE_WALKED);
+            else             state <= S_PROBE_ARM;
+          end
+
+          S_PROBE_WALKED: begin
+            meas_keep <= 1'b0;
+            measure(11'd0, S_PROBE_ARM);
+          end
+
+          S_PROBE_ARM: begin
             count_clear <= 1'b1;
             count_watch <= delay_event;
             meas_keep   <= 1'b1;
-            meas_words  <= burst_words;
-            meas_return <= S_PROBE_EVAL;
-            state       <= S_MEAS_MOVE;
+            walk(W_PROBE_SET, S_PROBE_INSIDE_MEASURE);
           end
 
-          S_PROBE_EVAL: begin
-            op          <= OP_PROBE_EVAL;
-            sync_return <= S_PROBE_NEXT;
-            state       <= S_SYNC;
-          end
+          S_PROBE_INSIDE_MEASURE: measure(burst_words, S_PROBE_INSIDE);
 
-          S_PROBE_NEXT: begin
-            if (arg_mode[1]) begin
-              arg_mode[1] <= 1'b0;
-              op          <= OP_PROBE_SET;
-              state       <= S_MEAS_MOVE;
-            end else begin
-              if (delay_event) op <= OP_EDGE_UPDATE;
-              else             op <= OP_VREF_UPDATE;
-              count_watch <= 1'b0;
-              sync_return <= S_PROBE_TURN;
-              state       <= S_SYNC;
-            end
+          S_PROBE_INSIDE: walk(W_PROBE_INSIDE, S_PROBE_OUTSIDE_MEASURE);
+
+          S_PROBE_OUTSIDE_MEASURE: measure(burst_words, S_PROBE_OUTSIDE);
+
+          S_PROBE_OUTSIDE: begin
+            count_watch <= 1'b0;
+            walk(W_PROBE_OUTSIDE, S_PROBE_TURN);
           end
 
           // the low edge first, then the high edge
@@ -917,232 +1136,83 @@ module dq_sequencer
             right_side <= 1'b1;
             meas_keep  <= 1'b0;
             if (right_side) state <= S_RESTORE;
-            else            state <= S_PROBE_START;
+            else            state <= S_PROBE_SIDE;
           end
 
           // idle gap: one sampler of every bit stepped toward its flip
           S_GAP_START: begin
-            cal_enable  <= 1'b1;
-            force_pair  <= gap_sampler[0] ? FORCE_LO : FORCE_HI;
-            op          <= OP_GAP_BEGIN;
-            arg_mode    <= gap_sampler;
-            gap_steps   <= '0;
-            meas_words  <= 11'd4;
-            meas_return <= S_GAP_FIRST;
-            state       <= S_MEAS_MOVE;
+            cal_enable <= 1'b1;
+            force_pair <= gap_sampler[0] ? FORCE_LO : FORCE_HI;
+            gap_steps  <= '0;
+            measure(11'(CAL_WORDS), S_GAP_MEASURED);
           end
 
-          S_GAP_FIRST: begin
-            op    <= OP_GAP_FIRST;
-            state <= S_GAP_STEP;
-          end
-
-          S_GAP_STEP: begin
-            op          <= OP_GAP_STEP;
-            gap_steps   <= gap_steps + 3'd1;
-            meas_return <= S_GAP_EVAL;
-            state       <= S_MEAS_MOVE;
-          end
-
-          S_GAP_EVAL: begin
-            op          <= OP_GAP_EVAL;
-            sync_return <= S_GAP_CHECK;
-            state       <= S_SYNC;
+          S_GAP_MEASURED: begin
+            gap_steps <= gap_steps + 3'd1;
+            if (gap_steps == 3'd0) walk(W_GAP_FIRST, S_GAP_CHECK);
+            else                   walk(W_GAP_EVAL, S_GAP_CHECK);
           end
 
           S_GAP_CHECK: begin
-            if (all_gap_done || gap_steps == 3'(GAP_TRIM_STEPS)) begin
+            if (walk_all || gap_steps > 3'(GAP_TRIM_STEPS)) begin
               cal_enable  <= 1'b0;
               force_pair  <= FORCE_NONE;
               gap_sampler <= gap_sampler + 2'd1;
               state       <= S_RESTORE;
             end else begin
-              state <= S_GAP_STEP;
+              measure(11'(CAL_WORDS), S_GAP_MEASURED);
             end
           end
 
           // back to the working codes, then user data
-          S_RESTORE: begin
-            op          <= OP_RESTORE;
-            sync_return <= S_EVENT_END;
-            state       <= S_SYNC;
-          end
+          S_RESTORE: walk(W_RESTORE, S_EVENT_END);
 
           // user data waits for ref_dac to settle back from a Vref probe
           S_EVENT_END: begin
-            if (all_at_target) begin
-              wait_count  <= (event_index == EVENT_VREF && !switching) ? {2'd0, settle_words} : 8'd0;
-              wait_return <= S_EVENT_USER;
-              state       <= S_WAIT;
-            end
+            if (&at_target)
+              pause((event_index == EVENT_VREF && !switching) ? {2'd0, settle_words} : 8'd0, S_EVENT_USER);
           end
 
           S_EVENT_USER: begin
-            pattern     <= PATTERN_USER;
-            wait_count  <= 8'(DRAM_LATENCY_WORDS + PIPE_WORDS);
-            wait_return <= S_EVENT_CLOSE;
-            state       <= S_WAIT;
+            pattern <= PATTERN_USER;
+            pause(8'(DRAM_LATENCY_WORDS + PIPE_WORDS), S_EVENT_CLOSE);
           end
 
           S_EVENT_CLOSE: begin
-            probe_active <= 1'b0;
-            idle_gap     <= 1'b0;
-            bit_index      <= '0;
-            cursor         <= '0;
-            switching      <= 1'b0;
+            probe_active   <= 1'b0;
+            idle_gap       <= 1'b0;
             interval_count <= '0;
             if (!switching) begin
               delay_count <= delay_count + 2'd1;
               if (delay_count == 2'd3) gap_next <= !gap_next;
             end
             if (delay_event && !switching) begin
-              strobe_index <= 6'd0;
-              state        <= S_UPD_FIRST;
+              walk(W_UPDATE, S_UPDATE_DONE);
             end else begin
+              switching   <= 1'b0;
               delay_event <= 1'b0;
               state       <= S_TRACK_WAIT;
             end
           end
 
-          // edge units and centre step of a delay probe, one bit at a time, while user data flows
-          S_UPD_FIRST: begin
-            strobe_first <= strobe_signed;
-            strobe_index <= 6'd63;
-            state        <= S_UPD_LAST;
-          end
-
-          S_UPD_LAST: begin
-            strobe_last <= strobe_signed;
-            state       <= S_UPD_BIT;
-          end
-
-          // only bits whose edges moved or whose strobe is still stepping
-          S_UPD_BIT: begin
-            logic [5:0] found;
-            found = first_at({16'd0, bit_dirty}, cursor);
-            bit_index    <= found[3:0];
-            cursor       <= found + 6'd1;
-            strobe_index <= bit_left_code[found[3:0]];
-            if (found == 6'd32) begin
-              delay_event <= 1'b0;
-              state       <= S_SW_START;
-            end else begin
-              state <= S_UPD_LEFT;
-            end
-          end
-
-          S_UPD_LEFT: begin
-            edge_units   <= strobe_signed + wrap_units(bit_left_wrap[bit_index]);
-            strobe_index <= bit_right_code[bit_index];
-            state        <= S_UPD_RIGHT;
-          end
-
-          S_UPD_RIGHT: begin
-            logic signed [18:0] left, right;
-            left  = edge_units;
-            right = strobe_signed + wrap_units(bit_right_wrap[bit_index]);
-            op             <= OP_SEL_EDGE;
-            arg_left       <= left;
-            arg_right      <= right;
-            arg_left_code  <= bit_left_code[bit_index];
-            arg_right_code <= bit_right_code[bit_index];
-            arg_left_wrap  <= bit_left_wrap[bit_index];
-            arg_right_wrap <= bit_right_wrap[bit_index];
-            centre_units   <= (left + right) >>> 1;
-            strobe_index   <= bit_centre[bit_index];
-            state          <= S_UPD_CENTRE;
-          end
-
-          S_UPD_CENTRE: begin
-            logic [5:0] code;
-            code = bit_centre[bit_index];
-            centre_strobe <= strobe_signed;
-            if (centre_units > strobe_signed && code != 6'd63) begin
-              centre_way   <= 2'sd1;
-              strobe_index <= code + 6'd1;
-            end else if (centre_units < strobe_signed && code != 6'd0) begin
-              centre_way   <= -2'sd1;
-              strobe_index <= code - 6'd1;
-            end else begin
-              centre_way <= 2'sd0;
-            end
-            state <= S_UPD_STEP;
-          end
-
-          // one code toward the centre, unless the strobe has just moved away from a failed edge; a centre
-          // more than the margin beyond the range is followed into the window one UI away
-          S_UPD_STEP: begin
-            logic [5:0] code;
-            logic [1:0] way;
-            code = bit_centre[bit_index];
-            way  = 2'd0;
-            if (centre_units < strobe_first - margin_signed && centre_units + ui_signed <= strobe_last)
-              way = 2'd1;
-            else if (centre_units > strobe_last + margin_signed && centre_units - ui_signed >= strobe_first)
-              way = 2'd2;
-            if (!bit_jumped[bit_index] && centre_way != 2'sd0
-                && distance(strobe_signed, centre_units) < distance(centre_strobe, centre_units))
-              code = (centre_way > 0) ? code + 6'd1 : code - 6'd1;
-            op          <= OP_SEL_CENTRE;
-            arg_code    <= code;
-            arg_switch  <= way;
-            arg_flag    <= 1'b1;
-            sync_return <= S_UPD_BIT;
-            state       <= S_SYNC;
+          // edges and centre step after a delay probe, while user data flows
+          S_UPDATE_DONE: begin
+            delay_event <= 1'b0;
+            if (walk_any) state <= S_SWITCH_ON;
+            else          state <= S_TRACK_WAIT;
           end
 
           // window switch: the strobe walks one UI under probe_active and the slip takes up the bit
-          S_SW_START: begin
-            bit_index <= '0;
-            if (any_switch) state <= S_SW_BIT;
-            else            state <= S_TRACK_WAIT;
-          end
-
-          S_SW_BIT: begin
-            logic signed [18:0] middle;
-            middle = (bit_left[bit_index] + bit_right[bit_index]) >>> 1;
-            if (bit_switch[bit_index] == 2'd0) begin
-              if (bit_index == 4'(BITS - 1)) state <= S_SW_ON;
-              else                           bit_index <= bit_index + 4'd1;
-            end else begin
-              search_target <= (bit_switch[bit_index] == 2'd1) ? middle + ui_signed : middle - ui_signed;
-              search_return <= S_SW_SET;
-              search_code   <= '0;
-              search_bit    <= 3'd5;
-              strobe_index  <= 6'd32;
-              state         <= S_SRCH_ITER;
-            end
-          end
-
-          S_SW_SET: begin
-            op         <= OP_SEL_CENTRE;
-            arg_code   <= search_code;
-            arg_switch <= bit_switch[bit_index];
-            arg_flag   <= 1'b0;
-            if (bit_index == 4'(BITS - 1)) begin
-              state <= S_SW_ON;
-            end else begin
-              bit_index <= bit_index + 4'd1;
-              state     <= S_SW_BIT;
-            end
-          end
-
-          S_SW_ON: begin
+          S_SWITCH_ON: begin
             switching    <= 1'b1;
             probe_active <= 1'b1;
             pattern      <= PATTERN_PRBS7;
-            state        <= S_SW_APPLY;
-          end
-
-          S_SW_APPLY: begin
-            op          <= OP_SWITCH_APPLY;
-            sync_return <= S_EVENT_END;
-            state       <= S_SYNC;
+            walk(W_SWITCH, S_EVENT_END);
           end
 
           // measurement: codes reached, settle, then count words
           S_MEAS_MOVE: begin
-            if (all_at_target && op == OP_NONE) begin
+            if (&at_target) begin
               wait_count <= 8'(PIPE_WORDS) + (dac_moved ? {2'd0, settle_words} : 8'd1);
               dac_moved  <= 1'b0;
               state      <= S_MEAS_SETTLE;
@@ -1154,6 +1224,7 @@ module dq_sequencer
               count_clear   <= !meas_keep;
               count_restart <= meas_keep;
               count_en      <= 1'b1;
+              words         <= '0;
               state         <= S_MEAS_COUNT;
             end else begin
               wait_count <= wait_count - 8'd1;
@@ -1161,7 +1232,7 @@ module dq_sequencer
           end
 
           S_MEAS_COUNT: begin
-            if (!count_clear && !count_restart && all_words_done) begin
+            if (!count_clear && !count_restart && words >= meas_words) begin
               count_en <= 1'b0;
               state    <= meas_return;
             end
@@ -1172,30 +1243,12 @@ module dq_sequencer
             else                    wait_count <= wait_count - 8'd1;
           end
 
-          // nearest strobe-table code to search_target; the table must rise with the code
-          S_SRCH_ITER: begin
-            logic [5:0] code;
-            code = (strobe_signed <= search_target) ? strobe_index : search_code;
-            search_code <= code;
-            if (search_bit == 3'd0) begin
-              strobe_index <= code;
-              state        <= S_SRCH_LOW;
-            end else begin
-              strobe_index <= code | (6'd1 << (search_bit - 3'd1));
-              search_bit   <= search_bit - 3'd1;
-            end
-          end
-
-          S_SRCH_LOW: begin
-            search_low   <= strobe_signed;
-            strobe_index <= (search_code == 6'd63) ? 6'd63 : search_code + 6'd1;
-            state        <= S_SRCH_HIGH;
-          end
-
-          S_SRCH_HIGH: begin
-            if (search_code != 6'd63 && strobe_signed - search_target < search_target - search_low)
-              search_code <= search_code + 6'd1;
-            state <= search_return;
+          S_WALK: begin
+            if (|load_dac) dac_moved <= 1'b1;
+            walk_left <= walk_left - 5'd1;
+            walk_all  <= walk_all && all_term;
+            walk_any  <= walk_any || any_term;
+            if (walk_left == 5'd1) state <= walk_return;
           end
 
           S_TIMEOUT: begin
@@ -1211,7 +1264,7 @@ module dq_sequencer
             count_en     <= 1'b0;
             count_watch  <= 1'b0;
             meas_keep    <= 1'b0;
-            h1_scan      <= 1'b0;
+            cal_pair     <= 1'b0;
             pattern      <= PATTERN_USER;
             step         <= STEP_IDLE;
             state        <= S_IDLE;
@@ -1224,17 +1277,25 @@ module dq_sequencer
   end
 
   // outputs
-  assign count_limit  = meas_words;
   assign dram_pattern = pattern;
   assign track_active = tracking && track_en;
-  assign bit_value    = bit_values[bit_select];
+  assign status       = {15'd0, cal_failure_any, timeout_step, timed_out, fail, done, busy, 4'd0, step};
 
+  // per-bit registers: codes from the bit itself, results from the ring
   always_comb begin
-    logic any_cal_fail;
-    any_cal_fail = 1'b0;
-    for (int i = 0; i < BITS; i++)
-      any_cal_fail = any_cal_fail | bit_cal_fail[i];
-    status = {15'd0, any_cal_fail, timeout_step, timed_out, fail, done, busy, 4'd0, step};
+    bit_state_t entry;
+    entry     = ring[4'(phase - bit_select - 4'd1)];
+    bit_value = bit_datapath_value;
+    case (bit_field)
+      BIT_CAL_FAIL:     bit_value = {28'd0, entry.cal_fail};
+      BIT_LEFT_EDGE:    bit_value = 32'(entry.left);
+      BIT_RIGHT_EDGE:   bit_value = 32'(entry.right);
+      BIT_VREF_LOW:     bit_value = {25'd0, entry.vref_low};
+      BIT_VREF_HIGH:    bit_value = {25'd0, entry.vref_high};
+      BIT_STEP_STATUS:  bit_value = {23'd0, entry.flags[8:5], |entry.cal_fail, entry.flags[3:0]};
+      BIT_CODES_PER_UI: bit_value = {25'd0, entry.ui};
+      default: ;
+    endcase
   end
 
 endmodule

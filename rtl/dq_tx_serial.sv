@@ -9,10 +9,10 @@ module dq_tx_serial #(
   output logic [BITS*8-1:0]  tx_data
 );
 
-  logic word_toggle;
-  logic tx_rst_first, tx_rst_n;
-  logic toggle_seen, toggle_last;
-  logic [BITS*32-1:0] shift;
+  logic       word_toggle;
+  logic       tx_rst_first, tx_rst_n;
+  logic       toggle_seen;
+  logic       word_start;
   logic [1:0] byte_index;
 
   always_ff @(posedge word_clk or negedge word_rst_n)
@@ -30,28 +30,23 @@ module dq_tx_serial #(
     end
   end
 
-  // word_clk and tx_clk2g rise together: the toggle is seen on the first falling edge after a
-  // word edge, and the word is loaded on the second, the middle of its word_clk cycle
+  // word_clk and tx_clk2g rise together, so the first falling edge after a word edge sees the toggle
+  // change and sends byte 0. The four bytes are taken straight from wr_word, which holds for the
+  // whole word clock, so every bit of one word leaves on the same edge.
+  assign word_start = word_toggle != toggle_seen;
+
   always_ff @(negedge tx_clk2g or negedge tx_rst_n) begin
     if (!tx_rst_n) begin
       toggle_seen <= 1'b0;
-      toggle_last <= 1'b0;
       byte_index  <= '0;
-      shift       <= '0;
       tx_data     <= '0;
     end else begin
+      logic [1:0] index;
+      index = word_start ? 2'd0 : byte_index;
       toggle_seen <= word_toggle;
-      toggle_last <= toggle_seen;
-      if (toggle_seen != toggle_last) begin
-        shift      <= wr_word;
-        byte_index <= 2'd1;
-        for (int i = 0; i < BITS; i++)
-          tx_data[i*8 +: 8] <= wr_word[i*32 +: 8];
-      end else begin
-        byte_index <= byte_index + 2'd1;
-        for (int i = 0; i < BITS; i++)
-          tx_data[i*8 +: 8] <= shift[i*32 + byte_index*8 +: 8];
-      end
+      byte_index  <= index + 2'd1;
+      for (int i = 0; i < BITS; i++)
+        tx_data[i*8 +: 8] <= wr_word[i*32 + index*8 +: 8];
     end
   end
 

@@ -33,7 +33,6 @@ module logic_tb;
   int checks = 0;
   int failures = 0;
   int calibration_flagged = 0;
-  int strobe_units [64];
   int burst_words = 4;
   int watch_bit = -1;
 
@@ -82,13 +81,17 @@ module logic_tb;
     words(8);
   endtask
 
-  // the strobe table as the model's clock path has it at this corner and step scale, in 0.1 ps
-  task automatic load_strobe_table();
-    for (int code = 0; code < 64; code++) begin
-      strobe_units[code] = $rtoi(10.0 * clock_path::strobe_ps(code, params::temp_c, params::vdd_v, strobe_step_scale) + 0.5);
-      write_register(ADDR_STROBE + 12'(code), 32'(strobe_units[code]));
-    end
-  endtask
+  // the model's codes per UI at this corner and step scale, from its clock path
+  function automatic real model_codes_per_ui();
+    real span = clock_path::strobe_ps(63, params::temp_c, params::vdd_v, strobe_step_scale)
+                - clock_path::strobe_ps(0, params::temp_c, params::vdd_v, strobe_step_scale);
+    return 63.0 * params::ui_ps / span;
+  endfunction
+
+  // a distance in delay codes as time, at the codes per UI that the bit learned
+  function automatic real codes_ps(int codes, int ui_codes);
+    return (ui_codes > 0) ? codes * params::ui_ps / ui_codes : 0.0;
+  endfunction
 
   // shorter bursts and settling than the reset values, to keep the bench inside its CPU budget
   task automatic train(input bit track, input string name, output bit finished);
@@ -124,20 +127,27 @@ module logic_tb;
 
   // a trained bit: status, margins against its own window, and the model's eye
   task automatic check_trained(input int lane, input string name);
-    logic [31:0] flags, code, left, right;
+    logic [31:0] flags, code, left, right, ui_codes;
     int strobe;
     read_bit(lane, BIT_STEP_STATUS, flags);
     read_bit(lane, BIT_DELAY_CODE, code);
     read_bit(lane, BIT_LEFT_EDGE, left);
     read_bit(lane, BIT_RIGHT_EDGE, right);
-    strobe = strobe_units[code[5:0]];
-    check(flags[BIT_STATUS_TRAINED] && flags[3:1] == 3'b000, $sformatf("%s_bit%0d_trained", name, lane));
-    check(strobe - $signed(left) >= 63 && $signed(right) - strobe >= 63, $sformatf("%s_bit%0d_margin", name, lane));
-    check($signed(right) - $signed(left) >= 300 && $signed(right) - $signed(left) <= 625,
+    read_bit(lane, BIT_CODES_PER_UI, ui_codes);
+    strobe = int'(code[5:0]);
+    check(flags[BIT_STATUS_TRAINED] && flags[3:1] == 3'b000 && !flags[BIT_STATUS_NO_UI],
+          $sformatf("%s_bit%0d_trained", name, lane));
+    check(codes_ps(strobe - $signed(left), ui_codes) >= 6.3 && codes_ps($signed(right) - strobe, ui_codes) >= 6.3,
+          $sformatf("%s_bit%0d_margin", name, lane));
+    check(codes_ps($signed(right) - $signed(left), ui_codes) >= 0.48 * params::ui_ps
+          && codes_ps($signed(right) - $signed(left), ui_codes) <= params::ui_ps,
           $sformatf("%s_bit%0d_window_width", name, lane));
+    check(ui_codes > 0.9 * model_codes_per_ui() && ui_codes < 1.1 * model_codes_per_ui(),
+          $sformatf("%s_bit%0d_codes_per_ui", name, lane));
     check(centre_error_ui(lane, int'(code[5:0])) < 0.3, $sformatf("%s_bit%0d_eye_centre", name, lane));
-    $display("%s_bit%0d = code %0d window %0d..%0d units centre error %0.3f UI", name, lane, code,
-             $signed(left), $signed(right), centre_error_ui(lane, int'(code[5:0])));
+    $display("%s_bit%0d = code %0d window %0d..%0d codes ui %0d codes (model %0.1f) status %h centre error %0.3f UI",
+             name, lane, code, $signed(left), $signed(right), ui_codes, model_codes_per_ui(), flags,
+             centre_error_ui(lane, int'(code[5:0])));
   endtask
 
   task automatic check_failed_bit(input int lane, input string name);
@@ -152,14 +162,14 @@ module logic_tb;
     release_logic();
     read_register(ADDR_H1, value);             check(value == 32'd16, "registers_h1_reset");
     read_register(ADDR_VREF, value);           check(value == 32'd68, "registers_vref_reset");
-    read_register(ADDR_UI_UNITS, value);       check(value == 32'd625, "registers_ui_reset");
+    read_register(12'h005, value);             check(value == 32'd0, "registers_ui_unmapped");
     read_register(ADDR_BURST_WORDS, value);    check(value == 32'd16, "registers_burst_reset");
     read_register(ADDR_SETTLE_WORDS, value);   check(value == 32'd40, "registers_settle_reset");
-    read_register(ADDR_TRACK_INTERVAL, value); check(value == 32'd256, "registers_interval_reset");
+    read_register(ADDR_TRACK_INTERVAL, value); check(value == 32'd4096, "registers_interval_reset");
     read_register(ADDR_PROBE_CODES, value);    check(value == 32'd3, "registers_probe_reset");
-    read_register(ADDR_MARGIN_UNITS, value);   check(value == 32'd63, "registers_margin_reset");
+    read_register(ADDR_MARGIN, value);         check(value == 32'd26, "registers_margin_reset");
     read_register(ADDR_CTRL, value);           check(value == 32'd2, "registers_ctrl_reset");
-    read_register(ADDR_STROBE + 12'd10, value); check(value == 32'd1200, "registers_strobe_reset");
+    read_register(12'h04A, value);             check(value == 32'd0, "registers_strobe_unmapped");
     for (int k = 1; k <= 9; k++) begin
       read_register(ADDR_TIMEOUT + 12'(k - 1), value);
       check(value == 32'(reset_timeout(k)), $sformatf("registers_timeout%0d_reset", k));
@@ -204,7 +214,6 @@ module logic_tb;
     lane_fault[12] = 2'd1;
     lane_fault[13] = 2'd2;
     release_logic();
-    load_strobe_table();
     train(1'b0, "training", finished);
     check(train_fail, "training_fail_flagged");
     read_register(ADDR_STATUS, value);
@@ -215,7 +224,7 @@ module logic_tb;
     check_trained(15, "half_ui");
     for (int i = 10; i < 12; i++) begin
       read_bit(i, BIT_LEFT_EDGE, value);
-      check($signed(value) < strobe_units[0], $sformatf("near_code0_bit%0d_left_edge_beyond_range", i));
+      check($signed(value) < 0, $sformatf("near_code0_bit%0d_left_edge_beyond_range", i));
     end
 
     check_failed_bit(12, "stuck0");
@@ -243,8 +252,7 @@ module logic_tb;
     reset_logic();
     lane_fault[5] = 2'd3;
     release_logic();
-    load_strobe_table();
-    write_register(ADDR_TIMEOUT + 12'(STEP_CALIBRATE - 1), 32'd1000);
+    write_register(ADDR_TIMEOUT + 12'(STEP_CALIBRATE - 1), 32'd10);
     train(1'b0, "dead", finished);
     check(train_fail, "dead_train_fail");
     read_register(ADDR_STATUS, value);
@@ -309,17 +317,19 @@ module logic_tb;
     check(quiet >= 256, {name, "_tracking_paused"});
   endtask
 
-  // the strobe against the window that the logic holds, in strobe-table units
+  // the strobe against the window that the logic holds, in delay codes
   task automatic check_tracked(input int lane, input string name);
-    logic [31:0] code, left, right;
+    logic [31:0] code, left, right, ui_codes;
     int strobe;
     read_bit(lane, BIT_DELAY_CODE, code);
     read_bit(lane, BIT_LEFT_EDGE, left);
     read_bit(lane, BIT_RIGHT_EDGE, right);
-    strobe = strobe_units[code[5:0]];
-    check(strobe - $signed(left) >= 63 && $signed(right) - strobe >= 63, $sformatf("%s_bit%0d_margin", name, lane));
+    read_bit(lane, BIT_CODES_PER_UI, ui_codes);
+    strobe = int'(code[5:0]);
+    check(codes_ps(strobe - $signed(left), ui_codes) >= 6.3 && codes_ps($signed(right) - strobe, ui_codes) >= 6.3,
+          $sformatf("%s_bit%0d_margin", name, lane));
     check(centre_error_ui(lane, int'(code[5:0])) < 0.25, $sformatf("%s_bit%0d_eye_centre", name, lane));
-    $display("%s_bit%0d = code %0d window %0d..%0d units centre error %0.3f UI", name, lane, code,
+    $display("%s_bit%0d = code %0d window %0d..%0d codes centre error %0.3f UI", name, lane, code,
              $signed(left), $signed(right), centre_error_ui(lane, int'(code[5:0])));
   endtask
 
@@ -331,7 +341,6 @@ module logic_tb;
     longint words_start, errors_start, probes_start;
     real temp_start;
     release_logic();
-    load_strobe_table();
     write_register(ADDR_TRACK_INTERVAL, 32'd16);
     train(1'b0, "skew", finished);
     check(!train_fail, "skew_train_pass");
