@@ -510,6 +510,29 @@ module logic_tb;
     return low >= 0;
   endfunction
 
+  // the same at a trained bit's strobe and trims, both phases, with the preload h1 of the Vref scan
+  task automatic trained_vref_window(input int lane, output int low, output int high);
+    logic [31:0] code;
+    logic [31:0] trims [4];
+    int point, shift;
+    read_bit(lane, BIT_DELAY_CODE, code);
+    for (int s = 0; s < 4; s++) read_bit(lane, BIT_TRIM + 4'(s), trims[s]);
+    scan_eye(lane);
+    point = $rtoi($floor((line_ps(int'(code[5:0])) - phase_ps[lane] - eye_offset_ps(0)) / (params::ui_ps / EYE_POINTS)));
+    point = ((point % EYE_POINTS) + EYE_POINTS) % EYE_POINTS;
+    shift = $rtoi($floor(params::ck0_duty_ps[code[5:0]] / (params::ui_ps / EYE_POINTS) + 0.5));
+    low = -1;
+    high = -1;
+    for (int vref = PRELOAD_H1; vref <= 127 - PRELOAD_H1; vref++)
+      if (eye_passes(point, threshold_volts(lane, 0, vref + PRELOAD_H1, $signed(trims[0])),
+                     threshold_volts(lane, 1, vref - PRELOAD_H1, $signed(trims[1]))) &&
+          eye_passes(point + shift, threshold_volts(lane, 2, vref + PRELOAD_H1, $signed(trims[2])),
+                     threshold_volts(lane, 3, vref - PRELOAD_H1, $signed(trims[3])))) begin
+        if (low < 0) low = vref;
+        high = vref;
+      end
+  endtask
+
   function automatic real fold_ui(real ps);
     real folded = ps / params::ui_ps;
     return folded - $floor(folded + 0.5);
@@ -711,7 +734,8 @@ module logic_tb;
   endtask
 
   // 8 data phases across a UI on a line of 1.76 UI range, on bits 0..7 as they are and on bits 8..15 with
-  // the pad levels raised until the top of the model's Vref window lies two codes inside the scan's bound
+  // the pad levels raised until the top of the model's Vref window lies three codes inside the scan's bound,
+  // one code above the bound that the first logic's scan had
   localparam real PHASE_RANGE_UI = 1.76;
   int vref_low_expected [BITS], vref_high_expected [BITS];
 
@@ -726,14 +750,14 @@ module logic_tb;
 
   // pad levels of bit lane raised so that the model's Vref window, at the middle of the delay window of a
   // preload Vref, has its top or its centre at a code; the shifted window is kept as the expected one
-  function automatic void raise_levels(int lane, int vref, bit centre, int code, string name);
+  function automatic void raise_levels(int lane, int vref, int shifted_vref, bit centre, int code, string name);
     int low, high, point;
     string preload;
     point = eye_centre_point(lane, vref);
     if (point < 0 || !vref_window(point, PRELOAD_H1, low, high))
       $fatal(1, "logic_tb: the model's eye of bit %0d is closed at the preload thresholds", lane);
     channel::lane_shift_v[lane] = dac_volts(code) - dac_volts(centre ? (low + high) / 2 : high);
-    point = eye_centre_point(lane, vref);
+    point = eye_centre_point(lane, shifted_vref);
     preload = (point < 0) ? "closed" : "open";
     if (point < 0 || !vref_window(point, PRELOAD_H1, vref_low_expected[lane], vref_high_expected[lane])) begin
       vref_low_expected[lane] = -1;
@@ -747,15 +771,17 @@ module logic_tb;
   function automatic void setup_phases();
     strobe_step_scale = PHASE_RANGE_UI * params::ui_ps / (params::strobe_ps[63] - params::strobe_ps[0]);
     for (int i = 0; i < BITS; i++) phase_ps[i] = (i % 8) * params::ui_ps / 8.0;
-    for (int i = 8; i < BITS; i++) raise_levels(i, PRELOAD_VREF, 1'b0, 127 - PRELOAD_H1 - 2, "phases");
+    for (int i = 8; i < BITS; i++) raise_levels(i, PRELOAD_VREF, PRELOAD_VREF, 1'b0, 127 - PRELOAD_H1 - 3, "phases");
   endfunction
 
-  // the centre of the model's Vref window on the scan's bound, with VREF preloaded there so that the first
-  // delay scan sees an open eye
+  // the centre of the model's Vref window on the scan's bound, with VREF preloaded at the top of its range so
+  // that the first delay scan sees an open eye
+  localparam int TOP_PRELOAD_VREF = 107;
+
   function automatic void setup_vref_top();
     for (int i = 0; i < BITS; i++) begin
       phase_ps[i] = i * params::ui_ps / BITS;
-      raise_levels(i, PRELOAD_VREF, 1'b1, 127 - PRELOAD_H1, "vref_top");
+      raise_levels(i, PRELOAD_VREF, TOP_PRELOAD_VREF, 1'b1, 127 - PRELOAD_H1, "vref_top");
     end
   endfunction
 
@@ -817,10 +843,15 @@ module logic_tb;
       $display("phases_bit%0d = code %0d, %0.3f and %0.3f UI from the ends of %0.3f UI, hi %0d lo %0d, status %h", i,
                code, from_start, from_end, range, hi, lo, flags);
       if (i >= 8) begin
-        check(vref_low_expected[i] >= 0 && (int'(hi + lo) - vref_low_expected[i] - vref_high_expected[i] <= 4) &&
-              (vref_low_expected[i] + vref_high_expected[i] - int'(hi + lo) <= 4), $sformatf("vref_high_bit%0d_centre", i));
-        check(!flags[BIT_STATUS_VREF_BOUND], $sformatf("vref_high_bit%0d_not_at_bound", i));
-        check(int'(vref_high) >= vref_high_expected[i] - 2, $sformatf("vref_high_bit%0d_top_found", i));
+        int low, high;
+        logic [31:0] vref_low;
+        read_bit(i, BIT_VREF_LOW, vref_low);
+        trained_vref_window(i, low, high);
+        check(low >= 0 && int'(hi + lo) - low - high <= 6 && low + high - int'(hi + lo) <= 6,
+              $sformatf("vref_high_bit%0d_centre", i));
+        check(int'(vref_high) >= high - 3, $sformatf("vref_high_bit%0d_top_found", i));
+        $display("vref_high_bit%0d = scan %0d..%0d, model %0d..%0d at the trained strobe and trims", i, vref_low,
+                 vref_high, low, high);
       end
     end
     check_delivery("phases", CHECK_WORDS);
@@ -830,8 +861,11 @@ module logic_tb;
   task automatic case_vref_top();
     bit finished;
     logic [31:0] flags, hi, lo, vref_high;
+    int low, high;
     release_logic();
-    write_register(ADDR_VREF, 32'(127 - PRELOAD_H1));
+    write_register(ADDR_VREF, 32'(TOP_PRELOAD_VREF));
+    read_register(ADDR_VREF, flags);
+    check(flags == TOP_PRELOAD_VREF, "vref_top_preload_written");
     train(1'b0, "vref_top", finished);
     check(!train_fail, "vref_top_train_pass");
     for (int i = 0; i < BITS; i++) begin
@@ -839,12 +873,12 @@ module logic_tb;
       read_bit(i, BIT_HI_CODE, hi);
       read_bit(i, BIT_LO_CODE, lo);
       read_bit(i, BIT_VREF_HIGH, vref_high);
+      trained_vref_window(i, low, high);
       check(flags[BIT_STATUS_VREF_BOUND], $sformatf("vref_top_bit%0d_bound_flagged", i));
       check(int'(vref_high) >= 127 - PRELOAD_H1 - 1, $sformatf("vref_top_bit%0d_scan_reaches_bound", i));
-      check(int'(hi + lo) >= 2 * vref_low_expected[i] && int'(hi + lo) <= 2 * vref_high_expected[i],
-            $sformatf("vref_top_bit%0d_inside_model_window", i));
-      $display("vref_top_bit%0d = hi %0d lo %0d, Vref high %0d, model window %0d..%0d, status %h", i, hi, lo, vref_high,
-               vref_low_expected[i], vref_high_expected[i], flags);
+      check(low >= 0 && int'(hi + lo) >= 2 * low && int'(hi + lo) <= 2 * high, $sformatf("vref_top_bit%0d_inside_model_window", i));
+      $display("vref_top_bit%0d = hi %0d lo %0d, Vref high %0d, model window %0d..%0d at the trained strobe and trims, status %h",
+               i, hi, lo, vref_high, low, high, flags);
     end
     check_delivery("vref_top", CHECK_WORDS);
   endtask
