@@ -10,6 +10,7 @@ module unit_tb;
     bit n2[] = new[64];
     real times [6] = '{150.0, 212.0, 275.0, 337.0, 400.0, 460.0};
     channel::lane_channel lane = new(0.0);
+    channel::lane_channel raised = new(0.0, 0.05);
     foreach (n1[i]) n1[i] = (i == 3);
     foreach (n2[i]) n2[i] = 1'b0;
 
@@ -19,10 +20,14 @@ module unit_tb;
     $display("direct_scaled = %.6f", channel::pad_volts(dq, n1, n2, 0.0, 212.0, 1.1 * params::vdd_v));
 
     // the lane grid on the same bits
-    for (int n = -channel::HISTORY; n < 16; n++)
+    for (int n = -channel::HISTORY; n < 16; n++) begin
       lane.push(n < 0 ? 1'b1 : (n < dq.size() ? dq[n] : 1'b0), n >= 0 && n < n1.size() ? n1[n] : 1'b0, 1'b0);
+      raised.push(n < 0 ? 1'b1 : (n < dq.size() ? dq[n] : 1'b0), n >= 0 && n < n1.size() ? n1[n] : 1'b0, 1'b0);
+    end
     foreach (times[i])
       $display("grid_%0d = %.6f", $rtoi(times[i]), lane.seen(times[i], params::vdd_v));
+    $display("raised_212 = %.6f", raised.seen(212.0, params::vdd_v));
+    $display("raised_scaled_212 = %.6f", raised.seen(212.0, 1.1 * params::vdd_v));
   endtask
 
   task automatic strobe_formula();

@@ -84,3 +84,14 @@ def test_missing_parameter_set_fails(tmp_path, capsys):
 def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic.main([]) != 0
+
+
+def test_unknown_case_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        logic.main([str(tmp_path), "--case", "nokase"])
+
+
+def test_every_case_of_the_testbench_is_run():
+    import re
+    bench = (Path(__file__).resolve().parents[1] / "testbench" / "logic_tb.sv").read_text()
+    assert set(re.findall(r'^\s+"(\w+)":', bench, re.MULTILINE)) == set(logic.CASES)

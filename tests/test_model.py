@@ -64,6 +64,9 @@ def test_channel_sum(unit):
         assert got[f"direct_{moment}"] == pytest.approx(volts, abs=1e-6)
         assert got[f"grid_{moment}"] == pytest.approx(volts, abs=1e-6)
     assert got["direct_scaled"] == pytest.approx(0.38 * 1.1, abs=1e-6)
+    # a level shift moves the sampled voltage by itself and does not scale with the supply
+    assert got["raised_212"] == pytest.approx(0.38 + 0.05, abs=1e-6)
+    assert got["raised_scaled_212"] == pytest.approx(0.38 * 1.1 + 0.05, abs=1e-6)
 
 
 def test_strobe_formula(unit):
@@ -255,6 +258,37 @@ def fast_figures(**changes):
     figures.update({name: 1 for name in model.TRACK_FIGURES})
     figures.update(ui_ps=55.5556, data_rate_gbps=18.0, train_fail=0)
     return figures
+
+
+def train_figures(**changes):
+    figures = {name: 0 for name in model.TRAIN_FIGURES}
+    figures.update(train_done=1, delay_code=22, hi_code=84, lo_code=52, trim_o_lo=-3, window_left_code=-4,
+                   window_right_code=31, codes_per_ui=30, window_left_ps=480.25, window_right_ps=531.5)
+    figures.update(changes)
+    return figures
+
+
+def test_trained_codes_and_window_times(tmp_path):
+    got = model.train(tmp_path, CASES / "model_good.params", fake_binary(tmp_path, run_figures(train_figures())))
+    assert (got["delay"], got["hi"], got["lo"]) == (22, 84, 52)
+    assert got["trims"] == [0, 0, 0, -3]
+    assert (got["window_left_ps"], got["window_right_ps"]) == (480.25, 531.5)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"train_fail": 1}, "training on the model failed"),
+    ({"train_done": 0}, "training on the model failed"),
+])
+def test_failed_training_refused(tmp_path, changes, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.train(tmp_path, CASES / "model_good.params", fake_binary(tmp_path, run_figures(train_figures(**changes))))
+
+
+def test_training_without_window_times_refused(tmp_path):
+    figures = train_figures()
+    del figures["window_right_ps"]
+    with pytest.raises(model.ModelError, match="printed no window_right_ps"):
+        model.train(tmp_path, CASES / "model_good.params", fake_binary(tmp_path, run_figures(figures)))
 
 
 def test_fast_run_training_failure_counts_the_bits_it_carried(tmp_path):
