@@ -51,6 +51,10 @@ average is applied to the pulses before the tables are built (mean of 9 points o
 instant), since averaging a sum of pulses equals summing averaged pulses. The pad-wave run evaluates the direct
 sum without the aperture.
 
+A testbench can move both pad levels of lane i by a fixed voltage, channel::lane_shift_v[i] (0 by default,
+within ±0.3 V), before the lanes start. The shift is added to the sampled voltage and does not scale with the
+supply. The logic testbench uses it to place the eye's centre near the top of the ref_dac.
+
 Clock path
 ~~~~~~~~~~
 
@@ -135,14 +139,14 @@ rx_data stop.
 Read checker
 ~~~~~~~~~~~~
 
-Errors are counted against the bits each lane's DRAM sent, never by the logic's PRBS checker. Once train_done
-is set with train_fail clear, each lane searches the first 1024 bit offsets for the one at which four delivered
-words in a row equal the user data sent. That latency is then fixed, so a later slip counts as errors. A lane
-that finds no such offset within 256 words counts 32 errors for every later word. A word delivered while
-probe_active is set counts as a probe word against the bits sent. A word delivered with idle_gap set, or whose
-bits were not all sent as user data, is counted as skipped. dq_model refreshes its totals over the 16 bits
-(user_words, user_errors, probe_words, probe_errors) once a word clock, because a sum kept up to date would wake
-the scheduler on every sample.
+Errors are counted against the bits each lane's DRAM sent, never by the logic's PRBS checker. Once train_done is
+set with train_fail clear (or with train_fail set, under +count_failed), each lane searches the first 1024 bit
+offsets for the one at which four delivered words in a row equal the user data sent. That latency is then fixed,
+so a later slip counts as errors. A lane that finds no such offset within 256 words counts 32 errors for every
+later word. A word delivered while probe_active is set counts as a probe word against the bits sent. A word
+delivered with idle_gap set, or whose bits were not all sent as user data, is counted as skipped. dq_model
+refreshes its totals over the 16 bits (user_words, user_errors, probe_words, probe_errors) once a word clock,
+because a sum kept up to date would wake the scheduler on every sample.
 
 Shadow samplers
 ~~~~~~~~~~~~~~~
@@ -227,11 +231,11 @@ track    the tracking run below
 wave     the direct channel sum on bits from files, for the lane's comparison of conditioned pad eyes
 =======  =========================================================================================================
 
-Before training, the testbench loads STROBE[code] with s(c) at the supply and temperature of training, in units
-of 0.1 ps, and UI_UNITS with the UI (625, its reset value, at 16 Gb/s). The table is not reloaded while the
-temperature ramps, so by the end of a tracking run it is 100 °C stale, as a table loaded before training would
-be. A table loaded at the parameter file's temperature instead (100 °C at ss, while training runs at 0 °C)
-has its code spacing 16 % wide at ss, which moves an edge taken one UI away through the table by about 10 ps.
+The logic holds no strobe table and learns its codes per UI from its own delay scan, so the testbench writes
+nothing before training but TRACK_INTERVAL where a run asks for it. The train mode prints bit 0's registers,
+its window edges in delay codes (window_left_code, window_right_code) and codes_per_ui, and the edges as strobe
+times, window_left_ps and window_right_ps, from s(c) at the training temperature and supply. An edge beyond the
+range is placed as the same edge of the neighbouring window, codes_per_ui codes away, moved back by one UI.
 
 Tracking run
 ~~~~~~~~~~~~
@@ -249,15 +253,14 @@ model there with Verilator and runs the tracking mode for 32,000 word_clk cycles
 - assumes 0.6 ps rms jitter on every sampling instant and 2 mV rms input noise, on top of the kT/C noise.
 
 The step is placed just after a delay event so that the strobe carries the whole shift for at least one
-TRACK_INTERVAL before a probe can see it. Every register except STROBE and UI_UNITS keeps its reset value, so
-tracking makes an event every TRACK_INTERVAL of 256 words as in the product, and the run prints the value it
-reads back.
+TRACK_INTERVAL before a probe can see it. Every register keeps its reset value, so tracking makes an event
+every TRACK_INTERVAL words as in the product (4,096 at reset), and the run prints the value it reads back.
 
 The ramp is compressed. 100 °C in 64 µs is 1.6 °C/µs, far faster than any die or package heats, so the run
-holds the tracking to a harder drift than it meets in use. The run is long enough that the ramp moves the
-strobe by less than one delay step between two delay events, which probe both edges. The run prints the worst
-such drift over every lane and pair of events, in picoseconds from strobe_temp_ps_per_c at the lane's code and
-in delay steps at that code.
+holds the tracking to a harder drift than it meets in use. The run prints the worst drift between two delay
+events over every lane and pair of events, in picoseconds from strobe_temp_ps_per_c at the lane's code and in
+delay steps at that code, and the drift that the ramp makes in one TRACK_INTERVAL, in °C and in picoseconds at
+the worst of the codes that the bits held when tracking began.
 
 The run prints these figures as name = value, and scripts/model.py adds the totals over the 16 bits.
 
@@ -286,10 +289,15 @@ track_events, delay_events  tracking events, and those that moved the strobe to 
 words_per_delay_event       mean spacing of the delay events
 ramp_drift_per_event_ps     worst strobe drift of the ramp between two delay events
 ramp_drift_per_event_steps  the same in delay steps
+ramp_c_per_interval         temperature change of the ramp over one TRACK_INTERVAL
+ramp_ps_per_interval        strobe drift of the ramp over one TRACK_INTERVAL, worst over the bits' codes
+probe_share_pct             probe bits over every bit delivered during tracking (user, probe and other)
 bitN_*                      per bit: user_bits, errors, probe_bits, probe_errors, other_bits, shadow_bits,
                             unlocked, left_ps and right_ps (its margins), left_at_us and right_at_us (when)
 errors_18g, bits_18g        track_errors and track_bits of the 18 Gb/s run
-strobe_margin_18g_ui        strobe_margin_ui of the 18 Gb/s run
+strobe_margin_18g_ui        strobe_margin_ui of the 18 Gb/s run, when it trained
+probe_bits_18g              probe_bits of the 18 Gb/s run
+probe_share_18g_pct         probe_share_pct of the 18 Gb/s run
 train_fail_18g              1 when training failed at 18 Gb/s
 measure_cpu_s, build_cpu_s  CPU seconds of the parameter measurement and the Verilator build
 track_cpu_s                 CPU seconds of the 16 Gb/s run
@@ -299,9 +307,12 @@ track_18g_cpu_s, cpu_s      CPU seconds of the 18 Gb/s run, and of the whole ben
 The bench then makes the same run at 18 Gb/s (+rate_gbps=18). The UI becomes 55.6 ps, the forwarded clock
 9 GHz and word_clk 562.5 MHz, and each measured pulse is remade for the shorter bit from the step response,
 the sum of the measured pulses one UI apart, since the channel sum already takes the driver and channel as
-linear. The strobe table, the sampler and ref_dac keep their measured values. The run prints errors_18g,
-bits_18g and strobe_margin_18g_ui, or train_fail_18g = 1 and none of them when training fails at that rate
-(+train_fail_ends ends such a run without $fatal).
+linear. The clock path, the sampler and ref_dac keep their measured values. The run is made with
++count_failed, so a training that fails at that rate does not end it. The logic then keeps the codes that
+training left, and the model counts the bits delivered on them against the bits sent, a bit whose latency is
+never found with 32 errors a word. errors_18g and bits_18g are printed in either case, train_fail_18g says which,
+and strobe_margin_18g_ui is printed only after a training that passed, since bits that never locked have no
+swept window.
 
 Lane 0 (or the lane given by +trace_lane) writes its mean strobe and window edges after every 1024 shadow bits
 to model_track.txt in $SIGNOFF_DIR, from which scripts/plot_track.py draws doc/model_track_ss.png.
