@@ -14,12 +14,18 @@ module dq_bit
   input  logic               load_dac,
   input  logic [3:0]         load_trim,
   input  logic               load_slip,
+  input  logic               load_probe,
   input  logic [5:0]         next_target,
   input  logic [6:0]         next_hi,
   input  logic [6:0]         next_lo,
   input  logic [23:0]        next_trim,
   input  logic [6:0]         next_slip,
   input  logic [1:0]         trim_select,
+  input  logic [5:0]         next_probe,
+  input  logic               probe_step,
+  input  logic signed [4:0]  probe_offset,
+  input  logic               capture_inside,
+  input  logic               capture_outside,
 
   input  logic               count_clear,
   input  logic               count_restart,
@@ -31,8 +37,9 @@ module dq_bit
   output logic [6:0]         lo,
   output logic [23:0]        trim,
   output logic               at_target,
-  output logic               error,
-  output logic               seen_one,
+  output logic               pass,
+  output logic               pass_inside,
+  output logic               pass_outside,
   output logic [6:0]         ones_even,
   output logic [6:0]         ones_odd,
   output logic               aligned,
@@ -45,6 +52,15 @@ module dq_bit
   logic [5:0]        target, code;
   logic signed [5:0] trim_value [4];
   logic [6:0]        delay_bits;
+  logic [5:0]        probe_edge;
+  logic              error, seen_one;
+  logic signed [7:0] probe_code;
+
+  // a burst passes when the checker saw no error and at least one 1: an error-free x^7 + x^6 + 1 stream
+  // is either all zeros or PRBS7 itself, whose share of ones over four or more words lies within 47 to
+  // 53 %, so this is the 40 to 60 % test
+  assign pass       = !error && seen_one;
+  assign probe_code = $signed({2'd0, probe_edge}) + probe_offset;
 
   // codes that drive the slice, loaded by the engine
   always_ff @(posedge clk or negedge rst_n) begin
@@ -56,7 +72,8 @@ module dq_bit
       for (int s = 0; s < 4; s++)
         trim_value[s] <= '0;
     end else begin
-      if (load_target) target <= next_target;
+      if (load_target)     target <= next_target;
+      else if (probe_step) target <= (probe_code < 0) ? 6'd0 : (probe_code > 63) ? 6'd63 : probe_code[5:0];
       if (load_dac) begin
         hi <= next_hi;
         lo <= next_lo;
@@ -65,6 +82,13 @@ module dq_bit
         if (load_trim[s]) trim_value[s] <= $signed(next_trim[s*6 +: 6]);
       if (load_slip) slip <= next_slip;
     end
+  end
+
+  // probe edge and the results of the two probe bursts, kept for the walk that follows
+  always_ff @(posedge clk) begin
+    if (load_probe)      probe_edge   <= next_probe;
+    if (capture_inside)  pass_inside  <= pass;
+    if (capture_outside) pass_outside <= pass;
   end
 
   assign delay_bits = 7'(SLIP_DELAY) - slip;

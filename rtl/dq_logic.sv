@@ -50,10 +50,13 @@ module dq_logic
   logic [31:0]       status, bit_value;
   logic [31:0]       bit_values [BITS];
   logic              count_clear, count_restart, count_watch, counting;
-  logic [BITS-1:0]   at_target, error, seen_one, aligned;
+  logic [BITS-1:0]   at_target, pass, pass_inside, pass_outside, aligned;
   logic [BITS*7-1:0] ones_even, ones_odd, slip;
   logic [BITS*6-1:0] trim_selected;
-  logic [BITS-1:0]   load_target, load_dac, load_slip;
+  logic [BITS-1:0]   load_target, load_dac, load_slip, load_probe;
+  logic [5:0]        next_probe;
+  logic              probe_step, capture_inside, capture_outside;
+  logic signed [4:0] probe_offset;
   logic [BITS*4-1:0] load_trim;
   logic [5:0]        next_target;
   logic [6:0]        next_hi, next_lo, next_slip;
@@ -91,8 +94,9 @@ module dq_logic
     .start, .track_en, .write_mode,
     .h1_reg(h1), .vref_reg(vref), .burst_words, .settle_words, .track_interval,
     .probe_codes, .margin, .scan_raise, .timeout,
-    .at_target, .error, .seen_one, .ones_even, .ones_odd, .aligned, .rd_valid, .trim_selected, .slip,
-    .load_target, .load_dac, .load_trim, .load_slip,
+    .at_target, .pass, .pass_inside, .pass_outside, .ones_even, .ones_odd, .aligned, .rd_valid, .trim_selected, .slip,
+    .load_target, .load_dac, .load_trim, .load_slip, .load_probe,
+    .next_probe, .probe_step, .probe_offset, .capture_inside, .capture_outside,
     .next_target, .next_hi, .next_lo, .next_trim, .next_slip, .trim_select,
     .count_clear, .count_restart, .count_watch, .counting,
     .cal_enable, .force_pair, .dram_pattern, .busy, .done, .fail, .track_active, .probe_active, .idle_gap,
@@ -107,11 +111,13 @@ module dq_logic
       .rx_clk2g(rx_clk2g[i]), .rx_data(rx_data[i*8 +: 8]),
       .rd_word(rd_word[i*32 +: 32]), .rd_valid(rd_valid[i]),
       .load_target(load_target[i]), .load_dac(load_dac[i]), .load_trim(load_trim[i*4 +: 4]),
-      .load_slip(load_slip[i]),
+      .load_slip(load_slip[i]), .load_probe(load_probe[i]),
+      .next_probe, .probe_step, .probe_offset, .capture_inside, .capture_outside,
       .next_target, .next_hi, .next_lo, .next_trim, .next_slip, .trim_select,
       .count_clear, .count_restart, .count_watch, .counting,
       .therm(dly_therm[i*63 +: 63]), .hi(hi_code[i*7 +: 7]), .lo(lo_code[i*7 +: 7]), .trim(trim[i*24 +: 24]),
-      .at_target(at_target[i]), .error(error[i]), .seen_one(seen_one[i]),
+      .at_target(at_target[i]), .pass(pass[i]), .pass_inside(pass_inside[i]),
+      .pass_outside(pass_outside[i]),
       .ones_even(ones_even[i*7 +: 7]), .ones_odd(ones_odd[i*7 +: 7]), .aligned(aligned[i]),
       .trim_selected(trim_selected[i*6 +: 6]), .slip(slip[i*7 +: 7]),
       .field(reg_addr[3:0]), .value(bit_values[i])

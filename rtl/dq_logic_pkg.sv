@@ -85,7 +85,7 @@ package dq_logic_pkg;
   localparam logic [15:0] RESET_TRACK_INTERVAL = 16'd4096;
   localparam logic [3:0]  RESET_PROBE_CODES    = 4'd3;
   localparam logic [7:0]  RESET_MARGIN         = 8'd26;
-  localparam logic [4:0]  RESET_SCAN_RAISE     = 5'd12;
+  localparam logic [4:0]  RESET_SCAN_RAISE     = 5'd24;
 
   // time-out exponents of steps 1..9: a step times out after 2^N word clocks; the track step's bounds
   // each probe burst, window switch or idle gap

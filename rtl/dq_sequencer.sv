@@ -18,8 +18,9 @@ module dq_sequencer
   input  logic [9*5-1:0]    timeout,
 
   input  logic [BITS-1:0]    at_target,
-  input  logic [BITS-1:0]    error,
-  input  logic [BITS-1:0]    seen_one,
+  input  logic [BITS-1:0]    pass,
+  input  logic [BITS-1:0]    pass_inside,
+  input  logic [BITS-1:0]    pass_outside,
   input  logic [BITS*7-1:0]  ones_even,
   input  logic [BITS*7-1:0]  ones_odd,
   input  logic [BITS-1:0]    aligned,
@@ -31,6 +32,12 @@ module dq_sequencer
   output logic [BITS-1:0]    load_dac,
   output logic [BITS*4-1:0]  load_trim,
   output logic [BITS-1:0]    load_slip,
+  output logic [BITS-1:0]    load_probe,
+  output logic [5:0]         next_probe,
+  output logic               probe_step,
+  output logic signed [4:0]  probe_offset,
+  output logic               capture_inside,
+  output logic               capture_outside,
   output logic [5:0]         next_target,
   output logic [6:0]         next_hi,
   output logic [6:0]         next_lo,
@@ -91,7 +98,7 @@ module dq_sequencer
     W_ALIGN_BEGIN, W_ALIGN, W_TRAIN_END,
     W_PROBE_START, W_PROBE_SET, W_PROBE_INSIDE, W_PROBE_OUTSIDE,
     W_GAP_FIRST, W_GAP_EVAL,
-    W_RESTORE, W_UPDATE, W_SWITCH
+    W_UPDATE, W_SWITCH
   } walk_t;
 
   typedef enum logic [5:0] {
@@ -103,10 +110,10 @@ module dq_sequencer
     S_ALIGN_START, S_ALIGN_RUN, S_ALIGN_CHECK,
     S_TRAIN_END,
     S_TRACK_WAIT, S_EVENT_START,
-    S_PROBE_SIDE, S_PROBE_WALKED, S_PROBE_ARM, S_PROBE_INSIDE_MEASURE, S_PROBE_INSIDE,
-    S_PROBE_OUTSIDE_MEASURE, S_PROBE_OUTSIDE, S_PROBE_TURN,
+    S_PROBE_SIDE, S_PROBE_REACH, S_PROBE_ARM, S_PROBE_STEPPED, S_PROBE_INSIDE_MEASURE, S_PROBE_INSIDE,
+    S_PROBE_OUTSIDE_STEPPED, S_PROBE_OUTSIDE_MEASURE, S_PROBE_OUTSIDE, S_PROBE_CAPTURED, S_PROBE_TURN,
     S_GAP_START, S_GAP_MEASURED, S_GAP_CHECK,
-    S_RESTORE, S_EVENT_END, S_EVENT_USER, S_EVENT_CLOSE,
+    S_EVENT_END, S_EVENT_USER, S_EVENT_CLOSE,
     S_UPDATE_DONE, S_SWITCH_ON, S_SWITCH_DONE,
     S_WALK, S_MEAS_MOVE, S_MEAS_SETTLE, S_MEAS_COUNT, S_WAIT,
     S_TIMEOUT
@@ -176,7 +183,7 @@ module dq_sequencer
   logic [6:0]        head_slip;
 
   assign head        = ring[BITS-1];
-  assign head_pass   = !error[phase] && seen_one[phase];
+  assign head_pass   = pass[phase];
   // the slip shifts even stream bits onto odd word bits
   assign head_count_e = slip[phase*7] ? ones_odd[phase*7 +: 7] : ones_even[phase*7 +: 7];
   assign head_count_o = slip[phase*7] ? ones_even[phase*7 +: 7] : ones_odd[phase*7 +: 7];
@@ -285,6 +292,8 @@ module dq_sequencer
     load_dac    = '0;
     load_trim   = '0;
     load_slip   = '0;
+    load_probe  = '0;
+    next_probe  = '0;
     probe       = '0;
     edge_code   = '0;
     outward     = '0;
@@ -563,17 +572,8 @@ module dq_sequencer
       end
 
       // a delay probe of an edge whose probes would leave the range is made at the same edge one UI
-      // away, and its walk starts from the working code moved by the same UI
-      W_PROBE_START: begin
-        logic signed [9:0] shift;
-        edge_code = right_side ? $signed({{2{head.right[7]}}, head.right}) : $signed({{2{head.left[7]}}, head.left});
-        shift = '0;
-        if (edge_code - $signed({6'd0, probe_codes}) < 0)       shift = wide(head.ui);
-        else if (edge_code + $signed({6'd0, probe_codes}) > 63) shift = -wide(head.ui);
-        n.count_a   = 7'(clamp_code(edge_code + shift));
-        next_target = clamp_code($signed({4'd0, head.centre}) + shift);
-        load_target[phase] = 1'b1;
-      end
+      // away, and its walk starts from the working code moved by the same UI (see below)
+      W_PROBE_START: ;
 
       // inside probe; a vref probe keeps both thresholds inside the DAC
       W_PROBE_SET: begin
@@ -605,8 +605,8 @@ module dq_sequencer
       W_PROBE_OUTSIDE: begin
         logic pass_in, pass_out;
         logic signed [9:0] inward;
-        pass_in  = head.mark_b;
-        pass_out = head_pass;
+        pass_in  = delay_event ? pass_inside[phase] : head.mark_b;
+        pass_out = delay_event ? pass_outside[phase] : head_pass;
         inward   = right_side ? -$signed({6'd0, probe_codes}) : $signed({6'd0, probe_codes});
         if (head_failed) begin
           pass_in  = 1'b1;
@@ -696,12 +696,6 @@ module dq_sequencer
         all_term = n.mark_c;
       end
 
-      W_RESTORE: begin
-        next_target = head.centre;
-        load_target[phase] = 1'b1;
-        set_dac = !delay_event;
-      end
-
       // one code toward the window middle, unless the strobe has just moved away from a failed edge;
       // a middle more than the margin beyond the range is followed into the window one UI away
       W_UPDATE: begin
@@ -752,11 +746,33 @@ module dq_sequencer
       default: ;
     endcase
 
+    // start of the delay probes of one edge: the edge, moved by a UI where its probes would leave the
+    // range, goes to the bit's probe register, and the strobe to the working code moved by the same UI
+    if (walk_op == W_PROBE_START || (walk_op == W_PROBE_OUTSIDE && delay_event)) begin
+      logic signed [9:0] shift;
+      logic              side;
+      side      = (walk_op == W_PROBE_START) ? right_side : 1'b1;
+      edge_code = side ? $signed({{2{n.right[7]}}, n.right}) : $signed({{2{n.left[7]}}, n.left});
+      shift     = '0;
+      if (edge_code - $signed({6'd0, probe_codes}) < 0)       shift = wide(n.ui);
+      else if (edge_code + $signed({6'd0, probe_codes}) > 63) shift = -wide(n.ui);
+      next_probe  = clamp_code(edge_code + shift);
+      next_target = clamp_code($signed({4'd0, n.centre}) + shift);
+      if (walk_op == W_PROBE_OUTSIDE && right_side) begin
+        next_target = n.centre;
+      end else begin
+        load_probe[phase] = 1'b1;
+        any_term = shift != 0;
+      end
+      load_target[phase] = 1'b1;
+    end
+
     if (state != S_WALK) begin
       load_target = '0;
       load_dac    = '0;
       load_trim   = '0;
       load_slip   = '0;
+      load_probe  = '0;
       set_dac     = 1'b0;
     end
     next_hi = ({1'b0, level} + {2'd0, spread} > 8'd127) ? 7'd127 : level + {1'b0, spread};
@@ -867,13 +883,20 @@ module dq_sequencer
       count_clear     <= 1'b0;
       count_restart   <= 1'b0;
       count_watch     <= 1'b0;
+      probe_step      <= 1'b0;
+      probe_offset    <= '0;
+      capture_inside  <= 1'b0;
+      capture_outside <= 1'b0;
       probe_active    <= 1'b0;
       idle_gap        <= 1'b0;
       any_failed      <= 1'b0;
     end else begin
       phase         <= phase + 4'd1;
-      count_clear   <= 1'b0;
-      count_restart <= 1'b0;
+      count_clear     <= 1'b0;
+      count_restart   <= 1'b0;
+      probe_step      <= 1'b0;
+      capture_inside  <= 1'b0;
+      capture_outside <= 1'b0;
 
       // step time-outs
       if (timer_step != step) begin
@@ -884,8 +907,8 @@ module dq_sequencer
       end
       if (tracking && (probe_active || idle_gap) && !event_expired)
         event_timer <= event_timer + 25'd1;
-      // the interval runs from the end of the last event, during the update that follows it
-      if (tracking && !probe_active && !idle_gap && interval_count != 16'hFFFF)
+      // the interval runs from the start of the last event
+      if (tracking && interval_count != 16'hFFFF)
         interval_count <= interval_count + 16'd1;
       if (count_en && &rd_valid && words < meas_words)
         words <= words + 11'd1;
@@ -1086,8 +1109,9 @@ module dq_sequencer
           end
 
           S_EVENT_START: begin
-            delay_event <= event_index == EVENT_DELAY;
-            right_side  <= 1'b0;
+            delay_event    <= event_index == EVENT_DELAY;
+            right_side     <= 1'b0;
+            interval_count <= '0;
             if (event_index == EVENT_GAP) begin
               // user words still in flight are sampled before the samplers are tied off
               idle_gap <= 1'b1;
@@ -1104,39 +1128,63 @@ module dq_sequencer
           // word sampled on the walk out from the strobe, so that a probe can pass only if the window
           // reaches it without a gap, never in the next eye
           S_PROBE_SIDE: begin
-            if (delay_event) walk(W_PROBE_START, S_PROBE_WALKED);
+            if (delay_event) walk(W_PROBE_START, S_PROBE_REACH);
             else             state <= S_PROBE_ARM;
           end
 
-          S_PROBE_WALKED: begin
-            meas_keep <= 1'b0;
-            measure(11'd0, S_PROBE_ARM);
-          end
+          S_PROBE_REACH: if (&at_target) state <= S_PROBE_ARM;
 
           S_PROBE_ARM: begin
             count_clear <= 1'b1;
             count_watch <= delay_event;
             meas_keep   <= 1'b1;
-            walk(W_PROBE_SET, S_PROBE_INSIDE_MEASURE);
+            if (delay_event) begin
+              probe_step   <= 1'b1;
+              probe_offset <= right_side ? -$signed({1'b0, probe_codes}) : $signed({1'b0, probe_codes});
+              state        <= S_PROBE_STEPPED;
+            end else begin
+              walk(W_PROBE_SET, S_PROBE_INSIDE_MEASURE);
+            end
           end
+
+          S_PROBE_STEPPED: measure(burst_words, S_PROBE_INSIDE);
 
           S_PROBE_INSIDE_MEASURE: measure(burst_words, S_PROBE_INSIDE);
 
-          S_PROBE_INSIDE: walk(W_PROBE_INSIDE, S_PROBE_OUTSIDE_MEASURE);
+          S_PROBE_INSIDE: begin
+            if (delay_event) begin
+              capture_inside <= 1'b1;
+              probe_step     <= 1'b1;
+              probe_offset   <= right_side ? $signed({1'b0, probe_codes}) : -$signed({1'b0, probe_codes});
+              state          <= S_PROBE_OUTSIDE_STEPPED;
+            end else begin
+              walk(W_PROBE_INSIDE, S_PROBE_OUTSIDE_MEASURE);
+            end
+          end
+
+          S_PROBE_OUTSIDE_STEPPED: measure(burst_words, S_PROBE_OUTSIDE);
 
           S_PROBE_OUTSIDE_MEASURE: measure(burst_words, S_PROBE_OUTSIDE);
 
           S_PROBE_OUTSIDE: begin
             count_watch <= 1'b0;
-            walk(W_PROBE_OUTSIDE, S_PROBE_TURN);
+            if (delay_event) begin
+              capture_outside <= 1'b1;
+              state           <= S_PROBE_CAPTURED;
+            end else begin
+              walk(W_PROBE_OUTSIDE, S_PROBE_TURN);
+            end
           end
 
-          // the low edge first, then the high edge
+          // the walk that takes up the low edge's results also starts the high edge's probes
+          S_PROBE_CAPTURED: walk(W_PROBE_OUTSIDE, S_PROBE_TURN);
+
           S_PROBE_TURN: begin
-            right_side <= 1'b1;
             meas_keep  <= 1'b0;
-            if (right_side) state <= S_RESTORE;
-            else            state <= S_PROBE_SIDE;
+            right_side <= 1'b1;
+            if (right_side)       state <= S_EVENT_END;
+            else if (delay_event) state <= S_PROBE_REACH;
+            else                  state <= S_PROBE_ARM;
           end
 
           // idle gap: one sampler of every bit stepped toward its flip
@@ -1158,14 +1206,11 @@ module dq_sequencer
               cal_enable  <= 1'b0;
               force_pair  <= FORCE_NONE;
               gap_sampler <= gap_sampler + 2'd1;
-              state       <= S_RESTORE;
+              state       <= S_EVENT_END;
             end else begin
               measure(11'(CAL_WORDS), S_GAP_MEASURED);
             end
           end
-
-          // back to the working codes, then user data
-          S_RESTORE: walk(W_RESTORE, S_EVENT_END);
 
           // user data waits for ref_dac to settle back from a Vref probe
           S_EVENT_END: begin
@@ -1179,9 +1224,8 @@ module dq_sequencer
           end
 
           S_EVENT_CLOSE: begin
-            probe_active   <= 1'b0;
-            idle_gap       <= 1'b0;
-            interval_count <= '0;
+            probe_active <= 1'b0;
+            idle_gap     <= 1'b0;
             if (!switching) begin
               delay_count <= delay_count + 2'd1;
               if (delay_count == 2'd3) gap_next <= !gap_next;

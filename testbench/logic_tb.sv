@@ -222,9 +222,12 @@ module logic_tb;
 
     for (int i = 0; i < 12; i++) check_trained(i, i < 8 ? "phases" : i < 10 ? "half_ui" : "near_code0");
     check_trained(15, "half_ui");
+    // of the windows one UI apart, the one whose centre lies farther inside the range is taken
     for (int i = 10; i < 12; i++) begin
-      read_bit(i, BIT_LEFT_EDGE, value);
-      check($signed(value) < 0, $sformatf("near_code0_bit%0d_left_edge_beyond_range", i));
+      logic [31:0] ui_codes;
+      read_bit(i, BIT_DELAY_CODE, value);
+      read_bit(i, BIT_CODES_PER_UI, ui_codes);
+      check(value >= ui_codes / 4 && 63 - value >= ui_codes / 4, $sformatf("near_code0_bit%0d_centre_inside_range", i));
     end
 
     check_failed_bit(12, "stuck0");
@@ -341,7 +344,8 @@ module logic_tb;
     longint words_start, errors_start, probes_start;
     real temp_start;
     release_logic();
-    write_register(ADDR_TRACK_INTERVAL, 32'd16);
+    // the interval runs between the starts of two events
+    write_register(ADDR_TRACK_INTERVAL, 32'd256);
     train(1'b0, "skew", finished);
     check(!train_fail, "skew_train_pass");
     for (int i = 0; i < BITS; i++) begin
