@@ -11,9 +11,8 @@ module dq_tx_serial #(
 
   logic       word_toggle;
   logic       tx_rst_first, tx_rst_n;
-  logic       toggle_seen;
-  logic       word_start;
-  logic [1:0] byte_index;
+  logic       toggle_seen, toggle_last;
+  logic [1:0] byte_count, byte_index;
 
   always_ff @(posedge word_clk or negedge word_rst_n)
     if (!word_rst_n) word_toggle <= 1'b0;
@@ -30,23 +29,24 @@ module dq_tx_serial #(
     end
   end
 
-  // word_clk and tx_clk2g rise together, so the first falling edge after a word edge sees the toggle
-  // change and sends byte 0. The four bytes are taken straight from wr_word, which holds for the
-  // whole word clock, so every bit of one word leaves on the same edge.
-  assign word_start = word_toggle != toggle_seen;
+  // word_clk and tx_clk2g rise together, so the toggle is seen on the first falling edge after a word
+  // edge and found changed on the second, which sends byte 1. The bytes are taken straight from wr_word,
+  // which holds for the whole word clock, on its four falling edges, so every bit of one word leaves on
+  // the same edge.
+  assign byte_index = (toggle_seen != toggle_last) ? 2'd1 : byte_count;
 
   always_ff @(negedge tx_clk2g or negedge tx_rst_n) begin
     if (!tx_rst_n) begin
       toggle_seen <= 1'b0;
-      byte_index  <= '0;
+      toggle_last <= 1'b0;
+      byte_count  <= '0;
       tx_data     <= '0;
     end else begin
-      logic [1:0] index;
-      index = word_start ? 2'd0 : byte_index;
       toggle_seen <= word_toggle;
-      byte_index  <= index + 2'd1;
+      toggle_last <= toggle_seen;
+      byte_count  <= byte_index + 2'd1;
       for (int i = 0; i < BITS; i++)
-        tx_data[i*8 +: 8] <= wr_word[i*32 + index*8 +: 8];
+        tx_data[i*8 +: 8] <= wr_word[i*32 + byte_index*8 +: 8];
     end
   end
 
