@@ -2,12 +2,19 @@ Logic
 =====
 
 The logic of the DQ slice (``dq_logic``) runs on the 500 MHz word clock and serves 16 DQ bits. It holds the
-register block, a self-synchronising PRBS7 checker per bit, per-sampler offset calibration, the read-training
-sequencer with a time-out on every step, tracking, the 8:32 stage of each bit on its own ``rx_clk2g`` and the
-32:8 stage on ``tx_clk2g``. One sequencer serves all 16 bits. It sends each command to the 16 copies of
-``dq_bit``, which hold a bit's codes, window and flags and act on the command at once, and it does the wide
-arithmetic (window search, strobe-table look-ups, nearest-code search) for one bit at a time on shared logic.
-The RTL is synthesisable SystemVerilog in ``rtl/``, one module a file.
+register block, one training and tracking engine, and per bit the datapath that must run at the bit's own rate
+or drive its own slice: the 8:32 stage with its FIFO and bit slip, a self-synchronising PRBS7 checker, the
+delay stepper with its registered thermometer, and the registered codes. The 32:8 stage of all bits runs on
+``tx_clk2g``. The RTL is synthesisable SystemVerilog in ``rtl/``, one module a file.
+
+The engine runs each burst on all 16 bits at once and then visits the bits one at a time. The state of each
+bit (working code, window edges, Vref window, codes per UI, status flags and a few scratch fields) is kept in
+a ring of 16 entries that moves one place every word clock. Only the entry at the head of the ring passes
+through the engine's arithmetic, so a walk of 16 word clocks updates every bit once and no arithmetic is
+repeated per bit. A walk reads the bit's checker results, which hold until the next burst clears them, and
+loads the bit's codes (delay target, ref_dac taps, trims, slip, probe edge) into the bit's own registers as it
+passes. The logic holds no strobe table. It learns the number of delay codes in one UI from its own delay
+scan, so it needs nothing that depends on the corner.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +27,19 @@ The RTL is synthesisable SystemVerilog in ``rtl/``, one module a file.
    * - ``dq_logic.sv``
      - top level
    * - ``dq_regs.sv``
-     - register block and strobe table
+     - register block
    * - ``dq_sequencer.sv``
-     - training and tracking sequence, shared window and strobe-table arithmetic
+     - training and tracking engine with the ring of per-bit state
    * - ``dq_bit.sv``
-     - state and per-bit steps of one bit: codes, trims, calibration, windows, probes, alignment
+     - datapath of one bit: its registered codes, probe edge and probe results, and the three modules below
    * - ``dq_prbs_check.sv``
-     - PRBS7 checker, ones and word counts of one bit
+     - PRBS7 checker and calibration counts of one bit
    * - ``dq_rx_lane.sv``
-     - 8:32 stage, FIFO into the word clock and bit slip of one bit
+     - byte-path bit slip, 8:32 stage and FIFO into the word clock of one bit
+   * - ``dq_delay_step.sv``
+     - delay code of one bit, moved one step a word clock, and its registered thermometer
    * - ``dq_tx_serial.sv``
      - 32:8 stage of all bits
-   * - ``dq_delay_step.sv``
-     - delay code of one bit, moved one step a word clock, and its thermometer decode
    * - ``dq_reset_sync.sv``
      - reset synchroniser
 
@@ -129,7 +136,8 @@ Registers
 
 Addresses are word addresses. Every writable field has a range. A write outside it, a write with bits set
 outside the fields, and a write to a read-only or unmapped address are refused: the old value stays and
-ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it.
+ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it. Unmapped addresses, among them
+0x005 and 0x040 to 0x07F, read 0.
 
 .. list-table::
    :header-rows: 1
@@ -161,14 +169,9 @@ ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it.
      - 16
    * - 0x004
      - VREF
-     - [6:0] Vref start, DAC codes
+     - [6:0] Vref preload, DAC codes
      - 20..107
      - 68
-   * - 0x005
-     - UI_UNITS
-     - [15:0] UI in strobe-table units (0.1 ps)
-     - 100..2000
-     - 625
    * - 0x006
      - BURST_WORDS
      - [10:0] words per PRBS check
@@ -181,70 +184,77 @@ ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it.
      - 40
    * - 0x008
      - TRACK_INTERVAL
-     - [15:0] words between tracking events
+     - [15:0] words between the starts of two tracking events
      - 16..65535
-     - 256
+     - 4096
    * - 0x009
      - PROBE_CODES
      - [3:0] probe distance from a window edge, and the step of a window that has moved, delay and DAC codes
      - 1..8
      - 3
    * - 0x00A
-     - MARGIN_UNITS
-     - [15:0] least distance from the strobe to each edge of a window with full margin, and most distance from
-       its centre
-     - 0..625
-     - 63
+     - MARGIN
+     - [7:0] least distance from the strobe to each edge of a window with full margin, 1/256 UI
+     - 0..128
+     - 26
+   * - 0x00B
+     - SCAN_RAISE
+     - [4:0] DAC codes by which both thresholds move up for the raised delay scan
+     - 1..31
+     - 24
    * - 0x010..0x018
      - TIMEOUT[1..9]
-     - [23:0] time-out of steps 1 to 9 in word clocks
-     - 1..16777215
+     - [4:0] exponent N, the time-out of steps 1 to 9 is 2^N word clocks
+     - 4..24
      - see below
-   * - 0x040..0x07F
-     - STROBE[code]
-     - [15:0] delay from the clock source to the sampling instant, 0.1 ps
-     - 0..65535
-     - 20·code + 1000
    * - 0x100 + 16·bit + k
      - per bit (RO)
      - see below
      -
      -
 
-The strobe table must rise with the code, because the nearest-code search is a binary search.
-
 .. list-table:: Time-out defaults
    :header-rows: 1
 
    * - Step
      - Name
+     - N
      - Word clocks
    * - 1
      - preload
+     - 6
      - 64
    * - 2
      - calibrate
+     - 13
      - 8192
    * - 3
-     - delay scan
+     - delay scan, with the raised scan where one is needed
+     - 14
      - 16384
    * - 4
      - Vref scan
+     - 14
      - 16384
    * - 5
      - h1 scan
+     - 16
      - 65536
    * - 6
      - recalibrate
+     - 13
      - 8192
    * - 7
      - recentre
+     - 14
      - 16384
    * - 8
      - align
+     - 12
      - 4096
    * - 9
-     - track, each probe burst, window switch or idle gap
+     - track, each probe event, window switch or idle gap
+     - 12
      - 4096
 
 .. list-table:: Per-bit registers
@@ -261,14 +271,18 @@ The strobe table must rise with the code, because the nearest-code search is a b
    * - 7
      - cal_fail[3:0], one bit a sampler
    * - 8, 9
-     - window left and right edge, strobe-table units, signed; an edge beyond the range is the next window's
-       edge moved by a UI
+     - window left and right edge, delay codes, signed; an edge beyond the range is the same edge of the
+       neighbouring window moved by one UI of codes, so it can lie below 0 or above 63
    * - 10, 11
      - Vref window low and high, DAC codes
    * - 12
      - bit slip, 32..63 after align
    * - 13
-     - step status: bit 0 trained, 1 no delay window, 2 no Vref window, 3 no alignment, 4 a calibration failure
+     - step status: bit 0 trained, 1 no delay window, 2 no Vref window, 3 no alignment, 4 a calibration
+       failure, 5 no window had the margin and the widest was taken, 6 a Vref edge lies at the scan bound,
+       7 the codes per UI came from the raised scan, 8 no codes per UI could be learned (the bit fails)
+   * - 14
+     - codes per UI that the bit learned, 0 until learned
 
 Training
 --------
@@ -278,59 +292,66 @@ training stops with STATUS fail and timeout set and the step in STATUS[15:12]. A
 alone, the other bits train on, and STATUS fail is set at the end. Done with fail clear means every bit trained.
 While training runs, ``term_en`` is on and ``drv_en`` off whatever WRITE_MODE holds.
 
-Every measurement moves the codes, waits until each bit's delay has reached its target one unit a word clock,
-then waits five words (the 8:32 stage, the FIFO, the slip register and one more), or four words plus
-SETTLE_WORDS when a ref_dac code has changed since the last measurement, and then counts the words of every
-bit. A delay step takes effect at the next clock edge, while a ref_dac tap settles with a time constant of tens
-of nanoseconds, so only a DAC change waits the longer time. A measurement waits for every bit, so a bit that
-delivers no words holds the step until its time-out.
+Every measurement is one burst. A walk loads the new codes, the engine waits until each bit's delay has
+reached its target one unit a word clock, then waits six words (the byte path, the 8:32 stage, the FIFO and
+the read register), or five words plus SETTLE_WORDS when a ref_dac code has changed, clears the checkers and
+counts the words. A burst ends when every bit has delivered its words, so a bit that delivers none holds the
+step until its time-out. The next walk reads each bit's result while the checkers hold it.
 
-A PRBS burst passes when the checker saw no error in BURST_WORDS words and the share of ones lies between 40
-and 60 %. The checker predicts each bit from the bits 6 and 7 earlier in the received stream (x^7 + x^6 + 1),
-so it needs no seed and no word alignment. The ones test keeps a lane stuck at 0, which the checker alone
-would pass, from passing.
+A PRBS burst passes when the checker saw no error and at least one 1. The checker predicts each bit from the
+bits 6 and 7 earlier in the received stream (x^7 + x^6 + 1), so it needs no seed and no word alignment. An
+error-free stream under that rule is either all zeros or PRBS7 itself, whose share of ones over four or more
+words lies between 47 and 53 %, so the test is the 40 to 60 % ones test and keeps a lane stuck at 0 from
+passing.
 
 1. Preload. Vref and h1 come from the VREF and H1 registers, so the thresholds are conditioned from the start.
-   Trims are cleared.
+   Trims are cleared, the slip goes to 32 and the codes per UI to 0.
 2. Calibrate. ``cal_en`` ties every sampler to its own threshold. With ``dfe_force`` 1 the two hi samplers are
-   calibrated together (even word bits for ``e_hi``, odd for ``o_hi``), then with ``dfe_force`` 2 the two lo
-   samplers. The signed trim is swept upward from −31, and each step takes 64 decisions of each sampler. The
+   calibrated together, then with ``dfe_force`` 2 the two lo samplers. The signed trim is swept upward from
+   −31. Each step counts 64 decisions of each sampler, the first four even and four odd bits of 16 words. The
    flip is the first step whose majority is 0 after a majority of 1, and the sampler ends on whichever of the
    two codes around it has its count of ones nearer 32 (the lower code on a tie). A sampler whose majority is
    0 at −31 or still 1 at +31 has no flip: its cal_fail bit is set and it keeps the end code.
-3. Delay scan. All 64 codes, one PRBS burst each. Each passing run of codes is a window, taken earliest first.
-   Its edges are the strobe-table values of its first and last passing code. An edge at code 0 or 63 lies
-   outside the range and is taken from the same edge of the neighbouring window, one UI away (UI_UNITS). The
-   strobe goes to the code nearest the window centre, and the window is taken when that code lies at least
-   MARGIN_UNITS from both edges and at most MARGIN_UNITS from the centre. A window whose centre lies beyond
-   the range is therefore passed over for the next one, which starts tracking near its middle. A bit with no
-   such window fails.
-4. Vref scan. At each bit's delay centre, Vref is swept over 20..107 with hi = Vref + h1 and lo = Vref − h1.
-   The longest passing run gives the Vref window and its centre.
-5. h1 scan. A delay scan is made at h1 = preload, preload − 4 and preload + 4 (within 0..40), and each bit
-   keeps the h1 that gave its widest window, with that window's centre.
-6. Recalibrate. Calibration again, each sampler at its trained threshold.
-7. Recentre. A delay scan with the final codes sets the trained delay code and edges.
-8. Align. The DRAM sends ``ALIGN_WORD`` (0xB1E42D97, whose 32 rotations all differ). Each bit slips one bit at
-   a time until the delivered word matches, then needs four matching words in a row. The slip starts at 32, so
-   a later window switch can move it either way. A bit that tries 64 slips fails.
+3. Delay scan. All 64 codes, one PRBS burst each. A run of at least four passing codes is a window, and its
+   edges are its first and last codes. An edge at code 0 or 63 lies outside the range. Each bit keeps its first
+   left and first right edge inside the range, and takes its codes per UI from the next like edge (left after
+   left or right after right) at least 12 codes later. Where the scan holds no such pair, a raised scan
+   follows (below). The window is the pair of kept edges, with a right edge below the left one moved up by one
+   UI of codes. Of the copies of that window one UI apart, the one whose centre lies farthest inside the range
+   (``min(centre, 63 − centre)`` largest) is taken, so drift has room on both sides. The window has full
+   margin when half its width is at least ``ceil(codes per UI × MARGIN / 256)`` codes. Where it has not, it is
+   taken all the same and status bit 5 is set. A bit without both edges fails with no delay window.
+4. Raised scan. Only when some bit found no pair: all 64 codes again with both thresholds raised by SCAN_RAISE
+   DAC codes. The narrower window at the top of the eye leaves two like edges in range, and the bits that
+   needed it take their codes per UI from this scan (status bit 7) and their window from the first scan. A bit
+   that finds no pair here either fails with status bits 1 and 8.
+5. Vref scan. At each bit's delay centre, Vref is swept over every code that keeps both thresholds inside the
+   DAC, h1 to 127 − h1, with hi = Vref + h1 and lo = Vref − h1. The longest passing run gives the Vref window
+   and its centre. An edge of that run at either end of the sweep sets status bit 6.
+6. h1 scan. A delay scan is made at h1 = preload, preload − 4 and preload + 4 (within 0..40), and each bit
+   keeps the h1 that gave its widest window.
+7. Recalibrate. Calibration again, each sampler at its trained threshold.
+8. Recentre. A delay scan with the final codes sets the trained delay code and edges.
+9. Align. The DRAM sends ``ALIGN_WORD`` (0xB1E42D97, whose 32 rotations all differ). The engine checks one bit a
+   word clock. A bit whose word does not match slips by one bit, and four matching checks in a row lock it.
+   A changed slip reaches the delivered words within seven word clocks, well before the bit's next check 16
+   word clocks later. The slip starts at 32 and stays within 32..63, so a later window switch can move it
+   either way. A bit that tries 64 slips fails.
 
 Tracking
 --------
 
-After a training with fail clear, and while TRACK_EN is set and WRITE_MODE clear, the sequencer makes an
-event once TRACK_INTERVAL words have passed since the end of the last one. Three events in four are delay
-events, and every fourth is a Vref event or an idle gap, in turn. Each bit keeps its own window: the left
-and right delay edges as strobe-table units and as the code and UI offset at which they are probed, and the
-low and high Vref edges as DAC codes.
+After a training with fail clear, and while TRACK_EN is set and WRITE_MODE clear, an event starts every
+TRACK_INTERVAL words, counted from the start of the last one. An event that lasts longer delays the next.
+Three events in four are delay events, and every fourth is a Vref event or an idle gap, in turn. Each bit keeps
+its own window: the left and right delay edges as delay codes and the low and high Vref edges as DAC codes.
 
 A delay or Vref event raises ``probe_active`` and asks the DRAM for PRBS7. Once the user words in flight have
-been delivered, all 16 bits probe together, the low (left) edge first and then the high (right) edge. Each
-edge is measured with one PRBS burst PROBE_CODES inside it and then one PROBE_CODES outside it, and its
-window is updated as below. Every bit then returns to its working codes, the sequencer asks for user data
-again (after a Vref event only once SETTLE_WORDS have passed, so that ref_dac has settled back), and
-``probe_active`` falls once the last PRBS word has been delivered. SETTLE_WORDS must therefore cover about
-three ref_dac time constants while tracking runs, which its reset value of 40 words (80 ns) does at tt.
+been sampled, all 16 bits probe together, the low (left) edge first and then the high (right) edge. Each edge is
+measured with one PRBS burst PROBE_CODES inside it and then one PROBE_CODES outside it, and its window is
+updated as below. The sequencer then asks for user data again (after a Vref event only once SETTLE_WORDS have
+passed, so that ref_dac has settled back), and ``probe_active`` falls once the last PRBS word has been
+delivered.
 
 .. list-table::
    :header-rows: 1
@@ -348,45 +369,54 @@ three ref_dac time constants while tracking runs, which its reset value of 40 wo
      - either
      - the eye has moved: both edges and the working code move PROBE_CODES away from that edge at once
 
-A passing outside probe widens the window by one code only, so a noisy burst moves it little. A failing
-inside probe moves the strobe at once, because after a supply step the strobe may already sit near that edge.
-
 A delay probe walks the strobe one code a word clock, and every word sampled on the walk from the middle of
 the window to the inside probe and on to the outside probe is checked as well. A probe therefore passes only
-when the window reaches it without a gap. The self-synchronising check alone passes a strobe that has slipped
-into the neighbouring eye, and a window whose edge has lagged by more than the gap between two eyes would
-then be followed into that eye. An edge whose probes would leave the range is first moved to its equivalent
-one UI away through the strobe table, and its walk starts from the code nearest the middle of the window in
-that UI.
+when the window reaches it without a gap, never in the neighbouring eye. A walk writes each bit's probe edge
+into the bit, moved by one UI of codes where its probes would leave the range, and sends the strobe to the
+working code moved by the same UI. The bit then steps from its probe edge to the inside and the outside probe
+on two broadcast commands and keeps both results, and the next walk updates the edge and starts the other
+side. A Vref probe sets each bit's taps in a walk, with both thresholds kept inside the DAC.
 
-After a delay event the strobe-table units of both edges are brought up to date, one bit at a time, while
-user data flows. The working code of every bit whose window moved or whose strobe is still stepping moves one
-code toward the window centre, unless it has just moved away from a failed edge. Vref moves one DAC code
-toward the middle of its window after each Vref event, within the same rules.
-
-When the window centre lies more than MARGIN_UNITS beyond code 0 or 63 and its equivalent one UI away lies
-inside the range, a window switch follows. Under ``probe_active``, the bit's strobe walks to the code nearest
-the centre of the neighbouring window, its edges move by a UI, and its slip moves by one bit the other way, so
-the delivered words keep their latency.
+After a delay event, one walk moves the working code of every bit whose window moved or whose strobe is still
+stepping one code toward the window middle, unless it has just moved away from a failed edge. Vref moves one
+DAC code toward the middle of its window after each Vref event, within the same rules. When the window middle
+lies more than the margin beyond code 0 or 63 and the same point one UI away lies inside the range, a window
+switch follows under ``probe_active``. The bit's strobe walks to the window one UI away, its edges move by one UI
+of codes and its slip moves by one bit the other way, so the delivered words keep their latency.
 
 An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of every bit, in turn, is measured
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
 count lies nearer 32.
 
-The delay code moves one unit a word clock throughout.
+Each delay event takes about 150 words at BURST_WORDS 8 and 175 at the reset values, and a Vref event about
+400 at the reset values, most of it the SETTLE_WORDS after each ref_dac step. At the reset TRACK_INTERVAL of
+4096 the probe words are therefore about 4 to 5 % of the words, above the 3 % that the specification's short
+bursts allow, and an interval of 8192 brings them to about 2 %. These are estimates from the state sequence,
+not a measurement.
 
 Read and write stages
 ---------------------
 
-Each bit's 8:32 stage writes the bytes from ``rx_data`` on its own ``rx_clk2g`` straight into a four-entry
-FIFO with a Gray-coded write pointer. The word clock reads an entry when the write pointer, through two
-synchroniser flops, differs from its read pointer. Four entries are needed because a word is read two to three
-word clocks after it was written, and a two-entry FIFO would be overwritten first. The clocks are mesochronous,
-so the FIFO neither fills nor empties once running. The bit slip selects 32 bits from the newest three words.
+Each bit's receive byte passes a bit slip on its own ``rx_clk2g``. The slip register sets a delay of
+68 − slip bits: the low three bits select an 8-way shift within the byte from the byte and the one before it,
+and the upper bits select a delay of 0 to 4 whole bytes from a short chain of byte registers. The 8:32 stage
+writes the slipped bytes straight into a four-entry FIFO with a Gray-coded write pointer, so the words always
+start at the same byte slot and the FIFO runs at a fixed rate whatever the slip. The word clock reads an entry
+when the write pointer, through two synchroniser flops, differs from its read pointer. Four entries are needed
+because a word is read two to three word clocks after it was written, and a two-entry FIFO would be
+overwritten first. The clocks are mesochronous, so the FIFO neither fills nor empties once running. The slip
+changes only during align and a window switch, where the words around the change are not used, so it enters
+the receive clock domain without a synchroniser.
 
 The 32:8 stage runs on the falling edge of ``tx_clk2g``. A toggle of the word clock is seen on the first falling
-edge after a word-clock edge, and all 16 words are loaded on the second, so every bit of one ``wr_word`` cycle
-leaves on the same edge, byte 0 first.
+edge after a word-clock edge and found changed on the second, which sets the byte count. The four bytes of a
+word are taken straight from ``wr_word``, which holds for the whole word clock, on its four falling edges, the
+first 250 ps after the word-clock edge. Every bit of one ``wr_word`` cycle leaves on the same edge, byte 0 first.
+
+Only control state takes the reset: state machines, valid bits, pointers, counters that decide control, and
+registers whose value an output shows during reset (the codes, thermometer, ``rd_word`` and ``tx_data``). The
+ring, the FIFO entries, the byte path, the checker history and the probe registers take none, because they are
+always written before they are used.
 
 Testbench
 ---------
@@ -394,7 +424,7 @@ Testbench
 ``testbench/logic_tb.sv`` closes the loops around the real-number model (``dq_model``) with the tt parameter
 set, in Verilator. The model's lanes take their data phases and sampler offsets when they start, so each case
 is its own run, and ``scripts/logic.py`` builds the bench once and adds up the runs. To stay inside its CPU
-budget the bench trains with BURST_WORDS 4 and SETTLE_WORDS 1, and tracks with TRACK_INTERVAL 16,
+budget the bench trains with BURST_WORDS 4 and SETTLE_WORDS 1, and tracks with TRACK_INTERVAL 256,
 BURST_WORDS 8 and SETTLE_WORDS 40 (three ref_dac time constants at tt). Every check is made by the bench
 itself, and each failed check is printed by name.
 
@@ -413,15 +443,17 @@ itself, and each failed check is printed by name.
        on bits 0..7, the eye edge at the reset code on bits 8, 9 and 15, the eye centre at code 0 on bits 10
        and 11, bit 12 stuck at 0, bit 13 stuck at 1, and a 200 mV offset on sampler ``o_lo`` of bit 14
    * - ``dead``
-     - the register block (reset values, refused writes, ERROR), then 8: bit 5 without a receive clock must end
-       on the calibration time-out
+     - the register block (reset values, unmapped addresses, refused writes, ERROR), then 8: bit 5 without a
+       receive clock must end on the calibration time-out (TIMEOUT[2] = 10, 1,024 word clocks)
 
-A trained bit must have its trained flag and no failure flag, at least 6.3 ps from the strobe to each window
-edge, a window between 0.48 and 1 UI, and the model's sampling instant within 0.3 UI of the middle of its eye.
-After the drift, tracking is switched off, the event under way is let finish, and every bit must have its
-strobe at least 6.3 ps inside the window that the logic holds and the model's sampling instant within
-0.25 UI of the middle of its eye. The model counts user words and their errors against the bits sent, and
-the bench asks for zero errors in at least a tenth of the words that the bus could carry.
+A trained bit must have its trained flag and no failure flag, codes per UI within 10 % of the model's line,
+at least 6.3 ps from the strobe to each window edge and a window between 0.48 and 1 UI (both converted from
+codes at the bit's own codes per UI), and the model's sampling instant within 0.3 UI of the middle of its eye.
+The bits with the eye centre at code 0 must end with the strobe at least a quarter UI from both ends of the
+range, on the window one UI up. After the drift, tracking is switched off, the event under way is let finish,
+and every bit must have its strobe at least 6.3 ps inside the window that the logic holds and the model's
+sampling instant within 0.25 UI of the middle of its eye. The model counts user words and their errors against
+the bits sent, and the bench asks for zero errors in at least a tenth of the words that the bus could carry.
 ``scripts/logic.py`` also runs ``testbench/logic_reset_tb.sv`` in Icarus on the RTL alone, with every input
 driven and the clocks running, and counts the output bits that are unknown in reset or 32 word clocks after
 its release.
@@ -430,7 +462,7 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of
-``python3 scripts/logic.py build/logic2/final --params model/params/tt.params`` on the tt parameter set that
+``python3 scripts/logic.py build/logic_v3 --params model/params/tt.params`` on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included.
 
@@ -444,42 +476,48 @@ Verilator reports it, and the total is that of the whole command, build and rese
      - Training words
      - CPU s
    * - ``skew``
-     - 111
+     - 127
      - 0
      - 0
-     - 11,342
-     - 16.0
+     - 19,223
+     - 23.4
    * - ``training``
-     - 66
+     - 79
      - 0
      - 3
-     - 13,225
-     - 13.6
+     - 26,491
+     - 23.9
    * - ``dead``
      - 34
      - 0
      - 0
-     - 1,004 (time-out)
-     - 0.9
+     - 1,045 (time-out)
+     - 1.0
    * - total
-     - 211
+     - 240
      - 0
      - 3
      -
-     - 112.1
+     - 151.6
 
 The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run every bit trained within
-0.09 UI of the middle of its eye, and the 1,500 words before the drift delivered 6,064 user words with 0
-errors. Over the 3,500 words of drift, with the supply step, 21,504 user words arrived with 0 errors, and
-every bit ended within 0.15 UI of the middle of its eye and at least 6.3 ps inside the window that the
-logic holds. The bus carried user data for about 38 % of the words during the drift, because at a
-TRACK_INTERVAL of 16 the probe bursts take the larger share.
+0.08 UI of the middle of its eye and learned 27 to 31 codes per UI against the model's 29.6, and the 1,500 words
+before the drift delivered 2,720 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
+9,216 user words arrived with 0 errors, and every bit ended within 0.10 UI of the middle of its eye and at
+least 6.3 ps inside the window that the logic holds. In the ``training`` run three bits (0, 1 and 2) found no
+two like edges in the first scan and took their codes per UI from the raised scan. With SCAN_RAISE at 16 bit 1
+still found none, at 20, 24 and 31 every bit trained, so the reset value is 24 (66 mV).
 
-The same RTL was also run, outside its own bench, in the model's tracking bench (``model/track_tb.sv``,
-3,000 words from 0 to 100 °C with a 35 mV supply step, sampler offsets of 18 mV sigma). With the tracking
-settings of this bench written after training it counted 0 errors in 616,960 user bits, with the strobe at
-worst 4.4 ps inside the error-free window that the model's shadow samplers find. With the reset values
-(TRACK_INTERVAL 256, BURST_WORDS 16) it counted 0 errors in 855,552 user bits and a worst margin of 1.5 ps.
-The 0.1 UI (6.25 ps) margin of the specification's model row is therefore not met yet. That bench drifts the
-eye by about 4.7 delay codes between two delay events, more than the PROBE_CODES (3) by which a failed
-inside probe moves the window, so the strobe lags the drift while the temperature ramps.
+Size
+----
+
+The whole ``dq_logic`` maps to 37,731 cells of the kit's slow library (7,781 flops) in a quick Yosys run:
+``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``, ``dfflibmap`` and
+``abc`` against the ASAP7 RVT SS Liberty files, ``stat``. That is far above the 20,000 cells that the plan
+allows. The per-bit datapath takes about 1,650 cells a bit (the FIFO and byte path 820, the delay stepper with
+its thermometer 310, the checker 240, the codes and probe registers the rest), about 26,000 for 16 bits, and
+the engine with its ring about 8,600, of which the ring holds 1,424 flops and the combinational read of the
+per-bit registers from the ring takes about 1,300. The flops alone of the per-bit datapath (FIFO 128,
+thermometer 63, read register 32, byte path 40 and about 90 more a bit) come to about 5,600, so the limit can
+only be met by hardening the per-bit datapath once and placing it 16 times, as the plan allows, or with a
+datapath that needs fewer flops a bit.
