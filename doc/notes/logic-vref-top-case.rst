@@ -24,6 +24,7 @@ trains, the Vref scan reaches code 111 and flags its edge there, and the 16 bits
 error. The trained Vref lies at the centre of the part of the window below the bound (codes 92 to 95), about
 18 codes below the centre of the whole window. The case of the eight data phases keeps VREF at 68 and raises the
 levels of bits 8 to 15 only until the top of their Vref window lies at code 108, one code above the bound of the
-first logic's scan, where the scan finds the top without the flag.
+first logic's scan. There the scans' tops lie at codes 104 to 111, none more than three codes below the model's
+window at the trained strobe, and bits 11 and 13 reach the bound and flag it.
 
 Figures come from scripts/logic.py on the model with model/params/tt.params (Verilator).
