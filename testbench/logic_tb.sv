@@ -426,14 +426,26 @@ module logic_tb;
   // the model's own eye: extremes of the sampled pad voltage at offsets across one UI from the launch of a
   // bit, by the bit and the bit before it (1 after 1, 0 after 1, 1 after 0, 0 after 0), noiseless, over
   // PRBS7 on the bit and its neighbours
-  localparam int EYE_POINTS = 256;
+  localparam int EYE_POINTS_PER_UI = 256;
+  localparam int EYE_POINTS = 3 * EYE_POINTS_PER_UI / 2;
   localparam int EYE_BITS = 1016;
   localparam int EYE_WARMUP = 160;
 
   real eye_extreme [EYE_POINTS][4];
 
+  function automatic real eye_step_ps();
+    return params::ui_ps / EYE_POINTS_PER_UI;
+  endfunction
+
+  // offsets span 1.5 UI about the pulse's peak, so that a wide eye is never cut at the end of the span
   function automatic real eye_offset_ps(int point);
-    return channel::peak_ps - params::ui_ps / 2.0 + point * params::ui_ps / EYE_POINTS;
+    return channel::peak_ps + (point - EYE_POINTS / 2) * eye_step_ps();
+  endfunction
+
+  // the point of an offset, taken within half a UI of the peak
+  function automatic int eye_point(real offset_ps);
+    real folded = channel::peak_ps + fold_ui(offset_ps - channel::peak_ps) * params::ui_ps;
+    return $rtoi($floor((folded - eye_offset_ps(0)) / eye_step_ps() + 0.5));
   endfunction
 
   function automatic void scan_eye(int lane);
@@ -474,7 +486,7 @@ module logic_tb;
   // have their own thresholds and sample the duty error later than the even ones
   function automatic bit eye_window(real even_hi_v, real even_lo_v, real odd_hi_v, real odd_lo_v, real duty_ps,
                                     output real left_ps, output real right_ps);
-    int shift = $rtoi($floor(duty_ps / (params::ui_ps / EYE_POINTS) + 0.5));
+    int shift = $rtoi($floor(duty_ps / eye_step_ps() + 0.5));
     int best_start = -1, best_length = 0, start = -1;
     for (int k = 0; k <= EYE_POINTS; k++) begin
       bit open = k < EYE_POINTS && eye_passes(k, even_hi_v, even_lo_v) && eye_passes(k + shift, odd_hi_v, odd_lo_v);
@@ -487,8 +499,8 @@ module logic_tb;
         start = -1;
       end
     end
-    left_ps = eye_offset_ps(best_start) - params::ui_ps / EYE_POINTS / 2.0;
-    right_ps = left_ps + best_length * params::ui_ps / EYE_POINTS;
+    left_ps = eye_offset_ps(best_start) - eye_step_ps() / 2.0;
+    right_ps = left_ps + best_length * eye_step_ps();
     return best_length > 0;
   endfunction
 
@@ -522,9 +534,8 @@ module logic_tb;
     read_bit(lane, BIT_DELAY_CODE, code);
     for (int s = 0; s < 4; s++) read_bit(lane, BIT_TRIM + 4'(s), trims[s]);
     scan_eye(lane);
-    point = $rtoi($floor((line_ps(int'(code[5:0])) - phase_ps[lane] - eye_offset_ps(0)) / (params::ui_ps / EYE_POINTS)));
-    point = ((point % EYE_POINTS) + EYE_POINTS) % EYE_POINTS;
-    shift = $rtoi($floor(params::ck0_duty_ps[code[5:0]] / (params::ui_ps / EYE_POINTS) + 0.5));
+    point = eye_point(line_ps(int'(code[5:0])) - phase_ps[lane]);
+    shift = $rtoi($floor(params::ck0_duty_ps[code[5:0]] / eye_step_ps() + 0.5));
     low = -1;
     high = -1;
     for (int vref = PRELOAD_H1; vref <= 127 - PRELOAD_H1; vref++)
@@ -749,7 +760,7 @@ module logic_tb;
     real hi = dac_volts(vref + PRELOAD_H1), lo = dac_volts(vref - PRELOAD_H1);
     scan_eye(lane);
     if (!eye_window(hi, lo, hi, lo, params::ck0_duty_ps[32], left, right)) return -1;
-    return $rtoi(((left + right) / 2.0 - eye_offset_ps(0)) / (params::ui_ps / EYE_POINTS) + 0.5);
+    return eye_point((left + right) / 2.0);
   endfunction
 
   // pad levels of bit lane raised so that the model's Vref window, at the middle of the delay window of a
