@@ -43,14 +43,14 @@ module dq_bit
   output logic [6:0]         ones_even,
   output logic [6:0]         ones_odd,
   output logic               aligned,
-  output logic signed [5:0]  trim_selected,
+  output logic [5:0]         trim_selected,
   output logic [6:0]         slip,
   input  logic [3:0]         field,
   output logic [31:0]        value
 );
 
   logic [5:0]        target, code;
-  logic signed [5:0] trim_value [4];
+  logic [5:0]        trim_code [4];
   logic [6:0]        delay_bits;
   logic [5:0]        probe_edge;
   logic              error, seen_one;
@@ -70,7 +70,7 @@ module dq_bit
       lo     <= RESET_VREF - RESET_H1;
       slip   <= SLIP_START;
       for (int s = 0; s < 4; s++)
-        trim_value[s] <= '0;
+        trim_code[s] <= 6'b100000;
     end else begin
       if (load_target)     target <= next_target;
       else if (probe_step) target <= (probe_code < 0) ? 6'd0 : (probe_code > 63) ? 6'd63 : probe_code[5:0];
@@ -79,7 +79,7 @@ module dq_bit
         lo <= next_lo;
       end
       for (int s = 0; s < 4; s++)
-        if (load_trim[s]) trim_value[s] <= $signed(next_trim[s*6 +: 6]);
+        if (load_trim[s]) trim_code[s] <= next_trim[s*6 +: 6];
       if (load_slip) slip <= next_slip;
     end
   end
@@ -107,12 +107,12 @@ module dq_bit
   dq_delay_step stepper (.clk, .rst_n, .target, .code, .therm, .at_target);
 
   assign aligned       = rd_word == ALIGN_WORD;
-  assign trim_selected = trim_value[trim_select];
+  assign trim_selected = trim_code[trim_select];
 
-  // sign and magnitude, bit 5 raises the threshold
+  // trims are held as the samplers take them, sign and magnitude with bit 5 raising the threshold
   always_comb
     for (int s = 0; s < 4; s++)
-      trim[s*6 +: 6] = (trim_value[s] < 0) ? {1'b0, 5'(-trim_value[s])} : {1'b1, trim_value[s][4:0]};
+      trim[s*6 +: 6] = trim_code[s];
 
   always_comb begin
     value = '0;
@@ -120,7 +120,7 @@ module dq_bit
       BIT_DELAY_CODE:             value = {26'd0, code};
       BIT_HI_CODE:                value = {25'd0, hi};
       BIT_LO_CODE:                value = {25'd0, lo};
-      BIT_TRIM, 4'd4, 4'd5, 4'd6: value = 32'($signed(trim_value[2'(field - BIT_TRIM)]));
+      BIT_TRIM, 4'd4, 4'd5, 4'd6: value = {26'd0, trim_code[2'(field - BIT_TRIM)]};
       BIT_SLIP:                   value = {25'd0, slip};
       default:                    value = '0;
     endcase

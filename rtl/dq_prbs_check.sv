@@ -25,7 +25,9 @@ module dq_prbs_check (
     for (int j = 0; j < 32; j++)
       mismatch[j] = stream[j + 7] ^ stream[j + 1] ^ stream[j];
 
-  // calibration decisions: the first four even and four odd bits of each word
+  // calibration decisions: the first four even and four odd bits of each word; a calibration
+  // measurement counts 16 words, so the counts reach 64 at most and need no saturation, and the
+  // counts of a PRBS burst are not used
   assign even_count = {2'd0, word[0]} + {2'd0, word[2]} + {2'd0, word[4]} + {2'd0, word[6]};
   assign odd_count  = {2'd0, word[1]} + {2'd0, word[3]} + {2'd0, word[5]} + {2'd0, word[7]};
 
@@ -47,8 +49,8 @@ module dq_prbs_check (
     end else begin
       if (counting && valid) begin
         seen_one  <= seen_one | (|word);
-        ones_even <= (ones_even > 7'd123) ? 7'd127 : ones_even + {4'd0, even_count};
-        ones_odd  <= (ones_odd > 7'd123) ? 7'd127 : ones_odd + {4'd0, odd_count};
+        ones_even <= ones_even + {4'd0, even_count};
+        ones_odd  <= ones_odd + {4'd0, odd_count};
       end
       // while watch is set, words outside a burst are checked too
       if (valid && (watch || counting))

@@ -189,9 +189,18 @@ module dq_sequencer
   assign head_count_o = slip[phase*7] ? ones_even[phase*7 +: 7] : ones_odd[phase*7 +: 7];
   assign head_failed = head.flags[BIT_STATUS_NO_WINDOW] || head.flags[BIT_STATUS_NO_VREF]
                        || head.flags[BIT_STATUS_NO_ALIGN] || head.flags[BIT_STATUS_NO_UI];
-  assign head_trim   = $signed(trim_selected[phase*6 +: 6]);
+  assign head_trim   = trim_value(trim_selected[phase*6 +: 6]);
   assign head_slip   = slip[phase*7 +: 7];
   assign trim_select = gap_sampler;
+
+  // trims travel to the bits as sign and magnitude, bit 5 raising the threshold
+  function automatic logic [5:0] trim_code(input logic signed [5:0] value);
+    return (value < 0) ? {1'b0, 5'(-value)} : {1'b1, value[4:0]};
+  endfunction
+
+  function automatic logic signed [5:0] trim_value(input logic [5:0] code);
+    return code[5] ? $signed({1'b0, code[4:0]}) : -$signed({1'b0, code[4:0]});
+  endfunction
 
   function automatic logic [6:0] distance32(input logic [6:0] count);
     return (count > 7'd32) ? count - 7'd32 : 7'd32 - count;
@@ -273,6 +282,7 @@ module dq_sequencer
     logic              majority, finished;
     logic [1:0]        sampler;
     logic [3:0]        cal_fail_next;
+    logic [23:0]       trim_next;
     n           = head;
     cal_fail_next = head.cal_fail;
     count       = '0;
@@ -286,7 +296,7 @@ module dq_sequencer
     level       = head.vref;
     spread      = head.h1;
     next_target = head.centre;
-    next_trim   = '0;
+    trim_next   = '0;
     next_slip   = head_slip;
     load_target = '0;
     load_dac    = '0;
@@ -334,7 +344,7 @@ module dq_sequencer
         n.mark_a = 1'b0;
         n.mark_b = 1'b0;
         set_dac  = 1'b1;
-        next_trim = {4{6'(-6'sd31)}};
+        trim_next = {4{6'(-6'sd31)}};
         load_trim[phase*4 + {1'b0, cal_pair}] = 1'b1;
         load_trim[phase*4 + {1'b1, cal_pair}] = 1'b1;
       end
@@ -356,14 +366,14 @@ module dq_sequencer
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b0;
               if (distance32(count) >= distance32(previous)) begin
-                next_trim[sampler*6 +: 6] = 6'(cal_step - 6'sd1);
+                trim_next[sampler*6 +: 6] = 6'(cal_step - 6'sd1);
                 load_trim[phase*4 + sampler] = 1'b1;
               end
             end else if (cal_step == 6'sd31) begin
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b1;
             end else begin
-              next_trim[sampler*6 +: 6] = 6'(cal_step + 6'sd1);
+              trim_next[sampler*6 +: 6] = 6'(cal_step + 6'sd1);
               load_trim[phase*4 + sampler] = 1'b1;
             end
           end
@@ -657,10 +667,10 @@ module dq_sequencer
         n.count_a = count;
         n.mark_c = 1'b0;
         if (n.mark_b && head_trim != 6'sd31) begin
-          next_trim[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
+          trim_next[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
           load_trim[phase*4 + gap_sampler] = !head_failed;
         end else if (!n.mark_b && head_trim != -6'sd31) begin
-          next_trim[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
+          trim_next[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
           load_trim[phase*4 + gap_sampler] = !head_failed;
         end else begin
           n.mark_c = 1'b1;
@@ -675,7 +685,7 @@ module dq_sequencer
             // crossed the flip: keep whichever code lies nearer to it
             n.mark_c = 1'b1;
             if (distance32(head.count_a) < distance32(count)) begin
-              next_trim[gap_sampler*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
+              trim_next[gap_sampler*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
               load_trim[phase*4 + gap_sampler] = !head_failed;
             end
           end else if (gap_steps > 3'(GAP_TRIM_STEPS)) begin
@@ -683,10 +693,10 @@ module dq_sequencer
           end else begin
             n.count_a = count;
             if (head.mark_b && head_trim != 6'sd31) begin
-              next_trim[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
+              trim_next[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
               load_trim[phase*4 + gap_sampler] = !head_failed;
             end else if (!head.mark_b && head_trim != -6'sd31) begin
-              next_trim[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
+              trim_next[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
               load_trim[phase*4 + gap_sampler] = !head_failed;
             end else begin
               n.mark_c = 1'b1;
@@ -775,6 +785,8 @@ module dq_sequencer
       load_probe  = '0;
       set_dac     = 1'b0;
     end
+    for (int s = 0; s < 4; s++)
+      next_trim[s*6 +: 6] = trim_code($signed(trim_next[s*6 +: 6]));
     next_hi = ({1'b0, level} + {2'd0, spread} > 8'd127) ? 7'd127 : level + {1'b0, spread};
     next_lo = ({1'b0, level} < {2'd0, spread}) ? 7'd0 : level - {1'b0, spread};
     if (set_dac) load_dac[phase] = 1'b1;
@@ -1331,6 +1343,8 @@ module dq_sequencer
     entry     = ring[4'(phase - bit_select - 4'd1)];
     bit_value = bit_datapath_value;
     case (bit_field)
+      BIT_TRIM, 4'd4, 4'd5, 4'd6:
+                        bit_value = 32'(trim_value(bit_datapath_value[5:0]));
       BIT_CAL_FAIL:     bit_value = {28'd0, entry.cal_fail};
       BIT_LEFT_EDGE:    bit_value = 32'(entry.left);
       BIT_RIGHT_EDGE:   bit_value = 32'(entry.right);
