@@ -7,26 +7,25 @@ module dq_delay_step (
   output logic        at_target
 );
 
-  logic up, down;
+  logic [5:0] next_code;
 
   assign at_target = (code == target);
-  assign up        = target > code;
-  assign down      = target < code;
 
-  // one step a cycle, so a change flips exactly one capacitor; the thermometer is a shift register
-  // that moves with the code, because a decode of the binary code can glitch across several units
-  // when the code carries (31 to 32)
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      code  <= 6'd0;
-      therm <= '0;
-    end else if (up) begin
-      code  <= code + 6'd1;
-      therm <= {therm[61:0], 1'b1};
-    end else if (down) begin
-      code  <= code - 6'd1;
-      therm <= {1'b0, therm[62:1]};
-    end
+  always_comb begin
+    next_code = code;
+    if (target > code)      next_code = code + 6'd1;
+    else if (target < code) next_code = code - 6'd1;
   end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) code <= 6'd0;
+    else        code <= next_code;
+
+  // one step a cycle, so a change flips exactly one capacitor; the thermometer is registered because a
+  // decode of the binary code can glitch across several units when the code carries (31 to 32). It is
+  // loaded every cycle, so it takes no reset and reads 0 one cycle into reset.
+  always_ff @(posedge clk)
+    for (int k = 0; k < 63; k++)
+      therm[k] <= next_code > 6'(k);
 
 endmodule

@@ -82,7 +82,7 @@ package dq_logic_pkg;
   localparam logic [6:0]  RESET_VREF           = 7'd68;
   localparam logic [10:0] RESET_BURST_WORDS    = 11'd16;
   localparam logic [5:0]  RESET_SETTLE_WORDS   = 6'd40;
-  localparam logic [15:0] RESET_TRACK_INTERVAL = 16'd4096;
+  localparam logic [15:0] RESET_TRACK_INTERVAL = 16'd8192;
   localparam logic [3:0]  RESET_PROBE_CODES    = 4'd3;
   localparam logic [7:0]  RESET_MARGIN         = 8'd26;
   localparam logic [4:0]  RESET_SCAN_RAISE     = 5'd24;

@@ -1225,9 +1225,12 @@ module dq_sequencer
           end
 
           // user data waits for ref_dac to settle back from a Vref probe
+          // the wait after a Vref probe also settles the DAC for the next measurement
           S_EVENT_END: begin
-            if (&at_target)
+            if (&at_target) begin
+              if (event_index == EVENT_VREF && !switching) dac_moved <= 1'b0;
               pause((event_index == EVENT_VREF && !switching) ? {2'd0, settle_words} : 8'd0, S_EVENT_USER);
+            end
           end
 
           S_EVENT_USER: begin

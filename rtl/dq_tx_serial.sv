@@ -40,14 +40,16 @@ module dq_tx_serial #(
       toggle_seen <= 1'b0;
       toggle_last <= 1'b0;
       byte_count  <= '0;
-      tx_data     <= '0;
     end else begin
       toggle_seen <= word_toggle;
       toggle_last <= toggle_seen;
       byte_count  <= byte_index + 2'd1;
-      for (int i = 0; i < BITS; i++)
-        tx_data[i*8 +: 8] <= wr_word[i*32 + byte_index*8 +: 8];
     end
   end
+
+  // loaded on every edge, so it takes no reset
+  always_ff @(negedge tx_clk2g)
+    for (int i = 0; i < BITS; i++)
+      tx_data[i*8 +: 8] <= wr_word[i*32 + byte_index*8 +: 8];
 
 endmodule
