@@ -630,8 +630,8 @@ module logic_tb;
       $fatal(1, "logic_tb: the model's eye is closed at the preload thresholds");
   endfunction
 
-  // the 16 data phases that leave the least room for a pair of like edges in the
-  // first scan, on a grid of UI/1024, each with every window edge clear of both ends of the range
+  // the 16 data phases, on a grid of UI/1024, that leave the least room for a pair of like edges in the first
+  // scan, each with every window edge clear of both ends of the range
   real line_room_ui [BITS];
 
   function automatic void setup_line(real scale);
@@ -684,7 +684,6 @@ module logic_tb;
     read_bit(lane, BIT_DELAY_CODE, code);
     model_centre(lane, error, left, right, open);
     check(open, $sformatf("%s_bit%0d_model_eye_open", name, lane));
-
     check((error < 0.0 ? -error : error) <= step_ps(int'(code[5:0])),
           $sformatf("%s_bit%0d_model_centre", name, lane));
     $display("%s_bit%0d_model = code %0d strobe %0.2f ps from the centre of %0.2f..%0.2f ps, step %0.2f ps", name,
