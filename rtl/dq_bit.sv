@@ -99,7 +99,7 @@ module dq_bit
   );
 
   dq_prbs_check check (
-    .clk, .rst_n, .word(rd_word), .valid(rd_valid),
+    .clk, .word(rd_word), .valid(rd_valid),
     .clear(count_clear), .restart(count_restart), .watch(count_watch), .counting,
     .error, .seen_one, .ones_even, .ones_odd
   );

@@ -1,6 +1,5 @@
 module dq_prbs_check (
   input  logic        clk,
-  input  logic        rst_n,
   input  logic [31:0] word,
   input  logic        valid,
   input  logic        clear,
@@ -34,13 +33,9 @@ module dq_prbs_check (
   always_ff @(posedge clk)
     if (valid) history <= word[31:25];
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      error     <= 1'b0;
-      seen_one  <= 1'b0;
-      ones_even <= '0;
-      ones_odd  <= '0;
-    end else if (clear || restart) begin
+  // every burst clears the results before it counts, so they take no reset
+  always_ff @(posedge clk) begin
+    if (clear || restart) begin
       // a restart begins a new burst but keeps the errors seen since the last clear
       if (clear) error <= 1'b0;
       seen_one  <= 1'b0;

@@ -114,7 +114,7 @@ module dq_sequencer
     S_PROBE_OUTSIDE_STEPPED, S_PROBE_OUTSIDE_MEASURE, S_PROBE_OUTSIDE, S_PROBE_CAPTURED, S_PROBE_TURN,
     S_GAP_START, S_GAP_MEASURED, S_GAP_CHECK,
     S_EVENT_END, S_EVENT_USER, S_EVENT_CLOSE,
-    S_UPDATE_DONE, S_SWITCH_ON, S_SWITCH_DONE,
+    S_UPDATE_DONE, S_SWITCH_ON,
     S_WALK, S_MEAS_MOVE, S_MEAS_SETTLE, S_MEAS_COUNT, S_WAIT,
     S_TIMEOUT
   } state_t;
@@ -173,7 +173,6 @@ module dq_sequencer
   logic [1:0]  pattern;
   logic        dac_moved;
   logic        meas_keep;
-  logic        any_failed;
 
   // the bit at the head
   logic              head_pass;
@@ -277,7 +276,7 @@ module dq_sequencer
     logic [6:0]        level;
     logic [5:0]        spread;
     logic              set_dac;
-    logic signed [9:0] probe, edge_code, outward;
+    logic signed [9:0] edge_code, outward;
     logic [6:0]        count, previous;
     logic              majority, finished;
     logic [1:0]        sampler;
@@ -304,7 +303,6 @@ module dq_sequencer
     load_slip   = '0;
     load_probe  = '0;
     next_probe  = '0;
-    probe       = '0;
     edge_code   = '0;
     outward     = '0;
 
@@ -581,8 +579,7 @@ module dq_sequencer
         any_term = head_failed;
       end
 
-      // a delay probe of an edge whose probes would leave the range is made at the same edge one UI
-      // away, and its walk starts from the working code moved by the same UI (see below)
+      // the probe start is worked out below, where the walk after the low edge shares it
       W_PROBE_START: ;
 
       // inside probe; a vref probe keeps both thresholds inside the DAC
@@ -901,7 +898,6 @@ module dq_sequencer
       capture_outside <= 1'b0;
       probe_active    <= 1'b0;
       idle_gap        <= 1'b0;
-      any_failed      <= 1'b0;
     end else begin
       phase         <= phase + 4'd1;
       count_clear     <= 1'b0;
@@ -1224,8 +1220,8 @@ module dq_sequencer
             end
           end
 
-          // user data waits for ref_dac to settle back from a Vref probe
-          // the wait after a Vref probe also settles the DAC for the next measurement
+          // user data waits for ref_dac to settle back from a Vref probe, which also settles it for the
+          // next measurement
           S_EVENT_END: begin
             if (&at_target) begin
               if (event_index == EVENT_VREF && !switching) dac_moved <= 1'b0;
