@@ -186,7 +186,7 @@ ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it. Unm
      - TRACK_INTERVAL
      - [15:0] words between the starts of two tracking events
      - 16..65535
-     - 4096
+     - 8192
    * - 0x009
      - PROBE_CODES
      - [3:0] probe distance from a window edge, and the step of a window that has moved, delay and DAC codes
@@ -388,11 +388,44 @@ An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of e
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
 count lies nearer 32.
 
-Each delay event takes about 150 words at BURST_WORDS 8 and 175 at the reset values, and a Vref event about
-400 at the reset values, most of it the SETTLE_WORDS after each ref_dac step. At the reset TRACK_INTERVAL of
-4096 the probe words are therefore about 4 to 5 % of the words, above the 3 % that the specification's short
-bursts allow, and an interval of 8192 brings them to about 2 %. These are estimates from the state sequence,
-not a measurement.
+A delay event holds ``probe_active`` for 214 to 253 words at BURST_WORDS 8 and SETTLE_WORDS 40, and a Vref event
+for 394, most of it the SETTLE_WORDS after each ref_dac step (logic testbench, ``skew`` case with a bench copy
+that printed each event's length). The reset TRACK_INTERVAL of 8192 keeps the probe words under 3 % of the
+words. The model's tracking bench, which ramps 100 °C over 32,000 words, measured these shares and margins
+with the reset values and the interval given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - TRACK_INTERVAL
+     - Events
+     - Probe share
+     - Errors
+     - Strobe margin, UI
+   * - 4096
+     - 7
+     - 6.5 %
+     - 0
+     - 0.117
+   * - 8192
+     - 3
+     - 2.5 %
+     - 0
+     - 0.117
+   * - 10240
+     - 3
+     - 2.6 %
+     - 0
+     - 0.070
+   * - 16384
+     - 1
+     - 0.9 %
+     - 5
+     - −0.008
+
+The runs at 8192 and above held no Vref event, which is longer, so over a long run the share at 8192 comes to
+about 3 %. The model compresses the drift of a real part into tens of microseconds, so the longest interval
+that follows its ramp is a property of the bench rather than of the part.
 
 Read and write stages
 ---------------------
@@ -414,9 +447,10 @@ word are taken straight from ``wr_word``, which holds for the whole word clock, 
 first 250 ps after the word-clock edge. Every bit of one ``wr_word`` cycle leaves on the same edge, byte 0 first.
 
 Only control state takes the reset: state machines, valid bits, pointers, counters that decide control, and
-registers whose value an output shows during reset (the codes, thermometer, ``rd_word`` and ``tx_data``). The
-ring, the FIFO entries, the byte path, the checker history and the probe registers take none, because they are
-always written before they are used.
+registers whose value an output shows during reset (the codes, trims and ``rd_word``). The ring, the FIFO
+entries, the byte path, the checker history and the probe registers take none, because they are always written
+before they are used. The thermometer and ``tx_data`` are loaded on every clock from values that the reset
+defines, so they take none either and are known one clock into reset.
 
 Testbench
 ---------
@@ -462,7 +496,7 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of
-``python3 scripts/logic.py build/logic_v3 --params model/params/tt.params`` on the tt parameter set that
+``python3 scripts/logic.py build/logic_v6 --params model/params/tt.params`` on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included.
 
@@ -480,44 +514,95 @@ Verilator reports it, and the total is that of the whole command, build and rese
      - 0
      - 0
      - 19,223
-     - 23.4
+     - 31.6
    * - ``training``
      - 79
      - 0
      - 3
      - 26,491
-     - 23.9
+     - 30.0
    * - ``dead``
      - 34
      - 0
      - 0
      - 1,045 (time-out)
-     - 1.0
+     - 1.2
    * - total
      - 240
      - 0
      - 3
      -
-     - 151.6
+     - 169.1
 
 The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run every bit trained within
 0.08 UI of the middle of its eye and learned 27 to 31 codes per UI against the model's 29.6, and the 1,500 words
-before the drift delivered 2,720 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
-9,216 user words arrived with 0 errors, and every bit ended within 0.10 UI of the middle of its eye and at
+before the drift delivered 3,248 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
+9,520 user words arrived with 0 errors, and every bit ended within 0.12 UI of the middle of its eye and at
 least 6.3 ps inside the window that the logic holds. In the ``training`` run three bits (0, 1 and 2) found no
 two like edges in the first scan and took their codes per UI from the raised scan. With SCAN_RAISE at 16 bit 1
 still found none, at 20, 24 and 31 every bit trained, so the reset value is 24 (66 mV).
 
+The same RTL was run in the model's tracking bench with
+``signoff sim signoff/dq_slice.toml model --corner tt --out build/model`` (model, tt, sampler offsets of
+18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
+trained in 29,838 words and counted 0 errors in 1.598·10^7 user bits with the strobe at worst 7.3 ps
+(0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
+422,400 probe bits, 2.6 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.601·10^7 user bits with
+a worst margin of 0.055 UI. The run took 1,007 CPU s, 497 of them in the block measurement.
+
 Size
 ----
 
-The whole ``dq_logic`` maps to 37,731 cells of the kit's slow library (7,781 flops) in a quick Yosys run:
-``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``, ``dfflibmap`` and
-``abc`` against the ASAP7 RVT SS Liberty files, ``stat``. That is far above the 20,000 cells that the plan
-allows. The per-bit datapath takes about 1,650 cells a bit (the FIFO and byte path 820, the delay stepper with
-its thermometer 310, the checker 240, the codes and probe registers the rest), about 26,000 for 16 bits, and
-the engine with its ring about 8,600, of which the ring holds 1,424 flops and the combinational read of the
-per-bit registers from the ring takes about 1,300. The flops alone of the per-bit datapath (FIFO 128,
-thermometer 63, read register 32, byte path 40 and about 90 more a bit) come to about 5,600, so the limit can
-only be met by hardening the per-bit datapath once and placing it 16 times, as the plan allows, or with a
-datapath that needs fewer flops a bit.
+The whole ``dq_logic`` maps to 34,438 cells of the kit's slow library, 7,785 of them flops, in a quick Yosys run
+(Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
+``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
+With the flow's own mapping rules (its area script and the cells it does not use, ``*x1p*`` and ``*xp*``) the
+count is 39,535. Both are far above the 20,000 cells that the plan allows.
+
+.. list-table:: Cells by module, quick Yosys run
+   :header-rows: 1
+
+   * - Module
+     - Cells
+     - Flops
+     - Copies
+   * - ``dq_bit`` (datapath of one bit)
+     - 1,569
+     - 366
+     - 16
+   * - of which ``dq_rx_lane``
+     - 819
+     - 214
+     - 16
+   * - of which ``dq_delay_step``
+     - 196
+     - 69
+     - 16
+   * - of which ``dq_prbs_check``
+     - 211
+     - 23
+     - 16
+   * - ``dq_sequencer`` (engine and ring)
+     - 8,783
+     - 1,677
+     - 1
+   * - ``dq_regs``
+     - 721
+     - 112
+     - 1
+   * - ``dq_tx_serial``
+     - 667
+     - 135
+     - 1
+
+The 16 bit datapaths take about 25,000 cells. Their flops alone (FIFO 128, thermometer 63, read register 32,
+byte path 40, checker 23 and about 80 more for the codes and pointers) come to 5,900, and the FIFO's write enables and read multiplexer
+map to about two cells a flop. The engine takes about 8,800, of which the ring holds 1,424 flops, the
+combinational read of the per-bit registers from the ring about 1,300, and the per-bit arithmetic of the walk
+and the control take the rest. The limit can therefore only be met by hardening ``dq_bit`` once and placing it 16 times, as the
+plan allows above about 14,000 cells, or with a bit datapath of fewer flops.
+
+The bit slip delays the byte stream by whole bytes instead of moving the byte slot at which the 8:32 stage
+starts a word. A moving word start gives one short or long word at each change, and repeated changes the same
+way (a window switch after a long drift in one direction) would shift the FIFO's read point by a word each four
+times, toward overwriting an entry before it is read. The byte delay costs 32 flops a bit.
