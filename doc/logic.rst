@@ -458,7 +458,7 @@ Testbench
 ``testbench/logic_tb.sv`` closes the loops around the real-number model (``dq_model``) with the tt parameter
 set, in Verilator. The model's lanes take their data phases and sampler offsets when they start, so each case
 is its own run, and ``scripts/logic.py`` builds the bench once and adds up the runs. To stay inside its CPU
-budget the bench trains with BURST_WORDS 4 and SETTLE_WORDS 1, and tracks with TRACK_INTERVAL 256,
+budget the bench trains with BURST_WORDS 4 and SETTLE_WORDS 1, and tracks with TRACK_INTERVAL 512,
 BURST_WORDS 8 and SETTLE_WORDS 40 (three ref_dac time constants at tt). Every check is made by the bench
 itself, and each failed check is printed by name.
 
@@ -496,7 +496,7 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of
-``python3 scripts/logic.py build/logic_v6 --params model/params/tt.params`` on the tt parameter set that
+``python3 scripts/logic.py build/logic_v7 --params model/params/tt.params`` on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included.
 
@@ -514,33 +514,37 @@ Verilator reports it, and the total is that of the whole command, build and rese
      - 0
      - 0
      - 19,223
-     - 31.6
+     - 31.3
    * - ``training``
      - 79
      - 0
      - 3
      - 26,491
-     - 30.0
+     - 31.5
    * - ``dead``
      - 34
      - 0
      - 0
      - 1,045 (time-out)
-     - 1.2
+     - 1.3
    * - total
      - 240
      - 0
      - 3
      -
-     - 169.1
+     - 153.8
 
 The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run every bit trained within
 0.08 UI of the middle of its eye and learned 27 to 31 codes per UI against the model's 29.6, and the 1,500 words
-before the drift delivered 3,248 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
-9,520 user words arrived with 0 errors, and every bit ended within 0.12 UI of the middle of its eye and at
+before the drift delivered 13,872 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
+31,376 user words arrived with 0 errors, and every bit ended within 0.12 UI of the middle of its eye and at
 least 6.3 ps inside the window that the logic holds. In the ``training`` run three bits (0, 1 and 2) found no
 two like edges in the first scan and took their codes per UI from the raised scan. With SCAN_RAISE at 16 bit 1
-still found none, at 20, 24 and 31 every bit trained, so the reset value is 24 (66 mV).
+still found none, at 20, 24 and 31 every bit trained, so the reset value is 24 (66 mV). With a bench copy that
+scaled the line's step by 0.8 and 1.2 in the ``skew`` case, every bit trained (34 to 38 and 24 to 25 codes per
+UI against the model's 36.9 and 24.6) and the drift ran with 0 errors at TRACK_INTERVAL 512. At 256 the line
+0.8 times as fast per code made each delay event last about 265 words, longer than the interval, and the bus
+carried too few user words for the bench.
 
 The same RTL was run in the model's tracking bench with
 ``signoff sim signoff/dq_slice.toml model --corner tt --out build/model`` (model, tt, sampler offsets of

@@ -345,7 +345,7 @@ module logic_tb;
     real temp_start;
     release_logic();
     // the interval runs between the starts of two events
-    write_register(ADDR_TRACK_INTERVAL, 32'd256);
+    write_register(ADDR_TRACK_INTERVAL, 32'd512);
     train(1'b0, "skew", finished);
     check(!train_fail, "skew_train_pass");
     for (int i = 0; i < BITS; i++) begin

@@ -23,7 +23,8 @@ Fix
 Each bit keeps its probe edge in a register of its own and steps from it to the inside and the outside probe on
 a broadcast command, keeping both results, so a delay event needs three walks instead of nine and takes about
 150 words at BURST_WORDS 8. TRACK_INTERVAL now counts from the start of one event to the start of the next,
-as its register defines, and the bench tracks at 256 words. The skew case then delivered 2,720 and 9,216 user
-words with 0 errors.
+as its register defines, and the bench tracks at 512 words, so that an event on a line with more codes per UI
+still leaves the bus to user data most of the time. The skew case then delivered 13,872 and 31,376 user words
+with 0 errors.
 
 Figures come from scripts/logic.py on the model with model/params/tt.params (Verilator).
