@@ -541,7 +541,7 @@ before the drift delivered 13,872 user words with 0 errors. Over the 3,500 words
 least 6.3 ps inside the window that the logic holds. In the ``training`` run three bits (0, 1 and 2) found no
 two like edges in the first scan and took their codes per UI from the raised scan. With SCAN_RAISE at 16 bit 1
 still found none, at 20, 24 and 31 every bit trained, so the reset value is 24 (66 mV). With a bench copy that
-scaled the line's step by 0.8 and 1.2 in the ``skew`` case, every bit trained (34 to 38 and 24 to 25 codes per
+scaled the line's step by 0.8 and 1.2 in the ``skew`` case, every bit trained (34 to 38 and 23 to 27 codes per
 UI against the model's 36.9 and 24.6) and the drift ran with 0 errors at TRACK_INTERVAL 512. At 256 the line
 0.8 times as fast per code made each delay event last about 265 words, longer than the interval, and the bus
 carried too few user words for the bench.
