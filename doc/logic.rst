@@ -388,11 +388,13 @@ An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of e
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
 count lies nearer 32.
 
-A delay event holds ``probe_active`` for 214 to 253 words at BURST_WORDS 8 and SETTLE_WORDS 40, and a Vref event
+A delay event holds ``probe_active`` for about 215 words at BURST_WORDS 8 and SETTLE_WORDS 40, and a Vref event
 for 394, most of it the SETTLE_WORDS after each ref_dac step (logic testbench, ``skew`` case with a bench copy
 that printed each event's length). The reset TRACK_INTERVAL of 8192 keeps the probe words under 3 % of the
 words. The model's tracking bench, which ramps 100 °C over 32,000 words, measured these shares and margins
-with the reset values and the interval given:
+with every other register at its reset value. The row at 8192 is the model bench run under Results, the others
+are runs of the same bench binary with the interval set by its ``+track_interval`` argument, built from the
+RTL before the last change to the settling after a Vref event:
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +411,7 @@ with the reset values and the interval given:
      - 0.117
    * - 8192
      - 3
-     - 2.5 %
+     - 2.6 %
      - 0
      - 0.117
    * - 10240
