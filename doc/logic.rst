@@ -384,6 +384,15 @@ lies more than the margin beyond code 0 or 63 and the same point one UI away lie
 switch follows under ``probe_active``. The bit's strobe walks to the window one UI away, its edges move by one UI
 of codes and its slip moves by one bit the other way, so the delivered words keep their latency.
 
+The codes per UI are learned once, in training, and map every probe of an edge near either end of the range.
+They are learned to within about two codes (27 to 31 against the model's 29.6 in the ``skew`` case), and the
+line's step drifts as well (29.6 codes per UI at 25 °C and 0.70 V, 27.7 at 150 °C and 0.63 V in the tt model),
+so a mapped probe can land a few codes from the edge it stands for. In a bench copy that drove the ``skew``
+case beyond the specification, to 150 °C with a 70 mV supply step, bits 5 to 7, whose left edges sat at codes 0
+to 3, lost their eye with 201 errors at TRACK_INTERVAL 256, while the same drift ran without error at 512. The
+window switch was not exercised by any run, because the window taken in training lies farthest inside the
+range and the specified drift moves it by about a third of a UI.
+
 An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of every bit, in turn, is measured
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
 count lies nearer 32.
