@@ -389,9 +389,11 @@ module dq_sequencer
       end
 
       // delay scans: edges are the first and last codes of passing runs; like edges MIN_CODES_PER_UI
-      // or more apart give the codes per UI
+      // or more apart give the codes per UI, the mean of a left and a right pair where both are found
       W_SCAN_BEGIN: begin
         n.mark_a    = 1'b0;
+        n.mark_b    = 1'b0;
+        n.mark_c    = 1'b0;
         n.count_a   = '0;
         if (scan_kind == SCAN_RAISED) begin
           n.vref_low  = 7'd127;
@@ -418,7 +420,7 @@ module dq_sequencer
         run_start = rising ? {1'b0, scan_code} : head.count_a;
         run_end   = head_pass ? {1'b0, scan_code} : {1'b0, scan_code} - 7'd1;
         raised    = scan_kind == SCAN_RAISED;
-        learn     = head.ui == 7'd0 && (scan_kind == SCAN_FIRST || (raised && head.flags[BIT_STATUS_RAISED]));
+        learn     = scan_kind == SCAN_FIRST || (raised && head.flags[BIT_STATUS_RAISED]);
         left_code   = raised ? wide(head.vref_low) : $signed({{2{head.left[7]}}, head.left});
         right_code  = raised ? wide(head.vref_high) : $signed({{2{head.right[7]}}, head.right});
         left_valid  = raised ? head.vref_low != 7'd127 : !head.left[7];
@@ -430,16 +432,20 @@ module dq_sequencer
             if (!left_valid) begin
               if (raised) n.vref_low = run_start;
               else        n.left     = $signed({1'b0, run_start});
-            end else if (learn && wide(run_start) - left_code >= MIN_CODES_PER_UI) begin
-              n.ui = 7'(wide(run_start) - left_code);
+            end else if (learn && !n.mark_b && wide(run_start) - left_code >= MIN_CODES_PER_UI) begin
+              n.ui     = (n.ui == 7'd0) ? 7'(wide(run_start) - left_code)
+                                        : 7'((wide(n.ui) + wide(run_start) - left_code + 10'sd1) >>> 1);
+              n.mark_b = 1'b1;
             end
           end
           if (run_end != 7'd63) begin
             if (!right_valid) begin
               if (raised) n.vref_high = run_end;
               else        n.right     = $signed({1'b0, run_end});
-            end else if (learn && n.ui == 7'd0 && wide(run_end) - right_code >= MIN_CODES_PER_UI) begin
-              n.ui = 7'(wide(run_end) - right_code);
+            end else if (learn && !n.mark_c && wide(run_end) - right_code >= MIN_CODES_PER_UI) begin
+              n.ui     = (n.ui == 7'd0) ? 7'(wide(run_end) - right_code)
+                                        : 7'((wide(n.ui) + wide(run_end) - right_code + 10'sd1) >>> 1);
+              n.mark_c = 1'b1;
             end
           end
         end
