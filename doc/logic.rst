@@ -315,7 +315,8 @@ passing.
 3. Delay scan. All 64 codes, one PRBS burst each. A run of at least four passing codes is a window, and its
    edges are its first and last codes. An edge at code 0 or 63 lies outside the range. Each bit keeps its first
    left and first right edge inside the range, and takes its codes per UI from the next like edge (left after
-   left or right after right) at least 12 codes later. Where the scan holds no such pair, a raised scan
+   left or right after right) at least 12 codes later, as the mean of both pairs where it finds a left and a
+   right pair. Where the scan holds no such pair, a raised scan
    follows (below). The window is the pair of kept edges, with a right edge below the left one moved up by one
    UI of codes. Of the copies of that window one UI apart, the one whose centre lies farthest inside the range
    (``min(centre, 63 − centre)`` largest) is taken, so drift has room on both sides. The window has full
@@ -388,8 +389,10 @@ The codes per UI are learned once, in training, and map every probe of an edge n
 They are learned to within about two codes (27 to 31 against the model's 29.6 in the ``skew`` case), and the
 line's step drifts as well (29.6 codes per UI at 25 °C and 0.70 V, 27.7 at 150 °C and 0.63 V in the tt model),
 so a mapped probe can land a few codes from the edge it stands for. In a bench copy that drove the ``skew``
-case beyond the specification, to 150 °C with a 70 mV supply step, bits 5 to 7, whose left edges sat at codes 0
-to 3, lost their eye with 201 errors at TRACK_INTERVAL 256, while the same drift ran without error at 512. The
+case beyond the specification, to 150 °C with a 70 mV supply step at TRACK_INTERVAL 256, bits 5 to 7, whose
+left edges sat at codes 0 to 3, lost their eye with 201 errors while each bit took its codes per UI from one
+pair. With the mean of both pairs the same run counted 0 errors, and bit 8 ended 0.34 UI from the middle of
+its eye, outside the 0.25 UI that the bench asks after the specified drift. The
 window switch was not exercised by any run, because the window taken in training lies farthest inside the
 range and the specified drift moves it by about a third of a UI.
 
@@ -507,7 +510,7 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of
-``python3 scripts/logic.py build/logic_v7 --params model/params/tt.params`` on the tt parameter set that
+``python3 scripts/logic.py build/logic_v8 --params model/params/tt.params`` on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included.
 
@@ -524,31 +527,31 @@ Verilator reports it, and the total is that of the whole command, build and rese
      - 127
      - 0
      - 0
-     - 19,223
-     - 31.3
+     - 19,226
+     - 26.6
    * - ``training``
      - 79
      - 0
      - 3
      - 26,491
-     - 31.5
+     - 27.6
    * - ``dead``
      - 34
      - 0
      - 0
      - 1,045 (time-out)
-     - 1.3
+     - 1.1
    * - total
      - 240
      - 0
      - 3
      -
-     - 153.8
+     - 155.7
 
 The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run every bit trained within
 0.08 UI of the middle of its eye and learned 27 to 31 codes per UI against the model's 29.6, and the 1,500 words
-before the drift delivered 13,872 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
-31,376 user words arrived with 0 errors, and every bit ended within 0.12 UI of the middle of its eye and at
+before the drift delivered 13,840 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
+31,520 user words arrived with 0 errors, and every bit ended within 0.12 UI of the middle of its eye and at
 least 6.3 ps inside the window that the logic holds. In the ``training`` run three bits (0, 1 and 2) found no
 two like edges in the first scan and took their codes per UI from the raised scan. With SCAN_RAISE at 16 bit 1
 still found none, at 20, 24 and 31 every bit trained, so the reset value is 24 (66 mV). With a bench copy that
