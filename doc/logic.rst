@@ -571,11 +571,11 @@ a worst margin of 0.055 UI. The run took 1,007 CPU s, 497 of them in the block m
 Size
 ----
 
-The whole ``dq_logic`` maps to 34,438 cells of the kit's slow library, 7,785 of them flops, in a quick Yosys run
+The whole ``dq_logic`` maps to 34,732 cells of the kit's slow library, 7,785 of them flops, in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
 ``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
 With the flow's own mapping rules (its area script and the cells it does not use, ``*x1p*`` and ``*xp*``) the
-count is 39,535. Both are far above the 20,000 cells that the plan allows.
+count is 39,735. Both are far above the 20,000 cells that the plan allows.
 
 .. list-table:: Cells by module, quick Yosys run
    :header-rows: 1
@@ -601,7 +601,7 @@ count is 39,535. Both are far above the 20,000 cells that the plan allows.
      - 23
      - 16
    * - ``dq_sequencer`` (engine and ring)
-     - 8,783
+     - 8,816
      - 1,677
      - 1
    * - ``dq_regs``
