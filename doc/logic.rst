@@ -405,8 +405,8 @@ for 394, most of it the SETTLE_WORDS after each ref_dac step (logic testbench, `
 that printed each event's length). The reset TRACK_INTERVAL of 8192 keeps the probe words under 3 % of the
 words. The model's tracking bench, which ramps 100 °C over 32,000 words, measured these shares and margins
 with every other register at its reset value. The row at 8192 is the model bench run under Results, the others
-are runs of the same bench binary with the interval set by its ``+track_interval`` argument, built from the
-RTL before the last change to the settling after a Vref event:
+are runs of the same bench binary with the interval set by its ``+track_interval`` argument, built from an
+earlier state of the RTL that took its codes per UI from one pair of edges:
 
 .. list-table::
    :header-rows: 1
@@ -423,9 +423,9 @@ RTL before the last change to the settling after a Vref event:
      - 0.117
    * - 8192
      - 3
-     - 2.6 %
+     - 2.5 %
      - 0
-     - 0.117
+     - 0.148
    * - 10240
      - 3
      - 2.6 %
@@ -563,10 +563,10 @@ carried too few user words for the bench.
 The same RTL was run in the model's tracking bench with
 ``signoff sim signoff/dq_slice.toml model --corner tt --out build/model`` (model, tt, sampler offsets of
 18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
-trained in 29,838 words and counted 0 errors in 1.598·10^7 user bits with the strobe at worst 7.3 ps
-(0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
-422,400 probe bits, 2.6 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.601·10^7 user bits with
-a worst margin of 0.055 UI. The run took 1,007 CPU s, 497 of them in the block measurement.
+trained in 29,868 words and counted 0 errors in 1.599·10^7 user bits with the strobe at worst 9.3 ps
+(0.148 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
+410,112 probe bits, 2.5 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.601·10^7 user bits with
+a worst margin of 0.039 UI. The run took 1,042 CPU s, 523 of them in the block measurement.
 
 Size
 ----
