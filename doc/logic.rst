@@ -315,7 +315,8 @@ passing.
 3. Delay scan. All 64 codes, one PRBS burst each. A run of at least four passing codes is a window, and its
    edges are its first and last codes. An edge at code 0 or 63 lies outside the range. Each bit keeps its first
    left and first right edge inside the range, and takes its codes per UI from the next like edge (left after
-   left or right after right) at least 12 codes later. Where the scan holds no such pair, a raised scan
+   left or right after right) at least 12 codes later, as the mean of both pairs where it finds a left and a
+   right pair. Where the scan holds no such pair, a raised scan
    follows (below). The window is the pair of kept edges, with a right edge below the left one moved up by one
    UI of codes. Of the copies of that window one UI apart, the one whose centre lies farthest inside the range
    (``min(centre, 63 − centre)`` largest) is taken, so drift has room on both sides. The window has full
@@ -384,6 +385,17 @@ lies more than the margin beyond code 0 or 63 and the same point one UI away lie
 switch follows under ``probe_active``. The bit's strobe walks to the window one UI away, its edges move by one UI
 of codes and its slip moves by one bit the other way, so the delivered words keep their latency.
 
+The codes per UI are learned once, in training, and map every probe of an edge near either end of the range.
+They are learned to within about two codes (27 to 31 against the model's 29.6 in the ``skew`` case), and the
+line's step drifts as well (29.6 codes per UI at 25 °C and 0.70 V, 27.7 at 150 °C and 0.63 V in the tt model),
+so a mapped probe can land a few codes from the edge it stands for. In a bench copy that drove the ``skew``
+case beyond the specification, to 150 °C with a 70 mV supply step at TRACK_INTERVAL 256, bits 5 to 7, whose
+left edges sat at codes 0 to 3, lost their eye with 201 errors while each bit took its codes per UI from one
+pair. With the mean of both pairs the same run counted 0 errors, and bit 8 ended 0.34 UI from the middle of
+its eye, outside the 0.25 UI that the bench asks after the specified drift. The
+window switch was not exercised by any run, because the window taken in training lies farthest inside the
+range and the specified drift moves it by about a third of a UI.
+
 An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of every bit, in turn, is measured
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
 count lies nearer 32.
@@ -393,8 +405,8 @@ for 394, most of it the SETTLE_WORDS after each ref_dac step (logic testbench, `
 that printed each event's length). The reset TRACK_INTERVAL of 8192 keeps the probe words under 3 % of the
 words. The model's tracking bench, which ramps 100 °C over 32,000 words, measured these shares and margins
 with every other register at its reset value. The row at 8192 is the model bench run under Results, the others
-are runs of the same bench binary with the interval set by its ``+track_interval`` argument, built from the
-RTL before the last change to the settling after a Vref event:
+are runs of the same bench binary with the interval set by its ``+track_interval`` argument, built from an
+earlier state of the RTL that took its codes per UI from one pair of edges:
 
 .. list-table::
    :header-rows: 1
@@ -411,9 +423,9 @@ RTL before the last change to the settling after a Vref event:
      - 0.117
    * - 8192
      - 3
-     - 2.6 %
+     - 2.5 %
      - 0
-     - 0.117
+     - 0.148
    * - 10240
      - 3
      - 2.6 %
@@ -498,7 +510,7 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of
-``python3 scripts/logic.py build/logic_v7 --params model/params/tt.params`` on the tt parameter set that
+``python3 scripts/logic.py build/logic_v8 --params model/params/tt.params`` on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included.
 
@@ -515,31 +527,31 @@ Verilator reports it, and the total is that of the whole command, build and rese
      - 127
      - 0
      - 0
-     - 19,223
-     - 31.3
+     - 19,226
+     - 26.6
    * - ``training``
      - 79
      - 0
      - 3
      - 26,491
-     - 31.5
+     - 27.6
    * - ``dead``
      - 34
      - 0
      - 0
      - 1,045 (time-out)
-     - 1.3
+     - 1.1
    * - total
      - 240
      - 0
      - 3
      -
-     - 153.8
+     - 155.7
 
 The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run every bit trained within
 0.08 UI of the middle of its eye and learned 27 to 31 codes per UI against the model's 29.6, and the 1,500 words
-before the drift delivered 13,872 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
-31,376 user words arrived with 0 errors, and every bit ended within 0.12 UI of the middle of its eye and at
+before the drift delivered 13,840 user words with 0 errors. Over the 3,500 words of drift, with the supply step,
+31,520 user words arrived with 0 errors, and every bit ended within 0.12 UI of the middle of its eye and at
 least 6.3 ps inside the window that the logic holds. In the ``training`` run three bits (0, 1 and 2) found no
 two like edges in the first scan and took their codes per UI from the raised scan. With SCAN_RAISE at 16 bit 1
 still found none, at 20, 24 and 31 every bit trained, so the reset value is 24 (66 mV). With a bench copy that
@@ -551,19 +563,19 @@ carried too few user words for the bench.
 The same RTL was run in the model's tracking bench with
 ``signoff sim signoff/dq_slice.toml model --corner tt --out build/model`` (model, tt, sampler offsets of
 18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
-trained in 29,838 words and counted 0 errors in 1.598·10^7 user bits with the strobe at worst 7.3 ps
-(0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
-422,400 probe bits, 2.6 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.601·10^7 user bits with
-a worst margin of 0.055 UI. The run took 1,007 CPU s, 497 of them in the block measurement.
+trained in 29,868 words and counted 0 errors in 1.599·10^7 user bits with the strobe at worst 9.3 ps
+(0.148 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
+410,112 probe bits, 2.5 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.601·10^7 user bits with
+a worst margin of 0.039 UI. The run took 1,042 CPU s, 523 of them in the block measurement.
 
 Size
 ----
 
-The whole ``dq_logic`` maps to 34,438 cells of the kit's slow library, 7,785 of them flops, in a quick Yosys run
+The whole ``dq_logic`` maps to 34,732 cells of the kit's slow library, 7,785 of them flops, in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
 ``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
 With the flow's own mapping rules (its area script and the cells it does not use, ``*x1p*`` and ``*xp*``) the
-count is 39,535. Both are far above the 20,000 cells that the plan allows.
+count is 39,735. Both are far above the 20,000 cells that the plan allows.
 
 .. list-table:: Cells by module, quick Yosys run
    :header-rows: 1
@@ -589,7 +601,7 @@ count is 39,535. Both are far above the 20,000 cells that the plan allows.
      - 23
      - 16
    * - ``dq_sequencer`` (engine and ring)
-     - 8,783
+     - 8,816
      - 1,677
      - 1
    * - ``dq_regs``
