@@ -6,16 +6,16 @@ Failure
 
 The logic testbench's cases for a delay line 20 % slower and 20 % faster per code than the parameter set, and
 for a margin that no window can give, check that every bit trains with its strobe within one delay step of the
-centre of the model's own eye at the bit's trained thresholds and trims. On the single engine 3, 2 and 5 of the
+centre of the model's own eye at the bit's trained thresholds and trims. On the single engine 2, 4 and 3 of the
 16 bits missed it. The worst were 3.53 ps from the centre against a step of 2.88 ps (slower line, bit 10),
-2.25 against 1.56 ps (faster line, bit 5) and 4.18 against 2.23 ps (no margin, bit 12). Every bit trained and
-delivered 1,024 words per bit without error.
+1.99 against 1.56 ps (faster line, bit 7) and 4.97 against 1.84 ps (no margin, bit 9). Every bit trained and
+delivered 1,024 words without error.
 
 Cause
 -----
 
 Not analysed. In the slower line's case the 16 bits sit within 1 ps of the same data phase, yet they trained
-to codes 35 to 38 and their strobes lie from 2.97 ps before to 3.53 ps after the centre. The spread therefore
+to codes 35 to 38 and their strobes lie from 2.49 ps before to 3.53 ps after the centre. The spread therefore
 comes from the window edges that each bit measures through its noise, not from the eye, which is the same for
 every bit to within 1.5 ps at each edge.
 

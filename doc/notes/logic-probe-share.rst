@@ -7,13 +7,13 @@ Failure
 The plan allows the tracking's probe bursts at most 3 % of the words. With every register at its reset value
 (TRACK_INTERVAL 4,096, BURST_WORDS 16, SETTLE_WORDS 40, PROBE_CODES 3), the logic testbench's case of the eight
 data phases counted 14,512 probe words among the 196,608 words that the 16 bits delivered over three whole
-intervals, 7.38 %. The model bench's tracking runs gave 8.61 % at tt, 6.11 % at ss and 6.83 % at ff.
+intervals, 7.38 %. With TRACK_INTERVAL reset to 8,192 it counted 14,480 of 393,216, 3.68 %.
 
 Cause
 -----
 
-Not analysed. Over one interval each bit spends about 300 of its 4,096 words in probe bursts, where 3 % allows
-123.
+Not analysed. Over one interval each bit spends about 300 words in probe bursts, where 3 % of 8,192 words
+allows 245.
 
 Fix
 ---
