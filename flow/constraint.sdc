@@ -1,0 +1,90 @@
+source /opt/signoff/sdc.tcl
+
+set tx_period 500
+set rx_period 500
+set word_divide 4
+set word_period [expr {$tx_period * $word_divide}]
+
+# The divider's clock-to-output after the tx_clk2g edge, taken above clk_div's 98 ps at ss. One value
+# serves both edges because early and late source latencies are not removed as common to launch and capture.
+set divider_latency 100
+
+set port_delay_pct 20
+set load_ff 2.0
+set driver BUFx2_ASAP7_75t_R
+
+# clocks
+create_clock -name tx_clk2g -period $tx_period [get_ports tx_clk2g]
+create_generated_clock -name word_clk -source [get_ports tx_clk2g] -divide_by $word_divide [get_ports word_clk]
+set_clock_latency -source $divider_latency [get_clocks word_clk]
+
+set lanes [llength [get_ports rx_clk2g*]]
+for {set i 0} {$i < $lanes} {incr i} {
+  create_clock -name rx_clk2g_$i -period $rx_period [get_ports "rx_clk2g\[$i\]"]
+}
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set word_inputs {}
+foreach port [all_inputs] {
+  set name [get_full_name $port]
+  if {[string match rx_clk2g* $name] || [string match rx_data* $name] || $name in {tx_clk2g word_clk rst_n}} continue
+  lappend word_inputs $port
+}
+set word_outputs {}
+foreach port [all_outputs] {
+  if {![string match tx_data* [get_full_name $port]]} { lappend word_outputs $port }
+}
+
+set_driving_cell -lib_cell $driver [concat $word_inputs [get_ports rx_data*] [get_ports rst_n]]
+set_load $load_ff [all_outputs]
+
+set word_delay [expr {$word_period * $port_delay_pct / 100.0}]
+set word_clock [at_mean_arrival word_clk]
+set_input_delay {*}$word_clock $word_delay $word_inputs
+set_output_delay {*}$word_clock $word_delay $word_outputs
+
+set rx_delay [expr {$rx_period * $port_delay_pct / 100.0}]
+for {set i 0} {$i < $lanes} {incr i} {
+  set lane_data {}
+  for {set b 0} {$b < 8} {incr b} { lappend lane_data [get_ports "rx_data\[[expr {$i * 8 + $b}]\]"] }
+  set_input_delay {*}[at_mean_arrival rx_clk2g_$i] $rx_delay $lane_data
+}
+
+# The write side runs on the falling edge of tx_clk2g, which reaches every one of its registers inverted,
+# so the helper can pick no reference pin. The budget counts from their mean arrival instead, the earliest
+# corner's for setup and the latest corner's for hold.
+set tx_delay [expr {$tx_period * $port_delay_pct / 100.0}]
+set tx_arrival {}
+foreach corner {slow fast} { lappend tx_arrival [mean_clock_arrival tx_clk2g $corner] }
+set tx_outputs [get_ports tx_data*]
+set_output_delay -clock tx_clk2g -clock_fall -max [expr {$tx_delay - [tcl::mathfunc::min {*}$tx_arrival]}] $tx_outputs
+set_output_delay -clock tx_clk2g -clock_fall -min [expr {$tx_delay - [tcl::mathfunc::max {*}$tx_arrival]}] $tx_outputs
+
+# a write word is loaded on the second falling edge of tx_clk2g after the word_clk edge that launched it
+set_multicycle_path 2 -setup -end -from [get_ports wr_word*]
+set_multicycle_path 1 -hold -end -from [get_ports wr_word*]
+
+# Each bit's words cross into the word clock through the fifo. The Gray write pointer passes two
+# synchroniser flops and must settle within one rx_clk2g period, and an entry is read through the slip
+# mux at least two word clocks after its pointer moved, so it gets one word clock. The crossing has no
+# hold requirement, and its zero minimum replaces the check between unrelated edges.
+set word_registers [all_registers -clock word_clk]
+for {set i 0} {$i < $lanes} {incr i} {
+  set gray {}
+  set entries {}
+  foreach cell [all_registers -clock rx_clk2g_$i] {
+    if {[string match {*.write_gray\[*} [get_full_name $cell]]} { lappend gray $cell } else { lappend entries $cell }
+  }
+  if {![llength $gray]} { error "no Gray write pointer among the registers of rx_clk2g_$i" }
+  set_max_delay $word_period -ignore_clock_latency -from $entries -to $word_registers
+  set_max_delay $rx_period -ignore_clock_latency -from $gray -to $word_registers
+  set_min_delay 0 -ignore_clock_latency -from [all_registers -clock rx_clk2g_$i] -to $word_registers
+}
+
+# The reset is asserted asynchronously and released through a synchroniser in each domain, so it keeps
+# a bound on its arrival and has no removal check.
+set_max_delay $tx_period -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]

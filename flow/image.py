@@ -1,0 +1,38 @@
+# klayout -zz -r flow/image.py -rd gds=FINAL.gds -rd out=doc/flow.png [-rd size=PIXELS]
+import os
+import sys
+
+import pya
+
+gds = globals().get("gds")
+out = globals().get("out")
+size = int(globals().get("size", "900"))
+if not gds or not out:
+    sys.exit("image: give -rd gds=FILE -rd out=FILE")
+if not os.path.isfile(gds):
+    sys.exit(f"image: {gds}: no such file")
+layers = os.path.join(os.environ["FLOW_HOME"], "platforms/asap7/KLayout/asap7.lyp")
+if not os.path.isfile(layers):
+    sys.exit(f"image: {layers}: no such file")
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+
+# routing metals M2 to M7 only: the cells' own layers would hide the wiring at this scale
+routing = {(20, 0), (30, 0), (40, 0), (50, 0), (60, 0), (70, 0)}
+layer = view.begin_layers()
+while not layer.at_end():
+    node = layer.current()
+    node.visible = (node.source_layer, node.source_datatype) in routing
+    view.set_layer_properties(layer, node)
+    layer.next()
+
+view.set_config("background-color", "#000000")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.save_image(out, size, size)
+if not os.path.isfile(out) or os.path.getsize(out) == 0:
+    sys.exit(f"image: {out} was not written")
