@@ -138,6 +138,9 @@ def parse_violations(text):
 
 def parse_cells(text, design=DESIGN):
     """Cells of the design in Yosys's statistics after mapping to the slow library."""
+    corners = set(re.findall(r"asap7sc7p5t_\w+?_(SS|TT|FF)_nldm", text))
+    if corners != {"SS"}:
+        raise FlowError(f"synthesis statistics: libraries of corners {sorted(corners)} read, expected SS only")
     match = re.search(rf"^=== {re.escape(design)} ===$(.*?)(?=^=== |\Z)", text, re.MULTILINE | re.DOTALL)
     if not match:
         raise FlowError(f"synthesis statistics: no section for {design}")

@@ -166,6 +166,9 @@ def test_cells_known_answer():
     (lambda text: text.replace("=== dq_part ===", "=== other ==="), "no section"),
     (lambda text: text.replace(" 6140  798.211 cells", " many  798.211 cells"), "0 cell counts"),
     (lambda text: re.sub(r"_ASAP7_75t_R", "", text), "no asap7 cell"),
+    (lambda text: text.replace("_RVT_SS_", "_RVT_FF_"), "expected SS only"),
+    (lambda text: text.replace("INVBUF_RVT_SS_", "INVBUF_RVT_TT_"), "expected SS only"),
+    (lambda text: re.sub(r"Found gzip.*\n", "", text), "expected SS only"),
 ])
 def test_garbled_statistics_fail(edit, message):
     with pytest.raises(flow.FlowError, match=message):
