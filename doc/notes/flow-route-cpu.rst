@@ -22,5 +22,7 @@ A site of padding beside every cell in global and detailed placement, 40 % utili
 density of 0.55 (50 % and 0.6 before) left 1,519 violations after the first pass, and the run took 3,131 CPU s
 with 2,608 in detailed routing, 21 % less. It routed with 0 violations both times. This does not close the
 gap: the cost per cell stays near 0.5 CPU s, so the whole logic must come down in size, as design review D41
-asks, before its flow fits the share. Both runs were made with flow/run.sh on the same part, the second on a
-copy with the rx_clk2g period fault applied, which changes no placement setting.
+asks, before its flow fits the share. Both runs were made with scripts/flow.py on the same part, the second on a
+copy with the rx_clk2g period fault applied. That fault eases the timing of the 8:32 stages, so part of the
+drop (timing repair after global routing fell from 362 to 96 CPU s) may come from it rather than from the
+placement settings.
