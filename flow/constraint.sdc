@@ -67,21 +67,22 @@ set_output_delay -clock tx_clk2g -clock_fall -min [expr {$tx_delay - [tcl::mathf
 set_multicycle_path 2 -setup -end -from [get_ports wr_word*]
 set_multicycle_path 1 -hold -end -from [get_ports wr_word*]
 
-# Each bit's words cross into the word clock through the fifo. The Gray write pointer passes two
-# synchroniser flops and must settle within one rx_clk2g period, and an entry is read through the slip
-# mux at least two word clocks after its pointer moved, so it gets one word clock. The crossing has no
-# hold requirement, and its zero minimum replaces the check between unrelated edges.
-set word_registers [all_registers -clock word_clk]
+# Each bit's words cross into the word clock through the fifo. The Gray write pointer reaches the first
+# synchroniser flop within one rx_clk2g period, and an entry is read at least two word clocks after its
+# pointer moved, so it gets one word clock. The synchroniser flop marks the pointer path, because synthesis
+# merges a Gray bit with the equal bit of the binary count and the survivor may carry either name.
+# The crossing has no hold requirement, and its zero minimum replaces the check between unrelated edges.
+set synchronisers {}
+set readers {}
+foreach cell [all_registers -clock word_clk] {
+  if {[string match {*.write_gray_meta\[*} [get_full_name $cell]]} { lappend synchronisers $cell } else { lappend readers $cell }
+}
+if {[llength $synchronisers] != 2 * $lanes} { error "[llength $synchronisers] Gray pointer synchroniser flops, expected [expr {2 * $lanes}]" }
 for {set i 0} {$i < $lanes} {incr i} {
-  set gray {}
-  set entries {}
-  foreach cell [all_registers -clock rx_clk2g_$i] {
-    if {[string match {*.write_gray\[*} [get_full_name $cell]]} { lappend gray $cell } else { lappend entries $cell }
-  }
-  if {![llength $gray]} { error "no Gray write pointer among the registers of rx_clk2g_$i" }
-  set_max_delay $word_period -ignore_clock_latency -from $entries -to $word_registers
-  set_max_delay $rx_period -ignore_clock_latency -from $gray -to $word_registers
-  set_min_delay 0 -ignore_clock_latency -from [all_registers -clock rx_clk2g_$i] -to $word_registers
+  set writers [all_registers -clock rx_clk2g_$i]
+  set_max_delay $rx_period -ignore_clock_latency -from $writers -to $synchronisers
+  set_max_delay $word_period -ignore_clock_latency -from $writers -to $readers
+  set_min_delay 0 -ignore_clock_latency -from $writers -to [concat $synchronisers $readers]
 }
 
 # The reset is asserted asynchronously and released through a synchroniser in each domain, so it keeps
