@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/dq_slice.toml
 
-.PHONY: test lane model logic model-params channel noise delay chain offset crossed signoff plots clean
+.PHONY: test lane model logic model-params channel noise delay chain offset crossed signoff plots flow flow-image clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -55,6 +55,13 @@ plots:
 	$(PYTHON) scripts/plot_strobe.py doc/strobe_code.png tt=0.70=build/plots/delay_tt/spec/delay/tt/delay_wave.txt \
 	  ss=0.665=build/plots/delay_ss/spec/delay/ss/delay_wave.txt ff=0.735=build/plots/delay_ff/spec/delay/ff/delay_wave.txt
 	$(PYTHON) scripts/plot_track.py build/signoff/dq_slice.sim.model/spec/model/ss/model_track.txt doc/model_track_ss.png ss
+
+# the logic through the stock OpenROAD flow, outside the sign-off, and the picture of its routed layout
+flow:
+	$(PYTHON) scripts/flow.py build/flow
+
+flow-image:
+	klayout -zz -r flow/image.py -rd gds=build/flow/flow/results/asap7/dq_logic/base/6_final.gds -rd out=doc/flow.png
 
 clean:
 	rm -rf build

@@ -1,19 +1,22 @@
 # klayout -zz -r flow/image.py -rd gds=FINAL.gds -rd out=doc/flow.png [-rd size=PIXELS]
+# klayout returns 0 after sys.exit with a message, so every failure raises instead
 import os
-import sys
 
 import pya
 
 gds = globals().get("gds")
 out = globals().get("out")
-size = int(globals().get("size", "900"))
+size = int(globals().get("size", "700"))
 if not gds or not out:
-    sys.exit("image: give -rd gds=FILE -rd out=FILE")
+    raise RuntimeError("image: give -rd gds=FILE -rd out=FILE")
 if not os.path.isfile(gds):
-    sys.exit(f"image: {gds}: no such file")
+    raise RuntimeError(f"image: {gds}: no such file")
 layers = os.path.join(os.environ["FLOW_HOME"], "platforms/asap7/KLayout/asap7.lyp")
 if not os.path.isfile(layers):
-    sys.exit(f"image: {layers}: no such file")
+    raise RuntimeError(f"image: {layers}: no such file")
+
+if os.path.exists(out):
+    os.remove(out)
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
@@ -35,4 +38,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.save_image(out, size, size)
 if not os.path.isfile(out) or os.path.getsize(out) == 0:
-    sys.exit(f"image: {out} was not written")
+    raise RuntimeError(f"image: {out} was not written")
