@@ -63,9 +63,15 @@ set tx_outputs [get_ports tx_data*]
 set_output_delay -clock tx_clk2g -clock_fall -max [expr {$tx_delay - [tcl::mathfunc::min {*}$tx_arrival]}] $tx_outputs
 set_output_delay -clock tx_clk2g -clock_fall -min [expr {$tx_delay - [tcl::mathfunc::max {*}$tx_arrival]}] $tx_outputs
 
-# a write word is loaded on the second falling edge of tx_clk2g after the word_clk edge that launched it
-set_multicycle_path 2 -setup -end -from [get_ports wr_word*]
-set_multicycle_path 1 -hold -end -from [get_ports wr_word*]
+# Bytes 1 to 3 of a write word leave on the second to fourth falling edge of tx_clk2g after the word_clk
+# edge that launched it, so they get two cycles. Byte 0 leaves on the first and keeps its half cycle.
+set later_bytes {}
+foreach port [get_ports wr_word*] {
+  if {![regexp {\[(\d+)\]$} [get_full_name $port] -> index]} { error "wr_word port [get_full_name $port] has no bit index" }
+  if {$index % 32 >= 8} { lappend later_bytes $port }
+}
+set_multicycle_path 2 -setup -end -from $later_bytes
+set_multicycle_path 1 -hold -end -from $later_bytes
 
 # Each bit's words cross into the word clock through the fifo. The Gray write pointer reaches the first
 # synchroniser flop within one rx_clk2g period, and an entry is read at least two word clocks after its
@@ -83,6 +89,10 @@ for {set i 0} {$i < $lanes} {incr i} {
   set_max_delay $rx_period -ignore_clock_latency -from $writers -to $synchronisers
   set_max_delay $word_period -ignore_clock_latency -from $writers -to $readers
   set_min_delay 0 -ignore_clock_latency -from $writers -to [concat $synchronisers $readers]
+
+  # the bit slip setting enters the rx_clk2g domain unsynchronised and changes only while its words are unused
+  set_max_delay $word_period -ignore_clock_latency -from $readers -to $writers
+  set_min_delay 0 -ignore_clock_latency -from $readers -to $writers
 }
 
 # The reset is asserted asynchronously and released through a synchroniser in each domain, so it keeps
