@@ -19,14 +19,10 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
-# asap7 pin access, not global congestion, sets the cost of detailed routing: a site of padding beside
-# every cell spreads the pins
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.55
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY = 0.60
 
 # timing repair after the tree waits for the port delays, which follow the built tree
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -5,8 +5,8 @@ Failure
 -------
 
 The first flow run on a two-bit part of the logic (6,140 cells from synthesis, 7,141 instances placed) took
-3,948 CPU s, 3,167 of them in detailed routing, on three cores of a shared machine. That part holds about an
-eighth of the whole logic, against a share of 60 CPU minutes for all of it.
+3,948 CPU s, 3,167 of them in detailed routing, on three cores of a shared machine. That part holds about a
+sixth of the cells of the whole logic, against a share of 60 CPU minutes for all of it.
 
 Cause
 -----
@@ -15,14 +15,15 @@ Global routing was not congested (at most 35 % of M2 used), but the first pass o
 1,884 violations, most of them end-of-line keep-outs and rechecks on M2 and M3 where the pins of neighbouring
 cells meet. Each later pass rips up and reroutes those regions, and every pass costs minutes.
 
-Fix
----
+Attempt
+-------
 
 A site of padding beside every cell in global and detailed placement, 40 % utilisation and a placement
-density of 0.55 (50 % and 0.6 before) left 1,519 violations after the first pass, and the run took 3,131 CPU s
-with 2,608 in detailed routing, 21 % less. It routed with 0 violations both times. This does not close the
-gap: the cost per cell stays near 0.5 CPU s, so the whole logic must come down in size, as design review D41
-asks, before its flow fits the share. Both runs were made with scripts/flow.py on the same part, the second on a
-copy with the rx_clk2g period fault applied. That fault eases the timing of the 8:32 stages, so part of the
-drop (timing repair after global routing fell from 362 to 96 CPU s) may come from it rather than from the
-placement settings.
+density of 0.55 (50 % and 0.6 before) still left 1,672 violations after the first pass. The run took
+4,240 CPU s with 3,654 in detailed routing, no better than before within the spread of a shared machine
+(a run of the same settings on a copy with the rx_clk2g period fault took 3,131 s). Every run routed with 0
+violations. The settings went back to 50 % and 0.6.
+
+The cost per cell stays near 0.5 CPU s in detailed routing, so the flow of the whole logic fits its share only
+once the logic is far smaller, as design review D41 asks. All runs were made with scripts/flow.py on the same
+part.
