@@ -16,7 +16,7 @@ STAGES = [("synth", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"), 
           ("route", "5_2_"), ("route", "5_3_"), ("finish", "6_")]
 STAGE_NAMES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
 TIME_UNITS_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
-RUN_SECONDS = 5400
+RUN_SECONDS = 3600
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

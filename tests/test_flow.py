@@ -247,3 +247,49 @@ def test_run_missing_corner_report_fails(tmp_path):
     (logs / "5_2_route.log").write_text(case("flow_route_log.txt"))
     with pytest.raises(flow.FlowError, match="6_corners.rpt"):
         flow.collect(tmp_path, "dq_part")
+
+
+def fake_run(folder):
+    logs = folder / "flow/logs/asap7/dq_part/base"
+    results = folder / "flow/results/asap7/dq_part/base"
+    reports = folder / "flow/reports/asap7/dq_part/base"
+    for path in (logs, results, reports):
+        path.mkdir(parents=True)
+    write_logs(logs, STEPS)
+    (logs / "5_2_route.log").write_text(case("flow_route_log.txt"))
+    (reports / "6_corners.rpt").write_text(case("flow_corners.rpt"))
+    (reports / "synth_stat.txt").write_text(case("flow_synth_stat.txt"))
+    (results / "6_final.sdc").write_text(case("flow_final.sdc"))
+    (results / "6_final.odb").write_text("")
+    return logs
+
+
+def test_bench_prints_every_figure(tmp_path, capsys):
+    fake_run(tmp_path)
+    assert flow.main([str(tmp_path), "--reuse", "--design", "dq_part"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["route_violations"] == "0"
+    assert float(printed["setup_slack_slow_ps"]) == pytest.approx(12.34)
+    assert float(printed["hold_slack_slow_ps"]) == pytest.approx(56.78)
+    assert float(printed["setup_slack_fast_ps"]) == pytest.approx(86.70)
+    assert float(printed["hold_slack_fast_ps"]) == pytest.approx(21.09)
+    assert float(printed["derate_pct"]) == pytest.approx(5.0)
+    assert float(printed["fast_clock_ghz"]) == pytest.approx(2.0)
+    assert printed["cells"] == "6140"
+    assert float(printed["cpu_route_s"]) == pytest.approx(3095.89 + 62.79 + 84.22, abs=0.1)
+    assert float(printed["cpu_cts_s"]) == pytest.approx(84.22, abs=0.1)
+    assert float(printed["wall_s"]) == pytest.approx((len(STEPS) - 1) * 68.64 + 1128.75, abs=0.1)
+
+
+def test_bench_fails_on_a_run_cut_short(tmp_path, capsys):
+    logs = fake_run(tmp_path)
+    (logs / "6_report.log").rename(logs / "6_report.tmp.log")
+    (logs / "6_1_merge.log").unlink()
+    assert flow.main([str(tmp_path), "--reuse", "--design", "dq_part"]) == 1
+    assert "finish" in capsys.readouterr().err
+
+
+def test_bench_needs_a_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert flow.main(["--reuse"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
