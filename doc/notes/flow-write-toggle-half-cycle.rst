@@ -16,7 +16,7 @@ Cause
 The falling edge that samples the toggle comes 250 ps after the tx_clk2g edge from which the word clock is
 divided. Of these, the divider's latency takes 100 ps, the word clock's tree 133 ps (three levels to its
 443 sinks) against 73 ps for tx_clk2g's (92 sinks), the flop's clock to output 96 ps and the setup 33 ps. The tree of
-the whole logic's word clock, with about 7,800 flops, will be deeper still. The single-engine RTL keeps this
+the whole logic's word clock, with several thousand flops, will be deeper still. The single-engine RTL keeps this
 path and also sends byte 0 of each write word on that first falling edge, straight from ``wr_word``.
 
 Fix
