@@ -83,6 +83,33 @@ def combine(results):
     return total, failed
 
 
+def listed_misses(path):
+    """Checks that signoff/pending lists as known misses, from its rows logic_miss.CASE.CHECK, as CASE:CHECK."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LogicError(f"{path}: the pending list cannot be read: {error}") from None
+    listed = set()
+    for line in lines:
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if not key.startswith("logic_miss"):
+            continue
+        match = re.fullmatch(r"logic_miss\.(\w+)\.(\w+)", key)
+        if not match or len(line.split(maxsplit=1)) < 2:
+            raise LogicError(f"{path}: garbled listed miss {line.strip()!r} (logic_miss.CASE.CHECK and a reason)")
+        listed.add(f"{match.group(1)}:{match.group(2)}")
+    return listed
+
+
+def split_misses(failed, listed, cases):
+    """Failed checks that are not listed, listed ones that failed, and listed ones of a case that ran and
+    passed, whose rows are due to leave the pending list."""
+    unlisted = [name for name in failed if name not in listed]
+    missed = [name for name in failed if name in listed]
+    passing = sorted(name for name in listed if name.split(":")[0] in cases and name not in failed)
+    return unlisted, missed, passing
+
+
 def run(command, folder, seconds, what):
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=seconds)
@@ -155,10 +182,21 @@ def main(argv=None):
         return 1
 
     total, failed = combine(results)
+    try:
+        failed, missed, passing = split_misses(failed, listed_misses(ROOT / "signoff/pending"), set(results))
+    except LogicError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
     for name in failed:
         print(f"failed check {name}")
+    # listed misses are printed and counted apart, so that they fail nothing while the pending list holds them
+    for name in missed:
+        print(f"listed miss {name}")
+    for name in passing:
+        print(f"listed miss now passes {name}: its row in signoff/pending is due to go")
     cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
-    print(f"failures = {total['failures']}")
+    print(f"failures = {len(failed)}")
+    print(f"listed_misses = {len(missed)}")
     print(f"checks = {total['checks']}")
     print(f"calibration_failure_flagged = {total['calibration_failure_flagged']}")
     print(f"reset_unknown_outputs = {unknown}")

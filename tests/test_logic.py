@@ -95,3 +95,42 @@ def test_every_case_of_the_testbench_is_run():
     import re
     bench = (Path(__file__).resolve().parents[1] / "testbench" / "logic_tb.sv").read_text()
     assert set(re.findall(r'^\s+"(\w+)":', bench, re.MULTILINE)) == set(logic.CASES)
+
+
+def test_listed_misses_are_read_from_the_pending_list(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("logic_size                 too many cells\n"
+                       "logic_miss.phases.share_probe_words   3.68 % against 3 %\n"
+                       "logic_miss.slow.slow_bit0_model_centre  3.53 ps against a 2.88 ps step\n")
+    assert logic.listed_misses(pending) == {"phases:share_probe_words", "slow:slow_bit0_model_centre"}
+
+
+def test_garbled_listed_miss_fails(tmp_path):
+    pending = tmp_path / "pending"
+    for row in ("logic_miss.phases   no check named\n", "logic_miss.phases.share_probe_words\n",
+                "logic_miss.phases.share-probe  a dash\n"):
+        pending.write_text(row)
+        with pytest.raises(logic.LogicError, match="garbled listed miss"):
+            logic.listed_misses(pending)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="cannot be read"):
+        logic.listed_misses(tmp_path / "absent")
+
+
+def test_only_listed_failures_are_set_apart():
+    failed = ["phases:share_probe_words", "skew:skew_bit3_margin", "slow:slow_bit0_model_centre"]
+    listed = {"phases:share_probe_words", "slow:slow_bit0_model_centre", "fast:fast_bit2_model_centre",
+              "narrow:narrow_bit8_model_centre"}
+    unlisted, missed, passing = logic.split_misses(failed, listed, {"phases", "skew", "slow", "fast"})
+    assert unlisted == ["skew:skew_bit3_margin"]
+    assert missed == ["phases:share_probe_words", "slow:slow_bit0_model_centre"]
+    # a listed check of a case that did not run is neither missed nor passing
+    assert passing == ["fast:fast_bit2_model_centre"]
+
+
+def test_a_listed_check_that_passes_is_reported_in_either_order():
+    for failed in (["skew:a", "skew:b"], ["skew:b", "skew:a"]):
+        unlisted, missed, passing = logic.split_misses(failed, {"skew:a", "skew:c"}, {"skew"})
+        assert unlisted == ["skew:b"] and missed == ["skew:a"] and passing == ["skew:c"]
