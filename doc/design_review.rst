@@ -6,7 +6,10 @@ come from that review and D12 to D16 from a second reading of the plan. D17 to D
 first transistor lane, and D26 to D30 from a review of the revised plan by a reviewer who saw only the
 specification and the plan. D31 to D36 come from the same kind of review of the plan as changed for the offset
 and chain testbenches, the lane's two decks, the larger sampling capacitors, the retime capture and a delay
-line on a local regulated supply. Each row gives the failing case, its
+line on a local regulated supply. D37 to D47 come from a review of the trained slice, whose independent decks
+measured the read chain, the clock path, the model against changed circuits and the logic through synthesis,
+and D48 to D52 from a review of the plan as changed for it, by a reviewer who saw only the specification and
+that plan. Each row gives the failing case, its
 severity, the fix taken and the test or run that covers it. "Not built yet" means the covering part does not
 exist, and the part is listed in signoff/pending.
 
@@ -202,7 +205,8 @@ exist, and the part is listed in signoff/pending.
        reaches only 2.9 sigma, so about one interface in five would have a calibration failure.
      - serious
      - The trim covers at least 4.5 sigma at every corner.
-     - Offset testbench, own row trim_range_sigma (at least 4.5): 3.97, 3.11 and 4.42 at tt, ss and ff (clean-clone run), not
+     - Offset testbench, own row trim_range_sigma (at least 4.5): 3.97, 3.11 and 4.42 at tt, ss and ff
+       (clean-clone run), not
        met after five recorded banks (signoff/pending). offset_trimmed holds at every corner because no
        sampler of the ten seeds needs more than the range.
    * - D25
@@ -304,3 +308,124 @@ exist, and the part is listed in signoff/pending.
      - Put measured CPU in the table and aim the faults at short benches.
      - CPU of every bench in the datasheet from the clean-clone run; the circuit faults sit on the chain and
        noise testbenches. Over the aim: signoff/pending (lane_cpu, offset_cpu, ci_cpu).
+   * - D37
+     - The block measurement samples the leaf blocks through a hand copy of rx_slice's level and the model's
+       DFE select is ideal, so the chain fault leaves every model figure unchanged, and the noise fault reaches
+       the model only by aborting its measurement. No circuit fault moves a model row.
+     - serious
+     - The block measurement instantiates the project's own subcircuit files, and one circuit fault is a
+       slip that moves a model figure past its row.
+     - Not built yet (signoff/pending: model_own_subcircuits, fault_model_row).
+   * - D38
+     - The logic was loaded with the corner's own strobe table, which a part cannot know; at ss the range is
+       18 % longer than at tt, so a typical table maps an edge outside the range about 10 ps wrong.
+     - serious
+     - The logic keeps no table. It learns the codes per UI from two like edges of its own delay scan and maps
+       an edge outside the range by that many codes.
+     - Built. rtl/ keeps no strobe table and learns 23 to 39 codes per UI from its scans. Logic testbench
+       cases slow and fast (lines 20 % slower and faster per code than the parameter set): every bit trains
+       with its codes per UI inside the line's range, and 6 of 32 bits lie more than one delay step from the
+       model's eye centre, listed misses in signoff/pending. Model bench at tt, ss and ff, each on its own
+       measured line: 0 errors, margin 0.148, 0.102 and 0.133 UI.
+   * - D39
+     - 18 Gb/s training failed at ss: a window was taken only with 6.3 ps (fixed in time) from both edges, and
+       the Vref scan stopped at code 107, where vref_hi already sits at ss.
+     - serious
+     - The margin is a fraction of the UI (MARGIN, 1/256 UI), the widest window is taken and flagged where none
+       has it, and the Vref scan covers h1 to 127 − h1 with an edge at that bound flagged.
+     - Built. Logic testbench cases narrow (MARGIN 128: the widest window taken and flagged, every bit
+       trained, three bits more than a step off centre, listed misses) and vref_top (the eye's centre at
+       code 111, the bound flagged). The model bench at 18 Gb/s now trains at every corner: 0 errors in
+       1.601·10^7, 1.602·10^7 and 1.599·10^7 bits at tt, ss and ff (model_errors_18g, model_bits_18g).
+   * - D40
+     - Probe bursts took 40 % of the link in the tracking run.
+     - serious
+     - Probe events at TRACK_INTERVAL, whose reset value keeps the probes to at most 3 % of the words; the
+       model prints the share and the drift per interval.
+     - Built, missed. TRACK_INTERVAL resets to 8,192 words. The model bench prints probe_share_pct (2.50,
+       2.37 and 2.67 % over its whole run at tt, ss and ff) and the ramp per interval (25.6 °C, 4.4 to 5.1
+       ps). Over three whole intervals the logic testbench counts 3.68 %, a listed miss in signoff/pending.
+   * - D41
+     - The logic synthesised to 106,859 generic cells: each per-bit block carried a whole engine, the strobe
+       table was 1,024 flops, and every flop took a reset, so the flow would need about 7 CPU hours.
+     - serious
+     - One engine for the 16 bits, per-bit state only, no table, power-of-two time-outs, reset on control state
+       only.
+     - Built, missed. One engine with per-bit state in a ring, no table, power-of-two time-outs, reset on
+       control state only: 34,732 cells of the slow library in Yosys (39,738 in the flow's synthesis)
+       against 20,000. logic_size in signoff/pending.
+   * - D42
+     - The offset testbench read each decision at a fixed time from the bench clock and from q alone; at ss
+       with doubled wires 156 decisions were stale, and the 10.4 mV trimmed offset there is that artefact.
+     - serious
+     - Read from the measured ck0 edge plus the latch's settling, as q against q_b, again while they are not
+       complementary.
+     - Not built yet (signoff/pending: offset_settled_read).
+   * - D43
+     - With ten seeds the project never used, the untrimmed sigma is 17.7 to 18.0 mV, the trim reaches 2.76
+       sigma at ss, and one sampler of 40 lies beyond its range; the capacitor bank is compressive.
+     - serious
+     - A trim that takes the reference side from the sampler's own ladder tap, about 7 bits.
+     - Not built yet: trim_range_sigma and trim_reversals stay in signoff/pending.
+   * - D44
+     - The chain's smallest overdrive is the worst bit of 16 at the last clean step, on a noiseless run with
+       no hard histories; with doubled wires at ss 11 of 114 bits fail at ±3 mV.
+     - minor
+     - The whole hard pattern at every step down to the first error, stated as noiseless; the doubled-wire
+       chain at ss as own rows.
+     - Not built yet (signoff/pending: chain_hard_pattern).
+   * - D45
+     - The delay testbench reads the supply shift before the line settles, and no testbench holds the
+       regulator's vreg, loop or start-up (38° of phase margin at ff).
+     - minor
+     - Read the shift after settling; a regulator testbench with phase margin of at least 45° and start-up.
+     - Not built yet (signoff/pending: regulator_checks, delay_shift_settled).
+   * - D46
+     - The model applies the supply slope of a drop to a rise as well, and takes the channel pulses into a
+       15 fF capacitor instead of the samplers' input network.
+     - minor
+     - Slopes in both directions, pulses into the samplers' own input network.
+     - Not built yet (signoff/pending: model_own_subcircuits).
+   * - D47
+     - The model's rows compare pad eyes, so they test the channel's superposition and not the samplers, the
+       strobe or the DFE.
+     - minor
+     - The lane also compares the conditioned eye of the sampled voltage, as own rows within 20 %.
+     - Not built yet (signoff/pending: sampled_eye).
+   * - D48
+     - A two-entry FIFO between rx_clk2g and the word clock loses words, because word k + 2 overwrites word k
+       before the reader sees it through the two-flop synchroniser.
+     - serious
+     - At least four entries, the read pointer released two entries behind the write pointer after reset.
+     - Built. Four entries, Gray pointers through two flops. Logic testbench case phases: words delivered
+       equal to those sent at each of the eight data phases.
+   * - D49
+     - Choosing the earliest window can leave its centre at or below code 0, so the strobe sits 6.25 ps off
+       centre with no room for a supply step.
+     - serious
+     - Of the windows with the margin, the one whose centre lies farthest inside the range.
+     - Built. Logic testbench case phases: at each of eight data phases on a line of 1.76 UI the strobe lies
+       at least 0.38 UI inside both ends of the range.
+   * - D50
+     - With a 0.86 UI window and 110 ps of range at ff, about 10 % of data phases leave no pair of like edges
+       in range, so the codes per UI cannot be learned.
+     - serious
+     - Where the scan holds no pair, scan again with both thresholds raised toward the top of the eye.
+     - Built. Logic testbench case fast: all 16 bits at phases with no pair in the first scan take their
+       codes per UI from the raised scan (SCAN_RAISE 24 codes), and the case training has three such bits.
+   * - D51
+     - With a trim taken from ladder taps, a vref_hi sampler trimmed +31 codes at the top of the Vref scan
+       needs a tap above VDD at ss.
+     - serious
+     - The Vref and h1 scans and the probes keep every trimmed tap inside the ladder, with an edge at that
+       bound flagged.
+     - The trim does not use ladder taps yet (D43), so no tap can clip. The Vref scan stays inside h1 to
+       127 − h1 and flags an edge found at that bound (logic testbench, Vref-at-the-top case).
+   * - D52
+     - At 8,000 instances in 33 CPU minutes, 20,000 cells need about 82 CPU minutes, over the flow's share.
+     - minor
+     - The share is the binding figure; above about 14,000 cells the per-bit datapath is hardened once.
+     - Not met. The flow bench (scripts/flow.py) records cells and CPU per stage: a two-bit part of 6,140
+       cells took 3,948 CPU s, 3,167 of them in detailed routing, and the whole logic took 2,436 CPU s up to
+       placement, so the bench is not in the sign-off yet (signoff/pending: flow, logic_size). Hardening the
+       per-bit datapath is not tried yet.

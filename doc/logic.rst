@@ -474,7 +474,9 @@ set, in Verilator. The model's lanes take their data phases and sampler offsets 
 is its own run, and ``scripts/logic.py`` builds the bench once and adds up the runs. To stay inside its CPU
 budget the bench trains with BURST_WORDS 4 and SETTLE_WORDS 1, and tracks with TRACK_INTERVAL 512,
 BURST_WORDS 8 and SETTLE_WORDS 40 (three ref_dac time constants at tt). Every check is made by the bench
-itself, and each failed check is printed by name.
+itself, and each failed check is printed by name. A check that fails and is listed in signoff/pending as
+``logic_miss.CASE.CHECK`` is printed as a listed miss and counted apart from the failures, and a listed check
+that passes is printed so that its row can go.
 
 .. list-table::
    :header-rows: 1
@@ -493,6 +495,21 @@ itself, and each failed check is printed by name.
    * - ``dead``
      - the register block (reset values, unmapped addresses, refused writes, ERROR), then 8: bit 5 without a
        receive clock must end on the calibration time-out (TIMEOUT[2] = 10, 1,024 word clocks)
+   * - ``phases``
+     - the eight data phases across a UI on a line of 1.76 UI: the trained strobe's distance from both ends of
+       the range (at least 0.38 UI), words delivered equal to those sent, and the probe share over three whole
+       TRACK_INTERVALs at the reset values (at most 3 %)
+   * - ``slow``, ``fast``
+     - a delay line 20 % slower and 20 % faster per code than the parameter set, every bit at the data phases
+       with least room for a pair of like edges: the raised scan is used exactly where the first holds no pair,
+       the codes per UI lie within the line's range, and the strobe lies within one delay step of the centre
+       of the model's own eye
+   * - ``narrow``
+     - MARGIN 128, more than any window gives: the widest window is taken and flagged, the bits train, and the
+       strobe lies within one delay step of the model's eye centre
+   * - ``vref_top``
+     - the lane's pad levels shifted so that the eye's centre lies at code 111: the Vref scan reaches it and
+       flags the edge found at its bound
 
 A trained bit must have its trained flag and no failure flag, codes per UI within 10 % of the model's line,
 at least 6.3 ps from the strobe to each window edge and a window between 0.48 and 1 UI (both converted from
@@ -510,43 +527,71 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of
-``python3 scripts/logic.py build/logic_v8 --params model/params/tt.params`` on the tt parameter set that
-``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
-Verilator reports it, and the total is that of the whole command, build and reset test included.
+``signoff sim signoff/dq_slice.toml logic --corner tt`` on the tt parameter set that ``scripts/model_params.py``
+wrote into ``model/params/tt.params``. CPU is that of each Verilator run as Verilator reports it, and the total
+is that of the whole command, build and reset test included. Every check that failed is a listed miss of
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Checks
-     - Failures
+     - Failed, all listed
      - Calibration failures flagged
-     - Training words
      - CPU s
    * - ``skew``
      - 127
      - 0
      - 0
-     - 19,226
-     - 26.6
+     - 18.6
    * - ``training``
      - 79
      - 0
      - 3
-     - 26,491
-     - 27.6
+     - 18.5
    * - ``dead``
      - 34
      - 0
      - 0
-     - 1,045 (time-out)
-     - 1.1
-   * - total
-     - 240
+     - 0.7
+   * - ``phases``
+     - 59
+     - 1
      - 0
+     - 41.6
+   * - ``slow``
+     - 87
+     - 2
+     - 0
+     - 13.6
+   * - ``fast``
+     - 87
+     - 4
+     - 0
+     - 14.5
+   * - ``narrow``
+     - 102
      - 3
-     -
-     - 155.7
+     - 0
+     - 15.3
+   * - ``vref_top``
+     - 70
+     - 0
+     - 0
+     - 20.0
+   * - total
+     - 645
+     - 10
+     - 3
+     - 257.7
+
+The misses are the probe share of the ``phases`` case, 3.68 % of the words against 3 %, and nine bits of the
+``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of the
+model's eye (at worst 4.97 ps against a step of 1.84 ps), while every one of them trained and delivered its
+words without error (doc/notes/logic-probe-share.rst, doc/notes/logic-centre-precision.rst). The paragraphs
+below come from the earlier run ``python3 scripts/logic.py build/logic_v8`` of the first three cases on the
+same RTL.
 
 The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run every bit trained within
 0.08 UI of the middle of its eye and learned 27 to 31 codes per UI against the model's 29.6, and the 1,500 words

@@ -30,8 +30,10 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.079 pJ/bit | 0.073 pJ/bit | 0.104 pJ/bit | lane, transistors |
 | Model against transistors, conditioned eye height | within 20 % | 3.8 % | 0.2 % | 3.8 % | lane, model and transistors |
 | Model against transistors, conditioned eye width | within 20 % | 3.7 % | 3.8 % | 3.6 % | lane, model and transistors |
-| Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 9.48·10^6 | 0 in 9.35·10^6 | 0 in 9.35·10^6 | model estimate |
-| Strobe inside each edge of the error-free window | at least 0.1 UI | 0.164 UI | 0.148 UI | 0.211 UI | model estimate |
+| Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 1.599·10^7 | 0 in 1.601·10^7 | 0 in 1.596·10^7 | model estimate |
+| Strobe inside each edge of the error-free window | at least 0.1 UI | 0.148 UI | 0.102 UI | 0.133 UI | model estimate |
+| Probe bursts during tracking, share of the words | at most 3 % (own aim) | 2.50 % | 2.37 % | 2.67 % | model estimate |
+| Model errors at 18 Gb/s, stretch | 0 in 10^6 bits | 0 in 1.601·10^7 | 0 in 1.602·10^7 | 0 in 1.599·10^7 | model estimate |
 | Offset after trim, worst of 40 samplers with 12 mV sigma on every device | at most 10 mV | 5.4 mV | 7.2 mV | 5.6 mV | offset testbench, transistors |
 | Offset before trim, worst of 40 samplers | reported | 28.8 mV | 29.1 mV | 28.6 mV | offset testbench, transistors |
 | Trim range over the untrimmed sigma, smaller side | at least 4.5 (own row) | 3.98 (missed) | 3.12 (missed) | 4.43 (missed) | offset testbench, transistors |
@@ -49,7 +51,9 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Far-end crosstalk from both neighbours at 8 GHz | at least -30 dB | -26.3 dB | | | channel testbench (passive) |
 | Sampler kT/C noise, pad side | at most 0.85 mV (own row) | 0.72 mV | 0.77 mV | 0.71 mV | noise testbench, transistors |
 | Sampler kT/C noise, both sides at the input | at most 1.2 mV (own row) | 1.01 mV | 1.09 mV | 1.01 mV | noise testbench, transistors |
-| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0, 211, 3 | | | logic testbench on the model |
+| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (10 listed misses), 645, 3 | | | logic testbench on the model |
+| Logic cells of the kit's slow library | at most 20,000 (own aim) | 34,732 (missed) | | | Yosys synthesis |
+| Logic through the stock OpenROAD flow, routed, slack at slow and fast | 0 violations, no negative slack | not in the sign-off yet | | | flow |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
 
@@ -69,6 +73,16 @@ The transistor lane carries 130 PRBS7 bits of a read and a 48-bit write burst, s
 those bits were right and prove no error rate. The model's error count is an estimate that assumes 0.6 ps rms of
 jitter and 2 mV rms of input noise. Rows not met yet, and parts of the specification not built yet, are listed in
 signoff/pending, which CI prints.
+
+The logic trains and tracks the 16 bits with one shared engine (doc/logic.rst). It learns the delay codes per UI
+from its own delay scan and keeps no strobe table. Its testbench ends with ten listed misses, each a row of
+signoff/pending: a probe share of 3.68 % against 3 % over three whole tracking intervals, and nine bits whose
+strobe trained more than one delay step from the centre of the model's eye on a line 20 % slower or faster per
+code or with no window at the margin. The logic synthesises to 34,732 cells of the kit's slow library in Yosys,
+against the plan's 20,000. The flow script (flow/, run by scripts/flow.py) routed a two-bit part of the logic
+(6,140 cells) with 0 violations in 3,948 CPU s, with a setup slack of −64.6 ps at slow on the write toggle's
+half-cycle path, but the whole logic does not fit the flow's share of CI, so the flow bench is not in the
+sign-off yet.
 
 ## Sign-off
 
@@ -91,6 +105,7 @@ list, and the slice is not signed off while it is.
 | `make offset` | runs the fixed-seed mismatch testbench (40 samplers) at the typical corner (`CORNER=ss` or `ff`) |
 | `make crossed` | runs the shortest testbench of each block at the crossed corners |
 | `make plots` | remakes the plots in doc/ |
+| `make flow`, `make flow-image` | take the logic through the stock OpenROAD flow outside the sign-off, and draw its routed layout |
 
 They need ngspice 45 with OSDI, the ASAP7 kit under $PDK_ROOT, Verilator 5 and Icarus Verilog, Python 3.11
 with numpy and pytest, and matplotlib for the plots. `.ci/run` installs the Python packages into build/venv and runs the tests and the
@@ -112,7 +127,8 @@ and the supply steps. The logic testbench runs the RTL around the model on the c
 |---|---|
 | circuits/ | one block a file, transistor-level SPICE; the levels rx_slice, demux_2to8, ser_8to2 and dq_slice |
 | testbench/ | the channel, the bench DRAM, the forwarded clock source, the testbenches and the logic testbench |
-| rtl/ | the logic: register block, PRBS7, calibration, training and tracking, 8:32 and 32:8 stages |
+| rtl/ | the logic: register block, PRBS7, one training and tracking engine for the 16 bits, 8:32 and 32:8 stages |
+| flow/ | the logic's stock OpenROAD flow: configuration, constraints and the picture script |
 | model/ | the real-number model of the channel, clock path, samplers and reference DAC, and its parameter sets |
 | scripts/ | the lane, the block measurement, the model and logic benches, the PRBS source, and the eye, bit and channel measurements |
 | tests/ | tests of the measurement code and the model's reader; tests/cases holds inputs written for them, tests/faults the planted faults |
