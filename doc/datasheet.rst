@@ -502,15 +502,27 @@ real one, and moves the strobe by less than one delay step between two probes of
      - Run
    * - bit errors during tracking, against the bits sent
      - 0
-     - 0 in 9,479,680
-     - 0 in 9,349,120
-     - 0 in 9,353,728
+     - 0 in 15,992,320
+     - 0 in 16,013,312
+     - 0 in 15,964,160
      - model
    * - strobe inside each edge of the error-free window, worst over the run
      - at least 0.1 UI
-     - 0.164 UI
      - 0.148 UI
-     - 0.211 UI
+     - 0.102 UI
+     - 0.133 UI
+     - model
+   * - probe bursts during tracking, share of the words over the run
+     - at most 3 %
+     - 2.50 %
+     - 2.37 %
+     - 2.67 %
+     - model
+   * - bit errors at 18 Gb/s, stretch
+     - 0
+     - 0 in 16,014,336
+     - 0 in 16,021,504
+     - 0 in 15,994,368
      - model
    * - jitter and input noise assumed
      - at least 0.6 ps and 2 mV rms
@@ -520,7 +532,7 @@ real one, and moves the strobe by less than one delay step between two probes of
      - model
    * - logic testbench failures, checks, calibration failures flagged
      - 0, at least 100, at least 1
-     - 0, 211, 3
+     - 0 with 10 listed misses, 645, 3
      -
      -
      - logic (typical parameter set)
@@ -532,10 +544,19 @@ real one, and moves the strobe by less than one delay step between two probes of
      - logic
 
 The error counts are model estimates that assume 0.6 ps rms of jitter and 2 mV rms of input noise from fixed
-seeds. The strobe margin holds at every corner on the regulated delay line, where the 35 mV supply step moves the
-strobe by up to 10.5 ps at ss (delay testbench), against 15.5 ps and a margin of 0.055 UI at ss on the unregulated
-line. The same run at 18 Gb/s, a stretch row, gives 0 errors at tt and ff, and its training fails at ss
-(doc/notes/model-18g-training-ss.rst).
+seeds. The model figures come from ``signoff sim signoff/dq_slice.toml model`` at each corner on the single
+training engine (doc/model.rst). TRACK_INTERVAL resets to 8,192 words, so the 64 us run holds three tracking
+events and the compressed ramp moves the strobe by 4.4 to 5.1 ps between two of them. Over three whole
+intervals the logic testbench counts a probe share of 3.68 %, a listed miss. The run at 18 Gb/s, a stretch
+row, now trains at every corner.
+
+The logic synthesises to 34,732 cells of the kit's slow library in Yosys and 39,738 in the stock flow's own
+synthesis, against the plan's 20,000 (doc/logic.rst). The flow script routed a two-bit part of the logic (6,140
+cells) with 0 violations in 3,948 CPU s (synthesis 32, floorplan 37, placement 176, clock tree 91, global route
+362, detailed route 3,167 and finish 84 CPU s), with setup slack of −64.6 ps at slow on the write toggle's
+half-cycle path and hold and fast-corner slack positive. The whole logic took 2,436 CPU s up to placement and
+after its clock tree closed its word-clock paths only at 4,488 ps against 2,000, so the flow bench is not in the
+sign-off yet. These figures come from scripts/flow.py runs outside the sign-off (flow, not transistors).
 
 Simulation cost
 ---------------
