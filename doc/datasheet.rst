@@ -89,8 +89,8 @@ Results
 -------
 
 The lane figures come from scripts/lane.py at the named corner, which is the command bench lane of
-signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (38.9 minutes of wall time,
-about 262 CPU minutes in all), as are every other figure of this table and the next. Each lane run first measures the blocks at its corner, trains the logic on
+signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (49.6 minutes of wall time on 8
+cores), as are every other figure of this table and the next. Each lane run first measures the blocks at its corner, trains the logic on
 the real-number model with no mismatch, and then simulates the whole transistor slice on the codes found. The
 model figures come from scripts/model.py (``make model``), the offset figures from scripts/offset.py, the logic
 figures from scripts/logic.py (``make logic``), and the other figures from the named testbench decks.
@@ -118,13 +118,13 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
      - lane, transistors
    * - conditioned pad eye height
      - at least 90 mV at ss
-     - 205 mV
+     - 204 mV
      - 179 mV
-     - 215 mV
+     - 218 mV
      - lane, transistors
    * - conditioned pad eye width
      - at least 0.45 UI at ss
-     - 0.84 UI
+     - 0.86 UI
      - 0.83 UI
      - 0.86 UI
      - lane, transistors
@@ -136,21 +136,21 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
      - lane, transistors
    * - receiver energy, vdd_rx and vdd_clk
      - at most 0.25 pJ/bit at tt
-     - 0.079 pJ/bit
-     - 0.073 pJ/bit
-     - 0.104 pJ/bit
+     - 0.090 pJ/bit
+     - 0.081 pJ/bit
+     - 0.103 pJ/bit
      - lane, transistors
    * - codes trained on the model (delay, hi, lo)
      - none
-     - 7, 81, 57
-     - 20, 92, 68
-     - 21, 81, 57
+     - 36, 85, 53
+     - 43, 97, 65
+     - 18, 85, 53
      - lane, model
    * - ck0 crossing after the eye centre
      - none
-     - 7.8 ps
-     - 9.7 ps
-     - 7.3 ps
+     - 5.6 ps
+     - 8.1 ps
+     - 2.2 ps
      - lane, transistors
    * - model pad eye (height, width)
      - none
@@ -160,13 +160,13 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
      - lane, model
    * - model against transistors, eye height
      - at most 20 %
-     - 3.8 %
+     - 4.4 %
      - 0.2 %
-     - 3.8 %
+     - 2.6 %
      - lane
    * - model against transistors, eye width
      - at most 20 %
-     - 3.7 %
+     - 1.8 %
      - 3.8 %
      - 3.6 %
      - lane
@@ -561,8 +561,8 @@ sign-off yet. These figures come from scripts/flow.py runs outside the sign-off 
 Simulation cost
 ---------------
 
-CPU seconds of the clean-clone run of ``.ci/run`` (about 262 CPU minutes and 38.9 minutes of wall time on 8
-cores; the whole figure is the CPU time of the run's process tree, sampled every 2 s until it ended). The runs
+CPU seconds of the clean-clone run of ``.ci/run`` (49.6 minutes of wall time on 8 cores; the whole run's CPU
+time was not sampled this time, and the run before it took about 262 CPU minutes in 38.9 minutes). The runs
 shared the machine's cores, so each figure varies by up to a third from run to run. The deck testbenches print no
 CPU time, so their lines come from ``signoff sim`` runs of the same decks while they were designed.
 
@@ -574,22 +574,22 @@ CPU time, so their lines come from ``signoff sim`` runs of the same decks while 
      - CPU
    * - lane (block measurement and training, write clock run, read deck, write deck), tt, ss, ff
      - 1,971 transistors, 130 read and 48 write bits
-     - 1,768, 1,674 and 1,840 s (training 498 to 516 s, read deck 933 to 1,065 s, write deck 220 to 235 s)
+     - 1,990, 1,936 and 2,167 s (training 689 to 711 s, read deck 997 to 1,173 s, write deck 222 to 251 s)
    * - lane at ss with doubled wires
      - the same
-     - 1,655 s
+     - 1,940 s
    * - model bench (block measurement, build, training, 32,000 tracked words at 16 and 18 Gb/s)
      - 64 us of tracking at each rate
-     - 697, 677 and 788 s (block measurement 406 to 501 s)
+     - 1,104, 985 and 1,085 s (block measurement 522 to 541 s, tracking 191 to 240 s, 18 Gb/s 171 to 203 s)
    * - offset testbench, tt, ss, ff
      - 40 samplers, about 100 clock cycles each
-     - 770, 737 and 784 s
+     - 967, 937 and 1,028 s
    * - offset testbench with doubled wires
      - the same
-     - 624, 635 and 657 s
-   * - logic bench and its reset test
-     - about 25,000 training words
-     - 95 s
+     - 888, 916 and 945 s
+   * - logic bench (eight cases) and its reset test
+     - about 200,000 words
+     - 368 s
    * - chain testbench, each corner
      - 120 bits at 16 Gb/s
      - 136 to 166 s
@@ -598,13 +598,12 @@ CPU time, so their lines come from ``signoff sim`` runs of the same decks while 
      - 352 to 410 s
    * - faults (logic, chain and noise), every corner
      - their rows
-     - 284 s of wall time
+     - 323 s of wall time
 
 The lane, the offset testbench and the model bench miss their CPU aims of the plan (10, 4 and 5 CPU minutes),
 and the whole run its 180 CPU minutes; signoff/pending lists each with its recorded attempts. Against the run
-before, the offset testbench lost the retime flops and dfe muxes of its slice copy (about a third less CPU, no
-calibration code moved at tt, ss, ff or tt with doubled wires), and the lane at ss with doubled wires now runs to
-its end.
+before, the logic's training on the model takes about 190 CPU s more in every lane and model run, because the
+single engine's training runs about 30,000 words against about 20,000. The flow is not in this run (signoff/pending: flow).
 
 Blocks
 ------

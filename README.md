@@ -25,11 +25,11 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 |---|---|---|---|---|---|
 | PRBS7 read errors, 130 bits at 16 Gb/s through the channel | 0 | 0 | 0 | 0 | lane, transistors |
 | Write burst errors at the DRAM pad, 48 bits | 0 | 0 | 0 | 0 | lane, transistors |
-| Eye at the pad conditioned on the prior bit, height | at least 90 mV at ss | 205 mV | 179 mV | 215 mV | lane, transistors |
-| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.84 UI | 0.83 UI | 0.86 UI | lane, transistors |
-| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.079 pJ/bit | 0.073 pJ/bit | 0.104 pJ/bit | lane, transistors |
-| Model against transistors, conditioned eye height | within 20 % | 3.8 % | 0.2 % | 3.8 % | lane, model and transistors |
-| Model against transistors, conditioned eye width | within 20 % | 3.7 % | 3.8 % | 3.6 % | lane, model and transistors |
+| Eye at the pad conditioned on the prior bit, height | at least 90 mV at ss | 204 mV | 179 mV | 218 mV | lane, transistors |
+| Eye at the pad conditioned on the prior bit, width | at least 0.45 UI at ss | 0.86 UI | 0.83 UI | 0.86 UI | lane, transistors |
+| Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.090 pJ/bit | 0.081 pJ/bit | 0.103 pJ/bit | lane, transistors |
+| Model against transistors, conditioned eye height | within 20 % | 4.4 % | 0.2 % | 2.6 % | lane, model and transistors |
+| Model against transistors, conditioned eye width | within 20 % | 1.8 % | 3.8 % | 3.6 % | lane, model and transistors |
 | Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 1.599·10^7 | 0 in 1.601·10^7 | 0 in 1.596·10^7 | model estimate |
 | Strobe inside each edge of the error-free window | at least 0.1 UI | 0.148 UI | 0.102 UI | 0.133 UI | model estimate |
 | Probe bursts during tracking, share of the words | at most 3 % (own aim) | 2.50 % | 2.37 % | 2.67 % | model estimate |
@@ -57,17 +57,18 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
 
-Every figure comes from one run of `.ci/run` on a clean clone (38.9 minutes of wall time, about 262 CPU minutes), through `signoff run`
-at each corner: the lane, model, offset and logic figures from scripts/lane.py, scripts/model.py,
-scripts/offset.py and scripts/logic.py, the others from the named testbench decks, all in ngspice and Verilator
-on the transistor schematics. The lane ran on the codes that the logic found by training on the model with no
-mismatch: delay code 7, DAC codes 81/57 (hi/lo) and trims of 0 at tt, delay code 20, DAC codes 92/68 at ss and
-delay code 21, DAC codes 81/57 at ff. The lane holds 1,971 transistors and runs as a read deck and a write deck
-side by side. The delay line runs on a local regulated supply. The kT/C rows also hold at two crossed corners
-(fast devices at 100 °C and 0.665 V, and slow devices with the capacitors 10 % low), and `make crossed` runs the
-shortest testbench of each block at four crossed corners (doc/datasheet.rst). With every wire load doubled the
-lane at ss reads without error with a conditioned eye of 179 mV and 0.83 UI, and the offset after trim is 4.4,
-10.4 and 4.4 mV at tt, ss and ff.
+Every figure comes from one run of `.ci/run` on a clean clone (49.6 minutes of wall time on 8 cores; its CPU
+time was not sampled), through `signoff run` at each corner: the lane, model, offset and logic figures from
+scripts/lane.py, scripts/model.py, scripts/offset.py and scripts/logic.py, the others from the named testbench
+decks, all in ngspice and Verilator on the transistor schematics. The logic cells and the flow come from
+outside the sign-off (doc/datasheet.rst). The lane ran on the codes that the logic found by training on the
+model with no mismatch: delay code 36, DAC codes 85/53 (hi/lo) and trims of 0 at tt, delay code 43, DAC codes
+97/65 at ss and delay code 18, DAC codes 85/53 at ff. The lane holds 1,971 transistors and runs as a read deck
+and a write deck side by side. The delay line runs on a local regulated supply. The kT/C rows also hold at two
+crossed corners (fast devices at 100 °C and 0.665 V, and slow devices with the capacitors 10 % low), and `make
+crossed` runs the shortest testbench of each block at four crossed corners (doc/datasheet.rst). With every wire
+load doubled the lane at ss reads without error with a conditioned eye of 179 mV and 0.83 UI, and the offset
+after trim is 4.4, 10.4 and 4.4 mV at tt, ss and ff.
 
 The transistor lane carries 130 PRBS7 bits of a read and a 48-bit write burst, so its zero-error rows show that
 those bits were right and prove no error rate. The model's error count is an estimate that assumes 0.6 ps rms of
