@@ -590,8 +590,8 @@ The misses are the probe share of the ``phases`` case, 3.68 % of the words again
 ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of the
 model's eye (at worst 4.97 ps against a step of 1.84 ps), while every one of them trained and delivered its
 words without error (doc/notes/logic-probe-share.rst, doc/notes/logic-centre-precision.rst). The paragraphs
-below come from the earlier run ``python3 scripts/logic.py build/logic_v8`` of the first three cases on the
-same RTL.
+below come from the earlier run ``python3 scripts/logic.py build/logic_v8`` of the first three cases, made
+while the engine was designed, and the next from a model bench run of that time.
 
 The reset test found 0 unknown bits among the 2,393 output bits. In the ``skew`` run every bit trained within
 0.08 UI of the middle of its eye and learned 27 to 31 codes per UI against the model's 29.6, and the 1,500 words

@@ -721,16 +721,23 @@ module logic_tb;
     check_delivery(name, CHECK_WORDS);
   endtask
 
+  // one register set away from its reset value, read back, then a training with tracking off
+  task automatic set_and_train(input logic [11:0] address, input int value, input string name, input string field,
+                               output bit finished);
+    logic [31:0] readback;
+    write_register(address, 32'(value));
+    read_register(address, readback);
+    check(readback == 32'(value), $sformatf("%s_%s_written", name, field));
+    train(1'b0, name, finished);
+    check(!train_fail, $sformatf("%s_train_pass", name));
+  endtask
+
   // every window short of the margin: the widest is taken and flagged, and the bits still train
   task automatic case_narrow();
     bit finished;
     logic [31:0] flags, code, left, right, learned;
     release_logic();
-    write_register(ADDR_MARGIN, 32'(MARGIN_UNREACHABLE));
-    read_register(ADDR_MARGIN, left);
-    check(left == MARGIN_UNREACHABLE, "narrow_margin_written");
-    train(1'b0, "narrow", finished);
-    check(!train_fail, "narrow_train_pass");
+    set_and_train(ADDR_MARGIN, MARGIN_UNREACHABLE, "narrow", "margin", finished);
     for (int i = 0; i < BITS; i++) begin
       check_step_status(i, "narrow", flags);
       check(flags[BIT_STATUS_NO_MARGIN], $sformatf("narrow_bit%0d_widest_flagged", i));
@@ -877,11 +884,7 @@ module logic_tb;
     logic [31:0] flags, hi, lo, vref_high;
     int low, high;
     release_logic();
-    write_register(ADDR_VREF, 32'(TOP_PRELOAD_VREF));
-    read_register(ADDR_VREF, flags);
-    check(flags == TOP_PRELOAD_VREF, "vref_top_preload_written");
-    train(1'b0, "vref_top", finished);
-    check(!train_fail, "vref_top_train_pass");
+    set_and_train(ADDR_VREF, TOP_PRELOAD_VREF, "vref_top", "preload", finished);
     for (int i = 0; i < BITS; i++) begin
       check_step_status(i, "vref_top", flags);
       read_bit(i, BIT_HI_CODE, hi);
