@@ -1,28 +1,38 @@
-export PLATFORM    = asap7
-export DESIGN_NAME ?= dq_logic
+export PLATFORM        = asap7
+export DESIGN_NAME     = dq_logic
+export DESIGN_NICKNAME = dq_logic
 
 export FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 export PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
-RTL_FILES = dq_logic_pkg dq_reset_sync dq_delay_step dq_bit dq_prbs_check dq_rx_lane dq_tx_serial dq_regs \
-            dq_sequencer dq_logic
-export VERILOG_FILES ?= $(foreach name,$(RTL_FILES),$(PROJECT_DIR)/rtl/$(name).sv)
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+
+# the per-bit datapath is hardened once from dq_bit/config.mk and placed 16 times
+export BLOCKS = dq_bit
 
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export DQ_SDC_FILE = $(SDC_FILE)
 
-# synthesis maps to the slow library, and both corners are timed and repaired together
+# Synthesis maps to the slow library, and both corners are timed and repaired together. The stock flow
+# hands synthesis the blocks' typical view, which a block timed at corners does not write, so synthesis
+# takes the slow one.
 export CORNER = WC
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
+export override ADDITIONAL_LIBS = $(BLOCK_SLOW_LIBS)
 export HOLD_SLACK_MARGIN = 10
 
-export CORE_UTILIZATION = 50
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+
+export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
+export MACRO_PLACE_HALO = 2 2
+export MACRO_ROWS_HALO_X = 2
+export MACRO_ROWS_HALO_Y = 2
 
 # timing repair after the tree waits for the port delays, which follow the built tree
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -73,28 +73,6 @@ foreach port [get_ports wr_word*] {
 set_multicycle_path 2 -setup -end -from $later_bytes
 set_multicycle_path 1 -hold -end -from $later_bytes
 
-# Each bit's words cross into the word clock through the fifo. The Gray write pointer reaches the first
-# synchroniser flop within one rx_clk2g period, and an entry is read at least two word clocks after its
-# pointer moved, so it gets one word clock. The synchroniser flop marks the pointer path, because synthesis
-# merges a Gray bit with the equal bit of the binary count and the survivor may carry either name.
-# The crossing has no hold requirement, and its zero minimum replaces the check between unrelated edges.
-set synchronisers {}
-set readers {}
-foreach cell [all_registers -clock word_clk] {
-  if {[string match {*.write_gray_meta\[*} [get_full_name $cell]]} { lappend synchronisers $cell } else { lappend readers $cell }
-}
-if {[llength $synchronisers] != 2 * $lanes} { error "[llength $synchronisers] Gray pointer synchroniser flops, expected [expr {2 * $lanes}]" }
-for {set i 0} {$i < $lanes} {incr i} {
-  set writers [all_registers -clock rx_clk2g_$i]
-  set_max_delay $rx_period -ignore_clock_latency -from $writers -to $synchronisers
-  set_max_delay $word_period -ignore_clock_latency -from $writers -to $readers
-  set_min_delay 0 -ignore_clock_latency -from $writers -to [concat $synchronisers $readers]
-
-  # the bit slip setting enters the rx_clk2g domain unsynchronised and changes only while its words are unused
-  set_max_delay $word_period -ignore_clock_latency -from $readers -to $writers
-  set_min_delay 0 -ignore_clock_latency -from $readers -to $writers
-}
-
 # The reset is asserted asynchronously and released through a synchroniser in each domain, so it keeps
 # a bound on its arrival and has no removal check.
 set_max_delay $tx_period -from [get_ports rst_n]

@@ -21,5 +21,11 @@ work=$(cd "$work" && pwd)
 export TMPDIR=/tmp
 export TERM=${TERM:-dumb}
 
-exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
-  NUM_CORES="${NUM_CORES:-4}" "$@"
+flow() {
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-4}" "$@"
+}
+
+# The block is hardened in a make run of its own. Its views must exist before the top's make run reads
+# its prerequisites, because the stock rule names a typical view that a block timed at corners never writes.
+flow build_macros
+flow "$@"
