@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The logic through the stock OpenROAD flow on asap7, with figures read from the flow's own reports and logs."""
+"""The logic through the stock OpenROAD flow on asap7, the per-bit datapath hardened once and placed as a macro,
+with figures read from the flow's own reports and logs."""
 
 import argparse
 import os
@@ -9,12 +10,19 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DESIGN = "dq_logic"
 CORNERS = ["slow", "fast"]
-FAST_CLOCKS = r"tx_clk2g|rx_clk2g_\d+"
+FAST_CLOCKS = r"tx_clk2g|rx_clk2g(?:_\d+)?"
 STAGES = [("synth", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"), ("grt", "5_1_"),
-          ("route", "5_2_"), ("route", "5_3_"), ("finish", "6_")]
-STAGE_NAMES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
+          ("route", "5_2_"), ("route", "5_3_"), ("finish", "6_"), ("abstract", "generate_abstract")]
+STAGE_NAMES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish", "abstract"]
+
+BLOCK = "dq_bit"
+
+# name, flow nickname, top module, clocks its corner report must hold, stages its logs must hold
+BLOCK_CLOCKS = {"rx_clk2g": r"rx_clk2g"}
+TOP_CLOCKS = {"tx_clk2g": r"tx_clk2g", "rx_clk2g": r"rx_clk2g_\d+"}
+RUNS = [("block", "dq_logic_dq_bit", BLOCK, BLOCK_CLOCKS, STAGE_NAMES),
+        ("top", "dq_logic", "dq_logic", TOP_CLOCKS, STAGE_NAMES[:-1])]
 TIME_UNITS_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
 RUN_SECONDS = 3600
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -77,7 +85,7 @@ def worst_slack(text, what):
     return min(slacks)
 
 
-def lowest_fast_clock_ghz(text, unit_ps):
+def lowest_fast_clock_ghz(text, unit_ps, required=TOP_CLOCKS):
     """Frequency of the slowest of tx_clk2g and the rx_clk2g clocks in report_clock_properties."""
     periods = {}
     for line in text.splitlines():
@@ -86,17 +94,16 @@ def lowest_fast_clock_ghz(text, unit_ps):
             if not re.fullmatch(NUMBER, fields[1]):
                 raise FlowError(f"clock {fields[0]}: period {fields[1]!r} is not a number")
             periods[fields[0]] = float(fields[1]) * unit_ps
-    if "tx_clk2g" not in periods:
-        raise FlowError("corner report: no tx_clk2g clock")
-    if not any(name.startswith("rx_clk2g") for name in periods):
-        raise FlowError("corner report: no rx_clk2g clock")
+    for label, pattern in required.items():
+        if not any(re.fullmatch(pattern, name) for name in periods):
+            raise FlowError(f"corner report: no {label} clock")
     longest = max(periods.values())
     if longest <= 0:
         raise FlowError(f"corner report: clock period {longest} ps")
     return 1e3 / longest
 
 
-def parse_corners(text):
+def parse_corners(text, required=TOP_CLOCKS):
     unit = time_unit_ps(text)
     parts = sections(text)
     figures = {}
@@ -108,7 +115,7 @@ def parse_corners(text):
             figures[f"{check}_slack_{corner}_ps"] = worst_slack(parts[key], f"corner report, {key}") * unit
     if "clocks" not in parts:
         raise FlowError("corner report: no clocks section")
-    figures["fast_clock_ghz"] = lowest_fast_clock_ghz(parts["clocks"], unit)
+    figures["fast_clock_ghz"] = lowest_fast_clock_ghz(parts["clocks"], unit, required)
     return figures
 
 
@@ -136,20 +143,48 @@ def parse_violations(text):
     return int(counts[-1])
 
 
-def parse_cells(text, design=DESIGN):
+def design_section(text, design):
+    match = re.search(rf"^=== {re.escape(design)} ===$(.*?)(?=^=== |\Z)", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise FlowError(f"synthesis statistics: no section for {design}")
+    return match.group(1)
+
+
+def parse_cells(text, design):
     """Cells of the design in Yosys's statistics after mapping to the slow library."""
     corners = set(re.findall(r"asap7sc7p5t_\w+?_(SS|TT|FF)_nldm", text))
     if corners != {"SS"}:
         raise FlowError(f"synthesis statistics: libraries of corners {sorted(corners)} read, expected SS only")
-    match = re.search(rf"^=== {re.escape(design)} ===$(.*?)(?=^=== |\Z)", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise FlowError(f"synthesis statistics: no section for {design}")
-    counts = re.findall(rf"^\s*(\d+)\s+{NUMBER}\s+cells\s*$", match.group(1), re.MULTILINE)
+    section = design_section(text, design)
+    counts = re.findall(rf"^\s*(\d+)\s+{NUMBER}\s+cells\s*$", section, re.MULTILINE)
     if len(counts) != 1:
         raise FlowError(f"synthesis statistics: {len(counts)} cell counts for {design}, expected one")
-    if not re.search(r"_ASAP7_75t_\w+\s*$", match.group(1), re.MULTILINE):
+    if not re.search(r"_ASAP7_75t_\w+\s*$", section, re.MULTILINE):
         raise FlowError("synthesis statistics: no asap7 cell listed")
     return int(counts[0])
+
+
+def parse_macros(text, design, block=BLOCK):
+    """Instances of the hardened block among the design's cells."""
+    counts = re.findall(rf"^\s*(\d+)\s+\S+\s+{re.escape(block)}\s*$", design_section(text, design), re.MULTILINE)
+    if len(counts) != 1:
+        raise FlowError(f"synthesis statistics: {len(counts)} counts of {block} in {design}, expected one")
+    if int(counts[0]) < 1:
+        raise FlowError(f"synthesis statistics: no {block} in {design}")
+    return int(counts[0])
+
+
+def parse_macro_views(text, block=BLOCK):
+    """The corners whose Liberty view of the block the final timing read; every corner must have its own."""
+    found = {}
+    for corner, path in re.findall(r"^read_liberty\s+-corner\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE):
+        if pathlib.PurePath(path).name.startswith(f"{block}_"):
+            found.setdefault(corner, []).append(pathlib.PurePath(path).name)
+    for corner in CORNERS:
+        if found.get(corner) != [f"{block}_{corner}.lib"]:
+            raise FlowError(f"final timing: views of {block} read at {corner}: {found.get(corner, [])}, "
+                            f"expected {block}_{corner}.lib")
+    return found
 
 
 def parse_log_time(text, name):
@@ -171,8 +206,8 @@ def parse_log_time(text, name):
     return wall, cpu
 
 
-def stage_times(logs):
-    """{stage: (wall, cpu)} summed over the step logs of each stage; every stage must have run."""
+def stage_times(logs, stages=STAGE_NAMES[:-1]):
+    """{stage: (wall, cpu)} summed over the step logs of each stage; every stage named must have run."""
     times = {name: [0.0, 0.0, 0] for name in STAGE_NAMES}
     for path in sorted(pathlib.Path(logs).glob("*.log")):
         if path.name.endswith(".tmp.log"):
@@ -184,29 +219,59 @@ def stage_times(logs):
         times[stage][0] += wall
         times[stage][1] += cpu
         times[stage][2] += 1
-    missing = [name for name in STAGE_NAMES if not times[name][2]]
+    missing = [name for name in stages if not times[name][2]]
     if missing:
         raise FlowError(f"no step log of {', '.join(missing)} in {logs} (flow stopped early?)")
-    return {name: (wall, cpu) for name, (wall, cpu, _) in times.items()}
+    return {name: (wall, cpu) for name, (wall, cpu, _) in times.items() if name in stages}
 
 
-def collect(work, design=DESIGN):
-    """Every figure of a finished run in work folder WORK."""
+def collect_run(work, nickname, design, clocks, stages):
+    """Figures and stage times of one design's finished run in work folder WORK."""
     base = pathlib.Path(work)
-    logs = base / "logs/asap7" / design / "base"
-    reports = base / "reports/asap7" / design / "base"
-    results = base / "results/asap7" / design / "base"
+    logs = base / "logs/asap7" / nickname / "base"
+    reports = base / "reports/asap7" / nickname / "base"
+    results = base / "results/asap7" / nickname / "base"
     if not (results / "6_final.odb").is_file():
         raise FlowError(f"{results}: no 6_final.odb (flow stopped early?)")
+    times = stage_times(logs, stages)
     figures = {"route_violations": parse_violations(read(logs / "5_2_route.log"))}
-    figures.update(parse_corners(read(reports / "6_corners.rpt")))
+    figures.update(parse_corners(read(reports / "6_corners.rpt"), clocks))
     figures["derate_pct"] = parse_derate(read(results / "6_final.sdc"))
-    figures["cells"] = parse_cells(read(reports / "synth_stat.txt"), design)
-    return figures, stage_times(logs)
+    statistics = read(reports / "synth_stat.txt")
+    figures["cells"] = parse_cells(statistics, design)
+    if design != BLOCK:
+        figures["macros"] = parse_macros(statistics, design)
+        parse_macro_views(read(logs / "6_report.log"))
+    else:
+        for view in [f"{BLOCK}.lef"] + [f"{BLOCK}_{corner}.lib" for corner in CORNERS]:
+            if not (results / view).is_file():
+                raise FlowError(f"{results}: no {view} (abstract not written?)")
+    return figures, times
 
 
-def run_flow(work, cores, extra):
-    command = [str(ROOT / "flow/run.sh"), str(work)] + extra
+def combine(block, top):
+    """The whole logic's figures from the block's run and the top's: sums, worsts and cells of every copy."""
+    figures = {"route_violations": block["route_violations"] + top["route_violations"]}
+    for corner in CORNERS:
+        for check in ("setup", "hold"):
+            name = f"{check}_slack_{corner}_ps"
+            figures[name] = min(block[name], top[name])
+    figures["derate_pct"] = min(block["derate_pct"], top["derate_pct"])
+    figures["fast_clock_ghz"] = min(block["fast_clock_ghz"], top["fast_clock_ghz"])
+    figures["cells"] = top["cells"] - top["macros"] + top["macros"] * block["cells"]
+    return figures
+
+
+def collect(work):
+    """Every figure of a finished run in work folder WORK: the whole logic's, then each design's."""
+    runs = {}
+    for name, nickname, design, clocks, stages in RUNS:
+        runs[name] = collect_run(work, nickname, design, clocks, stages)
+    return combine(runs["block"][0], runs["top"][0]), runs
+
+
+def run_flow(work, cores):
+    command = [str(ROOT / "flow/run.sh"), str(work)]
     environment = dict(os.environ, NUM_CORES=str(cores))
     log = pathlib.Path(work).parent / "flow.log"
     try:
@@ -222,16 +287,48 @@ def run_flow(work, cores, extra):
         raise FlowError(f"the flow exited with {result.returncode} (log: {log}):\n{tail}")
 
 
+def print_figures(figures, runs):
+    print(f"route_violations = {figures['route_violations']}")
+    for corner in CORNERS:
+        for check in ("setup", "hold"):
+            name = f"{check}_slack_{corner}_ps"
+            print(f"{name} = {figures[name]:.2f}")
+    print(f"derate_pct = {figures['derate_pct']:.3f}")
+    print(f"fast_clock_ghz = {figures['fast_clock_ghz']:.4f}")
+    print(f"cells = {figures['cells']}")
+
+    for run, (own, _) in runs.items():
+        print(f"{run}_route_violations = {own['route_violations']}")
+        for corner in CORNERS:
+            for check in ("setup", "hold"):
+                name = f"{check}_slack_{corner}_ps"
+                print(f"{run}_{name} = {own[name]:.2f}")
+        print(f"{run}_fast_clock_ghz = {own['fast_clock_ghz']:.4f}")
+        print(f"{run}_cells = {own['cells']}")
+    print(f"macros = {runs['top'][0]['macros']}")
+
+    for name in STAGE_NAMES:
+        walls = [times[name][0] for _, times in runs.values() if name in times]
+        cpus = [times[name][1] for _, times in runs.values() if name in times]
+        for run, (_, times) in runs.items():
+            if name in times:
+                print(f"cpu_{run}_{name}_s = {times[name][1]:.1f}")
+                print(f"wall_{run}_{name}_s = {times[name][0]:.1f}")
+        print(f"cpu_{name}_s = {sum(cpus):.1f}")
+        print(f"wall_{name}_s = {sum(walls):.1f}")
+    for run, (_, times) in runs.items():
+        print(f"cpu_{run}_s = {sum(cpu for _, cpu in times.values()):.1f}")
+        print(f"wall_{run}_s = {sum(wall for wall, _ in times.values()):.1f}")
+    print(f"cpu_s = {sum(cpu for _, times in runs.values() for _, cpu in times.values()):.1f}")
+    print(f"wall_s = {sum(wall for _, times in runs.values() for wall, _ in times.values()):.1f}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0],
-                                     epilog="make arguments for the flow, such as a part's top and sources, follow --")
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", help="work folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "4")), help="flow threads")
-    parser.add_argument("--design", default=DESIGN, help="top module, for a part of the logic")
     parser.add_argument("--reuse", action="store_true", help="read the reports of a finished run only")
-    argv = sys.argv[1:] if argv is None else list(argv)
-    extra = argv[argv.index("--") + 1:] if "--" in argv else []
-    args = parser.parse_args(argv[:len(argv) - len(extra) - (1 if "--" in argv else 0)])
+    args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -241,26 +338,12 @@ def main(argv=None):
     try:
         if not args.reuse:
             work.mkdir(parents=True, exist_ok=True)
-            run_flow(work, args.cores, extra)
-        figures, times = collect(work, args.design)
+            run_flow(work, args.cores)
+        figures, runs = collect(work)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-
-    print(f"route_violations = {figures['route_violations']}")
-    for corner in CORNERS:
-        for check in ("setup", "hold"):
-            name = f"{check}_slack_{corner}_ps"
-            print(f"{name} = {figures[name]:.2f}")
-    print(f"derate_pct = {figures['derate_pct']:.3f}")
-    print(f"fast_clock_ghz = {figures['fast_clock_ghz']:.4f}")
-    print(f"cells = {figures['cells']}")
-    for name in STAGE_NAMES:
-        wall, cpu = times[name]
-        print(f"cpu_{name}_s = {cpu:.1f}")
-        print(f"wall_{name}_s = {wall:.1f}")
-    print(f"cpu_s = {sum(cpu for _, cpu in times.values()):.1f}")
-    print(f"wall_s = {sum(wall for wall, _ in times.values()):.1f}")
+    print_figures(figures, runs)
     return 0
 
 
