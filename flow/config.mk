@@ -24,6 +24,10 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 export override ADDITIONAL_LIBS = $(BLOCK_SLOW_LIBS)
 export HOLD_SLACK_MARGIN = 10
 
+# Setup repair works on the worst 5 % of the failing endpoints. Over all of them, the floorplan step alone
+# ran for more than 8 minutes on an engine path missing 2.6 ns, which no sizing closes.
+export TNS_END_PERCENT = 5
+
 export CORE_UTILIZATION = 65
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2

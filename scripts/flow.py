@@ -24,7 +24,7 @@ TOP_CLOCKS = {"tx_clk2g": r"tx_clk2g", "rx_clk2g": r"rx_clk2g_\d+"}
 RUNS = [("block", "dq_logic_dq_bit", BLOCK, BLOCK_CLOCKS, STAGE_NAMES),
         ("top", "dq_logic", "dq_logic", TOP_CLOCKS, STAGE_NAMES[:-1])]
 TIME_UNITS_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
-RUN_SECONDS = 3600
+RUN_SECONDS = 8400
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
