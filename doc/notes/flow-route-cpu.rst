@@ -27,3 +27,30 @@ violations. The settings went back to 50 % and 0.6.
 The cost per cell stays near 0.5 CPU s in detailed routing, so the flow of the whole logic fits its share only
 once the logic is far smaller, as design review D41 asks. All runs were made with scripts/flow.py on the same
 part.
+
+Hardened bit
+------------
+
+Under the plan's fallback the per-bit datapath (dq_bit) is hardened once and placed 16 times, so detailed
+routing pays for one copy of it. On main's RTL the block synthesised to 1,938 cells and its run took 1,895 CPU
+s (765 s of wall time on four cores), routed with 0 violations:
+
+========== ======= ========
+Stage      CPU (s) Wall (s)
+========== ======= ========
+synth         19.7     19.7
+floorplan     37.6     36.6
+place         81.3     66.7
+cts          191.8     78.0
+grt          363.6    157.4
+route       1149.1    361.4
+finish        37.0     33.9
+abstract      15.2     11.6
+========== ======= ========
+
+Detailed routing still costs about 0.6 CPU s a cell. Global routing is inflated by timing repair on the
+receive path that misses its period (flow-block-rx-data-entry). The top synthesised to 13,057 cells of its own
+beside the 16 macros, 44,065 cells for the whole logic, so at the same rate its detailed routing alone would
+take about 7,800 CPU s. The flow of the whole logic therefore fits its share only once the engine is far
+smaller. These figures come from the flow (flow/run.sh into build/flow_a, scripts/flow.py); the top's run on
+main's RTL did not reach routing within the time given to it.
