@@ -52,5 +52,7 @@ Detailed routing still costs about 0.6 CPU s a cell. Global routing is inflated 
 receive path that misses its period (flow-block-rx-data-entry). The top synthesised to 13,057 cells of its own
 beside the 16 macros, 44,065 cells for the whole logic, so at the same rate its detailed routing alone would
 take about 7,800 CPU s. The flow of the whole logic therefore fits its share only once the engine is far
-smaller. These figures come from the flow (flow/run.sh into build/flow_a, scripts/flow.py); the top's run on
-main's RTL did not reach routing within the time given to it.
+smaller. The top's run took 68 CPU s in synthesis, 130 in floorplan and 499 in placement, and was stopped in
+the timing repair after the clock tree, with a worst setup slack of -2,362 ps after placement (from
+``engine.ring[15][64]`` to the control pins of ``lane[7].slice``, 130 cells deep). It did not reach routing.
+These figures come from the flow (flow/run.sh into build/flow_a, run by scripts/flow.py) on main's RTL.
