@@ -551,12 +551,15 @@ intervals the logic testbench counts a probe share of 3.68 %, a listed miss. The
 row, now trains at every corner.
 
 The logic synthesises to 34,732 cells of the kit's slow library in Yosys and 39,738 in the stock flow's own
-synthesis, against the plan's 20,000 (doc/logic.rst). The flow script routed a two-bit part of the logic (6,140
-cells) with 0 violations in 3,948 CPU s (synthesis 32, floorplan 37, placement 176, clock tree 91, global route
-362, detailed route 3,167 and finish 84 CPU s), with setup slack of −64.6 ps at slow on the write toggle's
-half-cycle path and hold and fast-corner slack positive. The whole logic took 2,436 CPU s up to placement and
-after its clock tree closed its word-clock paths only at 4,488 ps against 2,000, so the flow bench is not in the
-sign-off yet. These figures come from scripts/flow.py runs outside the sign-off (flow, not transistors).
+synthesis, against the plan's 20,000 (doc/logic.rst). The flow hardens the per-bit datapath
+(``dq_bit``) once and places it 16 times in a 4 × 4 array around the engine. The block synthesised to 1,938
+cells and routed with 0 violations in 1,895 CPU s (synthesis 20, floorplan 38, placement 81, clock tree 192,
+global route 364, detailed route 1,149, finish 37 and abstract 15 CPU s), with a setup slack of −69.6 ps at
+slow on its receive path from ``rx_data`` through the slip into a FIFO entry, and the other slacks positive.
+The top synthesised to 13,057 cells of its own (44,065 for the whole logic) and took 697 CPU s up to placement,
+where the engine's paths from its ring to the bits' control pins were 2,362 ps short of the 2 ns word clock.
+Its detailed routing would take about 7,800 CPU s at the block's rate, so the flow bench is not in the sign-off
+yet. These figures come from scripts/flow.py runs outside the sign-off (flow, not transistors).
 
 Simulation cost
 ---------------

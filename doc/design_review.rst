@@ -353,7 +353,8 @@ exist, and the part is listed in signoff/pending.
        only.
      - Built, missed. One engine with per-bit state in a ring, no table, power-of-two time-outs, reset on
        control state only: 34,732 cells of the slow library in Yosys (39,738 in the flow's synthesis)
-       against 20,000. logic_size in signoff/pending.
+       against 20,000. Three attempts are recorded, and the floor of what the plan asks a bit to keep is
+       about 23,000 in the flow's count (doc/logic.rst, section Size). logic_size in signoff/pending.
    * - D42
      - The offset testbench read each decision at a fixed time from the bench clock and from q alone; at ss
        with doubled wires 156 decisions were stale, and the 10.4 mV trimmed offset there is that artefact.
@@ -427,5 +428,6 @@ exist, and the part is listed in signoff/pending.
      - The share is the binding figure; above about 14,000 cells the per-bit datapath is hardened once.
      - Not met. The flow bench (scripts/flow.py) records cells and CPU per stage: a two-bit part of 6,140
        cells took 3,948 CPU s, 3,167 of them in detailed routing, and the whole logic took 2,436 CPU s up to
-       placement, so the bench is not in the sign-off yet (signoff/pending: flow, logic_size). Hardening the
-       per-bit datapath is not tried yet.
+       placement. With the per-bit datapath hardened once, the block (1,938 cells) routed in 1,895 CPU s, but
+       the top's 13,057 cells would need about 7,800 CPU s of detailed routing, so the bench is not in the
+       sign-off yet (signoff/pending: flow, logic_size).

@@ -665,6 +665,16 @@ combinational read of the per-bit registers from the ring about 1,300, and the p
 and the control take the rest. The limit can therefore only be met by hardening ``dq_bit`` once and placing it 16 times, as the
 plan allows above about 14,000 cells, or with a bit datapath of fewer flops.
 
+What the plan asks each bit to keep sets a floor. A bit needs 374 flops (FIFO 128, delivered word 33,
+thermometer and code 69, byte path with its register 48, pointers and synchronisers 16, checker 23, codes and
+results 59) and about 420 cells of logic (FIFO write enables 128, read multiplexer 96, thermometer decode 63,
+checker 75, code loads 59), so the 16 bits take about 12,700 cells. With an engine of about 4,000 cells beside
+the 2,349 flops of a registered engine, and 1,100 for the register block and the write side, the floor is about
+20,200 cells in the quick count and about 23,000 in the flow's, above the 20,000 of the plan. The count is
+therefore recorded as unmet with its best figure, and the flow hardens ``dq_bit`` once. A version with the
+engine's arithmetic in registered stages met every clock before placement at 36,024 cells but moved the
+model's strobe margin below its row, so it was not kept (doc/notes/logic-registered-engine.rst).
+
 The bit slip delays the byte stream by whole bytes instead of moving the byte slot at which the 8:32 stage
 starts a word. A moving word start gives one short or long word at each change, and repeated changes the same
 way (a window switch after a long drift in one direction) would shift the FIFO's read point by a word each four

@@ -4,7 +4,7 @@ Byte slip between the receive pins and the fifo
 Failure
 -------
 
-The first routed run of the hardened bit (dq_bit, 1,938 cells, main's RTL) closed with a worst setup slack of
+The first routed run of the hardened bit (dq_bit, 1,938 cells) closed with a worst setup slack of
 -69.62 ps at the slow corner in the rx_clk2g group, and -3.31 ps on a second path of the same kind. Every
 failing path starts at an ``rx_data`` pin and ends at a fifo entry (``rx.entry``). Timing repair in global
 routing went through about 600 iterations without gain and took 364 CPU s, a fifth of the block's run.
@@ -20,5 +20,7 @@ Fix
 ---
 
 The slipped byte takes a register of its own before the fifo, so the pins reach one register through the
-shift and the select, and the entry is written from that register. This is an RTL change. The figures above
-come from the flow (flow/run.sh into build/flow_a) on main's RTL, before it.
+shift and the select, and the entry is written from that register. In the registered engine's RTL, which had
+that register, the bit routed with +19.08 ps of rx_clk2g setup slack at slow, but that RTL is not kept
+(logic-registered-engine), so the present RTL still misses here. The figures come from the flow (flow/run.sh,
+run by scripts/flow.py).

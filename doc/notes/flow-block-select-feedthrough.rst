@@ -21,4 +21,4 @@ Fix
 The two select inputs and the two outputs that they drive have their own split, 40 % of the period at the
 input and 30 % at the output, which leaves the block 600 ps for the mux and the top 1,400 ps for the address
 decode and the engine's read mux. The next run of the block reported no violation on these ports after
-floorplan (flow/run.sh, main's RTL).
+floorplan (flow/run.sh).

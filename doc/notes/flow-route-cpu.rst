@@ -32,7 +32,7 @@ Hardened bit
 ------------
 
 Under the plan's fallback the per-bit datapath (dq_bit) is hardened once and placed 16 times, so detailed
-routing pays for one copy of it. On main's RTL the block synthesised to 1,938 cells and its run took 1,895 CPU
+routing pays for one copy of it. On the present RTL the block synthesised to 1,938 cells and its run took 1,895 CPU
 s (765 s of wall time on four cores), routed with 0 violations:
 
 ========== ======= ========
@@ -55,4 +55,4 @@ take about 7,800 CPU s. The flow of the whole logic therefore fits its share onl
 smaller. The top's run took 68 CPU s in synthesis, 130 in floorplan and 499 in placement, and was stopped in
 the timing repair after the clock tree, with a worst setup slack of -2,362 ps after placement (from
 ``engine.ring[15][64]`` to the control pins of ``lane[7].slice``, 130 cells deep). It did not reach routing.
-These figures come from the flow (flow/run.sh into build/flow_a, run by scripts/flow.py) on main's RTL.
+These figures come from the flow (flow/run.sh into build/flow_a, run by scripts/flow.py) on the present RTL.

@@ -4,7 +4,7 @@ Timing repair of the top over every failing endpoint
 Failure
 -------
 
-The first run of the top (dq_logic with the 16 hardened bits, main's RTL) spent more than 8 minutes in the
+The first run of the top (dq_logic with the 16 hardened bits, present RTL) spent more than 8 minutes in the
 timing repair of its floorplan step without finishing it. The worst setup slack stayed near -2,600 ps at
 ``lane[0].slice/next_probe[0]``, with 959 failing endpoints.
 

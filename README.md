@@ -80,10 +80,12 @@ from its own delay scan and keeps no strobe table. Its testbench ends with ten l
 signoff/pending: a probe share of 3.68 % against 3 % over three whole tracking intervals, and nine bits whose
 strobe trained more than one delay step from the centre of the model's eye on a line 20 % slower or faster per
 code or with no window at the margin. The logic synthesises to 34,732 cells of the kit's slow library in Yosys,
-against the plan's 20,000. The flow script (flow/, run by scripts/flow.py) routed a two-bit part of the logic
-(6,140 cells) with 0 violations in 3,948 CPU s, with a setup slack of −64.6 ps at slow on the write toggle's
-half-cycle path, but the whole logic does not fit the flow's share of CI, so the flow bench is not in the
-sign-off yet.
+against the plan's 20,000, and the analysis in doc/logic.rst puts the floor of what the plan asks a bit to
+keep at about 23,000 in the flow's count. The flow (flow/, run by scripts/flow.py) hardens the per-bit datapath
+once and places it 16 times: the block (1,938 cells) routed with 0 violations in 1,895 CPU s, but the top
+holds 13,057 cells of its own, whose detailed routing would take about 7,800 CPU s at the block's rate, and
+the engine's paths miss the 2 ns word clock by 2.4 ns after placement. The flow bench is therefore not in
+the sign-off yet.
 
 ## Sign-off
 
