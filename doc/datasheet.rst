@@ -532,7 +532,7 @@ real one, and moves the strobe by less than one delay step between two probes of
      - model
    * - logic testbench failures, checks, calibration failures flagged
      - 0, at least 100, at least 1
-     - 0 with 10 listed misses, 645, 3
+     - 0 with 10 listed misses, 780, 3
      -
      -
      - logic (typical parameter set)

@@ -392,9 +392,11 @@ so a mapped probe can land a few codes from the edge it stands for. In a bench c
 case beyond the specification, to 150 °C with a 70 mV supply step at TRACK_INTERVAL 256, bits 5 to 7, whose
 left edges sat at codes 0 to 3, lost their eye with 201 errors while each bit took its codes per UI from one
 pair. With the mean of both pairs the same run counted 0 errors, and bit 8 ended 0.34 UI from the middle of
-its eye, outside the 0.25 UI that the bench asks after the specified drift. The
-window switch was not exercised by any run, because the window taken in training lies farthest inside the
-range and the specified drift moves it by about a third of a UI.
+its eye, outside the 0.25 UI that the bench asks after the specified drift.
+
+The window taken in training lies farthest inside the range, and the specified drift moves it by about a third
+of a UI at the parameter set's step, so a switch needs a window trained near an end of the range and a line
+with short steps. The ``switch`` case of the testbench gives it both.
 
 An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of every bit, in turn, is measured
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
@@ -510,6 +512,12 @@ that passes is printed so that its row can go.
    * - ``vref_top``
      - the lane's pad levels shifted so that the eye's centre lies at code 111: the Vref scan reaches it and
        flags the edge found at its bound
+   * - ``switch``
+     - the faster line with every eye centre near code 12 at 0 °C and 0.735 V, trained, then tracked at
+       TRACK_INTERVAL 512 while the temperature rises to 100 °C and the supply falls to 0.665 V over 6,000 words,
+       and 1,500 words held: user data equal to that sent with its latency kept, at least 8 bits switched to
+       the window one UI up with the slip one bit earlier, and every other bit with its window's middle within
+       the margin of code 0
 
 A trained bit must have its trained flag and no failure flag, codes per UI within 10 % of the model's line,
 at least 6.3 ps from the strobe to each window edge and a window between 0.48 and 1 UI (both converted from
@@ -544,52 +552,61 @@ signoff/pending.
      - 127
      - 0
      - 0
-     - 18.6
+     - 25.6
    * - ``training``
      - 79
      - 0
      - 3
-     - 18.5
+     - 25.8
    * - ``dead``
      - 34
      - 0
      - 0
-     - 0.7
+     - 1.3
    * - ``phases``
      - 59
      - 1
      - 0
-     - 41.6
+     - 56.1
    * - ``slow``
      - 87
      - 2
      - 0
-     - 13.6
+     - 20.8
    * - ``fast``
      - 87
      - 4
      - 0
-     - 14.5
+     - 21.8
    * - ``narrow``
      - 102
      - 3
      - 0
-     - 15.3
+     - 24.5
    * - ``vref_top``
      - 70
      - 0
      - 0
-     - 20.0
+     - 21.5
+   * - ``switch``
+     - 135
+     - 0
+     - 0
+     - 23.5
    * - total
-     - 645
+     - 780
      - 10
      - 3
-     - 257.7
+     - 340.2
 
 The misses are the probe share of the ``phases`` case, 3.68 % of the words against 3 %, and nine bits of the
 ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of the
 model's eye (at worst 4.97 ps against a step of 1.84 ps), while every one of them trained and delivered its
-words without error (doc/notes/logic-probe-share.rst, doc/notes/logic-centre-precision.rst). The paragraphs
+words without error (doc/notes/logic-probe-share.rst, doc/notes/logic-centre-precision.rst). In the
+``switch`` run 15 bits trained at codes 12 to 15 and one at code 50 on the window one UI up. Over the ramp,
+14 of the 15 switched to the window one UI up (codes 30 to 34, slip 35 to 34), bit 3 ended at code 0 with its
+window's middle at code −5, exactly the margin of 5 codes below the range, and the bit trained high tracked
+down to code 32, with 0 errors in 52,768 user words. The paragraphs
 below come from the earlier run ``python3 scripts/logic.py build/logic_v8`` of the first three cases, made
 while the engine was designed, and the next from a model bench run of that time.
 

@@ -15,7 +15,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ["skew", "training", "dead", "phases", "slow", "fast", "narrow", "vref_top"]
+CASES = ["skew", "training", "dead", "phases", "slow", "fast", "narrow", "vref_top", "switch"]
 RTL = ["rtl/dq_logic_pkg.sv", "rtl/dq_reset_sync.sv", "rtl/dq_delay_step.sv", "rtl/dq_bit.sv",
        "rtl/dq_prbs_check.sv", "rtl/dq_rx_lane.sv", "rtl/dq_tx_serial.sv", "rtl/dq_regs.sv", "rtl/dq_sequencer.sv",
        "rtl/dq_logic.sv"]

@@ -417,6 +417,97 @@ module logic_tb;
     for (int i = 0; i < BITS; i++) check_tracked(i, "drift");
   endtask
 
+  localparam int SWITCH_RAMP_WORDS = 6000;
+  localparam int SWITCH_HOLD_WORDS = 1500;
+  localparam real SWITCH_TEMP_START = 0.0;
+  localparam real SWITCH_VDD_START = 0.735;
+  localparam int SWITCH_MIN_BITS = 8;
+
+  // eye centres near code 11 on the faster line, where the window one UI up lies less far inside the range
+  function automatic void setup_switch();
+    strobe_step_scale = FAST_STEP_SCALE;
+    temp_c = SWITCH_TEMP_START;
+    vdd_v = SWITCH_VDD_START;
+    foreach (phase_ps[i])
+      phase_ps[i] = phase_for_centre(clock_path::strobe_ps(11 + i % 2, temp_c, vdd_v, FAST_STEP_SCALE));
+  endfunction
+
+  // 0 to 100 C and the supply from 0.735 to 0.665 V carry the strobe about 20 codes later, so the window's
+  // middle leaves the range below code 0 and tracking must switch to the window one UI up with the slip
+  task automatic case_window_switch();
+    bit finished;
+    logic [31:0] value;
+    logic [31:0] code_start [BITS];
+    logic [31:0] slip_start [BITS];
+    int switched;
+    longint words_start, errors_start;
+    release_logic();
+    write_register(ADDR_TRACK_INTERVAL, 32'd512);
+    train(1'b0, "switch", finished);
+    check(!train_fail, "switch_train_pass");
+    for (int i = 0; i < BITS; i++) begin
+      check_trained(i, "switch");
+      read_bit(i, BIT_DELAY_CODE, code_start[i]);
+      read_bit(i, BIT_SLIP, slip_start[i]);
+    end
+
+    write_register(ADDR_BURST_WORDS, 32'd8);
+    write_register(ADDR_SETTLE_WORDS, 32'd40);
+    write_register(ADDR_CTRL, 32'h2);
+    words(64);
+    words_start = user_words;
+    errors_start = user_errors;
+    for (int w = 0; w < SWITCH_RAMP_WORDS + SWITCH_HOLD_WORDS; w++) begin
+      @(posedge word_clk);
+      if (watch_bit >= 0 && w % 128 == 0) begin
+        logic [31:0] code, left, right, slip;
+        read_bit(watch_bit, BIT_DELAY_CODE, code);
+        read_bit(watch_bit, BIT_LEFT_EDGE, left);
+        read_bit(watch_bit, BIT_RIGHT_EDGE, right);
+        read_bit(watch_bit, BIT_SLIP, slip);
+        $display("watch w %0d temp %0.1f vdd %0.3f code %0d left %0d right %0d slip %0d errors %0d centre error %0.3f",
+                 w, temp_c, vdd_v, code, $signed(left), $signed(right), slip, user_errors - errors_start,
+                 centre_error_ui(watch_bit, int'(code)));
+      end
+      if (w < SWITCH_RAMP_WORDS) begin
+        temp_c = SWITCH_TEMP_START + 100.0 * (w + 1) / SWITCH_RAMP_WORDS;
+        vdd_v = SWITCH_VDD_START - 0.07 * (w + 1) / SWITCH_RAMP_WORDS;
+      end
+    end
+    check(user_words - words_start >= 16 * (SWITCH_RAMP_WORDS + SWITCH_HOLD_WORDS) / 10, "switch_user_words_counted");
+    check(user_errors == errors_start, "switch_user_data_equal");
+    check(model.lanes_unlocked == 0, "switch_latency_kept");
+    $display("switch_user_words = %0d", user_words - words_start);
+    $display("switch_user_errors = %0d", user_errors - errors_start);
+    pause_tracking("switch");
+
+    // a bit either switched up, with the slip one bit earlier, or still holds its window's middle within
+    // the margin of code 0
+    switched = 0;
+    for (int i = 0; i < BITS; i++) begin
+      logic [31:0] code, slip, left, right, ui_codes;
+      int middle, margin_codes;
+      read_bit(i, BIT_DELAY_CODE, code);
+      read_bit(i, BIT_SLIP, slip);
+      read_bit(i, BIT_LEFT_EDGE, left);
+      read_bit(i, BIT_RIGHT_EDGE, right);
+      read_bit(i, BIT_CODES_PER_UI, ui_codes);
+      middle = ($signed(left) + $signed(right)) >>> 1;
+      margin_codes = (int'(ui_codes) * int'(RESET_MARGIN) + 255) / 256;
+      if (slip != slip_start[i]) begin
+        switched++;
+        check(slip == slip_start[i] - 32'd1 && code > code_start[i], $sformatf("switch_bit%0d_switched_up", i));
+      end else begin
+        check(middle >= -margin_codes, $sformatf("switch_bit%0d_middle_within_margin", i));
+      end
+      check_tracked(i, "switch");
+      $display("switch_bit%0d_moved = code %0d to %0d, slip %0d to %0d, middle %0d, margin %0d codes", i,
+               code_start[i], code, slip_start[i], slip, middle, margin_codes);
+    end
+    check(switched >= SWITCH_MIN_BITS, "switch_exercised");
+    $display("switch_bits = %0d", switched);
+  endtask
+
   localparam int MARGIN_UNREACHABLE = 128;
   localparam int CHECK_WORDS = 1024;
   localparam int SHARE_INTERVALS = 3;
@@ -922,6 +1013,7 @@ module logic_tb;
       "fast":     setup_line(0.8);
       "narrow":   foreach (phase_ps[i]) phase_ps[i] = i * params::ui_ps / BITS;
       "vref_top": setup_vref_top();
+      "switch":   setup_switch();
       default:    $fatal(1, "logic_tb: unknown case %s", name);
     endcase
 
@@ -933,6 +1025,7 @@ module logic_tb;
       "fast":     case_line("fast");
       "narrow":   case_narrow();
       "vref_top": case_vref_top();
+      "switch":   case_window_switch();
       default: begin
         case_registers();
         case_dead_lane();

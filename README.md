@@ -51,7 +51,7 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Far-end crosstalk from both neighbours at 8 GHz | at least -30 dB | -26.3 dB | | | channel testbench (passive) |
 | Sampler kT/C noise, pad side | at most 0.85 mV (own row) | 0.72 mV | 0.77 mV | 0.71 mV | noise testbench, transistors |
 | Sampler kT/C noise, both sides at the input | at most 1.2 mV (own row) | 1.01 mV | 1.09 mV | 1.01 mV | noise testbench, transistors |
-| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (10 listed misses), 645, 3 | | | logic testbench on the model |
+| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (10 listed misses), 780, 3 | | | logic testbench on the model |
 | Logic cells of the kit's slow library | at most 20,000 (own aim) | 34,732 (missed) | | | Yosys synthesis |
 | Logic through the stock OpenROAD flow, routed, slack at slow and fast | 0 violations, no negative slack | not in the sign-off yet | | | flow |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
