@@ -287,24 +287,21 @@ def run_flow(work, cores):
         raise FlowError(f"the flow exited with {result.returncode} (log: {log}):\n{tail}")
 
 
-def print_figures(figures, runs):
-    print(f"route_violations = {figures['route_violations']}")
+def print_design(prefix, values):
+    print(f"{prefix}route_violations = {values['route_violations']}")
     for corner in CORNERS:
         for check in ("setup", "hold"):
             name = f"{check}_slack_{corner}_ps"
-            print(f"{name} = {figures[name]:.2f}")
-    print(f"derate_pct = {figures['derate_pct']:.3f}")
-    print(f"fast_clock_ghz = {figures['fast_clock_ghz']:.4f}")
-    print(f"cells = {figures['cells']}")
+            print(f"{prefix}{name} = {values[name]:.2f}")
+    print(f"{prefix}fast_clock_ghz = {values['fast_clock_ghz']:.4f}")
+    print(f"{prefix}cells = {values['cells']}")
 
+
+def print_figures(figures, runs):
+    print_design("", figures)
+    print(f"derate_pct = {figures['derate_pct']:.3f}")
     for run, (own, _) in runs.items():
-        print(f"{run}_route_violations = {own['route_violations']}")
-        for corner in CORNERS:
-            for check in ("setup", "hold"):
-                name = f"{check}_slack_{corner}_ps"
-                print(f"{run}_{name} = {own[name]:.2f}")
-        print(f"{run}_fast_clock_ghz = {own['fast_clock_ghz']:.4f}")
-        print(f"{run}_cells = {own['cells']}")
+        print_design(f"{run}_", own)
     print(f"macros = {runs['top'][0]['macros']}")
 
     for name in STAGE_NAMES:

@@ -336,6 +336,19 @@ module logic_tb;
              $signed(left), $signed(right), centre_error_ui(lane, int'(code[5:0])));
   endtask
 
+  // the watched bit's codes every 128 words of a drift, with +watch=BIT
+  task automatic watch_line(input int w, input longint errors_start);
+    logic [31:0] code, left, right, slip;
+    if (watch_bit < 0 || w % 128 != 0) return;
+    read_bit(watch_bit, BIT_DELAY_CODE, code);
+    read_bit(watch_bit, BIT_LEFT_EDGE, left);
+    read_bit(watch_bit, BIT_RIGHT_EDGE, right);
+    read_bit(watch_bit, BIT_SLIP, slip);
+    $display("watch w %0d temp %0.1f vdd %0.3f code %0d left %0d right %0d slip %0d errors %0d centre error %0.3f",
+             w, temp_c, vdd_v, code, $signed(left), $signed(right), slip, user_errors - errors_start,
+             centre_error_ui(watch_bit, int'(code)));
+  endtask
+
   task automatic case_skew_and_drift();
     bit finished;
     logic [31:0] value;
@@ -391,16 +404,7 @@ module logic_tb;
     temp_start = temp_c;
     for (int w = 0; w < DRIFT_WORDS; w++) begin
       @(posedge word_clk);
-      if (watch_bit >= 0 && w % 128 == 0) begin
-        logic [31:0] code, left, right, slip;
-        read_bit(watch_bit, BIT_DELAY_CODE, code);
-        read_bit(watch_bit, BIT_LEFT_EDGE, left);
-        read_bit(watch_bit, BIT_RIGHT_EDGE, right);
-        read_bit(watch_bit, BIT_SLIP, slip);
-        $display("watch w %0d temp %0.1f vdd %0.3f code %0d left %0d right %0d slip %0d errors %0d centre error %0.3f",
-                 w, temp_c, vdd_v, code, $signed(left), $signed(right), slip, user_errors - errors_start,
-                 centre_error_ui(watch_bit, int'(code)));
-      end
+      watch_line(w, errors_start);
       temp_c = temp_start + 100.0 * w / 3000.0;
       if (temp_c > 100.0) temp_c = 100.0;
       if (w >= STEP_WORD && w < STEP_WORD + 5) vdd_v = params::vdd_v - 0.007 * (w - STEP_WORD + 1);
@@ -459,16 +463,7 @@ module logic_tb;
     errors_start = user_errors;
     for (int w = 0; w < SWITCH_RAMP_WORDS + SWITCH_HOLD_WORDS; w++) begin
       @(posedge word_clk);
-      if (watch_bit >= 0 && w % 128 == 0) begin
-        logic [31:0] code, left, right, slip;
-        read_bit(watch_bit, BIT_DELAY_CODE, code);
-        read_bit(watch_bit, BIT_LEFT_EDGE, left);
-        read_bit(watch_bit, BIT_RIGHT_EDGE, right);
-        read_bit(watch_bit, BIT_SLIP, slip);
-        $display("watch w %0d temp %0.1f vdd %0.3f code %0d left %0d right %0d slip %0d errors %0d centre error %0.3f",
-                 w, temp_c, vdd_v, code, $signed(left), $signed(right), slip, user_errors - errors_start,
-                 centre_error_ui(watch_bit, int'(code)));
-      end
+      watch_line(w, errors_start);
       if (w < SWITCH_RAMP_WORDS) begin
         temp_c = SWITCH_TEMP_START + 100.0 * (w + 1) / SWITCH_RAMP_WORDS;
         vdd_v = SWITCH_VDD_START - 0.07 * (w + 1) / SWITCH_RAMP_WORDS;
