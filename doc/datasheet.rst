@@ -558,8 +558,9 @@ global route 364, detailed route 1,149, finish 37 and abstract 15 CPU s), with a
 slow on its receive path from ``rx_data`` through the slip into a FIFO entry, and the other slacks positive.
 The top synthesised to 13,057 cells of its own (44,065 for the whole logic) and took 697 CPU s up to placement,
 where the engine's paths from its ring to the bits' control pins were 2,362 ps short of the 2 ns word clock.
-Its detailed routing would take about 7,800 CPU s at the block's rate, so the flow bench is not in the sign-off
-yet. These figures come from scripts/flow.py runs outside the sign-off (flow, not transistors).
+On the registered engine's RTL, which was not kept (doc/notes/logic-registered-engine.rst), the top of 13,116
+cells took 2,076 CPU s up to detailed routing, and detailed routing ran for 8,099 CPU s, ending its first pass
+with 5,985 violations, before it was stopped. The flow bench is therefore not in the sign-off yet. These figures come from scripts/flow.py runs outside the sign-off (flow, not transistors).
 
 Simulation cost
 ---------------

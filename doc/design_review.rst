@@ -429,5 +429,5 @@ exist, and the part is listed in signoff/pending.
      - Not met. The flow bench (scripts/flow.py) records cells and CPU per stage: a two-bit part of 6,140
        cells took 3,948 CPU s, 3,167 of them in detailed routing, and the whole logic took 2,436 CPU s up to
        placement. With the per-bit datapath hardened once, the block (1,938 cells) routed in 1,895 CPU s, but
-       the top's 13,057 cells would need about 7,800 CPU s of detailed routing, so the bench is not in the
-       sign-off yet (signoff/pending: flow, logic_size).
+       the top's detailed routing of 13,116 cells ran for 8,099 CPU s without finishing, so the bench is not
+       in the sign-off yet (signoff/pending: flow, logic_size).

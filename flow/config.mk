@@ -28,7 +28,7 @@ export HOLD_SLACK_MARGIN = 10
 # ran for more than 8 minutes on an engine path missing 2.6 ns, which no sizing closes.
 export TNS_END_PERCENT = 5
 
-export CORE_UTILIZATION = 65
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60

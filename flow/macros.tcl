@@ -3,7 +3,8 @@
 set block [ord::get_db_block]
 set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
-set gap [expr {2 * round($::env(MACRO_ROWS_HALO_X) * $dbu)}]
+# rows between neighbouring blocks, so that the clock tree can place a leaf buffer between their clock pins
+set gap [expr {round((2 * $::env(MACRO_ROWS_HALO_X) + 8) * $dbu)}]
 set channel_min [expr {10 * $dbu}]
 
 set lanes {}

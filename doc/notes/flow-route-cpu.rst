@@ -56,3 +56,11 @@ smaller. The top's run took 68 CPU s in synthesis, 130 in floorplan and 499 in p
 the timing repair after the clock tree, with a worst setup slack of -2,362 ps after placement (from
 ``engine.ring[15][64]`` to the control pins of ``lane[7].slice``, 130 cells deep). It did not reach routing.
 These figures come from the flow (flow/run.sh into build/flow_a, run by scripts/flow.py) on the present RTL.
+
+A run on the registered engine's RTL (doc/notes/logic-registered-engine.rst), with 8 um of rows between the
+blocks and 45 % utilisation (flow-top-leaf-buffers), went further. Its block synthesised to 1,890 cells and
+took 1,186 CPU s, 854 of them in detailed routing. Its top synthesised to 13,116 cells of its own and took 73
+CPU s in synthesis, 55 in floorplan, 502 in placement, 288 in the clock tree and 1,158 in global routing.
+Detailed routing then ran for 8,099 CPU s (2,071 s of wall time on four threads), ended its first pass with
+5,985 violations and was stopped in its second. The top alone thus takes well over 10,000 CPU s against the
+3,600 of the flow's whole share. These figures come from the flow (flow/run.sh, run by scripts/flow.py).
