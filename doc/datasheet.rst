@@ -560,7 +560,8 @@ The top synthesised to 13,057 cells of its own (44,065 for the whole logic) and 
 where the engine's paths from its ring to the bits' control pins were 2,362 ps short of the 2 ns word clock.
 On the registered engine's RTL, which was not kept (doc/notes/logic-registered-engine.rst), the top of 13,116
 cells took 2,076 CPU s up to detailed routing, and detailed routing ran for 8,099 CPU s, ending its first pass
-with 5,985 violations, before it was stopped. The flow bench is therefore not in the sign-off yet. These figures come from scripts/flow.py runs outside the sign-off (flow, not transistors).
+with 5,985 violations, before it was stopped. The flow bench is therefore not in the sign-off yet. These
+figures come from scripts/flow.py runs outside the sign-off (flow, not transistors).
 
 Simulation cost
 ---------------

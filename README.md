@@ -83,9 +83,9 @@ code or with no window at the margin. The logic synthesises to 34,732 cells of t
 against the plan's 20,000, and the analysis in doc/logic.rst puts the floor of what the plan asks a bit to
 keep at about 23,000 in the flow's count. The flow (flow/, run by scripts/flow.py) hardens the per-bit datapath
 once and places it 16 times: the block (1,938 cells) routed with 0 violations in 1,895 CPU s, but the top
-holds 13,057 cells of its own, and in a run of a registered engine its detailed routing ran for 8,099 CPU s
-without finishing. The engine's paths miss the 2 ns word clock by 2.4 ns after placement. The flow bench is therefore not in
-the sign-off yet.
+holds 13,057 cells of its own, and the engine's paths miss the 2 ns word clock by 2.4 ns after placement. In a
+run of a registered engine that was not kept, the top's detailed routing ran for 8,099 CPU s without
+finishing. The flow bench is therefore not in the sign-off yet.
 
 ## Sign-off
 
