@@ -89,8 +89,8 @@ Results
 -------
 
 The lane figures come from scripts/lane.py at the named corner, which is the command bench lane of
-signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (49.6 minutes of wall time on 8
-cores), as are every other figure of this table and the next. Each lane run first measures the blocks at its corner, trains the logic on
+signoff/dq_slice.toml (``make lane``), in one run of ``.ci/run`` on a clean clone (43.2 minutes of wall time and 306
+CPU minutes on 8 cores), as are every other figure of this table and the next. Each lane run first measures the blocks at its corner, trains the logic on
 the real-number model with no mismatch, and then simulates the whole transistor slice on the codes found. The
 model figures come from scripts/model.py (``make model``), the offset figures from scripts/offset.py, the logic
 figures from scripts/logic.py (``make logic``), and the other figures from the named testbench decks.
@@ -566,8 +566,8 @@ figures come from scripts/flow.py runs outside the sign-off (flow, not transisto
 Simulation cost
 ---------------
 
-CPU seconds of the clean-clone run of ``.ci/run`` (49.6 minutes of wall time on 8 cores; the whole run's CPU
-time was not sampled this time, and the run before it took about 262 CPU minutes in 38.9 minutes). The runs
+CPU seconds of the clean-clone run of ``.ci/run`` (43.2 minutes of wall time and 306 CPU minutes on 8 cores,
+against 49.6 minutes for the run before it). The runs
 shared the machine's cores, so each figure varies by up to a third from run to run. The deck testbenches print no
 CPU time, so their lines come from ``signoff sim`` runs of the same decks while they were designed.
 
@@ -579,22 +579,22 @@ CPU time, so their lines come from ``signoff sim`` runs of the same decks while 
      - CPU
    * - lane (block measurement and training, write clock run, read deck, write deck), tt, ss, ff
      - 1,971 transistors, 130 read and 48 write bits
-     - 1,990, 1,936 and 2,167 s (training 689 to 711 s, read deck 997 to 1,173 s, write deck 222 to 251 s)
+     - 1,909, 1,840 and 1,997 s (training 664 to 690 s, read deck 927 to 1,030 s, write deck 220 to 242 s)
    * - lane at ss with doubled wires
      - the same
-     - 1,940 s
+     - 1,813 s
    * - model bench (block measurement, build, training, 32,000 tracked words at 16 and 18 Gb/s)
      - 64 us of tracking at each rate
-     - 1,104, 985 and 1,085 s (block measurement 522 to 541 s, tracking 191 to 240 s, 18 Gb/s 171 to 203 s)
+     - 1,090, 986 and 1,041 s (block measurement 531 to 567 s, tracking 175 to 223 s, 18 Gb/s 173 to 214 s)
    * - offset testbench, tt, ss, ff
      - 40 samplers, about 100 clock cycles each
-     - 967, 937 and 1,028 s
+     - 702, 680 and 724 s
    * - offset testbench with doubled wires
      - the same
-     - 888, 916 and 945 s
-   * - logic bench (eight cases) and its reset test
-     - about 200,000 words
-     - 368 s
+     - 876, 907 and 916 s
+   * - logic bench (nine cases) and its reset test
+     - about 230,000 words
+     - 356 s
    * - chain testbench, each corner
      - 120 bits at 16 Gb/s
      - 136 to 166 s
@@ -603,12 +603,12 @@ CPU time, so their lines come from ``signoff sim`` runs of the same decks while 
      - 352 to 410 s
    * - faults (logic, chain and noise), every corner
      - their rows
-     - 323 s of wall time
+     - 237 s of wall time
 
 The lane, the offset testbench and the model bench miss their CPU aims of the plan (10, 4 and 5 CPU minutes),
-and the whole run its 180 CPU minutes; signoff/pending lists each with its recorded attempts. Against the run
-before, the logic's training on the model takes about 190 CPU s more in every lane and model run, because the
-single engine's training runs about 30,000 words against about 20,000. The flow is not in this run (signoff/pending: flow).
+and the whole run its 180 CPU minutes; signoff/pending lists each with its recorded attempts. The single
+engine's training runs about 30,000 words against about 20,000 before it, which costs about 190 CPU s in every
+lane and model run. The flow is not in this run (signoff/pending: flow).
 
 Blocks
 ------

@@ -57,8 +57,8 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
 
-Every figure comes from one run of `.ci/run` on a clean clone (49.6 minutes of wall time on 8 cores; its CPU
-time was not sampled), through `signoff run` at each corner: the lane, model, offset and logic figures from
+Every figure comes from one run of `.ci/run` on a clean clone (43.2 minutes of wall time and 306 CPU minutes
+on 8 cores), through `signoff run` at each corner: the lane, model, offset and logic figures from
 scripts/lane.py, scripts/model.py, scripts/offset.py and scripts/logic.py, the others from the named testbench
 decks, all in ngspice and Verilator on the transistor schematics. The logic cells and the flow come from
 outside the sign-off (doc/datasheet.rst). The lane ran on the codes that the logic found by training on the
