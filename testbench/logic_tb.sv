@@ -440,7 +440,6 @@ module logic_tb;
   // middle leaves the range below code 0 and tracking must switch to the window one UI up with the slip
   task automatic case_window_switch();
     bit finished;
-    logic [31:0] value;
     logic [31:0] code_start [BITS];
     logic [31:0] slip_start [BITS];
     int switched;
