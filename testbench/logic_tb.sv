@@ -349,32 +349,39 @@ module logic_tb;
              centre_error_ui(watch_bit, int'(code)));
   endtask
 
-  task automatic case_skew_and_drift();
+  // trained with tracking off at an interval of 512 words between event starts, each bit checked and its
+  // delay code kept
+  task automatic train_for_drift(input string name, output logic [31:0] codes [BITS]);
     bit finished;
-    logic [31:0] value;
-    int codes [BITS];
+    release_logic();
+    write_register(ADDR_TRACK_INTERVAL, 32'd512);
+    train(1'b0, name, finished);
+    check(!train_fail, {name, "_train_pass"});
+    for (int i = 0; i < BITS; i++) begin
+      check_trained(i, name);
+      read_bit(i, BIT_DELAY_CODE, codes[i]);
+    end
+  endtask
+
+  // longer probe bursts in tracking, so that a probe near an edge is not decided by a few bits, and
+  // three ref_dac time constants after a Vref probe step
+  task automatic start_tracking();
+    write_register(ADDR_BURST_WORDS, 32'd8);
+    write_register(ADDR_SETTLE_WORDS, 32'd40);
+    write_register(ADDR_CTRL, 32'h2);
+  endtask
+
+  task automatic case_skew_and_drift();
+    logic [31:0] codes [BITS];
     int distinct;
     longint words_start, errors_start, probes_start;
     real temp_start;
-    release_logic();
-    // the interval runs between the starts of two events
-    write_register(ADDR_TRACK_INTERVAL, 32'd512);
-    train(1'b0, "skew", finished);
-    check(!train_fail, "skew_train_pass");
-    for (int i = 0; i < BITS; i++) begin
-      check_trained(i, "skew");
-      read_bit(i, BIT_DELAY_CODE, value);
-      codes[i] = int'(value);
-    end
+    train_for_drift("skew", codes);
     distinct = 0;
     for (int i = 1; i < BITS; i++) if (codes[i] != codes[0]) distinct++;
     check(distinct >= 8, "skew_codes_differ");
 
-    // longer probe bursts in tracking, so that a probe near an edge is not decided by a few bits, and
-    // three ref_dac time constants after a Vref probe step
-    write_register(ADDR_BURST_WORDS, 32'd8);
-    write_register(ADDR_SETTLE_WORDS, 32'd40);
-    write_register(ADDR_CTRL, 32'h2);
+    start_tracking();
     words(2);
     check(track_active, "skew_tracking_active");
 
@@ -439,24 +446,14 @@ module logic_tb;
   // 0 to 100 C and the supply from 0.735 to 0.665 V carry the strobe about 20 codes later, so the window's
   // middle leaves the range below code 0 and tracking must switch to the window one UI up with the slip
   task automatic case_window_switch();
-    bit finished;
     logic [31:0] code_start [BITS];
     logic [31:0] slip_start [BITS];
     int switched;
     longint words_start, errors_start;
-    release_logic();
-    write_register(ADDR_TRACK_INTERVAL, 32'd512);
-    train(1'b0, "switch", finished);
-    check(!train_fail, "switch_train_pass");
-    for (int i = 0; i < BITS; i++) begin
-      check_trained(i, "switch");
-      read_bit(i, BIT_DELAY_CODE, code_start[i]);
-      read_bit(i, BIT_SLIP, slip_start[i]);
-    end
+    train_for_drift("switch", code_start);
+    for (int i = 0; i < BITS; i++) read_bit(i, BIT_SLIP, slip_start[i]);
 
-    write_register(ADDR_BURST_WORDS, 32'd8);
-    write_register(ADDR_SETTLE_WORDS, 32'd40);
-    write_register(ADDR_CTRL, 32'h2);
+    start_tracking();
     words(64);
     words_start = user_words;
     errors_start = user_errors;
