@@ -18,7 +18,7 @@ module dq_bit
   input  logic [5:0]         next_target,
   input  logic [6:0]         next_hi,
   input  logic [6:0]         next_lo,
-  input  logic [23:0]        next_trim,
+  input  logic [11:0]        next_trim,
   input  logic [6:0]         next_slip,
   input  logic [1:0]         trim_select,
   input  logic [5:0]         next_probe,
@@ -46,7 +46,7 @@ module dq_bit
   output logic [5:0]         trim_selected,
   output logic [6:0]         slip,
   input  logic [3:0]         field,
-  output logic [31:0]        value
+  output logic [6:0]         value
 );
 
   logic [5:0]        target, code;
@@ -79,7 +79,7 @@ module dq_bit
         lo <= next_lo;
       end
       for (int s = 0; s < 4; s++)
-        if (load_trim[s]) trim_code[s] <= next_trim[s*6 +: 6];
+        if (load_trim[s]) trim_code[s] <= next_trim[s[1]*6 +: 6];
       if (load_slip) slip <= next_slip;
     end
   end
@@ -117,11 +117,11 @@ module dq_bit
   always_comb begin
     value = '0;
     case (field)
-      BIT_DELAY_CODE:             value = {26'd0, code};
-      BIT_HI_CODE:                value = {25'd0, hi};
-      BIT_LO_CODE:                value = {25'd0, lo};
-      BIT_TRIM, 4'd4, 4'd5, 4'd6: value = {26'd0, trim_code[2'(field - BIT_TRIM)]};
-      BIT_SLIP:                   value = {25'd0, slip};
+      BIT_DELAY_CODE:             value = {1'b0, code};
+      BIT_HI_CODE:                value = hi;
+      BIT_LO_CODE:                value = lo;
+      BIT_TRIM, 4'd4, 4'd5, 4'd6: value = {1'b0, trim_code[2'(field - BIT_TRIM)]};
+      BIT_SLIP:                   value = slip;
       default:                    value = '0;
     endcase
   end

@@ -48,7 +48,7 @@ module dq_logic
   logic [4:0]        scan_raise;
   logic [9*5-1:0]    timeout;
   logic [31:0]       status, bit_value;
-  logic [31:0]       bit_values [BITS];
+  logic [6:0]        bit_values [BITS];
   logic              count_clear, count_restart, count_watch, counting;
   logic [BITS-1:0]   at_target, pass, pass_inside, pass_outside, aligned;
   logic [BITS*7-1:0] ones_even, ones_odd, slip;
@@ -60,7 +60,7 @@ module dq_logic
   logic [BITS*4-1:0] load_trim;
   logic [5:0]        next_target;
   logic [6:0]        next_hi, next_lo, next_slip;
-  logic [23:0]       next_trim;
+  logic [11:0]       next_trim;
   logic [1:0]        trim_select;
   logic              cal_enable;
   logic [1:0]        force_pair;

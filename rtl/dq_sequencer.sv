@@ -41,7 +41,7 @@ module dq_sequencer
   output logic [5:0]         next_target,
   output logic [6:0]         next_hi,
   output logic [6:0]         next_lo,
-  output logic [23:0]        next_trim,
+  output logic [11:0]        next_trim,
   output logic [6:0]         next_slip,
   output logic [1:0]         trim_select,
 
@@ -63,7 +63,7 @@ module dq_sequencer
 
   input  logic [3:0]        bit_select,
   input  logic [3:0]        bit_field,
-  input  logic [31:0]       bit_datapath_value,
+  input  logic [6:0]        bit_datapath_value,
   output logic [31:0]       bit_value
 );
 
@@ -147,7 +147,6 @@ module dq_sequencer
   logic [3:0]  timeout_step;
   logic [24:0] step_timer;
   logic [3:0]  timer_step;
-  logic [24:0] event_timer;
   logic [10:0] meas_words;
   logic [10:0] words;
   logic        count_en;
@@ -281,7 +280,7 @@ module dq_sequencer
     logic              majority, finished;
     logic [1:0]        sampler;
     logic [3:0]        cal_fail_next;
-    logic [23:0]       trim_next;
+    logic [11:0]       trim_next;
     n           = head;
     cal_fail_next = head.cal_fail;
     count       = '0;
@@ -342,7 +341,7 @@ module dq_sequencer
         n.mark_a = 1'b0;
         n.mark_b = 1'b0;
         set_dac  = 1'b1;
-        trim_next = {4{6'(-6'sd31)}};
+        trim_next = {2{6'(-6'sd31)}};
         load_trim[phase*4 + {1'b0, cal_pair}] = 1'b1;
         load_trim[phase*4 + {1'b1, cal_pair}] = 1'b1;
       end
@@ -364,14 +363,14 @@ module dq_sequencer
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b0;
               if (distance32(count) >= distance32(previous)) begin
-                trim_next[sampler*6 +: 6] = 6'(cal_step - 6'sd1);
+                trim_next[k*6 +: 6] = 6'(cal_step - 6'sd1);
                 load_trim[phase*4 + sampler] = 1'b1;
               end
             end else if (cal_step == 6'sd31) begin
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b1;
             end else begin
-              trim_next[sampler*6 +: 6] = 6'(cal_step + 6'sd1);
+              trim_next[k*6 +: 6] = 6'(cal_step + 6'sd1);
               load_trim[phase*4 + sampler] = 1'b1;
             end
           end
@@ -670,10 +669,10 @@ module dq_sequencer
         n.count_a = count;
         n.mark_c = 1'b0;
         if (n.mark_b && head_trim != 6'sd31) begin
-          trim_next[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
+          trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim + 6'sd1);
           load_trim[phase*4 + gap_sampler] = !head_failed;
         end else if (!n.mark_b && head_trim != -6'sd31) begin
-          trim_next[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
+          trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim - 6'sd1);
           load_trim[phase*4 + gap_sampler] = !head_failed;
         end else begin
           n.mark_c = 1'b1;
@@ -688,7 +687,7 @@ module dq_sequencer
             // crossed the flip: keep whichever code lies nearer to it
             n.mark_c = 1'b1;
             if (distance32(head.count_a) < distance32(count)) begin
-              trim_next[gap_sampler*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
+              trim_next[gap_sampler[1]*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
               load_trim[phase*4 + gap_sampler] = !head_failed;
             end
           end else if (gap_steps > 3'(GAP_TRIM_STEPS)) begin
@@ -696,10 +695,10 @@ module dq_sequencer
           end else begin
             n.count_a = count;
             if (head.mark_b && head_trim != 6'sd31) begin
-              trim_next[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
+              trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim + 6'sd1);
               load_trim[phase*4 + gap_sampler] = !head_failed;
             end else if (!head.mark_b && head_trim != -6'sd31) begin
-              trim_next[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
+              trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim - 6'sd1);
               load_trim[phase*4 + gap_sampler] = !head_failed;
             end else begin
               n.mark_c = 1'b1;
@@ -788,7 +787,7 @@ module dq_sequencer
       load_probe  = '0;
       set_dac     = 1'b0;
     end
-    for (int s = 0; s < 4; s++)
+    for (int s = 0; s < 2; s++)
       next_trim[s*6 +: 6] = trim_code($signed(trim_next[s*6 +: 6]));
     next_hi = ({1'b0, level} + {2'd0, spread} > 8'd127) ? 7'd127 : level + {1'b0, spread};
     next_lo = ({1'b0, level} < {2'd0, spread}) ? 7'd0 : level - {1'b0, spread};
@@ -816,10 +815,9 @@ module dq_sequencer
   endfunction
 
   logic [4:0] step_exponent;
-  logic       step_expired, event_expired;
+  logic       step_expired;
   assign step_exponent = (timer_step >= 4'd1 && timer_step <= 4'd9) ? timeout[(timer_step - 4'd1) * 5 +: 5] : 5'd24;
   assign step_expired  = step_timer[step_exponent];
-  assign event_expired = event_timer[timeout[8*5 +: 5]];
   assign counting      = count_en && words < meas_words;
 
   // a walk visits each bit once, starting at whichever bit is at the head
@@ -864,7 +862,6 @@ module dq_sequencer
       timeout_step    <= '0;
       step_timer      <= '0;
       timer_step      <= '0;
-      event_timer     <= '0;
       meas_words      <= '0;
       words           <= '0;
       count_en        <= 1'b0;
@@ -916,11 +913,9 @@ module dq_sequencer
       if (timer_step != step) begin
         timer_step <= step;
         step_timer <= '0;
-      end else if (busy && !step_expired) begin
+      end else if ((busy || (tracking && (probe_active || idle_gap))) && !step_expired) begin
         step_timer <= step_timer + 25'd1;
       end
-      if (tracking && (probe_active || idle_gap) && !event_expired)
-        event_timer <= event_timer + 25'd1;
       // the interval runs from the start of the last event
       if (tracking && interval_count != 16'hFFFF)
         interval_count <= interval_count + 16'd1;
@@ -930,7 +925,7 @@ module dq_sequencer
       if (busy && timer_step == step && step_expired && state != S_TIMEOUT) begin
         state        <= S_TIMEOUT;
         timeout_step <= step;
-      end else if (tracking && event_expired && state != S_TIMEOUT) begin
+      end else if (tracking && timer_step == step && step_expired && state != S_TIMEOUT) begin
         state        <= S_TIMEOUT;
         timeout_step <= STEP_TRACK;
       end else begin
@@ -1105,7 +1100,7 @@ module dq_sequencer
 
           // tracking
           S_TRACK_WAIT: begin
-            event_timer <= '0;
+            step_timer <= '0;
             if (start) begin
               tracking <= 1'b0;
               busy     <= 1'b1;
@@ -1342,21 +1337,24 @@ module dq_sequencer
   assign track_active = tracking && track_en;
   assign status       = {15'd0, cal_failure_any, timeout_step, timed_out, fail, done, busy, 4'd0, step};
 
-  // per-bit registers: codes from the bit itself, results from the ring
+  // per-bit registers: codes from the bit itself, results from the ring. The results of the selected bit
+  // are copied as it passes the head, so a reader waits 16 word clocks after changing the bit number.
+  bit_state_t read_entry;
+  always_ff @(posedge clk)
+    if (phase == bit_select) read_entry <= (state == S_WALK) ? head_next : head;
+
   always_comb begin
-    bit_state_t entry;
-    entry     = ring[4'(phase - bit_select - 4'd1)];
-    bit_value = bit_datapath_value;
+    bit_value = {25'd0, bit_datapath_value};
     case (bit_field)
       BIT_TRIM, 4'd4, 4'd5, 4'd6:
                         bit_value = 32'(trim_value(bit_datapath_value[5:0]));
-      BIT_CAL_FAIL:     bit_value = {28'd0, entry.cal_fail};
-      BIT_LEFT_EDGE:    bit_value = 32'(entry.left);
-      BIT_RIGHT_EDGE:   bit_value = 32'(entry.right);
-      BIT_VREF_LOW:     bit_value = {25'd0, entry.vref_low};
-      BIT_VREF_HIGH:    bit_value = {25'd0, entry.vref_high};
-      BIT_STEP_STATUS:  bit_value = {23'd0, entry.flags[8:5], |entry.cal_fail, entry.flags[3:0]};
-      BIT_CODES_PER_UI: bit_value = {25'd0, entry.ui};
+      BIT_CAL_FAIL:     bit_value = {28'd0, read_entry.cal_fail};
+      BIT_LEFT_EDGE:    bit_value = 32'(read_entry.left);
+      BIT_RIGHT_EDGE:   bit_value = 32'(read_entry.right);
+      BIT_VREF_LOW:     bit_value = {25'd0, read_entry.vref_low};
+      BIT_VREF_HIGH:    bit_value = {25'd0, read_entry.vref_high};
+      BIT_STEP_STATUS:  bit_value = {23'd0, read_entry.flags[8:5], |read_entry.cal_fail, read_entry.flags[3:0]};
+      BIT_CODES_PER_UI: bit_value = {25'd0, read_entry.ui};
       default: ;
     endcase
   end

@@ -44,10 +44,20 @@ module logic_tb;
     end
   endfunction
 
-  // register port; reads are combinational
+  // register port; reads are combinational, but the engine's fields of a bit are copied as the bit passes
+  // the head of its ring, so a read of a per-bit register waits until the bit number has been held
+  // for 17 word clocks
+  int select_held = 0;
+  always @(posedge word_clk) select_held++;
+
+  task automatic set_address(input logic [11:0] address);
+    if (address[7:4] != reg_addr[7:4]) select_held = 0;
+    reg_addr = address;
+  endtask
+
   task automatic write_register(input logic [11:0] address, input logic [31:0] data);
     @(negedge word_clk);
-    reg_addr = address;
+    set_address(address);
     reg_wdata = data;
     reg_write = 1'b1;
     @(negedge word_clk);
@@ -56,7 +66,9 @@ module logic_tb;
 
   task automatic read_register(input logic [11:0] address, output logic [31:0] data);
     @(negedge word_clk);
-    reg_addr = address;
+    set_address(address);
+    if (address >= ADDR_PER_BIT)
+      while (select_held < 17) @(negedge word_clk);
     #1;
     data = reg_rdata;
   endtask
