@@ -79,7 +79,8 @@ module dq_sequencer
     logic [6:0]        vref_low;
     logic [6:0]        vref_high;
     logic [8:0]        flags;
-    logic [6:0]        ui;
+    // both like edges of a pair lie inside the range, so the codes per UI never exceed 63
+    logic [5:0]        ui;
     logic [6:0]        count_a;
     logic [6:0]        count_b;
     logic              mark_a;
@@ -231,27 +232,28 @@ module dq_sequencer
 
   // codes per UI times MARGIN / 256, rounded up
   logic [6:0] margin_codes;
-  logic [14:0] margin_product;
+  logic [13:0] margin_product;
   assign margin_product = head.ui * margin;
-  assign margin_codes   = 7'((margin_product + 15'd255) >> 8);
+  assign margin_codes   = 7'((15'(margin_product) + 15'd255) >> 8);
 
   // window of the head bit from its edges: a right edge below the left one belongs to the window
   // before, so it is moved up by one UI; of the copies of that window one UI apart, the one whose
   // centre lies farthest inside the range is taken
   logic                    window_valid, window_margin;
-  logic signed [9:0]       window_left, window_right, window_centre, window_width;
+  logic signed [9:0]       window_right, window_middle, window_shift, window_width;
   always_comb begin
-    logic signed [9:0] left, right, centre, ui, best_centre, best_depth, shift, best_shift;
+    logic signed [9:0] left, right, centre, ui, best_depth, shift;
     ui           = wide(head.ui);
     left         = $signed({{2{head.left[7]}}, head.left});
     right        = $signed({{2{head.right[7]}}, head.right});
-    window_valid = !head.left[7] && !head.right[7] && head.ui != 7'd0;
+    window_valid = !head.left[7] && !head.right[7] && head.ui != 6'd0;
     if (right < left) right = right + ui;
     window_width  = right - left;
     centre        = (left + right) >>> 1;
     window_margin = (window_width >>> 1) >= wide(margin_codes);
-    best_centre   = centre;
-    best_shift    = '0;
+    window_right  = right;
+    window_middle = centre;
+    window_shift  = '0;
     best_depth    = -10'sd256;
     for (int n = -2; n <= 1; n++) begin
       logic signed [9:0] candidate, depth;
@@ -259,14 +261,57 @@ module dq_sequencer
       candidate = centre + shift;
       depth     = (candidate < 10'sd63 - candidate) ? candidate : 10'sd63 - candidate;
       if (depth > best_depth) begin
-        best_depth  = depth;
-        best_centre = candidate;
-        best_shift  = shift;
+        best_depth   = depth;
+        window_shift = shift;
       end
     end
-    window_centre = best_centre;
-    window_left   = left + best_shift;
-    window_right  = right + best_shift;
+  end
+
+  // edges and working code of the head bit moved together: to the window taken at a scan's end, away
+  // from an edge whose inside probe failed (or one edge out by a code), and by one UI in a switch
+  logic signed [7:0] moved_left, moved_right;
+  logic [5:0]        moved_centre;
+  always_comb begin
+    logic signed [9:0] left, right, centre, left_step, right_step, centre_step, inward;
+    logic              pass_in, pass_out;
+    left        = $signed({{2{head.left[7]}}, head.left});
+    right       = $signed({{2{head.right[7]}}, head.right});
+    centre      = $signed({4'd0, head.centre});
+    left_step   = '0;
+    right_step  = '0;
+    centre_step = '0;
+    inward      = right_side ? -$signed({6'd0, probe_codes}) : $signed({6'd0, probe_codes});
+    pass_in     = pass_inside[phase] || head_failed;
+    pass_out    = pass_outside[phase] && !head_failed;
+    case (walk_op)
+      W_SCAN_END: begin
+        right       = window_right;
+        centre      = window_middle;
+        left_step   = window_shift;
+        right_step  = window_shift;
+        centre_step = window_shift;
+      end
+      W_PROBE_OUTSIDE: begin
+        if (!pass_in) begin
+          left_step   = inward;
+          right_step  = inward;
+          centre_step = inward;
+        end else if (pass_out) begin
+          if (right_side) right_step = 10'sd1;
+          else            left_step  = -10'sd1;
+        end
+      end
+      W_SWITCH: begin
+        centre      = (left + right) >>> 1;
+        left_step   = (head.way == 2'd1) ? wide(head.ui) : -wide(head.ui);
+        right_step  = left_step;
+        centre_step = left_step;
+      end
+      default: ;
+    endcase
+    moved_left   = clamp_edge(left + left_step);
+    moved_right  = clamp_edge(right + right_step);
+    moved_centre = clamp_code(centre + centre_step);
   end
 
   // per-bit arithmetic of the walk, on the bit at the head
@@ -432,8 +477,8 @@ module dq_sequencer
               if (raised) n.vref_low = run_start;
               else        n.left     = $signed({1'b0, run_start});
             end else if (learn && !n.mark_b && wide(run_start) - left_code >= MIN_CODES_PER_UI) begin
-              n.ui     = (n.ui == 7'd0) ? 7'(wide(run_start) - left_code)
-                                        : 7'((wide(n.ui) + wide(run_start) - left_code + 10'sd1) >>> 1);
+              n.ui     = (n.ui == 6'd0) ? 6'(wide(run_start) - left_code)
+                                        : 6'((wide(n.ui) + wide(run_start) - left_code + 10'sd1) >>> 1);
               n.mark_b = 1'b1;
             end
           end
@@ -442,8 +487,8 @@ module dq_sequencer
               if (raised) n.vref_high = run_end;
               else        n.right     = $signed({1'b0, run_end});
             end else if (learn && !n.mark_c && wide(run_end) - right_code >= MIN_CODES_PER_UI) begin
-              n.ui     = (n.ui == 7'd0) ? 7'(wide(run_end) - right_code)
-                                        : 7'((wide(n.ui) + wide(run_end) - right_code + 10'sd1) >>> 1);
+              n.ui     = (n.ui == 6'd0) ? 6'(wide(run_end) - right_code)
+                                        : 6'((wide(n.ui) + wide(run_end) - right_code + 10'sd1) >>> 1);
               n.mark_c = 1'b1;
             end
           end
@@ -457,13 +502,13 @@ module dq_sequencer
         if (!head_failed) begin
           case (scan_kind)
             SCAN_FIRST: begin
-              if (head.ui == 7'd0) begin
+              if (head.ui == 6'd0) begin
                 n.flags[BIT_STATUS_RAISED] = 1'b1;
                 any_term = 1'b1;
               end
             end
             SCAN_RAISED: begin
-              if (head.flags[BIT_STATUS_RAISED] && head.ui == 7'd0) begin
+              if (head.flags[BIT_STATUS_RAISED] && head.ui == 6'd0) begin
                 n.flags[BIT_STATUS_NO_UI]     = 1'b1;
                 n.flags[BIT_STATUS_NO_WINDOW] = 1'b1;
               end
@@ -476,12 +521,12 @@ module dq_sequencer
             end
             default: ;
           endcase
-          if (scan_kind == SCAN_RECENTRE || (scan_kind == SCAN_FIRST && head.ui != 7'd0)
-              || (scan_kind == SCAN_RAISED && head.flags[BIT_STATUS_RAISED] && head.ui != 7'd0)) begin
+          if (scan_kind == SCAN_RECENTRE || (scan_kind == SCAN_FIRST && head.ui != 6'd0)
+              || (scan_kind == SCAN_RAISED && head.flags[BIT_STATUS_RAISED] && head.ui != 6'd0)) begin
             if (window_valid) begin
-              n.centre = clamp_code(window_centre);
-              n.left   = clamp_edge(window_left);
-              n.right  = clamp_edge(window_right);
+              n.centre = moved_centre;
+              n.left   = moved_left;
+              n.right  = moved_right;
               n.flags[BIT_STATUS_NO_MARGIN] = !window_margin;
             end else begin
               n.flags[BIT_STATUS_NO_WINDOW] = 1'b1;
@@ -587,21 +632,11 @@ module dq_sequencer
       // the probe start is worked out below, where the walk after the low edge shares it
       W_PROBE_START: ;
 
-      // inside probe; a vref probe keeps both thresholds inside the DAC
-      W_PROBE_SET: begin
-        outward = right_side ? $signed({6'd0, probe_codes}) : -$signed({6'd0, probe_codes});
-        if (delay_event) begin
-          next_target = clamp_code(wide(head.count_a) - outward);
-          load_target[phase] = 1'b1;
-        end else begin
-          level   = clamp_vref(wide(right_side ? head.vref_high : head.vref_low) - outward, head.h1);
-          set_dac = 1'b1;
-        end
-      end
-
-      W_PROBE_INSIDE: begin
-        outward  = right_side ? $signed({6'd0, probe_codes}) : -$signed({6'd0, probe_codes});
-        n.mark_b = head_pass;
+      // probes PROBE_CODES inside and outside the edge; a vref probe keeps both thresholds inside the DAC
+      W_PROBE_SET, W_PROBE_INSIDE: begin
+        outward = (right_side == (walk_op == W_PROBE_INSIDE)) ? $signed({6'd0, probe_codes})
+                                                              : -$signed({6'd0, probe_codes});
+        if (walk_op == W_PROBE_INSIDE) n.mark_b = head_pass;
         if (delay_event) begin
           next_target = clamp_code(wide(head.count_a) + outward);
           load_target[phase] = 1'b1;
@@ -628,14 +663,9 @@ module dq_sequencer
           if (!right_side) n.jumped = !pass_in;
           else if (!pass_in) n.jumped = 1'b1;
           if (!pass_in || pass_out) n.dirty = 1'b1;
-          if (!pass_in) begin
-            n.centre = clamp_code($signed({4'd0, head.centre}) + inward);
-            n.left   = clamp_edge($signed({{2{head.left[7]}}, head.left}) + inward);
-            n.right  = clamp_edge($signed({{2{head.right[7]}}, head.right}) + inward);
-          end else if (pass_out) begin
-            if (right_side) n.right = clamp_edge($signed({{2{head.right[7]}}, head.right}) + 10'sd1);
-            else            n.left  = clamp_edge($signed({{2{head.left[7]}}, head.left}) - 10'sd1);
-          end
+          n.centre = moved_centre;
+          n.left   = moved_left;
+          n.right  = moved_right;
         end else begin
           logic signed [9:0] low, high, next, middle;
           low  = wide(head.vref_low);
@@ -739,13 +769,10 @@ module dq_sequencer
 
       // window switch: the strobe goes to the window one UI away and the slip takes up the bit
       W_SWITCH: begin
-        logic signed [9:0] middle, shift;
-        shift  = (head.way == 2'd1) ? wide(head.ui) : -wide(head.ui);
-        middle = ($signed({{2{head.left[7]}}, head.left}) + $signed({{2{head.right[7]}}, head.right})) >>> 1;
         if (head.way != 2'd0) begin
-          n.centre = clamp_code(middle + shift);
-          n.left   = clamp_edge($signed({{2{head.left[7]}}, head.left}) + shift);
-          n.right  = clamp_edge($signed({{2{head.right[7]}}, head.right}) + shift);
+          n.centre = moved_centre;
+          n.left   = moved_left;
+          n.right  = moved_right;
           n.way    = '0;
           n.dirty  = 1'b1;
           next_slip = (head.way == 2'd1) ? head_slip - 7'd1 : head_slip + 7'd1;
@@ -1354,7 +1381,7 @@ module dq_sequencer
       BIT_VREF_LOW:     bit_value = {25'd0, read_entry.vref_low};
       BIT_VREF_HIGH:    bit_value = {25'd0, read_entry.vref_high};
       BIT_STEP_STATUS:  bit_value = {23'd0, read_entry.flags[8:5], |read_entry.cal_fail, read_entry.flags[3:0]};
-      BIT_CODES_PER_UI: bit_value = {25'd0, read_entry.ui};
+      BIT_CODES_PER_UI: bit_value = {26'd0, read_entry.ui};
       default: ;
     endcase
   end
