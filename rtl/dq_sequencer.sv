@@ -201,10 +201,6 @@ module dq_sequencer
     return code[5] ? $signed({1'b0, code[4:0]}) : -$signed({1'b0, code[4:0]});
   endfunction
 
-  function automatic logic [6:0] distance32(input logic [6:0] count);
-    return (count > 7'd32) ? count - 7'd32 : 7'd32 - count;
-  endfunction
-
   function automatic logic [5:0] clamp_code(input logic signed [9:0] code);
     if (code < 0)       return 6'd0;
     else if (code > 63) return 6'd63;
@@ -407,7 +403,8 @@ module dq_sequencer
             end else if (!majority) begin
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b0;
-              if (distance32(count) >= distance32(previous)) begin
+              // the count is at most 32 and the one before above it, so their sum tells which lies nearer
+              if ({1'b0, count} + {1'b0, previous} <= 8'd64) begin
                 trim_next[k*6 +: 6] = 6'(cal_step - 6'sd1);
                 load_trim[phase*4 + sampler] = 1'b1;
               end
@@ -714,9 +711,11 @@ module dq_sequencer
         count = gap_sampler[1] ? head_count_o : head_count_e;
         if (!head.mark_c) begin
           if ((count > 7'd32) != head.mark_b) begin
-            // crossed the flip: keep whichever code lies nearer to it
+            // crossed the flip: keep whichever code lies nearer to it, told by the sum of the two
+            // counts, which lie on either side of 32
             n.mark_c = 1'b1;
-            if (distance32(head.count_a) < distance32(count)) begin
+            if (head.mark_b ? {1'b0, head.count_a} + {1'b0, count} < 8'd64
+                            : {1'b0, head.count_a} + {1'b0, count} > 8'd64) begin
               trim_next[gap_sampler[1]*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
               load_trim[phase*4 + gap_sampler] = !head_failed;
             end
