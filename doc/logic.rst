@@ -74,7 +74,8 @@ Per-bit fields are flattened: bit ``i`` of a field ``W`` wide is ``[i*W +: W]``.
    * - ``reg_rdata``
      - out
      - 32
-     - read data of ``reg_addr``, combinational
+     - read data of ``reg_addr``, combinational, with the per-bit fields of the engine held back until the
+       bit number has been held (see Registers)
    * - ``dram_pattern``
      - out
      - 2
@@ -283,6 +284,14 @@ ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it. Unm
        7 the codes per UI came from the raised scan, 8 no codes per UI could be learned (the bit fails)
    * - 14
      - codes per UI that the bit learned, 0 until learned
+
+Fields 0 to 6 and 12 are read from the bit's own registers, combinationally. The other fields are kept in the
+engine's ring, and the engine copies those of the bit that ``reg_addr[7:4]`` selects each time that bit passes
+the head of the ring, which is once every 16 word clocks. A read of field 7 to 11, 13 or 14 is therefore valid
+once ``reg_addr[7:4]`` has held the bit's number for 16 word clocks, and the fields of one bit can then be read
+one after another without waiting. While the engine runs, such a value can be up to 16 word clocks old. Note
+that a write or a read of any address below 0x100 also sets ``reg_addr[7:4]``, so it moves the selection as
+well.
 
 Training
 --------
@@ -535,7 +544,7 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of
-``signoff sim signoff/dq_slice.toml logic --corner tt`` on the tt parameter set that ``scripts/model_params.py``
+``signoff sim signoff/dq_slice.toml logic --corner tt --out build/logic_4`` on the tt parameter set that ``scripts/model_params.py``
 wrote into ``model/params/tt.params``. CPU is that of each Verilator run as Verilator reports it, and the total
 is that of the whole command, build and reset test included. Every check that failed is a listed miss of
 signoff/pending.
@@ -557,56 +566,59 @@ signoff/pending.
      - 79
      - 0
      - 3
-     - 25.8
+     - 27.2
    * - ``dead``
      - 34
      - 0
      - 0
-     - 1.3
+     - 1.0
    * - ``phases``
      - 59
      - 1
      - 0
-     - 56.1
+     - 53.2
    * - ``slow``
      - 87
      - 2
      - 0
-     - 20.8
+     - 21.7
    * - ``fast``
      - 87
      - 4
      - 0
-     - 21.8
+     - 19.4
    * - ``narrow``
      - 102
      - 3
      - 0
-     - 24.5
+     - 17.4
    * - ``vref_top``
      - 70
      - 0
      - 0
-     - 21.5
+     - 20.8
    * - ``switch``
      - 135
      - 0
      - 0
-     - 23.5
+     - 28.1
    * - total
      - 780
      - 10
      - 3
-     - 340.2
+     - 329.1
 
 The misses are the probe share of the ``phases`` case, 3.68 % of the words against 3 %, and nine bits of the
 ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of the
 model's eye (at worst 4.97 ps against a step of 1.84 ps), while every one of them trained and delivered its
 words without error (doc/notes/logic-probe-share.rst, doc/notes/logic-centre-precision.rst). In the
 ``switch`` run 15 bits trained at codes 12 to 15 and one at code 50 on the window one UI up. Over the ramp,
-14 of the 15 switched to the window one UI up (codes 30 to 34, slip 35 to 34), bit 3 ended at code 0 with its
-window's middle at code −5, exactly the margin of 5 codes below the range, and the bit trained high tracked
-down to code 32, with 0 errors in 52,768 user words. The paragraphs
+14 of the 15 switched to the window one UI up (codes 29 to 33, slip 35 to 34), bit 15 ended at code 0 with its
+window's middle at code −4, exactly the margin of 4 codes below the range, and the bit trained high tracked
+down to code 29, with 0 errors in 50,208 user words. Which bit stays below the switch depends on when the
+testbench's register reads fall between the events. A read of an engine field now waits for the bit to pass
+the ring's head, and the RTL before that change, whose reads were combinational, left bit 3 below the switch
+with 52,768 user words in the same case. The paragraphs
 below come from the earlier run ``python3 scripts/logic.py build/logic_v8`` of the first three cases, made
 while the engine was designed, and the next from a model bench run of that time.
 
@@ -633,11 +645,12 @@ a worst margin of 0.039 UI. The run took 1,042 CPU s, 523 of them in the block m
 Size
 ----
 
-The whole ``dq_logic`` maps to 34,732 cells of the kit's slow library, 7,785 of them flops, in a quick Yosys run
+The whole ``dq_logic`` maps to 32,890 cells of the kit's slow library, 7,792 of them flops, in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
 ``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
-With the flow's own mapping rules (its area script and the cells it does not use, ``*x1p*`` and ``*xp*``) the
-count is 39,735. Both are far above the 20,000 cells that the plan allows.
+Each module below was mapped the same way as its own top. With the flow's own mapping rules (its area script and
+the cells it does not use, ``*x1p*`` and ``*xp*``) the RTL before the cuts below counted 39,735, and that
+count has not been made again. Both are far above the 20,000 cells that the plan allows.
 
 .. list-table:: Cells by module, quick Yosys run
    :header-rows: 1
@@ -647,7 +660,7 @@ count is 39,735. Both are far above the 20,000 cells that the plan allows.
      - Flops
      - Copies
    * - ``dq_bit`` (datapath of one bit)
-     - 1,569
+     - 1,562
      - 366
      - 16
    * - of which ``dq_rx_lane``
@@ -663,8 +676,8 @@ count is 39,735. Both are far above the 20,000 cells that the plan allows.
      - 23
      - 16
    * - ``dq_sequencer`` (engine and ring)
-     - 8,816
-     - 1,677
+     - 7,095
+     - 1,684
      - 1
    * - ``dq_regs``
      - 721
@@ -675,12 +688,58 @@ count is 39,735. Both are far above the 20,000 cells that the plan allows.
      - 135
      - 1
 
-The 16 bit datapaths take about 25,000 cells. Their flops alone (FIFO 128, thermometer 63, read register 32,
-byte path 40, checker 23 and about 80 more for the codes and pointers) come to 5,900, and the FIFO's write enables and read multiplexer
-map to about two cells a flop. The engine takes about 8,800, of which the ring holds 1,424 flops, the
-combinational read of the per-bit registers from the ring about 1,300, and the per-bit arithmetic of the walk
-and the control take the rest. The limit can therefore only be met by hardening ``dq_bit`` once and placing it 16 times, as the
-plan allows above about 14,000 cells, or with a bit datapath of fewer flops.
+The flow hardens ``dq_bit`` once, so what it places and routes at the top is the engine, the register block,
+the 32:8 stages and the multiplexers of the bits' ports. In the quick count the top's own share (the whole less
+16 bits) is 7,898 cells, 9,628 before the cuts. Across a hardened block the top cannot see a port's constant
+bits, so the bits' ports were cut to what crosses them. The cuts below were made one after another, and the
+logic testbench gave the same 780 checks with the same 10 listed misses after each of them.
+
+.. list-table:: Cuts, quick Yosys run
+   :header-rows: 1
+
+   * - Change
+     - Whole
+     - Engine
+     - Bit
+   * - RTL before the cuts
+     - 34,732
+     - 8,816
+     - 1,569
+   * - the bits' value port 7 bits wide instead of 32, the trims loaded over a 12-bit bus (two samplers at
+       a time) instead of 24, one timer for the steps and the tracking events, and the engine's per-bit
+       fields copied as the bit passes the ring's head instead of read through a 16-way multiplexer of the
+       ring (see Registers)
+     - 33,533
+     - 7,596
+     - 1,562
+   * - one adder and clamp each for the moves of a bit's edges and working code (end of a scan, failed
+       inside probe, window switch), one for both probe set-ups
+     -
+     - 7,369
+     - 1,562
+   * - codes per UI held in 6 bits, because both edges of a pair lie inside the range
+     - 33,025
+     - 7,165
+     - 1,562
+   * - the calibration's nearer count told by the sum of the two counts, which lie on either side of 32
+     - 32,890
+     - 7,095
+     - 1,562
+
+Made alone on the RTL before the cuts, the copied register read takes 818 cells off the engine and the shared
+timer 38. Of the engine's 7,095 cells, 1,684 are flops: the ring's 1,408, the read copy's 48 and 228 of
+control. Scratch copies of the engine before the last cut (7,165 cells), each with one part removed, show where
+the rest goes: the walk's calibration and idle-gap steps 983 cells with the multiplexers of the counts and
+trims they read, the delay scan step 385, the Vref scan 289, the margin product 220, the tracking update 211,
+the end of a scan 129 and the choice among the copies of a window 120. Without the walk's arithmetic and the
+ring, the control alone maps to about 2,700 cells. Indexing the time-out registers from 0 in the register
+block saved nothing (730 cells against 721) and was not kept.
+
+The 16 bit datapaths take 24,992 cells. Their flops alone (FIFO 128, thermometer 63, read register 32, byte
+path 40, checker 23 and about 80 more for the codes and pointers) come to 5,856, and the FIFO's write enables
+and read multiplexer map to about two cells a flop. The limit can therefore only be met by hardening
+``dq_bit`` once and placing it 16 times, as the plan allows above about 14,000 cells, or with a bit datapath of
+fewer flops.
 
 What the plan asks each bit to keep sets a floor. A bit needs 374 flops (FIFO 128, delivered word 33,
 thermometer and code 69, byte path with its register 48, pointers and synchronisers 16, checker 23, codes and
