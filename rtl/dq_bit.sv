@@ -10,6 +10,7 @@ module dq_bit
   output logic [31:0]        rd_word,
   output logic               rd_valid,
 
+  input  logic               at_head,
   input  logic               load_target,
   input  logic               load_dac,
   input  logic [3:0]         load_trim,
@@ -72,21 +73,21 @@ module dq_bit
       for (int s = 0; s < 4; s++)
         trim_code[s] <= 6'b100000;
     end else begin
-      if (load_target)     target <= next_target;
+      if (at_head && load_target) target <= next_target;
       else if (probe_step) target <= (probe_code < 0) ? 6'd0 : (probe_code > 63) ? 6'd63 : probe_code[5:0];
-      if (load_dac) begin
+      if (at_head && load_dac) begin
         hi <= next_hi;
         lo <= next_lo;
       end
       for (int s = 0; s < 4; s++)
-        if (load_trim[s]) trim_code[s] <= next_trim[s[1]*6 +: 6];
-      if (load_slip) slip <= next_slip;
+        if (at_head && load_trim[s]) trim_code[s] <= next_trim[s[1]*6 +: 6];
+      if (at_head && load_slip) slip <= next_slip;
     end
   end
 
   // probe edge and the results of the two probe bursts, kept for the walk that follows
   always_ff @(posedge clk) begin
-    if (load_probe)      probe_edge   <= next_probe;
+    if (at_head && load_probe) probe_edge <= next_probe;
     if (capture_inside)  pass_inside  <= pass;
     if (capture_outside) pass_outside <= pass;
   end

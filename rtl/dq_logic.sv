@@ -53,11 +53,12 @@ module dq_logic
   logic [BITS-1:0]   at_target, pass, pass_inside, pass_outside, aligned;
   logic [BITS*7-1:0] ones_even, ones_odd, slip;
   logic [BITS*6-1:0] trim_selected;
-  logic [BITS-1:0]   load_target, load_dac, load_slip, load_probe;
+  logic [BITS-1:0]   head_bit;
+  logic              load_target, load_dac, load_slip, load_probe;
   logic [5:0]        next_probe;
   logic              probe_step, capture_inside, capture_outside;
   logic signed [4:0] probe_offset;
-  logic [BITS*4-1:0] load_trim;
+  logic [3:0]        load_trim;
   logic [5:0]        next_target;
   logic [6:0]        next_hi, next_lo, next_slip;
   logic [11:0]       next_trim;
@@ -95,7 +96,7 @@ module dq_logic
     .h1_reg(h1), .vref_reg(vref), .burst_words, .settle_words, .track_interval,
     .probe_codes, .margin, .scan_raise, .timeout,
     .at_target, .pass, .pass_inside, .pass_outside, .ones_even, .ones_odd, .aligned, .rd_valid, .trim_selected, .slip,
-    .load_target, .load_dac, .load_trim, .load_slip, .load_probe,
+    .head_bit, .load_target, .load_dac, .load_trim, .load_slip, .load_probe,
     .next_probe, .probe_step, .probe_offset, .capture_inside, .capture_outside,
     .next_target, .next_hi, .next_lo, .next_trim, .next_slip, .trim_select,
     .count_clear, .count_restart, .count_watch, .counting,
@@ -110,8 +111,7 @@ module dq_logic
       .clk(word_clk), .rst_n(word_rst_n), .rst_n_async(rst_n),
       .rx_clk2g(rx_clk2g[i]), .rx_data(rx_data[i*8 +: 8]),
       .rd_word(rd_word[i*32 +: 32]), .rd_valid(rd_valid[i]),
-      .load_target(load_target[i]), .load_dac(load_dac[i]), .load_trim(load_trim[i*4 +: 4]),
-      .load_slip(load_slip[i]), .load_probe(load_probe[i]),
+      .at_head(head_bit[i]), .load_target, .load_dac, .load_trim, .load_slip, .load_probe,
       .next_probe, .probe_step, .probe_offset, .capture_inside, .capture_outside,
       .next_target, .next_hi, .next_lo, .next_trim, .next_slip, .trim_select,
       .count_clear, .count_restart, .count_watch, .counting,

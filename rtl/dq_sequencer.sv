@@ -28,11 +28,12 @@ module dq_sequencer
   input  logic [BITS*6-1:0]  trim_selected,
   input  logic [BITS*7-1:0]  slip,
 
-  output logic [BITS-1:0]    load_target,
-  output logic [BITS-1:0]    load_dac,
-  output logic [BITS*4-1:0]  load_trim,
-  output logic [BITS-1:0]    load_slip,
-  output logic [BITS-1:0]    load_probe,
+  output logic [BITS-1:0]    head_bit,
+  output logic               load_target,
+  output logic               load_dac,
+  output logic [3:0]         load_trim,
+  output logic               load_slip,
+  output logic               load_probe,
   output logic [5:0]         next_probe,
   output logic               probe_step,
   output logic signed [4:0]  probe_offset,
@@ -182,6 +183,7 @@ module dq_sequencer
   logic [6:0]        head_slip;
 
   assign head        = ring[BITS-1];
+  assign head_bit    = BITS'(1) << phase;
   assign head_pass   = pass[phase];
   // the slip shifts even stream bits onto odd word bits
   assign head_count_e = slip[phase*7] ? ones_odd[phase*7 +: 7] : ones_even[phase*7 +: 7];
@@ -372,9 +374,9 @@ module dq_sequencer
         set_dac     = 1'b1;
         next_target = '0;
         next_slip   = SLIP_START;
-        load_target[phase] = 1'b1;
-        load_trim[phase*4 +: 4] = 4'hF;
-        load_slip[phase] = 1'b1;
+        load_target = 1'b1;
+        load_trim = 4'hF;
+        load_slip = 1'b1;
       end
 
       // calibration of one pair: sampler {k, cal_pair} with k = 0 for e and 1 for o
@@ -383,8 +385,8 @@ module dq_sequencer
         n.mark_b = 1'b0;
         set_dac  = 1'b1;
         trim_next = {2{6'(-6'sd31)}};
-        load_trim[phase*4 + {1'b0, cal_pair}] = 1'b1;
-        load_trim[phase*4 + {1'b1, cal_pair}] = 1'b1;
+        load_trim[{1'b0, cal_pair}] = 1'b1;
+        load_trim[{1'b1, cal_pair}] = 1'b1;
       end
 
       // the flip is the first step whose majority is 0 after a majority of 1; the sampler ends on
@@ -406,14 +408,14 @@ module dq_sequencer
               // the count is at most 32 and the one before above it, so their sum tells which lies nearer
               if ({1'b0, count} + {1'b0, previous} <= 8'd64) begin
                 trim_next[k*6 +: 6] = 6'(cal_step - 6'sd1);
-                load_trim[phase*4 + sampler] = 1'b1;
+                load_trim[sampler] = 1'b1;
               end
             end else if (cal_step == 6'sd31) begin
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b1;
             end else begin
               trim_next[k*6 +: 6] = 6'(cal_step + 6'sd1);
-              load_trim[phase*4 + sampler] = 1'b1;
+              load_trim[sampler] = 1'b1;
             end
           end
           if (k == 0) begin
@@ -449,7 +451,7 @@ module dq_sequencer
         spread = (scan_kind == SCAN_H1) ? h1_try : head.h1;
         set_dac     = 1'b1;
         next_target = '0;
-        load_target[phase] = 1'b1;
+        load_target = 1'b1;
       end
 
       W_SCAN_STEP: begin
@@ -492,7 +494,7 @@ module dq_sequencer
         end
         n.mark_a    = head_pass;
         next_target = scan_code + 6'd1;
-        load_target[phase] = scan_code != 6'd63;
+        load_target = scan_code != 6'd63;
       end
 
       W_SCAN_END: begin
@@ -534,7 +536,7 @@ module dq_sequencer
         spread      = n.h1;
         set_dac     = scan_kind != SCAN_FIRST;
         next_target = n.centre;
-        load_target[phase] = 1'b1;
+        load_target = 1'b1;
       end
 
       // vref scan at each bit's delay centre; the longest passing run is the window
@@ -598,7 +600,7 @@ module dq_sequencer
         n.count_a = '0;
         n.count_b = '0;
         next_slip = SLIP_START;
-        load_slip[phase] = 1'b1;
+        load_slip = 1'b1;
       end
 
       W_ALIGN: begin
@@ -612,7 +614,7 @@ module dq_sequencer
             n.count_b = '0;
             n.count_a = head.count_a + 7'd1;
             next_slip = {2'b01, head_slip[4:0] + 5'd1};
-            load_slip[phase] = 1'b1;
+            load_slip = 1'b1;
           end
         end
         all_term = n.mark_a || n.flags[BIT_STATUS_NO_ALIGN] || head_failed;
@@ -636,7 +638,7 @@ module dq_sequencer
         if (walk_op == W_PROBE_INSIDE) n.mark_b = head_pass;
         if (delay_event) begin
           next_target = clamp_code(wide(head.count_a) + outward);
-          load_target[phase] = 1'b1;
+          load_target = 1'b1;
         end else begin
           level   = clamp_vref(wide(right_side ? head.vref_high : head.vref_low) + outward, head.h1);
           set_dac = 1'b1;
@@ -697,10 +699,10 @@ module dq_sequencer
         n.mark_c = 1'b0;
         if (n.mark_b && head_trim != 6'sd31) begin
           trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim + 6'sd1);
-          load_trim[phase*4 + gap_sampler] = !head_failed;
+          load_trim[gap_sampler] = !head_failed;
         end else if (!n.mark_b && head_trim != -6'sd31) begin
           trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim - 6'sd1);
-          load_trim[phase*4 + gap_sampler] = !head_failed;
+          load_trim[gap_sampler] = !head_failed;
         end else begin
           n.mark_c = 1'b1;
         end
@@ -717,7 +719,7 @@ module dq_sequencer
             if (head.mark_b ? {1'b0, head.count_a} + {1'b0, count} < 8'd64
                             : {1'b0, head.count_a} + {1'b0, count} > 8'd64) begin
               trim_next[gap_sampler[1]*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
-              load_trim[phase*4 + gap_sampler] = !head_failed;
+              load_trim[gap_sampler] = !head_failed;
             end
           end else if (gap_steps > 3'(GAP_TRIM_STEPS)) begin
             n.mark_c = 1'b1;
@@ -725,10 +727,10 @@ module dq_sequencer
             n.count_a = count;
             if (head.mark_b && head_trim != 6'sd31) begin
               trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim + 6'sd1);
-              load_trim[phase*4 + gap_sampler] = !head_failed;
+              load_trim[gap_sampler] = !head_failed;
             end else if (!head.mark_b && head_trim != -6'sd31) begin
               trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim - 6'sd1);
-              load_trim[phase*4 + gap_sampler] = !head_failed;
+              load_trim[gap_sampler] = !head_failed;
             end else begin
               n.mark_c = 1'b1;
             end
@@ -762,7 +764,7 @@ module dq_sequencer
           end
         end
         next_target = n.centre;
-        load_target[phase] = 1'b1;
+        load_target = 1'b1;
         any_term = n.way != 2'd0;
       end
 
@@ -775,10 +777,10 @@ module dq_sequencer
           n.way    = '0;
           n.dirty  = 1'b1;
           next_slip = (head.way == 2'd1) ? head_slip - 7'd1 : head_slip + 7'd1;
-          load_slip[phase] = 1'b1;
+          load_slip = 1'b1;
         end
         next_target = n.centre;
-        load_target[phase] = 1'b1;
+        load_target = 1'b1;
       end
 
       default: ;
@@ -799,10 +801,10 @@ module dq_sequencer
       if (walk_op == W_PROBE_OUTSIDE && right_side) begin
         next_target = n.centre;
       end else begin
-        load_probe[phase] = 1'b1;
+        load_probe = 1'b1;
         any_term = shift != 0;
       end
-      load_target[phase] = 1'b1;
+      load_target = 1'b1;
     end
 
     if (state != S_WALK) begin
@@ -817,7 +819,7 @@ module dq_sequencer
       next_trim[s*6 +: 6] = trim_code($signed(trim_next[s*6 +: 6]));
     next_hi = ({1'b0, level} + {2'd0, spread} > 8'd127) ? 7'd127 : level + {1'b0, spread};
     next_lo = ({1'b0, level} < {2'd0, spread}) ? 7'd0 : level - {1'b0, spread};
-    if (set_dac) load_dac[phase] = 1'b1;
+    if (set_dac) load_dac = 1'b1;
     head_next = n;
   end
 
@@ -1326,7 +1328,7 @@ module dq_sequencer
           end
 
           S_WALK: begin
-            if (|load_dac) dac_moved <= 1'b1;
+            if (load_dac) dac_moved <= 1'b1;
             walk_left <= walk_left - 5'd1;
             walk_all  <= walk_all && all_term;
             walk_any  <= walk_any || any_term;
