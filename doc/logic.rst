@@ -13,8 +13,11 @@ a ring of 16 entries that moves one place every word clock. Only the entry at th
 through the engine's arithmetic, so a walk of 16 word clocks updates every bit once and no arithmetic is
 repeated per bit. A walk reads the bit's checker results, which hold until the next burst clears them, and
 loads the bit's codes (delay target, ref_dac taps, trims, slip, probe edge) into the bit's own registers as it
-passes. The logic holds no strobe table. It learns the number of delay codes in one UI from its own delay
-scan, so it needs nothing that depends on the corner.
+passes. The engine sends the new codes and one load strobe of each kind to every bit at once, with a one-hot
+select of the bit at the head, so a bit loads only while it is selected. Two trims travel at a time, one for
+the ``e`` samplers and one for the ``o`` samplers. The register block reads a bit's own fields through a
+7-bit port of each bit, the widest field. The logic holds no strobe table. It learns the number of delay codes
+in one UI from its own delay scan, so it needs nothing that depends on the corner.
 
 .. list-table::
    :header-rows: 1
@@ -543,11 +546,11 @@ its release.
 Results
 -------
 
-The figures below come from the model, not from the transistor schematic: one run of
-``signoff sim signoff/dq_slice.toml logic --corner tt --out build/logic_4`` on the tt parameter set that ``scripts/model_params.py``
-wrote into ``model/params/tt.params``. CPU is that of each Verilator run as Verilator reports it, and the total
-is that of the whole command, build and reset test included. Every check that failed is a listed miss of
-signoff/pending.
+The figures below come from the model, not from the transistor schematic: one run of ``signoff sim
+signoff/dq_slice.toml logic --corner tt --out build/logic_5`` on the tt parameter set that
+``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
+Verilator reports it, and the total is that of the whole command, build and reset test included. Every check
+that failed is a listed miss of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -561,12 +564,12 @@ signoff/pending.
      - 127
      - 0
      - 0
-     - 25.6
+     - 22.6
    * - ``training``
      - 79
      - 0
      - 3
-     - 27.2
+     - 27.8
    * - ``dead``
      - 34
      - 0
@@ -576,37 +579,37 @@ signoff/pending.
      - 59
      - 1
      - 0
-     - 53.2
+     - 50.4
    * - ``slow``
      - 87
      - 2
      - 0
-     - 21.7
+     - 19.3
    * - ``fast``
      - 87
      - 4
      - 0
-     - 19.4
+     - 21.7
    * - ``narrow``
      - 102
      - 3
      - 0
-     - 17.4
+     - 18.8
    * - ``vref_top``
      - 70
      - 0
      - 0
-     - 20.8
+     - 17.6
    * - ``switch``
      - 135
      - 0
      - 0
-     - 28.1
+     - 22.8
    * - total
      - 780
      - 10
      - 3
-     - 329.1
+     - 320.6
 
 The misses are the probe share of the ``phases`` case, 3.68 % of the words against 3 %, and nine bits of the
 ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of the
@@ -645,7 +648,7 @@ a worst margin of 0.039 UI. The run took 1,042 CPU s, 523 of them in the block m
 Size
 ----
 
-The whole ``dq_logic`` maps to 32,890 cells of the kit's slow library, 7,792 of them flops, in a quick Yosys run
+The whole ``dq_logic`` maps to 32,611 cells of the kit's slow library, 7,792 of them flops, in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
 ``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
 Each module below was mapped the same way as its own top. With the flow's own mapping rules (its area script and
@@ -660,7 +663,7 @@ count has not been made again. Both are far above the 20,000 cells that the plan
      - Flops
      - Copies
    * - ``dq_bit`` (datapath of one bit)
-     - 1,562
+     - 1,552
      - 366
      - 16
    * - of which ``dq_rx_lane``
@@ -676,7 +679,7 @@ count has not been made again. Both are far above the 20,000 cells that the plan
      - 23
      - 16
    * - ``dq_sequencer`` (engine and ring)
-     - 7,095
+     - 6,906
      - 1,684
      - 1
    * - ``dq_regs``
@@ -690,7 +693,7 @@ count has not been made again. Both are far above the 20,000 cells that the plan
 
 The flow hardens ``dq_bit`` once, so what it places and routes at the top is the engine, the register block,
 the 32:8 stages and the multiplexers of the bits' ports. In the quick count the top's own share (the whole less
-16 bits) is 7,898 cells, 9,628 before the cuts. Across a hardened block the top cannot see a port's constant
+16 bits) is 7,779 cells, 9,628 before the cuts. Across a hardened block the top cannot see a port's constant
 bits, so the bits' ports were cut to what crosses them. The cuts below were made one after another, and the
 logic testbench gave the same 780 checks with the same 10 listed misses after each of them.
 
@@ -725,17 +728,27 @@ logic testbench gave the same 780 checks with the same 10 listed misses after ea
      - 32,890
      - 7,095
      - 1,562
+   * - one load strobe of each kind broadcast to the bits with a one-hot select of the bit at the head,
+       instead of 128 strobes decoded in the engine
+     - 32,611
+     - 6,906
+     - 1,552
 
 Made alone on the RTL before the cuts, the copied register read takes 818 cells off the engine and the shared
-timer 38. Of the engine's 7,095 cells, 1,684 are flops: the ring's 1,408, the read copy's 48 and 228 of
-control. Scratch copies of the engine before the last cut (7,165 cells), each with one part removed, show where
-the rest goes: the walk's calibration and idle-gap steps 983 cells with the multiplexers of the counts and
-trims they read, the delay scan step 385, the Vref scan 289, the margin product 220, the tracking update 211,
-the end of a scan 129 and the choice among the copies of a window 120. Without the walk's arithmetic and the
-ring, the control alone maps to about 2,700 cells. Indexing the time-out registers from 0 in the register
-block saved nothing (730 cells against 721) and was not kept.
+timer 38. Of the engine's 6,906 cells, 1,684 are flops: the ring's 1,408, the read copy's 48 and 228 of control.
+Scratch copies of the engine before the last two cuts (7,165 cells), each with one part removed, show where the
+rest goes: the walk's calibration and idle-gap steps 983 cells with the multiplexers of the counts and trims
+they read, the delay scan step 385, the Vref scan 289, the margin product 220, the tracking update 211, the end
+of a scan 129 and the choice among the copies of a window 120. Without the walk's arithmetic and the ring, the
+control alone maps to about 2,700 cells. Two smaller rewrites, in the register block and the idle-gap step,
+saved nothing and were not kept (doc/notes/logic-size-cuts-without-gain.rst).
 
-The 16 bit datapaths take 24,992 cells. Their flops alone (FIFO 128, thermometer 63, read register 32, byte
+The cuts did not lengthen the engine's paths. OpenSTA on the engine's own Yosys netlist (slow Liberty, ideal
+clock, inputs at the clock edge, no wires) gives a worst word-clock slack between flops of −1,375 ps against
+the 2,000 ps period, and −1,396 ps on the RTL before the cuts. The flow's figures of the top, which include
+the wires to the hardened bits, have not been made again.
+
+The 16 bit datapaths take 24,832 cells. Their flops alone (FIFO 128, thermometer 63, read register 32, byte
 path 40, checker 23 and about 80 more for the codes and pointers) come to 5,856, and the FIFO's write enables
 and read multiplexer map to about two cells a flop. The limit can therefore only be met by hardening
 ``dq_bit`` once and placing it 16 times, as the plan allows above about 14,000 cells, or with a bit datapath of
