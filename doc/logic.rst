@@ -637,13 +637,14 @@ UI against the model's 36.9 and 24.6) and the drift ran with 0 errors at TRACK_I
 0.8 times as fast per code made each delay event last about 265 words, longer than the interval, and the bus
 carried too few user words for the bench.
 
-The same RTL was run in the model's tracking bench with
-``signoff sim signoff/dq_slice.toml model --corner tt --out build/model`` (model, tt, sampler offsets of
+The RTL of the logic testbench run above was run in the model's tracking bench with
+``signoff sim signoff/dq_slice.toml model --corner tt --out build/model_tt`` (model, tt, sampler offsets of
 18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
 trained in 29,868 words and counted 0 errors in 1.599·10^7 user bits with the strobe at worst 9.3 ps
 (0.148 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
 410,112 probe bits, 2.5 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.601·10^7 user bits with
-a worst margin of 0.039 UI. The run took 1,042 CPU s, 523 of them in the block measurement.
+a worst margin of 0.039 UI. The run took 883 CPU s, 464 of them in the block measurement. Every figure but
+the CPU is the one recorded here before the size cuts.
 
 Size
 ----
