@@ -550,8 +550,8 @@ events and the compressed ramp moves the strobe by 4.4 to 5.1 ps between two of 
 intervals the logic testbench counts a probe share of 3.68 %, a listed miss. The run at 18 Gb/s, a stretch
 row, now trains at every corner.
 
-The logic synthesises to 34,732 cells of the kit's slow library in Yosys and 39,738 in the stock flow's own
-synthesis, against the plan's 20,000 (doc/logic.rst). The flow hardens the per-bit datapath
+The logic synthesises to 32,611 cells of the kit's slow library in Yosys (39,738 in the stock flow's own
+synthesis before the last cuts), against the plan's 20,000 (doc/logic.rst). The flow hardens the per-bit datapath
 (``dq_bit``) once and places it 16 times in a 4 × 4 array around the engine. The block synthesised to 1,938
 cells and routed with 0 violations in 1,895 CPU s (synthesis 20, floorplan 38, placement 81, clock tree 192,
 global route 364, detailed route 1,149, finish 37 and abstract 15 CPU s), with a setup slack of −69.6 ps at

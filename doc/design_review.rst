@@ -352,8 +352,8 @@ exist, and the part is listed in signoff/pending.
      - One engine for the 16 bits, per-bit state only, no table, power-of-two time-outs, reset on control state
        only.
      - Built, missed. One engine with per-bit state in a ring, no table, power-of-two time-outs, reset on
-       control state only: 34,732 cells of the slow library in Yosys (39,738 in the flow's synthesis)
-       against 20,000. Three attempts are recorded, and the floor of what the plan asks a bit to keep is
+       control state only: 32,611 cells of the slow library in Yosys (39,738 in the flow's synthesis
+       before the last cuts) against 20,000. Four attempts are recorded, and the floor of what the plan asks a bit to keep is
        about 23,000 in the flow's count (doc/logic.rst, section Size). logic_size in signoff/pending.
    * - D42
      - The offset testbench read each decision at a fixed time from the bench clock and from q alone; at ss

@@ -52,7 +52,7 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Sampler kT/C noise, pad side | at most 0.85 mV (own row) | 0.72 mV | 0.77 mV | 0.71 mV | noise testbench, transistors |
 | Sampler kT/C noise, both sides at the input | at most 1.2 mV (own row) | 1.01 mV | 1.09 mV | 1.01 mV | noise testbench, transistors |
 | Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (10 listed misses), 780, 3 | | | logic testbench on the model |
-| Logic cells of the kit's slow library | at most 20,000 (own aim) | 34,732 (missed) | | | Yosys synthesis |
+| Logic cells of the kit's slow library | at most 20,000 (own aim) | 32,611 (missed) | | | Yosys synthesis |
 | Logic through the stock OpenROAD flow, routed, slack at slow and fast | 0 violations, no negative slack | not in the sign-off yet | | | flow |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
@@ -79,7 +79,7 @@ The logic trains and tracks the 16 bits with one shared engine (doc/logic.rst). 
 from its own delay scan and keeps no strobe table. Its testbench ends with ten listed misses, each a row of
 signoff/pending: a probe share of 3.68 % against 3 % over three whole tracking intervals, and nine bits whose
 strobe trained more than one delay step from the centre of the model's eye on a line 20 % slower or faster per
-code or with no window at the margin. The logic synthesises to 34,732 cells of the kit's slow library in Yosys,
+code or with no window at the margin. The logic synthesises to 32,611 cells of the kit's slow library in Yosys,
 against the plan's 20,000, and the analysis in doc/logic.rst puts the floor of what the plan asks a bit to
 keep at about 23,000 in the flow's count. The flow (flow/, run by scripts/flow.py) hardens the per-bit datapath
 once and places it 16 times: the block (1,938 cells) routed with 0 violations in 1,895 CPU s, but the top
