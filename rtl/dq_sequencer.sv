@@ -1101,7 +1101,11 @@ module dq_sequencer
             walk(W_ALIGN_BEGIN, S_ALIGN_RUN);
           end
 
-          S_ALIGN_RUN: pause(8'(DRAM_LATENCY_WORDS + PIPE_WORDS) + {2'd0, settle_words}, S_ALIGN_CHECK);
+          // the pause also settles ref_dac from the recentre's last load
+          S_ALIGN_RUN: begin
+            dac_moved <= 1'b0;
+            pause(8'(DRAM_LATENCY_WORDS + PIPE_WORDS) + {2'd0, settle_words}, S_ALIGN_CHECK);
+          end
 
           S_ALIGN_CHECK: begin
             if (walk_op == W_ALIGN && walk_all) walk(W_TRAIN_END, S_TRAIN_END);
@@ -1155,8 +1159,9 @@ module dq_sequencer
               pattern  <= PATTERN_IDLE;
               pause(8'(DRAM_LATENCY_WORDS + PIPE_WORDS), S_GAP_START);
             end else begin
-              probe_active <= 1'b1;
-              pattern      <= PATTERN_PRBS7;
+              // the user words still in flight reach the bus as user words, so probe_active waits for
+              // the first PRBS word
+              pattern <= PATTERN_PRBS7;
               pause(8'(DRAM_LATENCY_WORDS + PIPE_WORDS + 1), S_PROBE_SIDE);
             end
           end
@@ -1165,6 +1170,7 @@ module dq_sequencer
           // word sampled on the walk out from the strobe, so that a probe can pass only if the window
           // reaches it without a gap, never in the next eye
           S_PROBE_SIDE: begin
+            probe_active <= 1'b1;
             if (delay_event) walk(W_PROBE_START, S_PROBE_REACH);
             else             state <= S_PROBE_ARM;
           end
@@ -1206,7 +1212,11 @@ module dq_sequencer
           S_PROBE_OUTSIDE: begin
             count_watch <= 1'b0;
             if (delay_event) begin
+              // every strobe steps back to its inside probe at once, so that the walk's loads find
+              // them nearer to their targets
               capture_outside <= 1'b1;
+              probe_step      <= 1'b1;
+              probe_offset    <= right_side ? -$signed({1'b0, probe_codes}) : $signed({1'b0, probe_codes});
               state           <= S_PROBE_CAPTURED;
             end else begin
               walk(W_PROBE_OUTSIDE, S_PROBE_TURN);

@@ -175,7 +175,7 @@ module logic_tb;
     read_register(ADDR_H1, value);             check(value == 32'd16, "registers_h1_reset");
     read_register(ADDR_VREF, value);           check(value == 32'd68, "registers_vref_reset");
     read_register(12'h005, value);             check(value == 32'd0, "registers_ui_unmapped");
-    read_register(ADDR_BURST_WORDS, value);    check(value == 32'd16, "registers_burst_reset");
+    read_register(ADDR_BURST_WORDS, value);    check(value == 32'd8, "registers_burst_reset");
     read_register(ADDR_SETTLE_WORDS, value);   check(value == 32'd40, "registers_settle_reset");
     read_register(ADDR_TRACK_INTERVAL, value); check(value == 32'd8192, "registers_interval_reset");
     read_register(ADDR_PROBE_CODES, value);    check(value == 32'd3, "registers_probe_reset");
@@ -772,16 +772,18 @@ module logic_tb;
 
   // the strobe within one delay step of the centre of the model's eye
   task automatic check_model_centre(input int lane, input string name);
-    logic [31:0] code;
+    logic [31:0] code, left_edge, right_edge;
     real error, left, right;
     bit open;
     read_bit(lane, BIT_DELAY_CODE, code);
+    read_bit(lane, BIT_LEFT_EDGE, left_edge);
+    read_bit(lane, BIT_RIGHT_EDGE, right_edge);
     model_centre(lane, error, left, right, open);
     check(open, $sformatf("%s_bit%0d_model_eye_open", name, lane));
     check((error < 0.0 ? -error : error) <= step_ps(int'(code[5:0])),
           $sformatf("%s_bit%0d_model_centre", name, lane));
-    $display("%s_bit%0d_model = code %0d strobe %0.2f ps from the centre of %0.2f..%0.2f ps, step %0.2f ps", name,
-             lane, code, error, left, right, step_ps(int'(code[5:0])));
+    $display("%s_bit%0d_model = code %0d window %0d..%0d strobe %0.2f ps from the centre of %0.2f..%0.2f ps, step %0.2f ps",
+             name, lane, code, $signed(left_edge), $signed(right_edge), error, left, right, step_ps(int'(code[5:0])));
   endtask
 
   task automatic check_codes_per_ui(input int lane, input string name);
@@ -993,6 +995,7 @@ module logic_tb;
     end
     check_delivery("vref_top", CHECK_WORDS);
   endtask
+
 
   // phases and offsets are taken by the model's lanes at 1 ps, so each case is its own run
   initial begin
