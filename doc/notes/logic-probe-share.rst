@@ -8,23 +8,58 @@ The plan allows the tracking's probe bursts at most 3 % of the words. With every
 (TRACK_INTERVAL 4,096, BURST_WORDS 16, SETTLE_WORDS 40, PROBE_CODES 3), the logic testbench's case of the eight
 data phases counted 14,512 probe words among the 196,608 words that the 16 bits delivered over three whole
 intervals, 7.38 %. With TRACK_INTERVAL reset to 8,192 it counted 14,480 of 393,216, 3.68 %. The model bench
-gives 2.50, 2.37 and 2.67 % at tt, ss and ff at that reset value, over whole runs that hold three events in 3.9
+gave 2.50, 2.37 and 2.67 % at tt, ss and ff at that reset value, over whole runs that hold three events in 3.9
 intervals.
 
 Cause
 -----
 
-Not analysed. Over one interval each bit spends about 300 words in probe bursts, where 3 % of 8,192 words
-allows 245.
+The three intervals of the check hold three delay events, and each held ``probe_active`` for 289 to 315 words
+against the 245 that 3 % of 8,192 allows. A bench copy that printed the sequencer's state at every probe word
+gave the parts of one event:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Words
+   * - user words in flight at the start, already under ``probe_active``
+     - 9
+   * - four bursts of BURST_WORDS and their settling
+     - 4 × 24
+   * - the first ref_dac settling after training, because the sequencer still held the recentre's last DAC load
+       as unsettled (first event only)
+     - 39
+   * - three walks of 16 words
+     - 48
+   * - strobe travel, waited at the ends of the walks and before each inside probe
+     - about 100 to 120
+   * - changes of the sequencer's state, one word each
+     - about 12
+   * - the last PRBS words in flight at the end
+     - 10
+
+The travel is longest for a bit whose edge is probed one UI away, because its strobe crosses a UI of codes
+twice in the event.
 
 Fix
 ---
 
-None yet. The check share_probe_words stays in the logic testbench and fails, and the model bench prints
-probe_share_pct at every corner.
+Four changes, with the interval left at 8,192:
 
-The logic testbench counts a word as a probe word when the model delivers it with probe_active set, against
+- ``probe_active`` rises with the first PRBS word instead of at the pattern change, so the user words still in
+  flight reach the bus as user words.
+- The align step's pause, which already waits SETTLE_WORDS, clears the sequencer's record of a ref_dac load.
+- After each outside probe every strobe steps back to its inside probe on one broadcast command, so the walk that
+  follows finds the strobes nearer their targets.
+- BURST_WORDS is reset to 8, the burst length that the logic testbench's drift cases track with.
+
+The same case then counted 11,472 probe words among 393,216, 2.92 %, with events of 221, 249 and 247 words,
+and the logic testbench passed every other check that it passed before. The strobe travel of a bit probed one UI
+away is left as it was, because the checked walk from the window's middle to the probe is what keeps a probe
+from passing in the neighbouring eye.
+
+The logic testbench counts a word as a probe word when the model delivers it with ``probe_active`` set, against
 every word delivered (user, probe and other), from the first probe burst after tracking starts, over three
-times TRACK_INTERVAL. Figures come from scripts/logic.py on the model with model/params/tt.params and from
-``signoff sim signoff/dq_slice.toml model`` at each corner (Verilator, parameters measured from the transistor
-schematics).
+times TRACK_INTERVAL. Figures come from ``scripts/logic.py`` on the model with model/params/tt.params
+(Verilator) and the per-word state from a bench copy that is not kept.
