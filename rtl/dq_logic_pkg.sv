@@ -80,7 +80,7 @@ package dq_logic_pkg;
   // reset values
   localparam logic [6:0]  RESET_H1             = 7'd16;
   localparam logic [6:0]  RESET_VREF           = 7'd68;
-  localparam logic [10:0] RESET_BURST_WORDS    = 11'd8;
+  localparam logic [10:0] RESET_BURST_WORDS    = 11'd16;
   localparam logic [5:0]  RESET_SETTLE_WORDS   = 6'd40;
   localparam logic [15:0] RESET_TRACK_INTERVAL = 16'd8192;
   localparam logic [3:0]  RESET_PROBE_CODES    = 4'd3;

@@ -787,7 +787,7 @@ module dq_sequencer
     endcase
 
     // start of the delay probes of one edge: the edge, moved by a UI where its probes would leave the
-    // range, goes to the bit's probe register, and the strobe to the working code moved by the same UI
+    // range, goes to the bit's probe register; the walk after the high edge sends the strobe home
     if (walk_op == W_PROBE_START || (walk_op == W_PROBE_OUTSIDE && delay_event)) begin
       logic signed [9:0] shift;
       logic              side;
@@ -797,14 +797,13 @@ module dq_sequencer
       if (edge_code - $signed({6'd0, probe_codes}) < 0)       shift = wide(n.ui);
       else if (edge_code + $signed({6'd0, probe_codes}) > 63) shift = -wide(n.ui);
       next_probe  = clamp_code(edge_code + shift);
-      next_target = clamp_code($signed({4'd0, n.centre}) + shift);
       if (walk_op == W_PROBE_OUTSIDE && right_side) begin
         next_target = n.centre;
+        load_target = 1'b1;
       end else begin
         load_probe = 1'b1;
         any_term = shift != 0;
       end
-      load_target = 1'b1;
     end
 
     if (state != S_WALK) begin
@@ -863,6 +862,16 @@ module dq_sequencer
     meas_words  <= length;
     meas_return <= next;
     state       <= S_MEAS_MOVE;
+  endtask
+
+  // every strobe steps to its watch start, twice PROBE_CODES (at most 15) inside its probe edge; the pause of
+  // one word clock lets the bits take the new target before at_target is read
+  task automatic start_probe(input logic side);
+    logic [4:0] distance;
+    distance     = (probe_codes > 4'd7) ? 5'd15 : {probe_codes, 1'b0};
+    probe_step   <= 1'b1;
+    probe_offset <= side ? -$signed(distance) : $signed(distance);
+    pause(8'd0, S_PROBE_REACH);
   endtask
 
   task automatic pause(input logic [7:0] length, input state_t next);
@@ -1142,9 +1151,15 @@ module dq_sequencer
               state    <= S_PRELOAD;
             end else if (track_en && !write_mode) begin
               if (interval_count >= track_interval) begin
-                if (delay_count == 2'd3) event_index <= gap_next ? EVENT_GAP : EVENT_VREF;
-                else                     event_index <= EVENT_DELAY;
-                state <= S_EVENT_START;
+                right_side <= 1'b0;
+                if (delay_count == 2'd3) begin
+                  event_index <= gap_next ? EVENT_GAP : EVENT_VREF;
+                  state       <= S_EVENT_START;
+                end else begin
+                  // the walk loads only the probe edges, so it runs while user words still flow
+                  event_index <= EVENT_DELAY;
+                  walk(W_PROBE_START, S_EVENT_START);
+                end
               end
             end
           end
@@ -1167,11 +1182,11 @@ module dq_sequencer
           end
 
           // probes, all bits at once: inside the edge, then outside it. A delay probe also checks every
-          // word sampled on the walk out from the strobe, so that a probe can pass only if the window
-          // reaches it without a gap, never in the next eye
+          // word sampled on the way out from twice PROBE_CODES inside the edge, so that a probe can pass
+          // only if the window reaches it without a gap, never in the next eye
           S_PROBE_SIDE: begin
             probe_active <= 1'b1;
-            if (delay_event) walk(W_PROBE_START, S_PROBE_REACH);
+            if (delay_event) start_probe(1'b0);
             else             state <= S_PROBE_ARM;
           end
 
@@ -1230,7 +1245,7 @@ module dq_sequencer
             meas_keep  <= 1'b0;
             right_side <= 1'b1;
             if (right_side)       state <= S_EVENT_END;
-            else if (delay_event) state <= S_PROBE_REACH;
+            else if (delay_event) start_probe(1'b1);
             else                  state <= S_PROBE_ARM;
           end
 

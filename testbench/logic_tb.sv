@@ -175,7 +175,7 @@ module logic_tb;
     read_register(ADDR_H1, value);             check(value == 32'd16, "registers_h1_reset");
     read_register(ADDR_VREF, value);           check(value == 32'd68, "registers_vref_reset");
     read_register(12'h005, value);             check(value == 32'd0, "registers_ui_unmapped");
-    read_register(ADDR_BURST_WORDS, value);    check(value == 32'd8, "registers_burst_reset");
+    read_register(ADDR_BURST_WORDS, value);    check(value == 32'd16, "registers_burst_reset");
     read_register(ADDR_SETTLE_WORDS, value);   check(value == 32'd40, "registers_settle_reset");
     read_register(ADDR_TRACK_INTERVAL, value); check(value == 32'd8192, "registers_interval_reset");
     read_register(ADDR_PROBE_CODES, value);    check(value == 32'd3, "registers_probe_reset");

@@ -19,7 +19,7 @@ Two effects add, and neither is noise that a longer count removes.
 The delay line is not linear across a window. Its step grows from about 1.9 ps below code 22 to about 2.2 ps
 above code 25 at the parameter set's scale, so the middle code of a window that spans code 22 lies up to
 2.9 ps before the window's middle in time. In the ``narrow`` case this alone puts bits 8 and 9 (windows 10 to
-35 and 12 to 33) 2.85 and 2.49 ps early, and in the ``fast`` case every bit's middle code is 0.8 to 1.9 ps
+35 and 11 to 34) 2.85 and 2.68 ps early, and in the ``fast`` case every bit's middle code is 1.07 to 2.10 ps
 early. The engine knows only the codes per UI and cannot see the step change inside a window.
 
 The window that the engine measures is not the window of the bench's reference eye. The reference is the
@@ -27,8 +27,9 @@ noiseless eye over 1,016 bits with the two crosstalk neighbours at one fixed PRB
 model's neighbours run their PRBS7 at every UI, while the DRAM's PRBS7 on the bit advances only in PRBS words,
 so each scan sees the neighbours at another alignment, which holds for the whole scan because the pattern stays
 PRBS7 between its bursts. The window edges that a scan finds then differ from the reference by more than a
-step at one side: in the ``slow`` case bits 1 and 15 passed 21 codes (59 ps) where the reference eye is
-54.4 ps wide.
+step at one side: in the ``slow`` case bit 1 passed codes 25 to 47 (62 ps with the half steps at either end)
+where the reference eye is 54.4 ps wide, and in the ``fast`` case the misses have windows whose middle in time
+lies 2.7 to 3.6 ps after the reference centre.
 
 A recentre scan with eight times BURST_WORDS at every code (32 words in the bench) was tried. It moved the
 edges, but not toward the reference: of the 48 checks it fixed four (slow bit 0, fast bits 7, 11 and 14) and
