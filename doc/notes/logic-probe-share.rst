@@ -45,19 +45,24 @@ twice in the event.
 Fix
 ---
 
-Four changes, with the interval left at 8,192:
+Four changes, with the interval and every burst length left as they were:
 
+- The walk that loads each bit's probe edge for the low side runs before the DRAM is asked for PRBS7, while user
+  words still flow. It no longer moves the strobe.
 - ``probe_active`` rises with the first PRBS word instead of at the pattern change, so the user words still in
   flight reach the bus as user words.
+- On each side every strobe steps on one broadcast command to twice PROBE_CODES inside its probe edge (at most
+  15 codes), and the checked walk to the inside and outside probes starts there instead of at the window's
+  middle, so a bit probed one UI away no longer crosses a UI and then half a window. After each outside probe
+  the strobes step back to the inside probe at once, so the walk that follows finds them nearer their targets.
 - The align step's pause, which already waits SETTLE_WORDS, clears the sequencer's record of a ref_dac load.
-- After each outside probe every strobe steps back to its inside probe on one broadcast command, so the walk that
-  follows finds the strobes nearer their targets.
-- BURST_WORDS is reset to 8, the burst length that the logic testbench's drift cases track with.
 
-The same case then counted 11,472 probe words among 393,216, 2.92 %, with events of 221, 249 and 247 words,
-and the logic testbench passed every other check that it passed before. The strobe travel of a bit probed one UI
-away is left as it was, because the checked walk from the window's middle to the probe is what keeps a probe
-from passing in the neighbouring eye.
+The same case then counted 11,440 probe words among 393,216, 2.91 %, about 238 words per delay event, and the
+logic testbench passed every other check that it passed before. The checked walk still spans 3 × PROBE_CODES
+codes on either side of each edge, more than the gap between two eyes, so a probe cannot pass in the
+neighbouring eye while the eye moves less than twice PROBE_CODES between two events.
+
+A shorter burst was tried first and was not kept (doc/notes/logic-short-probe-burst.rst).
 
 The logic testbench counts a word as a probe word when the model delivers it with ``probe_active`` set, against
 every word delivered (user, probe and other), from the first probe burst after tracking starts, over three
