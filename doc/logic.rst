@@ -180,7 +180,7 @@ ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it. Unm
      - BURST_WORDS
      - [10:0] words per PRBS check
      - 4..1024
-     - 8
+     - 16
    * - 0x007
      - SETTLE_WORDS
      - [5:0] words waited after a ref_dac code change
@@ -359,8 +359,9 @@ TRACK_INTERVAL words, counted from the start of the last one. An event that last
 Three events in four are delay events, and every fourth is a Vref event or an idle gap, in turn. Each bit keeps
 its own window: the left and right delay edges as delay codes and the low and high Vref edges as DAC codes.
 
-A delay or Vref event asks the DRAM for PRBS7 and raises ``probe_active`` once the user words still in flight
-have reached the bus, with the first PRBS word. All 16 bits then probe together, the low (left) edge first and then the high (right) edge. Each edge is
+A delay event begins with a walk that writes each bit's low probe edge while user words still flow. A delay or
+Vref event then asks the DRAM for PRBS7 and raises ``probe_active`` once the user words still in flight have
+reached the bus, with the first PRBS word. All 16 bits then probe together, the low (left) edge first and then the high (right) edge. Each edge is
 measured with one PRBS burst PROBE_CODES inside it and then one PROBE_CODES outside it, and its window is
 updated as below. The sequencer then asks for user data again (after a Vref event only once SETTLE_WORDS have
 passed, so that ref_dac has settled back), and ``probe_active`` falls once the last PRBS word has been
@@ -382,14 +383,15 @@ delivered.
      - either
      - the eye has moved: both edges and the working code move PROBE_CODES away from that edge at once
 
-A delay probe walks the strobe one code a word clock, and every word sampled on the walk from the middle of
-the window to the inside probe and on to the outside probe is checked as well. A probe therefore passes only
-when the window reaches it without a gap, never in the neighbouring eye. A walk writes each bit's probe edge
-into the bit, moved by one UI of codes where its probes would leave the range, and sends the strobe to the
-working code moved by the same UI. The bit then steps from its probe edge to the inside and the outside probe
-on two broadcast commands and keeps both results. A third broadcast command steps every strobe back to its
-inside probe, so the next walk, which updates the edge and starts the other side, finds the strobes nearer their
-targets. A Vref probe sets each bit's taps in a walk, with both thresholds kept inside the DAC.
+A delay probe walks the strobe one code a word clock. A walk writes each bit's probe edge into the bit, moved
+by one UI of codes where its probes would leave the range. On one broadcast command every strobe steps to twice
+PROBE_CODES (at most 15 codes) inside its probe edge, and from there to the inside and the outside probe on two
+more, while every word sampled on the way is checked as well. The checked walk spans three times PROBE_CODES
+across the edge, more than the gap between two eyes, so a probe passes only when the window reaches it without
+a gap, never in the neighbouring eye, as long as the eye moves less than twice PROBE_CODES between two events.
+The bit keeps both results, and a last broadcast command steps every strobe back to its inside probe. The next
+walk updates the edge and writes the other side's probe edge, and the walk after the high edge sends each
+strobe to its working code. A Vref probe sets each bit's taps in a walk, with both thresholds kept inside the DAC.
 
 After a delay event, one walk moves the working code of every bit whose window moved or whose strobe is still
 stepping one code toward the window middle, unless it has just moved away from a failed edge. Vref moves one
@@ -415,13 +417,11 @@ An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of e
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
 count lies nearer 32.
 
-With every register at its reset value, a delay event holds ``probe_active`` for 221 to 249 words (logic
-testbench, ``phases`` case with a bench copy that printed each event's length), where 3 % of the reset
-TRACK_INTERVAL of 8192 is 245 words. Most of it is strobe travel and the four bursts, and the longest events
-belong to bits whose edge is probed one UI away. A Vref event held it for 394 words at BURST_WORDS 8, most of it
-the SETTLE_WORDS after each ref_dac step, in the ``skew`` case before ``probe_active`` was moved to the first PRBS
-word. The reset BURST_WORDS is 8, the length that the testbench's drift cases track with, because at 16 the
-delay events alone took 3.68 % of the words (doc/notes/logic-probe-share.rst). The model's tracking bench, which ramps 100 °C over 32,000 words, measured these shares and margins
+With every register at its reset value, the three delay events of the ``phases`` case held ``probe_active`` for
+715 words per bit, about 238 words each, where 3 % of the reset TRACK_INTERVAL of 8192 is 245 words. Most of it
+is the four bursts and the strobe travel. A Vref event held it for 394 words at BURST_WORDS 8, most of it the
+SETTLE_WORDS after each ref_dac step, in the ``skew`` case before the changes of
+doc/notes/logic-probe-share.rst, and that length was not measured again. The model's tracking bench, which ramps 100 °C over 32,000 words, measured these shares and margins
 with every other register at its reset value. The row at 8192 is the model bench run under Results, the others
 are runs of the same bench binary with the interval set by its ``+track_interval`` argument, built from an
 earlier state of the RTL that took its codes per UI from one pair of edges:
@@ -550,12 +550,11 @@ its release.
 Results
 -------
 
-The figures below come from the model, not from the transistor schematic: the run ``python3 scripts/logic.py
-build/logic_1`` (the bench's own command, on the tt parameter set that ``scripts/model_params.py`` wrote into
-``model/params/tt.params``), with the ``dead`` case from ``python3 scripts/logic.py build/logic_2 --case dead``
-after the testbench's check of the BURST_WORDS reset value was moved to 8. CPU is that of each Verilator run as
-Verilator reports it, and the total is that of the whole first command, build and reset test included. Every
-check that failed is a listed miss of signoff/pending.
+The figures below come from the model, not from the transistor schematic: one run of ``signoff sim
+signoff/dq_slice.toml logic --corner tt --out build/logic_3`` on the tt parameter set that
+``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
+Verilator reports it, and the total is that of the whole command, build and reset test included. Every check
+that failed is a listed miss of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -569,56 +568,56 @@ check that failed is a listed miss of signoff/pending.
      - 127
      - 0
      - 0
-     - 26.9
+     - 22.5
    * - ``training``
      - 79
      - 0
      - 3
-     - 27.2
+     - 21.2
    * - ``dead``
      - 34
      - 0
      - 0
-     - 0.7
+     - 1.1
    * - ``phases``
      - 59
      - 0
      - 0
-     - 60.8
+     - 51.0
    * - ``slow``
      - 87
      - 2
      - 0
-     - 20.2
+     - 15.3
    * - ``fast``
      - 87
      - 4
      - 0
-     - 22.2
+     - 20.0
    * - ``narrow``
      - 102
      - 3
      - 0
-     - 22.1
+     - 16.4
    * - ``vref_top``
      - 70
      - 0
      - 0
-     - 24.0
+     - 18.7
    * - ``switch``
      - 135
      - 0
      - 0
-     - 27.7
+     - 21.5
    * - total
      - 780
      - 9
      - 3
-     - 353.6
+     - 296.3
 
-The probe share of the ``phases`` case is 2.92 % (11,472 probe words among 393,216). The misses are nine bits of
-the ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of the
-model's eye (at worst 4.97 ps against a step of 1.84 ps), while every one of them trained and delivered its
+The probe share of the ``phases`` case is 2.91 % (11,440 probe words among 393,216). The misses are nine bits
+of the ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of
+the model's eye (at worst 4.97 ps against a step of 1.84 ps), while every one of them trained and delivered its
 words without error (doc/notes/logic-centre-precision.rst). In the
 ``switch`` run of ``build/logic_5``, made before the changes of doc/notes/logic-probe-share.rst, 15 bits trained at codes 12 to 15 and one at code 50 on the window one UI up. Over the ramp,
 14 of the 15 switched to the window one UI up (codes 29 to 33, slip 35 to 34), bit 15 ended at code 0 with its

@@ -59,8 +59,9 @@ Four changes, with the interval and every burst length left as they were:
 
 The same case then counted 11,440 probe words among 393,216, 2.91 %, about 238 words per delay event, and the
 logic testbench passed every other check that it passed before. The checked walk still spans 3 × PROBE_CODES
-codes on either side of each edge, more than the gap between two eyes, so a probe cannot pass in the
-neighbouring eye while the eye moves less than twice PROBE_CODES between two events.
+codes across each edge (9 codes, about 20 ps at reset), more than the gap of 7 to 12 ps between two eyes, and it
+starts inside the eye while the eye moves less than twice PROBE_CODES between two events, so a probe cannot
+pass in the neighbouring eye.
 
 A shorter burst was tried first and was not kept (doc/notes/logic-short-probe-burst.rst).
 
