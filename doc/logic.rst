@@ -642,18 +642,19 @@ UI against the model's 36.9 and 24.6) and the drift ran with 0 errors at TRACK_I
 carried too few user words for the bench.
 
 The RTL of the logic testbench run above was run in the model's tracking bench with
-``signoff sim signoff/dq_slice.toml model --corner tt --out build/model_tt`` (model, tt, sampler offsets of
+``signoff sim signoff/dq_slice.toml model --corner tt --out build/model_tt2`` (model, tt, sampler offsets of
 18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
-trained in 29,868 words and counted 0 errors in 1.599·10^7 user bits with the strobe at worst 9.3 ps
-(0.148 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
-410,112 probe bits, 2.5 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.601·10^7 user bits with
-a worst margin of 0.039 UI. The run took 883 CPU s, 464 of them in the block measurement. Every figure but
-the CPU is the one recorded here before the size cuts.
+trained in 29,868 words and counted 0 errors in 1.606·10^7 user bits with the strobe at worst 7.3 ps
+(0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
+338,944 probe bits, 2.07 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.608·10^7 user bits with
+a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 755 CPU s. The RTL before the changes of
+doc/notes/logic-probe-share.rst gave 0.148 UI and 2.50 % in a run of the same tracking binary on the same
+parameter set.
 
 Size
 ----
 
-The whole ``dq_logic`` maps to 32,584 cells of the kit's slow library, 7,791 of them flops (32,611 before the
+The whole ``dq_logic`` maps to 32,686 cells of the kit's slow library, 7,792 of them flops (32,611 before the
 tracking changes of doc/notes/logic-probe-share.rst), in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
 ``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
