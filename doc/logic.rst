@@ -647,9 +647,10 @@ The RTL of the logic testbench run above was run in the model's tracking bench w
 trained in 29,868 words and counted 0 errors in 1.606·10^7 user bits with the strobe at worst 7.3 ps
 (0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
 338,944 probe bits, 2.07 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.608·10^7 user bits with
-a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 755 CPU s. The RTL before the changes of
-doc/notes/logic-probe-share.rst gave 0.148 UI and 2.50 % in a run of the same tracking binary on the same
-parameter set.
+a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 755 CPU s. The tracking bench built from the RTL before the changes of
+doc/notes/logic-probe-share.rst gave 0.148 UI and 2.50 % on the same parameter set. Bit 3 sets the new worst
+margin, on its right edge 2 µs before the last event, and every other bit's worst lies within 0.1 ps of that
+run's.
 
 Size
 ----

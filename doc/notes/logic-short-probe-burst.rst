@@ -18,7 +18,7 @@ The model bench ramps 100 °C over 32,000 words, so its eye moves about 2.8 dela
 events. A delay event moves the strobe one code toward the window's middle, or PROBE_CODES at once when an
 inside probe fails. An inside probe of 8 words (256 bits) fails later on a moving edge than one of 16, so the
 strobe lags the eye, and the worst margin fell on the right edge of bit 1 just before the last event. The
-other two changes alone, with BURST_WORDS at 16, gave 0.117 UI in a run of the same tracking binary with the
+other two changes alone, with BURST_WORDS at 16, gave 0.117 UI in the tracking bench built from that RTL on the
 same parameter set.
 
 Fix
