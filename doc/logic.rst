@@ -650,7 +650,7 @@ trained in 29,868 words and counted 0 errors in 1.606·10^7 user bits with the s
 a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 755 CPU s. The tracking bench built from the RTL before the changes of
 doc/notes/logic-probe-share.rst gave 0.148 UI and 2.50 % on the same parameter set. Bit 3 sets the new worst
 margin, on its right edge 2 µs before the last event (16.1 ps in that run), and every other bit's worst lies
-within 2 ps of that run's, five of them higher.
+within 2 ps of that run's (three higher and two lower by more than 0.1 ps).
 
 Size
 ----
