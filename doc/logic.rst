@@ -359,8 +359,9 @@ TRACK_INTERVAL words, counted from the start of the last one. An event that last
 Three events in four are delay events, and every fourth is a Vref event or an idle gap, in turn. Each bit keeps
 its own window: the left and right delay edges as delay codes and the low and high Vref edges as DAC codes.
 
-A delay or Vref event raises ``probe_active`` and asks the DRAM for PRBS7. Once the user words in flight have
-been sampled, all 16 bits probe together, the low (left) edge first and then the high (right) edge. Each edge is
+A delay event begins with a walk that writes each bit's low probe edge while user words still flow. A delay or
+Vref event then asks the DRAM for PRBS7 and raises ``probe_active`` once the user words still in flight have
+reached the bus, with the first PRBS word. All 16 bits then probe together, the low (left) edge first and then the high (right) edge. Each edge is
 measured with one PRBS burst PROBE_CODES inside it and then one PROBE_CODES outside it, and its window is
 updated as below. The sequencer then asks for user data again (after a Vref event only once SETTLE_WORDS have
 passed, so that ref_dac has settled back), and ``probe_active`` falls once the last PRBS word has been
@@ -382,13 +383,15 @@ delivered.
      - either
      - the eye has moved: both edges and the working code move PROBE_CODES away from that edge at once
 
-A delay probe walks the strobe one code a word clock, and every word sampled on the walk from the middle of
-the window to the inside probe and on to the outside probe is checked as well. A probe therefore passes only
-when the window reaches it without a gap, never in the neighbouring eye. A walk writes each bit's probe edge
-into the bit, moved by one UI of codes where its probes would leave the range, and sends the strobe to the
-working code moved by the same UI. The bit then steps from its probe edge to the inside and the outside probe
-on two broadcast commands and keeps both results, and the next walk updates the edge and starts the other
-side. A Vref probe sets each bit's taps in a walk, with both thresholds kept inside the DAC.
+A delay probe walks the strobe one code a word clock. A walk writes each bit's probe edge into the bit, moved
+by one UI of codes where its probes would leave the range. On one broadcast command every strobe steps to twice
+PROBE_CODES (at most 15 codes) inside its probe edge, and from there to the inside and the outside probe on two
+more, while every word sampled on the way is checked as well. The checked walk spans three times PROBE_CODES
+across the edge, more than the gap between two eyes, so a probe passes only when the window reaches it without
+a gap, never in the neighbouring eye, as long as the eye moves less than twice PROBE_CODES between two events.
+The bit keeps both results, and a last broadcast command steps every strobe back to its inside probe. The next
+walk updates the edge and writes the other side's probe edge, and the walk after the high edge sends each
+strobe to its working code. A Vref probe sets each bit's taps in a walk, with both thresholds kept inside the DAC.
 
 After a delay event, one walk moves the working code of every bit whose window moved or whose strobe is still
 stepping one code toward the window middle, unless it has just moved away from a failed edge. Vref moves one
@@ -414,10 +417,11 @@ An idle gap raises ``idle_gap`` and sets ``dram_pattern`` to 3. One sampler of e
 with ``cal_en`` at its threshold and stepped toward its flip, at most four codes, and ends on the code whose
 count lies nearer 32.
 
-A delay event holds ``probe_active`` for about 215 words at BURST_WORDS 8 and SETTLE_WORDS 40, and a Vref event
-for 394, most of it the SETTLE_WORDS after each ref_dac step (logic testbench, ``skew`` case with a bench copy
-that printed each event's length). The reset TRACK_INTERVAL of 8192 keeps the probe words under 3 % of the
-words. The model's tracking bench, which ramps 100 °C over 32,000 words, measured these shares and margins
+With every register at its reset value, the three delay events of the ``phases`` case held ``probe_active`` for
+715 words per bit, about 238 words each, where 3 % of the reset TRACK_INTERVAL of 8192 is 245 words. Most of it
+is the four bursts and the strobe travel. A Vref event held it for 394 words at BURST_WORDS 8, most of it the
+SETTLE_WORDS after each ref_dac step, in the ``skew`` case before the changes of
+doc/notes/logic-probe-share.rst, and that length was not measured again. The model's tracking bench, which ramps 100 °C over 32,000 words, measured these shares and margins
 with every other register at its reset value. The row at 8192 is the model bench run under Results, the others
 are runs of the same bench binary with the interval set by its ``+track_interval`` argument, built from an
 earlier state of the RTL that took its codes per UI from one pair of edges:
@@ -547,7 +551,7 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of ``signoff sim
-signoff/dq_slice.toml logic --corner tt --out build/logic_5`` on the tt parameter set that
+signoff/dq_slice.toml logic --corner tt --out build/logic_3`` on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included. Every check
 that failed is a listed miss of signoff/pending.
@@ -564,58 +568,58 @@ that failed is a listed miss of signoff/pending.
      - 127
      - 0
      - 0
-     - 22.6
+     - 22.5
    * - ``training``
      - 79
      - 0
      - 3
-     - 27.8
+     - 21.2
    * - ``dead``
      - 34
      - 0
      - 0
-     - 1.0
+     - 1.1
    * - ``phases``
      - 59
-     - 1
      - 0
-     - 50.4
+     - 0
+     - 51.0
    * - ``slow``
      - 87
      - 2
      - 0
-     - 19.3
+     - 15.3
    * - ``fast``
      - 87
      - 4
      - 0
-     - 21.7
+     - 20.0
    * - ``narrow``
      - 102
      - 3
      - 0
-     - 18.8
+     - 16.4
    * - ``vref_top``
      - 70
      - 0
      - 0
-     - 17.6
+     - 18.7
    * - ``switch``
      - 135
      - 0
      - 0
-     - 22.8
+     - 21.5
    * - total
      - 780
-     - 10
+     - 9
      - 3
-     - 320.6
+     - 296.3
 
-The misses are the probe share of the ``phases`` case, 3.68 % of the words against 3 %, and nine bits of the
-``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of the
-model's eye (at worst 4.97 ps against a step of 1.84 ps), while every one of them trained and delivered its
-words without error (doc/notes/logic-probe-share.rst, doc/notes/logic-centre-precision.rst). In the
-``switch`` run 15 bits trained at codes 12 to 15 and one at code 50 on the window one UI up. Over the ramp,
+The probe share of the ``phases`` case is 2.91 % (11,440 probe words among 393,216). The misses are nine bits
+of the ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of
+the model's eye (at worst 4.97 ps against a step of 1.84 ps), while every one of them trained and delivered its
+words without error (doc/notes/logic-centre-precision.rst). In the
+``switch`` run of ``build/logic_5``, made before the changes of doc/notes/logic-probe-share.rst, 15 bits trained at codes 12 to 15 and one at code 50 on the window one UI up. Over the ramp,
 14 of the 15 switched to the window one UI up (codes 29 to 33, slip 35 to 34), bit 15 ended at code 0 with its
 window's middle at code −4, exactly the margin of 4 codes below the range, and the bit trained high tracked
 down to code 29, with 0 errors in 50,208 user words. Which bit stays below the switch depends on when the
@@ -638,18 +642,21 @@ UI against the model's 36.9 and 24.6) and the drift ran with 0 errors at TRACK_I
 carried too few user words for the bench.
 
 The RTL of the logic testbench run above was run in the model's tracking bench with
-``signoff sim signoff/dq_slice.toml model --corner tt --out build/model_tt`` (model, tt, sampler offsets of
+``signoff sim signoff/dq_slice.toml model --corner tt --out build/model_tt2`` (model, tt, sampler offsets of
 18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
-trained in 29,868 words and counted 0 errors in 1.599·10^7 user bits with the strobe at worst 9.3 ps
-(0.148 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
-410,112 probe bits, 2.5 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.601·10^7 user bits with
-a worst margin of 0.039 UI. The run took 883 CPU s, 464 of them in the block measurement. Every figure but
-the CPU is the one recorded here before the size cuts.
+trained in 29,868 words and counted 0 errors in 1.606·10^7 user bits with the strobe at worst 7.3 ps
+(0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
+338,944 probe bits, 2.07 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.608·10^7 user bits with
+a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 755 CPU s. The tracking bench built from the RTL before the changes of
+doc/notes/logic-probe-share.rst gave 0.148 UI and 2.50 % on the same parameter set. Bit 3 sets the new worst
+margin, on its right edge 2 µs before the last event (16.1 ps in that run), and every other bit's worst lies
+within 2 ps of that run's (three higher and two lower by more than 0.1 ps).
 
 Size
 ----
 
-The whole ``dq_logic`` maps to 32,611 cells of the kit's slow library, 7,792 of them flops, in a quick Yosys run
+The whole ``dq_logic`` maps to 32,686 cells of the kit's slow library, 7,792 of them flops (32,611 before the
+tracking changes of doc/notes/logic-probe-share.rst), in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
 ``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
 Each module below was mapped the same way as its own top. With the flow's own mapping rules (its area script and

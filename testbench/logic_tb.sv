@@ -772,16 +772,18 @@ module logic_tb;
 
   // the strobe within one delay step of the centre of the model's eye
   task automatic check_model_centre(input int lane, input string name);
-    logic [31:0] code;
+    logic [31:0] code, left_edge, right_edge;
     real error, left, right;
     bit open;
     read_bit(lane, BIT_DELAY_CODE, code);
+    read_bit(lane, BIT_LEFT_EDGE, left_edge);
+    read_bit(lane, BIT_RIGHT_EDGE, right_edge);
     model_centre(lane, error, left, right, open);
     check(open, $sformatf("%s_bit%0d_model_eye_open", name, lane));
     check((error < 0.0 ? -error : error) <= step_ps(int'(code[5:0])),
           $sformatf("%s_bit%0d_model_centre", name, lane));
-    $display("%s_bit%0d_model = code %0d strobe %0.2f ps from the centre of %0.2f..%0.2f ps, step %0.2f ps", name,
-             lane, code, error, left, right, step_ps(int'(code[5:0])));
+    $display("%s_bit%0d_model = code %0d window %0d..%0d strobe %0.2f ps from the centre of %0.2f..%0.2f ps, step %0.2f ps",
+             name, lane, code, $signed(left_edge), $signed(right_edge), error, left, right, step_ps(int'(code[5:0])));
   endtask
 
   task automatic check_codes_per_ui(input int lane, input string name);
@@ -993,6 +995,7 @@ module logic_tb;
     end
     check_delivery("vref_top", CHECK_WORDS);
   endtask
+
 
   // phases and offsets are taken by the model's lanes at 1 ps, so each case is its own run
   initial begin
