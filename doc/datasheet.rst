@@ -502,27 +502,27 @@ real one, and moves the strobe by less than one delay step between two probes of
      - Run
    * - bit errors during tracking, against the bits sent
      - 0
-     - 0 in 15,992,320
-     - 0 in 16,013,312
-     - 0 in 15,964,160
+     - 0 in 16,060,416
+     - 0 in 16,083,968
+     - 0 in 16,034,304
      - model
    * - strobe inside each edge of the error-free window, worst over the run
      - at least 0.1 UI
-     - 0.148 UI
+     - 0.117 UI
      - 0.102 UI
      - 0.133 UI
      - model
    * - probe bursts during tracking, share of the words over the run
      - at most 3 %
-     - 2.50 %
-     - 2.37 %
-     - 2.67 %
+     - 2.07 %
+     - 1.92 %
+     - 2.23 %
      - model
    * - bit errors at 18 Gb/s, stretch
      - 0
-     - 0 in 16,014,336
-     - 0 in 16,021,504
-     - 0 in 15,994,368
+     - 0 in 16,080,896
+     - 0 in 16,088,576
+     - 0 in 16,063,488
      - model
    * - jitter and input noise assumed
      - at least 0.6 ps and 2 mV rms
@@ -532,7 +532,7 @@ real one, and moves the strobe by less than one delay step between two probes of
      - model
    * - logic testbench failures, checks, calibration failures flagged
      - 0, at least 100, at least 1
-     - 0 with 10 listed misses, 780, 3
+     - 0 with 9 listed misses, 780, 3
      -
      -
      - logic (typical parameter set)
@@ -547,10 +547,10 @@ The error counts are model estimates that assume 0.6 ps rms of jitter and 2 mV r
 seeds. The model figures come from ``signoff sim signoff/dq_slice.toml model`` at each corner on the single
 training engine (doc/model.rst). TRACK_INTERVAL resets to 8,192 words, so the 64 us run holds three tracking
 events and the compressed ramp moves the strobe by 4.4 to 5.1 ps between two of them. Over three whole
-intervals the logic testbench counts a probe share of 3.68 %, a listed miss. The run at 18 Gb/s, a stretch
+intervals the logic testbench counts a probe share of 2.91 %. The run at 18 Gb/s, a stretch
 row, now trains at every corner.
 
-The logic synthesises to 32,611 cells of the kit's slow library in Yosys (39,738 in the stock flow's own
+The logic synthesises to 32,686 cells of the kit's slow library in Yosys (39,738 in the stock flow's own
 synthesis before the last cuts), against the plan's 20,000 (doc/logic.rst). The flow hardens the per-bit datapath
 (``dq_bit``) once and places it 16 times in a 4 × 4 array around the engine. The block synthesised to 1,938
 cells and routed with 0 violations in 1,895 CPU s (synthesis 20, floorplan 38, placement 81, clock tree 192,

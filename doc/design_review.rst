@@ -39,7 +39,7 @@ exist, and the part is listed in signoff/pending.
        60 ps at ss. Supply-step line in the timing budget. Slopes with temperature and supply in the model.
      - Delay testbench (insertion and supply slope). The cap is missed: insertion at code 0 is 228.6 ps at
        ss on the regulated line (delay testbench, schematic), listed in signoff/pending. model_strobe_margin
-       row, with the model's temperature and supply slopes from its own clock runs (0.148 UI at ss, met).
+       row, with the model's temperature and supply slopes from its own clock runs (0.102 UI at ss, met).
    * - D3
      - Lock at the reset delay code with h1 = 0 can sit on the crossing at ss, so a word-aligned checker
        never locks.
@@ -326,7 +326,7 @@ exist, and the part is listed in signoff/pending.
        cases slow and fast (lines 20 % slower and faster per code than the parameter set): every bit trains
        with its codes per UI inside the line's range, and 6 of 32 bits lie more than one delay step from the
        model's eye centre, listed misses in signoff/pending. Model bench at tt, ss and ff, each on its own
-       measured line: 0 errors, margin 0.148, 0.102 and 0.133 UI.
+       measured line: 0 errors, margin 0.117, 0.102 and 0.133 UI.
    * - D39
      - 18 Gb/s training failed at ss: a window was taken only with 6.3 ps (fixed in time) from both edges, and
        the Vref scan stopped at code 107, where vref_hi already sits at ss.
@@ -342,9 +342,10 @@ exist, and the part is listed in signoff/pending.
      - serious
      - Probe events at TRACK_INTERVAL, whose reset value keeps the probes to at most 3 % of the words; the
        model prints the share and the drift per interval.
-     - Built, missed. TRACK_INTERVAL resets to 8,192 words. The model bench prints probe_share_pct (2.50,
-       2.37 and 2.67 % over its whole run at tt, ss and ff) and the ramp per interval (25.6 °C, 4.4 to 5.1
-       ps). Over three whole intervals the logic testbench counts 3.68 %, a listed miss in signoff/pending.
+     - Built. TRACK_INTERVAL resets to 8,192 words, and a delay event probes from two codes sets inside
+       each edge instead of from the window's middle. The model bench prints probe_share_pct (2.07, 1.92
+       and 2.23 % over its whole run at tt, ss and ff) and the ramp per interval (25.6 °C, 4.4 to 5.1 ps).
+       Over three whole intervals the logic testbench counts 2.91 % (check share_probe_words).
    * - D41
      - The logic synthesised to 106,859 generic cells: each per-bit block carried a whole engine, the strobe
        table was 1,024 flops, and every flop took a reset, so the flow would need about 7 CPU hours.
@@ -352,7 +353,7 @@ exist, and the part is listed in signoff/pending.
      - One engine for the 16 bits, per-bit state only, no table, power-of-two time-outs, reset on control state
        only.
      - Built, missed. One engine with per-bit state in a ring, no table, power-of-two time-outs, reset on
-       control state only: 32,611 cells of the slow library in Yosys (39,738 in the flow's synthesis
+       control state only: 32,686 cells of the slow library in Yosys (39,738 in the flow's synthesis
        before the last cuts) against 20,000. Four attempts are recorded, and the floor of what the plan asks a bit to keep is
        about 23,000 in the flow's count (doc/logic.rst, section Size). logic_size in signoff/pending.
    * - D42

@@ -30,10 +30,10 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Receiver energy with the clock path, less termination | at most 0.25 pJ/bit at tt | 0.090 pJ/bit | 0.081 pJ/bit | 0.103 pJ/bit | lane, transistors |
 | Model against transistors, conditioned eye height | within 20 % | 4.4 % | 0.2 % | 2.6 % | lane, model and transistors |
 | Model against transistors, conditioned eye width | within 20 % | 1.8 % | 3.8 % | 3.6 % | lane, model and transistors |
-| Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 1.599·10^7 | 0 in 1.601·10^7 | 0 in 1.596·10^7 | model estimate |
-| Strobe inside each edge of the error-free window | at least 0.1 UI | 0.148 UI | 0.102 UI | 0.133 UI | model estimate |
-| Probe bursts during tracking, share of the words | at most 3 % (own aim) | 2.50 % | 2.37 % | 2.67 % | model estimate |
-| Model errors at 18 Gb/s, stretch | 0 in 10^6 bits | 0 in 1.601·10^7 | 0 in 1.602·10^7 | 0 in 1.599·10^7 | model estimate |
+| Model errors with tracking over a 0 to 100 °C ramp and a 35 mV step | 0 in 10^6 bits | 0 in 1.606·10^7 | 0 in 1.608·10^7 | 0 in 1.603·10^7 | model estimate |
+| Strobe inside each edge of the error-free window | at least 0.1 UI | 0.117 UI | 0.102 UI | 0.133 UI | model estimate |
+| Probe bursts during tracking, share of the words | at most 3 % (own aim) | 2.07 % | 1.92 % | 2.23 % | model estimate |
+| Model errors at 18 Gb/s, stretch | 0 in 10^6 bits | 0 in 1.608·10^7 | 0 in 1.609·10^7 | 0 in 1.606·10^7 | model estimate |
 | Offset after trim, worst of 40 samplers with 12 mV sigma on every device | at most 10 mV | 5.4 mV | 7.2 mV | 5.6 mV | offset testbench, transistors |
 | Offset before trim, worst of 40 samplers | reported | 28.8 mV | 29.1 mV | 28.6 mV | offset testbench, transistors |
 | Trim range over the untrimmed sigma, smaller side | at least 4.5 (own row) | 3.98 (missed) | 3.12 (missed) | 4.43 (missed) | offset testbench, transistors |
@@ -51,8 +51,8 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Far-end crosstalk from both neighbours at 8 GHz | at least -30 dB | -26.3 dB | | | channel testbench (passive) |
 | Sampler kT/C noise, pad side | at most 0.85 mV (own row) | 0.72 mV | 0.77 mV | 0.71 mV | noise testbench, transistors |
 | Sampler kT/C noise, both sides at the input | at most 1.2 mV (own row) | 1.01 mV | 1.09 mV | 1.01 mV | noise testbench, transistors |
-| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (10 listed misses), 780, 3 | | | logic testbench on the model |
-| Logic cells of the kit's slow library | at most 20,000 (own aim) | 32,611 (missed) | | | Yosys synthesis |
+| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (9 listed misses), 780, 3 | | | logic testbench on the model |
+| Logic cells of the kit's slow library | at most 20,000 (own aim) | 32,686 (missed) | | | Yosys synthesis |
 | Logic through the stock OpenROAD flow, routed, slack at slow and fast | 0 violations, no negative slack | not in the sign-off yet | | | flow |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
@@ -76,10 +76,10 @@ jitter and 2 mV rms of input noise. Rows not met yet, and parts of the specifica
 signoff/pending, which CI prints.
 
 The logic trains and tracks the 16 bits with one shared engine (doc/logic.rst). It learns the delay codes per UI
-from its own delay scan and keeps no strobe table. Its testbench ends with ten listed misses, each a row of
-signoff/pending: a probe share of 3.68 % against 3 % over three whole tracking intervals, and nine bits whose
+from its own delay scan and keeps no strobe table. Its testbench ends with nine listed misses, each a row of
+signoff/pending: bits whose
 strobe trained more than one delay step from the centre of the model's eye on a line 20 % slower or faster per
-code or with no window at the margin. The logic synthesises to 32,611 cells of the kit's slow library in Yosys,
+code or with no window at the margin. The logic synthesises to 32,686 cells of the kit's slow library in Yosys,
 against the plan's 20,000, and the analysis in doc/logic.rst puts the floor of what the plan asks a bit to
 keep at about 23,000 in the flow's count. The flow (flow/, run by scripts/flow.py) hardens the per-bit datapath
 once and places it 16 times: the block (1,938 cells) routed with 0 violations in 1,895 CPU s, but the top
