@@ -28,10 +28,12 @@ export HOLD_SLACK_MARGIN = 10
 # ran for more than 8 minutes on an engine path missing 2.6 ns, which no sizing closes.
 export TNS_END_PERCENT = 5
 
-export CORE_UTILIZATION = 45
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 2
+# Two rows of 8 bits at a pitch of 32.8 um with a band of about 30 um for the engine between them
+# (lanes.tcl checks that the block's footprint fits)
+export DIE_AREA = 0 0 270.5 103
+export CORE_AREA = 2 2 268.5 101
 export PLACE_DENSITY = 0.60
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export MACRO_PLACE_HALO = 2 2

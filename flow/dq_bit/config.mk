@@ -18,10 +18,12 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
-export CORE_UTILIZATION = 50
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 2
+# A fixed footprint, taller than wide, keeps the two rows of bits in the top short. Its core holds the
+# block's cells at about 55 %.
+export DIE_AREA = 0 0 24.3 32.4
+export CORE_AREA = 2 2 22.3 30.4
 export PLACE_DENSITY = 0.60
+export IO_CONSTRAINTS = $(BLOCK_DIR)/io.tcl
 
 # the block's grid stops at M5, so the top's M6 straps can cross it
 export PDN_TCL = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
