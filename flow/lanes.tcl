@@ -4,9 +4,9 @@
 
 # x on a common multiple of the site width and of the M3, M5 and M7 pitches, so every bit of a row meets
 # the tracks alike and the router analyses the pin access of one copy a row
-set lane_grid_um 1.728
-set lane_gap_um [expr {2 * $::env(MACRO_ROWS_HALO_X) + 4}]
-set lane_band_min_um 10
+set ::lane_grid_um 1.728
+set ::lane_gap_um [expr {2 * $::env(MACRO_ROWS_HALO_X) + 4}]
+set ::lane_band_min_um 10
 
 proc lane_macros {} {
   set lanes {}
