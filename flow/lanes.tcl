@@ -38,8 +38,9 @@ proc lane_places {} {
   set pitch [expr {(($width + $gap + $grid - 1) / $grid) * $grid}]
   set span [expr {($per_row - 1) * $pitch + $width}]
   set first [expr {(([$core xMin] + [$core xMax] - $span) / 2 / $grid) * $grid}]
-  if {$first < [$core xMin] + $gap || $first + $span > [$core xMax] - $gap} {
-    error "8 lanes at a pitch of [expr {double($pitch) / $dbu}] um need [expr {double($span + 2 * $gap) / $dbu}] um of core width: widen the die"
+  set margin [expr {($pitch - $width) / 2}]
+  if {$first < [$core xMin] + $margin || $first + $span > [$core xMax] - $margin} {
+    error "$per_row lanes at a pitch of [expr {double($pitch) / $dbu}] um need [expr {double($span + 2 * $margin) / $dbu}] um of core width: widen the die"
   }
 
   set low [expr {[$core yMin] + $halo}]
