@@ -35,6 +35,9 @@ export CORE_AREA = 2 2 268.5 101
 export PLACE_DENSITY = 0.60
 export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 
+# detailed routing reuses the access points that global routing's pin access wrote to the database
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
+
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export MACRO_PLACE_HALO = 2 2
 export MACRO_ROWS_HALO_X = 2

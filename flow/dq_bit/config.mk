@@ -25,8 +25,13 @@ export CORE_AREA = 2 2 22.3 30.4
 export PLACE_DENSITY = 0.60
 export IO_CONSTRAINTS = $(BLOCK_DIR)/io.tcl
 
-# the block's grid stops at M5, so the top's M6 straps can cross it
+# The block's grid and routing stop at M5, so the top's M6 straps reach its power pins and the top's wires
+# can cross it on M6 and M7.
 export PDN_TCL = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
+export MAX_ROUTING_LAYER = M5
+
+# detailed routing reuses the access points that global routing's pin access wrote to the database
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
 
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
