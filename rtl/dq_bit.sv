@@ -10,6 +10,7 @@ module dq_bit
   output logic [31:0]        rd_word,
   output logic               rd_valid,
 
+  input  logic               at_head,
   input  logic               load_target,
   input  logic               load_dac,
   input  logic [3:0]         load_trim,
@@ -18,7 +19,7 @@ module dq_bit
   input  logic [5:0]         next_target,
   input  logic [6:0]         next_hi,
   input  logic [6:0]         next_lo,
-  input  logic [23:0]        next_trim,
+  input  logic [11:0]        next_trim,
   input  logic [6:0]         next_slip,
   input  logic [1:0]         trim_select,
   input  logic [5:0]         next_probe,
@@ -46,7 +47,7 @@ module dq_bit
   output logic [5:0]         trim_selected,
   output logic [6:0]         slip,
   input  logic [3:0]         field,
-  output logic [31:0]        value
+  output logic [6:0]         value
 );
 
   logic [5:0]        target, code;
@@ -72,21 +73,21 @@ module dq_bit
       for (int s = 0; s < 4; s++)
         trim_code[s] <= 6'b100000;
     end else begin
-      if (load_target)     target <= next_target;
+      if (at_head && load_target) target <= next_target;
       else if (probe_step) target <= (probe_code < 0) ? 6'd0 : (probe_code > 63) ? 6'd63 : probe_code[5:0];
-      if (load_dac) begin
+      if (at_head && load_dac) begin
         hi <= next_hi;
         lo <= next_lo;
       end
       for (int s = 0; s < 4; s++)
-        if (load_trim[s]) trim_code[s] <= next_trim[s*6 +: 6];
-      if (load_slip) slip <= next_slip;
+        if (at_head && load_trim[s]) trim_code[s] <= next_trim[s[1]*6 +: 6];
+      if (at_head && load_slip) slip <= next_slip;
     end
   end
 
   // probe edge and the results of the two probe bursts, kept for the walk that follows
   always_ff @(posedge clk) begin
-    if (load_probe)      probe_edge   <= next_probe;
+    if (at_head && load_probe) probe_edge <= next_probe;
     if (capture_inside)  pass_inside  <= pass;
     if (capture_outside) pass_outside <= pass;
   end
@@ -117,11 +118,11 @@ module dq_bit
   always_comb begin
     value = '0;
     case (field)
-      BIT_DELAY_CODE:             value = {26'd0, code};
-      BIT_HI_CODE:                value = {25'd0, hi};
-      BIT_LO_CODE:                value = {25'd0, lo};
-      BIT_TRIM, 4'd4, 4'd5, 4'd6: value = {26'd0, trim_code[2'(field - BIT_TRIM)]};
-      BIT_SLIP:                   value = {25'd0, slip};
+      BIT_DELAY_CODE:             value = {1'b0, code};
+      BIT_HI_CODE:                value = hi;
+      BIT_LO_CODE:                value = lo;
+      BIT_TRIM, 4'd4, 4'd5, 4'd6: value = {1'b0, trim_code[2'(field - BIT_TRIM)]};
+      BIT_SLIP:                   value = slip;
       default:                    value = '0;
     endcase
   end

@@ -28,11 +28,12 @@ module dq_sequencer
   input  logic [BITS*6-1:0]  trim_selected,
   input  logic [BITS*7-1:0]  slip,
 
-  output logic [BITS-1:0]    load_target,
-  output logic [BITS-1:0]    load_dac,
-  output logic [BITS*4-1:0]  load_trim,
-  output logic [BITS-1:0]    load_slip,
-  output logic [BITS-1:0]    load_probe,
+  output logic [BITS-1:0]    head_bit,
+  output logic               load_target,
+  output logic               load_dac,
+  output logic [3:0]         load_trim,
+  output logic               load_slip,
+  output logic               load_probe,
   output logic [5:0]         next_probe,
   output logic               probe_step,
   output logic signed [4:0]  probe_offset,
@@ -41,7 +42,7 @@ module dq_sequencer
   output logic [5:0]         next_target,
   output logic [6:0]         next_hi,
   output logic [6:0]         next_lo,
-  output logic [23:0]        next_trim,
+  output logic [11:0]        next_trim,
   output logic [6:0]         next_slip,
   output logic [1:0]         trim_select,
 
@@ -63,7 +64,7 @@ module dq_sequencer
 
   input  logic [3:0]        bit_select,
   input  logic [3:0]        bit_field,
-  input  logic [31:0]       bit_datapath_value,
+  input  logic [6:0]        bit_datapath_value,
   output logic [31:0]       bit_value
 );
 
@@ -79,7 +80,8 @@ module dq_sequencer
     logic [6:0]        vref_low;
     logic [6:0]        vref_high;
     logic [8:0]        flags;
-    logic [6:0]        ui;
+    // both like edges of a pair lie inside the range, so the codes per UI never exceed 63
+    logic [5:0]        ui;
     logic [6:0]        count_a;
     logic [6:0]        count_b;
     logic              mark_a;
@@ -147,7 +149,6 @@ module dq_sequencer
   logic [3:0]  timeout_step;
   logic [24:0] step_timer;
   logic [3:0]  timer_step;
-  logic [24:0] event_timer;
   logic [10:0] meas_words;
   logic [10:0] words;
   logic        count_en;
@@ -182,6 +183,7 @@ module dq_sequencer
   logic [6:0]        head_slip;
 
   assign head        = ring[BITS-1];
+  assign head_bit    = BITS'(1) << phase;
   assign head_pass   = pass[phase];
   // the slip shifts even stream bits onto odd word bits
   assign head_count_e = slip[phase*7] ? ones_odd[phase*7 +: 7] : ones_even[phase*7 +: 7];
@@ -199,10 +201,6 @@ module dq_sequencer
 
   function automatic logic signed [5:0] trim_value(input logic [5:0] code);
     return code[5] ? $signed({1'b0, code[4:0]}) : -$signed({1'b0, code[4:0]});
-  endfunction
-
-  function automatic logic [6:0] distance32(input logic [6:0] count);
-    return (count > 7'd32) ? count - 7'd32 : 7'd32 - count;
   endfunction
 
   function automatic logic [5:0] clamp_code(input logic signed [9:0] code);
@@ -232,27 +230,28 @@ module dq_sequencer
 
   // codes per UI times MARGIN / 256, rounded up
   logic [6:0] margin_codes;
-  logic [14:0] margin_product;
+  logic [13:0] margin_product;
   assign margin_product = head.ui * margin;
-  assign margin_codes   = 7'((margin_product + 15'd255) >> 8);
+  assign margin_codes   = 7'((15'(margin_product) + 15'd255) >> 8);
 
   // window of the head bit from its edges: a right edge below the left one belongs to the window
   // before, so it is moved up by one UI; of the copies of that window one UI apart, the one whose
   // centre lies farthest inside the range is taken
   logic                    window_valid, window_margin;
-  logic signed [9:0]       window_left, window_right, window_centre, window_width;
+  logic signed [9:0]       window_right, window_middle, window_shift, window_width;
   always_comb begin
-    logic signed [9:0] left, right, centre, ui, best_centre, best_depth, shift, best_shift;
+    logic signed [9:0] left, right, centre, ui, best_depth, shift;
     ui           = wide(head.ui);
     left         = $signed({{2{head.left[7]}}, head.left});
     right        = $signed({{2{head.right[7]}}, head.right});
-    window_valid = !head.left[7] && !head.right[7] && head.ui != 7'd0;
+    window_valid = !head.left[7] && !head.right[7] && head.ui != 6'd0;
     if (right < left) right = right + ui;
     window_width  = right - left;
     centre        = (left + right) >>> 1;
     window_margin = (window_width >>> 1) >= wide(margin_codes);
-    best_centre   = centre;
-    best_shift    = '0;
+    window_right  = right;
+    window_middle = centre;
+    window_shift  = '0;
     best_depth    = -10'sd256;
     for (int n = -2; n <= 1; n++) begin
       logic signed [9:0] candidate, depth;
@@ -260,14 +259,57 @@ module dq_sequencer
       candidate = centre + shift;
       depth     = (candidate < 10'sd63 - candidate) ? candidate : 10'sd63 - candidate;
       if (depth > best_depth) begin
-        best_depth  = depth;
-        best_centre = candidate;
-        best_shift  = shift;
+        best_depth   = depth;
+        window_shift = shift;
       end
     end
-    window_centre = best_centre;
-    window_left   = left + best_shift;
-    window_right  = right + best_shift;
+  end
+
+  // edges and working code of the head bit moved together: to the window taken at a scan's end, away
+  // from an edge whose inside probe failed (or one edge out by a code), and by one UI in a switch
+  logic signed [7:0] moved_left, moved_right;
+  logic [5:0]        moved_centre;
+  always_comb begin
+    logic signed [9:0] left, right, centre, left_step, right_step, centre_step, inward;
+    logic              pass_in, pass_out;
+    left        = $signed({{2{head.left[7]}}, head.left});
+    right       = $signed({{2{head.right[7]}}, head.right});
+    centre      = $signed({4'd0, head.centre});
+    left_step   = '0;
+    right_step  = '0;
+    centre_step = '0;
+    inward      = right_side ? -$signed({6'd0, probe_codes}) : $signed({6'd0, probe_codes});
+    pass_in     = pass_inside[phase] || head_failed;
+    pass_out    = pass_outside[phase] && !head_failed;
+    case (walk_op)
+      W_SCAN_END: begin
+        right       = window_right;
+        centre      = window_middle;
+        left_step   = window_shift;
+        right_step  = window_shift;
+        centre_step = window_shift;
+      end
+      W_PROBE_OUTSIDE: begin
+        if (!pass_in) begin
+          left_step   = inward;
+          right_step  = inward;
+          centre_step = inward;
+        end else if (pass_out) begin
+          if (right_side) right_step = 10'sd1;
+          else            left_step  = -10'sd1;
+        end
+      end
+      W_SWITCH: begin
+        centre      = (left + right) >>> 1;
+        left_step   = (head.way == 2'd1) ? wide(head.ui) : -wide(head.ui);
+        right_step  = left_step;
+        centre_step = left_step;
+      end
+      default: ;
+    endcase
+    moved_left   = clamp_edge(left + left_step);
+    moved_right  = clamp_edge(right + right_step);
+    moved_centre = clamp_code(centre + centre_step);
   end
 
   // per-bit arithmetic of the walk, on the bit at the head
@@ -281,7 +323,7 @@ module dq_sequencer
     logic              majority, finished;
     logic [1:0]        sampler;
     logic [3:0]        cal_fail_next;
-    logic [23:0]       trim_next;
+    logic [11:0]       trim_next;
     n           = head;
     cal_fail_next = head.cal_fail;
     count       = '0;
@@ -332,9 +374,9 @@ module dq_sequencer
         set_dac     = 1'b1;
         next_target = '0;
         next_slip   = SLIP_START;
-        load_target[phase] = 1'b1;
-        load_trim[phase*4 +: 4] = 4'hF;
-        load_slip[phase] = 1'b1;
+        load_target = 1'b1;
+        load_trim = 4'hF;
+        load_slip = 1'b1;
       end
 
       // calibration of one pair: sampler {k, cal_pair} with k = 0 for e and 1 for o
@@ -342,9 +384,9 @@ module dq_sequencer
         n.mark_a = 1'b0;
         n.mark_b = 1'b0;
         set_dac  = 1'b1;
-        trim_next = {4{6'(-6'sd31)}};
-        load_trim[phase*4 + {1'b0, cal_pair}] = 1'b1;
-        load_trim[phase*4 + {1'b1, cal_pair}] = 1'b1;
+        trim_next = {2{6'(-6'sd31)}};
+        load_trim[{1'b0, cal_pair}] = 1'b1;
+        load_trim[{1'b1, cal_pair}] = 1'b1;
       end
 
       // the flip is the first step whose majority is 0 after a majority of 1; the sampler ends on
@@ -363,16 +405,17 @@ module dq_sequencer
             end else if (!majority) begin
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b0;
-              if (distance32(count) >= distance32(previous)) begin
-                trim_next[sampler*6 +: 6] = 6'(cal_step - 6'sd1);
-                load_trim[phase*4 + sampler] = 1'b1;
+              // the count is at most 32 and the one before above it, so their sum tells which lies nearer
+              if ({1'b0, count} + {1'b0, previous} <= 8'd64) begin
+                trim_next[k*6 +: 6] = 6'(cal_step - 6'sd1);
+                load_trim[sampler] = 1'b1;
               end
             end else if (cal_step == 6'sd31) begin
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b1;
             end else begin
-              trim_next[sampler*6 +: 6] = 6'(cal_step + 6'sd1);
-              load_trim[phase*4 + sampler] = 1'b1;
+              trim_next[k*6 +: 6] = 6'(cal_step + 6'sd1);
+              load_trim[sampler] = 1'b1;
             end
           end
           if (k == 0) begin
@@ -408,7 +451,7 @@ module dq_sequencer
         spread = (scan_kind == SCAN_H1) ? h1_try : head.h1;
         set_dac     = 1'b1;
         next_target = '0;
-        load_target[phase] = 1'b1;
+        load_target = 1'b1;
       end
 
       W_SCAN_STEP: begin
@@ -433,8 +476,8 @@ module dq_sequencer
               if (raised) n.vref_low = run_start;
               else        n.left     = $signed({1'b0, run_start});
             end else if (learn && !n.mark_b && wide(run_start) - left_code >= MIN_CODES_PER_UI) begin
-              n.ui     = (n.ui == 7'd0) ? 7'(wide(run_start) - left_code)
-                                        : 7'((wide(n.ui) + wide(run_start) - left_code + 10'sd1) >>> 1);
+              n.ui     = (n.ui == 6'd0) ? 6'(wide(run_start) - left_code)
+                                        : 6'((wide(n.ui) + wide(run_start) - left_code + 10'sd1) >>> 1);
               n.mark_b = 1'b1;
             end
           end
@@ -443,28 +486,28 @@ module dq_sequencer
               if (raised) n.vref_high = run_end;
               else        n.right     = $signed({1'b0, run_end});
             end else if (learn && !n.mark_c && wide(run_end) - right_code >= MIN_CODES_PER_UI) begin
-              n.ui     = (n.ui == 7'd0) ? 7'(wide(run_end) - right_code)
-                                        : 7'((wide(n.ui) + wide(run_end) - right_code + 10'sd1) >>> 1);
+              n.ui     = (n.ui == 6'd0) ? 6'(wide(run_end) - right_code)
+                                        : 6'((wide(n.ui) + wide(run_end) - right_code + 10'sd1) >>> 1);
               n.mark_c = 1'b1;
             end
           end
         end
         n.mark_a    = head_pass;
         next_target = scan_code + 6'd1;
-        load_target[phase] = scan_code != 6'd63;
+        load_target = scan_code != 6'd63;
       end
 
       W_SCAN_END: begin
         if (!head_failed) begin
           case (scan_kind)
             SCAN_FIRST: begin
-              if (head.ui == 7'd0) begin
+              if (head.ui == 6'd0) begin
                 n.flags[BIT_STATUS_RAISED] = 1'b1;
                 any_term = 1'b1;
               end
             end
             SCAN_RAISED: begin
-              if (head.flags[BIT_STATUS_RAISED] && head.ui == 7'd0) begin
+              if (head.flags[BIT_STATUS_RAISED] && head.ui == 6'd0) begin
                 n.flags[BIT_STATUS_NO_UI]     = 1'b1;
                 n.flags[BIT_STATUS_NO_WINDOW] = 1'b1;
               end
@@ -477,12 +520,12 @@ module dq_sequencer
             end
             default: ;
           endcase
-          if (scan_kind == SCAN_RECENTRE || (scan_kind == SCAN_FIRST && head.ui != 7'd0)
-              || (scan_kind == SCAN_RAISED && head.flags[BIT_STATUS_RAISED] && head.ui != 7'd0)) begin
+          if (scan_kind == SCAN_RECENTRE || (scan_kind == SCAN_FIRST && head.ui != 6'd0)
+              || (scan_kind == SCAN_RAISED && head.flags[BIT_STATUS_RAISED] && head.ui != 6'd0)) begin
             if (window_valid) begin
-              n.centre = clamp_code(window_centre);
-              n.left   = clamp_edge(window_left);
-              n.right  = clamp_edge(window_right);
+              n.centre = moved_centre;
+              n.left   = moved_left;
+              n.right  = moved_right;
               n.flags[BIT_STATUS_NO_MARGIN] = !window_margin;
             end else begin
               n.flags[BIT_STATUS_NO_WINDOW] = 1'b1;
@@ -493,7 +536,7 @@ module dq_sequencer
         spread      = n.h1;
         set_dac     = scan_kind != SCAN_FIRST;
         next_target = n.centre;
-        load_target[phase] = 1'b1;
+        load_target = 1'b1;
       end
 
       // vref scan at each bit's delay centre; the longest passing run is the window
@@ -557,7 +600,7 @@ module dq_sequencer
         n.count_a = '0;
         n.count_b = '0;
         next_slip = SLIP_START;
-        load_slip[phase] = 1'b1;
+        load_slip = 1'b1;
       end
 
       W_ALIGN: begin
@@ -571,7 +614,7 @@ module dq_sequencer
             n.count_b = '0;
             n.count_a = head.count_a + 7'd1;
             next_slip = {2'b01, head_slip[4:0] + 5'd1};
-            load_slip[phase] = 1'b1;
+            load_slip = 1'b1;
           end
         end
         all_term = n.mark_a || n.flags[BIT_STATUS_NO_ALIGN] || head_failed;
@@ -588,24 +631,14 @@ module dq_sequencer
       // the probe start is worked out below, where the walk after the low edge shares it
       W_PROBE_START: ;
 
-      // inside probe; a vref probe keeps both thresholds inside the DAC
-      W_PROBE_SET: begin
-        outward = right_side ? $signed({6'd0, probe_codes}) : -$signed({6'd0, probe_codes});
-        if (delay_event) begin
-          next_target = clamp_code(wide(head.count_a) - outward);
-          load_target[phase] = 1'b1;
-        end else begin
-          level   = clamp_vref(wide(right_side ? head.vref_high : head.vref_low) - outward, head.h1);
-          set_dac = 1'b1;
-        end
-      end
-
-      W_PROBE_INSIDE: begin
-        outward  = right_side ? $signed({6'd0, probe_codes}) : -$signed({6'd0, probe_codes});
-        n.mark_b = head_pass;
+      // probes PROBE_CODES inside and outside the edge; a vref probe keeps both thresholds inside the DAC
+      W_PROBE_SET, W_PROBE_INSIDE: begin
+        outward = (right_side == (walk_op == W_PROBE_INSIDE)) ? $signed({6'd0, probe_codes})
+                                                              : -$signed({6'd0, probe_codes});
+        if (walk_op == W_PROBE_INSIDE) n.mark_b = head_pass;
         if (delay_event) begin
           next_target = clamp_code(wide(head.count_a) + outward);
-          load_target[phase] = 1'b1;
+          load_target = 1'b1;
         end else begin
           level   = clamp_vref(wide(right_side ? head.vref_high : head.vref_low) + outward, head.h1);
           set_dac = 1'b1;
@@ -629,14 +662,9 @@ module dq_sequencer
           if (!right_side) n.jumped = !pass_in;
           else if (!pass_in) n.jumped = 1'b1;
           if (!pass_in || pass_out) n.dirty = 1'b1;
-          if (!pass_in) begin
-            n.centre = clamp_code($signed({4'd0, head.centre}) + inward);
-            n.left   = clamp_edge($signed({{2{head.left[7]}}, head.left}) + inward);
-            n.right  = clamp_edge($signed({{2{head.right[7]}}, head.right}) + inward);
-          end else if (pass_out) begin
-            if (right_side) n.right = clamp_edge($signed({{2{head.right[7]}}, head.right}) + 10'sd1);
-            else            n.left  = clamp_edge($signed({{2{head.left[7]}}, head.left}) - 10'sd1);
-          end
+          n.centre = moved_centre;
+          n.left   = moved_left;
+          n.right  = moved_right;
         end else begin
           logic signed [9:0] low, high, next, middle;
           low  = wide(head.vref_low);
@@ -670,11 +698,11 @@ module dq_sequencer
         n.count_a = count;
         n.mark_c = 1'b0;
         if (n.mark_b && head_trim != 6'sd31) begin
-          trim_next[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
-          load_trim[phase*4 + gap_sampler] = !head_failed;
+          trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim + 6'sd1);
+          load_trim[gap_sampler] = !head_failed;
         end else if (!n.mark_b && head_trim != -6'sd31) begin
-          trim_next[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
-          load_trim[phase*4 + gap_sampler] = !head_failed;
+          trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim - 6'sd1);
+          load_trim[gap_sampler] = !head_failed;
         end else begin
           n.mark_c = 1'b1;
         end
@@ -685,22 +713,24 @@ module dq_sequencer
         count = gap_sampler[1] ? head_count_o : head_count_e;
         if (!head.mark_c) begin
           if ((count > 7'd32) != head.mark_b) begin
-            // crossed the flip: keep whichever code lies nearer to it
+            // crossed the flip: keep whichever code lies nearer to it, told by the sum of the two
+            // counts, which lie on either side of 32
             n.mark_c = 1'b1;
-            if (distance32(head.count_a) < distance32(count)) begin
-              trim_next[gap_sampler*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
-              load_trim[phase*4 + gap_sampler] = !head_failed;
+            if (head.mark_b ? {1'b0, head.count_a} + {1'b0, count} < 8'd64
+                            : {1'b0, head.count_a} + {1'b0, count} > 8'd64) begin
+              trim_next[gap_sampler[1]*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
+              load_trim[gap_sampler] = !head_failed;
             end
           end else if (gap_steps > 3'(GAP_TRIM_STEPS)) begin
             n.mark_c = 1'b1;
           end else begin
             n.count_a = count;
             if (head.mark_b && head_trim != 6'sd31) begin
-              trim_next[gap_sampler*6 +: 6] = 6'(head_trim + 6'sd1);
-              load_trim[phase*4 + gap_sampler] = !head_failed;
+              trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim + 6'sd1);
+              load_trim[gap_sampler] = !head_failed;
             end else if (!head.mark_b && head_trim != -6'sd31) begin
-              trim_next[gap_sampler*6 +: 6] = 6'(head_trim - 6'sd1);
-              load_trim[phase*4 + gap_sampler] = !head_failed;
+              trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim - 6'sd1);
+              load_trim[gap_sampler] = !head_failed;
             end else begin
               n.mark_c = 1'b1;
             end
@@ -734,26 +764,23 @@ module dq_sequencer
           end
         end
         next_target = n.centre;
-        load_target[phase] = 1'b1;
+        load_target = 1'b1;
         any_term = n.way != 2'd0;
       end
 
       // window switch: the strobe goes to the window one UI away and the slip takes up the bit
       W_SWITCH: begin
-        logic signed [9:0] middle, shift;
-        shift  = (head.way == 2'd1) ? wide(head.ui) : -wide(head.ui);
-        middle = ($signed({{2{head.left[7]}}, head.left}) + $signed({{2{head.right[7]}}, head.right})) >>> 1;
         if (head.way != 2'd0) begin
-          n.centre = clamp_code(middle + shift);
-          n.left   = clamp_edge($signed({{2{head.left[7]}}, head.left}) + shift);
-          n.right  = clamp_edge($signed({{2{head.right[7]}}, head.right}) + shift);
+          n.centre = moved_centre;
+          n.left   = moved_left;
+          n.right  = moved_right;
           n.way    = '0;
           n.dirty  = 1'b1;
           next_slip = (head.way == 2'd1) ? head_slip - 7'd1 : head_slip + 7'd1;
-          load_slip[phase] = 1'b1;
+          load_slip = 1'b1;
         end
         next_target = n.centre;
-        load_target[phase] = 1'b1;
+        load_target = 1'b1;
       end
 
       default: ;
@@ -774,10 +801,10 @@ module dq_sequencer
       if (walk_op == W_PROBE_OUTSIDE && right_side) begin
         next_target = n.centre;
       end else begin
-        load_probe[phase] = 1'b1;
+        load_probe = 1'b1;
         any_term = shift != 0;
       end
-      load_target[phase] = 1'b1;
+      load_target = 1'b1;
     end
 
     if (state != S_WALK) begin
@@ -788,11 +815,11 @@ module dq_sequencer
       load_probe  = '0;
       set_dac     = 1'b0;
     end
-    for (int s = 0; s < 4; s++)
+    for (int s = 0; s < 2; s++)
       next_trim[s*6 +: 6] = trim_code($signed(trim_next[s*6 +: 6]));
     next_hi = ({1'b0, level} + {2'd0, spread} > 8'd127) ? 7'd127 : level + {1'b0, spread};
     next_lo = ({1'b0, level} < {2'd0, spread}) ? 7'd0 : level - {1'b0, spread};
-    if (set_dac) load_dac[phase] = 1'b1;
+    if (set_dac) load_dac = 1'b1;
     head_next = n;
   end
 
@@ -816,10 +843,9 @@ module dq_sequencer
   endfunction
 
   logic [4:0] step_exponent;
-  logic       step_expired, event_expired;
+  logic       step_expired;
   assign step_exponent = (timer_step >= 4'd1 && timer_step <= 4'd9) ? timeout[(timer_step - 4'd1) * 5 +: 5] : 5'd24;
   assign step_expired  = step_timer[step_exponent];
-  assign event_expired = event_timer[timeout[8*5 +: 5]];
   assign counting      = count_en && words < meas_words;
 
   // a walk visits each bit once, starting at whichever bit is at the head
@@ -864,7 +890,6 @@ module dq_sequencer
       timeout_step    <= '0;
       step_timer      <= '0;
       timer_step      <= '0;
-      event_timer     <= '0;
       meas_words      <= '0;
       words           <= '0;
       count_en        <= 1'b0;
@@ -916,11 +941,9 @@ module dq_sequencer
       if (timer_step != step) begin
         timer_step <= step;
         step_timer <= '0;
-      end else if (busy && !step_expired) begin
+      end else if ((busy || (tracking && (probe_active || idle_gap))) && !step_expired) begin
         step_timer <= step_timer + 25'd1;
       end
-      if (tracking && (probe_active || idle_gap) && !event_expired)
-        event_timer <= event_timer + 25'd1;
       // the interval runs from the start of the last event
       if (tracking && interval_count != 16'hFFFF)
         interval_count <= interval_count + 16'd1;
@@ -930,7 +953,7 @@ module dq_sequencer
       if (busy && timer_step == step && step_expired && state != S_TIMEOUT) begin
         state        <= S_TIMEOUT;
         timeout_step <= step;
-      end else if (tracking && event_expired && state != S_TIMEOUT) begin
+      end else if (tracking && timer_step == step && step_expired && state != S_TIMEOUT) begin
         state        <= S_TIMEOUT;
         timeout_step <= STEP_TRACK;
       end else begin
@@ -1105,7 +1128,7 @@ module dq_sequencer
 
           // tracking
           S_TRACK_WAIT: begin
-            event_timer <= '0;
+            step_timer <= '0;
             if (start) begin
               tracking <= 1'b0;
               busy     <= 1'b1;
@@ -1305,7 +1328,7 @@ module dq_sequencer
           end
 
           S_WALK: begin
-            if (|load_dac) dac_moved <= 1'b1;
+            if (load_dac) dac_moved <= 1'b1;
             walk_left <= walk_left - 5'd1;
             walk_all  <= walk_all && all_term;
             walk_any  <= walk_any || any_term;
@@ -1342,21 +1365,24 @@ module dq_sequencer
   assign track_active = tracking && track_en;
   assign status       = {15'd0, cal_failure_any, timeout_step, timed_out, fail, done, busy, 4'd0, step};
 
-  // per-bit registers: codes from the bit itself, results from the ring
+  // per-bit registers: codes from the bit itself, results from the ring. The results of the selected bit
+  // are copied as it passes the head, so a reader waits 16 word clocks after changing the bit number.
+  bit_state_t read_entry;
+  always_ff @(posedge clk)
+    if (phase == bit_select) read_entry <= (state == S_WALK) ? head_next : head;
+
   always_comb begin
-    bit_state_t entry;
-    entry     = ring[4'(phase - bit_select - 4'd1)];
-    bit_value = bit_datapath_value;
+    bit_value = {25'd0, bit_datapath_value};
     case (bit_field)
       BIT_TRIM, 4'd4, 4'd5, 4'd6:
                         bit_value = 32'(trim_value(bit_datapath_value[5:0]));
-      BIT_CAL_FAIL:     bit_value = {28'd0, entry.cal_fail};
-      BIT_LEFT_EDGE:    bit_value = 32'(entry.left);
-      BIT_RIGHT_EDGE:   bit_value = 32'(entry.right);
-      BIT_VREF_LOW:     bit_value = {25'd0, entry.vref_low};
-      BIT_VREF_HIGH:    bit_value = {25'd0, entry.vref_high};
-      BIT_STEP_STATUS:  bit_value = {23'd0, entry.flags[8:5], |entry.cal_fail, entry.flags[3:0]};
-      BIT_CODES_PER_UI: bit_value = {25'd0, entry.ui};
+      BIT_CAL_FAIL:     bit_value = {28'd0, read_entry.cal_fail};
+      BIT_LEFT_EDGE:    bit_value = 32'(read_entry.left);
+      BIT_RIGHT_EDGE:   bit_value = 32'(read_entry.right);
+      BIT_VREF_LOW:     bit_value = {25'd0, read_entry.vref_low};
+      BIT_VREF_HIGH:    bit_value = {25'd0, read_entry.vref_high};
+      BIT_STEP_STATUS:  bit_value = {23'd0, read_entry.flags[8:5], |read_entry.cal_fail, read_entry.flags[3:0]};
+      BIT_CODES_PER_UI: bit_value = {26'd0, read_entry.ui};
       default: ;
     endcase
   end
