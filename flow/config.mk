@@ -28,12 +28,16 @@ export HOLD_SLACK_MARGIN = 10
 # ran for more than 8 minutes on an engine path missing 2.6 ns, which no sizing closes.
 export TNS_END_PERCENT = 5
 
-# Two rows of 8 bits at a pitch of 32.8 um with a band of about 30 um for the engine between them
+# Two rows of 8 bits at a pitch of 31.1 um with a band of about 30 um for the engine between them
 # (lanes.tcl checks that the block's footprint fits)
-export DIE_AREA = 0 0 270.5 103
-export CORE_AREA = 2 2 268.5 101
+export DIE_AREA = 0 0 254 103
+export CORE_AREA = 2 2 252 101
 export PLACE_DENSITY = 0.60
 export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
+
+# The top's ports meet the bits' own pins and the engine's cells a few microns away, so they get no buffer
+# of their own.
+export DONT_BUFFER_PORTS = 1
 
 # detailed routing reuses the access points that global routing's pin access wrote to the database
 export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
