@@ -36,6 +36,14 @@ while not layer.at_end():
 view.set_config("background-color", "#000000")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.save_image(out, size, size)
+# the picture keeps the die's own proportions, its longer side at SIZE pixels
+box = view.cellview(0).cell.dbbox()
+if box.width() <= 0 or box.height() <= 0:
+    raise RuntimeError(f"image: {gds} holds an empty layout")
+if box.width() >= box.height():
+    width, height = size, max(1, round(size * box.height() / box.width()))
+else:
+    width, height = max(1, round(size * box.width() / box.height())), size
+view.save_image(out, width, height)
 if not os.path.isfile(out) or os.path.getsize(out) == 0:
     raise RuntimeError(f"image: {out} was not written")
