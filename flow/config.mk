@@ -28,6 +28,10 @@ export HOLD_SLACK_MARGIN = 10
 # ran for more than 8 minutes on an engine path missing 2.6 ns, which no sizing closes.
 export TNS_END_PERCENT = 5
 
+# The last-gasp phase of setup repair ran some 900 iterations on paths that it could not move (doc note
+# flow-top-repair-last-gasp), so it is skipped.
+export SKIP_LAST_GASP = 1
+
 # Two rows of 8 bits at a pitch of 31.1 um with a band of about 30 um for the engine between them
 # (lanes.tcl checks that the block's footprint fits)
 export DIE_AREA = 0 0 254 103

@@ -64,3 +64,43 @@ CPU s in synthesis, 55 in floorplan, 502 in placement, 288 in the clock tree and
 Detailed routing then ran for 8,099 CPU s (2,071 s of wall time on four threads), ended its first pass with
 5,985 violations and was stopped in its second. The top alone thus takes well over 10,000 CPU s against the
 3,600 of the flow's whole share. These figures come from the flow (flow/run.sh, run by scripts/flow.py).
+
+Two rows of bits
+----------------
+
+The 4 x 4 array spread the top's ports and the macro pins over a die of about 180 um square, and every port
+net crossed it. The bits now stand in two rows of 8 along the top and bottom edges (flow/lanes.tcl), the far
+row mirrored. Each bit's ports to its analog slice and to the user (therm, hi, lo, trim, rx_clk2g, rx_data,
+rd_word, rd_valid) sit on its outward edge and the engine's ports on the edge that faces the band between the
+rows (flow/dq_bit/io.tcl). Every bit's top ports sit on the die edge beside it, the register bus on the left
+edge and the clocks, reset and status on the right (flow/io.tcl). The block has a fixed footprint and routes
+on M2 to M5 (flow-block-upper-layers), and the top's die is fixed at 254 um by 103 um.
+
+Detailed routing reuses the access points that global routing's pin access writes to the database
+(``-no_pin_access``), where it had analysed every pin a second time. On the block's routed run of build/r1 the
+router, started by hand on the same global route with two threads, went through the same passes (442, 36,
+17, 1, 1 and 0 violations, 8,141 um of wire either way) in 939 CPU s against 1,049 with its own pin access.
+
+The top no longer buffers its ports (DONT_BUFFER_PORTS), because every port meets a bit's pin or an engine
+cell a few microns away. On main's RTL (build/r2) the port buffers were 3,079 of the top's nets.
+
+All runs were made with scripts/flow.py on four threads:
+
+========== ============================ ================ ======================================
+Run        RTL, layout                  Block            Top
+========== ============================ ================ ======================================
+build/r1   main, block 24.3 x 32.4 um   1,938 cells,     stopped in the power grid step
+           routed to M7                 1,754 CPU s,     (flow-block-upper-layers)
+                                        706 s wall
+build/r2   main, block to M5, reused    1,938 cells,     13,073 cells, stopped in global
+           pin access                   1,411 CPU s,     routing's timing repair after 1,521
+                                        642 s wall       CPU s up to the clock tree
+flow_sim   rtl4 merged, block 21.6 x    1,874 cells,     see below
+           32.4 um, no port buffers     1,425 CPU s,
+                                        641 s wall
+========== ============================ ================ ======================================
+
+Global routing of the top on build/r2 found 292,126 um of wire with no overflow, against 336,236 um for the
+4 x 4 array on the same RTL. The bits' own control paths are now the shortest part, and most of the wire
+lies in the engine's cells and its broadcast nets along the rows.
+

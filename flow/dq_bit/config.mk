@@ -18,8 +18,12 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
+# The last-gasp phase of setup repair ran 128 iterations without moving the rx_data path that fails (doc note
+# flow-top-repair-last-gasp), so it is skipped.
+export SKIP_LAST_GASP = 1
+
 # A fixed footprint, taller than wide, keeps the two rows of bits in the top short. Its core holds the
-# block's cells at about 46 %.
+# block's cells at about 56 %.
 export DIE_AREA = 0 0 21.6 32.4
 export CORE_AREA = 2 2 19.6 30.4
 export PLACE_DENSITY = 0.60
