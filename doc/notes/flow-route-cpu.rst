@@ -95,12 +95,47 @@ build/r1   main, block 24.3 x 32.4 um   1,938 cells,     stopped in the power gr
 build/r2   main, block to M5, reused    1,938 cells,     13,073 cells, stopped in global
            pin access                   1,411 CPU s,     routing's timing repair after 1,521
                                         642 s wall       CPU s up to the clock tree
-flow_sim   rtl4 merged, block 21.6 x    1,874 cells,     see below
-           32.4 um, no port buffers     1,425 CPU s,
+flow_sim   smaller engine, block 21.6 x  1,874 cells,     9,516 cells, stopped in detailed
+           32.4 um, no port buffers     1,425 CPU s,     routing, see below
                                         641 s wall
 ========== ============================ ================ ======================================
 
 Global routing of the top on build/r2 found 292,126 um of wire with no overflow, against 336,236 um for the
 4 x 4 array on the same RTL. The bits' own control paths are now the shortest part, and most of the wire
 lies in the engine's cells and its broadcast nets along the rows.
+
+The run of build/flow_sim was started through the sign-off (``signoff sim signoff/dq_slice.toml flow --out
+build/flow_sim``) on the RTL with the smaller engine and 7-bit value ports. The top synthesised to 9,516 cells
+of its own and took these CPU and wall times before detailed routing:
+
+========== ======= ========
+Stage      CPU (s) Wall (s)
+========== ======= ========
+synth         56.3     54.9
+floorplan    117.3     81.9
+place        649.9    387.9
+cts         1606.5    552.7
+grt         1575.6    583.3
+========== ======= ========
+
+The block of the same run routed with 0 violations after four passes (476, 35, 13 and 0) and took 1,425.4 CPU
+s (640.8 s of wall time): 14.7 in synthesis, 33.4 in floorplan, 68.2 in placement, 171.3 in the clock tree,
+430.1 in global routing, 664.0 in detailed routing, 29.4 in finishing and 14.3 in its abstract. Its corner
+report gave worst setup slacks of -54.48 ps at slow (the rx_data path to a fifo entry,
+flow-block-rx-data-entry) and 163.92 ps at fast, and worst hold slacks of 51.25 ps and 28.44 ps.
+
+Of these, 484 s of the clock tree step and 358 s of global routing were setup repair, most of it in its last
+gasp (flow-top-repair-last-gasp). Global routing found 158,380 um of wire with no overflow (9.4 % of the
+routing resource used), and its pin access took 137 s. After global routing the worst setup slack was
+-2,388.4 ps (the engine's paths to the bits' control pins, ``lane[9].slice/next_target[5]``) and the worst
+hold slack 10.3 ps. The first detailed-route pass then took 3,022 CPU s (773 s of wall time) over 139,695 um
+of wire and ended with 4,239 violations, 1,293 of them end-of-line keep-outs on M2 and most of the rest
+rechecks, shorts and spacing on M2 and M3 among the engine's cells. The run was stopped in the second pass.
+
+Against the 4 x 4 array the wire of the first pass fell from 306,099 um to 139,695 um and its CPU time from
+5,760 s to 3,022 s, but the pass alone still takes most of the flow's share, and the violations ask for
+several more. The top's detailed routing therefore fits its share only with a far smaller engine or a way to
+route the engine's cells with few end-of-line violations, which has not been found. The power grid step
+gave no PDN-0110 warning in any run with two rows (build/r1, build/r2, build/flow_sim). In the 4 x 4 array
+the 59 warnings lay in one line 2 um above the top row of blocks, at the edge of their halo.
 
