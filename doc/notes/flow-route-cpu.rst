@@ -95,8 +95,8 @@ build/r1   main, block 24.3 x 32.4 um   1,938 cells,     stopped in the power gr
 build/r2   main, block to M5, reused    1,938 cells,     13,073 cells, stopped in global
            pin access                   1,411 CPU s,     routing's timing repair after 1,521
                                         642 s wall       CPU s up to the clock tree
-flow_sim   smaller engine, block 21.6 x  1,874 cells,     9,516 cells, stopped in detailed
-           32.4 um, no port buffers     1,425 CPU s,     routing, see below
+flow_sim   smaller engine, block 21.6 x  1,874 cells,     9,516 cells, 12,887 CPU s,
+           32.4 um, no port buffers     1,425 CPU s,     4,091 s wall
                                         641 s wall
 ========== ============================ ================ ======================================
 
@@ -130,7 +130,14 @@ routing resource used), and its pin access took 137 s. After global routing the 
 -2,388.4 ps (the engine's paths to the bits' control pins, ``lane[9].slice/next_target[5]``) and the worst
 hold slack 10.3 ps. The first detailed-route pass then took 3,022 CPU s (773 s of wall time) over 139,695 um
 of wire and ended with 4,239 violations, 1,293 of them end-of-line keep-outs on M2 and most of the rest
-rechecks, shorts and spacing on M2 and M3 among the engine's cells. The second pass took 3,531 CPU s (905 s of wall time) and ended with 698 violations.
+rechecks, shorts and spacing on M2 and M3 among the engine's cells. The second pass took 3,531 CPU s (905 s of wall time) and ended with 698 violations, the third 1,340 CPU s
+with 493 and the fourth 683 CPU s with 18, and the fifth ended with 0. Detailed routing took 8,738.6 CPU s
+(2,312.4 s of wall time) and finishing 142.9 CPU s, so the top took 12,887.2 CPU s (4,090.9 s of wall time)
+and the whole flow 14,312.7 CPU s (4,731.6 s of wall time), four times its share. Its figures through the
+sign-off were 0 routing violations, worst setup slacks of -2,236.2 ps at slow and -358.3 ps at fast, worst
+hold slacks of 23.93 ps at slow and -40.07 ps at fast (both the top's), 39,500 cells, a 5 % derate and
+2 GHz for the fast clocks. The negative hold slack at fast appeared after global routing, whose repair had
+ended at 10.3 ps over both corners, and has not been looked into.
 
 Against the 4 x 4 array the wire of the first pass fell from 306,099 um to 139,695 um and its CPU time from
 5,760 s to 3,022 s, but the pass alone still takes most of the flow's share, and the violations ask for
