@@ -146,3 +146,6 @@ route the engine's cells with few end-of-line violations, which has not been fou
 gave no PDN-0110 warning in any run with two rows (build/r1, build/r2, build/flow_sim). In the 4 x 4 array
 the 59 warnings lay in one line 2 um above the top row of blocks, at the edge of their halo.
 
+
+doc/flow.png shows the routed logic of this run (M2 to M7 of 6_final.gds, made with flow/image.py at 1,000
+pixels), from the flow.
