@@ -28,10 +28,23 @@ export HOLD_SLACK_MARGIN = 10
 # ran for more than 8 minutes on an engine path missing 2.6 ns, which no sizing closes.
 export TNS_END_PERCENT = 5
 
-export CORE_UTILIZATION = 45
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 2
+# The last-gasp phase of setup repair ran some 900 iterations on paths that it could not move (doc note
+# flow-top-repair-last-gasp), so it is skipped.
+export SKIP_LAST_GASP = 1
+
+# Two rows of 8 bits at a pitch of 31.1 um with a band of about 30 um for the engine between them
+# (lanes.tcl checks that the block's footprint fits)
+export DIE_AREA = 0 0 254 103
+export CORE_AREA = 2 2 252 101
 export PLACE_DENSITY = 0.60
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
+
+# The top's ports meet the bits' own pins and the engine's cells a few microns away, so they get no buffer
+# of their own.
+export DONT_BUFFER_PORTS = 1
+
+# detailed routing reuses the access points that global routing's pin access wrote to the database
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
 
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export MACRO_PLACE_HALO = 2 2

@@ -64,3 +64,88 @@ CPU s in synthesis, 55 in floorplan, 502 in placement, 288 in the clock tree and
 Detailed routing then ran for 8,099 CPU s (2,071 s of wall time on four threads), ended its first pass with
 5,985 violations and was stopped in its second. The top alone thus takes well over 10,000 CPU s against the
 3,600 of the flow's whole share. These figures come from the flow (flow/run.sh, run by scripts/flow.py).
+
+Two rows of bits
+----------------
+
+The 4 x 4 array spread the top's ports and the macro pins over a die of about 180 um square, and every port
+net crossed it. The bits now stand in two rows of 8 along the top and bottom edges (flow/lanes.tcl), the far
+row mirrored. Each bit's ports to its analog slice and to the user (therm, hi, lo, trim, rx_clk2g, rx_data,
+rd_word, rd_valid) sit on its outward edge and the engine's ports on the edge that faces the band between the
+rows (flow/dq_bit/io.tcl). Every bit's top ports sit on the die edge beside it, the register bus on the left
+edge and the clocks, reset and status on the right (flow/io.tcl). The block has a fixed footprint and routes
+on M2 to M5 (flow-block-upper-layers), and the top's die is fixed at 254 um by 103 um.
+
+Detailed routing reuses the access points that global routing's pin access writes to the database
+(``-no_pin_access``), where it had analysed every pin a second time. On the block's routed run of build/r1 the
+router, started by hand on the same global route with two threads, went through the same passes (442, 36,
+17, 1, 1 and 0 violations, 8,141 um of wire either way) in 939 CPU s against 1,049 with its own pin access.
+
+The top no longer buffers its ports (DONT_BUFFER_PORTS), because every port meets a bit's pin or an engine
+cell a few microns away. On main's RTL (build/r2) the port buffers were 3,079 of the top's nets.
+
+All runs were made with scripts/flow.py on four threads:
+
+========== ============================ ================ ======================================
+Run        RTL, layout                  Block            Top
+========== ============================ ================ ======================================
+build/r1   main, block 24.3 x 32.4 um   1,938 cells,     stopped in the power grid step
+           routed to M7                 1,754 CPU s,     (flow-block-upper-layers)
+                                        706 s wall
+build/r2   main, block to M5, reused    1,938 cells,     13,073 cells, stopped in global
+           pin access                   1,411 CPU s,     routing's timing repair after 1,521
+                                        642 s wall       CPU s up to the clock tree
+flow_sim   smaller engine, block 21.6 x  1,874 cells,     9,516 cells, 12,887 CPU s,
+           32.4 um, no port buffers     1,425 CPU s,     4,091 s wall
+                                        641 s wall
+========== ============================ ================ ======================================
+
+Global routing of the top on build/r2 found 292,126 um of wire with no overflow, against 336,236 um for the
+4 x 4 array on the same RTL. The bits' own control paths are now the shortest part, and most of the wire
+lies in the engine's cells and its broadcast nets along the rows.
+
+The run of build/flow_sim was started through the sign-off (``signoff sim signoff/dq_slice.toml flow --out
+build/flow_sim``) on the RTL with the smaller engine and 7-bit value ports. The top synthesised to 9,516 cells
+of its own and took these CPU and wall times before detailed routing:
+
+========== ======= ========
+Stage      CPU (s) Wall (s)
+========== ======= ========
+synth         56.3     54.9
+floorplan    117.3     81.9
+place        649.9    387.9
+cts         1606.5    552.7
+grt         1575.6    583.3
+========== ======= ========
+
+The block of the same run routed with 0 violations after four passes (476, 35, 13 and 0) and took 1,425.4 CPU
+s (640.8 s of wall time): 14.7 in synthesis, 33.4 in floorplan, 68.2 in placement, 171.3 in the clock tree,
+430.1 in global routing, 664.0 in detailed routing, 29.4 in finishing and 14.3 in its abstract. Its corner
+report gave worst setup slacks of -54.48 ps at slow (the rx_data path to a fifo entry,
+flow-block-rx-data-entry) and 163.92 ps at fast, and worst hold slacks of 51.25 ps and 28.44 ps.
+
+Of these, 484 s of the clock tree step and 358 s of global routing were setup repair, most of it in its last
+gasp (flow-top-repair-last-gasp). Global routing found 158,380 um of wire with no overflow (9.4 % of the
+routing resource used), and its pin access took 137 s. After global routing the worst setup slack was
+-2,388.4 ps (the engine's paths to the bits' control pins, ``lane[9].slice/next_target[5]``) and the worst
+hold slack 10.3 ps. The first detailed-route pass then took 3,022 CPU s (773 s of wall time) over 139,695 um
+of wire and ended with 4,239 violations, 1,293 of them end-of-line keep-outs on M2 and most of the rest
+rechecks, shorts and spacing on M2 and M3 among the engine's cells. The second pass took 3,531 CPU s (905 s of wall time) and ended with 698 violations, the third 1,340 CPU s
+with 493 and the fourth 683 CPU s with 18, and the fifth ended with 0. Detailed routing took 8,738.6 CPU s
+(2,312.4 s of wall time) and finishing 142.9 CPU s, so the top took 12,887.2 CPU s (4,090.9 s of wall time)
+and the whole flow 14,312.7 CPU s (4,731.6 s of wall time), four times its share. Its figures through the
+sign-off were 0 routing violations, worst setup slacks of -2,236.2 ps at slow and -358.3 ps at fast, worst
+hold slacks of 23.93 ps at slow and -40.07 ps at fast (both the top's), 39,500 cells, a 5 % derate and
+2 GHz for the fast clocks. The negative hold slack at fast appeared after global routing, whose repair had
+ended at 10.3 ps over both corners, and has not been looked into.
+
+Against the 4 x 4 array the wire of the first pass fell from 306,099 um to 139,695 um and its CPU time from
+5,760 s to 3,022 s, but the pass alone still takes most of the flow's share, and the violations ask for
+several more. The top's detailed routing therefore fits its share only with a far smaller engine or a way to
+route the engine's cells with few end-of-line violations, which has not been found. The power grid step
+gave no PDN-0110 warning in any run with two rows (build/r1, build/r2, build/flow_sim). In the 4 x 4 array
+the 59 warnings lay in one line 2 um above the top row of blocks, at the edge of their halo.
+
+
+doc/flow.png shows the routed logic of this run (M2 to M7 of 6_final.gds, made with flow/image.py at 1,000
+pixels), from the flow.
