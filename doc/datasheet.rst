@@ -550,18 +550,37 @@ events and the compressed ramp moves the strobe by 4.4 to 5.1 ps between two of 
 intervals the logic testbench counts a probe share of 2.91 %. The run at 18 Gb/s, a stretch
 row, now trains at every corner.
 
-The logic synthesises to 32,686 cells of the kit's slow library in Yosys (39,738 in the stock flow's own
-synthesis before the last cuts), against the plan's 20,000 (doc/logic.rst). The flow hardens the per-bit datapath
-(``dq_bit``) once and places it 16 times in a 4 × 4 array around the engine. The block synthesised to 1,938
-cells and routed with 0 violations in 1,895 CPU s (synthesis 20, floorplan 38, placement 81, clock tree 192,
-global route 364, detailed route 1,149, finish 37 and abstract 15 CPU s), with a setup slack of −69.6 ps at
-slow on its receive path from ``rx_data`` through the slip into a FIFO entry, and the other slacks positive.
-The top synthesised to 13,057 cells of its own (44,065 for the whole logic) and took 697 CPU s up to placement,
-where the engine's paths from its ring to the bits' control pins were 2,362 ps short of the 2 ns word clock.
-On the registered engine's RTL, which was not kept (doc/notes/logic-registered-engine.rst), the top of 13,116
-cells took 2,076 CPU s up to detailed routing, and detailed routing ran for 8,099 CPU s, ending its first pass
-with 5,985 violations, before it was stopped. The flow bench is therefore not in the sign-off yet. These
-figures come from scripts/flow.py runs outside the sign-off (flow, not transistors).
+The logic synthesises to 32,686 cells of the kit's slow library in Yosys, against the plan's 20,000
+(doc/logic.rst). The flow hardens the per-bit datapath (``dq_bit``) once and places it 16 times in two rows of
+8 along the long edges of a 254 µm by 103 µm die, each bit's ports beside it and the engine in the band
+between the rows (doc/flow.png). In one whole run through ``signoff sim signoff/dq_slice.toml flow``, on the
+RTL before the last change to the tracking's probes, the logic routed with 0 violations. The figures of that
+run are below (flow, not transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cells
+     - CPU per stage (s)
+     - Slack, setup and hold (ps)
+   * - block ``dq_bit``, 21.6 µm by 32.4 µm
+     - 1,874
+     - synthesis 15, floorplan 33, placement 68, clock tree 171, global route 430, detailed route 664,
+       finish 29, abstract 14; 1,425 in all (641 s of wall time)
+     - slow −54.5 and 51.3, fast 163.9 and 28.4
+   * - top ``dq_logic``
+     - 9,516 of its own, 39,500 with the 16 blocks
+     - synthesis 56, floorplan 117, placement 650, clock tree 1,607, global route 1,576, detailed route
+       8,739, finish 143; 12,887 in all (4,091 s of wall time)
+     - slow −2,236.2 and 23.9, fast −358.3 and −40.1 (worst of top and block)
+
+The whole flow took 14,313 CPU s against the plan's 60 CPU minutes, and its layout fault would run it a second
+time, so the flow bench is not in the sign-off yet (signoff/pending, flow). The setup misses lie on the
+engine's paths from its ring to the bits' control pins, and the block's on its receive path from ``rx_data``
+through the slip into a FIFO entry. The hold miss at fast appeared after global routing (+10.3 ps there) and is
+not analysed yet. The top's detailed routing took five passes (4,239, 698, 493, 18 and 0 violations), most of
+them end-of-line keep-outs on M2 among the engine's cells (doc/notes/flow-route-cpu.rst).
 
 Simulation cost
 ---------------

@@ -429,6 +429,6 @@ exist, and the part is listed in signoff/pending.
      - The share is the binding figure; above about 14,000 cells the per-bit datapath is hardened once.
      - Not met. The flow bench (scripts/flow.py) records cells and CPU per stage: a two-bit part of 6,140
        cells took 3,948 CPU s, 3,167 of them in detailed routing, and the whole logic took 2,436 CPU s up to
-       placement. With the per-bit datapath hardened once, the block (1,938 cells) routed in 1,895 CPU s, but
-       the top's detailed routing of 13,116 cells ran for 8,099 CPU s without finishing, so the bench is not
-       in the sign-off yet (signoff/pending: flow, logic_size).
+       placement. With the per-bit datapath hardened once and placed in two rows of 8, one whole run through
+       signoff sim routed with 0 violations in 14,313 CPU s (block 1,425, top 12,887 with 8,739 in detailed
+       routing), so the bench is not in the sign-off yet (signoff/pending: flow, logic_size).

@@ -53,7 +53,7 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Sampler kT/C noise, both sides at the input | at most 1.2 mV (own row) | 1.01 mV | 1.09 mV | 1.01 mV | noise testbench, transistors |
 | Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (9 listed misses), 780, 3 | | | logic testbench on the model |
 | Logic cells of the kit's slow library | at most 20,000 (own aim) | 32,686 (missed) | | | Yosys synthesis |
-| Logic through the stock OpenROAD flow, routed, slack at slow and fast | 0 violations, no negative slack | not in the sign-off yet | | | flow |
+| Logic through the stock OpenROAD flow, routed, slack at slow and fast | 0 violations, no negative slack | not in the sign-off yet (0 violations, −2,236 ps setup at slow in a signoff sim run) | | | flow |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
 
@@ -82,10 +82,11 @@ strobe trained more than one delay step from the centre of the model's eye on a 
 code or with no window at the margin. The logic synthesises to 32,686 cells of the kit's slow library in Yosys,
 against the plan's 20,000, and the analysis in doc/logic.rst puts the floor of what the plan asks a bit to
 keep at about 23,000 in the flow's count. The flow (flow/, run by scripts/flow.py) hardens the per-bit datapath
-once and places it 16 times: the block (1,938 cells) routed with 0 violations in 1,895 CPU s, but the top
-holds 13,057 cells of its own, and the engine's paths miss the 2 ns word clock by 2.4 ns after placement. In a
-run of a registered engine that was not kept, the top's detailed routing ran for 8,099 CPU s without
-finishing. The flow bench is therefore not in the sign-off yet.
+once and places it 16 times in two rows of 8 beside the pads, with the engine between them
+(doc/flow.png). In one whole run through `signoff sim signoff/dq_slice.toml flow` it routed with 0 violations
+(block 1,874 cells, top 9,516 of its own), but it took 14,313 CPU s against the plan's 60 CPU minutes, 8,739 of
+them in the top's detailed routing, and the engine's paths to the bits missed setup by 2,236 ps at slow and
+358 ps at fast, with a hold slack of −40 ps at fast. The flow bench is therefore not in the sign-off yet.
 
 ## Sign-off
 
