@@ -576,10 +576,15 @@ run are below (flow, not transistors).
      - slow −2,236.2 and 23.9, fast −358.3 and −40.1 (worst of top and block)
 
 The whole flow took 14,313 CPU s against the plan's 60 CPU minutes, and its layout fault would run it a second
-time, so the flow bench is not in the sign-off yet (signoff/pending, flow). The setup misses lie on the
-engine's paths from its ring to the bits' control pins, and the block's on its receive path from ``rx_data``
-through the slip into a FIFO entry. The hold miss at fast appeared after global routing (+10.3 ps there) and is
-not analysed yet. The top's detailed routing took five passes (4,239, 698, 493, 18 and 0 violations), most of
+time, so the flow bench is not in the sign-off yet (signoff/pending, flow). At slow the worst setup paths
+run from the engine's ring to the bits' control pins (−2,236.2 ps), and the write side's follow (−443.9 ps). At
+fast the write side is the worst (−358.3 ps): byte 0 of a write word leaves ``wr_word`` after its 400 ps budget
+from the word clock and must reach the 32:8 stage at the next falling edge of ``tx_clk2g``, half a cycle later.
+The block misses by −54.5 ps on its receive path from ``rx_data`` through the slip into a FIFO entry. The hold
+miss at fast (−40.1 ps) lies on the ``tx_data`` outputs: their minimum output delay counts from the slow
+corner's clock arrival, as the constraints set it for both corners, while at fast the clock reaches the 32:8
+stage's flops about 120 ps after the edge. Both write-side misses were found with OpenSTA on the routed
+database of that run. The top's detailed routing took five passes (4,239, 698, 493, 18 and 0 violations), most of
 them end-of-line keep-outs on M2 among the engine's cells (doc/notes/flow-route-cpu.rst).
 
 Simulation cost

@@ -137,7 +137,11 @@ and the whole flow 14,312.7 CPU s (4,731.6 s of wall time), four times its share
 sign-off were 0 routing violations, worst setup slacks of -2,236.2 ps at slow and -358.3 ps at fast, worst
 hold slacks of 23.93 ps at slow and -40.07 ps at fast (both the top's), 39,500 cells, a 5 % derate and
 2 GHz for the fast clocks. The negative hold slack at fast appeared after global routing, whose repair had
-ended at 10.3 ps over both corners, and has not been looked into.
+ended at 10.3 ps over both corners. It lies on the ``tx_data`` outputs, whose minimum output delay counts from
+the slow corner's clock arrival while the fast corner's clock reaches the 32:8 stage about 120 ps after the
+edge. The worst setup path at fast (-358.3 ps, -443.9 ps at slow) is byte 0 of ``wr_word`` into the 32:8
+stage, which has half a ``tx_clk2g`` cycle after its 400 ps input budget. OpenSTA on the routed database
+(``open_final``) gave both paths.
 
 Against the 4 x 4 array the wire of the first pass fell from 306,099 um to 139,695 um and its CPU time from
 5,760 s to 3,022 s, but the pass alone still takes most of the flow's share, and the violations ask for

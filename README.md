@@ -85,8 +85,9 @@ keep at about 23,000 in the flow's count. The flow (flow/, run by scripts/flow.p
 once and places it 16 times in two rows of 8 beside the pads, with the engine between them
 (doc/flow.png). In one whole run through `signoff sim signoff/dq_slice.toml flow` it routed with 0 violations
 (block 1,874 cells, top 9,516 of its own), but it took 14,313 CPU s against the plan's 60 CPU minutes, 8,739 of
-them in the top's detailed routing, and the engine's paths to the bits missed setup by 2,236 ps at slow and
-358 ps at fast, with a hold slack of −40 ps at fast. The flow bench is therefore not in the sign-off yet.
+them in the top's detailed routing. The engine's paths to the bits missed setup by 2,236 ps at slow, byte 0
+of the write word into the 32:8 stage by 444 ps at slow and 358 ps at fast, and the write outputs missed hold
+by 40 ps at fast. The flow bench is therefore not in the sign-off yet.
 
 ## Sign-off
 
