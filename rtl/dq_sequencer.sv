@@ -183,15 +183,7 @@ module dq_sequencer
   logic [6:0]        head_slip;
 
   assign head        = ring[BITS-1];
-  assign head_bit    = BITS'(1) << phase;
-  assign head_pass   = pass[phase];
-  // the slip shifts even stream bits onto odd word bits
-  assign head_count_e = slip[phase*7] ? ones_odd[phase*7 +: 7] : ones_even[phase*7 +: 7];
-  assign head_count_o = slip[phase*7] ? ones_even[phase*7 +: 7] : ones_odd[phase*7 +: 7];
-  assign head_failed = head.flags[BIT_STATUS_NO_WINDOW] || head.flags[BIT_STATUS_NO_VREF]
-                       || head.flags[BIT_STATUS_NO_ALIGN] || head.flags[BIT_STATUS_NO_UI];
-  assign head_trim   = trim_value(trim_selected[phase*6 +: 6]);
-  assign head_slip   = slip[phase*7 +: 7];
+  assign head_slip   = pick_field(slip, head_bit);
   assign trim_select = gap_sampler;
 
   // trims travel to the bits as sign and magnitude, bit 5 raising the threshold
@@ -201,6 +193,27 @@ module dq_sequencer
 
   function automatic logic signed [5:0] trim_value(input logic [5:0] code);
     return code[5] ? $signed({1'b0, code[4:0]}) : -$signed({1'b0, code[4:0]});
+  endfunction
+
+  // the field of the bit that a one-hot select names
+  function automatic logic pick(input logic [BITS-1:0] values, input logic [BITS-1:0] select);
+    return |(values & select);
+  endfunction
+
+  function automatic logic [6:0] pick_field(input logic [BITS*7-1:0] values, input logic [BITS-1:0] select);
+    logic [6:0] found;
+    found = '0;
+    for (int i = 0; i < BITS; i++)
+      found |= select[i] ? values[i*7 +: 7] : 7'd0;
+    return found;
+  endfunction
+
+  function automatic logic [5:0] pick_trim(input logic [BITS*6-1:0] values, input logic [BITS-1:0] select);
+    logic [5:0] found;
+    found = '0;
+    for (int i = 0; i < BITS; i++)
+      found |= select[i] ? values[i*6 +: 6] : 6'd0;
+    return found;
   endfunction
 
   function automatic logic [5:0] clamp_code(input logic signed [9:0] code);
@@ -228,89 +241,258 @@ module dq_sequencer
     return $signed({3'd0, value});
   endfunction
 
-  // codes per UI times MARGIN / 256, rounded up
-  logic [6:0] margin_codes;
-  logic [13:0] margin_product;
-  assign margin_product = head.ui * margin;
-  assign margin_codes   = 7'((15'(margin_product) + 15'd255) >> 8);
+  // ref_dac taps Vref + h1 and Vref - h1, held inside the DAC
+  function automatic logic [13:0] dac_codes(input logic [6:0] level, input logic [5:0] spread);
+    logic [6:0] hi, lo;
+    hi = ({1'b0, level} + {2'd0, spread} > 8'd127) ? 7'd127 : level + {1'b0, spread};
+    lo = ({1'b0, level} < {2'd0, spread}) ? 7'd0 : level - {1'b0, spread};
+    return {hi, lo};
+  endfunction
 
-  // window of the head bit from its edges: a right edge below the left one belongs to the window
-  // before, so it is moved up by one UI; of the copies of that window one UI apart, the one whose
-  // centre lies farthest inside the range is taken
-  logic                    window_valid, window_margin;
-  logic signed [9:0]       window_right, window_middle, window_shift, window_width;
+  // The ring moves one place every word clock whatever the walk does, so ring[BITS-2] is the head of the
+  // next clock. Everything below depends only on that bit's own fields, PROBE_CODES, MARGIN and
+  // right_side, so it is worked out a clock ahead and registered, and at the head it equals what the same
+  // logic would give on the head itself. The engine therefore acts on a write of PROBE_CODES or MARGIN one
+  // word clock late (probe_codes_q). right_side is read only by the walks that follow S_PROBE_ARM,
+  // S_PROBE_INSIDE, S_PROBE_OUTSIDE and S_PROBE_CAPTURED, none of which changes it, and the probe start
+  // is worked out for both sides because right_side is cleared as that walk begins.
+  typedef struct packed {
+    logic              failed;
+    logic              window_valid;
+    logic              window_margin;
+    logic              window_wider;
+    logic [6:0]        window_width;
+    logic signed [7:0] scan_left;
+    logic signed [7:0] scan_right;
+    logic [5:0]        scan_centre;
+    logic signed [7:0] inward_left;
+    logic signed [7:0] inward_right;
+    logic [5:0]        inward_centre;
+    logic signed [7:0] wider_left;
+    logic signed [7:0] wider_right;
+    logic signed [7:0] switch_left;
+    logic signed [7:0] switch_right;
+    logic [5:0]        switch_centre;
+    logic [1:0]        update_way;
+    logic [5:0]        update_centre;
+    logic              update_dirty;
+    logic              vref_found;
+    logic [6:0]        vref_middle;
+    logic [7:0]        vref_best;
+    logic [6:0]        level_set;
+    logic [6:0]        level_inside;
+    logic [5:0]        target_set;
+    logic [5:0]        target_inside;
+    logic [6:0]        kept_low, kept_high, kept_vref;
+    logic [6:0]        wider_low, wider_high, wider_vref;
+    logic [5:0]        probe_left, probe_right, probe_inward;
+    logic              shift_left, shift_right, shift_inward;
+  } view_t;
+
+  view_t      view, view_next;
+
+  // The window of a bit is worked out one place further back in the ring, on ring[BITS-3], and reaches
+  // the view with it. The engine therefore acts on a write of MARGIN two word clocks late.
+  typedef struct packed {
+    logic signed [9:0] high;
+    logic signed [9:0] middle;
+    logic signed [9:0] width;
+    logic signed [9:0] shift;
+    logic [6:0]        margin_codes;
+  } window_t;
+
+  window_t window, window_next;
+  logic [3:0] probe_codes_q;
+
+  // probe edge: moved by a UI where its probes would leave the range
+  function automatic logic [6:0] probe_start(input logic signed [9:0] edge_code, input logic [5:0] ui,
+                                             input logic [3:0] codes);
+    logic signed [9:0] shift;
+    shift = '0;
+    if (edge_code - $signed({6'd0, codes}) < 0)       shift = wide({1'b0, ui});
+    else if (edge_code + $signed({6'd0, codes}) > 63) shift = -wide({1'b0, ui});
+    return {shift != 0, clamp_code(edge_code + shift)};
+  endfunction
+
+  // vref edges and working level after an outside probe; a failed inside probe moves all three
+  function automatic logic [20:0] vref_moved(input bit_state_t b, input logic pass_in, input logic pass_out,
+                                             input logic side, input logic [3:0] codes);
+    logic signed [9:0] low, high, next, middle, inward;
+    inward = side ? -$signed({6'd0, codes}) : $signed({6'd0, codes});
+    low    = wide(b.vref_low);
+    high   = wide(b.vref_high);
+    next   = wide(b.vref);
+    if (!pass_in) begin
+      low  = low + inward;
+      high = high + inward;
+      next = next + inward;
+    end else if (pass_out) begin
+      if (side) high = high + 10'sd1;
+      else      low  = low - 10'sd1;
+    end
+    middle = (low + high) >>> 1;
+    if (pass_in) begin
+      if (middle > next)      next = next + 10'sd1;
+      else if (middle < next) next = next - 10'sd1;
+    end
+    return {clamp_vref(low, 6'd0), clamp_vref(high, 6'd0), clamp_vref(next, b.h1)};
+  endfunction
+
   always_comb begin
-    logic signed [9:0] left, right, centre, ui, best_depth, shift;
-    ui           = wide(head.ui);
-    left         = $signed({{2{head.left[7]}}, head.left});
-    right        = $signed({{2{head.right[7]}}, head.right});
-    window_valid = !head.left[7] && !head.right[7] && head.ui != 6'd0;
-    if (right < left) right = right + ui;
-    window_width  = right - left;
-    centre        = (left + right) >>> 1;
-    window_margin = (window_width >>> 1) >= wide(margin_codes);
-    window_right  = right;
-    window_middle = centre;
-    window_shift  = '0;
-    best_depth    = -10'sd256;
+    bit_state_t        b;
+    logic signed [9:0] left, right, ui, best_depth;
+    logic [13:0]       margin_product;
+    window_t           w;
+    b     = ring[BITS-3];
+    ui    = wide({1'b0, b.ui});
+    left  = $signed({{2{b.left[7]}}, b.left});
+    right = $signed({{2{b.right[7]}}, b.right});
+
+    // codes per UI times MARGIN / 256, rounded up
+    margin_product = b.ui * margin;
+    w.margin_codes = 7'((15'(margin_product) + 15'd255) >> 8);
+
+    // a right edge below the left one belongs to the window before, so it is moved up by one UI; of the
+    // copies of that window one UI apart, the one whose centre lies farthest inside the range is taken
+    w.high   = (right < left) ? right + ui : right;
+    w.width  = w.high - left;
+    w.middle = (left + w.high) >>> 1;
+    w.shift  = '0;
+    best_depth = -10'sd256;
     for (int n = -2; n <= 1; n++) begin
-      logic signed [9:0] candidate, depth;
-      shift     = (n == -2) ? -(ui <<< 1) : (n == -1) ? -ui : (n == 0) ? 10'sd0 : ui;
-      candidate = centre + shift;
+      logic signed [9:0] offset, candidate, depth;
+      offset    = (n == -2) ? -(ui <<< 1) : (n == -1) ? -ui : (n == 0) ? 10'sd0 : ui;
+      candidate = w.middle + offset;
       depth     = (candidate < 10'sd63 - candidate) ? candidate : 10'sd63 - candidate;
       if (depth > best_depth) begin
-        best_depth   = depth;
-        window_shift = shift;
+        best_depth = depth;
+        w.shift    = offset;
       end
     end
+    window_next = w;
   end
 
-  // edges and working code of the head bit moved together: to the window taken at a scan's end, away
-  // from an edge whose inside probe failed (or one edge out by a code), and by one UI in a switch
-  logic signed [7:0] moved_left, moved_right;
-  logic [5:0]        moved_centre;
   always_comb begin
-    logic signed [9:0] left, right, centre, left_step, right_step, centre_step, inward;
-    logic              pass_in, pass_out;
-    left        = $signed({{2{head.left[7]}}, head.left});
-    right       = $signed({{2{head.right[7]}}, head.right});
-    centre      = $signed({4'd0, head.centre});
-    left_step   = '0;
-    right_step  = '0;
-    centre_step = '0;
-    inward      = right_side ? -$signed({6'd0, probe_codes}) : $signed({6'd0, probe_codes});
-    pass_in     = pass_inside[phase] || head_failed;
-    pass_out    = pass_outside[phase] && !head_failed;
-    case (walk_op)
-      W_SCAN_END: begin
-        right       = window_right;
-        centre      = window_middle;
-        left_step   = window_shift;
-        right_step  = window_shift;
-        centre_step = window_shift;
-      end
-      W_PROBE_OUTSIDE: begin
-        if (!pass_in) begin
-          left_step   = inward;
-          right_step  = inward;
-          centre_step = inward;
-        end else if (pass_out) begin
-          if (right_side) right_step = 10'sd1;
-          else            left_step  = -10'sd1;
+    bit_state_t        b;
+    logic [6:0]        margin_codes;
+    logic signed [9:0] left, right, centre, ui, codes, inward, middle, switch_step;
+    logic              pass_in;
+    view_t             v;
+    b     = ring[BITS-2];
+    ui    = wide({1'b0, b.ui});
+    codes = $signed({6'd0, probe_codes});
+    left  = $signed({{2{b.left[7]}}, b.left});
+    right = $signed({{2{b.right[7]}}, b.right});
+    centre = $signed({4'd0, b.centre});
+
+    v.failed = b.flags[BIT_STATUS_NO_WINDOW] || b.flags[BIT_STATUS_NO_VREF]
+               || b.flags[BIT_STATUS_NO_ALIGN] || b.flags[BIT_STATUS_NO_UI];
+
+    margin_codes    = window.margin_codes;
+    v.window_valid  = !b.left[7] && !b.right[7] && b.ui != 6'd0;
+    v.window_margin = (window.width >>> 1) >= wide(margin_codes);
+    v.window_wider  = v.window_valid && window.width > wide(b.count_b);
+    v.window_width  = 7'(window.width);
+    v.scan_left     = clamp_edge(left + window.shift);
+    v.scan_right    = clamp_edge(window.high + window.shift);
+    v.scan_centre   = clamp_code(window.middle + window.shift);
+
+    // moves after an outside delay probe: PROBE_CODES away from a failed edge, or one code out
+    inward          = right_side ? -codes : codes;
+    v.inward_left   = clamp_edge(left + inward);
+    v.inward_right  = clamp_edge(right + inward);
+    v.inward_centre = clamp_code(centre + inward);
+    v.wider_left    = clamp_edge(left - 10'sd1);
+    v.wider_right   = clamp_edge(right + 10'sd1);
+
+    // window switch by one UI
+    switch_step     = (b.way == 2'd1) ? ui : -ui;
+    v.switch_left   = clamp_edge(left + switch_step);
+    v.switch_right  = clamp_edge(right + switch_step);
+    v.switch_centre = clamp_code(((left + right) >>> 1) + switch_step);
+
+    // update after a delay event: one code toward the window middle, unless the strobe has just moved away
+    // from a failed edge; a middle more than the margin beyond the range is followed into the window one UI
+    // away
+    middle          = (left + right) >>> 1;
+    v.update_way    = '0;
+    v.update_centre = b.centre;
+    v.update_dirty  = b.dirty;
+    if (!v.failed && b.dirty) begin
+      if (middle < -wide(margin_codes) && middle + ui <= 10'sd63)
+        v.update_way = 2'd1;
+      else if (middle > 10'sd63 + wide(margin_codes) && middle - ui >= 10'sd0)
+        v.update_way = 2'd2;
+      v.update_dirty = 1'b0;
+      if (!b.jumped) begin
+        if (middle > centre && b.centre != 6'd63) begin
+          v.update_centre = b.centre + 6'd1;
+          v.update_dirty  = 1'b1;
+        end else if (middle < centre && b.centre != 6'd0) begin
+          v.update_centre = b.centre - 6'd1;
+          v.update_dirty  = 1'b1;
         end
       end
-      W_SWITCH: begin
-        centre      = (left + right) >>> 1;
-        left_step   = (head.way == 2'd1) ? wide(head.ui) : -wide(head.ui);
-        right_step  = left_step;
-        centre_step = left_step;
-      end
-      default: ;
-    endcase
-    moved_left   = clamp_edge(left + left_step);
-    moved_right  = clamp_edge(right + right_step);
-    moved_centre = clamp_code(centre + centre_step);
+    end
+
+    // vref window
+    v.vref_found  = b.vref_high >= b.vref_low;
+    v.vref_middle = 7'(({1'b0, b.vref_low} + {1'b0, b.vref_high}) >> 1);
+    v.vref_best   = v.vref_found ? {1'b0, b.vref_high} - {1'b0, b.vref_low} + 8'd1 : 8'd0;
+
+    // probes PROBE_CODES inside and outside an edge; a vref probe keeps both thresholds inside the DAC
+    v.level_set     = clamp_vref(wide(right_side ? b.vref_high : b.vref_low) + (right_side ? -codes : codes), b.h1);
+    v.level_inside  = clamp_vref(wide(right_side ? b.vref_high : b.vref_low) + (right_side ? codes : -codes), b.h1);
+    v.target_set    = clamp_code(wide(b.count_a) + (right_side ? -codes : codes));
+    v.target_inside = clamp_code(wide(b.count_a) + (right_side ? codes : -codes));
+    {v.kept_low, v.kept_high, v.kept_vref}    = vref_moved(b, b.mark_b || v.failed, 1'b0, right_side, probe_codes);
+    {v.wider_low, v.wider_high, v.wider_vref} = vref_moved(b, b.mark_b, 1'b1, right_side, probe_codes);
+
+    // probe edges: the left or right edge as they stand, and the right edge after a failed inside probe
+    // of the left edge
+    {v.shift_left, v.probe_left}     = probe_start(left, b.ui, probe_codes);
+    {v.shift_right, v.probe_right}   = probe_start(right, b.ui, probe_codes);
+    {v.shift_inward, v.probe_inward} = probe_start($signed({{2{v.inward_right[7]}}, v.inward_right}), b.ui,
+                                                   probe_codes);
+    view_next = v;
   end
+
+  // The checker results and the trim of the next head are taken a clock ahead as well. The checkers change
+  // only while a burst is counted, and every walk that reads them starts at least one clock after the count
+  // has ended. A bit's trims and slip change only while it is at the head of a walk, and trim_select only
+  // outside walks. The probe results are read at the head, because the walk after the outside probe starts
+  // on the clock at which they are captured.
+  logic [BITS-1:0] next_bit;
+  logic [6:0]      next_slip_code;
+  logic            next_swapped;
+  assign next_bit       = {head_bit[BITS-2:0], head_bit[BITS-1]};
+  assign next_slip_code = pick_field(slip, next_bit);
+  assign next_swapped   = next_slip_code[0];
+
+  always_ff @(posedge clk) begin
+    window        <= window_next;
+    view          <= view_next;
+    probe_codes_q <= probe_codes;
+    head_trim     <= trim_value(pick_trim(trim_selected, next_bit));
+    head_pass     <= pick(pass, next_bit);
+    // the slip shifts even stream bits onto odd word bits
+    head_count_e  <= next_swapped ? pick_field(ones_odd, next_bit) : pick_field(ones_even, next_bit);
+    head_count_o  <= next_swapped ? pick_field(ones_even, next_bit) : pick_field(ones_odd, next_bit);
+  end
+
+  assign head_failed = view.failed;
+
+  // trim codes one step either side of the calibration step and of the head's trim
+  logic [5:0] cal_down, cal_up, trim_down, trim_up;
+  assign cal_down  = trim_code(cal_step - 6'sd1);
+  assign cal_up    = trim_code(cal_step + 6'sd1);
+  assign trim_down = trim_code(head_trim - 6'sd1);
+  assign trim_up   = trim_code(head_trim + 6'sd1);
+
+  // results of the two delay probes of the head bit
+  logic delay_pass_in, delay_pass_out;
+  assign delay_pass_in  = pick(pass_inside, head_bit) || head_failed;
+  assign delay_pass_out = pick(pass_outside, head_bit) && !head_failed;
 
   // per-bit arithmetic of the walk, on the bit at the head
   always_comb begin
@@ -318,7 +500,6 @@ module dq_sequencer
     logic [6:0]        level;
     logic [5:0]        spread;
     logic              set_dac;
-    logic signed [9:0] edge_code, outward;
     logic [6:0]        count, previous;
     logic              majority, finished;
     logic [1:0]        sampler;
@@ -337,7 +518,7 @@ module dq_sequencer
     level       = head.vref;
     spread      = head.h1;
     next_target = head.centre;
-    trim_next   = '0;
+    trim_next   = {2{trim_code(6'sd0)}};
     next_slip   = head_slip;
     load_target = '0;
     load_dac    = '0;
@@ -345,8 +526,6 @@ module dq_sequencer
     load_slip   = '0;
     load_probe  = '0;
     next_probe  = '0;
-    edge_code   = '0;
-    outward     = '0;
 
     case (walk_op)
 
@@ -384,7 +563,7 @@ module dq_sequencer
         n.mark_a = 1'b0;
         n.mark_b = 1'b0;
         set_dac  = 1'b1;
-        trim_next = {2{6'(-6'sd31)}};
+        trim_next = {2{trim_code(-6'sd31)}};
         load_trim[{1'b0, cal_pair}] = 1'b1;
         load_trim[{1'b1, cal_pair}] = 1'b1;
       end
@@ -407,14 +586,14 @@ module dq_sequencer
               cal_fail_next[sampler] = 1'b0;
               // the count is at most 32 and the one before above it, so their sum tells which lies nearer
               if ({1'b0, count} + {1'b0, previous} <= 8'd64) begin
-                trim_next[k*6 +: 6] = 6'(cal_step - 6'sd1);
+                trim_next[k*6 +: 6] = cal_down;
                 load_trim[sampler] = 1'b1;
               end
             end else if (cal_step == 6'sd31) begin
               finished            = 1'b1;
               cal_fail_next[sampler] = 1'b1;
             end else begin
-              trim_next[k*6 +: 6] = 6'(cal_step + 6'sd1);
+              trim_next[k*6 +: 6] = cal_up;
               load_trim[sampler] = 1'b1;
             end
           end
@@ -513,8 +692,8 @@ module dq_sequencer
               end
             end
             SCAN_H1: begin
-              if (window_valid && window_width > wide(head.count_b)) begin
-                n.count_b = 7'(window_width);
+              if (view.window_wider) begin
+                n.count_b = view.window_width;
                 n.h1      = h1_try;
               end
             end
@@ -522,11 +701,11 @@ module dq_sequencer
           endcase
           if (scan_kind == SCAN_RECENTRE || (scan_kind == SCAN_FIRST && head.ui != 6'd0)
               || (scan_kind == SCAN_RAISED && head.flags[BIT_STATUS_RAISED] && head.ui != 6'd0)) begin
-            if (window_valid) begin
-              n.centre = moved_centre;
-              n.left   = moved_left;
-              n.right  = moved_right;
-              n.flags[BIT_STATUS_NO_MARGIN] = !window_margin;
+            if (view.window_valid) begin
+              n.centre = view.scan_centre;
+              n.left   = view.scan_left;
+              n.right  = view.scan_right;
+              n.flags[BIT_STATUS_NO_MARGIN] = !view.window_margin;
             end else begin
               n.flags[BIT_STATUS_NO_WINDOW] = 1'b1;
             end
@@ -559,10 +738,9 @@ module dq_sequencer
         run_end   = head_pass ? vref_scan : vref_scan - 7'd1;
         if (rising) n.count_a = run_start;
         if (closing) begin
-          logic [7:0] length, best;
+          logic [7:0] length;
           length = {1'b0, run_end} - {1'b0, run_start} + 8'd1;
-          best   = (head.vref_high >= head.vref_low) ? {1'b0, head.vref_high} - {1'b0, head.vref_low} + 8'd1 : 8'd0;
-          if (length > best) begin
+          if (length > view.vref_best) begin
             n.vref_low  = run_start;
             n.vref_high = run_end;
           end
@@ -574,8 +752,8 @@ module dq_sequencer
 
       W_VREF_END: begin
         if (!head_failed) begin
-          if (head.vref_high >= head.vref_low) begin
-            n.vref = 7'(({1'b0, head.vref_low} + {1'b0, head.vref_high}) >> 1);
+          if (view.vref_found) begin
+            n.vref = view.vref_middle;
             n.flags[BIT_STATUS_VREF_BOUND] = head.vref_low == vref_first || head.vref_high == vref_last;
           end else begin
             n.flags[BIT_STATUS_NO_VREF] = 1'b1;
@@ -604,8 +782,8 @@ module dq_sequencer
       end
 
       W_ALIGN: begin
-        if (!head_failed && !head.mark_a && rd_valid[phase]) begin
-          if (aligned[phase]) begin
+        if (!head_failed && !head.mark_a && pick(rd_valid, head_bit)) begin
+          if (pick(aligned, head_bit)) begin
             n.count_b = head.count_b + 7'd1;
             if (head.count_b == 7'd3) n.mark_a = 1'b1;
           end else if (head.count_a == 7'd64) begin
@@ -633,14 +811,12 @@ module dq_sequencer
 
       // probes PROBE_CODES inside and outside the edge; a vref probe keeps both thresholds inside the DAC
       W_PROBE_SET, W_PROBE_INSIDE: begin
-        outward = (right_side == (walk_op == W_PROBE_INSIDE)) ? $signed({6'd0, probe_codes})
-                                                              : -$signed({6'd0, probe_codes});
         if (walk_op == W_PROBE_INSIDE) n.mark_b = head_pass;
         if (delay_event) begin
-          next_target = clamp_code(wide(head.count_a) + outward);
+          next_target = (walk_op == W_PROBE_INSIDE) ? view.target_inside : view.target_set;
           load_target = 1'b1;
         end else begin
-          level   = clamp_vref(wide(right_side ? head.vref_high : head.vref_low) + outward, head.h1);
+          level   = (walk_op == W_PROBE_INSIDE) ? view.level_inside : view.level_set;
           set_dac = 1'b1;
         end
       end
@@ -649,45 +825,23 @@ module dq_sequencer
       // PROBE_CODES away from that edge at once; a passing outside probe widens the window by one
       // code only
       W_PROBE_OUTSIDE: begin
-        logic pass_in, pass_out;
-        logic signed [9:0] inward;
-        pass_in  = delay_event ? pass_inside[phase] : head.mark_b;
-        pass_out = delay_event ? pass_outside[phase] : head_pass;
-        inward   = right_side ? -$signed({6'd0, probe_codes}) : $signed({6'd0, probe_codes});
-        if (head_failed) begin
-          pass_in  = 1'b1;
-          pass_out = 1'b0;
-        end
         if (delay_event) begin
-          if (!right_side) n.jumped = !pass_in;
-          else if (!pass_in) n.jumped = 1'b1;
-          if (!pass_in || pass_out) n.dirty = 1'b1;
-          n.centre = moved_centre;
-          n.left   = moved_left;
-          n.right  = moved_right;
+          if (!right_side) n.jumped = !delay_pass_in;
+          else if (!delay_pass_in) n.jumped = 1'b1;
+          if (!delay_pass_in || delay_pass_out) n.dirty = 1'b1;
+          if (!delay_pass_in) begin
+            n.centre = view.inward_centre;
+            n.left   = view.inward_left;
+            n.right  = view.inward_right;
+          end else if (delay_pass_out) begin
+            if (right_side) n.right = view.wider_right;
+            else            n.left  = view.wider_left;
+          end
         end else begin
-          logic signed [9:0] low, high, next, middle;
-          low  = wide(head.vref_low);
-          high = wide(head.vref_high);
-          next = wide(head.vref);
-          if (!pass_in) begin
-            low  = low + inward;
-            high = high + inward;
-            next = next + inward;
-          end else if (pass_out) begin
-            if (right_side) high = high + 10'sd1;
-            else            low  = low - 10'sd1;
-          end
-          middle = (low + high) >>> 1;
-          if (pass_in) begin
-            if (middle > next)      next = next + 10'sd1;
-            else if (middle < next) next = next - 10'sd1;
-          end
-          n.vref_low  = clamp_vref(low, 6'd0);
-          n.vref_high = clamp_vref(high, 6'd0);
-          n.vref      = clamp_vref(next, head.h1);
-          level       = n.vref;
-          set_dac     = 1'b1;
+          if (head_pass && !head_failed) {n.vref_low, n.vref_high, n.vref} = {view.wider_low, view.wider_high, view.wider_vref};
+          else                           {n.vref_low, n.vref_high, n.vref} = {view.kept_low, view.kept_high, view.kept_vref};
+          level   = n.vref;
+          set_dac = 1'b1;
         end
       end
 
@@ -698,10 +852,10 @@ module dq_sequencer
         n.count_a = count;
         n.mark_c = 1'b0;
         if (n.mark_b && head_trim != 6'sd31) begin
-          trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim + 6'sd1);
+          trim_next[gap_sampler[1]*6 +: 6] = trim_up;
           load_trim[gap_sampler] = !head_failed;
         end else if (!n.mark_b && head_trim != -6'sd31) begin
-          trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim - 6'sd1);
+          trim_next[gap_sampler[1]*6 +: 6] = trim_down;
           load_trim[gap_sampler] = !head_failed;
         end else begin
           n.mark_c = 1'b1;
@@ -718,7 +872,7 @@ module dq_sequencer
             n.mark_c = 1'b1;
             if (head.mark_b ? {1'b0, head.count_a} + {1'b0, count} < 8'd64
                             : {1'b0, head.count_a} + {1'b0, count} > 8'd64) begin
-              trim_next[gap_sampler[1]*6 +: 6] = 6'(head.mark_b ? head_trim - 6'sd1 : head_trim + 6'sd1);
+              trim_next[gap_sampler[1]*6 +: 6] = head.mark_b ? trim_down : trim_up;
               load_trim[gap_sampler] = !head_failed;
             end
           end else if (gap_steps > 3'(GAP_TRIM_STEPS)) begin
@@ -726,10 +880,10 @@ module dq_sequencer
           end else begin
             n.count_a = count;
             if (head.mark_b && head_trim != 6'sd31) begin
-              trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim + 6'sd1);
+              trim_next[gap_sampler[1]*6 +: 6] = trim_up;
               load_trim[gap_sampler] = !head_failed;
             end else if (!head.mark_b && head_trim != -6'sd31) begin
-              trim_next[gap_sampler[1]*6 +: 6] = 6'(head_trim - 6'sd1);
+              trim_next[gap_sampler[1]*6 +: 6] = trim_down;
               load_trim[gap_sampler] = !head_failed;
             end else begin
               n.mark_c = 1'b1;
@@ -742,38 +896,20 @@ module dq_sequencer
       // one code toward the window middle, unless the strobe has just moved away from a failed edge;
       // a middle more than the margin beyond the range is followed into the window one UI away
       W_UPDATE: begin
-        logic signed [9:0] middle, ui, centre;
-        ui     = wide(head.ui);
-        middle = ($signed({{2{head.left[7]}}, head.left}) + $signed({{2{head.right[7]}}, head.right})) >>> 1;
-        centre = $signed({4'd0, head.centre});
-        n.way  = '0;
-        if (!head_failed && head.dirty) begin
-          if (middle < -wide(margin_codes) && middle + ui <= 10'sd63)
-            n.way = 2'd1;
-          else if (middle > 10'sd63 + wide(margin_codes) && middle - ui >= 10'sd0)
-            n.way = 2'd2;
-          n.dirty = 1'b0;
-          if (!head.jumped) begin
-            if (middle > centre && head.centre != 6'd63) begin
-              n.centre = head.centre + 6'd1;
-              n.dirty  = 1'b1;
-            end else if (middle < centre && head.centre != 6'd0) begin
-              n.centre = head.centre - 6'd1;
-              n.dirty  = 1'b1;
-            end
-          end
-        end
+        n.way       = view.update_way;
+        n.centre    = view.update_centre;
+        n.dirty     = view.update_dirty;
         next_target = n.centre;
         load_target = 1'b1;
-        any_term = n.way != 2'd0;
+        any_term    = n.way != 2'd0;
       end
 
       // window switch: the strobe goes to the window one UI away and the slip takes up the bit
       W_SWITCH: begin
         if (head.way != 2'd0) begin
-          n.centre = moved_centre;
-          n.left   = moved_left;
-          n.right  = moved_right;
+          n.centre = view.switch_centre;
+          n.left   = view.switch_left;
+          n.right  = view.switch_right;
           n.way    = '0;
           n.dirty  = 1'b1;
           next_slip = (head.way == 2'd1) ? head_slip - 7'd1 : head_slip + 7'd1;
@@ -787,22 +923,20 @@ module dq_sequencer
     endcase
 
     // start of the delay probes of one edge: the edge, moved by a UI where its probes would leave the
-    // range, goes to the bit's probe register; the walk after the high edge sends the strobe home
-    if (walk_op == W_PROBE_START || (walk_op == W_PROBE_OUTSIDE && delay_event)) begin
-      logic signed [9:0] shift;
-      logic              side;
-      side      = (walk_op == W_PROBE_START) ? right_side : 1'b1;
-      edge_code = side ? $signed({{2{n.right[7]}}, n.right}) : $signed({{2{n.left[7]}}, n.left});
-      shift     = '0;
-      if (edge_code - $signed({6'd0, probe_codes}) < 0)       shift = wide(n.ui);
-      else if (edge_code + $signed({6'd0, probe_codes}) > 63) shift = -wide(n.ui);
-      next_probe  = clamp_code(edge_code + shift);
-      if (walk_op == W_PROBE_OUTSIDE && right_side) begin
+    // range, goes to the bit's probe register; the walk after the high edge sends the strobe home. After
+    // the low edge the right edge has moved only where the inside probe failed.
+    if (walk_op == W_PROBE_START) begin
+      next_probe = right_side ? view.probe_right : view.probe_left;
+      load_probe = 1'b1;
+      any_term   = right_side ? view.shift_right : view.shift_left;
+    end else if (walk_op == W_PROBE_OUTSIDE && delay_event) begin
+      next_probe = delay_pass_in ? view.probe_right : view.probe_inward;
+      if (right_side) begin
         next_target = n.centre;
         load_target = 1'b1;
       end else begin
         load_probe = 1'b1;
-        any_term = shift != 0;
+        any_term   = delay_pass_in ? view.shift_right : view.shift_inward;
       end
     end
 
@@ -814,10 +948,8 @@ module dq_sequencer
       load_probe  = '0;
       set_dac     = 1'b0;
     end
-    for (int s = 0; s < 2; s++)
-      next_trim[s*6 +: 6] = trim_code($signed(trim_next[s*6 +: 6]));
-    next_hi = ({1'b0, level} + {2'd0, spread} > 8'd127) ? 7'd127 : level + {1'b0, spread};
-    next_lo = ({1'b0, level} < {2'd0, spread}) ? 7'd0 : level - {1'b0, spread};
+    next_trim = trim_next;
+    {next_hi, next_lo} = dac_codes(level, spread);
     if (set_dac) load_dac = 1'b1;
     head_next = n;
   end
@@ -868,7 +1000,7 @@ module dq_sequencer
   // one word clock lets the bits take the new target before at_target is read
   task automatic start_probe(input logic side);
     logic [4:0] distance;
-    distance     = (probe_codes > 4'd7) ? 5'd15 : {probe_codes, 1'b0};
+    distance     = (probe_codes_q > 4'd7) ? 5'd15 : {probe_codes_q, 1'b0};
     probe_step   <= 1'b1;
     probe_offset <= side ? -$signed(distance) : $signed(distance);
     pause(8'd0, S_PROBE_REACH);
@@ -883,6 +1015,7 @@ module dq_sequencer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase           <= '0;
+      head_bit        <= BITS'(1);
       state           <= S_IDLE;
       walk_return     <= S_IDLE;
       meas_return     <= S_IDLE;
@@ -940,6 +1073,7 @@ module dq_sequencer
       idle_gap        <= 1'b0;
     end else begin
       phase         <= phase + 4'd1;
+      head_bit      <= next_bit;
       count_clear     <= 1'b0;
       count_restart   <= 1'b0;
       probe_step      <= 1'b0;
@@ -1198,7 +1332,7 @@ module dq_sequencer
             meas_keep   <= 1'b1;
             if (delay_event) begin
               probe_step   <= 1'b1;
-              probe_offset <= right_side ? -$signed({1'b0, probe_codes}) : $signed({1'b0, probe_codes});
+              probe_offset <= right_side ? -$signed({1'b0, probe_codes_q}) : $signed({1'b0, probe_codes_q});
               state        <= S_PROBE_STEPPED;
             end else begin
               walk(W_PROBE_SET, S_PROBE_INSIDE_MEASURE);
@@ -1213,7 +1347,7 @@ module dq_sequencer
             if (delay_event) begin
               capture_inside <= 1'b1;
               probe_step     <= 1'b1;
-              probe_offset   <= right_side ? $signed({1'b0, probe_codes}) : -$signed({1'b0, probe_codes});
+              probe_offset   <= right_side ? $signed({1'b0, probe_codes_q}) : -$signed({1'b0, probe_codes_q});
               state          <= S_PROBE_OUTSIDE_STEPPED;
             end else begin
               walk(W_PROBE_INSIDE, S_PROBE_OUTSIDE_MEASURE);
@@ -1231,7 +1365,7 @@ module dq_sequencer
               // them nearer to their targets
               capture_outside <= 1'b1;
               probe_step      <= 1'b1;
-              probe_offset    <= right_side ? -$signed({1'b0, probe_codes}) : $signed({1'b0, probe_codes});
+              probe_offset    <= right_side ? -$signed({1'b0, probe_codes_q}) : $signed({1'b0, probe_codes_q});
               state           <= S_PROBE_CAPTURED;
             end else begin
               walk(W_PROBE_OUTSIDE, S_PROBE_TURN);
