@@ -63,15 +63,12 @@ set tx_outputs [get_ports tx_data*]
 set_output_delay -clock tx_clk2g -clock_fall -max [expr {$tx_delay - [tcl::mathfunc::min {*}$tx_arrival]}] $tx_outputs
 set_output_delay -clock tx_clk2g -clock_fall -min [expr {$tx_delay - [tcl::mathfunc::max {*}$tx_arrival]}] $tx_outputs
 
-# Bytes 1 to 3 of a write word leave on the second to fourth falling edge of tx_clk2g after the word_clk
-# edge that launched it, so they get two cycles. Byte 0 leaves on the first and keeps its half cycle.
-set later_bytes {}
-foreach port [get_ports wr_word*] {
-  if {![regexp {\[(\d+)\]$} [get_full_name $port] -> index]} { error "wr_word port [get_full_name $port] has no bit index" }
-  if {$index % 32 >= 8} { lappend later_bytes $port }
-}
-set_multicycle_path 2 -setup -end -from $later_bytes
-set_multicycle_path 1 -hold -end -from $later_bytes
+# Every byte of a write word leaves on the second to fifth falling edge of tx_clk2g after the word_clk edge
+# that launched it, and is taken from wr_word on the fourth at the latest, so wr_word gets two cycles.
+set write_words [get_ports wr_word*]
+if {[llength $write_words] == 0} { error "no wr_word ports" }
+set_multicycle_path 2 -setup -end -from $write_words
+set_multicycle_path 1 -hold -end -from $write_words
 
 # The reset is asserted asynchronously and released through a synchroniser in each domain, so it keeps
 # a bound on its arrival and has no removal check.

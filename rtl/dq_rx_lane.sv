@@ -13,9 +13,9 @@ module dq_rx_lane (
   logic [7:0]  last_byte;
   logic [7:0]  shifted;
   logic [7:0]  held [1:4];
-  logic [7:0]  slipped;
-  logic [1:0]  byte_count;
-  logic [1:0]  write_bin;
+  logic [7:0]  slipped, slipped_held;
+  logic [1:0]  byte_count, held_count;
+  logic [1:0]  write_bin, held_bin;
   logic [1:0]  write_gray;
   logic [31:0] entry [4];
   logic [1:0]  write_gray_meta, write_gray_sync;
@@ -38,12 +38,18 @@ module dq_rx_lane (
       default: slipped = held[4];
     endcase
 
+  // The slipped byte and its slot are registered before the fan-out into the entries, so the pins reach a
+  // single register through the shift and the select. The last byte of a word therefore lands one rx_clk2g
+  // cycle after the write pointer has moved, far inside the two word clocks before the entry is read.
   always_ff @(posedge rx_clk2g) begin
-    last_byte <= rx_data;
-    held[1]   <= shifted;
+    last_byte    <= rx_data;
+    held[1]      <= shifted;
     for (int k = 2; k <= 4; k++)
       held[k] <= held[k - 1];
-    entry[write_bin][byte_count * 8 +: 8] <= slipped;
+    slipped_held <= slipped;
+    held_count   <= byte_count;
+    held_bin     <= write_bin;
+    entry[held_bin][held_count * 8 +: 8] <= slipped_held;
   end
 
   // 8:32 into the fifo; four entries, because a word is read two to three word clocks after it is

@@ -183,7 +183,6 @@ module dq_sequencer
   logic [6:0]        head_slip;
 
   assign head        = ring[BITS-1];
-  assign head_slip   = pick_field(slip, head_bit);
   assign trim_select = gap_sampler;
 
   // trims travel to the bits as sign and magnitude, bit 5 raising the threshold
@@ -250,12 +249,12 @@ module dq_sequencer
   endfunction
 
   // The ring moves one place every word clock whatever the walk does, so ring[BITS-2] is the head of the
-  // next clock. Everything below depends only on that bit's own fields, PROBE_CODES, MARGIN and
-  // right_side, so it is worked out a clock ahead and registered, and at the head it equals what the same
-  // logic would give on the head itself. The engine therefore acts on a write of PROBE_CODES or MARGIN one
-  // word clock late (probe_codes_q). right_side is read only by the walks that follow S_PROBE_ARM,
-  // S_PROBE_INSIDE, S_PROBE_OUTSIDE and S_PROBE_CAPTURED, none of which changes it, and the probe start
-  // is worked out for both sides because right_side is cleared as that walk begins.
+  // next clock. Everything below depends only on that bit's own fields, PROBE_CODES, MARGIN, SCAN_RAISE
+  // and right_side, so it is worked out a clock ahead and registered, and at the head it equals what the
+  // same logic would give on the head itself. The engine therefore acts on a write of PROBE_CODES or
+  // SCAN_RAISE one word clock late (probe_codes_q). right_side is read only by the walks that follow
+  // S_PROBE_ARM, S_PROBE_INSIDE, S_PROBE_OUTSIDE and S_PROBE_CAPTURED, none of which changes it, and the
+  // probe start is worked out for both sides because right_side is cleared as that walk begins.
   typedef struct packed {
     logic              failed;
     logic              window_valid;
@@ -281,6 +280,9 @@ module dq_sequencer
     logic [7:0]        vref_best;
     logic [6:0]        level_set;
     logic [6:0]        level_inside;
+    logic [13:0]       dac_held;
+    logic [13:0]       dac_raised;
+    logic [13:0]       dac_middle;
     logic [5:0]        target_set;
     logic [5:0]        target_inside;
     logic [6:0]        kept_low, kept_high, kept_vref;
@@ -440,6 +442,11 @@ module dq_sequencer
     v.vref_middle = 7'(({1'b0, b.vref_low} + {1'b0, b.vref_high}) >> 1);
     v.vref_best   = v.vref_found ? {1'b0, b.vref_high} - {1'b0, b.vref_low} + 8'd1 : 8'd0;
 
+    // ref_dac taps as they stand, for the raised scan and at the middle of the vref window
+    v.dac_held   = dac_codes(b.vref, b.h1);
+    v.dac_raised = dac_codes(clamp_vref(wide(b.vref) + $signed({5'd0, scan_raise}), b.h1), b.h1);
+    v.dac_middle = dac_codes(v.vref_middle, b.h1);
+
     // probes PROBE_CODES inside and outside an edge; a vref probe keeps both thresholds inside the DAC
     v.level_set     = clamp_vref(wide(right_side ? b.vref_high : b.vref_low) + (right_side ? -codes : codes), b.h1);
     v.level_inside  = clamp_vref(wide(right_side ? b.vref_high : b.vref_low) + (right_side ? codes : -codes), b.h1);
@@ -475,6 +482,7 @@ module dq_sequencer
     probe_codes_q <= probe_codes;
     head_trim     <= trim_value(pick_trim(trim_selected, next_bit));
     head_pass     <= pick(pass, next_bit);
+    head_slip     <= next_slip_code;
     // the slip shifts even stream bits onto odd word bits
     head_count_e  <= next_swapped ? pick_field(ones_odd, next_bit) : pick_field(ones_even, next_bit);
     head_count_o  <= next_swapped ? pick_field(ones_even, next_bit) : pick_field(ones_odd, next_bit);
@@ -494,11 +502,25 @@ module dq_sequencer
   assign delay_pass_in  = pick(pass_inside, head_bit) || head_failed;
   assign delay_pass_out = pick(pass_outside, head_bit) && !head_failed;
 
+  // ref_dac taps of every level that a walk can send, worked out beside the walk's choice among them
+  logic [13:0] dac_preload, dac_held, dac_h1_try, dac_raised, dac_scan, dac_scan_next, dac_middle;
+  logic [13:0] dac_set, dac_inside, dac_kept, dac_wider;
+  assign dac_preload   = dac_codes(vref_reg, h1_reg);
+  assign dac_held      = view.dac_held;
+  assign dac_h1_try    = dac_codes(head.vref, h1_try);
+  assign dac_raised    = view.dac_raised;
+  assign dac_scan      = dac_codes(vref_scan, head.h1);
+  assign dac_scan_next = dac_codes(vref_scan + 7'd1, head.h1);
+  assign dac_middle    = view.dac_middle;
+  assign dac_set       = dac_codes(view.level_set, head.h1);
+  assign dac_inside    = dac_codes(view.level_inside, head.h1);
+  assign dac_kept      = dac_codes(view.kept_vref, head.h1);
+  assign dac_wider     = dac_codes(view.wider_vref, head.h1);
+
   // per-bit arithmetic of the walk, on the bit at the head
   always_comb begin
     bit_state_t n;
-    logic [6:0]        level;
-    logic [5:0]        spread;
+    logic [13:0]       dac;
     logic              set_dac;
     logic [6:0]        count, previous;
     logic              majority, finished;
@@ -515,8 +537,7 @@ module dq_sequencer
     all_term    = 1'b1;
     any_term    = 1'b0;
     set_dac     = 1'b0;
-    level       = head.vref;
-    spread      = head.h1;
+    dac         = dac_held;
     next_target = head.centre;
     trim_next   = {2{trim_code(6'sd0)}};
     next_slip   = head_slip;
@@ -548,8 +569,7 @@ module dq_sequencer
         n.jumped    = 1'b0;
         n.dirty     = 1'b0;
         n.way       = '0;
-        level       = vref_reg;
-        spread      = h1_reg;
+        dac         = dac_preload;
         set_dac     = 1'b1;
         next_target = '0;
         next_slip   = SLIP_START;
@@ -625,9 +645,7 @@ module dq_sequencer
           n.right = -8'sd1;
         end
         if (scan_kind == SCAN_FIRST) n.ui = '0;
-        level = (scan_kind == SCAN_RAISED) ? clamp_vref(wide(head.vref) + $signed({5'd0, scan_raise}), head.h1)
-                                           : head.vref;
-        spread = (scan_kind == SCAN_H1) ? h1_try : head.h1;
+        dac = (scan_kind == SCAN_RAISED) ? dac_raised : (scan_kind == SCAN_H1) ? dac_h1_try : dac_held;
         set_dac     = 1'b1;
         next_target = '0;
         load_target = 1'b1;
@@ -695,6 +713,7 @@ module dq_sequencer
               if (view.window_wider) begin
                 n.count_b = view.window_width;
                 n.h1      = h1_try;
+                dac       = dac_h1_try;
               end
             end
             default: ;
@@ -711,8 +730,6 @@ module dq_sequencer
             end
           end
         end
-        level       = n.vref;
-        spread      = n.h1;
         set_dac     = scan_kind != SCAN_FIRST;
         next_target = n.centre;
         load_target = 1'b1;
@@ -724,7 +741,7 @@ module dq_sequencer
         n.count_a   = '0;
         n.vref_low  = 7'd1;
         n.vref_high = 7'd0;
-        level       = vref_scan;
+        dac         = dac_scan;
         set_dac     = 1'b1;
       end
 
@@ -746,7 +763,7 @@ module dq_sequencer
           end
         end
         n.mark_a = head_pass;
-        level    = vref_scan + 7'd1;
+        dac      = dac_scan_next;
         set_dac  = !last;
       end
 
@@ -754,13 +771,13 @@ module dq_sequencer
         if (!head_failed) begin
           if (view.vref_found) begin
             n.vref = view.vref_middle;
+            dac    = dac_middle;
             n.flags[BIT_STATUS_VREF_BOUND] = head.vref_low == vref_first || head.vref_high == vref_last;
           end else begin
             n.flags[BIT_STATUS_NO_VREF] = 1'b1;
           end
         end
         n.count_b = '0;
-        level     = n.vref;
         set_dac   = 1'b1;
       end
 
@@ -816,7 +833,7 @@ module dq_sequencer
           next_target = (walk_op == W_PROBE_INSIDE) ? view.target_inside : view.target_set;
           load_target = 1'b1;
         end else begin
-          level   = (walk_op == W_PROBE_INSIDE) ? view.level_inside : view.level_set;
+          dac     = (walk_op == W_PROBE_INSIDE) ? dac_inside : dac_set;
           set_dac = 1'b1;
         end
       end
@@ -838,9 +855,13 @@ module dq_sequencer
             else            n.left  = view.wider_left;
           end
         end else begin
-          if (head_pass && !head_failed) {n.vref_low, n.vref_high, n.vref} = {view.wider_low, view.wider_high, view.wider_vref};
-          else                           {n.vref_low, n.vref_high, n.vref} = {view.kept_low, view.kept_high, view.kept_vref};
-          level   = n.vref;
+          if (head_pass && !head_failed) begin
+            {n.vref_low, n.vref_high, n.vref} = {view.wider_low, view.wider_high, view.wider_vref};
+            dac = dac_wider;
+          end else begin
+            {n.vref_low, n.vref_high, n.vref} = {view.kept_low, view.kept_high, view.kept_vref};
+            dac = dac_kept;
+          end
           set_dac = 1'b1;
         end
       end
@@ -949,7 +970,7 @@ module dq_sequencer
       set_dac     = 1'b0;
     end
     next_trim = trim_next;
-    {next_hi, next_lo} = dac_codes(level, spread);
+    {next_hi, next_lo} = dac;
     if (set_dac) load_dac = 1'b1;
     head_next = n;
   end

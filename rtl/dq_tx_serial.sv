@@ -9,16 +9,17 @@ module dq_tx_serial #(
   output logic [BITS*8-1:0]  tx_data
 );
 
-  logic       word_toggle;
-  logic       tx_rst_first, tx_rst_n;
-  logic       toggle_seen, toggle_last;
-  logic [1:0] byte_count, byte_index;
+  logic              word_toggle;
+  logic              tx_rst_first, tx_rst_n;
+  logic              toggle_taken, toggle_fall, toggle_seen;
+  logic [1:0]        byte_count;
+  logic [BITS*8-1:0] last_byte;
 
   always_ff @(posedge word_clk or negedge word_rst_n)
     if (!word_rst_n) word_toggle <= 1'b0;
     else             word_toggle <= ~word_toggle;
 
-  // the whole write side runs on the falling edge of tx_clk2g, so tx_data changes there
+  // the bytes leave on the falling edge of tx_clk2g, so the write side runs there
   always_ff @(negedge tx_clk2g or negedge rst_n) begin
     if (!rst_n) begin
       tx_rst_first <= 1'b0;
@@ -29,27 +30,33 @@ module dq_tx_serial #(
     end
   end
 
-  // word_clk and tx_clk2g rise together, so the toggle is seen on the first falling edge after a word
-  // edge and found changed on the second, which sends byte 1. The bytes are taken straight from wr_word,
-  // which holds for the whole word clock, on its four falling edges, so every bit of one word leaves on
-  // the same edge.
-  assign byte_index = (toggle_seen != toggle_last) ? 2'd1 : byte_count;
+  // The toggle is taken on the rising edge of tx_clk2g one cycle after the word edge and passes to the
+  // falling edge through a flop of its own, so the word clock never meets a half cycle. The byte count
+  // runs free over the four falling edges of a word and is set to 2 by the edge that finds the toggle
+  // changed, which comes after byte 1 has gone.
+  always_ff @(posedge tx_clk2g or negedge tx_rst_n)
+    if (!tx_rst_n) toggle_taken <= 1'b0;
+    else           toggle_taken <= word_toggle;
 
   always_ff @(negedge tx_clk2g or negedge tx_rst_n) begin
     if (!tx_rst_n) begin
+      toggle_fall <= 1'b0;
       toggle_seen <= 1'b0;
-      toggle_last <= 1'b0;
       byte_count  <= '0;
     end else begin
-      toggle_seen <= word_toggle;
-      toggle_last <= toggle_seen;
-      byte_count  <= byte_index + 2'd1;
+      toggle_fall <= toggle_taken;
+      toggle_seen <= toggle_fall;
+      byte_count  <= (toggle_fall != toggle_seen) ? 2'd2 : byte_count + 2'd1;
     end
   end
 
-  // loaded on every edge, so it takes no reset
+  // Bytes 0 to 2 are taken straight from wr_word on the second to fourth falling edges after the word
+  // edge, so each has at least one and a half tx_clk2g cycles. Byte 3 is due after wr_word has moved on,
+  // so it is held from the fourth edge. Both are loaded on every edge and take no reset.
   always_ff @(negedge tx_clk2g)
-    for (int i = 0; i < BITS; i++)
-      tx_data[i*8 +: 8] <= wr_word[i*32 + byte_index*8 +: 8];
+    for (int i = 0; i < BITS; i++) begin
+      last_byte[i*8 +: 8] <= wr_word[i*32 + 24 +: 8];
+      tx_data[i*8 +: 8]   <= (byte_count == 2'd3) ? last_byte[i*8 +: 8] : wr_word[i*32 + byte_count*8 +: 8];
+    end
 
 endmodule

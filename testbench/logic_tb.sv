@@ -286,6 +286,13 @@ module logic_tb;
   int  word_number = 0;
   bit  tx_mismatch = 0;
   bit  tx_order_error = 0;
+  int  tx_falls = 0;
+  int  tx_word_edges = 0;
+  int  tx_counted_edges = 0;
+  int  tx_launch_fall = 0;
+  int  tx_launch_word = 0;
+  int  tx_first_fall = -1;
+  bit  tx_latency_error = 0;
 
   function automatic logic [7:0] tx_byte_of(int lane, int number, int index);
     return 8'((number * 4 + index) * 29 + lane * 71 + 5);
@@ -298,7 +305,21 @@ module logic_tb;
         wr_word[i*32 + k*8 +: 8] <= tx_byte_of(i, word_number, k);
   end
 
-  // every byte lane carries the same word and byte between falling edges, in order
+  // falling edges of tx_clk2g counted from each word edge, and the word then on wr_word
+  always @(posedge word_clk) tx_word_edges++;
+
+  always @(negedge tx_clk2g) begin
+    if (tx_counted_edges != tx_word_edges) begin
+      tx_counted_edges = tx_word_edges;
+      tx_falls = 0;
+    end
+    tx_falls++;
+    tx_launch_fall = tx_falls;
+    tx_launch_word = word_number;
+  end
+
+  // every byte lane carries the same word and byte between falling edges, in order, and byte 0 of a word
+  // leaves on the second falling edge after the word edge that presented it
   always @(posedge tx_clk2g) if (tx_watch && word_number > 4) begin
     int found_word, found_byte;
     found_word = -1;
@@ -315,6 +336,10 @@ module logic_tb;
       for (int i = 1; i < BITS; i++)
         if (tx_data[i*8 +: 8] != tx_byte_of(i, found_word, found_byte)) tx_mismatch = 1;
       if (tx_word >= 0 && found_word * 4 + found_byte != tx_word * 4 + tx_byte + 1) tx_order_error = 1;
+      if (found_byte == 0) begin
+        if (found_word != tx_launch_word || tx_launch_fall != 2) tx_latency_error = 1;
+        if (tx_first_fall < 0) tx_first_fall = (found_word == tx_launch_word) ? tx_launch_fall : 4 + tx_launch_fall;
+      end
       tx_word = found_word;
       tx_byte = found_byte;
       tx_checked++;
@@ -404,6 +429,8 @@ module logic_tb;
     check(tx_checked >= 100, "tx_edges_seen");
     check(!tx_mismatch, "tx_bytes_launched_together");
     check(!tx_order_error, "tx_byte_order");
+    check(!tx_latency_error && tx_first_fall == 2, "tx_write_latency");
+    $display("tx_byte0_fall = %0d", tx_first_fall);
 
     // user data after align
     words(64);
