@@ -464,25 +464,138 @@ Read and write stages
 
 Each bit's receive byte passes a bit slip on its own ``rx_clk2g``. The slip register sets a delay of
 68 − slip bits: the low three bits select an 8-way shift within the byte from the byte and the one before it,
-and the upper bits select a delay of 0 to 4 whole bytes from a short chain of byte registers. The 8:32 stage
-writes the slipped bytes straight into a four-entry FIFO with a Gray-coded write pointer, so the words always
-start at the same byte slot and the FIFO runs at a fixed rate whatever the slip. The word clock reads an entry
+and the upper bits select a delay of 0 to 4 whole bytes from a short chain of byte registers. The slipped
+byte and its slot are registered once more on ``rx_clk2g``, and the 8:32 stage writes them from there into a
+four-entry FIFO with a Gray-coded write pointer, so the words always start at the same byte slot and the FIFO
+runs at a fixed rate whatever the slip. The write pointer moves with the slot count, not with the registered
+slot, so the last byte of a word lands in its entry one ``rx_clk2g`` cycle after the pointer has moved. The
+entry is read at least two word clocks after that, so the extra register delays no delivered word. The word
+clock reads an entry
 when the write pointer, through two synchroniser flops, differs from its read pointer. Four entries are needed
 because a word is read two to three word clocks after it was written, and a two-entry FIFO would be
 overwritten first. The clocks are mesochronous, so the FIFO neither fills nor empties once running. The slip
 changes only during align and a window switch, where the words around the change are not used, so it enters
 the receive clock domain without a synchroniser.
 
-The 32:8 stage runs on the falling edge of ``tx_clk2g``. A toggle of the word clock is seen on the first falling
-edge after a word-clock edge and found changed on the second, which sets the byte count. The four bytes of a
-word are taken straight from ``wr_word``, which holds for the whole word clock, on its four falling edges, the
-first 250 ps after the word-clock edge. Every bit of one ``wr_word`` cycle leaves on the same edge, byte 0 first.
+The 32:8 stage runs on the falling edge of ``tx_clk2g``. A toggle of the word clock is taken on the rising edge
+of ``tx_clk2g`` one cycle after the word-clock edge and passes to the falling edge through a flop of its own, so
+no path from the word clock meets a half cycle. The falling edge that finds the toggle changed sets the byte
+count, which otherwise runs free over the four falling edges of a word. Bytes 0 to 2 are taken straight from
+``wr_word`` on the second to fourth falling edges after the word-clock edge, the first 750 ps after it. Byte 3
+is due on the fifth, after ``wr_word`` has moved on, so it is held from the fourth. Every bit of one ``wr_word``
+cycle leaves on the same edge, byte 0 first, and ``wr_word`` is a two-cycle path of ``tx_clk2g`` (the top's
+constraints set it so).
+
+.. list-table:: Latencies
+   :header-rows: 1
+
+   * - Path
+     - From
+     - To
+     - Latency
+   * - write
+     - word-clock edge with ``wr_word`` valid
+     - byte 0 launched on ``tx_data``
+     - 750 ps (second falling edge of ``tx_clk2g``)
+   * - write
+     - word-clock edge with ``wr_word`` valid
+     - byte 3 launched on ``tx_data``
+     - 2,250 ps (fifth falling edge)
+   * - read
+     - FIFO write pointer moved past a word
+     - ``rd_word`` and ``rd_valid``
+     - two to three word clocks, set by the pointer's synchroniser
 
 Only control state takes the reset: state machines, valid bits, pointers, counters that decide control, and
 registers whose value an output shows during reset (the codes, trims and ``rd_word``). The ring, the FIFO
 entries, the byte path, the checker history and the probe registers take none, because they are always written
 before they are used. The thermometer and ``tx_data`` are loaded on every clock from values that the reset
 defines, so they take none either and are known one clock into reset.
+
+Timing
+------
+
+The engine's arithmetic on a bit does not wait for the bit to reach the head of the ring. The ring moves one
+place every word clock whatever the walk does, so the entry one place before the head is the head of the next
+word clock. Everything that depends only on a bit's own fields and on register fields is worked out on that
+entry and registered: the window of a scan's end with its copy farthest inside the range, its margin flag and
+width, the edges and working code after a failed or widened probe, after a window switch and after the update
+that follows a delay event, the vref moves of a Vref probe, the ref_dac taps of the levels that the walk can
+send, and the probe edges with their UI shift. The window and the margin product take two word clocks and are
+worked out two places before the head. At the head these registers hold exactly what the same logic would give
+on the head itself, so the walk only chooses among them. The checker results, the calibration counts, the
+slip and the selected trim of the next head are taken from its bit one word clock ahead as well. They change
+only while a burst is counted or while the bit is at the head of a walk, and every walk that reads them starts
+at least one word clock after the count has ended. So is the result of the inside probe, which is captured long
+before the walk that reads it. The result of the outside probe is read at the head, because the walk after
+that probe starts on the clock at which it is captured, and so are ``aligned`` and ``rd_valid``, because the
+align check reads the word just delivered.
+
+Two inputs are handled apart. ``right_side`` enters the probe values, and it never changes on the clock
+before a walk that reads them. The probe edge of the walk that starts an event is worked out for both sides,
+because that walk clears ``right_side`` as it begins. The registers that feed the lookahead reach the engine
+later than a write: PROBE_CODES and SCAN_RAISE act one word clock after the write and MARGIN two. The engine
+reads PROBE_CODES everywhere through one registered copy, so a walk never mixes the old and the new value. The
+logic testbench gave the same output in every case, code for code, as the RTL without the lookahead.
+
+The head's select is a one-hot register that turns with the ring, so the 16-way choices of the bits' results
+are AND-OR trees and ``head_bit`` leaves the engine straight from a flop.
+
+The figures below come from OpenSTA on Yosys netlists of each module alone (the quick Yosys run of Size,
+``flatten``, the ASAP7 RVT SS Liberty files), with ideal clocks, no wire load, and the late derate of 1.05 and
+early of 0.95. The engine's word clock has 2,000 ps. The bits' outputs reach the engine at 600 ps and its
+outputs to the bits are needed at 1,400 ps, the 70 % that the hardened bit's constraints leave to the top.
+``trim_selected`` and the bits' value port arrive at 1,400 ps, the register fields at the clock edge and
+``reg_addr`` at 400 ps, and the engine's outputs to the top's ports are needed 400 ps before the edge. The
+quick mapping leaves high-fanout nets unbuffered, so each netlist was also run through OpenROAD's
+``repair_design -pre_placement`` (fanout at most 16, no placement) before the same report. The old RTL is
+the one before the lookahead and the write and receive changes below.
+
+.. list-table:: Worst setup slack on the engine's word clock, ps
+   :header-rows: 1
+
+   * - Paths
+     - Old, quick
+     - New, quick
+     - Old, buffered
+     - New, buffered
+   * - flop to flop
+     - −1,752.6
+     - −452.8
+     - −687.7
+     - +265.2
+   * - bit output to flop
+     - −749.5
+     - −46.0
+     - −359.3
+     - +276.2
+   * - flop to bit input
+     - −2,722.4
+     - +273.2
+     - −1,432.4
+     - +496.4
+   * - bit output to bit input
+     - −1,719.2
+     - +40.8
+     - −1,320.9
+     - +41.2
+
+In the old RTL the worst paths ran from the head of the ring through the walk's arithmetic to the ref_dac taps
+and the probe edge sent to the bits. In the new RTL the worst buffered path between flops is the margin product,
+two places before the head, and the worst from a bit's output to a bit's input is the register read
+feed-through from the value port to ``bit_value``, which the lookahead does not touch. The engine's own
+paths of that kind (``rd_valid`` and ``aligned`` to the slip) keep +437 ps. Without buffering, the worst
+paths of the new RTL run between the control state registers and from ``probe_codes`` into the lookahead,
+through nets of tens of loads driven by single small cells. The figures of the flow, which adds the wires to the
+hardened bits, the clock trees and its own sizing, have not been made again.
+
+The write side alone, constrained as the top constrains it (``word_clk`` divided from ``tx_clk2g`` with 100 ps
+of source latency, ``wr_word`` at 400 ps, ``tx_data`` 100 ps before the falling edge) and buffered the same
+way, gives a worst slack from ``wr_word`` of −312.7 ps on the old RTL, where byte 0 was taken half a cycle
+after the word edge, and +144.9 ps on the new. Its worst path is now the toggle's step from the rising to the
+falling edge, +108.0 ps. The hardened bit alone (``rx_data`` at 30 % of the 500 ps period) gives −27.2 ps from
+``rx_data`` to a FIFO entry on the old RTL and +94.1 ps to the new register on the slipped byte, which is also
+its worst ``rx_clk2g`` path.
 
 Testbench
 ---------
@@ -503,7 +616,8 @@ that passes is printed so that its row can go.
      - Cases
    * - ``skew``
      - 6, 7 and 9: data phases spread over a UI across the 16 bits, trained with tracking off, then writes
-       launched together (every byte lane checked on every ``tx_clk2g`` edge for 40 words), 1,500 words of user
+       launched together (every byte lane checked on every ``tx_clk2g`` edge for 40 words, byte 0 of each word
+       on the second falling edge after its word-clock edge), 1,500 words of user
        data compared by the model, then 3,500 words in which the temperature rises by 1 °C every 30 words up to
        100 °C and the supply steps down by 35 mV over 10 ns after 1,500 words, all while tracking
    * - ``training``
@@ -551,10 +665,12 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of ``signoff sim
-signoff/dq_slice.toml logic --corner tt --out build/logic_3`` on the tt parameter set that
+signoff/dq_slice.toml logic --corner tt`` (run folder ``logic_v3``) on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included. Every check
-that failed is a listed miss of signoff/pending.
+that failed is a listed miss of signoff/pending. Every case printed the same codes, edges, word counts and
+probe share as the run of the RTL before the changes of Timing (``logic_main``), and ``skew`` added the write
+latency check (``tx_byte0_fall`` 2).
 
 .. list-table::
    :header-rows: 1
@@ -565,55 +681,55 @@ that failed is a listed miss of signoff/pending.
      - Calibration failures flagged
      - CPU s
    * - ``skew``
-     - 127
+     - 128
      - 0
      - 0
-     - 22.5
+     - 13.2
    * - ``training``
      - 79
      - 0
      - 3
-     - 21.2
+     - 12.3
    * - ``dead``
      - 34
      - 0
      - 0
-     - 1.1
+     - 0.5
    * - ``phases``
      - 59
      - 0
      - 0
-     - 51.0
+     - 28.7
    * - ``slow``
      - 87
      - 2
      - 0
-     - 15.3
+     - 9.6
    * - ``fast``
      - 87
      - 4
      - 0
-     - 20.0
+     - 11.0
    * - ``narrow``
      - 102
      - 3
      - 0
-     - 16.4
+     - 10.4
    * - ``vref_top``
      - 70
      - 0
      - 0
-     - 18.7
+     - 12.2
    * - ``switch``
      - 135
      - 0
      - 0
-     - 21.5
+     - 14.5
    * - total
-     - 780
+     - 781
      - 9
      - 3
-     - 296.3
+     - 172.2
 
 The probe share of the ``phases`` case is 2.91 % (11,440 probe words among 393,216). The misses are nine bits
 of the ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of
@@ -642,12 +758,14 @@ UI against the model's 36.9 and 24.6) and the drift ran with 0 errors at TRACK_I
 carried too few user words for the bench.
 
 The RTL of the logic testbench run above was run in the model's tracking bench with
-``signoff sim signoff/dq_slice.toml model --corner tt --out build/model_tt2`` (model, tt, sampler offsets of
+``signoff sim signoff/dq_slice.toml model --corner tt`` (run folder ``model_tt``; model, tt, sampler offsets of
 18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
 trained in 29,868 words and counted 0 errors in 1.606·10^7 user bits with the strobe at worst 7.3 ps
 (0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
 338,944 probe bits, 2.07 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.608·10^7 user bits with
-a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 755 CPU s. The tracking bench built from the RTL before the changes of
+a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 471 CPU s. These are the figures of the
+run before the changes of Timing (``build/model_tt2``) in every digit given here. The tracking bench built from the RTL
+before the changes of
 doc/notes/logic-probe-share.rst gave 0.148 UI and 2.50 % on the same parameter set. Bit 3 sets the new worst
 margin, on its right edge 2 µs before the last event (16.1 ps in that run), and every other bit's worst lies
 within 2 ps of that run's (three higher and two lower by more than 0.1 ps).
@@ -655,8 +773,9 @@ within 2 ps of that run's (three higher and two lower by more than 0.1 ps).
 Size
 ----
 
-The whole ``dq_logic`` maps to 32,686 cells of the kit's slow library, 7,792 of them flops (32,611 before the
-tracking changes of doc/notes/logic-probe-share.rst), in a quick Yosys run
+The whole ``dq_logic`` maps to 35,378 cells of the kit's slow library, 8,452 of them flops (32,686 and 7,792
+before the lookahead and the write and receive registers of Timing, 32,611 before the tracking changes of
+doc/notes/logic-probe-share.rst), in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
 ``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
 Each module below was mapped the same way as its own top. With the flow's own mapping rules (its area script and
@@ -671,12 +790,12 @@ count has not been made again. Both are far above the 20,000 cells that the plan
      - Flops
      - Copies
    * - ``dq_bit`` (datapath of one bit)
-     - 1,552
-     - 366
+     - 1,624
+     - 378
      - 16
    * - of which ``dq_rx_lane``
-     - 819
-     - 214
+     - 880
+     - 227
      - 16
    * - of which ``dq_delay_step``
      - 196
@@ -687,21 +806,21 @@ count has not been made again. Both are far above the 20,000 cells that the plan
      - 23
      - 16
    * - ``dq_sequencer`` (engine and ring)
-     - 6,906
-     - 1,684
+     - 8,318
+     - 2,023
      - 1
    * - ``dq_regs``
      - 721
      - 112
      - 1
    * - ``dq_tx_serial``
-     - 667
-     - 135
+     - 795
+     - 264
      - 1
 
 The flow hardens ``dq_bit`` once, so what it places and routes at the top is the engine, the register block,
 the 32:8 stages and the multiplexers of the bits' ports. In the quick count the top's own share (the whole less
-16 bits) is 7,779 cells, 9,628 before the cuts. Across a hardened block the top cannot see a port's constant
+16 bits) is 9,394 cells, 7,779 before the lookahead and 9,628 before the cuts. Across a hardened block the top cannot see a port's constant
 bits, so the bits' ports were cut to what crosses them. The cuts below were made one after another, and the
 logic testbench gave the same 780 checks with the same 10 listed misses after each of them.
 
@@ -743,7 +862,11 @@ logic testbench gave the same 780 checks with the same 10 listed misses after ea
      - 1,552
 
 Made alone on the RTL before the cuts, the copied register read takes 818 cells off the engine and the shared
-timer 38. Of the engine's 6,906 cells, 1,684 are flops: the ring's 1,408, the read copy's 48 and 228 of control.
+timer 38. Of the engine's 6,906 cells before the lookahead, 1,684 were flops: the ring's 1,408, the read copy's
+48 and 228 of control. The lookahead of Timing adds 338 flops (the registered values of the next head, the
+window two places back, the head's results and select) and the adders that the moves of a bit's edges no
+longer share. Mapped in the same run as the table above, the old engine counts 6,754 cells (6,906 in the earlier
+count), so the lookahead costs 1,564.
 Scratch copies of the engine before the last two cuts (7,165 cells), each with one part removed, show where the
 rest goes: the walk's calibration and idle-gap steps 983 cells with the multiplexers of the counts and trims
 they read, the delay scan step 385, the Vref scan 289, the margin product 220, the tracking update 211, the end
@@ -752,9 +875,8 @@ control alone maps to about 2,700 cells. Two smaller rewrites, in the register b
 saved nothing and were not kept (doc/notes/logic-size-cuts-without-gain.rst).
 
 The cuts did not lengthen the engine's paths. OpenSTA on the engine's own Yosys netlist (slow Liberty, ideal
-clock, inputs at the clock edge, no wires) gives a worst word-clock slack between flops of −1,375 ps against
-the 2,000 ps period, and −1,396 ps on the RTL before the cuts. The flow's figures of the top, which include
-the wires to the hardened bits, have not been made again.
+clock, inputs at the clock edge, no wires) gave a worst word-clock slack between flops of −1,375 ps against
+the 2,000 ps period, and −1,396 ps on the RTL before the cuts. The present figures are those of Timing.
 
 The 16 bit datapaths take 24,832 cells. Their flops alone (FIFO 128, thermometer 63, read register 32, byte
 path 40, checker 23 and about 80 more for the codes and pointers) come to 5,856, and the FIFO's write enables

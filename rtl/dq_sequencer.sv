@@ -176,7 +176,7 @@ module dq_sequencer
   logic        meas_keep;
 
   // the bit at the head
-  logic              head_pass;
+  logic              head_pass, head_inside;
   logic [6:0]        head_count_e, head_count_o;
   logic              head_failed;
   logic signed [5:0] head_trim;
@@ -307,8 +307,8 @@ module dq_sequencer
   logic [3:0] probe_codes_q;
 
   // probe edge: moved by a UI where its probes would leave the range
-  function automatic logic [6:0] probe_start(input logic signed [9:0] edge_code, input logic [5:0] ui,
-                                             input logic [3:0] codes);
+  function automatic logic [6:0] probe_edge(input logic signed [9:0] edge_code, input logic [5:0] ui,
+                                            input logic [3:0] codes);
     logic signed [9:0] shift;
     shift = '0;
     if (edge_code - $signed({6'd0, codes}) < 0)       shift = wide({1'b0, ui});
@@ -378,7 +378,6 @@ module dq_sequencer
     bit_state_t        b;
     logic [6:0]        margin_codes;
     logic signed [9:0] left, right, centre, ui, codes, inward, middle, switch_step;
-    logic              pass_in;
     view_t             v;
     b     = ring[BITS-2];
     ui    = wide({1'b0, b.ui});
@@ -457,18 +456,19 @@ module dq_sequencer
 
     // probe edges: the left or right edge as they stand, and the right edge after a failed inside probe
     // of the left edge
-    {v.shift_left, v.probe_left}     = probe_start(left, b.ui, probe_codes);
-    {v.shift_right, v.probe_right}   = probe_start(right, b.ui, probe_codes);
-    {v.shift_inward, v.probe_inward} = probe_start($signed({{2{v.inward_right[7]}}, v.inward_right}), b.ui,
-                                                   probe_codes);
+    {v.shift_left, v.probe_left}     = probe_edge(left, b.ui, probe_codes);
+    {v.shift_right, v.probe_right}   = probe_edge(right, b.ui, probe_codes);
+    {v.shift_inward, v.probe_inward} = probe_edge($signed({{2{v.inward_right[7]}}, v.inward_right}), b.ui,
+                                                  probe_codes);
     view_next = v;
   end
 
   // The checker results and the trim of the next head are taken a clock ahead as well. The checkers change
   // only while a burst is counted, and every walk that reads them starts at least one clock after the count
-  // has ended. A bit's trims and slip change only while it is at the head of a walk, and trim_select only
-  // outside walks. The probe results are read at the head, because the walk after the outside probe starts
-  // on the clock at which they are captured.
+  // has ended. The inside probe's result is captured long before the walk that reads it. A bit's trims and
+  // slip change only while it is at the head of a walk, and trim_select only outside walks. The outside
+  // probe's result is read at the head, because the walk that reads it starts on the clock at which it is
+  // captured.
   logic [BITS-1:0] next_bit;
   logic [6:0]      next_slip_code;
   logic            next_swapped;
@@ -482,6 +482,7 @@ module dq_sequencer
     probe_codes_q <= probe_codes;
     head_trim     <= trim_value(pick_trim(trim_selected, next_bit));
     head_pass     <= pick(pass, next_bit);
+    head_inside   <= pick(pass_inside, next_bit);
     head_slip     <= next_slip_code;
     // the slip shifts even stream bits onto odd word bits
     head_count_e  <= next_swapped ? pick_field(ones_odd, next_bit) : pick_field(ones_even, next_bit);
@@ -499,7 +500,7 @@ module dq_sequencer
 
   // results of the two delay probes of the head bit
   logic delay_pass_in, delay_pass_out;
-  assign delay_pass_in  = pick(pass_inside, head_bit) || head_failed;
+  assign delay_pass_in  = head_inside || head_failed;
   assign delay_pass_out = pick(pass_outside, head_bit) && !head_failed;
 
   // ref_dac taps of every level that a walk can send, worked out beside the walk's choice among them

@@ -21,6 +21,10 @@ Fix
 
 The slipped byte takes a register of its own before the fifo, so the pins reach one register through the
 shift and the select, and the entry is written from that register. In the registered engine's RTL, which had
-that register, the bit routed with +19.08 ps of rx_clk2g setup slack at slow, but that RTL is not kept
-(logic-registered-engine), so the present RTL still misses here. The figures come from the flow (flow/run.sh,
-run by scripts/flow.py).
+that register, the bit routed with +19.08 ps of rx_clk2g setup slack at slow. The figures come from the flow
+(flow/run.sh, run by scripts/flow.py).
+
+The present RTL registers the slipped byte together with its slot, while the write pointer keeps its timing,
+so the delivered words and their latency do not change. OpenSTA on the bit's Yosys netlist, buffered before
+placement with ideal clocks, gives +94.1 ps from ``rx_data`` against −27.2 ps before. The flow has not been
+run again on it.

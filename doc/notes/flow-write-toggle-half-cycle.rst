@@ -26,3 +26,6 @@ None in the flow: no placement or repair setting shortens a clock tree's inserti
 constraints describe the clocks as the slice makes them. The RTL must give the word_clk to tx_clk2g
 crossing a whole cycle (sample the toggle and the first byte on the second falling edge, as the bytes after
 it are), or launch them from a register on tx_clk2g.
+
+The present RTL takes the toggle on the rising edge of ``tx_clk2g`` through a flop of its own and sends byte 0
+on the second falling edge (flow-write-byte0-half-cycle).
