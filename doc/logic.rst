@@ -665,7 +665,7 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of ``signoff sim
-signoff/dq_slice.toml logic --corner tt`` (run folder ``logic_v3``) on the tt parameter set that
+signoff/dq_slice.toml logic --corner tt`` (run folder ``logic_final2``) on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included. Every check
 that failed is a listed miss of signoff/pending. Every case printed the same codes, edges, word counts and
@@ -684,52 +684,52 @@ latency check (``tx_byte0_fall`` 2).
      - 128
      - 0
      - 0
-     - 13.2
+     - 16.7
    * - ``training``
      - 79
      - 0
      - 3
-     - 12.3
+     - 14.1
    * - ``dead``
      - 34
      - 0
      - 0
-     - 0.5
+     - 0.7
    * - ``phases``
      - 59
      - 0
      - 0
-     - 28.7
+     - 34.0
    * - ``slow``
      - 87
      - 2
      - 0
-     - 9.6
+     - 14.5
    * - ``fast``
      - 87
      - 4
      - 0
-     - 11.0
+     - 12.8
    * - ``narrow``
      - 102
      - 3
      - 0
-     - 10.4
+     - 10.9
    * - ``vref_top``
      - 70
      - 0
      - 0
-     - 12.2
+     - 11.6
    * - ``switch``
      - 135
      - 0
      - 0
-     - 14.5
+     - 13.6
    * - total
      - 781
      - 9
      - 3
-     - 172.2
+     - 198.7
 
 The probe share of the ``phases`` case is 2.91 % (11,440 probe words among 393,216). The misses are nine bits
 of the ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of
@@ -758,12 +758,12 @@ UI against the model's 36.9 and 24.6) and the drift ran with 0 errors at TRACK_I
 carried too few user words for the bench.
 
 The RTL of the logic testbench run above was run in the model's tracking bench with
-``signoff sim signoff/dq_slice.toml model --corner tt`` (run folder ``model_tt``; model, tt, sampler offsets of
+``signoff sim signoff/dq_slice.toml model --corner tt`` (run folder ``model_tt_final``; model, tt, sampler offsets of
 18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
 trained in 29,868 words and counted 0 errors in 1.606·10^7 user bits with the strobe at worst 7.3 ps
 (0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
 338,944 probe bits, 2.07 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.608·10^7 user bits with
-a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 471 CPU s. These are the figures of the
+a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 592 CPU s. These are the figures of the
 run before the changes of Timing (``build/model_tt2``) in every digit given here. The tracking bench built from the RTL
 before the changes of
 doc/notes/logic-probe-share.rst gave 0.148 UI and 2.50 % on the same parameter set. Bit 3 sets the new worst

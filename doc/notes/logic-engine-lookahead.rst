@@ -24,15 +24,15 @@ Fix
 The values that depend only on a bit's own fields and on register fields are worked out one place before the
 head, the window and the margin product two places, and registered. The ring moves every word clock without
 condition, so at the head they equal what the old logic gave, and the logic testbench printed the same codes in
-every case (``logic_main`` against ``logic_v3``). The bits' held results (all but the outside probe's) and the head's slip and trim are
-taken a clock ahead, and the head's select is a one-hot register. The engine grew from 6,754 to 8,318 cells in the
-quick Yosys count.
+every case (runs ``logic_main`` and ``logic_final2``). The bits' held results, all but the outside probe's, and
+the head's slip and trim are taken a clock ahead, and the head's select is a one-hot register. The engine grew
+from 6,754 to 8,318 cells in the quick Yosys count.
 
 On the way, the first version with everything one place before the head left the window's search at −300 ps
 between flops (Yosys with ABC's buffering and sizing), so the window moved one place further back. The ref_dac
 taps of the Vref probe levels, worked out in the lookahead behind ``right_side``, gave −15 ps in the same
-mapping, so only those taps that need no ``right_side`` stayed there. Without buffering, the quick mapping put 129 loads on one decode of the head's number (1,141 ps on one
-cell), which the one-hot select removed.
+mapping, so only the taps that need no ``right_side`` stayed there. Without buffering, the quick mapping put
+129 loads on one decode of the head's number (1,141 ps on one cell), which the one-hot select removed.
 
 OpenSTA on the engine's Yosys netlist at the slow library, buffered before placement, now gives +265.2 ps
 between flops and +496.4 ps from flops to the bits' inputs, against −687.7 and −1,432.4 ps before (doc/logic.rst,
