@@ -29,6 +29,7 @@ module dq_regs
   logic [4:0] timeout_reg [1:9];
   logic       in_range;
   logic       writable;
+  logic [31:0] read_value;
 
   // range of each writable field, and bits outside the fields must be zero
   always_comb begin
@@ -95,24 +96,29 @@ module dq_regs
     for (int k = 1; k <= 9; k++)
       timeout[(k-1)*5 +: 5] = timeout_reg[k];
 
-  // reads, combinational
+  // reads
   always_comb begin
-    reg_rdata = '0;
-    if (reg_addr == ADDR_CTRL)                 reg_rdata = {29'd0, write_mode, track_en, 1'b0};
-    else if (reg_addr == ADDR_STATUS)          reg_rdata = status;
-    else if (reg_addr == ADDR_ERROR)           reg_rdata = {31'd0, error};
-    else if (reg_addr == ADDR_H1)              reg_rdata = {26'd0, h1};
-    else if (reg_addr == ADDR_VREF)            reg_rdata = {25'd0, vref};
-    else if (reg_addr == ADDR_BURST_WORDS)     reg_rdata = {21'd0, burst_words};
-    else if (reg_addr == ADDR_SETTLE_WORDS)    reg_rdata = {26'd0, settle_words};
-    else if (reg_addr == ADDR_TRACK_INTERVAL)  reg_rdata = {16'd0, track_interval};
-    else if (reg_addr == ADDR_PROBE_CODES)     reg_rdata = {28'd0, probe_codes};
-    else if (reg_addr == ADDR_MARGIN)          reg_rdata = {24'd0, margin};
-    else if (reg_addr == ADDR_SCAN_RAISE)      reg_rdata = {27'd0, scan_raise};
+    read_value = '0;
+    if (reg_addr == ADDR_CTRL)                 read_value = {29'd0, write_mode, track_en, 1'b0};
+    else if (reg_addr == ADDR_STATUS)          read_value = status;
+    else if (reg_addr == ADDR_ERROR)           read_value = {31'd0, error};
+    else if (reg_addr == ADDR_H1)              read_value = {26'd0, h1};
+    else if (reg_addr == ADDR_VREF)            read_value = {25'd0, vref};
+    else if (reg_addr == ADDR_BURST_WORDS)     read_value = {21'd0, burst_words};
+    else if (reg_addr == ADDR_SETTLE_WORDS)    read_value = {26'd0, settle_words};
+    else if (reg_addr == ADDR_TRACK_INTERVAL)  read_value = {16'd0, track_interval};
+    else if (reg_addr == ADDR_PROBE_CODES)     read_value = {28'd0, probe_codes};
+    else if (reg_addr == ADDR_MARGIN)          read_value = {24'd0, margin};
+    else if (reg_addr == ADDR_SCAN_RAISE)      read_value = {27'd0, scan_raise};
     else if (reg_addr >= ADDR_TIMEOUT && reg_addr <= ADDR_TIMEOUT + 12'd8)
-      reg_rdata = {27'd0, timeout_reg[reg_addr[3:0] + 4'd1]};
+      read_value = {27'd0, timeout_reg[reg_addr[3:0] + 4'd1]};
     else if (reg_addr >= ADDR_PER_BIT && reg_addr <= 12'h1FF && reg_addr[3:0] <= BIT_CODES_PER_UI)
-      reg_rdata = bit_value;
+      read_value = bit_value;
   end
+
+  // registered read, one word clock after reg_addr
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reg_rdata <= '0;
+    else        reg_rdata <= read_value;
 
 endmodule

@@ -44,9 +44,9 @@ module logic_tb;
     end
   endfunction
 
-  // register port; reads are combinational, but the engine's fields of a bit are copied as the bit passes
-  // the head of its ring, so a read of a per-bit register waits until the bit number has been held
-  // for 17 word clocks
+  // register port; a read returns its data one word clock after the address, and the engine's fields of a
+  // bit are copied as the bit passes the head of its ring, so a read of a per-bit register takes its data
+  // once the bit number has been held for 17 word clocks
   int select_held = 0;
   always @(posedge word_clk) select_held++;
 
@@ -69,6 +69,7 @@ module logic_tb;
     set_address(address);
     if (address >= ADDR_PER_BIT)
       while (select_held < 17) @(negedge word_clk);
+    @(posedge word_clk);
     #1;
     data = reg_rdata;
   endtask
@@ -170,7 +171,7 @@ module logic_tb;
 
   // 0: register block
   task automatic case_registers();
-    logic [31:0] value;
+    logic [31:0] value, held;
     release_logic();
     read_register(ADDR_H1, value);             check(value == 32'd16, "registers_h1_reset");
     read_register(ADDR_VREF, value);           check(value == 32'd68, "registers_vref_reset");
@@ -179,6 +180,14 @@ module logic_tb;
     read_register(ADDR_SETTLE_WORDS, value);   check(value == 32'd40, "registers_settle_reset");
     read_register(ADDR_TRACK_INTERVAL, value); check(value == 32'd8192, "registers_interval_reset");
     read_register(ADDR_PROBE_CODES, value);    check(value == 32'd3, "registers_probe_reset");
+
+    // the data of a new address appears at the next word clock edge, not before
+    @(negedge word_clk);
+    set_address(ADDR_MARGIN);
+    #1 held = reg_rdata;
+    @(posedge word_clk);
+    #1 check(held == 32'd3 && reg_rdata == 32'd26, "registers_read_latency");
+
     read_register(ADDR_MARGIN, value);         check(value == 32'd26, "registers_margin_reset");
     read_register(ADDR_CTRL, value);           check(value == 32'd2, "registers_ctrl_reset");
     read_register(12'h04A, value);             check(value == 32'd0, "registers_strobe_unmapped");
