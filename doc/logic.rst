@@ -77,8 +77,8 @@ Per-bit fields are flattened: bit ``i`` of a field ``W`` wide is ``[i*W +: W]``.
    * - ``reg_rdata``
      - out
      - 32
-     - read data of ``reg_addr``, combinational, with the per-bit fields of the engine held back until the
-       bit number has been held (see Registers)
+     - read data of ``reg_addr``, registered on ``word_clk`` one word clock after ``reg_addr``, with the
+       per-bit fields of the engine held back until the bit number has been held (see Registers)
    * - ``dram_pattern``
      - out
      - 2
@@ -288,13 +288,15 @@ ERROR bit 0 is set. ERROR bit 0 is sticky and is cleared by writing 1 to it. Unm
    * - 14
      - codes per UI that the bit learned, 0 until learned
 
-Fields 0 to 6 and 12 are read from the bit's own registers, combinationally. The other fields are kept in the
-engine's ring, and the engine copies those of the bit that ``reg_addr[7:4]`` selects each time that bit passes
-the head of the ring, which is once every 16 word clocks. A read of field 7 to 11, 13 or 14 is therefore valid
-once ``reg_addr[7:4]`` has held the bit's number for 16 word clocks, and the fields of one bit can then be read
-one after another without waiting. While the engine runs, such a value can be up to 16 word clocks old. Note
-that a write or a read of any address below 0x100 also sets ``reg_addr[7:4]``, so it moves the selection as
-well.
+``reg_rdata`` is registered. It shows the data of the address that ``reg_addr`` held at the previous rising
+edge of ``word_clk``, so a read takes one word clock and reads 0 during reset. Fields 0 to 6 and 12 are read
+from the bit's own registers. The other fields are kept in the engine's ring, and the engine copies those of
+the bit that ``reg_addr[7:4]`` selects each time that bit passes the head of the ring, which is once every 16
+word clocks. A read of field 7 to 11, 13 or 14 is therefore valid once ``reg_addr[7:4]`` has held the bit's
+number for 16 word clocks, and reaches ``reg_rdata`` one word clock later. The fields of one bit can then be
+read one after another, each one word clock after its address. While the engine runs, such a value can be up
+to 16 word clocks old. Note that a write or a read of any address below 0x100 also sets ``reg_addr[7:4]``, so
+it moves the selection as well.
 
 Training
 --------
@@ -479,8 +481,11 @@ the receive clock domain without a synchroniser.
 
 The 32:8 stage runs on the falling edge of ``tx_clk2g``. A toggle of the word clock is taken on the rising edge
 of ``tx_clk2g`` one cycle after the word-clock edge and passes to the falling edge through a flop of its own, so
-no path from the word clock meets a half cycle. The falling edge that finds the toggle changed sets the byte
-count, which otherwise runs free over the four falling edges of a word. Bytes 0 to 2 are taken straight from
+no path from the word clock meets a half cycle. Each bit's eight data flops take their byte through a one-hot
+byte select of their own. Every select runs free over the four falling edges of a word, steps from its own
+state, and is set to byte 2 by the falling edge that finds the toggle changed. Yosys merges flops that load
+the same value, so 16 copies of one shared count would come back as one register driving all 128 data flops.
+Bytes 0 to 2 are taken straight from
 ``wr_word`` on the second to fourth falling edges after the word-clock edge, the first 750 ps after it. Byte 3
 is due on the fifth, after ``wr_word`` has moved on, so it is held from the fourth. Every bit of one ``wr_word``
 cycle leaves on the same edge, byte 0 first, and ``wr_word`` is a two-cycle path of ``tx_clk2g`` (the top's
@@ -501,16 +506,22 @@ constraints set it so).
      - word-clock edge with ``wr_word`` valid
      - byte 3 launched on ``tx_data``
      - 2,250 ps (fifth falling edge)
+   * - register read
+     - ``word_clk`` edge with ``reg_addr`` valid
+     - ``reg_rdata``
+     - one word clock
    * - read
      - FIFO write pointer moved past a word
      - ``rd_word`` and ``rd_valid``
      - two to three word clocks, set by the pointer's synchroniser
 
 Only control state takes the reset: state machines, valid bits, pointers, counters that decide control, and
-registers whose value an output shows during reset (the codes, trims and ``rd_word``). The ring, the FIFO
-entries, the byte path, the checker history and the probe registers take none, because they are always written
-before they are used. The thermometer and ``tx_data`` are loaded on every clock from values that the reset
-defines, so they take none either and are known one clock into reset.
+registers whose value an output shows during reset (the codes, trims, ``rd_word`` and ``reg_rdata``). The
+ring, the FIFO entries, the byte path, the checker history and the probe registers take none, because they are
+always written before they are used. The thermometer is loaded on every clock from values that the reset
+defines, so it takes none either and is known one clock into reset. The byte selects load byte 0 on every
+falling edge while the write side's reset is asserted, and ``tx_data`` follows them, so both take no reset and
+``tx_data`` is known two falling edges into reset.
 
 Timing
 ------
@@ -597,6 +608,35 @@ falling edge, +108.0 ps. The hardened bit alone (``rx_data`` at 30 % of the 500 
 ``rx_data`` to a FIFO entry on the old RTL and +94.1 ps to the new register on the slipped byte, which is also
 its worst ``rx_clk2g`` path.
 
+A run of the stock flow on that RTL (OpenSTA on the top after global routing, slow corner, propagated clocks)
+left two paths that fail. The register read ran from ``reg_addr`` through the bits' field select and value
+port (406 ps inside the hardened bit) and the read multiplexers to ``reg_rdata``, 1,517 ps against the 1,200
+ps between the port budgets, so −316.9 ps (doc/notes/logic-register-read-path.rst). The write side ran from the
+shared byte count through a buffer tree of about 350 ps to the byte select of all 128 ``tx_data`` flops, −205.6
+ps (doc/notes/logic-write-byte-select.rst). ``reg_rdata`` is now registered and each bit's data flops have a
+byte select of their own. The table gives OpenSTA on Yosys netlists with the top's port budgets, buffered as
+above, the read on the whole ``dq_logic`` and the write side alone. The flow has not been run again.
+
+.. list-table:: Worst setup slack of the two paths before placement, ps
+   :header-rows: 1
+
+   * - Path
+     - Old
+     - New
+   * - ``reg_addr`` to ``reg_rdata``, then to the read register
+     - +314.8
+     - +775.5
+   * - byte count to the data flops, then toggle change to the byte selects
+     - +153.5
+     - +217.5
+   * - byte selects to the data flops
+     -
+     - +292.3
+
+The whole netlist is flat, so the bits' value ports are optimised together with the multiplexers that read
+them and the 406 ps of the hardened bit do not appear. Its worst ``word_clk`` path between flops moved from
++254.4 to +208.5 ps in the engine, whose RTL did not change, because ABC maps the whole netlist afresh.
+
 Testbench
 ---------
 
@@ -625,7 +665,7 @@ that passes is printed so that its row can go.
        on bits 0..7, the eye edge at the reset code on bits 8, 9 and 15, the eye centre at code 0 on bits 10
        and 11, bit 12 stuck at 0, bit 13 stuck at 1, and a 200 mV offset on sampler ``o_lo`` of bit 14
    * - ``dead``
-     - the register block (reset values, unmapped addresses, refused writes, ERROR), then 8: bit 5 without a
+     - the register block (reset values, read latency, unmapped addresses, refused writes, ERROR), then 8: bit 5 without a
        receive clock must end on the calibration time-out (TIMEOUT[2] = 10, 1,024 word clocks)
    * - ``phases``
      - the eight data phases across a UI on a line of 1.76 UI: the trained strobe's distance from both ends of
@@ -665,12 +705,14 @@ Results
 -------
 
 The figures below come from the model, not from the transistor schematic: one run of ``signoff sim
-signoff/dq_slice.toml logic --corner tt`` (run folder ``logic_final2``) on the tt parameter set that
+signoff/dq_slice.toml logic --corner tt`` (run folder ``logic``) on the tt parameter set that
 ``scripts/model_params.py`` wrote into ``model/params/tt.params``. CPU is that of each Verilator run as
 Verilator reports it, and the total is that of the whole command, build and reset test included. Every check
 that failed is a listed miss of signoff/pending. Every case printed the same codes, edges, word counts and
 probe share as the run of the RTL before the changes of Timing (``logic_main``), and ``skew`` added the write
-latency check (``tx_byte0_fall`` 2).
+latency check (``tx_byte0_fall`` 2). Every case printed the same lines, CPU figures aside, as the run before
+the registered read and the byte selects (``logic_final2``), and ``dead`` added the read latency check
+(``registers_read_latency``).
 
 .. list-table::
    :header-rows: 1
@@ -684,52 +726,52 @@ latency check (``tx_byte0_fall`` 2).
      - 128
      - 0
      - 0
-     - 16.7
+     - 16.0
    * - ``training``
      - 79
      - 0
      - 3
-     - 14.1
+     - 16.9
    * - ``dead``
-     - 34
+     - 35
      - 0
      - 0
-     - 0.7
+     - 0.6
    * - ``phases``
      - 59
      - 0
      - 0
-     - 34.0
+     - 39.1
    * - ``slow``
      - 87
      - 2
      - 0
-     - 14.5
+     - 12.4
    * - ``fast``
      - 87
      - 4
      - 0
-     - 12.8
+     - 15.5
    * - ``narrow``
      - 102
      - 3
      - 0
-     - 10.9
+     - 13.6
    * - ``vref_top``
      - 70
      - 0
      - 0
-     - 11.6
+     - 13.6
    * - ``switch``
      - 135
      - 0
      - 0
-     - 13.6
+     - 16.6
    * - total
-     - 781
+     - 782
      - 9
      - 3
-     - 198.7
+     - 233.4
 
 The probe share of the ``phases`` case is 2.91 % (11,440 probe words among 393,216). The misses are nine bits
 of the ``slow``, ``fast`` and ``narrow`` cases whose strobe trained more than one delay step from the centre of
@@ -773,8 +815,9 @@ within 2 ps of that run's (three higher and two lower by more than 0.1 ps).
 Size
 ----
 
-The whole ``dq_logic`` maps to 35,378 cells of the kit's slow library, 8,452 of them flops (32,686 and 7,792
-before the lookahead and the write and receive registers of Timing, 32,611 before the tracking changes of
+The whole ``dq_logic`` maps to 35,620 cells of the kit's slow library, 8,531 of them flops (35,378 and 8,452
+before the registered read and the per-bit byte selects, 32,686 and 7,792 before the lookahead and the write
+and receive registers of Timing, 32,611 before the tracking changes of
 doc/notes/logic-probe-share.rst), in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,
 ``dfflibmap`` and ``abc`` against the ASAP7 RVT SS Liberty files (SIMPLE, INVBUF, AO, OA and SEQ), ``stat``.
@@ -810,17 +853,17 @@ count has not been made again. Both are far above the 20,000 cells that the plan
      - 2,023
      - 1
    * - ``dq_regs``
-     - 721
-     - 112
+     - 789
+     - 144
      - 1
    * - ``dq_tx_serial``
-     - 795
-     - 264
+     - 786
+     - 326
      - 1
 
 The flow hardens ``dq_bit`` once, so what it places and routes at the top is the engine, the register block,
 the 32:8 stages and the multiplexers of the bits' ports. In the quick count the top's own share (the whole less
-16 bits) is 9,394 cells, 7,779 before the lookahead and 9,628 before the cuts. Across a hardened block the top cannot see a port's constant
+16 bits) is 9,636 cells, 9,394 before the registered read and the byte selects, 7,779 before the lookahead and 9,628 before the cuts. Across a hardened block the top cannot see a port's constant
 bits, so the bits' ports were cut to what crosses them. The cuts below were made one after another, and the
 logic testbench gave the same 780 checks with the same 10 listed misses after each of them.
 
