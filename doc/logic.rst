@@ -800,13 +800,14 @@ UI against the model's 36.9 and 24.6) and the drift ran with 0 errors at TRACK_I
 carried too few user words for the bench.
 
 The RTL of the logic testbench run above was run in the model's tracking bench with
-``signoff sim signoff/dq_slice.toml model --corner tt`` (run folder ``model_tt_final``; model, tt, sampler offsets of
+``signoff sim signoff/dq_slice.toml model --corner tt`` (run folder ``model_tt``; model, tt, sampler offsets of
 18 mV sigma, 32,000 words from 0 to 100 °C with a 35 mV supply step, every register at its reset value). It
 trained in 29,868 words and counted 0 errors in 1.606·10^7 user bits with the strobe at worst 7.3 ps
 (0.117 UI) inside the error-free window that the model's shadow samplers find. Its three delay events took
 338,944 probe bits, 2.07 % of the bits on the bus. At 18 Gb/s it counted 0 errors in 1.608·10^7 user bits with
-a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 592 CPU s. These are the figures of the
-run before the changes of Timing (``build/model_tt2``) in every digit given here. The tracking bench built from the RTL
+a worst margin of 0.039 UI and a probe share of 1.94 %. The run took 593 CPU s. It printed the same lines, CPU
+figures aside, as the run before the registered read and the byte selects (``model_tt_final``), whose figures
+are those of the run before the changes of Timing (``build/model_tt2``) in every digit given here. The tracking bench built from the RTL
 before the changes of
 doc/notes/logic-probe-share.rst gave 0.148 UI and 2.50 % on the same parameter set. Bit 3 sets the new worst
 margin, on its right edge 2 µs before the last event (16.1 ps in that run), and every other bit's worst lies
