@@ -23,9 +23,13 @@ Fix
 The register block registers ``reg_rdata``, with the reset, so a read returns its data one word clock after
 ``reg_addr``. The path now ends at the read register and has the whole word clock less the input budget, and
 ``reg_rdata`` leaves from a flop. On the flow's own figures the path gains the 400 ps of output budget less
-the read register's setup time (42.7 ps at slow in the netlist below). Every register and its value are unchanged. The logic testbench takes a read
-one word clock later and checks the latency in the register case (``registers_read_latency``). The model's
-tracking bench already waits two word clocks before it takes a read.
+the read register's setup time (42.7 ps at slow in the netlist below). Every register and its value are
+unchanged.
+
+The logic testbench takes a read one word clock later and checks the latency in the register case
+(``registers_read_latency``). It printed the same lines in every case as before, CPU figures aside, with the
+new check added (run folder ``logic``). The model's tracking bench already waits two word clocks before it
+takes a read, and it printed the same lines as before (run folder ``model_tt``).
 
 OpenSTA on the Yosys netlist of the whole ``dq_logic`` at the slow library, buffered with ``repair_design
 -pre_placement``, with ideal clocks, no wires and the port budgets of the top (run folder ``sta``), gives a
