@@ -608,7 +608,7 @@ falling edge, +108.0 ps. The hardened bit alone (``rx_data`` at 30 % of the 500 
 ``rx_data`` to a FIFO entry on the old RTL and +94.1 ps to the new register on the slipped byte, which is also
 its worst ``rx_clk2g`` path.
 
-A run of the stock flow on that RTL (OpenSTA on the top after global routing, slow corner, propagated clocks)
+A run of the stock flow on the RTL with these changes (OpenSTA on the top after global routing, slow corner, propagated clocks)
 left two paths that fail. The register read ran from ``reg_addr`` through the bits' field select and value
 port (406 ps inside the hardened bit) and the read multiplexers to ``reg_rdata``, 1,517 ps against the 1,200
 ps between the port budgets, so −316.9 ps (doc/notes/logic-register-read-path.rst). The write side ran from the
