@@ -53,15 +53,12 @@ for {set i 0} {$i < $lanes} {incr i} {
   set_input_delay {*}[at_mean_arrival rx_clk2g_$i] $rx_delay $lane_data
 }
 
-# The write side runs on the falling edge of tx_clk2g, which reaches every one of its registers inverted,
-# so the helper can pick no reference pin. The budget counts from their mean arrival instead, the earliest
-# corner's for setup and the latest corner's for hold.
+# The write registers take the falling edge of tx_clk2g on their own clock pins, so the budget counts from
+# that edge's arrival at the register nearest the mean, at each corner, as the word ports' budgets do. The
+# reference pin also keeps the budget on the present tree, where a number taken after the tree was built
+# would stay fixed while routing moves the arrival.
 set tx_delay [expr {$tx_period * $port_delay_pct / 100.0}]
-set tx_arrival {}
-foreach corner {slow fast} { lappend tx_arrival [mean_clock_arrival tx_clk2g $corner] }
-set tx_outputs [get_ports tx_data*]
-set_output_delay -clock tx_clk2g -clock_fall -max [expr {$tx_delay - [tcl::mathfunc::min {*}$tx_arrival]}] $tx_outputs
-set_output_delay -clock tx_clk2g -clock_fall -min [expr {$tx_delay - [tcl::mathfunc::max {*}$tx_arrival]}] $tx_outputs
+set_output_delay {*}[at_mean_arrival tx_clk2g] -clock_fall $tx_delay [get_ports tx_data*]
 
 # Bytes 1 to 3 of a write word leave on the second to fourth falling edge of tx_clk2g after the word_clk
 # edge that launched it, so they get two cycles. Byte 0 leaves on the first and keeps its half cycle.
