@@ -39,6 +39,9 @@ export CORE_AREA = 2 2 252 101
 export PLACE_DENSITY = 0.60
 export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 
+# the kit's grid for a top with macros, with its straps at the pitch of the kit's flat grid
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+
 # The top's ports meet the bits' own pins and the engine's cells a few microns away, so they get no buffer
 # of their own.
 export DONT_BUFFER_PORTS = 1
