@@ -25,3 +25,22 @@ Fix
 Both designs skip the last gasp (SKIP_LAST_GASP = 1). The main phases, hold repair and every constraint stay as
 they were. The saving has not yet been measured in a whole run. The figures above come from the step logs of
 build/flow_sim.
+
+Measured
+--------
+
+The run of main's RTL to global routing with the last gasp skipped (/work/runs/flow4/base, four threads)
+took these CPU times against build/flow_sim. The RTL had changed in between (tracking), so the comparison is
+not of the setting alone, but the repair's own times and end points show where the time went.
+
+==================== ============== ===================== ======================
+Design, step         build/flow_sim /work/runs/flow4/base Repair in base, wall
+==================== ============== ===================== ======================
+top, clock tree      1,606.5 CPU s  193.9 CPU s           40 s, 265 iterations
+top, global route    1,575.6 CPU s  523.7 CPU s           63 s, 292 iterations
+block, global route  430.1 CPU s    280.3 CPU s           68 s
+==================== ============== ===================== ======================
+
+The main phase ended at -2,003.6 ps after the clock tree and at -2,166.5 ps in global routing, on paths that
+the pipelined engine is to remove. In the block it ended at -64.840 ps on the same rx_data path, the slack at
+which the last gasp of build/flow_sim had also ended.
