@@ -216,3 +216,15 @@ cells are 0.57 um square, so a first-pass worker covers about 4 um square and th
 The later passes rework only the regions with violations (build/flow_sim: 3,531, 1,340 and 683 CPU s after
 4,239, 698 and 493 violations), so fewer violations after the first pass should shorten them. No whole detailed
 route was run with the new grid.
+
+The grid of flow/pdn.tcl passes check_power_grid on both nets (all shapes connected), as the kit's grid did,
+on the floorplan of /work/runs/flow4/pdncheck.
+
+The block
+~~~~~~~~~
+
+The block's first pass takes about 150 CPU s of its 406 CPU s of detailed routing. Its own grid has M5 straps
+every 2.976 um. From the same synthesis and floorplan, a grid with M5 straps every 5.4 um halved its V2 shapes
+(945 against 1,890) and left 435 violations against 476, in the same 153 CPU s (/work/runs/flow4/blk_pdn54_drt
+against /work/runs/flow4/blk_it0, the first pass of base's block). Its cells fill 64 % of a fixed footprint,
+so a lower density cannot be had without a larger bit. The block's grid is unchanged.
