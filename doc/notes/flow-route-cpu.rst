@@ -159,8 +159,8 @@ First pass of the top
 
 The first pass of the top's detailed routing was studied on main's RTL. The block and the top up to global
 routing ran once (``flow/run.sh /work/runs/flow4/base grt`` on four threads), and each choice below was then
-routed from its own 5_1_grt.odb with the flow's call and ``-droute_end_iter 0``, which stops after the first
-pass. The CPU and wall times are the router's own for that pass (DRT-0267), all on four threads. The machine
+routed from its own 5_1_grt.odb with the flow's call, stopped after the first pass (``-droute_end_iter 0``,
+or stopped by hand as the second pass began). The CPU and wall times are the router's own for that pass (DRT-0267), all on four threads. The machine
 was shared with other runs, and the comb run shared it with a whole flow run of four more threads.
 
 The base run took much less than build/flow_sim before detailed routing. The block took 900.5 CPU s in all
@@ -189,7 +189,7 @@ Density
 
 The top's own cells take 1,640 um2 of the 9,432 um2 that the bits leave free, so at a placement density of
 0.60 the global placer packs the engine into about a third of the band between the rows, left of centre. At
-0.35 the engine spreads over 140 um of the band's 250 um, and the first pass left 11 % fewer violations but
+0.35 the engine spreads over 140 um of the band's 250 um, and the first pass left 10 % fewer violations but
 routed 9 % more wire in 7 % more CPU time. The band's height bounds the spread, and the cost did not follow the
 local density. The density stays at 0.60.
 
@@ -200,22 +200,23 @@ The top's grid came from the kit's strategy for a top with macros, with M5 strap
 every 4.32 um. Each M5 strap meets every M2 rail through a via stack with pads on M3 and M4, and the router
 held 50,055 V2 shapes and 50,071 M3 shapes (the block 1,890 of each). With both straps at the 5.4 um pitch of
 the kit's grid for a flat design, the top holds 21,420 V2 shapes, and the first pass left 23 % fewer violations
-(3,874), most of the drop in rechecks on M2 to M4 and in eolKeepOut on M4. Its CPU time did not change. The
-power grid step gave no warning. flow/pdn.tcl holds this grid.
+(3,874), with fewer violations of every kind on M3 and M4 and fewer rechecks on M2. Its CPU time did not
+change. The power grid step gave no warning. flow/pdn.tcl holds this grid.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
 
-The pass spends its time about evenly over the die. In drt_base the first fifth of the pass found no violation
-and still took 73 s of its 447 s of wall time. A sample of 60 s of the pass (perf, 45,307 samples) found about
-20 % in the maze search, 10 % in building each worker's grid graph, 8 % in minimum-spacing costs and 10 % in
-memory allocation, with the design rule checks at a few per cent. The router's memory rose to 7.4 GB to 8.4 GB
-in every run, against 1.6 GB for the block. The cost of the pass therefore does not follow the violations that it leaves,
-and none of the choices above changed it by more than the spread between runs. Global routing's
-cells are 0.57 um square, so a first-pass worker covers about 4 um square and the top takes some 1,600 of them.
-The later passes rework only the regions with violations (build/flow_sim: 3,531, 1,340 and 683 CPU s after
-4,239, 698 and 493 violations), so fewer violations after the first pass should shorten them. No whole detailed
-route was run with the new grid.
+The pass's time is spread over the whole die. In drt_base the first fifth of the pass found no violation and
+still took 73 s of its 447 s of wall time. A sample of 60 s of the pass (perf, 45,307 samples) found about 20 %
+in the maze search, 10 % in building each worker's grid graph, 9 % in minimum-spacing costs and 10 % in memory
+allocation, with the design rule checks at a few per cent and some samples without a symbol. The router's memory
+rose to 7.4 GB to 8.4 GB in every run, against 1.6 GB for the block. The cost of the pass therefore does not
+follow the violations that it leaves, and none of the choices above changed it by more than the spread between
+runs. The layers are no lever either. The router takes them from set_routing_layers (it refuses
+``-bottom_routing_layer`` as deprecated, /work/runs/flow4/layers_drt), so the top's detailed routing already
+keeps to M2 to M7, and its wire ends at M7. The later passes rework only the regions with violations
+(build/flow_sim: 3,531, 1,340 and 683 CPU s after 4,239, 698 and 493 violations), so fewer violations after the
+first pass should shorten them. No whole detailed route was run with the new grid.
 
 The grid of flow/pdn.tcl passes check_power_grid on both nets (all shapes connected), as the kit's grid did,
 on the floorplan of /work/runs/flow4/pdncheck.
