@@ -218,6 +218,11 @@ keeps to M2 to M7, and its wire ends at M7. The later passes rework only the reg
 (build/flow_sim: 3,531, 1,340 and 683 CPU s after 4,239, 698 and 493 violations), so fewer violations after the
 first pass should shorten them. No whole detailed route was run with the new grid.
 
+Setting DETAILED_ROUTE_ARGS drops no option that matters here. The stock call adds the via-in-pin layers, the
+seed, the process node, the via generation switch and the power-via repair only where the platform or the
+design sets them, and asap7 sets none of them. What is left is ``-droute_end_iter 64``, which equals the
+router's own limit, and the router's own pin access, which ``-no_pin_access`` replaces with global routing's.
+
 The grid of flow/pdn.tcl passes check_power_grid on both nets (all shapes connected), as the kit's grid did,
 on the floorplan of /work/runs/flow4/pdncheck.
 
