@@ -177,10 +177,12 @@ d035_drt   placement density 0.35 (0.60)          1,878      479      4,509    1
 pdn54_drt  M5 and M6 straps at a 5.4 um pitch     1,718      439      3,874    140,458
 comb_drt   the same straps, tx_data budget from     1,890      598      3,724    140,190
            a reference pin
+pad1_drt   comb with a site of padding beside      2,141      549      4,016    143,561
+           every cell
 ========== ==================================== ======= ======== ========== ==========
 
 The run names are folders under /work/runs/flow4, each beside the run that made its global route (base,
-d035, pdn54, comb). The comb run is the top from synthesis with both committed changes, and it shared the
+d035, pdn54, comb, pad1). The comb run is the top from synthesis with both committed changes, and it shared the
 machine with a whole flow run, which shows in its wall time. Its new output budget left 49 hold buffers in
 the clock tree step and global routing against 317 in base (flow-tx-output-budget).
 
@@ -192,6 +194,10 @@ The top's own cells take 1,640 um2 of the 9,432 um2 that the bits leave free, so
 0.35 the engine spreads over 140 um of the band's 250 um, and the first pass left 10 % fewer violations but
 routed 9 % more wire in 7 % more CPU time. The band's height bounds the spread, and the cost did not follow the
 local density. The density stays at 0.60.
+
+A site of padding on each side of every cell in global and detailed placement (pad1, from comb's floorplan)
+left more violations than comb, 1,419 of them eolKeepOut on M2 against 1,245, and the pass took 2,141 CPU s.
+The padding is not used.
 
 Power grid
 ~~~~~~~~~~
