@@ -49,8 +49,8 @@ Fix
 ~~~
 
 The registers of the 32:8 stage are now falling-edge flops (DFFLQx4) that see ``tx_clk2g`` without an
-inverter, so the helper finds a reference pin for the clock after all. The outputs take
-``set_output_delay [at_mean_arrival tx_clk2g] -clock_fall`` with the same 100 ps budget. The reference pin
+inverter, so at_mean_arrival finds a reference pin for the clock after all. The outputs take
+``set_output_delay {*}[at_mean_arrival tx_clk2g] -clock_fall`` with the same 100 ps budget. The reference pin
 stays in every SDC that the flow writes, so each step and each corner times the budget from the falling edge's
 arrival at that register on the present layout. This is the rule that the sign-off states for every port
 budget (from the mean clock arrival, with a reference pin, right at every corner), which the word ports
