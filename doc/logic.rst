@@ -545,7 +545,7 @@ align check reads the word just delivered.
 Two inputs are handled apart. ``right_side`` enters the probe values, and it never changes on the clock
 before a walk that reads them. The probe edge of the walk that starts an event is worked out for both sides,
 because that walk clears ``right_side`` as it begins. The registers that feed the lookahead reach the engine
-later than a write: PROBE_CODES and SCAN_RAISE act one word clock after the write and MARGIN two. The engine
+later than a write: PROBE_CODES and SCAN_RAISE act one word clock after the write and MARGIN three. The engine
 reads PROBE_CODES everywhere through one registered copy, so a walk never mixes the old and the new value. The
 logic testbench gave the same output in every case, code for code, as the RTL without the lookahead.
 

@@ -293,8 +293,9 @@ module dq_sequencer
 
   view_t      view, view_next;
 
-  // The window of a bit is worked out one place further back in the ring, on ring[BITS-3], and reaches
-  // the view with it. The engine therefore acts on a write of MARGIN two word clocks late.
+  // The window of a bit is worked out in two stages further back in the ring, its edges and margin on
+  // ring[BITS-4] and the copy farthest inside the range on ring[BITS-3], and reaches the view with it. The
+  // engine therefore acts on a write of MARGIN three word clocks late.
   typedef struct packed {
     logic signed [9:0] high;
     logic signed [9:0] middle;
@@ -303,7 +304,8 @@ module dq_sequencer
     logic [6:0]        margin_codes;
   } window_t;
 
-  window_t window, window_next;
+  window_t window, window_next, edges, edges_next;
+  logic signed [9:0] edges_ui, edges_ui_next;
   logic [3:0] probe_codes_q;
 
   // probe edge: moved by a UI where its probes would leave the range
@@ -342,10 +344,10 @@ module dq_sequencer
 
   always_comb begin
     bit_state_t        b;
-    logic signed [9:0] left, right, ui, best_depth;
+    logic signed [9:0] left, right, ui;
     logic [13:0]       margin_product;
     window_t           w;
-    b     = ring[BITS-3];
+    b     = ring[BITS-4];
     ui    = wide({1'b0, b.ui});
     left  = $signed({{2{b.left[7]}}, b.left});
     right = $signed({{2{b.right[7]}}, b.right});
@@ -354,12 +356,21 @@ module dq_sequencer
     margin_product = b.ui * margin;
     w.margin_codes = 7'((15'(margin_product) + 15'd255) >> 8);
 
-    // a right edge below the left one belongs to the window before, so it is moved up by one UI; of the
-    // copies of that window one UI apart, the one whose centre lies farthest inside the range is taken
+    // a right edge below the left one belongs to the window before, so it is moved up by one UI
     w.high   = (right < left) ? right + ui : right;
     w.width  = w.high - left;
     w.middle = (left + w.high) >>> 1;
     w.shift  = '0;
+    edges_next    = w;
+    edges_ui_next = ui;
+  end
+
+  // of the copies of the window one UI apart, the one whose centre lies farthest inside the range is taken
+  always_comb begin
+    logic signed [9:0] ui, best_depth;
+    window_t           w;
+    w  = edges;
+    ui = edges_ui;
     best_depth = -10'sd256;
     for (int n = -2; n <= 1; n++) begin
       logic signed [9:0] offset, candidate, depth;
@@ -477,6 +488,8 @@ module dq_sequencer
   assign next_swapped   = next_slip_code[0];
 
   always_ff @(posedge clk) begin
+    edges         <= edges_next;
+    edges_ui      <= edges_ui_next;
     window        <= window_next;
     view          <= view_next;
     probe_codes_q <= probe_codes;
