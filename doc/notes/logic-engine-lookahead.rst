@@ -38,3 +38,15 @@ OpenSTA on the engine's Yosys netlist at the slow library, buffered before place
 between flops and +496.4 ps from flops to the bits' inputs, against −687.7 and −1,432.4 ps before (doc/logic.rst,
 Timing). These figures come from Yosys and OpenSTA with ideal clocks and no wires, not from the flow, whose run
 has not been made again.
+
+After routing
+-------------
+
+The whole flow on this RTL with the top's sparser straps (scripts/flow.py into /work/runs/coord/flow_i3, four
+threads) routed with 0 violations but left −503.95 ps at slow on the window's search, from ``engine.ring[1]``
+into ``engine.window[12]``: about 60 cells of adders, compares and the choice among the copies one UI apart
+took 2,468 ps after the clock's arrival, where the estimate before placement had left +265 ps. The search now
+takes two word clocks. The edges, width, middle and margin product are worked out on ``ring[BITS-4]`` and
+registered, and the choice of the copy farthest inside the range follows on ``ring[BITS-3]``, so the window
+still reaches the head unchanged. The logic testbench printed the same codes in every case (run
+``logic_rtl7``), and a write of MARGIN now acts three word clocks late.
