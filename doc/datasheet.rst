@@ -532,7 +532,7 @@ real one, and moves the strobe by less than one delay step between two probes of
      - model
    * - logic testbench failures, checks, calibration failures flagged
      - 0, at least 100, at least 1
-     - 0 with 9 listed misses, 780, 3
+     - 0 with 9 listed misses, 782, 3
      -
      -
      - logic (typical parameter set)
@@ -550,12 +550,12 @@ events and the compressed ramp moves the strobe by 4.4 to 5.1 ps between two of 
 intervals the logic testbench counts a probe share of 2.91 %. The run at 18 Gb/s, a stretch
 row, now trains at every corner.
 
-The logic synthesises to 32,686 cells of the kit's slow library in Yosys, against the plan's 20,000
+The logic synthesises to 35,629 cells of the kit's slow library in Yosys, against the plan's 20,000
 (doc/logic.rst). The flow hardens the per-bit datapath (``dq_bit``) once and places it 16 times in two rows of
 8 along the long edges of a 254 µm by 103 µm die, each bit's ports beside it and the engine in the band
-between the rows (doc/flow.png). In one whole run through ``signoff sim signoff/dq_slice.toml flow``, on the
-RTL before the last change to the tracking's probes, the logic routed with 0 violations. The figures of that
-run are below (flow, not transistors).
+between the rows (doc/flow.png). The flow bench of the sign-off runs it through scripts/flow.py on four
+threads. The figures below come from one such run on the present RTL and flow settings (flow, not transistors),
+which routed with 0 violations.
 
 .. list-table::
    :header-rows: 1
@@ -565,27 +565,28 @@ run are below (flow, not transistors).
      - CPU per stage (s)
      - Slack, setup and hold (ps)
    * - block ``dq_bit``, 21.6 µm by 32.4 µm
-     - 1,874
-     - synthesis 15, floorplan 33, placement 68, clock tree 171, global route 430, detailed route 664,
-       finish 29, abstract 14; 1,425 in all (641 s of wall time)
-     - slow −54.5 and 51.3, fast 163.9 and 28.4
+     - 1,860
+     - synthesis 11, floorplan 25, placement 59, clock tree 17, global route 100, detailed route 466,
+       finish 30, abstract 10; 717 in all
+     - slow 7.68 and 54.72, fast 193.76 and 25.47
    * - top ``dq_logic``
-     - 9,516 of its own, 39,500 with the 16 blocks
-     - synthesis 56, floorplan 117, placement 650, clock tree 1,607, global route 1,576, detailed route
-       8,739, finish 143; 12,887 in all (4,091 s of wall time)
-     - slow −2,236.2 and 23.9, fast −358.3 and −40.1 (worst of top and block)
+     - 10,851 of its own, 40,595 with the 16 blocks
+     - synthesis 53, floorplan 54, placement 246, clock tree 123, global route 458, detailed route
+       4,149, finish 108; 5,191 in all
+     - slow −39.45 and 9.35, fast 136.15 and 17.12
 
-The whole flow took 14,313 CPU s against the plan's 60 CPU minutes, and its layout fault would run it a second
-time, so the flow bench is not in the sign-off yet (signoff/pending, flow). At slow the worst setup paths
-run from the engine's ring to the bits' control pins (−2,236.2 ps), and the write side's follow (−443.9 ps). At
-fast the write side is the worst (−358.3 ps): byte 0 of a write word leaves ``wr_word`` after its 400 ps budget
-from the word clock and must reach the 32:8 stage at the next falling edge of ``tx_clk2g``, half a cycle later.
-The block misses by −54.5 ps on its receive path from ``rx_data`` through the slip into a FIFO entry. The hold
-miss at fast (−40.1 ps) lies on the ``tx_data`` outputs: their minimum output delay counts from the slow
-corner's clock arrival, as the constraints set it for both corners, while at fast the clock reaches the 32:8
-stage's flops about 120 ps after the edge. Both write-side misses were found with OpenSTA on the routed
-database of that run. The top's detailed routing took five passes (4,239, 698, 493, 18 and 0 violations), most of
-them end-of-line keep-outs on M2 among the engine's cells (doc/notes/flow-route-cpu.rst).
+The whole flow took 5,907 CPU s (33.0 minutes of wall time) against the plan's 60 CPU minutes (signoff/pending,
+flow_cpu). The only slack missed is setup at slow, on the engine's search for the copy of a window that lies
+farthest inside the delay range (−39.45 ps into ``engine.window``), with the head's view next at about −16 ps.
+The engine works out a bit's values from the entries behind the head of its ring and registers them, the
+register block registers its read data, and each bit of the write side has its own byte select, so the paths
+that missed by up to 2,236 ps in the earlier run through the sign-off are met (doc/notes/logic-engine-lookahead.rst).
+The write outputs' budget counts from the falling edge's arrival at a write register at each corner, and hold at
+fast is met (doc/notes/flow-tx-output-budget.rst). The top's power straps on M5 and M6 stand at 5.4 µm, which cut
+the violations after the first detailed-route pass from 5,035 to 3,874. That pass costs about 1,750 CPU s
+whatever its violations, and lower placement density or cell padding did not cut it
+(doc/notes/flow-route-cpu.rst). The layout fault would rerun the whole flow, so it is not in the configuration
+yet (signoff/pending, fault_layout).
 
 Simulation cost
 ---------------

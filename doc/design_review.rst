@@ -353,8 +353,8 @@ exist, and the part is listed in signoff/pending.
      - One engine for the 16 bits, per-bit state only, no table, power-of-two time-outs, reset on control state
        only.
      - Built, missed. One engine with per-bit state in a ring, no table, power-of-two time-outs, reset on
-       control state only: 32,686 cells of the slow library in Yosys (39,738 in the flow's synthesis
-       before the last cuts) against 20,000. Four attempts are recorded, and the floor of what the plan asks a bit to keep is
+       control state only: 35,629 cells of the slow library in Yosys, 32,611 before the registers that the
+       flow's slow corner needed, against 20,000. Four attempts are recorded, and the floor of what the plan asks a bit to keep is
        about 23,000 in the flow's count (doc/logic.rst, section Size). logic_size in signoff/pending.
    * - D42
      - The offset testbench read each decision at a fixed time from the bench clock and from q alone; at ss
@@ -431,4 +431,5 @@ exist, and the part is listed in signoff/pending.
        cells took 3,948 CPU s, 3,167 of them in detailed routing, and the whole logic took 2,436 CPU s up to
        placement. With the per-bit datapath hardened once and placed in two rows of 8, one whole run through
        signoff sim routed with 0 violations in 14,313 CPU s (block 1,425, top 12,887 with 8,739 in detailed
-       routing), so the bench is not in the sign-off yet (signoff/pending: flow, logic_size).
+       routing). With the engine's paths met the whole flow takes 5,907 CPU s (top 5,191), and the flow bench
+       is in the sign-off; its CPU stays over the share (signoff/pending: flow_cpu, logic_size).

@@ -816,8 +816,8 @@ within 2 ps of that run's (three higher and two lower by more than 0.1 ps).
 Size
 ----
 
-The whole ``dq_logic`` maps to 35,620 cells of the kit's slow library, 8,531 of them flops (35,378 and 8,452
-before the registered read and the per-bit byte selects, 32,686 and 7,792 before the lookahead and the write
+The whole ``dq_logic`` maps to 35,629 cells of the kit's slow library, 8,565 of them flops (35,620 and 8,531
+before the window's search took two clocks, 35,378 and 8,452 before the registered read and the per-bit byte selects, 32,686 and 7,792 before the lookahead and the write
 and receive registers of Timing, 32,611 before the tracking changes of
 doc/notes/logic-probe-share.rst), in a quick Yosys run
 (Yosys 0.69): ``read_slang`` of the RTL files with the package first, ``synth -top dq_logic -flatten``,

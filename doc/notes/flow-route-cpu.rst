@@ -151,8 +151,7 @@ gave no PDN-0110 warning in any run with two rows (build/r1, build/r2, build/flo
 the 59 warnings lay in one line 2 um above the top row of blocks, at the edge of their halo.
 
 
-doc/flow.png shows the routed logic of this run (M2 to M7 of 6_final.gds, made with flow/image.py at 1,000
-pixels), from the flow.
+
 
 First pass of the top
 ---------------------
@@ -240,3 +239,27 @@ every 2.976 um. From the same synthesis and floorplan, a grid with M5 straps eve
 (945 against 1,890) and left 435 violations against 476, in the same 153 CPU s (/work/runs/flow4/blk_pdn54_drt
 against /work/runs/flow4/blk_it0, the first pass of base's block). Its cells fill 64 % of a fixed footprint,
 so a lower density cannot be had without a larger bit. The block's grid is unchanged.
+
+Runs with the lookahead engine
+------------------------------
+
+Once the engine worked out the head's values from the entries behind it in the ring (doc/notes/logic-engine-lookahead.rst),
+setup repair stopped churning and the top's detailed routing took fewer passes. Three whole runs of
+scripts/flow.py on four threads followed, each into its own folder:
+
+=========== ========================================= ========== ========== ============== ===============
+Run         Change                                    CPU (s)    Wall (s)   Setup slow     Hold fast
+=========== ========================================= ========== ========== ============== ===============
+flow_rtl5   lookahead engine, byte 0 on the second    7,883.9    2,643.7    −267.81 ps     −40.54 ps
+            falling edge, slipped byte registered                           (reg_rdata)    (tx_data)
+flow_i3     registered read data, per-bit byte        7,500.4    2,478.2    −503.95 ps     +14.42 ps
+            selects, straps at 5.4 um, tx budget at                         (window
+            each corner                                                     search)
+flow_r7     the window's search in two word clocks    5,907.3    1,979.6    −39.45 ps      +17.12 ps
+=========== ========================================= ========== ========== ============== ===============
+
+In flow_r7 the block took 716.6 CPU s and the top 5,190.8, of which 123.4 in the clock tree, 457.6 in global
+routing and 4,148.9 in detailed routing (4,729, 483, 11 and 0 violations after its passes). Every run routed
+with 0 violations, and every slack other than setup at slow is met in flow_r7. doc/flow.png shows the routed
+logic of flow_r7 (M2 to M7 of 6_final.gds, made with flow/image.py at 1,000 pixels), from the flow.
+

@@ -51,17 +51,17 @@ capacitors that spread ±10 % over corners and 0.15 fF of wire load on every loc
 | Far-end crosstalk from both neighbours at 8 GHz | at least -30 dB | -26.3 dB | | | channel testbench (passive) |
 | Sampler kT/C noise, pad side | at most 0.85 mV (own row) | 0.72 mV | 0.77 mV | 0.71 mV | noise testbench, transistors |
 | Sampler kT/C noise, both sides at the input | at most 1.2 mV (own row) | 1.01 mV | 1.09 mV | 1.01 mV | noise testbench, transistors |
-| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (9 listed misses), 780, 3 | | | logic testbench on the model |
-| Logic cells of the kit's slow library | at most 20,000 (own aim) | 32,686 (missed) | | | Yosys synthesis |
-| Logic through the stock OpenROAD flow, routed, slack at slow and fast | 0 violations, no negative slack | not in the sign-off yet (0 violations, −2,236 ps setup at slow in a signoff sim run) | | | flow |
+| Logic testbench failures, checks, calibration failures flagged | 0, at least 100, at least 1 | 0 (9 listed misses), 782, 3 | | | logic testbench on the model |
+| Logic cells of the kit's slow library | at most 20,000 (own aim) | 35,629 (missed) | | | Yosys synthesis |
+| Logic through the stock OpenROAD flow, routed, slack at slow and fast | 0 violations, no negative slack | 0 violations; setup −39.45 ps at slow (missed), 136.15 ps at fast; hold 9.35 and 17.12 ps | | | flow bench |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | logic reset test |
 | IBIS-AMI agreement, flow | see the specification | not built | | | |
 
 Every figure comes from one run of `.ci/run` on a clean clone (43.2 minutes of wall time and 306 CPU minutes
 on 8 cores), through `signoff run` at each corner: the lane, model, offset and logic figures from
 scripts/lane.py, scripts/model.py, scripts/offset.py and scripts/logic.py, the others from the named testbench
-decks, all in ngspice and Verilator on the transistor schematics. The logic cells and the flow come from
-outside the sign-off (doc/datasheet.rst). The lane ran on the codes that the logic found by training on the
+decks, all in ngspice and Verilator on the transistor schematics. The logic cells come from outside the
+sign-off (doc/datasheet.rst). The lane ran on the codes that the logic found by training on the
 model with no mismatch: delay code 36, DAC codes 85/53 (hi/lo) and trims of 0 at tt, delay code 43, DAC codes
 97/65 at ss and delay code 18, DAC codes 85/53 at ff. The lane holds 1,971 transistors and runs as a read deck
 and a write deck side by side. The delay line runs on a local regulated supply. The kT/C rows also hold at two
@@ -79,15 +79,15 @@ The logic trains and tracks the 16 bits with one shared engine (doc/logic.rst). 
 from its own delay scan and keeps no strobe table. Its testbench ends with nine listed misses, each a row of
 signoff/pending: bits whose
 strobe trained more than one delay step from the centre of the model's eye on a line 20 % slower or faster per
-code or with no window at the margin. The logic synthesises to 32,686 cells of the kit's slow library in Yosys,
+code or with no window at the margin. The logic synthesises to 35,629 cells of the kit's slow library in Yosys,
 against the plan's 20,000, and the analysis in doc/logic.rst puts the floor of what the plan asks a bit to
-keep at about 23,000 in the flow's count. The flow (flow/, run by scripts/flow.py) hardens the per-bit datapath
-once and places it 16 times in two rows of 8 beside the pads, with the engine between them
-(doc/flow.png). In one whole run through `signoff sim signoff/dq_slice.toml flow` it routed with 0 violations
-(block 1,874 cells, top 9,516 of its own), but it took 14,313 CPU s against the plan's 60 CPU minutes, 8,739 of
-them in the top's detailed routing. The engine's paths to the bits missed setup by 2,236 ps at slow, byte 0
-of the write word into the 32:8 stage by 444 ps at slow and 358 ps at fast, and the write outputs missed hold
-by 40 ps at fast. The flow bench is therefore not in the sign-off yet.
+keep at about 23,000 in the flow's count. The flow (flow/, run by scripts/flow.py, the sign-off's flow bench)
+hardens the per-bit datapath once and places it 16 times in two rows of 8 beside the pads, with the engine
+between them (doc/flow.png). In one run of scripts/flow.py on four threads it routed with 0 violations (block
+1,860 cells, top 10,851 of its own, 40,595 in all) in 5,907 CPU s and 33.0 minutes of wall time, against the
+plan's 60 CPU minutes, 4,149 of them in the top's detailed routing. Every slack is met but setup at slow, which
+misses by 39.45 ps on the engine's window search (signoff/pending). The layout fault would rerun the whole flow,
+so it is not in the configuration yet.
 
 ## Sign-off
 
