@@ -280,8 +280,8 @@ figures from scripts/logic.py (``make logic``), and the other figures from the n
      - channel
 
 The logic trains to the window whose centre lies farthest inside the delay range, so drift has room on both
-sides; the trained delay codes in the lane runs of the table are 36, 43 and 18 at tt, ss and ff. The neighbour
-lines carry PRBS7 from seeds 0x15 and 0x4B in every lane run, so the
+sides; the trained delay codes in the lane runs of the table, found by training on the real-number model, are 36,
+43 and 18 at tt, ss and ff. The neighbour lines carry PRBS7 from seeds 0x15 and 0x4B in every lane run, so the
 pad eye holds that one pair of neighbour patterns. The model's tracking run gives each neighbour its own seeded
 PRBS on every bit. The read and the write run as two decks. In the read deck tx_mux keeps switching two PRBS7
 streams into pod_driver, which only drv_en holds off the pad, and in the write deck the four samplers sample on
